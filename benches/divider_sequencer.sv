@@ -1,0 +1,36 @@
+// Division-ratio source for the divider bench, stepping on each rising edge of DIV
+`timescale 1ns/1ps
+
+module divider_sequencer #(
+    parameter real DELAY_NS = 1.5,
+    parameter int LENGTH = 256
+) (
+    input  logic div,
+    output logic n4,
+    output logic n3,
+    output logic n2,
+    output logic n1,
+    output logic n0
+);
+
+    logic [4:0] ratios [LENGTH];
+    logic [4:0] ratio;
+    int index;
+
+    // The list ends at the first zero entry, after which the last ratio is held.
+    initial begin
+        for (int i = 0; i < LENGTH; i++) ratios[i] = 5'd0;
+        $readmemh("divider_sequence.hex", ratios);
+        if (ratios[0] == 5'd0) $fatal(1, "divider_sequence.hex is missing or empty");
+        index = 0;
+        ratio = ratios[0];
+        {n4, n3, n2, n1, n0} = ratio;
+    end
+
+    always @(posedge div) begin
+        if (index + 1 < LENGTH && ratios[index + 1] != 5'd0) index = index + 1;
+        ratio = ratios[index];
+        #(DELAY_NS) {n4, n3, n2, n1, n0} = ratio;
+    end
+
+endmodule

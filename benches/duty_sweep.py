@@ -1,0 +1,302 @@
+#!/usr/bin/env python3
+"""Open-loop trim sweep of the duty corrector at one corner."""
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.getcwd()
+RUN_DIR = os.environ["SIGNOFF_DIR"]
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+VDD = float(os.environ["SIGNOFF_VDD"])
+WORKERS = max(1, min(8, os.cpu_count() or 1))
+
+FREQUENCIES = {"600mhz": 600e6, "400mhz": 400e6}
+INPUT_DUTIES = (42.0, 58.0)
+SWEEP_CODES = (0, 32, 64, 96, 127)
+EDGE = 40e-12
+CYCLES_SETTLE = 8
+CYCLES_MEASURED = 4
+
+
+class SimulationError(Exception):
+    pass
+
+
+def run_deck(name, text, keys):
+    folder = os.path.join(RUN_DIR, name)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "run.sp"), "w") as deck:
+        deck.write(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        log.write(result.stdout + result.stderr)
+    values = {}
+    for key, number in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M):
+        values[key.lower()] = float(number)
+    missing = [key for key in keys if key not in values]
+    # ngspice keeps a failed measure's old value, so a missing key is a failed run
+    if result.returncode != 0 or missing:
+        raise SimulationError(f"{name}: missing {missing} (exit {result.returncode}), see {folder}/run.log")
+    return values
+
+
+def deck_head(title):
+    return "\n".join([
+        title,
+        f".include {HEADER}",
+        f".include {NETLIST}",
+        f".include {ROOT}/circuits/duty_corrector.spice",
+        ".options method=trap",
+        "",
+    ])
+
+
+def clock_source(period, duty):
+    # The kit inverter between the source and CK2 inverts, so the source pulse is the low time.
+    low = (1 - duty / 100) * period
+    return "\n".join([
+        f"Vsource source 0 PULSE(0 {VDD} 0 {EDGE} {EDGE} {low - EDGE} {period})",
+        "Xsource source 0 0 vdd_source vdd_source ck2 sky130_fd_sc_hd__inv_1",
+        "Vdd_source vdd_source 0 {}".format(VDD),
+        "Xbuffer ck2 ckb ckbn vdd_buffer 0 clock_buffer",
+        "Vdd_buffer vdd_buffer 0 {}".format(VDD),
+        "Cwire_ck2 ck2 0 2f",
+    ])
+
+
+def trim_inputs(code, enable=1):
+    lines = []
+    for bit in range(7):
+        level = 0 if (code >> bit) & 1 else VDD
+        lines.append(f"Vtrim{bit} trim{bit}_n 0 {level}")
+        lines.append(f"Xtrim{bit} trim{bit}_n 0 0 vdd_source vdd_source trim{bit} sky130_fd_sc_hd__inv_1")
+    lines.append(f"Venable enable_n 0 {0 if enable else VDD}")
+    lines.append("Xenable enable_n 0 0 vdd_source vdd_source enable sky130_fd_sc_hd__inv_1")
+    return "\n".join(lines)
+
+
+def comparator_clock(period):
+    return "\n".join([
+        f"Vcompare compare_n 0 PULSE({VDD} 0 {period / 2} 100p 100p {period / 2 - 100e-12} {period})",
+        "Xcompare compare_n 0 0 vdd_source vdd_source cmp_clk sky130_fd_sc_hd__inv_1",
+    ])
+
+
+def corrector(code):
+    return "\n".join([
+        trim_inputs(code),
+        comparator_clock(20e-9),
+        "Xcorrector ckb ckbn trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp_clk enable clk_out duty_hi vdd_corrector 0 duty_corrector",
+        f"Vdd_corrector vdd_corrector 0 {VDD}",
+        "Cconverter clk_out 0 200f",
+    ])
+
+
+def edge_measures(node, label, first):
+    lines = []
+    for n in range(CYCLES_MEASURED + 1):
+        lines.append(f"meas tran {label}_rise{n} when v({node})={VDD / 2} rise={first + n}")
+        lines.append(f"meas tran {label}_fall{n} when v({node})={VDD / 2} fall={first + n}")
+    return lines
+
+
+def duty_from(values, label):
+    rises = [values[f"{label}_rise{n}"] for n in range(CYCLES_MEASURED + 1)]
+    falls = [values[f"{label}_fall{n}"] for n in range(CYCLES_MEASURED + 1)]
+    period = (rises[-1] - rises[0]) / CYCLES_MEASURED
+    highs = []
+    for n in range(CYCLES_MEASURED):
+        fall = next(f for f in falls if f > rises[n])
+        highs.append(fall - rises[n])
+    return 100 * sum(highs) / len(highs) / period, period
+
+
+def edge_keys(label):
+    return [f"{label}_{edge}{n}" for n in range(CYCLES_MEASURED + 1) for edge in ("rise", "fall")]
+
+
+def sweep_deck(period, source_duty, code):
+    stop = (CYCLES_SETTLE + CYCLES_MEASURED + 3) * period
+    control = [".control", "set num_threads=1", f"tran {period / 100} {stop}"]
+    control += edge_measures("ckb", "input", CYCLES_SETTLE)
+    control += edge_measures("clk_out", "output", CYCLES_SETTLE)
+    control += edge_measures("xcorrector.clk_out_n", "complement", CYCLES_SETTLE)
+    control += [f"meas tran supply_corrector avg i(Vdd_corrector) from={CYCLES_SETTLE * period} to={(CYCLES_SETTLE + CYCLES_MEASURED) * period}",
+                f"meas tran supply_buffer avg i(Vdd_buffer) from={CYCLES_SETTLE * period} to={(CYCLES_SETTLE + CYCLES_MEASURED) * period}",
+                ".endc", ".end", ""]
+    return "\n".join([deck_head("duty sweep run"), clock_source(period, source_duty),
+                      corrector(code)] + control)
+
+
+def sweep_keys():
+    return edge_keys("input") + edge_keys("output") + edge_keys("complement") + ["supply_corrector", "supply_buffer"]
+
+
+def calibrate_source(name, period, target):
+    # The source chain shifts the duty by a nearly fixed amount, so two corrections settle it.
+    source_duty = target
+    for attempt in range(3):
+        values = run_deck(f"{name}_calibrate{attempt}", sweep_deck(period, source_duty, 64), sweep_keys())
+        measured, _ = duty_from(values, "input")
+        if abs(measured - target) < 0.05:
+            break
+        source_duty += target - measured
+    return source_duty, measured
+
+
+def sweep_point(name, period, source_duty, code):
+    values = run_deck(name, sweep_deck(period, source_duty, code), sweep_keys())
+    output, _ = duty_from(values, "output")
+    complement, _ = duty_from(values, "complement")
+    return {"output": output, "complement": complement,
+            "skew_rise": (values["output_rise0"] - values["complement_fall0"]) * 1e12,
+            "corrector_mw": -values["supply_corrector"] * VDD * 1e3,
+            "buffer_mw": -values["supply_buffer"] * VDD * 1e3}
+
+
+def decision_deck(period, source_duty, code):
+    # Preset the sensor nodes to mid-rail to skip the start-up charge of the filters.
+    stop = 200e-9
+    lines = [deck_head("duty comparator decision run"), clock_source(period, source_duty), corrector(code),
+             ".ic v(xcorrector.average)={0} v(xcorrector.average_n)={0} v(xcorrector.xsensor.true_mid)={0} v(xcorrector.xsensor.comp_mid)={0}".format(VDD / 2),
+             ".control", "set num_threads=1", f"tran {period / 50} {stop}"]
+    lines += edge_measures("clk_out", "output", int(150e-9 / period))
+    lines += [f"meas tran decision find v(duty_hi) at={stop - 5e-9}",
+              f"meas tran average avg v(xcorrector.average) from={stop - 40e-9} to={stop}",
+              f"meas tran average_n avg v(xcorrector.average_n) from={stop - 40e-9} to={stop}",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def offset_deck():
+    # A slow differential ramp through the sensor's own source resistance, one decision every 20 ns.
+    span = 0.02
+    stop = 2e-6
+    lines = ["duty comparator offset run", f".include {HEADER}", f".include {NETLIST}", ".options method=trap",
+             f"Vcommon common 0 {VDD / 2}",
+             f"Bramp_p ramp_p 0 V = v(common) + {span / 2} * (time / {stop} - 0.5)",
+             f"Bramp_n ramp_n 0 V = v(common) - {span / 2} * (time / {stop} - 0.5)",
+             "Rsource_p ramp_p average 200k",
+             "Rsource_n ramp_n average_n 200k",
+             "Cfilter_p average 0 200f",
+             "Cfilter_n average_n 0 200f",
+             comparator_clock(20e-9),
+             f"Vdd_source vdd_source 0 {VDD}",
+             "Xcomparator average average_n cmp_clk duty_hi vdd_source 0 duty_comparator",
+             ".control", "set num_threads=1", f"tran 50p {stop}",
+             f"meas tran flip when v(duty_hi)={VDD / 2} rise=1",
+             ".endc", ".end", ""]
+    return "\n".join(lines), span, stop
+
+
+def main():
+    os.makedirs(RUN_DIR, exist_ok=True)
+    figures = []
+    failures = 0
+
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        # input calibration
+        cases = [(label, frequency, duty) for label, frequency in FREQUENCIES.items() for duty in INPUT_DUTIES]
+        calibrations = {case: pool.submit(calibrate_source, f"{case[0]}_in{case[2]:.0f}", 1 / case[1], case[2])
+                        for case in cases}
+        sources = {case: future.result() for case, future in calibrations.items()}
+
+        # code sweep
+        jobs = {}
+        for case in cases:
+            label, frequency, duty = case
+            for code in SWEEP_CODES:
+                name = f"{label}_in{duty:.0f}_code{code}"
+                jobs[(case, code)] = pool.submit(sweep_point, name, 1 / frequency, sources[case][0], code)
+        sweep = {key: future.result() for key, future in jobs.items()}
+
+        # step near the correcting code
+        step_jobs = {}
+        crossing = {}
+        for case in cases:
+            label, frequency, duty = case
+            points = [(code, sweep[(case, code)]["output"]) for code in SWEEP_CODES]
+            below = [(c, d) for c, d in points if d <= 50]
+            above = [(c, d) for c, d in points if d >= 50]
+            if not below or not above:
+                crossing[case] = None
+                continue
+            (c0, d0), (c1, d1) = max(below), min(above)
+            estimate = c0 + (50 - d0) * (c1 - c0) / (d1 - d0) if d1 != d0 else c0
+            code = min(126, max(0, int(math.floor(estimate))))
+            crossing[case] = code
+            for offset in (0, 1):
+                name = f"{label}_in{duty:.0f}_code{code + offset}"
+                step_jobs[(case, offset)] = pool.submit(sweep_point, name, 1 / frequency, sources[case][0], code + offset)
+        steps = {key: future.result() for key, future in step_jobs.items()}
+
+        # comparator decisions at 49% and 51%
+        decision_jobs = {}
+        case = ("600mhz", 600e6, 42.0)
+        if crossing[case] is not None:
+            # The local step can be near zero at a segment boundary, so use the sweep's mean slope.
+            points = [(code, sweep[(case, code)]["output"]) for code in SWEEP_CODES]
+            per_code = (points[-1][1] - points[0][1]) / (points[-1][0] - points[0][0])
+            for target in (49.0, 51.0):
+                code = crossing[case] + int(round((target - steps[(case, 0)]["output"]) / per_code))
+                code = min(127, max(0, code))
+                decision_jobs[target] = (code, pool.submit(
+                    run_deck, f"decision_{target:.0f}", decision_deck(1 / 600e6, sources[case][0], code),
+                    edge_keys("output") + ["decision", "average", "average_n"]))
+        offset_text, span, stop = offset_deck()
+        offset_job = pool.submit(run_deck, "offset", offset_text, ["flip"])
+        decisions = {target: (code, job.result()) for target, (code, job) in decision_jobs.items()}
+        offset = offset_job.result()
+
+    for case in cases:
+        label, frequency, duty = case
+        tag = f"{label}_in{duty:.0f}"
+        figures.append((f"{tag}_input_pct", sources[case][1]))
+        for code in SWEEP_CODES:
+            figures.append((f"{tag}_code{code}_pct", sweep[(case, code)]["output"]))
+        low = min(sweep[(case, code)]["output"] for code in SWEEP_CODES)
+        high = max(sweep[(case, code)]["output"] for code in SWEEP_CODES)
+        covered = 1 if low <= 50 <= high else 0
+        failures += 1 - covered
+        figures.append((f"{tag}_covered", covered))
+        if crossing[case] is not None:
+            first, second = steps[(case, 0)], steps[(case, 1)]
+            step_ps = (second["output"] - first["output"]) / 100 / frequency * 1e12
+            best = min((first, second), key=lambda point: abs(point["output"] - 50))
+            figures.append((f"{tag}_crossing_code", crossing[case]))
+            figures.append((f"{tag}_step_ps", step_ps))
+            figures.append((f"{tag}_best_error_pct", abs(best["output"] - 50)))
+            figures.append((f"{tag}_complement_error_pct", best["output"] + best["complement"] - 100))
+            figures.append((f"{tag}_skew_ps", best["skew_rise"]))
+    point = sweep[(("600mhz", 600e6, 42.0), 64)]
+    figures.append(("corrector_power_mw", point["corrector_mw"]))
+    figures.append(("buffer_power_mw", point["buffer_mw"]))
+    for target, (code, values) in sorted(decisions.items()):
+        duty, _ = duty_from(values, "output")
+        decision = 1 if values["decision"] > VDD / 2 else 0
+        expected = 1 if target > 50 else 0
+        failures += int(decision != expected)
+        figures.append((f"decision_{target:.0f}_code", code))
+        figures.append((f"decision_{target:.0f}_duty_pct", duty))
+        figures.append((f"decision_{target:.0f}_difference_mv", (values["average"] - values["average_n"]) * 1e3))
+        figures.append((f"decision_{target:.0f}", decision))
+    # the source filter lags the ramp by one time constant
+    figures.append(("comparator_offset_mv", span * ((offset["flip"] - 40e-9) / stop - 0.5) * 1e3))
+
+    for name, value in figures:
+        print(f"{name} = {value:.4g}")
+    print(f"sweep_failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, KeyError, StopIteration, ZeroDivisionError) as error:
+        print(f"duty_sweep failed: {error}", file=sys.stderr)
+        sys.exit(1)

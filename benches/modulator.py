@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+"""Modulator RTL against its z-domain reference."""
+
+import os
+import random
+import subprocess
+import sys
+import tempfile
+from fractions import Fraction
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.modulator_reference import CLEAR, WORD_BITS, constant, simulate, word_for_mean  # noqa: E402
+
+SOURCES = [ROOT / "benches" / "modulator_tb.sv", ROOT / "logic" / "modulator.sv"]
+SEED = 7
+START_UP = 64
+SETTLE = 4
+FULL_SCALE = 1 << WORD_BITS
+
+# The running sum of N less the requested mean stays within 2.4 counts over the sweep.
+MEAN_SLACK = 4
+
+
+class BenchError(Exception):
+    pass
+
+
+def sweep_means():
+    return [Fraction(1600 + 5 * k, 100) for k in range(161)]
+
+
+def range_words():
+    fractions = [1, round(0.43 * FULL_SCALE), round(0.62 * FULL_SCALE),
+                 round(0.95 * FULL_SCALE), FULL_SCALE - 1]
+    return [(fraction, integer) for integer in (16, 23) for fraction in fractions]
+
+
+def random_case(rng):
+    records = []
+    for _ in range(400):
+        draw = rng.random()
+        if draw < 0.04:
+            records.append(CLEAR)
+            continue
+        fraction = 0 if draw < 0.12 else rng.choice([1, FULL_SCALE - 1, rng.randrange(1, FULL_SCALE)])
+        integer = rng.randrange(16, 24)
+        records += [(fraction, integer)] * rng.randrange(1, 60)
+    return records
+
+
+def build_cases():
+    """Named stimulus lists, each starting from a clear."""
+    cases = {"mean_20.05": constant(Fraction(2005, 100), 20000)}
+    for mean in sweep_means():
+        cases[f"sweep_{float(mean):.2f}"] = constant(mean, 2048 + START_UP)
+    for fraction, integer in range_words():
+        cases[f"range_{integer}_{fraction}"] = [(fraction, integer)] * 8192
+    cases["clear_20.50_20.00"] = constant(Fraction(41, 2), 1000) + constant(20, 200)
+    cases["clear_20.95_21.00"] = constant(Fraction(419, 20), 1000) + constant(21, 200)
+    cases["random_words"] = random_case(random.Random(SEED))
+    return cases
+
+
+def write_stimulus(path, cases):
+    with open(path, "w") as stimulus:
+        for records in cases.values():
+            stimulus.write("1 0 0\n")
+            for record in records:
+                if record == CLEAR:
+                    stimulus.write("1 0 0\n")
+                else:
+                    fraction, integer = record
+                    stimulus.write(f"0 {fraction} {integer}\n")
+
+
+def start_rtl(folder, cases):
+    """Compile the RTL and start its testbench, which runs while the reference does."""
+    stimulus = folder / "modulator_stimulus.txt"
+    results = folder / "modulator_results.txt"
+    executable = folder / "modulator_tb.vvp"
+    write_stimulus(stimulus, cases)
+    results.unlink(missing_ok=True)
+
+    compile_run = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(executable)]
+                                 + [str(source) for source in SOURCES],
+                                 capture_output=True, text=True)
+    if compile_run.returncode != 0:
+        raise BenchError(f"iverilog failed:\n{compile_run.stdout}{compile_run.stderr}")
+
+    simulation = subprocess.Popen(["vvp", "-n", str(executable), f"+stimulus={stimulus}",
+                                   f"+results={results}"],
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    return simulation, results
+
+
+def collect_rtl(simulation, results, cases):
+    log, _ = simulation.communicate()
+    if simulation.returncode != 0 or "FATAL" in log:
+        raise BenchError(f"vvp failed:\n{log}")
+    if not results.exists():
+        raise BenchError("the testbench wrote no results")
+
+    values = []
+    for number, line in enumerate(results.read_text().splitlines(), 1):
+        try:
+            values.append(int(line))
+        except ValueError:
+            raise BenchError(f"results line {number} unreadable: {line!r}") from None
+
+    expected = sum(sum(1 for record in records if record != CLEAR) for records in cases.values())
+    if len(values) != expected:
+        raise BenchError(f"{len(values)} results for {expected} edges")
+
+    split = {}
+    position = 0
+    for name, records in cases.items():
+        count = sum(1 for record in records if record != CLEAR)
+        split[name] = values[position:position + count]
+        position += count
+    return split
+
+
+def mean_kept(sequence, fraction, integer):
+    """The offset's running sum stays within a few counts of the requested fraction."""
+    offsets = [n - integer for n in sequence[2:]]
+    error = sum(offsets) - Fraction(fraction, FULL_SCALE) * len(offsets)
+    return abs(error) <= MEAN_SLACK
+
+
+def clear_errors(sequence, loaded, integer):
+    """Cycles off the integer once the zero fraction has had a few edges to act."""
+    settled = sequence[loaded + SETTLE:]
+    if not settled:
+        return 1
+    return sum(1 for n in settled if n != integer)
+
+
+def main():
+    cases = build_cases()
+    with tempfile.TemporaryDirectory(prefix="modulator_") as scratch:
+        folder = Path(os.environ.get("SIGNOFF_DIR") or scratch)
+        folder.mkdir(parents=True, exist_ok=True)
+
+        simulation, results = start_rtl(folder, cases)
+        try:
+            reference = {name: simulate(records) for name, records in cases.items()}
+        except BaseException:
+            simulation.kill()
+            raise
+        rtl = collect_rtl(simulation, results, cases)
+
+    # Sample comparison
+    mismatches = 0
+    for name in cases:
+        differing = sum(1 for a, b in zip(rtl[name], reference[name]) if a != b)
+        if differing:
+            print(f"{name}: {differing} samples differ from the reference", file=sys.stderr)
+        mismatches += differing
+
+    # Span at 20.05
+    settled = rtl["mean_20.05"][START_UP:]
+    n_min, n_max = min(settled), max(settled)
+
+    # Swing over the mean range
+    swing_max = 0
+    for mean in sweep_means():
+        sequence = rtl[f"sweep_{float(mean):.2f}"][START_UP:]
+        swing_max = max(swing_max, max(sequence) - min(sequence))
+
+    # Range cases
+    range_case_errors = 0
+    for fraction, integer in range_words():
+        name = f"range_{integer}_{fraction}"
+        sequence = rtl[name]
+        range_case_errors += sum(1 for a, b in zip(sequence, reference[name]) if a != b)
+        range_case_errors += sum(1 for n in sequence[START_UP:]
+                                 if not integer - 2 <= n <= integer + 3)
+        if not mean_kept(sequence, fraction, integer):
+            print(f"{name}: mean differs from the word", file=sys.stderr)
+            range_case_errors += 1
+
+    # Zero fraction after a fractional run
+    clear_case_errors = (clear_errors(rtl["clear_20.50_20.00"], 1000, 20)
+                         + clear_errors(rtl["clear_20.95_21.00"], 1000, 21))
+
+    print(f"mismatches = {mismatches}")
+    print(f"n_min = {n_min}")
+    print(f"n_max = {n_max}")
+    print(f"swing_max = {swing_max}")
+    print(f"range_case_errors = {range_case_errors}")
+    print(f"clear_case_errors = {clear_case_errors}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError) as error:
+        print(f"modulator bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,139 @@
+fraction-tick pump, detector and bias characterisation
+
+* supplies, one for the blocks under test in each setup and one for drivers
+VDDA vdda 0 {vdd}
+VDDB vddb 0 {vdd}
+VDRV vdrv 0 {vdd}
+
+* static controls, each a DC level through a kit inverter
+VSUP sup 0 0
+VSDN sdn 0 {vdd}
+VSOFS sofs 0 {vdd}
+VSCAL scal 0 {vdd}
+VSSEL1 ssel1 0 {vdd}
+VSSEL0 ssel0 0 {vdd}
+VSLOW slow 0 {vdd}
+XDUPB sup 0 0 vdrv vdrv upb sky130_fd_sc_hd__inv_1
+XDUP upb 0 0 vdrv vdrv up sky130_fd_sc_hd__inv_1
+XDDNB sdn 0 0 vdrv vdrv dn sky130_fd_sc_hd__inv_1
+XDDN dn 0 0 vdrv vdrv dnb sky130_fd_sc_hd__inv_1
+XDOFS sofs 0 0 vdrv vdrv ofs sky130_fd_sc_hd__inv_1
+XDCAL scal 0 0 vdrv vdrv calen sky130_fd_sc_hd__inv_1
+XDSEL1 ssel1 0 0 vdrv vdrv sel1 sky130_fd_sc_hd__inv_1
+XDSEL0 ssel0 0 0 vdrv vdrv sel0 sky130_fd_sc_hd__inv_1
+XDLOW slow 0 0 vdrv vdrv lo sky130_fd_sc_hd__inv_1
+XDHIGH lo 0 0 vdrv vdrv hi sky130_fd_sc_hd__inv_1
+
+* setup A, pump and bias under static control, code 20
+XBIASA hi calen sel1 sel0 irefa vcal vbna vdda 0 bias_gen
+VIREFA irefa irefpa 0
+XPUMPA up upb dn dnb lo hi lo hi lo lo ofs lo lo vcal outa c1topa irefpa vdda 0 charge_pump
+VOUTA outa 0 1.15
+VC1TOPA c1topa 0 1.15
+ILOAD vcal 0 0
+
+* setup B, detector driving a pump at the locked phase, DIV 5 ns behind REF
+VREFS refs 0 PULSE({vdd} 0 10n 50p 50p 10n 20n)
+VDIVS divs 0 PULSE({vdd} 0 15n 50p 50p 10n 20n)
+XDREF refs 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_1
+XDDIV divs 0 0 vdrv vdrv div sky130_fd_sc_hd__inv_1
+XPFDB ref div upx upbx dnx dnbx vddb 0 pfd
+XBIASB hi lo lo lo irefb vcalb vbnb vddb 0 bias_gen
+XPUMPB upx upbx dnx dnbx lo hi lo hi lo lo hi lo lo vcalb outb c1topb irefb vddb 0 charge_pump
+VOUTB outb 0 1.15
+VC1TOPB c1topb 0 1.15
+
+.control
+set num_threads=1
+
+* reference current and window
+op
+let vddv = v(vdda)
+set vddv = "$&vddv"
+let irefua = 1e6*i(virefa)
+set iref = "$&irefua"
+let vtop = vddv - 0.25
+set vtop = "$&vtop"
+echo "iref_ua = $iref"
+
+* source current over the control window
+alter vsup dc = $vddv
+dc vouta 0.75 $vtop 0.01
+let iup = -1e6*i(vouta)
+let upmin = vecmin(iup)
+let upmax = vecmax(iup)
+let uperr = 100*vecmax(abs(iup/$iref - 1))
+echo "up_min_ua = $&upmin"
+echo "up_max_ua = $&upmax"
+echo "up_error_pct = $&uperr"
+
+* sink current over the control window
+alter vsup dc = 0
+alter vsdn dc = 0
+dc vouta 0.75 $vtop 0.01
+let idn = 1e6*i(vouta)
+let dnmin = vecmin(idn)
+let dnmax = vecmax(idn)
+let dnerr = 100*vecmax(abs(idn/$iref - 1))
+echo "dn_min_ua = $&dnmin"
+echo "dn_max_ua = $&dnmax"
+echo "dn_error_pct = $&dnerr"
+
+* offset sink over the control window, a quarter of IREF at code 20
+alter vsdn dc = $vddv
+alter vsofs dc = 0
+dc vouta 0.75 $vtop 0.01
+let iofs = 1e6*i(vouta)
+let ofsmid = iofs[40]
+let ofserr = 100*vecmax(abs(4*iofs/$iref - 1))
+echo "offset_ua = $&ofsmid"
+echo "offset_error_pct = $&ofserr"
+alter vsofs dc = $vddv
+
+* calibration taps and source resistance
+alter vscal dc = 0
+alter vssel1 dc = $vddv
+alter vssel0 dc = $vddv
+op
+let vlow = v(vcal)
+alter iload dc = 100u
+op
+let rlow = (vlow - v(vcal))/100u
+alter iload dc = 0
+alter vssel0 dc = 0
+op
+let vmid = v(vcal)
+alter iload dc = 100u
+op
+let rmid = (vmid - v(vcal))/100u
+alter iload dc = 0
+alter vssel1 dc = 0
+alter vssel0 dc = $vddv
+op
+let vhigh = v(vcal)
+alter iload dc = 100u
+op
+let rhigh = (vhigh - v(vcal))/100u
+alter iload dc = 0
+let rmax = max(max(rlow, rmid), rhigh)
+echo "vcal_low_v = $&vlow"
+echo "vcal_mid_v = $&vmid"
+echo "vcal_high_v = $&vhigh"
+echo "vcal_rs_ohm = $&rmax"
+alter vscal dc = $vddv
+
+* detector overlap and supply current at the locked phase
+let half = vddv/2
+set half = "$&half"
+tran 5p 120n
+meas tran over1 trig v(dnx) val=$half rise=2 targ v(dnx) val=$half fall=2 > /dev/null
+meas tran over2 trig v(dnx) val=$half rise=3 targ v(dnx) val=$half fall=3 > /dev/null
+meas tran over3 trig v(dnx) val=$half rise=4 targ v(dnx) val=$half fall=4 > /dev/null
+meas tran iddb avg i(vddb) from=40n to=120n > /dev/null
+let overps = 1e12*min(min(over1, over2), over3)
+let powermw = -1e3*iddb*vddv
+echo "reset_pulse_ps = $&overps"
+echo "power_mw = $&powermw"
+.endc
+
+.end

@@ -1,0 +1,40 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+spice_sym_def="* band_bank is defined in circuits/band_bank.spice"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 60 -20 60 160 {}
+L 4 -60 160 60 160 {}
+L 4 -60 -20 -60 160 {}
+L 4 -80 0 -60 0 {}
+L 4 -80 20 -60 20 {}
+L 4 -80 40 -60 40 {}
+L 4 -80 60 -60 60 {}
+L 4 -80 80 -60 80 {}
+L 4 -80 100 -60 100 {}
+L 4 -80 120 -60 120 {}
+L 4 40 160 40 180 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=P1 dir=inout}
+B 5 -82.5 17.5 -77.5 22.5 {name=P2 dir=inout}
+B 5 -82.5 37.5 -77.5 42.5 {name=P3 dir=inout}
+B 5 -82.5 57.5 -77.5 62.5 {name=BAND3 dir=in}
+B 5 -82.5 77.5 -77.5 82.5 {name=BAND2 dir=in}
+B 5 -82.5 97.5 -77.5 102.5 {name=BAND1 dir=in}
+B 5 -82.5 117.5 -77.5 122.5 {name=BAND0 dir=in}
+B 5 37.5 177.5 42.5 182.5 {name=VSS dir=inout}
+T {P1} -55 -6 0 0 0.2 0.2 {}
+T {P2} -55 14 0 0 0.2 0.2 {}
+T {P3} -55 34 0 0 0.2 0.2 {}
+T {BAND3} -55 54 0 0 0.2 0.2 {}
+T {BAND2} -55 74 0 0 0.2 0.2 {}
+T {BAND1} -55 94 0 0 0.2 0.2 {}
+T {BAND0} -55 114 0 0 0.2 0.2 {}
+T {VSS} 40 144 0 0 0.2 0.2 {hcenter=true}
+T {@symname} -60 -42 0 0 0.3 0.3 {}
+T {@name} -60 166 0 0 0.2 0.2 {}

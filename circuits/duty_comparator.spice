@@ -1,0 +1,36 @@
+* Duty comparator, StrongARM latch with a NAND hold latch
+
+.subckt duty_comparator AVG AVGN CMP_CLK DUTY_HI VDD VSS
+
+* input pair and clocked tail
+XMTAIL tail CMP_CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIN_P drain_p AVG tail VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ long and wide for offset, 6 um2
+XMIN_N drain_n AVGN tail VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* cross-coupled latch
+XMLN_P latch_p latch_n drain_p VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLN_N latch_n latch_p drain_n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLP_P latch_p latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLP_N latch_n latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reset while CMP_CLK is low
+XMRST1 latch_p CMP_CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRST2 latch_n CMP_CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRST3 drain_p CMP_CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ clears the inner nodes against memory
+XMRST4 drain_n CMP_CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* isolate the latch from the hold state
+Xset latch_p VSS VSS VDD VDD set sky130_fd_sc_hd__inv_1  $ a NAND load here depends on the held state and gave 3 mV of hysteresis
+Xreset latch_n VSS VSS VDD VDD reset sky130_fd_sc_hd__inv_1
+
+* hold latch, set when AVG is the higher
+Xhold_set set held VSS VSS VDD VDD held_n sky130_fd_sc_hd__nor2_1
+Xhold_reset reset held_n VSS VSS VDD VDD held sky130_fd_sc_hd__nor2_1
+Xout held_n VSS VSS VDD VDD DUTY_HI sky130_fd_sc_hd__inv_1
+Xout_dummy held VSS VSS VDD VDD unused sky130_fd_sc_hd__inv_1
+
+* wire estimates
+Cwire_latch_p latch_p VSS 1f
+Cwire_latch_n latch_n VSS 1f
+
+.ends duty_comparator

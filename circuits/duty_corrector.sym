@@ -1,0 +1,61 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+spice_sym_def="* duty_corrector is defined in circuits/duty_corrector.spice"
+}
+V {}
+S {}
+E {}
+L 4 -80 -40 80 -40 {}
+L 4 80 -40 80 240 {}
+L 4 -80 240 80 240 {}
+L 4 -80 -40 -80 240 {}
+L 4 -100 0 -80 0 {}
+L 4 -100 20 -80 20 {}
+L 4 -100 40 -80 40 {}
+L 4 -100 60 -80 60 {}
+L 4 -100 80 -80 80 {}
+L 4 -100 100 -80 100 {}
+L 4 -100 120 -80 120 {}
+L 4 -100 140 -80 140 {}
+L 4 -100 160 -80 160 {}
+L 4 -100 180 -80 180 {}
+L 4 -100 200 -80 200 {}
+L 4 80 0 100 0 {}
+L 4 80 20 100 20 {}
+L 4 60 -60 60 -40 {}
+L 4 60 240 60 260 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=CKB dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=CKBN dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=TRIM6 dir=in}
+B 5 -102.5 57.5 -97.5 62.5 {name=TRIM5 dir=in}
+B 5 -102.5 77.5 -97.5 82.5 {name=TRIM4 dir=in}
+B 5 -102.5 97.5 -97.5 102.5 {name=TRIM3 dir=in}
+B 5 -102.5 117.5 -97.5 122.5 {name=TRIM2 dir=in}
+B 5 -102.5 137.5 -97.5 142.5 {name=TRIM1 dir=in}
+B 5 -102.5 157.5 -97.5 162.5 {name=TRIM0 dir=in}
+B 5 -102.5 177.5 -97.5 182.5 {name=CMP_CLK dir=in}
+B 5 -102.5 197.5 -97.5 202.5 {name=EN dir=in}
+B 5 97.5 -2.5 102.5 2.5 {name=CLK_OUT dir=out}
+B 5 97.5 17.5 102.5 22.5 {name=DUTY_HI dir=out}
+B 5 57.5 -62.5 62.5 -57.5 {name=VDD dir=inout}
+B 5 57.5 257.5 62.5 262.5 {name=VSS dir=inout}
+T {CKB} -75 -6 0 0 0.2 0.2 {}
+T {CKBN} -75 14 0 0 0.2 0.2 {}
+T {TRIM6} -75 34 0 0 0.2 0.2 {}
+T {TRIM5} -75 54 0 0 0.2 0.2 {}
+T {TRIM4} -75 74 0 0 0.2 0.2 {}
+T {TRIM3} -75 94 0 0 0.2 0.2 {}
+T {TRIM2} -75 114 0 0 0.2 0.2 {}
+T {TRIM1} -75 134 0 0 0.2 0.2 {}
+T {TRIM0} -75 154 0 0 0.2 0.2 {}
+T {CMP_CLK} -75 174 0 0 0.2 0.2 {}
+T {EN} -75 194 0 0 0.2 0.2 {}
+T {CLK_OUT} 75 -6 0 1 0.2 0.2 {}
+T {DUTY_HI} 75 14 0 1 0.2 0.2 {}
+T {VDD} 60 -36 0 0 0.2 0.2 {hcenter=true}
+T {VSS} 60 224 0 0 0.2 0.2 {hcenter=true}
+T {@symname} -80 -62 0 0 0.3 0.3 {}
+T {@name} -80 246 0 0 0.2 0.2 {}

@@ -1,0 +1,97 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure.spur import fm_spur_dbc, harmonic_amplitude
+from measure.waveform import WaveformError
+
+FREF = 50e6
+PERIOD = 1 / FREF
+KVCO = 2.5e9
+
+
+def uneven_grid(periods, steps_per_period=200, seed=7):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.2, 1.8, int(periods * steps_per_period)) * PERIOD / steps_per_period
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def ripple(t, first=6e-3, second=3e-3, phase=0.7):
+    return (1.0 + first * np.cos(2 * np.pi * FREF * t + phase)
+            + second * np.cos(4 * np.pi * FREF * t))
+
+
+def test_amplitude_and_spur():
+    t = uneven_grid(20.4)
+    spur = fm_spur_dbc(t, ripple(t), FREF, KVCO)
+    assert spur.periods == 20
+    assert spur.amplitude == pytest.approx(6e-3, rel=1e-3)
+    # 20 log10(2.5e9 * 6e-3 / 1e8)
+    assert spur.dbc == pytest.approx(-16.478, abs=0.01)
+
+
+def test_harmonic_is_not_taken_for_the_fundamental():
+    t = uneven_grid(12)
+    spur = fm_spur_dbc(t, ripple(t, first=0.0), FREF, KVCO)
+    assert spur.amplitude < 1e-6
+
+
+@pytest.mark.parametrize("first, expected", [(1e-3, -32.04), (4e-3, -20.00)])
+def test_spur_follows_amplitude(first, expected):
+    t = uneven_grid(10)
+    assert fm_spur_dbc(t, ripple(t, first=first), FREF, KVCO).dbc == pytest.approx(expected, abs=0.01)
+
+
+def test_spur_follows_gain():
+    t = uneven_grid(10)
+    low = fm_spur_dbc(t, ripple(t), FREF, KVCO / 2).dbc
+    high = fm_spur_dbc(t, ripple(t), FREF, KVCO).dbc
+    assert high - low == pytest.approx(20 * math.log10(2), abs=1e-9)
+
+
+def test_triangle_is_exact():
+    # a triangle sampled at its corners is piecewise linear, with fundamental 8 A / pi^2
+    rng = np.random.default_rng(3)
+    corners = np.arange(0, 8.5, 0.5) * PERIOD
+    extra = rng.uniform(0, 8 * PERIOD, 300)
+    t = np.unique(np.concatenate((corners, extra)))
+    phase = (t / PERIOD) % 1
+    v = 1.2 + 2e-3 * (4 * np.abs(phase - 0.5) - 1)
+    assert harmonic_amplitude(t, v, FREF, 0.0, 8 * PERIOD) == pytest.approx(
+        8 * 2e-3 / np.pi**2, rel=1e-9)
+
+
+def test_window_ends_at_end():
+    # the first 5 periods ring at 20 mV and must stay out of the figure
+    t = uneven_grid(15)
+    v = ripple(t, first=np.where(t < 5 * PERIOD, 20e-3, 6e-3))
+    spur = fm_spur_dbc(t, v, FREF, KVCO, start=5 * PERIOD)
+    assert spur.periods == math.floor(t[-1] / PERIOD) - 5
+    assert spur.amplitude == pytest.approx(6e-3, rel=2e-3)
+    assert fm_spur_dbc(t, v, FREF, KVCO).amplitude > 7e-3
+
+
+def test_dc_does_not_leak():
+    t = uneven_grid(7.3, steps_per_period=30)
+    assert fm_spur_dbc(t, np.full(t.shape, 1.3), FREF, KVCO).amplitude < 1e-12
+
+
+def test_flat_trace_has_no_spur():
+    t = uneven_grid(3)
+    assert fm_spur_dbc(t, np.zeros(t.shape), FREF, KVCO).dbc == -math.inf
+
+
+@pytest.mark.parametrize("start, end", [(None, 0.9 * PERIOD), (-1e-9, None), (3 * PERIOD, 2 * PERIOD)])
+def test_bad_window(start, end):
+    t = uneven_grid(4)
+    with pytest.raises(WaveformError):
+        fm_spur_dbc(t, ripple(t), FREF, KVCO, start=start, end=end)
+
+
+def test_bad_parameters():
+    t = uneven_grid(4)
+    with pytest.raises(ValueError):
+        fm_spur_dbc(t, ripple(t), -FREF, KVCO)
+    with pytest.raises(ValueError):
+        fm_spur_dbc(t, ripple(t), FREF, 0.0)
