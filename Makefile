@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := $(wildcard logic/*.sv)
 
-.PHONY: all deps netlist logic loop osc divider modulator test pytest signoff plots clean
+.PHONY: all deps netlist logic loop osc divider modulator duty-sweep test pytest signoff plots clean
 
 all: netlist logic
 
@@ -32,6 +32,10 @@ loop: deps all
 
 osc divider modulator: deps all
 	signoff sim signoff/fraction_tick.toml $@ --corner $(or $(CORNER),tt)
+
+# open-loop trim sweep of the corrector, outside CI
+duty-sweep: deps all
+	signoff sim signoff/fraction_tick.toml duty_sweep --corner $(or $(CORNER),tt)
 
 plots: deps
 	$(PYTHON) scripts/plot_tuning.py doc/plots/tuning_tt.png

@@ -2,7 +2,6 @@
 """Divider sequence bench: every DIV period against the commanded N."""
 
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -15,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.edges import crossings  # noqa: E402
 from measure.waveform import WaveformError, load_waveform  # noqa: E402
+from benches.kit import KitError, standard_cells  # noqa: E402
 
 WARMUP = [16, 16]
 SEQUENCE = [16, 15, 16, 15, 15, 16, 15, 15, 15, 16, 14, 18] + [21, 22] * 2 + [14, 17] * 2
@@ -113,23 +113,6 @@ def bits_at(times, t, traces, vdd):
     return values
 
 
-def kit_cells(texts, defined_text):
-    """Kit standard-cell subcircuits used in texts and not defined in defined_text."""
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    wanted = set()
-    for text in texts:
-        wanted |= set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", text))
-    wanted -= set(re.findall(r"(?im)^\.subckt\s+(\S+)", defined_text))
-    found = {}
-    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n", library.read_text()):
-        if match.group(1) in wanted:
-            found[match.group(1)] = match.group(0)
-    missing = wanted - set(found)
-    if missing:
-        raise BenchError(f"kit cells not found: {sorted(missing)}")
-    return "".join(found[name] for name in sorted(found))
-
-
 def write_run(folder, ghz, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     ratios = WARMUP + SEQUENCE
@@ -147,7 +130,7 @@ def write_run(folder, ghz, vdd):
     (folder / "divider.sp").write_text(deck)
     mmd = (ROOT / "circuits" / "mmd.spice").read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    (folder / "kit_cells.spice").write_text(kit_cells([deck, mmd], netlist))
+    (folder / "kit_cells.spice").write_text(standard_cells([deck, mmd], netlist))
 
 
 def run_one(folder):
@@ -169,7 +152,7 @@ def judge(path, vdd):
     commanded = bits_at(checked_rises[:len(SEQUENCE)], t, bits, vdd)
     errors, checked = check_periods(ckv_rises, checked_rises, commanded, SEQUENCE)
     highs = []
-    for start in checked_rises[:-1]:
+    for start in checked_rises[:len(SEQUENCE)]:
         later = div_falls[div_falls > start]
         if later.size:
             highs.append(later[0] - start)
@@ -206,6 +189,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, WaveformError, subprocess.CalledProcessError, KeyError) as error:
+    except (BenchError, KitError, WaveformError, subprocess.CalledProcessError, KeyError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -39,7 +39,7 @@ def run_deck(name, text, keys):
     for key, number in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M):
         values[key.lower()] = float(number)
     missing = [key for key in keys if key not in values]
-    # ngspice keeps a failed measure's old value, so a missing key is a failed run
+    # a failed measure prints no value, so any missing key fails the run
     if result.returncode != 0 or missing:
         raise SimulationError(f"{name}: missing {missing} (exit {result.returncode}), see {folder}/run.log")
     return values
@@ -126,7 +126,9 @@ def sweep_deck(period, source_duty, code):
     control += edge_measures("ckb", "input", CYCLES_SETTLE)
     control += edge_measures("clk_out", "output", CYCLES_SETTLE)
     control += edge_measures("xcorrector.clk_out_n", "complement", CYCLES_SETTLE)
-    control += [f"meas tran supply_corrector avg i(Vdd_corrector) from={CYCLES_SETTLE * period} to={(CYCLES_SETTLE + CYCLES_MEASURED) * period}",
+    control += [f"meas tran output_level avg v(clk_out) from={CYCLES_SETTLE * period} to={(CYCLES_SETTLE + CYCLES_MEASURED) * period}",
+                f"meas tran complement_level avg v(xcorrector.clk_out_n) from={CYCLES_SETTLE * period} to={(CYCLES_SETTLE + CYCLES_MEASURED) * period}",
+                f"meas tran supply_corrector avg i(Vdd_corrector) from={CYCLES_SETTLE * period} to={(CYCLES_SETTLE + CYCLES_MEASURED) * period}",
                 f"meas tran supply_buffer avg i(Vdd_buffer) from={CYCLES_SETTLE * period} to={(CYCLES_SETTLE + CYCLES_MEASURED) * period}",
                 ".endc", ".end", ""]
     return "\n".join([deck_head("duty sweep run"), clock_source(period, source_duty),
@@ -134,7 +136,19 @@ def sweep_deck(period, source_duty, code):
 
 
 def sweep_keys():
-    return edge_keys("input") + edge_keys("output") + edge_keys("complement") + ["supply_corrector", "supply_buffer"]
+    return edge_keys("input") + ["output_level", "complement_level", "supply_corrector", "supply_buffer"]
+
+
+def duty_or_stuck(values, label):
+    # At an extreme code the trim can swallow the pulse, and the output then sits at a rail.
+    if all(key in values for key in edge_keys(label)):
+        return duty_from(values, label)[0], False
+    level = values[f"{label}_level"] / VDD
+    if level < 0.1:
+        return 0.0, True
+    if level > 0.9:
+        return 100.0, True
+    raise SimulationError(f"{label} has no clean edges and sits at {level:.2f} of the supply")
 
 
 def calibrate_source(name, period, target):
@@ -149,21 +163,55 @@ def calibrate_source(name, period, target):
     return source_duty, measured
 
 
+def wrapped(delay, period):
+    return (delay + period / 2) % period - period / 2
+
+
 def sweep_point(name, period, source_duty, code):
     values = run_deck(name, sweep_deck(period, source_duty, code), sweep_keys())
-    output, _ = duty_from(values, "output")
-    complement, _ = duty_from(values, "complement")
-    return {"output": output, "complement": complement,
-            "skew_rise": (values["output_rise0"] - values["complement_fall0"]) * 1e12,
+    output, output_lost = duty_or_stuck(values, "output")
+    complement, complement_lost = duty_or_stuck(values, "complement")
+    lost = output_lost or complement_lost
+    if lost:
+        skew_rise = skew_fall = math.nan
+    else:
+        skew_rise = wrapped(values["output_rise0"] - values["complement_fall0"], period) * 1e12
+        skew_fall = wrapped(values["output_fall0"] - values["complement_rise0"], period) * 1e12
+    return {"output": output, "complement": complement, "lost": lost,
+            "skew_rise": skew_rise, "skew_fall": skew_fall,
             "corrector_mw": -values["supply_corrector"] * VDD * 1e3,
             "buffer_mw": -values["supply_buffer"] * VDD * 1e3}
+
+
+def find_crossing(case, source_duty, points):
+    # Walk from the interpolated code to the pair of codes that brackets 50%, at most six runs.
+    label, frequency, duty = case
+    below = [(c, d) for c, d in points if d <= 50]
+    above = [(c, d) for c, d in points if d >= 50]
+    if not below or not above:
+        return None, None
+    (c0, d0), (c1, d1) = max(below), min(above)
+    slope = (d1 - d0) / (c1 - c0)
+    code = min(126, max(0, int(math.floor(c0 + (50 - d0) / slope))))
+    results = {}
+    for attempt in range(6):
+        for candidate in (code, code + 1):
+            if candidate not in results:
+                results[candidate] = sweep_point(f"{label}_in{duty:.0f}_code{candidate}", 1 / frequency,
+                                                 source_duty, candidate)
+        low, high = results[code]["output"], results[code + 1]["output"]
+        if low <= 50 <= high or high <= 50 <= low:
+            return code, (results[code], results[code + 1])
+        step = 1 if max(low, high) < 50 else -1
+        code = min(126, max(0, code + step * max(1, int(round(abs(50 - low) / slope)))))
+    return code, (results[code], results[code + 1])
 
 
 def decision_deck(period, source_duty, code):
     # Preset the sensor nodes to mid-rail to skip the start-up charge of the filters.
     stop = 200e-9
     lines = [deck_head("duty comparator decision run"), clock_source(period, source_duty), corrector(code),
-             ".ic v(xcorrector.average)={0} v(xcorrector.average_n)={0} v(xcorrector.xsensor.true_mid)={0} v(xcorrector.xsensor.comp_mid)={0}".format(VDD / 2),
+             ".ic v(xcorrector.average)={0} v(xcorrector.average_n)={0} v(xcorrector.xsensor.true_mid)={0} v(xcorrector.xsensor.complement_mid)={0}".format(VDD / 2),
              ".control", "set num_threads=1", f"tran {period / 50} {stop}"]
     lines += edge_measures("clk_out", "output", int(150e-9 / period))
     lines += [f"meas tran decision find v(duty_hi) at={stop - 5e-9}",
@@ -216,24 +264,15 @@ def main():
         sweep = {key: future.result() for key, future in jobs.items()}
 
         # step near the correcting code
-        step_jobs = {}
-        crossing = {}
+        search_jobs = {}
         for case in cases:
-            label, frequency, duty = case
-            points = [(code, sweep[(case, code)]["output"]) for code in SWEEP_CODES]
-            below = [(c, d) for c, d in points if d <= 50]
-            above = [(c, d) for c, d in points if d >= 50]
-            if not below or not above:
-                crossing[case] = None
-                continue
-            (c0, d0), (c1, d1) = max(below), min(above)
-            estimate = c0 + (50 - d0) * (c1 - c0) / (d1 - d0) if d1 != d0 else c0
-            code = min(126, max(0, int(math.floor(estimate))))
-            crossing[case] = code
-            for offset in (0, 1):
-                name = f"{label}_in{duty:.0f}_code{code + offset}"
-                step_jobs[(case, offset)] = pool.submit(sweep_point, name, 1 / frequency, sources[case][0], code + offset)
-        steps = {key: future.result() for key, future in step_jobs.items()}
+            search_jobs[case] = pool.submit(find_crossing, case, sources[case][0],
+                                            [(code, sweep[(case, code)]["output"]) for code in SWEEP_CODES])
+        crossing, steps = {}, {}
+        for case, future in search_jobs.items():
+            crossing[case], found = future.result()
+            if found:
+                steps[(case, 0)], steps[(case, 1)] = found
 
         # comparator decisions at 49% and 51%
         decision_jobs = {}
@@ -272,7 +311,9 @@ def main():
             figures.append((f"{tag}_step_ps", step_ps))
             figures.append((f"{tag}_best_error_pct", abs(best["output"] - 50)))
             figures.append((f"{tag}_complement_error_pct", best["output"] + best["complement"] - 100))
-            figures.append((f"{tag}_skew_ps", best["skew_rise"]))
+            figures.append((f"{tag}_skew_rise_ps", best["skew_rise"]))
+            figures.append((f"{tag}_skew_fall_ps", best["skew_fall"]))
+    figures.append(("clock_lost_points", sum(1 for point in sweep.values() if point["lost"])))
     point = sweep[(("600mhz", 600e6, 42.0), 64)]
     figures.append(("corrector_power_mw", point["corrector_mw"]))
     figures.append(("buffer_power_mw", point["buffer_mw"]))

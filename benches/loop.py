@@ -15,10 +15,11 @@ sys.path.insert(0, str(ROOT))
 
 from measure.edges import crossings  # noqa: E402
 from measure.lock import lock_report  # noqa: E402
-from measure.phase import phase_errors, step_response  # noqa: E402
+from measure.phase import indexed_phase_errors, phase_errors, step_response  # noqa: E402
 from measure.power import average_power  # noqa: E402
 from measure.waveform import WaveformError, load_waveform  # noqa: E402
 from model.modulator_reference import simulate  # noqa: E402
+from benches.kit import KitError, standard_cells  # noqa: E402
 
 FREF = 50e6
 TREF = 1 / FREF
@@ -43,7 +44,7 @@ LAG_OFFSET = 1.0e-9
 
 # Preset codes and voltages, as calibration leaves them at N = 20 (1.0 GHz)
 PRESETS = {
-    "tt": {"band": 4, "code": 20, "vctrl": 1.445},
+    "tt": {"band": 4, "code": 20, "vctrl": 1.50},
     "slow": {"band": 3, "code": 20, "vctrl": 1.36},
     "fast": {"band": 8, "code": 20, "vctrl": 1.53},
 }
@@ -235,9 +236,20 @@ def deck(corner, vdd, header, netlist, workdir, name, stop_time, ref_delay, pres
         ".end",
         "",
     ]
-    path = workdir / f"{name}.cir"
-    path.write_text("\n".join(lines))
+    levels = [line.split(None, 1)[1] for line in includes]
+    return write_deck(workdir / f"{name}.cir", lines, netlist, levels)
+def write_deck(path, lines, netlist, levels=()):
+    """Write a deck with the kit cells that it and its levels use beyond the netlist's."""
+    text = "\n".join(lines)
+    used = [text] + [Path(level).read_text() for level in levels]
+    extra = standard_cells(used, Path(netlist).read_text())
+    cells = path.with_name(path.stem + "_kit_cells.spice")
+    cells.write_text(extra)
+    text = text.replace(f".include {netlist}", f".include {netlist}\n.include {cells}", 1)
+    path.write_text(text)
     return path
+
+
 def run_ngspice(path, log):
     """Run one deck; return the child CPU seconds it took."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -314,9 +326,8 @@ def characterise_oscillator(corner, vdd, header, netlist, workdir, preset):
             ".end",
             "",
         ]
-        path = workdir / f"oscillator_{index}.cir"
-        path.write_text("\n".join(lines))
-        paths.append(path)
+        levels = [ROOT / "circuits/vco.spice", ROOT / "circuits/mmd.spice"]
+        paths.append(write_deck(workdir / f"oscillator_{index}.cir", lines, netlist, levels))
     run_parallel(paths)
 
     frequencies = []
@@ -330,6 +341,16 @@ def characterise_oscillator(corner, vdd, header, netlist, workdir, preset):
         print(f"oscillator point {point:.3f} V: {frequencies[-1][1] / 1e9:.4f} GHz")
     volts, hertz = np.array(frequencies).T
     return np.polynomial.polynomial.polyfit(volts, hertz / 1e9, 2)
+
+
+def locking_voltage(fit, guess):
+    """VCTRL at which the fitted oscillator runs at N times fref."""
+    target = N_INTEGER * FREF / 1e9
+    roots = np.polynomial.polynomial.polyroots(np.array(fit) - [target, 0, 0])
+    real = [r.real for r in roots if abs(r.imag) < 1e-9 and abs(r.real - guess) < 0.2]
+    if not real:
+        raise BenchError(f"the preset band does not reach {target:.3f} GHz near {guess:.3f} V")
+    return float(min(real, key=lambda r: abs(r - guess)))
 
 
 def run_parallel(paths):
@@ -353,7 +374,7 @@ def analyse_settling(workdir, name, vdd, close_time, behavioural, prefix):
 
     # Phase step
     step_ref = ref_edges[(ref_edges > close_time) & (ref_edges < FRAC_TIME)]
-    errors = phase_errors(step_ref, div_edges)
+    errors = indexed_phase_errors(step_ref, div_edges)
     response = step_response(errors, step_ref, close_time, SETTLE_BAND)
     print(f"{prefix}step_initial_error_ns = {errors[0] * 1e9:.3f}")
     print(f"{prefix}step_final_error_ns = {response.final * 1e9:.3f}")
@@ -379,7 +400,7 @@ def analyse_settling(workdir, name, vdd, close_time, behavioural, prefix):
     print(f"{prefix}locked = {report.locked}")
 
     fraction_start = FRAC_TIME + 0.5e-6
-    widths = up_only_widths(t, up, dn, vdd, fraction_start, END_TIME)
+    widths = up_only_widths(t, up, dn, vdd, fraction_start, t[-1])
     in_window = t > window_start
     return {
         "locked": report.locked,
@@ -387,7 +408,7 @@ def analyse_settling(workdir, name, vdd, close_time, behavioural, prefix):
         "vctrl": float(np.mean(vctrl[in_window])),
         "c1top": float(np.mean(c1top[in_window])),
         "up_only_min": float(widths.min()),
-        "power": average_power(t, supply, vdd, fraction_start, END_TIME, convention="source"),
+        "power": average_power(t, supply, vdd, fraction_start, t[-1], convention="source"),
     }
 
 
@@ -426,8 +447,8 @@ def analyse_short(workdir, name, vdd, close_time, stop_time):
 
     lag = phase_errors(ref_window, div_edges)
     drift = c1top[-1] - np.interp(close_time, t, c1top)
-    widths = up_only_widths(t, up, dn, vdd, close_time + TREF, stop_time)
-    power = average_power(t, supply, vdd, close_time, stop_time, convention="source")
+    widths = up_only_widths(t, up, dn, vdd, close_time + TREF, t[-1])
+    power = average_power(t, supply, vdd, close_time, t[-1], convention="source")
     return {
         "period_errors": errors,
         "periods": checked,
@@ -474,6 +495,8 @@ def main():
 
     # Oscillator characterisation and the behavioural settling run
     fit = characterise_oscillator(corner, vdd, header, netlist, workdir, preset)
+    preset["vctrl"] = locking_voltage(fit, preset["vctrl"])
+    print(f"preset_vctrl_v = {preset['vctrl']:.4f}")
     path = deck(*common, "settling_timing", TIMING_CYCLES * TREF, TREF / 4, preset, 1.0,
                 FRAC_TIME, ["v(div)"], fit)
     run_ngspice(path, path.with_suffix(".log"))
@@ -547,6 +570,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, WaveformError, subprocess.CalledProcessError) as error:
+    except (BenchError, KitError, WaveformError, subprocess.CalledProcessError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

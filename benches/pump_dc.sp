@@ -13,6 +13,8 @@ VSCAL scal 0 {vdd}
 VSSEL1 ssel1 0 {vdd}
 VSSEL0 ssel0 0 {vdd}
 VSLOW slow 0 {vdd}
+VSPRE1 spre1 0 {vdd}
+VSPRE0 spre0 0 {vdd}
 XDUPB sup 0 0 vdrv vdrv upb sky130_fd_sc_hd__inv_1
 XDUP upb 0 0 vdrv vdrv up sky130_fd_sc_hd__inv_1
 XDDNB sdn 0 0 vdrv vdrv dn sky130_fd_sc_hd__inv_1
@@ -21,13 +23,15 @@ XDOFS sofs 0 0 vdrv vdrv ofs sky130_fd_sc_hd__inv_1
 XDCAL scal 0 0 vdrv vdrv calen sky130_fd_sc_hd__inv_1
 XDSEL1 ssel1 0 0 vdrv vdrv sel1 sky130_fd_sc_hd__inv_1
 XDSEL0 ssel0 0 0 vdrv vdrv sel0 sky130_fd_sc_hd__inv_1
+XDPRE1 spre1 0 0 vdrv vdrv pre1 sky130_fd_sc_hd__inv_1
+XDPRE0 spre0 0 0 vdrv vdrv pre0 sky130_fd_sc_hd__inv_1
 XDLOW slow 0 0 vdrv vdrv lo sky130_fd_sc_hd__inv_1
 XDHIGH lo 0 0 vdrv vdrv hi sky130_fd_sc_hd__inv_1
 
 * setup A, pump and bias under static control, code 20
 XBIASA hi calen sel1 sel0 irefa vcal vbna vdda 0 bias_gen
 VIREFA irefa irefpa 0
-XPUMPA up upb dn dnb lo hi lo hi lo lo ofs lo lo vcal outa c1topa irefpa vdda 0 charge_pump
+XPUMPA up upb dn dnb lo hi lo hi lo lo ofs pre1 pre0 vcal outa c1topa irefpa vdda 0 charge_pump
 VOUTA outa 0 1.15
 VC1TOPA c1topa 0 1.15
 ILOAD vcal 0 0
@@ -50,16 +54,19 @@ set num_threads=1
 op
 let vddv = v(vdda)
 set vddv = "$&vddv"
-let irefua = 1e6*i(virefa)
+let irefua = -1e6*i(virefa)
 set iref = "$&irefua"
 let vtop = vddv - 0.25
-set vtop = "$&vtop"
+let vstep = (vtop - 0.75)/16
+let vstop = vtop + vstep/4
+set vstep = "$&vstep"
+set vstop = "$&vstop"
 echo "iref_ua = $iref"
 
 * source current over the control window
 alter vsup dc = $vddv
-dc vouta 0.75 $vtop 0.01
-let iup = -1e6*i(vouta)
+dc vouta 0.75 $vstop $vstep
+let iup = 1e6*i(vouta)
 let upmin = vecmin(iup)
 let upmax = vecmax(iup)
 let uperr = 100*vecmax(abs(iup/$iref - 1))
@@ -70,8 +77,8 @@ echo "up_error_pct = $&uperr"
 * sink current over the control window
 alter vsup dc = 0
 alter vsdn dc = 0
-dc vouta 0.75 $vtop 0.01
-let idn = 1e6*i(vouta)
+dc vouta 0.75 $vstop $vstep
+let idn = -1e6*i(vouta)
 let dnmin = vecmin(idn)
 let dnmax = vecmax(idn)
 let dnerr = 100*vecmax(abs(idn/$iref - 1))
@@ -82,56 +89,88 @@ echo "dn_error_pct = $&dnerr"
 * offset sink over the control window, a quarter of IREF at code 20
 alter vsdn dc = $vddv
 alter vsofs dc = 0
-dc vouta 0.75 $vtop 0.01
-let iofs = 1e6*i(vouta)
-let ofsmid = iofs[40]
+dc vouta 0.75 $vstop $vstep
+let iofs = -1e6*i(vouta)
+let ofsmid = iofs[8]
 let ofserr = 100*vecmax(abs(4*iofs/$iref - 1))
 echo "offset_ua = $&ofsmid"
 echo "offset_error_pct = $&ofserr"
 alter vsofs dc = $vddv
+
+* leakage into OUT and C1TOP with the pump idle and VCAL floating
+op
+let leakout = 1e9*abs(i(vouta))
+let leakc1 = 1e9*abs(i(vc1topa))
+echo "leak_out_na = $&leakout"
+echo "leak_c1top_na = $&leakc1"
 
 * calibration taps and source resistance
 alter vscal dc = 0
 alter vssel1 dc = $vddv
 alter vssel0 dc = $vddv
 op
-let vlow = v(vcal)
+let vtap = v(vcal)
+set vlow = "$&vtap"
 alter iload dc = 100u
 op
-let rlow = (vlow - v(vcal))/100u
+let rtap = ($vlow - v(vcal))/100u
+set rlow = "$&rtap"
 alter iload dc = 0
 alter vssel0 dc = 0
 op
-let vmid = v(vcal)
+let vtap = v(vcal)
+set vmid = "$&vtap"
 alter iload dc = 100u
 op
-let rmid = (vmid - v(vcal))/100u
+let rtap = ($vmid - v(vcal))/100u
+set rmid = "$&rtap"
 alter iload dc = 0
+
+* precharge paths from the middle tap, each node held 50 mV below it
+let vnear = $vmid - 0.05
+set vnear = "$&vnear"
+alter vc1topa dc = $vnear
+alter vspre1 dc = 0
+op
+let rpre1 = 0.05/abs(i(vc1topa))
+set rpre1 = "$&rpre1"
+alter vspre1 dc = $vddv
+alter vc1topa dc = 1.15
+alter vouta dc = $vnear
+alter vspre0 dc = 0
+op
+let rpre0 = 0.05/abs(i(vouta))
+set rpre0 = "$&rpre0"
+alter vspre0 dc = $vddv
+alter vouta dc = 1.15
 alter vssel1 dc = 0
 alter vssel0 dc = $vddv
 op
-let vhigh = v(vcal)
+let vtap = v(vcal)
+set vhigh = "$&vtap"
 alter iload dc = 100u
 op
-let rhigh = (vhigh - v(vcal))/100u
+let rtap = ($vhigh - v(vcal))/100u
+let rmax = max(max($rlow, $rmid), rtap)
 alter iload dc = 0
-let rmax = max(max(rlow, rmid), rhigh)
-echo "vcal_low_v = $&vlow"
-echo "vcal_mid_v = $&vmid"
-echo "vcal_high_v = $&vhigh"
-echo "vcal_rs_ohm = $&rmax"
 alter vscal dc = $vddv
+echo "vcal_low_v = $vlow"
+echo "vcal_mid_v = $vmid"
+echo "vcal_high_v = $vhigh"
+echo "vcal_rs_ohm = $&rmax"
+echo "precharge_c1top_ohm = $rpre1"
+echo "precharge_out_ohm = $rpre0"
 
 * detector overlap and supply current at the locked phase
-let half = vddv/2
+let half = $vddv/2
 set half = "$&half"
-tran 5p 120n
+tran 10p 100n
 meas tran over1 trig v(dnx) val=$half rise=2 targ v(dnx) val=$half fall=2 > /dev/null
 meas tran over2 trig v(dnx) val=$half rise=3 targ v(dnx) val=$half fall=3 > /dev/null
 meas tran over3 trig v(dnx) val=$half rise=4 targ v(dnx) val=$half fall=4 > /dev/null
-meas tran iddb avg i(vddb) from=40n to=120n > /dev/null
+meas tran iddb avg i(vddb) from=40n to=100n > /dev/null
 let overps = 1e12*min(min(over1, over2), over3)
-let powermw = -1e3*iddb*vddv
+let powermw = -1e3*iddb*$vddv
 echo "reset_pulse_ps = $&overps"
 echo "power_mw = $&powermw"
 .endc

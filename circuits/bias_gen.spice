@@ -6,12 +6,12 @@ XINVEN EN VSS VSS VDD VDD ENB sky130_fd_sc_hd__inv_1
 
 * reference voltage, a sixth of VDD
 XPDIVEN DIVTOP ENB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRDIV0 DIVTOP DIV1 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=25
-XRDIV1 DIV1 DIV2 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=25
-XRDIV2 DIV2 DIV3 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=25
-XRDIV3 DIV3 DIV4 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=25
-XRDIV4 DIV4 VREF VSS sky130_fd_pr__res_xhigh_po W=0.69 L=25
-XRDIV5 VREF VSS VSS sky130_fd_pr__res_xhigh_po W=0.69 L=25
+XRDIV0 DIVTOP DIV1 VSS sky130_fd_pr__res_high_po W=0.35 L=78
+XRDIV1 DIV1 DIV2 VSS sky130_fd_pr__res_high_po W=0.35 L=78
+XRDIV2 DIV2 DIV3 VSS sky130_fd_pr__res_high_po W=0.35 L=78
+XRDIV3 DIV3 DIV4 VSS sky130_fd_pr__res_high_po W=0.35 L=78
+XRDIV4 DIV4 VREF VSS sky130_fd_pr__res_high_po W=0.35 L=78
+XRDIV5 VREF VSS VSS sky130_fd_pr__res_high_po W=0.35 L=78
 
 * error amplifier
 XPTAIL TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 $ 5 uA
@@ -22,6 +22,8 @@ XNLOADO VG AMPD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 
 XCCOMP VG VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * current defined by VREF across the resistor
+* The units are the filter's resistor drawn 0.1 um longer, which brings the
+* current to 20 uA at tt while Icp R1 still tracks.
 XNCORE PB VG VS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ LVT keeps VG low for the amplifier
 XRBIAS0 VS RS1 VSS sky130_fd_pr__res_high_po W=1.41 L=6.9
 XRBIAS1 RS1 RS2 VSS sky130_fd_pr__res_high_po W=1.41 L=6.9

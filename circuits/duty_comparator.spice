@@ -1,23 +1,23 @@
-* Duty comparator, StrongARM latch with a NAND hold latch
+* Duty comparator, StrongARM latch with a held output
 
 .subckt duty_comparator AVG AVGN CMP_CLK DUTY_HI VDD VSS
 
 * input pair and clocked tail
-XMTAIL tail CMP_CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIN_P drain_p AVG tail VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ long and wide for offset, 6 um2
-XMIN_N drain_n AVGN tail VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMTAIL tail CMP_CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail switch, sized for speed
+XMIN_P drain_p AVG tail VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 12 um2 keeps the offset near 4 mV at 3 sigma
+XMIN_N drain_n AVGN tail VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ matches MIN_P
 
 * cross-coupled latch
-XMLN_P latch_p latch_n drain_p VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLN_N latch_n latch_p drain_n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLP_P latch_p latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLP_N latch_n latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLN_P latch_p latch_n drain_p VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long for matching
+XMLN_N latch_n latch_p drain_n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long for matching
+XMLP_P latch_p latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long for matching
+XMLP_N latch_n latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long for matching
 
 * reset while CMP_CLK is low
-XMRST1 latch_p CMP_CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMRST2 latch_n CMP_CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRST1 latch_p CMP_CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ resets well inside half a clock
+XMRST2 latch_n CMP_CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ resets well inside half a clock
 XMRST3 drain_p CMP_CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ clears the inner nodes against memory
-XMRST4 drain_n CMP_CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRST4 drain_n CMP_CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ clears the inner nodes against memory
 
 * isolate the latch from the hold state
 Xset latch_p VSS VSS VDD VDD set sky130_fd_sc_hd__inv_1  $ a NAND load here depends on the held state and gave 3 mV of hysteresis

@@ -34,93 +34,93 @@ Xinv_therm6 therm6 VSS VSS VDD VDD therm6n sky130_fd_sc_hd__inv_1
 Xinv_therm7 therm7 VSS VSS VDD VDD therm7n sky130_fd_sc_hd__inv_1
 
 * trim path, fine stage
-XMPA_trim trim_pa CKB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ input device well below the leg resistance
-XMNA_trim trim_na CKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRUA_trim trim_pa trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=0.05  $ base pull-up, fixed strength
-XRDA_trim trim_na trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=0.05
-XMPA0_trim trim_pu0 fine0 trim_pa VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ switch scales with its leg
-XRUA0_trim trim_pu0 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=21.96  $ binary leg, length sets the weight
-XMNA0_trim trim_pd0 fine0 trim_na VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRDA0_trim trim_pd0 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=21.96
-XMPA1_trim trim_pu1 fine1 trim_pa VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XRUA1_trim trim_pu1 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=10.05
-XMNA1_trim trim_pd1 fine1 trim_na VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRDA1_trim trim_pd1 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=10.05
-XMPA2_trim trim_pu2 fine2 trim_pa VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XRUA2_trim trim_pu2 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=4.1
-XMNA2_trim trim_pd2 fine2 trim_na VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XRDA2_trim trim_pd2 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=4.1
-XMPA3_trim trim_pu3 fine3 trim_pa VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-XRUA3_trim trim_pu3 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=1.25
-XMNA3_trim trim_pd3 fine3 trim_na VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-XRDA3_trim trim_pd3 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=1.25
-XCA_trim trim_a VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ sets the fine stage delay near 60 ps
+XMPA_trim trim_pa CKB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ well below the leg resistance
+XMNA_trim trim_na CKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same, for n mobility
+XRUA_trim trim_pa trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=0.05  $ base pull-up
+XRDA_trim trim_na trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=0.05  $ base pull-down
+XMPA0_trim trim_pu0 fine0 trim_pa VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ scales with its leg
+XRUA0_trim trim_pu0 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=21.96  $ unit leg
+XMNA0_trim trim_pd0 fine0 trim_na VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ scales with its leg
+XRDA0_trim trim_pd0 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=21.96  $ same as the pull-up leg
+XMPA1_trim trim_pu1 fine1 trim_pa VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ scales with its leg
+XRUA1_trim trim_pu1 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=10.05  $ weight 2, 4% stronger to stay binary
+XMNA1_trim trim_pd1 fine1 trim_na VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ scales with its leg
+XRDA1_trim trim_pd1 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=10.05  $ same as the pull-up leg
+XMPA2_trim trim_pu2 fine2 trim_pa VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ scales with its leg
+XRUA2_trim trim_pu2 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=4.1  $ weight 4, 13% stronger to stay binary
+XMNA2_trim trim_pd2 fine2 trim_na VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ scales with its leg
+XRDA2_trim trim_pd2 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=4.1  $ same as the pull-up leg
+XMPA3_trim trim_pu3 fine3 trim_pa VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ scales with its leg
+XRUA3_trim trim_pu3 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=1.25  $ weight 8, 29% stronger to stay binary
+XMNA3_trim trim_pd3 fine3 trim_na VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ scales with its leg
+XRDA3_trim trim_pd3 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=1.25  $ same as the pull-up leg
+XCA_trim trim_a VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ sets the fine step with the leg share
 
 * trim path, coarse stage
-XMPB_trim trim_pb trim_a VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMNB_trim trim_nb trim_a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRUB_trim trim_pb trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=6.26
-XRDB_trim trim_nb trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=6.26
-XMPB1_trim trim_su1 therm1n trim_pb VDD sky130_fd_pr__pfet_01v8 w=0.72 l=0.15 ad=0.2088 as=0.2088 pd=2.02 ps=2.02  $ switch near an eighth of its leg
-XRUB1_trim trim_su1 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=13.58  $ graded so every segment moves the edge alike
-XMNB1_trim trim_sd1 therm1n trim_nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRDB1_trim trim_sd1 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=13.58
-XMPB2_trim trim_su2 therm2n trim_pb VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XRUB2_trim trim_su2 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=5.56
-XMNB2_trim trim_sd2 therm2n trim_nb VSS sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
-XRDB2_trim trim_sd2 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=5.56
-XMPB3_trim trim_su3 therm3n trim_pb VDD sky130_fd_pr__pfet_01v8 w=3.66 l=0.15 ad=1.0614 as=1.0614 pd=7.9 ps=7.9
-XRUB3_trim trim_su3 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=1.89
-XMNB3_trim trim_sd3 therm3n trim_nb VSS sky130_fd_pr__nfet_01v8 w=1.41 l=0.15 ad=0.4089 as=0.4089 pd=3.4 ps=3.4
-XRDB3_trim trim_sd3 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=1.89
-XMPB4_trim trim_su4 therm4n trim_pb VDD sky130_fd_pr__pfet_01v8 w=3.24 l=0.15 ad=0.9396 as=0.9396 pd=7.06 ps=7.06
-XRUB4_trim trim_su4 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=2.26
-XMNB4_trim trim_sd4 therm4n trim_nb VSS sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
-XRDB4_trim trim_sd4 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=2.26
-XMPB5_trim trim_su5 therm5n trim_pb VDD sky130_fd_pr__pfet_01v8 w=1.41 l=0.15 ad=0.4089 as=0.4089 pd=3.4 ps=3.4
-XRUB5_trim trim_su5 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=6.43
-XMNB5_trim trim_sd5 therm5n trim_nb VSS sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XRDB5_trim trim_sd5 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=6.43
-XMPB6_trim trim_su6 therm6n trim_pb VDD sky130_fd_pr__pfet_01v8 w=0.59 l=0.15 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-XRUB6_trim trim_su6 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=16.75
-XMNB6_trim trim_sd6 therm6n trim_nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRDB6_trim trim_sd6 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=16.75
-XMPB7_trim trim_su7 therm7n trim_pb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRUB7_trim trim_su7 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=33.41
-XMNB7_trim trim_sd7 therm7n trim_nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRDB7_trim trim_sd7 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=33.41
+XMPB_trim trim_pb trim_a VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ well below the segment resistance
+XMNB_trim trim_nb trim_a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same, for n mobility
+XRUB_trim trim_pb trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=6.26  $ base pull-up
+XRDB_trim trim_nb trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=6.26  $ base pull-down
+XMPB1_trim trim_su1 therm1n trim_pb VDD sky130_fd_pr__pfet_01v8 w=0.72 l=0.15 ad=0.2088 as=0.2088 pd=2.02 ps=2.02  $ an eighth of its segment
+XRUB1_trim trim_su1 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=13.58  $ graded for equal segment steps
+XMNB1_trim trim_sd1 therm1n trim_nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ an eighth of its segment
+XRDB1_trim trim_sd1 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=13.58  $ same as the pull-up segment
+XMPB2_trim trim_su2 therm2n trim_pb VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ an eighth of its segment
+XRUB2_trim trim_su2 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=5.56  $ graded for equal segment steps
+XMNB2_trim trim_sd2 therm2n trim_nb VSS sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8  $ an eighth of its segment
+XRDB2_trim trim_sd2 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=5.56  $ same as the pull-up segment
+XMPB3_trim trim_su3 therm3n trim_pb VDD sky130_fd_pr__pfet_01v8 w=3.66 l=0.15 ad=1.0614 as=1.0614 pd=7.9 ps=7.9  $ an eighth of its segment
+XRUB3_trim trim_su3 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=1.89  $ graded for equal segment steps
+XMNB3_trim trim_sd3 therm3n trim_nb VSS sky130_fd_pr__nfet_01v8 w=1.41 l=0.15 ad=0.4089 as=0.4089 pd=3.4 ps=3.4  $ an eighth of its segment
+XRDB3_trim trim_sd3 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=1.89  $ same as the pull-up segment
+XMPB4_trim trim_su4 therm4n trim_pb VDD sky130_fd_pr__pfet_01v8 w=3.24 l=0.15 ad=0.9396 as=0.9396 pd=7.06 ps=7.06  $ an eighth of its segment
+XRUB4_trim trim_su4 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=2.26  $ graded for equal segment steps
+XMNB4_trim trim_sd4 therm4n trim_nb VSS sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 ad=0.3596 as=0.3596 pd=3.06 ps=3.06  $ an eighth of its segment
+XRDB4_trim trim_sd4 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=2.26  $ same as the pull-up segment
+XMPB5_trim trim_su5 therm5n trim_pb VDD sky130_fd_pr__pfet_01v8 w=1.41 l=0.15 ad=0.4089 as=0.4089 pd=3.4 ps=3.4  $ an eighth of its segment
+XRUB5_trim trim_su5 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=6.43  $ graded for equal segment steps
+XMNB5_trim trim_sd5 therm5n trim_nb VSS sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66  $ an eighth of its segment
+XRDB5_trim trim_sd5 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=6.43  $ same as the pull-up segment
+XMPB6_trim trim_su6 therm6n trim_pb VDD sky130_fd_pr__pfet_01v8 w=0.59 l=0.15 ad=0.1711 as=0.1711 pd=1.76 ps=1.76  $ an eighth of its segment
+XRUB6_trim trim_su6 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=16.75  $ graded for equal segment steps
+XMNB6_trim trim_sd6 therm6n trim_nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ an eighth of its segment
+XRDB6_trim trim_sd6 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=16.75  $ same as the pull-up segment
+XMPB7_trim trim_su7 therm7n trim_pb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ an eighth of its segment
+XRUB7_trim trim_su7 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=33.41  $ graded for equal segment steps
+XMNB7_trim trim_sd7 therm7n trim_nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ an eighth of its segment
+XRDB7_trim trim_sd7 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=33.41  $ same as the pull-up segment
 
 * split into OUT and OUTN
 XMN_SPLIT split trim_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ small, its input edge is slow
-XMP_SPLIT split trim_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
-XMN_TRUE1 true1 split VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMP_TRUE1 true1 split VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XMN_COMP1 split VDD comp1 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ pass gate matches the true inverter
-XMP_COMP1 split VSS comp1 VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XMN_ALIGN1 true1 comp1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pair pulls the two edges together
-XMP_ALIGN1 true1 comp1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN_ALIGN2 comp1 true1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP_ALIGN2 comp1 true1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN_TRUE2 true2 true1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_TRUE2 true2 true1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN_COMP2 comp2 comp1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_COMP2 comp2 comp1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN_ALIGN3 true2 comp2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP_ALIGN3 true2 comp2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN_ALIGN4 comp2 true2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP_ALIGN4 comp2 true2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP_SPLIT split trim_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18  $ ratio centres the duty at code 64
+XMN_TRUE1 true1 split VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ long, trimmed for complement skew
+XMP_TRUE1 true1 split VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ trimmed for complement skew
+XMN_COMP1 split VDD comp1 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ pass gate delay matches the inverter
+XMP_COMP1 split VSS comp1 VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ carries the rising edge
+XMN_ALIGN1 true1 comp1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pair pulls the edges together
+XMP_ALIGN1 true1 comp1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ weak
+XMN_ALIGN2 comp1 true1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak
+XMP_ALIGN2 comp1 true1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ weak
+XMN_TRUE2 true2 true1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fanout near 3
+XMP_TRUE2 true2 true1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ fanout near 3
+XMN_COMP2 comp2 comp1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches the true side
+XMP_COMP2 comp2 comp1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches the true side
+XMN_ALIGN3 true2 comp2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak
+XMP_ALIGN3 true2 comp2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ weak
+XMN_ALIGN4 comp2 true2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak
+XMP_ALIGN4 comp2 true2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ weak
 XMN_OUT OUT true2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 200 fF at 600 MHz
-XMP_OUT OUT true2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMN_OUTN OUTN comp2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMP_OUTN OUTN comp2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMP_OUT OUT true2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 200 fF at 600 MHz
+XMN_OUTN OUTN comp2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matches OUT
+XMP_OUTN OUTN comp2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ matches OUT
 
 * CKBN sees the same input load as CKB
-XMPA_dummy dummy_a CKBN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMNA_dummy dummy_a CKBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCA_dummy dummy_a VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMPA_dummy dummy_a CKBN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ copy of the CKB input
+XMNA_dummy dummy_a CKBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the CKB input
+XCA_dummy dummy_a VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ stands in for the stage load
 
 * replica of the converter clock input
-XCLOAD OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCLOAD OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF
 
 * wire estimates
 Cwire_trim_a trim_a VSS 2f

@@ -6,7 +6,9 @@
 XFFUP REF VDD RESETB VSS VSS VDD VDD QUP QUPB sky130_fd_sc_hd__dfrbp_1
 XFFDN DIV VDD RESETB VSS VSS VDD VDD QDN QDNB sky130_fd_sc_hd__dfrbp_1
 
-* output drivers, each from the opposite flip-flop output
+* output drivers
+* Each output is an inverter on the opposite flip-flop output, so true and
+* complement pass one gate each and stay within about 50 ps of each other.
 XDRVUP QUPB VSS VSS VDD VDD UP sky130_fd_sc_hd__inv_2
 XDRVUPB QUP VSS VSS VDD VDD UPB sky130_fd_sc_hd__inv_2
 XDRVDN QDNB VSS VSS VDD VDD DN sky130_fd_sc_hd__inv_2

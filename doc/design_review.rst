@@ -83,12 +83,12 @@ The last column names the test or run that covers each case. Where that test bel
      - Above the first cell's limit the divider misses edges, DIV slows, and the detector pumps VCTRL to the rail, where it stays.
      - latches the loop at the rail
      - The output buffer and mmd must divide at the ring's highest frequency (any band, VCTRL at VDD) at the same corner.
-     - See the mmd's measured maximum input frequency in the datasheet; a bench case is pending.
+     - Still open. The oscillator bench puts band 0 at VCTRL = VDD at 2.6 GHz (slow), 3.2 GHz (tt) and 4.3 GHz (fast), above the 1.2 to 3.0 GHz that div2 was run at, and no bench drives the mmd at those frequencies yet (``divider_top_speed`` in the pending list).
    * - S3
      - The band search counts at VCAL near mid-window, but a frequency reached only near the window's end then reads as out of range, or sets the pump code from the wrong gain.
      - false calibration failure
      - VCAL taps near both window ends, failure only when the target lies outside the counts there, and gain taken at the taps nearest the target.
-     - Pending with the logic and the model.
+     - Confirmed on the schematic: the oscillator tunes only above VCTRL of about 1.2 V (slow) to 1.4 V (fast), so VCAL at 1.15 V sits on every band's flat floor. The taps must move into the tuning range; pending with the logic and the model (``calibration_taps``).
    * - S4
      - A 64-cycle gain count with 8 cycles of settling after each VCAL step reads the count difference 15% low, so the pump code is about 42% high at slow.
      - phase margin under 45 degrees at slow

@@ -47,6 +47,24 @@ def phase_errors(ref_edges, div_edges, expected=None):
     return paired - ref
 
 
+def indexed_phase_errors(ref_edges, div_edges):
+    """DIV lag behind REF, pairing the k-th edges after the first pair.
+
+    The first REF edge takes the DIV edge nearest to it, and each later pair keeps
+    that index step. This holds through a frequency error, which defeats window
+    pairing, and shows a cycle slip as a jump of one period.
+    """
+    ref = _edge_array(ref_edges, "REF")
+    div = _edge_array(div_edges, "DIV")
+    if ref.size < 2 or div.size < 1:
+        raise WaveformError("indexed_phase_errors: too few edges")
+    first = int(np.argmin(np.abs(div - ref[0])))
+    if div.size - first < ref.size:
+        raise WaveformError(f"indexed_phase_errors: DIV stops {ref.size - (div.size - first)} "
+                            "edges before REF")
+    return div[first:first + ref.size] - ref
+
+
 def step_response(errors, times, step_time, band, final=None, tail=10):
     """Peak deviation from the final error after a step, and settling time.
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.phase import phase_errors, step_response
+from measure.phase import indexed_phase_errors, phase_errors, step_response
 from measure.waveform import WaveformError
 
 PERIOD = 20e-9
@@ -129,3 +129,28 @@ def test_too_few_samples_after_step():
     times = np.arange(30) * PERIOD
     with pytest.raises(WaveformError):
         step_response(np.zeros(30), times, times[-5], band=1e-9)
+
+
+# Index pairing through a frequency error
+
+def test_indexed_follows_a_frequency_error():
+    # DIV 2% fast: the lag falls by 0.4 ns a cycle from 3 ns
+    div = 3e-9 + np.arange(1, 41) * PERIOD * 0.98 + PERIOD * 0.02
+    expected = div - REF
+    np.testing.assert_allclose(indexed_phase_errors(REF, div), expected, rtol=0, atol=1e-18)
+    assert expected[-1] < -10e-9
+
+
+@pytest.mark.parametrize("offset", [4e-9, -3e-9])
+def test_indexed_sign_follows_div_lag(offset):
+    np.testing.assert_allclose(indexed_phase_errors(REF, REF + offset), offset, rtol=0, atol=1e-18)
+
+
+def test_indexed_skips_earlier_div_edges():
+    div = np.concatenate(([5e-9, 12e-9], REF + 2e-9))
+    np.testing.assert_allclose(indexed_phase_errors(REF, div), 2e-9, rtol=0, atol=1e-18)
+
+
+def test_indexed_fails_when_div_stops_early():
+    with pytest.raises(WaveformError, match="stops 3 edges"):
+        indexed_phase_errors(REF, REF[:-3] + 1e-9)

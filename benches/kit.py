@@ -1,0 +1,30 @@
+"""Kit standard cells for bench decks."""
+
+import os
+import re
+from pathlib import Path
+
+
+class KitError(RuntimeError):
+    """A kit cell that a deck needs is not in the library."""
+
+
+def standard_cells(texts, defined_text):
+    """Kit standard-cell subcircuits used in texts and not defined in defined_text.
+
+    The sign-off netlist carries only the kit cells that the listed leaves use, so a
+    deck that places other cells (drivers, loads) takes them from the library.
+    """
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    wanted = set()
+    for text in texts:
+        wanted |= set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", text))
+    wanted -= set(re.findall(r"(?im)^\.subckt\s+(\S+)", defined_text))
+    found = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n", library.read_text()):
+        if match.group(1) in wanted:
+            found[match.group(1)] = match.group(0)
+    missing = wanted - set(found)
+    if missing:
+        raise KitError(f"kit cells not found: {sorted(missing)}")
+    return "".join(found[name] for name in sorted(found))
