@@ -40,11 +40,12 @@ SETTLE_BAND = 0.25e-9
 
 # Short transistor runs of the two-run form, started in lock at 20.05
 SHORT_CYCLES = 10
+SHORT_CLOSE_EDGE = 10
 LAG_OFFSET = 1.0e-9
 
 # Preset codes and voltages, as calibration leaves them at N = 20 (1.0 GHz)
 PRESETS = {
-    "tt": {"band": 4, "code": 20, "vctrl": 1.50},
+    "tt": {"band": 4, "code": 20, "vctrl": 1.45},
     "slow": {"band": 3, "code": 20, "vctrl": 1.36},
     "fast": {"band": 8, "code": 20, "vctrl": 1.53},
 }
@@ -66,7 +67,7 @@ def control_lines(preset, vdd, close_time):
     """Control inputs of pll_core: static ones tied to a rail, the pump code driven."""
     lines = ["* pump code through kit buffers, written when the sequencer closes the loop"]
     nets = {}
-    close = f"PWL(0 0 {close_time:.6e} 0 {close_time + 100e-12:.6e} {vdd})"
+    close = f"PWL(0 0 {close_time:.12e} 0 {close_time + 100e-12:.12e} {vdd})"
     for k, bit in zip(range(5, -1, -1), bits(preset["code"], 6)):
         lines.append(f"Vcode{k} code{k}_src 0 {close if bit else 0}")
         lines.append(f"Xcode{k} code{k}_src 0 0 vdrv vdrv code{k} {DRIVER}")
@@ -86,14 +87,33 @@ def control_lines(preset, vdd, close_time):
     return lines, nets
 
 
-def supplies_and_reference(vdd, ref_delay):
+def supplies_and_reference(vdd, ref_anchor, stop_time):
+    """Supplies and the 50 MHz reference, a PWL source through kit inverters.
+
+    ref_anchor is the REF edge paired with the DIV edge before the loop closes. With
+    the pump off while DIV runs in, the tri-state detector can settle in either of
+    its two steady patterns, DN from each DIV edge to the next REF edge being the
+    wrong one. One extra REF pulse in the low half of that period leaves it in the
+    UP pattern of a locked loop, whichever it was in. Without an anchor the
+    reference runs plain, a quarter period in.
+    """
+    start = TREF / 4 if ref_anchor is None else ref_anchor % TREF
+    extra = None if ref_anchor is None else ref_anchor + TREF / 2 + 0.5e-9
+    points = ["0 0"] if start > 0 else []
+    for k in range(int(stop_time / TREF) + 2):
+        rise = start + k * TREF
+        points += [f"{rise:.12e} 0", f"{rise + 100e-12:.12e} {vdd}",
+                   f"{rise + TREF / 2:.12e} {vdd}", f"{rise + TREF / 2 + 100e-12:.12e} 0"]
+        if extra is not None and rise < extra < rise + TREF:
+            points += [f"{extra:.12e} 0", f"{extra + 100e-12:.12e} {vdd}",
+                       f"{extra + 1e-9:.12e} {vdd}", f"{extra + 1.1e-9:.12e} 0"]
     return [
         "* supplies: the IP alone on vdda",
         f"Vdda vdda 0 {vdd}",
         f"Vdrv vdrv 0 {vdd}",
         "",
-        "* 50 MHz reference through kit inverters",
-        f"Vref ref_src 0 PULSE(0 {vdd} {ref_delay:.6e} 100p 100p {TREF / 2 - 100e-12:.6e} {TREF:.6e})",
+        "* 50 MHz reference through kit inverters, one extra pulse before the loop closes",
+        "Vref ref_src 0 PWL(" + " ".join(points) + ")",
         "Xref1 ref_src 0 0 vdrv vdrv ref_b sky130_fd_sc_hd__inv_2",
         "Xref2 ref_b 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_4",
         "",
@@ -108,7 +128,7 @@ def modulator_lines(vdd, workdir, behavioural, frac_time):
     """
     module = "loop_divider_model" if behavioural else "loop_modulator"
     applied = " q4_d q3_d q2_d q1_d q0_d" if behavioural else ""
-    frac_on = f"PWL(0 0 {frac_time:.6e} 0 {frac_time + 100e-12:.6e} {vdd})" if frac_time > 0 \
+    frac_on = f"PWL(0 0 {frac_time:.12e} 0 {frac_time + 100e-12:.12e} {vdd})" if frac_time > 0 \
         else f"{vdd}"
     return [
         "* modulator in d_cosim, clocked by DIV",
@@ -183,7 +203,7 @@ def behavioural_core(nets, vdd, fit):
     ]
 
 
-def deck(corner, vdd, header, netlist, workdir, name, stop_time, ref_delay, preset,
+def deck(corner, vdd, header, netlist, workdir, name, stop_time, ref_anchor, preset,
          close_time, frac_time, probes, fit=None):
     """A closed-loop deck, whole on transistors or with a behavioural oscillator."""
     control, nets = control_lines(preset, vdd, close_time)
@@ -214,7 +234,7 @@ def deck(corner, vdd, header, netlist, workdir, name, stop_time, ref_delay, pres
         f".include {netlist}",
         *includes,
         "",
-        *supplies_and_reference(vdd, ref_delay),
+        *supplies_and_reference(vdd, ref_anchor, stop_time),
         *control,
         "",
         *modulator_lines(vdd, workdir, behavioural, frac_time),
@@ -305,9 +325,9 @@ def characterise_oscillator(corner, vdd, header, netlist, workdir, preset):
             f".include {ROOT}/circuits/vco.spice",
             f".include {ROOT}/circuits/mmd.spice",
             f"Vdd vdd 0 {vdd}",
-            f"Vctrl vctrl_src 0 {point:.4f}",
-            "Rctrl vctrl_src vctrl 10k",
-            "Cctrl vctrl 0 0.6p",
+            # A stiff source: through the filter's 22 kohm the follower's gate charge
+            # takes over 100 ns to settle after the ring starts, and reads low.
+            f"Vctrl vctrl 0 {point:.4f}",
             *[f"Vb{k} b{k} 0 {level}" for k, level in zip(range(3, -1, -1), band)],
             *[f"Vn{k} n{k} 0 {level}" for k, level in zip(range(4, -1, -1), ratio)],
             "Xvco vctrl b3 b2 b1 b0 ckv vdd 0 vco",
@@ -318,9 +338,9 @@ def characterise_oscillator(corner, vdd, header, netlist, workdir, preset):
             ".control",
             "set num_threads=1",
             "option method=trap",
-            f"tran {TRANSISTOR_STEP:.3e} 40n",
-            f"meas tran first when v(ckv)={vdd / 2} rise=10",
-            f"meas tran last when v(ckv)={vdd / 2} rise=30",
+            f"tran {TRANSISTOR_STEP:.3e} 50n",
+            f"meas tran first when v(ckv)={vdd / 2} rise=8",
+            f"meas tran last when v(ckv)={vdd / 2} rise=24",
             "echo point $&first $&last",
             ".endc",
             ".end",
@@ -337,7 +357,7 @@ def characterise_oscillator(corner, vdd, header, netlist, workdir, preset):
         if len(found) != 1 or len(found[0]) != 3:
             raise BenchError(f"{path.name}: no frequency measured")
         first, last = float(found[0][1]), float(found[0][2])
-        frequencies.append((point, 20 / (last - first)))
+        frequencies.append((point, 16 / (last - first)))
         print(f"oscillator point {point:.3f} V: {frequencies[-1][1] / 1e9:.4f} GHz")
     volts, hertz = np.array(frequencies).T
     return np.polynomial.polynomial.polyfit(volts, hertz / 1e9, 2)
@@ -445,7 +465,7 @@ def analyse_short(workdir, name, vdd, close_time, stop_time):
     if checked < SHORT_CYCLES - 2:
         raise BenchError(f"{name}: only {checked} DIV periods after the loop closed")
 
-    lag = phase_errors(ref_window, div_edges)
+    lag = indexed_phase_errors(ref_window, div_edges)
     drift = c1top[-1] - np.interp(close_time, t, c1top)
     widths = up_only_widths(t, up, dn, vdd, close_time + TREF, t[-1])
     power = average_power(t, supply, vdd, close_time, t[-1], convention="source")
@@ -466,7 +486,7 @@ def whole_run(common, preset, div_edges, settled):
     print("run: settling run on transistors, whole loop, single run at this corner")
     anchor = div_edges[CLOSE_AFTER_EDGE - 1]
     close_time = div_edges[CLOSE_AFTER_EDGE] + 2e-9
-    path = deck(*common, "whole", END_TIME, anchor % TREF, dict(PRESETS[common[0]]),
+    path = deck(*common, "whole", END_TIME, anchor, dict(PRESETS[common[0]]),
                 close_time, FRAC_TIME, settling_probes(False))
     run_ngspice(path, path.with_suffix(".log"))
     whole = analyse_settling(workdir, "whole", vdd, close_time, False, "")
@@ -497,7 +517,7 @@ def main():
     fit = characterise_oscillator(corner, vdd, header, netlist, workdir, preset)
     preset["vctrl"] = locking_voltage(fit, preset["vctrl"])
     print(f"preset_vctrl_v = {preset['vctrl']:.4f}")
-    path = deck(*common, "settling_timing", TIMING_CYCLES * TREF, TREF / 4, preset, 1.0,
+    path = deck(*common, "settling_timing", TIMING_CYCLES * TREF, None, preset, 1.0,
                 FRAC_TIME, ["v(div)"], fit)
     run_ngspice(path, path.with_suffix(".log"))
     t, div = load_waveform(workdir / "settling_timing.txt", ["v(div)"])
@@ -506,7 +526,7 @@ def main():
         raise BenchError(f"behavioural DIV gave {div_edges.size} edges in ten reference cycles")
     anchor = div_edges[CLOSE_AFTER_EDGE - 1]
     close_time = div_edges[CLOSE_AFTER_EDGE] + 2e-9
-    path = deck(*common, "settling", END_TIME, anchor % TREF, preset, close_time, FRAC_TIME,
+    path = deck(*common, "settling", END_TIME, anchor, preset, close_time, FRAC_TIME,
                 settling_probes(True), fit)
     cpu = run_ngspice(path, path.with_suffix(".log"))
     print("run: settling run, behavioural oscillator and dividers fitted at this corner, "
@@ -516,11 +536,11 @@ def main():
 
     # Timing run on transistors: ten reference cycles at the settled voltages, pump off
     timing_stop = TIMING_CYCLES * TREF
-    path = deck(*common, "timing", timing_stop, TREF / 4, preset, 1.0, 0.0, ["v(div)"])
+    path = deck(*common, "timing", timing_stop, None, preset, 1.0, 0.0, ["v(div)"])
     cpu = run_ngspice(path, path.with_suffix(".log"))
     t, div = load_waveform(workdir / "timing.txt", ["v(div)"])
     div_edges = crossings(t, div, vdd / 2, rising=True)
-    if div_edges.size < CLOSE_AFTER_EDGE + 1:
+    if div_edges.size < SHORT_CLOSE_EDGE + 1:
         raise BenchError(f"DIV gave {div_edges.size} edges in the transistor timing run")
     settle_cpu_min = cpu / timing_stop * END_TIME / 60
     print(f"timing_cpu_s = {cpu:.1f}")
@@ -531,14 +551,15 @@ def main():
           "so the two-run form serves: the settling run above and ten reference cycles "
           "on transistors alone, started in lock")
 
-    # Short transistor runs, DIV lagging and leading the locked phase
-    anchor = div_edges[CLOSE_AFTER_EDGE - 1]
-    close_time = div_edges[CLOSE_AFTER_EDGE] + 2e-9
+    # Short transistor runs, DIV lagging and leading the locked phase. The loop closes
+    # once the follower's gate has recovered from the ring's start.
+    anchor = div_edges[SHORT_CLOSE_EDGE - 1]
+    close_time = div_edges[SHORT_CLOSE_EDGE] + 2e-9
     stop_time = close_time + SHORT_CYCLES * TREF
     lag = settled["lag"]
     paths = []
     for name, offset in (("lagging", LAG_OFFSET), ("leading", -LAG_OFFSET)):
-        paths.append(deck(*common, name, stop_time, (anchor - lag - offset) % TREF, preset,
+        paths.append(deck(*common, name, stop_time, anchor - lag - offset, preset,
                           close_time, 0.0, short_probes()))
     run_parallel(paths)
     lagging = analyse_short(workdir, "lagging", vdd, close_time, stop_time)

@@ -28,8 +28,9 @@ XFOLLOW vdd vctrl vring vring sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 m=240 ad=1.
 RRING vring 0 700
 CRING vring 0 20p
 
-* The filter starts at its locked voltage, so only the ripple has to settle.
-.ic v(cp)=1.15 v(c1top)=1.15 v(vctrl)=1.15 v(xfilter.mid)=1.15
+* The filter starts at the slow corner's locked voltage (1.0 GHz near 1.40 V in band 3),
+* so only the ripple has to settle.
+.ic v(cp)=1.40 v(c1top)=1.40 v(vctrl)=1.40 v(xfilter.mid)=1.40
 
 .control
 set num_threads=1

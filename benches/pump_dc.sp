@@ -15,10 +15,10 @@ VSSEL0 ssel0 0 {vdd}
 VSLOW slow 0 {vdd}
 VSPRE1 spre1 0 {vdd}
 VSPRE0 spre0 0 {vdd}
-XDUPB sup 0 0 vdrv vdrv upb sky130_fd_sc_hd__inv_1
-XDUP upb 0 0 vdrv vdrv up sky130_fd_sc_hd__inv_1
-XDDNB sdn 0 0 vdrv vdrv dn sky130_fd_sc_hd__inv_1
-XDDN dn 0 0 vdrv vdrv dnb sky130_fd_sc_hd__inv_1
+XDRVUPB sup 0 0 vdrv vdrv upb sky130_fd_sc_hd__inv_1
+XDRVUP upb 0 0 vdrv vdrv up sky130_fd_sc_hd__inv_1
+XDRVDN sdn 0 0 vdrv vdrv dn sky130_fd_sc_hd__inv_1
+XDRVDNB dn 0 0 vdrv vdrv dnb sky130_fd_sc_hd__inv_1
 XDOFS sofs 0 0 vdrv vdrv ofs sky130_fd_sc_hd__inv_1
 XDCAL scal 0 0 vdrv vdrv calen sky130_fd_sc_hd__inv_1
 XDSEL1 ssel1 0 0 vdrv vdrv sel1 sky130_fd_sc_hd__inv_1
@@ -49,6 +49,7 @@ VC1TOPB c1topb 0 1.15
 
 .control
 set num_threads=1
+option method=trap
 
 * reference current and window
 op

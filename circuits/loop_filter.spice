@@ -1,4 +1,4 @@
-* loop_filter: passive third-order filter, R1 C1 zero and two RC sections
+* loop_filter: passive filter, R1 C1 with C2 and two further RC sections
 
 .subckt loop_filter IN C1TOP OUT VSS
 

@@ -24,6 +24,57 @@ Measure lines judged as figures
 Sweep results lost between runs
    Vectors made with ``let`` inside the band sweep vanished when each run's plot was destroyed. Results that carry across iterations are kept in the constants plot.
 
+Divider
+-------
+
+Fourth cell released inside a period
+   In a cycle-level model of the cells, the extended-range OR fed from the retimed N4 let cell 2 switch to three-cell mode inside the current period, so a 16 after a 15 came out as 8. The OR now takes a hold that is registered again on DIV's rising edge.
+
+Release racing the fourth cell's clock
+   Releasing the fourth cell directly on the retimed N4 races its clock edge, which coincides with DIV's fall when N2 is 0. The hold and bit 3 are registered on DIV's rise, half a period away from that edge.
+
+Kit cells missing under sign-off
+   The divider bench first failed with "unknown subckt sky130_fd_sc_hd__inv_2", because the sign-off netlist carries only the kit cells that the listed leaves use. Benches now add the other kit cells they place from the kit library (``benches/kit.py``).
+
+Slow sequence bench
+   The first divider bench, with a pulse source and 50 steps a cycle, took about 20 CPU-minutes at tt. A sine source, which sets no breakpoints, 30 steps a cycle (periods are only counted) and shorter alternations brought it down, but it is still above the 3 CPU-minute aim.
+
+Detector, pump and bias
+-----------------------
+
+Resistor model overflow
+   A reference divider in ``res_xhigh_po`` overflowed its voltage-coefficient expression during Newton iterations ("out of range for ^"). The divider is now ``res_high_po``.
+
+Weak VCAL taps
+   Tap transmission gates near 1.15 V left VCAL's source resistance at 1.2 to 1.9 kohm. VCAL is now a fixed divider node, and the tap is chosen by where the chain is grounded, which gives 455 to 625 ohm.
+
+Bias amplifier tail in triode
+   The first PMOS input pair needed about 1.36 V of source-gate voltage and left 0.14 V across the tail. A shorter pair and a wide LVT core device lowered the gate voltage.
+
+Slow spur run
+   The first locked-phase run took 25 minutes for 3.6 us at 20 ps steps, precharge included. The spur bench now starts from ``.ic`` at the locked voltage and measures ten cycles after 300 ns.
+
+Constants lost after linearize
+   Constants defined before ``linearize`` were not visible in the new plot, so the spur analysis failed. They are defined after it.
+
+Clock buffer and duty corrector
+-------------------------------
+
+Resistor legs not binary
+   The kit's ``res_high_po`` model applies ``mult`` only to its mismatch term, so the fine trim legs came out 9, 12, 17.5 and 29 ps and the step went negative at one code. Each leg now has its own length for its weight.
+
+Mirrored trim paths
+   Two trim paths, OUT from CKBN and OUTN from CKB, drove matching edges through opposite device types and gave 80 to 140 ps of complement skew at the extreme codes. One trimmed path now splits into OUT and OUTN after the trim. Its complement still drifts by 1 to 2.8% of duty at slow and fast (listed with the duty rows).
+
+Time step too small
+   With ``res_xhigh_po`` legs the transient stopped at its first point at some codes. The legs are ``res_high_po``.
+
+Trim three times too strong
+   The first sizing gave about 190 ps a segment against 64, because slow input edges and resistor parasitics add to the RC estimate. The resistors were scaled and the segments graded from simulated steps.
+
+Comparator hysteresis
+   A NAND hold latch loaded the StrongARM's nodes by state and gave 3.3 mV of hysteresis. Isolating inverters and a NOR latch brought the offset to -0.09 mV.
+
 Modulator
 ---------
 
@@ -80,3 +131,9 @@ Kit buffers on static controls
 
 Preset on the band floor
    The first loop run preset VCTRL at 1.30 V in band 3 at tt, on the band's flat floor at 0.96 GHz, so the loop could not reach 1.0 GHz and lost phase for good. The presets now sit where the oscillator bench shows 1.0 GHz on a rising slope.
+
+Window pairing through a frequency error
+   The settling run's phase step failed to measure because window pairing of REF and DIV edges finds two DIV edges in one window while the oscillator is off frequency. The step is measured with index pairing (``indexed_phase_errors``), which shows a cycle slip as a jump of one period.
+
+Oscillator characterised before its gate settled
+   The loop bench first drove VCTRL through 10 kohm for the oscillator fit and measured 14 to 34 ns after start. The follower's gate charge changes when the ring starts, so VCTRL was still low and the fit read 10% slow, and the transistor runs then ran 10% fast against the behavioural settling run. The fit now uses a stiff VCTRL, and the short transistor runs close the loop only after ten DIV edges, once the gate has recovered.

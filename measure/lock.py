@@ -11,6 +11,7 @@ from measure.waveform import WaveformError
 
 PHASE_MARGIN_S = 1e-9
 DRIFT_LIMIT_V = 2e-3
+DRIFT_AVERAGE_PERIODS = 10
 
 
 class LockReport(NamedTuple):
@@ -30,8 +31,10 @@ def lock_report(ref_edges, div_edges, vctrl_t, vctrl_v, window_start, window_end
     Locked (1) needs equal REF and DIV rising-edge counts in the window, every
     per-cycle phase error within excursion_s + 1 ns of the window's mean
     error, and a VCTRL drift under 2 mV. The drift is the difference between
-    the VCTRL averages over the first and the last reference period of the
-    window, which cancels the ripple at fref. When the edges cannot be paired
+    the VCTRL averages over the first and the last few reference periods of
+    the window, scaled to the span between the first and last period centres.
+    Whole periods cancel the ripple at fref, and several of them average out
+    the modulator's pattern. When the edges cannot be paired
     the mean error is NaN and the worst deviation infinite.
 
     Place the window ends away from REF and DIV edges (at REF falling edges,
@@ -59,10 +62,14 @@ def lock_report(ref_edges, div_edges, vctrl_t, vctrl_v, window_start, window_end
         mean_error = float(errors.mean())
         worst = float(np.max(np.abs(errors - mean_error)))
 
-    # Drift over whole reference periods
-    first = window_mean(vctrl_t, vctrl_v, ref_window[0], ref_window[1])
-    last = window_mean(vctrl_t, vctrl_v, ref_window[-2], ref_window[-1])
-    drift = last - first
+    # Drift over whole reference periods. Averages over several periods at each end
+    # keep the modulator's cycle-to-cycle ripple pattern out of the drift, and the
+    # change is scaled to the span between the first and last period centres.
+    periods = ref_window.size - 1
+    span = min(DRIFT_AVERAGE_PERIODS, max(1, periods // 4))
+    first = window_mean(vctrl_t, vctrl_v, ref_window[0], ref_window[span])
+    last = window_mean(vctrl_t, vctrl_v, ref_window[-1 - span], ref_window[-1])
+    drift = (last - first) * (periods - 1) / (periods - span)
 
     locked = ref_count == div_count and worst <= limit and abs(drift) < DRIFT_LIMIT_V
     return LockReport(int(locked), ref_count, div_count, mean_error, worst, limit, drift)

@@ -101,3 +101,13 @@ def test_vctrl_must_cover_the_window():
     keep = t < 500e-9
     with pytest.raises(WaveformError):
         lock_report(ref, div, t[keep], v[keep], START, END, EXCURSION)
+
+
+def test_modulator_ripple_pattern_is_not_drift():
+    # Each period's average moves by up to 1.5 mV with the modulator, with no trend
+    ref, div, t, v = loop_run()
+    pattern = np.resize([1.5e-3, -1.5e-3, 0.5e-3, -0.5e-3, 0.0], ref.size)
+    v = v + pattern[np.minimum(np.searchsorted(ref, t, side="right") - 1, ref.size - 1)]
+    report = lock_report(ref, div, t, v, START, END, EXCURSION)
+    assert abs(report.vctrl_drift) < 0.2e-3
+    assert report.locked == 1
