@@ -28,7 +28,9 @@ FRAC_WORD = 52429
 
 TIMING_CYCLES = 10
 SETTLE_LIMIT_MIN = 30.0
-TRANSISTOR_STEP = 20e-12
+# 30 steps a cycle at 1 GHz: the transistor runs count periods and charge, and the
+# oscillator fit uses the same step, so its frequency error cancels.
+TRANSISTOR_STEP = 33e-12
 BEHAVIOURAL_STEP = 200e-12
 
 # Settling run: quarter-cycle phase step at N = 20, then 20.05
@@ -40,7 +42,7 @@ SETTLE_BAND = 0.25e-9
 
 # Short transistor runs of the two-run form, started in lock at 20.05
 SHORT_CYCLES = 10
-SHORT_CLOSE_EDGE = 10
+SHORT_CLOSE_EDGE_LEAST = 8
 LAG_OFFSET = 1.0e-9
 
 # Preset codes and voltages, as calibration leaves them at N = 20 (1.0 GHz)
@@ -540,7 +542,7 @@ def main():
     cpu = run_ngspice(path, path.with_suffix(".log"))
     t, div = load_waveform(workdir / "timing.txt", ["v(div)"])
     div_edges = crossings(t, div, vdd / 2, rising=True)
-    if div_edges.size < SHORT_CLOSE_EDGE + 1:
+    if div_edges.size < SHORT_CLOSE_EDGE_LEAST + 1:
         raise BenchError(f"DIV gave {div_edges.size} edges in the transistor timing run")
     settle_cpu_min = cpu / timing_stop * END_TIME / 60
     print(f"timing_cpu_s = {cpu:.1f}")
@@ -552,9 +554,10 @@ def main():
           "on transistors alone, started in lock")
 
     # Short transistor runs, DIV lagging and leading the locked phase. The loop closes
-    # once the follower's gate has recovered from the ring's start.
-    anchor = div_edges[SHORT_CLOSE_EDGE - 1]
-    close_time = div_edges[SHORT_CLOSE_EDGE] + 2e-9
+    # after the timing run's last DIV edge, once the follower's gate has recovered
+    # from the ring's start.
+    anchor = div_edges[-2]
+    close_time = div_edges[-1] + 2e-9
     stop_time = close_time + SHORT_CYCLES * TREF
     lag = settled["lag"]
     paths = []

@@ -83,7 +83,7 @@ The last column names the test or run that covers each case. Where that test bel
      - Above the first cell's limit the divider misses edges, DIV slows, and the detector pumps VCTRL to the rail, where it stays.
      - latches the loop at the rail
      - The output buffer and mmd must divide at the ring's highest frequency (any band, VCTRL at VDD) at the same corner.
-     - Still open. The oscillator bench puts band 0 at VCTRL = VDD at 2.6 GHz (slow), 3.2 GHz (tt) and 4.3 GHz (fast), above the 1.2 to 3.0 GHz that div2 was run at, and no bench drives the mmd at those frequencies yet (``divider_top_speed`` in the pending list).
+     - Still open, and confirmed on the schematic. Band 0 with VCTRL at VDD runs at 2.6 GHz (slow), 3.2 GHz (tt) and 4.3 GHz (fast), while the mmd divides N = 31 correctly only up to 2.26 GHz at slow and 2.94 GHz at tt, so the ring can outrun the divider. A bench case at the ring's top frequency is still to come (``divider_top_speed`` in the pending list).
    * - S3
      - The band search counts at VCAL near mid-window, but a frequency reached only near the window's end then reads as out of range, or sets the pump code from the wrong gain.
      - false calibration failure

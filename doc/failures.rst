@@ -137,3 +137,22 @@ Window pairing through a frequency error
 
 Oscillator characterised before its gate settled
    The loop bench first drove VCTRL through 10 kohm for the oscillator fit and measured 14 to 34 ns after start. The follower's gate charge changes when the ring starts, so VCTRL was still low and the fit read 10% slow, and the transistor runs then ran 10% fast against the behavioural settling run. The fit now uses a stiff VCTRL, and the short transistor runs close the loop only after ten DIV edges, once the gate has recovered.
+
+Detector in the wrong steady pattern
+   In the first short transistor runs the loop closed with the detector pumping DN from each DIV edge to the next REF edge, although DIV lagged REF. With both at 50 MHz, a tri-state detector holds either pattern, and the pump-off run-in left it in the wrong one, so the lagging run corrected the wrong way. One extra REF pulse in the low half of the period before closing now leaves the detector in the locked loop's UP pattern from either state.
+
+VCTRL drift read from single periods
+   The lock decision first took VCTRL drift as the difference between the averages over the first and last reference period of the window. In fractional mode each period's average moves with the modulator's pattern, which read as 2.5 mV of drift at fast on a settled loop. The averages now span several periods at each end, scaled to the window.
+
+Bias start-up device on a broken bin
+   The bias generator's start-up pull-up, a PMOS of W 0.42 um and L 20 um, hits a model bin with a negative Pclm at ss and 125 C, which stops every slow-corner run that includes the bias generator. It is now two devices of L 10 um in series.
+
+Spur bench off the locked point
+   The first pump bench held VCTRL at 1.15 V, on the oscillator's band floor and well below where the loop locks (about 1.40 V at slow). It now starts from the slow corner's locked voltage.
+
+Too few DIV edges at slow
+   The first clean-clone CI check failed the loop bench at slow because the transistor timing run gave only ten DIV edges in ten reference cycles, one fewer than the short runs' fixed closing edge needed. The short runs now close after the timing run's last DIV edge.
+
+Loop bench over its time limit
+   In the same check the loop bench at fast passed its 60-minute limit during the short transistor runs, with the machine's eight cores shared by every bench. The transistor runs now take 30 steps a cycle instead of 50 (they count periods and charge, and the oscillator fit uses the same step), and the bench's limit is 100 minutes.
+

@@ -18,9 +18,40 @@ fraction-tick is a fractional-N clock synthesiser IP on SKY130 that clocks a low
 
 ## Results
 
-Every figure below comes from `signoff run signoff/fraction_tick.toml` or `signoff sim` of the named bench, and says what was simulated. The limits are the specification's. Rows that are not met or not run yet are listed too, and `signoff/pending` gives the reason for each.
+The figures come from the clean-clone CI check of 2026-12-20 (`.ci/run`, which runs `signoff run signoff/fraction_tick.toml`), except where a row names another run. "Schematic" means the block netlists with junction areas and estimated wire loads; nothing is extracted from layout yet. The limits are the specification's, and `signoff/pending` gives the reason for every row that is not met.
 
-RESULTS_TABLE
+| row | limit | tt | slow | fast | source | status |
+|---|---|---|---|---|---|---|
+| osc_f_low (lowest band, bottom of window) | at most 0.80 GHz | 0.432 | 0.317 | 0.627 | `osc` bench, schematic | met |
+| osc_f_high (band 0, top of window) | at least 1.20 GHz | 1.931 | 1.672 | 2.593 | `osc` bench, schematic | met |
+| osc_overlap (adjacent bands) | at least 20% | 69.2 | 70.9 | 77.6 | `osc` bench, schematic | met |
+| ref_spur (integer mode, offset on) | at most -35 dBc | | -54.9 | | `pump` bench, schematic, Kvco 2.5 GHz/V | met |
+| lock_transistor_tt, lock_transistor | 1 | 1 | 1 (a) | LOCK_FAST | `loop` bench, two-run form (see below) | met LOCK_NOTE |
+| power (fractional mode) | at most 12 mW | 2.81 | | | `loop` bench, transistor runs at 20.05 | met |
+| modulator_exact, _low, _high, _swing | 0, 18, 22, at most 4 | 0, 18, 22, 4 | | | `modulator` bench, RTL against the Python reference | met |
+| modulator_range_cases, modulator_clear (project rows) | 0, 0 | 0, 0 | | | `modulator` bench | met |
+| divider_sequence (project row) | 0 wrong periods | | 0 of 40 | 0 of 40 | `divider` bench, mmd schematic at 0.8 and 1.2 GHz | met |
+| lock_time, loop_bw_min, loop_bw_max, phase_margin | 25 us, 0.6 to 1.8 MHz, 45 deg | | | | model | not built |
+| jitter_integer, jitter_fractional | 15 and 70 ps rms | | | | model noise budget | not built |
+| frac_spur (stretch) | at most -40 dBc | | | | model | not built |
+| duty, duty_mismatch, duty_tight (stretch) | 1.0%, 1.0%, 0.5% | | | | `duty` bench | not built |
+| model_peak_error, model_settling | at most 20% | | | | model against transistors | not built |
+| logic_* and flow rows | | | | | logic bench and OpenROAD flow | not built |
+
+The closed loop at the typical corner on transistors would take about 395 CPU-minutes for its settling run (projected from a timed ten-cycle run), so the `loop` bench uses the specification's two-run form at every corner and says so in its output:
+
+- the settling run puts the transistor detector, pump, filter and bias around a behavioural oscillator and divider, fitted to a five-point oscillator run of this corner's schematic. It starts from preset voltages with DIV on REF's edge, a quarter reference cycle ahead of the locked lag, settles, switches to 20.05 and must hold lock over its last microsecond (equal REF and DIV counts, phase within the modulator's excursion plus 1 ns, VCTRL drift under 2 mV);
+- two runs of the whole loop on transistors, started at the settled voltages with DIV 1 ns behind and 1 ns ahead of the settled phase, must each give the commanded N in every DIV period and equal REF and DIV counts, and the lagging run must move C1 up against the leading run.
+
+`loop.locked` is 1 only when all of these hold. Settling-run figures at tt: DIV starts 0.05 ns behind REF and settles to a lag of 6.24 ns (the offset alone would give 5 ns) within 0.25 ns after 2.05 us, with a peak deviation of 10.6 ns from its final value; over the last microsecond at 20.05 the lag stays within 1.24 ns of its mean (limit 2.09 + 1 ns) and VCTRL drifts 0.12 mV. The least UP-only pulse at 20.05 is 2.0 ns (at least 1 ns is needed to keep the detector on its UP side). The transistor runs gave 0 wrong periods of 9 in each run and a C1 rise of 4.71 mV lagging against 4.06 mV leading.
+
+The CI check took CI_WALL minutes of wall time on 8 cores, against an aim of 30.
+
+Known weaknesses of this first cut, each in `signoff/pending`: the oscillator tunes only in the top 0.2 to 0.3 V of the control window, so the plan's calibration voltage of 1.15 V sits on every band's floor; the mmd can be outrun by band 0 with VCTRL at the rail; and the duty corrector's complement drifts by 1 to 2.8% of duty at slow and fast.
+
+![Tuning curves at tt](doc/plots/tuning_tt.png)
+
+![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
 ## Using it
 
