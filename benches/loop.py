@@ -28,9 +28,7 @@ FRAC_WORD = 52429
 
 TIMING_CYCLES = 10
 SETTLE_LIMIT_MIN = 30.0
-# 30 steps a cycle at 1 GHz: the transistor runs count periods and charge, and the
-# oscillator fit uses the same step, so its frequency error cancels.
-TRANSISTOR_STEP = 33e-12
+TRANSISTOR_STEP = 20e-12
 BEHAVIOURAL_STEP = 200e-12
 
 # Settling run: quarter-cycle phase step at N = 20, then 20.05

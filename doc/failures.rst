@@ -154,5 +154,5 @@ Too few DIV edges at slow
    The first clean-clone CI check failed the loop bench at slow because the transistor timing run gave only ten DIV edges in ten reference cycles, one fewer than the short runs' fixed closing edge needed. The short runs now close after the timing run's last DIV edge.
 
 Loop bench over its time limit
-   In the same check the loop bench at fast passed its 60-minute limit during the short transistor runs, with the machine's eight cores shared by every bench. The transistor runs now take 30 steps a cycle instead of 50 (they count periods and charge, and the oscillator fit uses the same step), and the bench's limit is 100 minutes.
+   In the same check the loop bench at fast passed its 60-minute limit during the short transistor runs, with the machine's eight cores shared by every bench. Its limit is now 100 minutes. A try at 30 steps a cycle instead of 50 saved little time (the step near the edges is set by the error control) and gave one miscounted period at tt, so the runs stay at 50 steps a cycle.
 

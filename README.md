@@ -26,7 +26,7 @@ The figures come from the clean-clone CI check of 2026-12-20 (`.ci/run`, which r
 | osc_f_high (band 0, top of window) | at least 1.20 GHz | 1.931 | 1.672 | 2.593 | `osc` bench, schematic | met |
 | osc_overlap (adjacent bands) | at least 20% | 69.2 | 70.9 | 77.6 | `osc` bench, schematic | met |
 | ref_spur (integer mode, offset on) | at most -35 dBc | | -54.9 | | `pump` bench, schematic, Kvco 2.5 GHz/V | met |
-| lock_transistor_tt, lock_transistor | 1 | 1 | 1 (a) | LOCK_FAST | `loop` bench, two-run form (see below) | met LOCK_NOTE |
+| lock_transistor_tt, lock_transistor | 1 | 1 | 1 (a) | (b) | `loop` bench, two-run form (see below) | met at tt and slow |
 | power (fractional mode) | at most 12 mW | 2.81 | | | `loop` bench, transistor runs at 20.05 | met |
 | modulator_exact, _low, _high, _swing | 0, 18, 22, at most 4 | 0, 18, 22, 4 | | | `modulator` bench, RTL against the Python reference | met |
 | modulator_range_cases, modulator_clear (project rows) | 0, 0 | 0, 0 | | | `modulator` bench | met |
@@ -38,6 +38,8 @@ The figures come from the clean-clone CI check of 2026-12-20 (`.ci/run`, which r
 | model_peak_error, model_settling | at most 20% | | | | model against transistors | not built |
 | logic_* and flow rows | | | | | logic bench and OpenROAD flow | not built |
 
+(a) From `signoff sim signoff/fraction_tick.toml loop --corner slow` after the mend described below (closing after the timing run's last DIV edge): settling run locked, 0 wrong periods, C1 up 2.28 mV lagging against 1.91 mV leading, 2.61 mW. (b) At fast the settling run locked in the CI check (lag 6.17 ns, settled in 1.85 us), but the transistor runs did not finish within the bench's time limit there, so no figure is given.
+
 The closed loop at the typical corner on transistors would take about 395 CPU-minutes for its settling run (projected from a timed ten-cycle run), so the `loop` bench uses the specification's two-run form at every corner and says so in its output:
 
 - the settling run puts the transistor detector, pump, filter and bias around a behavioural oscillator and divider, fitted to a five-point oscillator run of this corner's schematic. It starts from preset voltages with DIV on REF's edge, a quarter reference cycle ahead of the locked lag, settles, switches to 20.05 and must hold lock over its last microsecond (equal REF and DIV counts, phase within the modulator's excursion plus 1 ns, VCTRL drift under 2 mV);
@@ -45,7 +47,7 @@ The closed loop at the typical corner on transistors would take about 395 CPU-mi
 
 `loop.locked` is 1 only when all of these hold. Settling-run figures at tt: DIV starts 0.05 ns behind REF and settles to a lag of 6.24 ns (the offset alone would give 5 ns) within 0.25 ns after 2.05 us, with a peak deviation of 10.6 ns from its final value; over the last microsecond at 20.05 the lag stays within 1.24 ns of its mean (limit 2.09 + 1 ns) and VCTRL drifts 0.12 mV. The least UP-only pulse at 20.05 is 2.0 ns (at least 1 ns is needed to keep the detector on its UP side). The transistor runs gave 0 wrong periods of 9 in each run and a C1 rise of 4.71 mV lagging against 4.06 mV leading.
 
-The CI check took CI_WALL minutes of wall time on 8 cores, against an aim of 30.
+The clean-clone CI check took 74 minutes of wall time on 8 cores, against an aim of 30, most of it in the loop bench's transistor runs and the divider bench with its planted fault. It ended in SIGNOFF FAIL on one row, lock_transistor: at slow the transistor timing run gave one DIV edge fewer than the short runs needed, and at fast the bench passed its 60-minute limit. Both causes are in `doc/failures.rst` and were mended after the check (the short runs close after the timing run's last DIV edge, and the bench's limit is 100 minutes). The mended bench was then run alone at slow, as marked below the table; the whole CI check was not run again, so the fast corner's transistor runs have not yet finished under the new limit.
 
 Known weaknesses of this first cut, each in `signoff/pending`: the oscillator tunes only in the top 0.2 to 0.3 V of the control window, so the plan's calibration voltage of 1.15 V sits on every band's floor; the mmd can be outrun by band 0 with VCTRL at the rail; and the duty corrector's complement drifts by 1 to 2.8% of duty at slow and fast.
 
