@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.edges import crossings  # noqa: E402
 from measure.lock import lock_report  # noqa: E402
-from measure.phase import indexed_phase_errors, phase_errors, step_response  # noqa: E402
+from measure.phase import indexed_phase_errors, step_response  # noqa: E402
 from measure.power import average_power  # noqa: E402
 from measure.waveform import WaveformError, load_waveform  # noqa: E402
 from model.modulator_reference import simulate  # noqa: E402
