@@ -1,35 +1,58 @@
-* ring_core: follower-fed three-stage ring with AC-coupled output buffer
-.subckt ring_core VCTRL P1 P2 P3 CKV VRING VDD VSS
+* ring_core: follower-fed three-stage ring with pedestal, drain limit and AC-coupled output buffer
+.subckt ring_core VCTRL P1 P2 P3 CKV VRING IPED VDD VSS
+
+* pedestal and limit bias from IPED, gate filtered against VDD
+XPREF IPED IPED VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference diode for the 5 uA drawn from IPED
+XRFILT IPED PBIAS VSS sky130_fd_pr__res_xhigh_po W=0.35 L=175 $ about 1 Mohm, with XCFILT a pole near 30 kHz
+XCFILT PBIAS VDD sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF to VDD, so the gates follow supply ripple
+* The bypass conducts only while VCTRL is near ground (power-up, before the precharge),
+* so the bias line settles in nanoseconds and not in the filter's 30 us.
+XBYPASS IPED VCTRL PBIAS VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off once VCTRL passes about 0.5 V
+
+* pedestal, 30 uA below the window
+XPED PSRC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 6 x IPED, under a quarter of the ring current at 0.8 GHz
+* The cascode's gate is on VSS: it saturates below the window, where the pedestal alone
+* runs the ring, and is a plain switch once the follower takes over.
+XPCAS VRING VSS PSRC VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps VRING's swing off the pedestal
+
+* follower drain supply: current limit, decoupled node, cascode
+XLIMIT VFEED PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=200 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 mA, bounds band 0 with VCTRL at VDD
+XCFEED VFEED VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF holds VFEED while the limit is in triode
+XRCASG VDD VCASG VSS sky130_fd_pr__res_xhigh_po W=0.35 L=35 $ about 200 kohm, with 20 pF a pole near 40 kHz
+XCCASG VCASG VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 $ with XCCASG2, 20 pF against the cascode's 0.5 pF gate-drain coupling
+XCCASG2 VCASG VSS sky130_fd_pr__cap_mim_m3_2 W=70 L=70 $ stacked over XCCASG
+* The cascode holds the follower's drain at its filtered gate less one VGS, so supply ripple
+* never reaches the follower's gate-drain capacitance and from there VCTRL.
+XCASC VFEED VCASG FDRAIN FDRAIN sky130_fd_pr__nfet_01v8_lvt L=0.3 W=5 m=400 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ isolated p-well on its source; 0.3 um for its gain and its low VGS
+
+XCDRAIN FDRAIN VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF against the cascode's drain-source coupling at 10 to 50 MHz
 
 * supply follower, body on VRING in its own p-well
-XFOLLOW VDD VCTRL VRING VRING sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 m=240 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1200 um holds VRING at 1.06 V at slow, window top
-XBLEED VDD VRING VSS sky130_fd_pr__res_high_po W=1 L=10 $ about 3.5 kohm, see note below
-XDECAP VRING VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF against ring current ripple
-
-* The follower conducts only once VCTRL is a threshold above VRING, so below
-* about 1.3 V the bleed resistor alone feeds the ring and sets each band's
-* floor. It also takes part of the ring current, which lowers Kvco.
+XFOLLOW FDRAIN VCTRL VRING VRING sky130_fd_pr__nfet_01v8_lvt L=0.3 W=5 m=400 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2000 um; 0.3 um has the lowest VGS of the LVT bins and about 50 MHz/V of pushing
+XDECAP VRING VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF against the ring's current pulses
 
 * ring
-XN1 P2 P1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LVT for speed near 1 V, m=8 for noise
-XP1 P2 P1 VRING VRING sky130_fd_pr__pfet_01v8 L=0.15 W=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the pull-down width
+XN1 P2 P1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum length, the slow corner needs the speed
+XP1 P2 P1 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ LVT at its shortest bin, runs at ss -40 C
 XN2 P3 P2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as stage 1
-XP2 P3 P2 VRING VRING sky130_fd_pr__pfet_01v8 L=0.15 W=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as stage 1
+XP2 P3 P2 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as stage 1
 XN3 P1 P3 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as stage 1
-XP3 P1 P3 VRING VRING sky130_fd_pr__pfet_01v8 L=0.15 W=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as stage 1
+XP3 P1 P3 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as stage 1
 
 * output buffer
-XCOUPLE P3 BIAS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ 9 fF, twice the buffer gate
+XCOUPLE P3 BIAS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ 8 fF, twice the buffer gate
 XFEEDBACK BIAS MID VSS sky130_fd_pr__res_xhigh_po W=0.35 L=20 $ 150 kohm, high-pass corner near 70 MHz
 XNB MID BIAS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ self-biased at its trip point
 XPB MID BIAS VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ self-biased at its trip point
 XNO CKV MID VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives mmd and div2 inputs
 XPO CKV MID VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives mmd and div2 inputs
 
-* wire estimates
-CWIRE1 P1 VSS 3f
-CWIRE2 P2 VSS 3f
-CWIRE3 P3 VSS 3f
-CWIREM MID VSS 2f
-CWIREB BIAS VSS 1f
+* wire estimates from the floorplan sketch: the three stages side by side (about 20 um),
+* each node's bank block (about 10 x 10 um) above its stage, met1/met2 at 0.12 fF/um
+CWIRE1 P1 VSS 5f $ 25 um to stage 1 and its bank, plus the 15 um return across the row
+CWIRE2 P2 VSS 3.5f $ 30 um
+CWIRE3 P3 VSS 4f $ 30 um and the tap to the buffer
+CWIREM MID VSS 2f $ buffer internals
+CWIREB BIAS VSS 1f $ buffer internals
+CWIRER VRING VSS 5f $ rail across the row and the follower
 .ends ring_core
