@@ -37,8 +37,9 @@ osc divider modulator: deps all
 duty-sweep: deps all
 	signoff sim signoff/fraction_tick.toml duty_sweep --corner $(or $(CORNER),tt)
 
-plots: deps
-	$(PYTHON) scripts/plot_tuning.py doc/plots/tuning_tt.png
+plots: deps all
+	signoff sim signoff/fraction_tick.toml osc --corner tt
+	$(PYTHON) scripts/plot_tuning.py build/signoff/fraction_tick.sim.osc/spec/osc/tt doc/plots/tuning_tt.png
 
 pytest: deps all
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Divider sequence bench: every DIV period against the commanded N."""
+"""Divider sequence bench: every DIV period against the commanded N, also at the ring's rail frequency."""
 
 import os
 import subprocess
@@ -12,6 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure.divider import (  # noqa: E402
+    DividerError, bits_at, check_periods, residual_delay, unwrap_delay)
 from measure.edges import crossings  # noqa: E402
 from measure.waveform import WaveformError, load_waveform  # noqa: E402
 from benches.kit import KitError, standard_cells  # noqa: E402
@@ -26,7 +28,7 @@ STEPS_PER_CYCLE = 30
 BITS = ("n4", "n3", "n2", "n1", "n0")
 
 DECK = """\
-* divider sequence bench at {ghz} GHz
+* divider sequence bench, {title}
 .include {header}
 .include {netlist}
 .include kit_cells.spice
@@ -34,11 +36,7 @@ DECK = """\
 
 Vdd vdd 0 {vdd}
 
-* CKV squared up by a kit inverter chain
-* A sine drives the chain because it sets no breakpoints, which keeps the step count down.
-Vclock clock_source 0 SIN({half_vdd} {swing} {ghz}G)
-Xclock1 clock_source 0 0 vdd vdd clock_mid sky130_fd_sc_hd__inv_2
-Xclock2 clock_mid 0 0 vdd vdd ckv sky130_fd_sc_hd__inv_4
+{clock}
 
 Xdut ckv n4 n3 n2 n1 n0 div vdd 0 mmd
 
@@ -71,49 +69,58 @@ wrdata divider.dat v(ckv) v(div) v(n4) v(n3) v(n2) v(n1) v(n0)
 """
 
 
+SINE_CLOCK = """\
+* CKV squared up by a kit inverter chain
+* A sine drives the chain because it sets no breakpoints, which keeps the step count down.
+Vclock clock_source 0 SIN({half_vdd} {swing} {ghz}G)
+Xclock1 clock_source 0 0 vdd vdd clock_mid sky130_fd_sc_hd__inv_2
+Xclock2 clock_mid 0 0 vdd vdd ckv sky130_fd_sc_hd__inv_4
+"""
+
+RING_CLOCK = """\
+* CKV from the ring in band 0 with VCTRL at VDD, its fastest case, loaded as in pll_core
+.include {root}/circuits/vco.spice
+Vtune vctrl 0 {vdd}
+Vbench bench 0 {vdd}
+Ireference bench nbias 5u
+Xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsink iped nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xband3 vdd 0 0 vdd vdd band3 sky130_fd_sc_hd__inv_1
+Xband2 vdd 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_1
+Xband1 vdd 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
+Xband0 vdd 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_1
+Xvco vctrl band3 band2 band1 band0 iped ckv vdd 0 vco
+Xdiv2 ckv ck2 vdd 0 div2
+Xbuffer ck2 ckb ckbn vdd 0 clock_buffer
+Cckb ckb 0 20f
+Cckbn ckbn 0 20f
+.ic v(xvco.p1)=0
+"""
+
+RING_ONLY = """\
+* ring's rail frequency
+.include {header}
+.include {netlist}
+.include kit_cells.spice
+Vdd vdd 0 {vdd}
+{clock}
+.options method=trap
+.control
+set num_threads=1
+tran 5p 16n 0 5p
+set wr_singlescale
+set wr_vecnames
+wrdata ring.dat v(ckv)
+.endc
+.end
+"""
+
+
 class BenchError(RuntimeError):
     """A run that cannot be judged."""
 
 
-def check_periods(ckv_rises, div_rises, commanded, expected):
-    """Count wrong DIV periods, each measured in CKV rising edges.
-
-    commanded[j] is the ratio on the N pins at DIV rise j, and it governs the
-    period from rise j to rise j + 1. A period that never ends is an error.
-    """
-    ckv_rises = np.asarray(ckv_rises, dtype=float)
-    div_rises = np.asarray(div_rises, dtype=float)
-    errors = 0
-    checked = 0
-    for j, ratio in enumerate(expected):
-        if j + 1 >= div_rises.size:
-            errors += len(expected) - j
-            break
-        if commanded[j] != ratio:
-            raise BenchError(f"period {j}: sequencer commanded {commanded[j]}, expected {ratio}")
-        start, end = div_rises[j], div_rises[j + 1]
-        cycles = int(np.count_nonzero((ckv_rises >= start) & (ckv_rises < end)))
-        checked += 1
-        if cycles != ratio:
-            errors += 1
-    return errors, checked
-
-
-def bits_at(times, t, traces, vdd):
-    """Ratio on the N pins at each time, from the five bit traces."""
-    values = []
-    for when in times:
-        ratio = 0
-        for trace in traces:
-            level = np.interp(when, t, trace)
-            if abs(level - vdd / 2) < vdd / 4:
-                raise BenchError(f"N bit between levels ({level:.2f} V) at {when * 1e9:.2f} ns")
-            ratio = 2 * ratio + int(level > vdd / 2)
-        values.append(ratio)
-    return values
-
-
-def write_run(folder, ghz, vdd):
+def write_run(folder, ghz, vdd, ring=False):
     folder.mkdir(parents=True, exist_ok=True)
     ratios = WARMUP + SEQUENCE
     (folder / "divider_sequence.hex").write_text("".join(f"{r:02x}\n" for r in ratios))
@@ -123,14 +130,43 @@ def write_run(folder, ghz, vdd):
         check=True)
     period_ns = 1.0 / ghz
     cycles = sum(ratios) + 2 * max(ratios) + 8
+    if ring:
+        clock = RING_CLOCK.format(root=ROOT, vdd=vdd)
+        title = f"ring at its rail, {ghz:.3f} GHz"
+    else:
+        clock = SINE_CLOCK.format(half_vdd=vdd / 2, swing=0.7 * vdd, ghz=ghz)
+        title = f"{ghz} GHz"
     deck = DECK.format(
-        ghz=ghz, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-        vdd=vdd, half_vdd=vdd / 2, swing=0.7 * vdd,
+        title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+        vdd=vdd, half_vdd=vdd / 2, clock=clock,
         step_ps=f"{1000 * period_ns / STEPS_PER_CYCLE:.2f}", stop_ns=f"{cycles * period_ns:.2f}")
     (folder / "divider.sp").write_text(deck)
-    mmd = (ROOT / "circuits" / "mmd.spice").read_text()
+    write_cells(folder, deck)
+
+
+def write_cells(folder, deck):
+    texts = [deck] + [(ROOT / "circuits" / name).read_text() for name in ("mmd.spice", "vco.spice")]
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    (folder / "kit_cells.spice").write_text(standard_cells([deck, mmd], netlist))
+    (folder / "kit_cells.spice").write_text(standard_cells(texts, netlist))
+
+
+def rail_frequency(folder, vdd):
+    """Free-running frequency of band 0 with VCTRL at VDD, from a short run of the ring alone."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = RING_ONLY.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                            vdd=vdd, clock=RING_CLOCK.format(root=ROOT, vdd=vdd))
+    (folder / "ring.sp").write_text(deck)
+    write_cells(folder, deck)
+    with open(folder / "ring.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "ring.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"{folder}: ngspice exited with {result.returncode}")
+    t, ckv = load_waveform(folder / "ring.dat", ["v(ckv)"])
+    rises = crossings(t, ckv, vdd / 2, rising=True, hysteresis=vdd / 5)
+    rises = rises[rises > 6e-9]
+    if rises.size < 4:
+        raise BenchError(f"{folder}: the ring gave {rises.size} edges at its rail")
+    return (rises.size - 1) / (rises[-1] - rises[0]) / 1e9
 
 
 def run_one(folder):
@@ -142,6 +178,7 @@ def run_one(folder):
 
 
 def judge(path, vdd):
+    """Wrong periods, periods checked, least DIV high time, and the delay modulo one CKV period."""
     t, ckv, div, *bits = load_waveform(path, ["v(ckv)", "v(div)"] + [f"v({b})" for b in BITS])
     ckv_rises = crossings(t, ckv, vdd / 2, rising=True, hysteresis=vdd / 5)
     div_rises = crossings(t, div, vdd / 2, rising=True, hysteresis=vdd / 5)
@@ -158,37 +195,49 @@ def judge(path, vdd):
             highs.append(later[0] - start)
     if not highs:
         raise BenchError(f"{path}: no DIV high time")
-    return errors, checked, min(highs)
+    return errors, checked, min(highs), residual_delay(ckv_rises, checked_rises)
 
 
 def main():
     base = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    folders = []
-    for ghz in FREQUENCIES_GHZ:
-        folder = base / f"divider_{ghz:.1f}ghz".replace(".", "p")
-        write_run(folder, ghz, vdd)
-        folders.append(folder)
-    with ThreadPoolExecutor(max_workers=len(folders)) as pool:
-        paths = list(pool.map(run_one, folders))
+    rail_ghz = rail_frequency(base / "ring_rail", vdd)
+    cases = [(ghz, base / f"divider_{ghz:.1f}ghz".replace(".", "p"), False) for ghz in FREQUENCIES_GHZ]
+    cases.append((rail_ghz, base / "divider_rail", True))
+    for ghz, folder, ring in cases:
+        write_run(folder, ghz, vdd, ring)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        paths = list(pool.map(run_one, [folder for _, folder, _ in cases]))
 
     total_errors = 0
     total_checked = 0
     least_high = []
-    for ghz, path in zip(FREQUENCIES_GHZ, paths):
-        errors, checked, high = judge(path, vdd)
+    residuals = []
+    print(f"run: divider bench, mmd schematic, corner {os.environ.get('SIGNOFF_CORNER', '?')}, {vdd} V")
+    for (ghz, _, ring), path in zip(cases, paths):
+        errors, checked, high, residual = judge(path, vdd)
+        if ring:
+            print(f"ring at its rail (band 0, VCTRL at VDD), {ghz:.3f} GHz: {errors} wrong of {checked} periods")
+            print(f"rail_ghz = {ghz:.4f}")
+            print(f"rail_period_errors = {errors}")
+            print(f"rail_periods_checked = {checked}")
+            continue
         print(f"{ghz} GHz: {errors} wrong of {checked} periods, least DIV high time {high * 1e9:.3f} ns")
         total_errors += errors
         total_checked += checked
         least_high.append(high)
+        residuals.append(residual)
     print(f"period_errors = {total_errors}")
     print(f"div_high_min_ns = {min(least_high) * 1e9:.3f}")
     print(f"periods_checked = {total_checked}")
+    delay, spread = unwrap_delay(residuals, [1e-9 / ghz for ghz in FREQUENCIES_GHZ])
+    print(f"ckv_to_div_delay_ns = {delay * 1e9:.3f}")
+    print(f"ckv_to_div_delay_spread_ns = {spread * 1e9:.3f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, KitError, WaveformError, subprocess.CalledProcessError, KeyError) as error:
+    except (BenchError, DividerError, KitError, WaveformError, subprocess.CalledProcessError, KeyError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         sys.exit(1)

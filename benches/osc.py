@@ -155,6 +155,10 @@ class BenchError(RuntimeError):
     """A run that cannot be judged."""
 
 
+class NoLockPoint(BenchError):
+    """No band holds the lock frequency inside the window."""
+
+
 def input_stage():
     """The mmd's input inverters, with its ports renamed to the bench's nets."""
     names = {"CKV": "ckv", "VDD": "vdd", "VSS": "0"}
@@ -258,19 +262,13 @@ def lock_point(curves, low, high):
         if best is None or distance < best[2]:
             best = (band, vctrl, distance)
     if best is None:
-        raise BenchError(f"no band holds {LOCK_GHZ} GHz inside the window")
+        raise NoLockPoint(f"no band holds {LOCK_GHZ} GHz inside the window")
     return best[0], best[1]
 
 
-def main():
-    base = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    temp = os.environ.get("SIGNOFF_TEMP", "?")
-    runner = Runner(base, vdd)
+def coverage(runner, vdd):
+    """Every band's ramp, the window, its ends, gain ratios, the rail case and the follower's gate."""
     tune, _ = ramp(vdd)
-
-    # tuning ramps, every band
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {band: pool.submit(runner.transient, f"ramp_b{band:02d}", band, tune, HOLD_NS + RAMP_NS)
                 for band in range(BANDS)}
@@ -286,13 +284,44 @@ def main():
               for c in curves.values()]
     worst_band, worst_ratio = worst(ratios)
     overlaps = band_overlaps(lows, highs)
-    pedestal_ua = float(np.median(lowest["pedestal"])) * 1e6
 
-    # lock point, supply steps and tones
+    settle_ns = 25
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        rail_job = pool.submit(runner.transient, "rail_b00", 0, f"{vdd}", settle_ns + 10)
+        gate_jobs = [pool.submit(runner.gate_capacitance, f"gate_b{b:02d}_{which}", b, v)
+                     for b in (0, BANDS - 1) for which, v in (("low", low), ("high", high))]
+        rail = rail_job.result()
+        gates = [job.result() for job in gate_jobs]
+
+    print(f"window_low_v = {low:.3f}")
+    print(f"window_high_v = {high:.3f}")
+    print(f"window_width_v = {high - low:.3f}")
+    print(f"f_low_ghz = {min(lows.min(), highs.min()):.4f}")
+    print(f"f_high_ghz = {max(lows.max(), highs.max()):.4f}")
+    print(f"f_band1_top_ghz = {highs[1]:.4f}")
+    print(f"overlap_min_pct = {overlaps.min():.2f}")
+    print(f"kvco_ratio_max = {worst_ratio:.3f}")
+    print(f"kvco_ratio_worst_band = {worst_band}")
+    print(f"vring_band00_low_v = {curve_at(curves[0]['vctrl'], curves[0]['vring'], [low], FIT_WIDTH_V)[0]:.4f}")
+    print(f"vring_band00_high_v = {curve_at(curves[0]['vctrl'], curves[0]['vring'], [high], FIT_WIDTH_V)[0]:.4f}")
+    print(f"f_band0_rail_ghz = {np.mean(rail['f'][rail['t'] > settle_ns * 1e-9]):.4f}")
+    print(f"follower_gate_pf_min = {min(gates) * 1e12:.3f}")
+    print(f"follower_gate_pf_max = {max(gates) * 1e12:.3f}")
+    print(f"pedestal_ua = {np.median(lowest['pedestal']) * 1e6:.2f}")
+    for b in range(BANDS):
+        print(f"f_b{b:02d}_lo_ghz = {lows[b]:.4f}")
+        print(f"f_b{b:02d}_hi_ghz = {highs[b]:.4f}")
+        print(f"kvco_ratio_b{b:02d} = {ratios[b]:.3f}")
+    return curves, low, high
+
+
+def lock_figures(runner, vdd, curves, low, high):
+    """Kvco, VRING, the whole-mmd check and the supply pushing at the lock point."""
     band, vctrl = lock_point(curves, low, high)
     curve = curves[band]
     kvco = float(np.diff(curve_at(curve["vctrl"], curve["f"], [vctrl - 0.025, vctrl + 0.025], FIT_WIDTH_V))[0] / 0.05)
     vring_ends = curve_at(curve["vctrl"], curve["vring"], [low, high], FIT_WIDTH_V)
+
     # The supply steps start from their own operating points with VCTRL held as in the ramps.
     # The tone run and its plain twin start alike through the filter, so their difference holds
     # the tones alone and not the filter's slow settling after the ring starts.
@@ -305,15 +334,10 @@ def main():
         tone_job = pool.submit(runner.transient, "tones", band, tune_lock, tone_stop, tones=True, filter_drive=True)
         plain_job = pool.submit(runner.transient, "plain", band, tune_lock, tone_stop, filter_drive=True)
         whole_job = pool.submit(runner.transient, "whole_mmd", band, tune_lock, settle_ns + 20, whole_mmd=True)
-        rail_job = pool.submit(runner.transient, "rail_b00", 0, f"{vdd}", settle_ns + 10)
-        gate_jobs = [pool.submit(runner.gate_capacitance, f"gate_b{b:02d}_{which}", b, v)
-                     for b in (0, BANDS - 1) for which, v in (("low", low), ("high", high))]
         supply = [job.result() for job in steps]
         tone = tone_job.result()
         plain = plain_job.result()
         whole = whole_job.result()
-        rail = rail_job.result()
-        gates = [job.result() for job in gate_jobs]
     settled = [np.mean(run["f"][run["t"] > settle_ns * 1e-9]) for run in supply]
     pushing_step = step_pushing(settled[0], settled[1], 2 * SUPPLY_STEP_V) * 1e3
 
@@ -337,18 +361,7 @@ def main():
     ripple = (np.interp(grid, tone["wave_t"], tone["wave_vctrl"])
               - np.interp(grid, plain["wave_t"], plain["wave_vctrl"]))
     vctrl_share = tone_deviations(grid, ripple, TONES_HZ, grid[0], grid[-1]) / TONE_V
-    f_rail = float(np.mean(rail["f"][rail["t"] > settle_ns * 1e-9]))
 
-    print(f"run: osc bench, schematic with estimated wire loads, corner {corner}, {vdd} V, {temp} C")
-    print(f"window_low_v = {low:.3f}")
-    print(f"window_high_v = {high:.3f}")
-    print(f"window_width_v = {high - low:.3f}")
-    print(f"f_low_ghz = {min(lows.min(), highs.min()):.4f}")
-    print(f"f_high_ghz = {max(lows.max(), highs.max()):.4f}")
-    print(f"f_band1_top_ghz = {highs[1]:.4f}")
-    print(f"overlap_min_pct = {overlaps.min():.2f}")
-    print(f"kvco_ratio_max = {worst_ratio:.3f}")
-    print(f"kvco_ratio_worst_band = {worst_band}")
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {vctrl:.4f}")
     print(f"kvco_lock_ghz_per_v = {kvco:.3f}")
@@ -368,18 +381,26 @@ def main():
     # supply-dependent delay, a phase modulation that the loop does not integrate.
     print(f"pushing_max_mhz_per_v = {max(abs(pushing_step), ring_tones.max()):.2f}")
     print(f"pushing_ckv_max_mhz_per_v = {max(abs(pushing_step), pushing_tones.max()):.2f}")
-    print(f"f_band0_rail_ghz = {f_rail:.4f}")
-    print(f"follower_gate_pf_min = {min(gates) * 1e12:.3f}")
-    print(f"follower_gate_pf_max = {max(gates) * 1e12:.3f}")
-    print(f"pedestal_ua = {pedestal_ua:.2f}")
-    for b in range(BANDS):
-        print(f"f_b{b:02d}_lo_ghz = {lows[b]:.4f}")
-        print(f"f_b{b:02d}_hi_ghz = {highs[b]:.4f}")
-        print(f"kvco_ratio_b{b:02d} = {ratios[b]:.3f}")
+
+
+def main():
+    base = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    temp = os.environ.get("SIGNOFF_TEMP", "?")
+    runner = Runner(base, vdd)
+    print(f"run: osc bench, schematic with estimated wire loads, corner {corner}, {vdd} V, {temp} C", flush=True)
+    curves, low, high = coverage(runner, vdd)
+    try:
+        lock_figures(runner, vdd, curves, low, high)
+    except NoLockPoint as error:
+        # The coverage figures stand, and the rows on the lock point's figures find none here.
+        print(f"no lock point: {error}, so no gain or pushing figures at this corner")
     ramps = sum(value for name, value in runner.cpu.items() if name.startswith("ramp"))
     print(f"cpu_ramps_minutes = {ramps / 60:.2f}")
-    for name in ("tones", "plain", "whole_mmd", "supply_low", "supply_high", "rail_b00"):
-        print(f"cpu_{name}_minutes = {runner.cpu[name] / 60:.2f}")
+    for name, value in sorted(runner.cpu.items()):
+        if not name.startswith("ramp"):
+            print(f"cpu_{name}_minutes = {value / 60:.2f}")
     print(f"cpu_minutes = {sum(runner.cpu.values()) / 60:.2f}")
 
 

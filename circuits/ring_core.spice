@@ -9,11 +9,11 @@ XCFILT PBIAS VDD sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF to VDD, so the gate
 * so the bias line settles in nanoseconds and not in the filter's 30 us.
 XBYPASS IPED VCTRL PBIAS VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off once VCTRL passes about 0.5 V
 
-* pedestal, 30 uA below the window
-XPED PSRC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 6 x IPED, under a quarter of the ring current at 0.8 GHz
+* pedestal, 20 uA below the window
+XPED PSRC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 x IPED, about a tenth of the ring current at 0.8 GHz
 * The cascode's gate is on VSS: it saturates below the window, where the pedestal alone
 * runs the ring, and is a plain switch once the follower takes over.
-XPCAS VRING VSS PSRC VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps VRING's swing off the pedestal
+XPCAS VRING VSS PSRC VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps VRING's swing off the pedestal
 
 * follower drain supply: current limit, decoupled node, cascode
 XLIMIT VFEED PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=200 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 mA, bounds band 0 with VCTRL at VDD
@@ -32,12 +32,14 @@ XFOLLOW FDRAIN VCTRL VRING VRING sky130_fd_pr__nfet_01v8_lvt L=0.3 W=5 m=400 ad=
 XDECAP VRING VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF against the ring's current pulses
 
 * ring
-XN1 P2 P1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum length, the slow corner needs the speed
-XP1 P2 P1 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ LVT at its shortest bin, runs at ss -40 C
-XN2 P3 P2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as stage 1
-XP2 P3 P2 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as stage 1
-XN3 P1 P3 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as stage 1
-XP3 P1 P3 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as stage 1
+* Each device is eight fingers in a row that share their diffusions, so a finger carries half
+* a drain and half a source.
+XN1 P2 P1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 m=8 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ minimum length, the slow corner needs the speed
+XP1 P2 P1 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 m=8 ad=0.29 as=0.29 pd=2.29 ps=2.29 $ LVT at its shortest bin, runs at ss -40 C
+XN2 P3 P2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 m=8 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ as stage 1
+XP2 P3 P2 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 m=8 ad=0.29 as=0.29 pd=2.29 ps=2.29 $ as stage 1
+XN3 P1 P3 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 m=8 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ as stage 1
+XP3 P1 P3 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 m=8 ad=0.29 as=0.29 pd=2.29 ps=2.29 $ as stage 1
 
 * output buffer
 XCOUPLE P3 BIAS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ 8 fF, twice the buffer gate

@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
-"""Tuning curves of the vco at tt, every band over the control window, simulated here."""
+"""Tuning curves of every band from an osc bench run folder, with its control window shaded."""
 
 import argparse
-import os
-import subprocess
+import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import matplotlib
@@ -17,115 +15,55 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.edges import crossings, frequency  # noqa: E402
+from measure.oscillator import cycle_frequencies  # noqa: E402
 from measure.waveform import load_waveform  # noqa: E402
 
-VDD = 1.8
-TUNE = [0.75, 0.95, 1.15, 1.25, 1.30, 1.35, 1.40, 1.45, 1.50, 1.55]
-SETTLE = 12e-9
-
-MODELS = [
-    "continuous/parameters_fet_tt.spice",
-    "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/tt.spice",
-    "corners/tt/specialized_cells.spice",
-    "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice",
-]
+BANDS = 16
 
 
-def deck(pdk, band):
-    combined = pdk / "sky130A/libs.tech/combined"
-    cells = pdk / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    bits = [(band >> k) & 1 for k in range(4)]
-    lines = [
-        f"vco tuning, band {band}",
-        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
-        *[f".include {combined / name}" for name in MODELS],
-        f".include {cells}",
-        *[f".include {ROOT / 'circuits' / name}" for name in ("ring_core.spice", "band_bank.spice", "vco.spice")],
-        ".temp 27",
-        f"Vdd VDD 0 {VDD}",
-        f"Vlogic VLOGIC 0 {VDD}",
-        f"Vtune TUNE 0 dc {TUNE[0]}",
-        "XRTUNE TUNE VCTRL 0 sky130_fd_pr__res_high_po W=1 L=33",
-        "XCTUNE VCTRL 0 sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3",
-        *[f"VB{k} NB{k} 0 {(1 - bits[k]) * VDD}" for k in range(4)],
-        *[f"XDRV{k} NB{k} 0 0 VLOGIC VLOGIC BAND{k} sky130_fd_sc_hd__inv_1" for k in range(4)],
-        "XVCO VCTRL BAND3 BAND2 BAND1 BAND0 CKV VDD 0 vco",
-        "XLOAD1 CKV 0 0 VLOGIC VLOGIC LOAD1 sky130_fd_sc_hd__inv_2",
-        "XLOAD2 CKV 0 0 VLOGIC VLOGIC LOAD2 sky130_fd_sc_hd__inv_2",
-        "CWIRECKV CKV 0 10f",
-        ".ic v(xvco.p1)=0",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option method=trap",
-        "save ckv",
-    ]
-    for index, tune in enumerate(TUNE):
-        lines += [f"alter vtune dc = {tune}", "tran 6p 36n 0 6p", f"wrdata point{index}.txt v(ckv)", "destroy all"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def run_band(pdk, work, band):
-    folder = work / f"band{band:02d}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(pdk, band))
-    for stale in folder.glob("point*.txt"):
-        stale.unlink()
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"band {band}: ngspice failed, see {folder / 'run.log'}")
-    curve = []
-    for index in range(len(TUNE)):
-        time, ckv = load_waveform(folder / f"point{index}.txt", "ckv")
-        edges = crossings(time, ckv, VDD / 2)
-        curve.append(frequency(edges, start=SETTLE) / 1e9)
-    return curve
+def figures(log):
+    """name = value lines of the bench's output."""
+    values = {}
+    for line in Path(log).read_text().splitlines():
+        match = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output", type=Path, nargs="?", default=ROOT / "doc/plots/tuning_tt.png")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    parser.add_argument("--work", type=Path, default=ROOT / "build/plot_tuning")
+    parser.add_argument("run", type=Path, help="osc bench run folder (build/signoff/.../spec/osc/tt)")
+    parser.add_argument("output", type=Path)
     args = parser.parse_args()
 
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        sys.exit("plot_tuning: PDK_ROOT is not set")
+    values = figures(args.run / "command.log")
+    for name in ("window_low_v", "window_high_v", "lock_vctrl_v"):
+        if name not in values:
+            sys.exit(f"{args.run / 'command.log'}: no {name}; rerun the osc bench")
+    vdd = values["window_high_v"] + 0.25
+    title = next((line[5:] for line in (args.run / "command.log").read_text().splitlines()
+                  if line.startswith("run: ")), "osc bench")
 
-    with ThreadPoolExecutor(args.jobs) as pool:
-        curves = list(pool.map(lambda band: run_band(Path(pdk), args.work, band), range(16)))
-
-    # plot
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    colours = plt.cm.viridis(np.linspace(0, 0.95, 16))
-    for band, curve in enumerate(curves):
-        axes.plot(TUNE, curve, marker=".", color=colours[band], label=f"{band}")
-    axes.axhspan(0.8, 1.2, color="0.9", zorder=0)
+    figure, axes = plt.subplots(figsize=(7, 4.5))
+    axes.axvspan(values["window_low_v"], values["window_high_v"], color="0.92", label="control window")
+    colours = plt.cm.viridis(np.linspace(0, 0.9, BANDS))
+    for band in range(BANDS):
+        t, ckv, vctrl = load_waveform(args.run / f"ramp_b{band:02d}.dat", ["v(ckv)", "v(vctrl)"])
+        middles, frequency = cycle_frequencies(t, ckv, vdd / 2, vdd / 5, start=12e-9)
+        axes.plot(np.interp(middles, t, vctrl), frequency / 1e9, color=colours[band], linewidth=1,
+                  label=f"band {band}" if band in (0, 5, 10, 15) else None)
+    axes.axhspan(0.8, 1.2, color="tab:orange", alpha=0.12, label="0.8 to 1.2 GHz")
+    axes.plot([values["lock_vctrl_v"]], [1.0], "kx", label="lock point for pushing")
     axes.set_xlabel("VCTRL (V)")
     axes.set_ylabel("CKV frequency (GHz)")
-    axes.set_title("vco tuning at tt, schematic with wire loads", fontsize=10)
-    axes.legend(title="BAND", ncol=2, fontsize=6, title_fontsize=7, loc="upper left")
-    axes.grid(alpha=0.3)
-    figure.text(0.99, 0.01, "generated by scripts/plot_tuning.py", ha="right", fontsize=6, color="0.4")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, loc="upper left")
+    figure.text(0.99, 0.01, "generated by scripts/plot_tuning.py", ha="right", fontsize=6, color="0.5")
     figure.tight_layout()
     args.output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(args.output, metadata={"Software": "scripts/plot_tuning.py",
-                                          "Description": "generated from ngspice runs at tt"})
-    print(f"plot_tuning: wrote {args.output}")
+    figure.savefig(args.output, dpi=110)
 
 
 if __name__ == "__main__":

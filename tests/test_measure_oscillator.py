@@ -3,6 +3,8 @@ import math
 import numpy as np
 import pytest
 
+from measure.waveform import WaveformError, load_waveform
+
 from measure.oscillator import (
     OscillatorError, band_overlaps, curve_at, cycle_frequencies, gain_ratio, live_bottom,
     segment_slopes, step_pushing, tone_deviations, worst)
@@ -123,3 +125,22 @@ def test_live_bottom_without_follower_fails():
     v = np.linspace(0.9, 1.6, 71)
     with pytest.raises(OscillatorError):
         live_bottom(v, np.zeros_like(v), 0.75)
+
+
+def test_missing_ramp_file_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        load_waveform(tmp_path / "ramp_b00.dat", ["v(ckv)", "v(vctrl)"])
+
+
+def test_garbled_ramp_file_fails(tmp_path):
+    path = tmp_path / "ramp_b00.dat"
+    path.write_text(" time v(ckv) v(vctrl)\n 0 0.1 1.2\n 1e-12 nan? 1.2\n")
+    with pytest.raises(WaveformError):
+        load_waveform(path, ["v(ckv)", "v(vctrl)"])
+
+
+def test_ramp_file_without_a_trace_fails(tmp_path):
+    path = tmp_path / "ramp_b00.dat"
+    path.write_text(" time v(ckv)\n 0 0.1\n 1e-12 0.2\n")
+    with pytest.raises(WaveformError):
+        load_waveform(path, ["v(ckv)", "v(vctrl)"])
