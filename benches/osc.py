@@ -22,7 +22,10 @@ from measure.waveform import WaveformError, load_waveform  # noqa: E402
 BANDS = 16
 WORKERS = 2
 RAMP_START_V = 0.95
-RAMP_NS = 200
+# Each ramp holds about as many cycles: band 0 runs near twice band 15's frequency, so its ramp
+# is shorter.
+RAMP_NS_BAND0 = 100
+RAMP_NS_BAND15 = 200
 RAMP_OVERSHOOT_V = 0.05
 HOLD_NS = 5
 # The window starts where the follower carries three quarters of the ring current in the
@@ -243,10 +246,13 @@ class Runner:
         return (self.base / f"{name}.log").read_text()
 
 
-def ramp(vdd):
+def ramp_ns(band):
+    return RAMP_NS_BAND0 + (RAMP_NS_BAND15 - RAMP_NS_BAND0) * band / (BANDS - 1)
+
+
+def ramp(vdd, band):
     top = vdd - TOP_MARGIN_V + RAMP_OVERSHOOT_V
-    slope = (top - RAMP_START_V) / RAMP_NS
-    return f"pwl(0 {RAMP_START_V} {HOLD_NS}n {RAMP_START_V} {HOLD_NS + RAMP_NS}n {top:.4f})", slope
+    return f"pwl(0 {RAMP_START_V} {HOLD_NS}n {RAMP_START_V} {HOLD_NS + ramp_ns(band):.1f}n {top:.4f})"
 
 
 def lock_point(curves, low, high):
@@ -268,10 +274,9 @@ def lock_point(curves, low, high):
 
 def coverage(runner, vdd):
     """Every band's ramp, the window, its ends, gain ratios, the rail case and the follower's gate."""
-    tune, _ = ramp(vdd)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {band: pool.submit(runner.transient, f"ramp_b{band:02d}", band, tune, HOLD_NS + RAMP_NS)
-                for band in range(BANDS)}
+        jobs = {band: pool.submit(runner.transient, f"ramp_b{band:02d}", band, ramp(vdd, band),
+                                  HOLD_NS + ramp_ns(band)) for band in range(BANDS)}
         curves = {band: job.result() for band, job in jobs.items()}
 
     lowest = curves[BANDS - 1]

@@ -6,7 +6,7 @@ XPREF IPED IPED VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 
 XRFILT IPED PBIAS VSS sky130_fd_pr__res_xhigh_po W=0.35 L=175 $ about 1 Mohm, with XCFILT a pole near 30 kHz
 XCFILT PBIAS VDD sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF to VDD, so the gates follow supply ripple
 * The bypass conducts only while VCTRL is near ground (power-up, before the precharge),
-* so the bias line settles in nanoseconds and not in the filter's 30 us.
+* so the bias line settles in nanoseconds rather than in the filter's 5 us.
 XBYPASS IPED VCTRL PBIAS VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off once VCTRL passes about 0.5 V
 
 * pedestal, 20 uA below the window
@@ -17,18 +17,18 @@ XPCAS VRING VSS PSRC VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 m=4 ad=0.58 as=0.58 p
 
 * follower drain supply: current limit, decoupled node, cascode
 XLIMIT VFEED PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=200 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 mA, bounds band 0 with VCTRL at VDD
-XCFEED VFEED VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF holds VFEED while the limit is in triode
+XCFEED VFEED VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF, the limit's node; the cascode keeps its ripple off the follower
 XRCASG VDD VCASG VSS sky130_fd_pr__res_xhigh_po W=0.35 L=35 $ about 200 kohm, with 20 pF a pole near 40 kHz
 XCCASG VCASG VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 $ with XCCASG2, 20 pF against the cascode's 0.5 pF gate-drain coupling
 XCCASG2 VCASG VSS sky130_fd_pr__cap_mim_m3_2 W=70 L=70 $ stacked over XCCASG
 * The cascode holds the follower's drain at its filtered gate less one VGS, so supply ripple
 * never reaches the follower's gate-drain capacitance and from there VCTRL.
 XCASC VFEED VCASG FDRAIN FDRAIN sky130_fd_pr__nfet_01v8_lvt L=0.3 W=5 m=400 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ isolated p-well on its source; 0.3 um for its gain and its low VGS
-
 XCDRAIN FDRAIN VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF against the cascode's drain-source coupling at 10 to 50 MHz
 
+
 * supply follower, body on VRING in its own p-well
-XFOLLOW FDRAIN VCTRL VRING VRING sky130_fd_pr__nfet_01v8_lvt L=0.3 W=5 m=400 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2000 um; 0.3 um has the lowest VGS of the LVT bins and about 50 MHz/V of pushing
+XFOLLOW FDRAIN VCTRL VRING VRING sky130_fd_pr__nfet_01v8_lvt L=0.3 W=5 m=400 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2000 um; 0.3 um gives the lowest VGS from 0.15 to 0.5 um and about 50 MHz/V of pushing
 XDECAP VRING VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF against the ring's current pulses
 
 * ring

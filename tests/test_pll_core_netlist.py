@@ -25,7 +25,7 @@ BLOCKS = {
                    + ["OFFSET_EN", "PRECHARGE1", "PRECHARGE0", "VCAL", "OUT", "C1TOP", "IREF", "VDD", "VSS"],
     "loop_filter": ["IN", "C1TOP", "OUT", "VSS"],
     "bias_gen": ["EN", "CAL_EN", "CAL_SEL1", "CAL_SEL0", "IREF", "VCAL", "VBN", "VDD", "VSS"],
-    "vco": ["VCTRL"] + bus("BAND", 3) + ["CKV", "VDD", "VSS"],
+    "vco": ["VCTRL"] + bus("BAND", 3) + ["IPED", "CKV", "VDD", "VSS"],
     "mmd": ["CKV"] + bus("N", 4) + ["DIV", "VDD", "VSS"],
     "div2": ["CKV", "CK2", "VDD", "VSS"],
     "clock_buffer": ["CK2", "CKB", "CKBN", "VDD", "VSS"],
@@ -33,7 +33,7 @@ BLOCKS = {
 }
 
 LEAVES = {
-    "ring_core": ["VCTRL", "P1", "P2", "P3", "CKV", "VRING", "VDD", "VSS"],
+    "ring_core": ["VCTRL", "P1", "P2", "P3", "CKV", "VRING", "IPED", "VDD", "VSS"],
     "band_bank": ["P1", "P2", "P3"] + bus("BAND", 3) + ["VSS"],
     "duty_trim_driver": ["CKB", "CKBN"] + bus("TRIM", 6) + ["EN", "OUT", "OUTN", "VDD", "VSS"],
     "duty_sensor": ["OUT", "OUTN", "AVG", "AVGN", "VDD", "VSS"],
