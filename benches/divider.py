@@ -22,6 +22,9 @@ WARMUP = [16, 16]
 SEQUENCE = [16, 15, 16, 15, 15, 16, 15, 15, 15, 16, 14, 18] + [21, 22] * 2 + [14, 17] * 2
 FREQUENCIES_GHZ = (0.8, 1.2)
 SEQUENCER_DELAY_NS = 1.5
+# At the ring's rail DIV is high for little more than a nanosecond, so N must follow DIV's rise
+# as quickly as the modulator's flip-flops would give it.
+RAIL_SEQUENCER_DELAY_NS = 0.3
 # Periods are counted, not timed to a picosecond, so 30 steps a cycle serve here and
 # the error control still shortens the step on every edge.
 STEPS_PER_CYCLE = 30
@@ -124,8 +127,9 @@ def write_run(folder, ghz, vdd, ring=False):
     folder.mkdir(parents=True, exist_ok=True)
     ratios = WARMUP + SEQUENCE
     (folder / "divider_sequence.hex").write_text("".join(f"{r:02x}\n" for r in ratios))
+    delay = RAIL_SEQUENCER_DELAY_NS if ring else SEQUENCER_DELAY_NS
     subprocess.run(
-        ["iverilog", "-g2012", f"-Pdivider_sequencer.DELAY_NS={SEQUENCER_DELAY_NS}",
+        ["iverilog", "-g2012", f"-Pdivider_sequencer.DELAY_NS={delay}",
          "-o", str(folder / "divider_sequencer"), str(ROOT / "benches" / "divider_sequencer.sv")],
         check=True)
     period_ns = 1.0 / ghz

@@ -21,7 +21,7 @@ from measure.waveform import WaveformError, load_waveform  # noqa: E402
 
 BANDS = 16
 WORKERS = 2
-RAMP_START_V = 0.95
+RAMP_START_V = 0.8
 # Each ramp holds about as many cycles: band 0 runs near twice band 15's frequency, so its ramp
 # is shorter.
 RAMP_NS_BAND0 = 100
