@@ -346,14 +346,15 @@ def lock_figures(runner, vdd, curves, low, high):
     settled = [np.mean(run["f"][run["t"] > settle_ns * 1e-9]) for run in supply]
     pushing_step = step_pushing(settled[0], settled[1], 2 * SUPPLY_STEP_V) * 1e3
 
-    # whole mmd against the ramp's input stage
+    # whole mmd against the input stage, both held still; the ramp's own lag is printed apart
     tail = whole["t"] > settle_ns * 1e-9
     f_whole = float(np.mean(whole["f"][tail]))
     v_whole = float(np.mean(whole["vctrl"][tail]))
+    f_input = float(np.mean(settled))
     f_ramp = float(curve_at(curve["vctrl"], curve["f"], [v_whole], FIT_WIDTH_V)[0])
-    load_error = f_whole / f_ramp - 1
+    load_error = f_whole / f_input - 1
     if abs(load_error) > LOAD_MATCH:
-        raise BenchError(f"the whole mmd moves the frequency by {100 * load_error:.2f}% against the ramp's input stage")
+        raise BenchError(f"the whole mmd moves the frequency by {100 * load_error:.2f}% against its input stage")
 
     start = TONE_SETTLE_NS * 1e-9
     difference = tone["f"] - np.interp(tone["t"], plain["t"], plain["f"])
@@ -372,7 +373,9 @@ def lock_figures(runner, vdd, curves, low, high):
     print(f"kvco_lock_ghz_per_v = {kvco:.3f}")
     print(f"load_check_vctrl_v = {v_whole:.4f}")
     print(f"load_check_f_whole_mmd_ghz = {f_whole:.4f}")
+    print(f"load_check_f_input_stage_ghz = {f_input:.4f}")
     print(f"load_check_f_ramp_ghz = {f_ramp:.4f}")
+    print(f"ramp_against_still_pct = {100 * (f_ramp / f_input - 1):.2f}")
     print(f"vring_low_v = {vring_ends[0]:.4f}")
     print(f"vring_high_v = {vring_ends[1]:.4f}")
     print(f"pushing_step_mhz_per_v = {abs(pushing_step):.2f}")
