@@ -25,7 +25,7 @@ RAMP_START_V = 0.8
 # Each ramp holds about as many cycles: band 0 runs near twice band 15's frequency, so its ramp
 # is shorter.
 RAMP_NS_BAND0 = 100
-RAMP_NS_BAND15 = 200
+RAMP_NS_BAND15 = 240
 RAMP_OVERSHOOT_V = 0.05
 HOLD_NS = 5
 # The window starts where the follower carries three quarters of the ring current in the
@@ -33,7 +33,7 @@ HOLD_NS = 5
 LIVE_SHARE = 0.75
 TOP_MARGIN_V = 0.25
 SLOPE_STEP_V = 0.05
-FIT_WIDTH_V = 0.06
+FIT_WIDTH_V = 0.07
 LOCK_GHZ = 1.0
 SUPPLY_STEP_V = 0.02
 TONES_HZ = (10e6, 30e6, 50e6)
