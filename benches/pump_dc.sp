@@ -5,98 +5,170 @@ VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
 VDRV vdrv 0 {vdd}
 
-* static controls, each a DC level through a kit inverter
+* static controls, each a DC level through a kit inverter (source high drives the pin low)
 VSUP sup 0 0
 VSDN sdn 0 {vdd}
 VSOFS sofs 0 {vdd}
+VSSC1 ssc1 0 {vdd}
+VSSC0 ssc0 0 {vdd}
 VSCAL scal 0 {vdd}
+VSSEL2 ssel2 0 {vdd}
 VSSEL1 ssel1 0 {vdd}
 VSSEL0 ssel0 0 {vdd}
-VSLOW slow 0 {vdd}
 VSPRE1 spre1 0 {vdd}
 VSPRE0 spre0 0 {vdd}
+VSC6 sc6 0 {vdd}
+VSC5 sc5 0 {vdd}
+VSC4 sc4 0 0
+VSC3 sc3 0 0
+VSC2 sc2 0 {vdd}
+VSC1 sc1 0 0
+VSC0 sc0 0 {vdd}
+VSLOW slow 0 {vdd}
 XDRVUPB sup 0 0 vdrv vdrv upb sky130_fd_sc_hd__inv_1
 XDRVUP upb 0 0 vdrv vdrv up sky130_fd_sc_hd__inv_1
 XDRVDN sdn 0 0 vdrv vdrv dn sky130_fd_sc_hd__inv_1
 XDRVDNB dn 0 0 vdrv vdrv dnb sky130_fd_sc_hd__inv_1
 XDOFS sofs 0 0 vdrv vdrv ofs sky130_fd_sc_hd__inv_1
+XDSC1 ssc1 0 0 vdrv vdrv sc1p sky130_fd_sc_hd__inv_1
+XDSC0 ssc0 0 0 vdrv vdrv sc0p sky130_fd_sc_hd__inv_1
 XDCAL scal 0 0 vdrv vdrv calen sky130_fd_sc_hd__inv_1
+XDSEL2 ssel2 0 0 vdrv vdrv sel2 sky130_fd_sc_hd__inv_1
 XDSEL1 ssel1 0 0 vdrv vdrv sel1 sky130_fd_sc_hd__inv_1
 XDSEL0 ssel0 0 0 vdrv vdrv sel0 sky130_fd_sc_hd__inv_1
 XDPRE1 spre1 0 0 vdrv vdrv pre1 sky130_fd_sc_hd__inv_1
 XDPRE0 spre0 0 0 vdrv vdrv pre0 sky130_fd_sc_hd__inv_1
+XDC6 sc6 0 0 vdrv vdrv c6 sky130_fd_sc_hd__inv_1
+XDC5 sc5 0 0 vdrv vdrv c5 sky130_fd_sc_hd__inv_1
+XDC4 sc4 0 0 vdrv vdrv c4 sky130_fd_sc_hd__inv_1
+XDC3 sc3 0 0 vdrv vdrv c3 sky130_fd_sc_hd__inv_1
+XDC2 sc2 0 0 vdrv vdrv c2 sky130_fd_sc_hd__inv_1
+XDC1 sc1 0 0 vdrv vdrv c1 sky130_fd_sc_hd__inv_1
+XDC0 sc0 0 0 vdrv vdrv c0 sky130_fd_sc_hd__inv_1
 XDLOW slow 0 0 vdrv vdrv lo sky130_fd_sc_hd__inv_1
 XDHIGH lo 0 0 vdrv vdrv hi sky130_fd_sc_hd__inv_1
 
-* setup A, pump and bias under static control, code 20
-XBIASA hi calen sel1 sel0 irefa vcal vbna vdda 0 bias_gen
+* setup A, pump and bias under static control
+XBIASA hi calen sel2 sel1 sel0 irefa ipeda vcal vbna vdda 0 bias_gen
 VIREFA irefa irefpa 0
-XPUMPA up upb dn dnb lo hi lo hi lo lo ofs pre1 pre0 vcal outa c1topa irefpa vdda 0 charge_pump
-VOUTA outa 0 1.15
-VC1TOPA c1topa 0 1.15
+XPUMPA up upb dn dnb c6 c5 c4 c3 c2 c1 c0 ofs sc1p sc0p pre1 pre0 vcal outa c1topa irefpa vdda 0 charge_pump
+VOUTA outa 0 1.3
+VC1TOPA c1topa 0 1.3
 ILOAD vcal 0 0
+* the ring's pedestal diode, about a PMOS gate-source voltage below VDD
+VPED vdda ipeda 0.7
 
-* setup B, detector driving a pump at the locked phase, DIV 5 ns behind REF
+* setup B, detector driving a pump at the locked phase, DIV 5 ns behind REF, code 26
 VREFS refs 0 PULSE({vdd} 0 10n 50p 50p 10n 20n)
 VDIVS divs 0 PULSE({vdd} 0 15n 50p 50p 10n 20n)
 XDREF refs 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_1
 XDDIV divs 0 0 vdrv vdrv div sky130_fd_sc_hd__inv_1
 XPFDB ref div upx upbx dnx dnbx vddb 0 pfd
-XBIASB hi lo lo lo irefb vcalb vbnb vddb 0 bias_gen
-XPUMPB upx upbx dnx dnbx lo hi lo hi lo lo hi lo lo vcalb outb c1topb irefb vddb 0 charge_pump
-VOUTB outb 0 1.15
-VC1TOPB c1topb 0 1.15
+XBIASB hi lo lo lo lo irefb ipedb vcalb vbnb vddb 0 bias_gen
+VPEDB vddb ipedb 0.7
+XPUMPB upx upbx dnx dnbx lo lo hi hi lo hi lo hi lo lo lo lo vcalb outb c1topb irefb vddb 0 charge_pump
+VOUTB outb 0 1.3
+VC1TOPB c1topb 0 1.3
 
 .control
 set num_threads=1
 option method=trap
 
-* reference current and window
+* reference currents and the control window, 1.1 V to VDD - 0.25 V
+alter vddb dc = 0
 op
 let vddv = v(vdda)
 set vddv = "$&vddv"
 let irefua = -1e6*i(virefa)
+let ipedua = 1e6*i(vped)
 set iref = "$&irefua"
+echo "iref_ua = $&irefua"
+echo "iped_ua = $&ipedua"
 let vtop = vddv - 0.25
-let vstep = (vtop - 0.75)/16
+let vstep = (vtop - 1.1)/8
 let vstop = vtop + vstep/4
 set vstep = "$&vstep"
 set vstop = "$&vstop"
-echo "iref_ua = $iref"
 
-* source current over the control window
-alter vsup dc = $vddv
-dc vouta 0.75 $vstop $vstep
-let iup = 1e6*i(vouta)
-let upmin = vecmin(iup)
-let upmax = vecmax(iup)
-let uperr = 100*vecmax(abs(iup/$iref - 1))
-echo "up_min_ua = $&upmin"
-echo "up_max_ua = $&upmax"
-echo "up_error_pct = $&uperr"
+* source, sink and offset over the window at the codes in use and at the top code
+set uperr = 0
+set dnerr = 0
+set ofserr = 0
+set ofs1err = 0
+foreach code 12 26 60 127
+  let rest = $code
+  let unit = $iref/40
+  foreach k 6 5 4 3 2 1 0
+    let weight = 2^$k
+    let bit = floor(rest/weight)
+    let rest = rest - bit*weight
+    let level = $vddv*(1 - bit)
+    alter vsc$k dc = $&level
+  end
+  let nominal = $code*unit
+  set nominal = "$&nominal"
 
-* sink current over the control window
-alter vsup dc = 0
-alter vsdn dc = 0
-dc vouta 0.75 $vstop $vstep
-let idn = -1e6*i(vouta)
-let dnmin = vecmin(idn)
-let dnmax = vecmax(idn)
-let dnerr = 100*vecmax(abs(idn/$iref - 1))
-echo "dn_min_ua = $&dnmin"
-echo "dn_max_ua = $&dnmax"
-echo "dn_error_pct = $&dnerr"
+  alter vsup dc = $vddv
+  dc vouta 1.1 $vstop $vstep
+  let iup = 1e6*i(vouta)
+  let dump = 1e3*abs(v(xpumpa.dump) - v(outa))
+  let err = 100*vecmax(abs(iup/$nominal - 1))
+  let dmax = vecmax(dump)
+  if $code < 100
+    if err > $uperr
+      set uperr = "$&err"
+    end
+  else
+    set dumpmv = "$&dmax"
+    set uptop = "$&err"
+  end
+  echo "code $code up_ua" $&iup
+  echo "code $code dump_mv" $&dump
+  alter vsup dc = 0
 
-* offset sink over the control window, a quarter of IREF at code 20
-alter vsdn dc = $vddv
-alter vsofs dc = 0
-dc vouta 0.75 $vstop $vstep
-let iofs = -1e6*i(vouta)
-let ofsmid = iofs[8]
-let ofserr = 100*vecmax(abs(4*iofs/$iref - 1))
-echo "offset_ua = $&ofsmid"
-echo "offset_error_pct = $&ofserr"
-alter vsofs dc = $vddv
+  alter vsdn dc = 0
+  dc vouta 1.1 $vstop $vstep
+  let idn = -1e6*i(vouta)
+  let err = 100*vecmax(abs(idn/$nominal - 1))
+  if $code < 100
+    if err > $dnerr
+      set dnerr = "$&err"
+    end
+  end
+  echo "code $code dn_ua" $&idn
+  alter vsdn dc = $vddv
+
+  alter vsofs dc = 0
+  dc vouta 1.1 $vstop $vstep
+  let iofs = -1e6*i(vouta)
+  let err = 100*vecmax(abs(4*iofs/$nominal - 1))
+  if $code < 100
+    if err > $ofserr
+      set ofserr = "$&err"
+    end
+  end
+  echo "code $code offset_ua" $&iofs
+  alter vssc0 dc = 0
+  dc vouta 1.1 $vstop $vstep
+  let iofs = -1e6*i(vouta)
+  let err = 100*vecmax(abs(32*iofs/(9*$nominal) - 1))
+  if $code < 100
+    if err > $ofs1err
+      set ofs1err = "$&err"
+    end
+  end
+  echo "code $code offset_scale1_ua" $&iofs
+  alter vssc0 dc = $vddv
+  alter vsofs dc = $vddv
+end
+let vsweep = v(v-sweep)
+echo "vctrl_v" $&vsweep
+echo "up_error_pct = $uperr"
+echo "dn_error_pct = $dnerr"
+echo "offset_error_pct = $ofserr"
+echo "offset_scale1_error_pct = $ofs1err"
+echo "up_error_top_code_pct = $uptop"
+echo "dump_error_top_code_mv = $dumpmv"
 
 * leakage into OUT and C1TOP with the pump idle and VCAL floating
 op
@@ -105,30 +177,35 @@ let leakc1 = 1e9*abs(i(vc1topa))
 echo "leak_out_na = $&leakout"
 echo "leak_c1top_na = $&leakc1"
 
-* calibration taps and source resistance
+* calibration taps and their source resistance, 100 uA drawn
 alter vscal dc = 0
-alter vssel1 dc = $vddv
-alter vssel0 dc = $vddv
-op
-let vtap = v(vcal)
-set vlow = "$&vtap"
-alter iload dc = 100u
-op
-let rtap = ($vlow - v(vcal))/100u
-set rlow = "$&rtap"
-alter iload dc = 0
-alter vssel0 dc = 0
-op
-let vtap = v(vcal)
-set vmid = "$&vtap"
-alter iload dc = 100u
-op
-let rtap = ($vmid - v(vcal))/100u
-set rmid = "$&rtap"
-alter iload dc = 0
+set rmax = 0
+foreach k 0 1 2 3 4 5 6 7
+  let rest = $k
+  foreach j 2 1 0
+    let weight = 2^$j
+    let bit = floor(rest/weight)
+    let rest = rest - bit*weight
+    let level = $vddv*(1 - bit)
+    alter vssel$j dc = $&level
+  end
+  op
+  let vtap = v(vcal)
+  set vtap = "$&vtap"
+  alter iload dc = 100u
+  op
+  let rtap = ($vtap - v(vcal))/100u
+  alter iload dc = 0
+  if rtap > $rmax
+    set rmax = "$&rtap"
+  end
+  echo "vcal_v_tap$k = $vtap"
+  echo "vcal_ohm_tap$k = $&rtap"
+end
+echo "vcal_rs_ohm = $rmax"
 
-* precharge paths from the middle tap, each node held 50 mV below it
-let vnear = $vmid - 0.05
+* precharge paths from tap 4, each node held 50 mV below it
+let vnear = v(vcal) - 0.05
 set vnear = "$&vnear"
 alter vc1topa dc = $vnear
 alter vspre1 dc = 0
@@ -136,33 +213,20 @@ op
 let rpre1 = 0.05/abs(i(vc1topa))
 set rpre1 = "$&rpre1"
 alter vspre1 dc = $vddv
-alter vc1topa dc = 1.15
+alter vc1topa dc = 1.3
 alter vouta dc = $vnear
 alter vspre0 dc = 0
 op
 let rpre0 = 0.05/abs(i(vouta))
 set rpre0 = "$&rpre0"
 alter vspre0 dc = $vddv
-alter vouta dc = 1.15
-alter vssel1 dc = 0
-alter vssel0 dc = $vddv
-op
-let vtap = v(vcal)
-set vhigh = "$&vtap"
-alter iload dc = 100u
-op
-let rtap = ($vhigh - v(vcal))/100u
-let rmax = max(max($rlow, $rmid), rtap)
-alter iload dc = 0
+alter vouta dc = 1.3
 alter vscal dc = $vddv
-echo "vcal_low_v = $vlow"
-echo "vcal_mid_v = $vmid"
-echo "vcal_high_v = $vhigh"
-echo "vcal_rs_ohm = $&rmax"
 echo "precharge_c1top_ohm = $rpre1"
 echo "precharge_out_ohm = $rpre0"
 
 * detector overlap and supply current at the locked phase
+alter vddb dc = $vddv
 let half = $vddv/2
 set half = "$&half"
 tran 10p 100n

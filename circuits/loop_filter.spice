@@ -1,8 +1,8 @@
-* loop_filter: passive filter, R1 C1 with C2 and two further RC sections
+* loop_filter: R1 C1 with C2, then two RC sections ahead of the follower's gate
 
 .subckt loop_filter IN C1TOP OUT VSS
 
-* R1, two units of about 1.85 kohm
+* R1, two units of about 1.85 kohm, 3.7 kohm
 XR1A IN R1MID VSS sky130_fd_pr__res_high_po W=1.41 L=6.8
 XR1B R1MID C1TOP VSS sky130_fd_pr__res_high_po W=1.41 L=6.8
 
@@ -10,27 +10,23 @@ XR1B R1MID C1TOP VSS sky130_fd_pr__res_high_po W=1.41 L=6.8
 XC1A C1TOP VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=69
 XC1B C1TOP VSS sky130_fd_pr__cap_mim_m3_2 W=30 L=30 m=69
 
-* C2, 8 pF
-XC2A IN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=33 m=2
-XC2B IN VSS sky130_fd_pr__cap_mim_m3_2 W=30 L=33 m=2
+* C2, 7 pF
+XC2A IN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=29 m=2
+XC2B IN VSS sky130_fd_pr__cap_mim_m3_2 W=30 L=29 m=2
 
-* R3 C3 section, pole near 12 MHz
+* R3 C3 section, 7.4 kohm and 1.2 pF, pole near 18 MHz
 XR3A IN R3N1 VSS sky130_fd_pr__res_high_po W=1.41 L=6.8
 XR3B R3N1 R3N2 VSS sky130_fd_pr__res_high_po W=1.41 L=6.8
 XR3C R3N2 R3N3 VSS sky130_fd_pr__res_high_po W=1.41 L=6.8
-XR3D R3N3 R3N4 VSS sky130_fd_pr__res_high_po W=1.41 L=6.8
-XR3E R3N4 R3N5 VSS sky130_fd_pr__res_high_po W=1.41 L=6.8
-XR3F R3N5 MID VSS sky130_fd_pr__res_high_po W=1.41 L=6.8
+XR3D R3N3 MID VSS sky130_fd_pr__res_high_po W=1.41 L=6.8
 XC3 MID VSS sky130_fd_pr__cap_mim_m3_1 W=24.35 L=24.35
 
-* R4 C4 section, pole near 24 MHz
-XR4A MID R4N1 VSS sky130_fd_pr__res_high_po W=1.41 L=6.8
-XR4B R4N1 R4N2 VSS sky130_fd_pr__res_high_po W=1.41 L=6.8
-XR4C R4N2 R4N3 VSS sky130_fd_pr__res_high_po W=1.41 L=6.8
-XR4D R4N3 R4N4 VSS sky130_fd_pr__res_high_po W=1.41 L=6.8
-XR4E R4N4 R4N5 VSS sky130_fd_pr__res_high_po W=1.41 L=6.8
-XR4F R4N5 OUT VSS sky130_fd_pr__res_high_po W=1.41 L=6.8
-XC4 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2
+* R4 C4 section
+* The follower's gate, 1.1 to 1.9 pF with its gain, is most of C4. R4 of 4.1 kohm
+* puts the pole near 18 MHz with the largest gate and this 0.2 pF.
+XR4A MID R4N1 VSS sky130_fd_pr__res_high_po W=1.41 L=7.55
+XR4B R4N1 OUT VSS sky130_fd_pr__res_high_po W=1.41 L=7.55
+XC4 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * wire estimates
 CWIREIN IN VSS 20f

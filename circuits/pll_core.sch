@@ -39,32 +39,12 @@ C {lab_pin.sym} 80 40 0 1 {name=l4 lab=DN}
 C {lab_pin.sym} 80 60 0 1 {name=l5 lab=DNB}
 C {lab_pin.sym} 40 -60 1 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 40 120 3 0 {name=l7 lab=VSS}
-C {ipin.sym} 320 80 0 0 {name=p2 lab=CODE5}
-C {ipin.sym} 320 100 0 0 {name=p3 lab=CODE4}
-C {ipin.sym} 320 120 0 0 {name=p4 lab=CODE3}
-C {ipin.sym} 320 140 0 0 {name=p5 lab=CODE2}
-C {ipin.sym} 320 160 0 0 {name=p6 lab=CODE1}
-C {ipin.sym} 320 180 0 0 {name=p7 lab=CODE0}
-C {ipin.sym} 320 200 0 0 {name=p8 lab=OFFSET_EN}
-C {ipin.sym} 320 220 0 0 {name=p9 lab=PRECHARGE1}
-C {ipin.sym} 320 240 0 0 {name=p10 lab=PRECHARGE0}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=VCTRL_PUMP}
 C {lab_pin.sym} 520 20 0 1 {name=l9 lab=C1TOP}
 C {lab_pin.sym} 480 -60 1 0 {name=l10 lab=VDD}
-C {lab_pin.sym} 400 300 3 0 {name=l11 lab=IREF}
-C {lab_pin.sym} 440 300 3 0 {name=l12 lab=VCAL}
-C {lab_pin.sym} 480 300 3 0 {name=l13 lab=VSS}
 C {lab_pin.sym} 900 0 0 1 {name=l14 lab=VCTRL}
 C {lab_pin.sym} 860 80 3 0 {name=l15 lab=VSS}
-C {ipin.sym} 330 480 0 0 {name=p11 lab=BIAS_EN}
-C {ipin.sym} 330 500 0 0 {name=p12 lab=CAL_EN}
-C {ipin.sym} 330 520 0 0 {name=p13 lab=CAL_SEL1}
-C {ipin.sym} 330 540 0 0 {name=p14 lab=CAL_SEL0}
-C {lab_pin.sym} 510 480 0 1 {name=l16 lab=IREF}
-C {lab_pin.sym} 510 500 0 1 {name=l17 lab=VCAL}
-C {lab_pin.sym} 510 520 0 1 {name=l18 lab=VBN}
 C {lab_pin.sym} 470 420 1 0 {name=l19 lab=VDD}
-C {lab_pin.sym} 470 600 3 0 {name=l20 lab=VSS}
 C {ipin.sym} 1100 20 0 0 {name=p15 lab=BAND3}
 C {ipin.sym} 1100 40 0 0 {name=p16 lab=BAND2}
 C {ipin.sym} 1100 60 0 0 {name=p17 lab=BAND1}
@@ -140,3 +120,29 @@ m=1
 value=15f}
 C {lab_pin.sym} 2250 270 1 0 {name=l48 lab=CKBN}
 C {lab_pin.sym} 2250 330 3 0 {name=l49 lab=VSS}
+C {ipin.sym} 320 80 0 0 {name=p101 lab=CODE6}
+C {ipin.sym} 320 100 0 0 {name=p102 lab=CODE5}
+C {ipin.sym} 320 120 0 0 {name=p103 lab=CODE4}
+C {ipin.sym} 320 140 0 0 {name=p104 lab=CODE3}
+C {ipin.sym} 320 160 0 0 {name=p105 lab=CODE2}
+C {ipin.sym} 320 180 0 0 {name=p106 lab=CODE1}
+C {ipin.sym} 320 200 0 0 {name=p107 lab=CODE0}
+C {ipin.sym} 320 220 0 0 {name=p108 lab=OFFSET_EN}
+C {ipin.sym} 320 240 0 0 {name=p109 lab=OFFSET_SCALE1}
+C {ipin.sym} 320 260 0 0 {name=p110 lab=OFFSET_SCALE0}
+C {ipin.sym} 320 280 0 0 {name=p111 lab=PRECHARGE1}
+C {ipin.sym} 320 300 0 0 {name=p112 lab=PRECHARGE0}
+C {lab_pin.sym} 400 380 3 0 {name=l113 lab=IREF}
+C {lab_pin.sym} 440 380 3 0 {name=l114 lab=VCAL}
+C {lab_pin.sym} 480 380 3 0 {name=l115 lab=VSS}
+C {ipin.sym} 330 480 0 0 {name=p116 lab=BIAS_EN}
+C {ipin.sym} 330 500 0 0 {name=p117 lab=CAL_EN}
+C {ipin.sym} 330 520 0 0 {name=p118 lab=CAL_SEL2}
+C {ipin.sym} 330 540 0 0 {name=p119 lab=CAL_SEL1}
+C {ipin.sym} 330 560 0 0 {name=p120 lab=CAL_SEL0}
+C {lab_pin.sym} 510 480 0 1 {name=l121 lab=IREF}
+C {lab_pin.sym} 510 500 0 1 {name=l122 lab=IPED}
+C {lab_pin.sym} 510 520 0 1 {name=l123 lab=VCAL}
+C {lab_pin.sym} 510 540 0 1 {name=l124 lab=VBN}
+C {lab_pin.sym} 470 620 3 0 {name=l125 lab=VSS}
+C {lab_pin.sym} 1100 100 0 0 {name=l126 lab=IPED}

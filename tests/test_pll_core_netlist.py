@@ -13,19 +13,21 @@ def bus(stem, high):
     return [f"{stem}{i}" for i in range(high, -1, -1)]
 
 
-PORTS = (["REF"] + bus("N", 4) + bus("CODE", 5)
-         + ["OFFSET_EN", "PRECHARGE1", "PRECHARGE0", "BIAS_EN", "CAL_EN", "CAL_SEL1", "CAL_SEL0"]
+PORTS = (["REF"] + bus("N", 4) + bus("CODE", 6)
+         + ["OFFSET_EN", "OFFSET_SCALE1", "OFFSET_SCALE0", "PRECHARGE1", "PRECHARGE0",
+            "BIAS_EN", "CAL_EN", "CAL_SEL2", "CAL_SEL1", "CAL_SEL0"]
          + bus("BAND", 3) + bus("TRIM", 6)
          + ["CMP_CLK", "DC_EN", "DIV", "VCTRL", "CKV", "CLK_OUT", "DUTY_HI", "VDD", "VSS"])
 
 # block pin order
 BLOCKS = {
     "pfd": ["REF", "DIV", "UP", "UPB", "DN", "DNB", "VDD", "VSS"],
-    "charge_pump": ["UP", "UPB", "DN", "DNB"] + bus("CODE", 5)
-                   + ["OFFSET_EN", "PRECHARGE1", "PRECHARGE0", "VCAL", "OUT", "C1TOP", "IREF", "VDD", "VSS"],
+    "charge_pump": ["UP", "UPB", "DN", "DNB"] + bus("CODE", 6)
+                   + ["OFFSET_EN", "OFFSET_SCALE1", "OFFSET_SCALE0", "PRECHARGE1", "PRECHARGE0",
+                      "VCAL", "OUT", "C1TOP", "IREF", "VDD", "VSS"],
     "loop_filter": ["IN", "C1TOP", "OUT", "VSS"],
-    "bias_gen": ["EN", "CAL_EN", "CAL_SEL1", "CAL_SEL0", "IREF", "VCAL", "VBN", "VDD", "VSS"],
-    "vco": ["VCTRL"] + bus("BAND", 3) + ["CKV", "VDD", "VSS"],
+    "bias_gen": ["EN", "CAL_EN"] + bus("CAL_SEL", 2) + ["IREF", "IPED", "VCAL", "VBN", "VDD", "VSS"],
+    "vco": ["VCTRL"] + bus("BAND", 3) + ["IPED", "CKV", "VDD", "VSS"],
     "mmd": ["CKV"] + bus("N", 4) + ["DIV", "VDD", "VSS"],
     "div2": ["CKV", "CK2", "VDD", "VSS"],
     "clock_buffer": ["CK2", "CKB", "CKBN", "VDD", "VSS"],
@@ -33,7 +35,7 @@ BLOCKS = {
 }
 
 LEAVES = {
-    "ring_core": ["VCTRL", "P1", "P2", "P3", "CKV", "VRING", "VDD", "VSS"],
+    "ring_core": ["VCTRL", "P1", "P2", "P3", "CKV", "VRING", "IPED", "VDD", "VSS"],
     "band_bank": ["P1", "P2", "P3"] + bus("BAND", 3) + ["VSS"],
     "duty_trim_driver": ["CKB", "CKBN"] + bus("TRIM", 6) + ["EN", "OUT", "OUTN", "VDD", "VSS"],
     "duty_sensor": ["OUT", "OUTN", "AVG", "AVGN", "VDD", "VSS"],
@@ -142,6 +144,12 @@ def test_block_wiring(instances, block):
 def test_pump_and_filter_share_c1_top(instances):
     assert "C1TOP" in instances["charge_pump"][0]
     assert "C1TOP" in instances["loop_filter"][0]
+
+
+def test_pedestal_reference_joins_bias_and_oscillator(instances):
+    assert instances["bias_gen"][0][BLOCKS["bias_gen"].index("IPED")] == "IPED"
+    assert instances["vco"][0][BLOCKS["vco"].index("IPED")] == "IPED"
+    assert "IPED" not in PORTS
 
 
 def test_no_element_but_blocks_and_wire_loads(body):
