@@ -89,6 +89,8 @@ let vstep = (vtop - 1.1)/8
 let vstop = vtop + vstep/4
 set vstep = "$&vstep"
 set vstop = "$&vstop"
+let vlist = 1.1 + vstep*vector(9)
+echo "vctrl_v" $&vlist
 
 * source, sink and offset over the window at the codes in use and at the top code
 set uperr = 0
@@ -161,8 +163,6 @@ foreach code 12 26 60 127
   alter vssc0 dc = $vddv
   alter vsofs dc = $vddv
 end
-let vsweep = v(v-sweep)
-echo "vctrl_v" $&vsweep
 echo "up_error_pct = $uperr"
 echo "dn_error_pct = $dnerr"
 echo "offset_error_pct = $ofserr"
