@@ -52,20 +52,26 @@ XDHIGH lo 0 0 vdrv vdrv hi sky130_fd_sc_hd__inv_1
 XBIASA hi calen sel2 sel1 sel0 irefa ipeda vcal vbna vdda 0 bias_gen
 VIREFA irefa irefpa 0
 XPUMPA up upb dn dnb c6 c5 c4 c3 c2 c1 c0 ofs sc1p sc0p pre1 pre0 vcal outa c1topa irefpa vdda 0 charge_pump
-VOUTA outa 0 1.3
+* OUT held by a staircase from 1.1 V to VDD - 0.25 V in eight steps, 6 us apart, each read 3 us in
+* The sweeps run as transients because a DC sweep needs gmin stepping at every point
+* with the bias generator's output on IREF, which costs minutes a corner. The sink's
+* gate line (about 18 pF on a 5 uA diode) settles with about 0.4 us, hence the 3 us.
+VOUTA outa stair 0
+VSTAIR stair 0 PWL(0 1.1 3u {1.1+0*(vdd-1.35)/8} 3.001u {1.1+1*(vdd-1.35)/8} 9u {1.1+1*(vdd-1.35)/8} 9.001u {1.1+2*(vdd-1.35)/8} 15u {1.1+2*(vdd-1.35)/8} 15.001u {1.1+3*(vdd-1.35)/8} 21u {1.1+3*(vdd-1.35)/8} 21.001u {1.1+4*(vdd-1.35)/8} 27u {1.1+4*(vdd-1.35)/8} 27.001u {1.1+5*(vdd-1.35)/8} 33u {1.1+5*(vdd-1.35)/8} 33.001u {1.1+6*(vdd-1.35)/8} 39u {1.1+6*(vdd-1.35)/8} 39.001u {1.1+7*(vdd-1.35)/8} 45u {1.1+7*(vdd-1.35)/8} 45.001u {1.1+8*(vdd-1.35)/8})
 VC1TOPA c1topa 0 1.3
 ILOAD vcal 0 0
-* the ring's pedestal diode, about a PMOS gate-source voltage below VDD
+* the ring's pedestal diode, about a PMOS gate-source voltage below VDD, as a source to read the current
 VPED vdda ipeda 0.7
 
 * setup B, detector driving a pump at the locked phase, DIV 5 ns behind REF, code 26
-VREFS refs 0 PULSE({vdd} 0 10n 50p 50p 10n 20n)
-VDIVS divs 0 PULSE({vdd} 0 15n 50p 50p 10n 20n)
+* The clocks stay still until the last run, so their edges do not slow the staircases.
+VREFS refs 0 PULSE({vdd} 0 1 50p 50p 10n 20n)
+VDIVS divs 0 PULSE({vdd} 0 1 50p 50p 10n 20n)
 XDREF refs 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_1
 XDDIV divs 0 0 vdrv vdrv div sky130_fd_sc_hd__inv_1
 XPFDB ref div upx upbx dnx dnbx vddb 0 pfd
 XBIASB hi lo lo lo lo irefb ipedb vcalb vbnb vddb 0 bias_gen
-VPEDB vddb ipedb 0.7
+XPEDB ipedb ipedb vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPUMPB upx upbx dnx dnbx lo lo hi hi lo hi lo hi lo lo lo lo vcalb outb c1topb irefb vddb 0 charge_pump
 VOUTB outb 0 1.3
 VC1TOPB c1topb 0 1.3
@@ -84,11 +90,7 @@ let ipedua = 1e6*i(vped)
 set iref = "$&irefua"
 echo "iref_ua = $&irefua"
 echo "iped_ua = $&ipedua"
-let vtop = vddv - 0.25
-let vstep = (vtop - 1.1)/8
-let vstop = vtop + vstep/4
-set vstep = "$&vstep"
-set vstop = "$&vstop"
+let vstep = (vddv - 1.35)/8
 let vlist = 1.1 + vstep*vector(9)
 echo "vctrl_v" $&vlist
 
@@ -111,9 +113,10 @@ foreach code 12 26 60 127
   set nominal = "$&nominal"
 
   alter vsup dc = $vddv
-  dc vouta 1.1 $vstop $vstep
-  let iup = 1e6*i(vouta)
-  let dump = 1e3*abs(v(xpumpa.dump) - v(outa))
+  tran 6u 48u
+  linearize i(vouta) v(xpumpa.dump) v(outa)
+  let iup = 1e6*i(vouta)[0,8]
+  let dump = 1e3*abs(v(xpumpa.dump)[0,8] - v(outa)[0,8])
   let err = 100*vecmax(abs(iup/$nominal - 1))
   let dmax = vecmax(dump)
   if $code < 100
@@ -129,8 +132,9 @@ foreach code 12 26 60 127
   alter vsup dc = 0
 
   alter vsdn dc = 0
-  dc vouta 1.1 $vstop $vstep
-  let idn = -1e6*i(vouta)
+  tran 6u 48u
+  linearize i(vouta)
+  let idn = -1e6*i(vouta)[0,8]
   let err = 100*vecmax(abs(idn/$nominal - 1))
   if $code < 100
     if err > $dnerr
@@ -141,8 +145,9 @@ foreach code 12 26 60 127
   alter vsdn dc = $vddv
 
   alter vsofs dc = 0
-  dc vouta 1.1 $vstop $vstep
-  let iofs = -1e6*i(vouta)
+  tran 6u 48u
+  linearize i(vouta)
+  let iofs = -1e6*i(vouta)[0,8]
   let err = 100*vecmax(abs(4*iofs/$nominal - 1))
   if $code < 100
     if err > $ofserr
@@ -151,8 +156,9 @@ foreach code 12 26 60 127
   end
   echo "code $code offset_ua" $&iofs
   alter vssc0 dc = 0
-  dc vouta 1.1 $vstop $vstep
-  let iofs = -1e6*i(vouta)
+  tran 6u 48u
+  linearize i(vouta)
+  let iofs = -1e6*i(vouta)[0,8]
   let err = 100*vecmax(abs(32*iofs/(9*$nominal) - 1))
   if $code < 100
     if err > $ofs1err
@@ -204,8 +210,8 @@ foreach k 0 1 2 3 4 5 6 7
 end
 echo "vcal_rs_ohm = $rmax"
 
-* precharge paths from tap 4, each node held 50 mV below it
-let vnear = v(vcal) - 0.05
+* precharge paths from tap 7, each node held 50 mV below it
+let vnear = $vtap - 0.05
 set vnear = "$&vnear"
 alter vc1topa dc = $vnear
 alter vspre1 dc = 0
@@ -214,19 +220,23 @@ let rpre1 = 0.05/abs(i(vc1topa))
 set rpre1 = "$&rpre1"
 alter vspre1 dc = $vddv
 alter vc1topa dc = 1.3
-alter vouta dc = $vnear
+let vheld = $vtap - 1.15
+set vheld = "$&vheld"
+alter vouta dc = $vheld
 alter vspre0 dc = 0
 op
 let rpre0 = 0.05/abs(i(vouta))
 set rpre0 = "$&rpre0"
 alter vspre0 dc = $vddv
-alter vouta dc = 1.3
+alter vouta dc = 0
 alter vscal dc = $vddv
 echo "precharge_c1top_ohm = $rpre1"
 echo "precharge_out_ohm = $rpre0"
 
 * detector overlap and supply current at the locked phase
 alter vddb dc = $vddv
+alter @vrefs[pulse] = [ $vddv 0 10n 50p 50p 10n 20n ]
+alter @vdivs[pulse] = [ $vddv 0 15n 50p 50p 10n 20n ]
 let half = $vddv/2
 set half = "$&half"
 tran 10p 100n
