@@ -46,10 +46,10 @@ XROUT5 RO5 RO6 VSS sky130_fd_pr__res_high_po W=1.41 L=6.9
 XROUT6 RO6 RO7 VSS sky130_fd_pr__res_high_po W=1.41 L=6.9
 XROUT7 RO7 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=6.9
 
-* NMOS bias, 5 uA, and the ring's pedestal reference, 10 uA
+* NMOS bias and the ring's pedestal reference, 5 uA each
 XPVBN VBN PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
 XNVBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20
-XNPED IPED VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=40 $ 10 uA; long L for output resistance, needs 0.3 V
+XNPED IPED VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20 $ 5 uA; long L for output resistance, needs 0.3 V
 
 * start-up
 XPSTARTA START ENB PSTART VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, well under 1 uA; two of L=10 in series since the L=20 bin fails at ss
@@ -103,35 +103,35 @@ XRCALL12 CL11 CL12 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
 XRCALL13 CL12 CL13 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
 XRCALL14 CL13 CL14 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
 XRCALL15 CL14 CL15 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
-XRCALL16 CL15 CL16 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
-XRCALL17 CL16 CL17 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
-XRCALL18 CL17 CL18 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
-XRCALL19 CL18 CL19 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
-XRCALL20 CL19 BOT0 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
-XRCALL21 BOT0 CL21 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
-XRCALL22 CL21 BOT1 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
-XRCALL23 BOT1 CL23 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
-XRCALL24 CL23 CL24 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
-XRCALL25 CL24 BOT2 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
-XRCALL26 BOT2 CL26 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
+XRCALL16 CL15 BOT0 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
+XRCALL17 BOT0 CL17 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
+XRCALL18 CL17 BOT1 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
+XRCALL19 BOT1 CL19 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
+XRCALL20 CL19 CL20 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
+XRCALL21 CL20 BOT2 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
+XRCALL22 BOT2 CL22 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
+XRCALL23 CL22 CL23 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
+XRCALL24 CL23 BOT3 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
+XRCALL25 BOT3 CL25 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
+XRCALL26 CL25 CL26 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
 XRCALL27 CL26 CL27 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
-XRCALL28 CL27 BOT3 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
-XRCALL29 BOT3 CL29 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
+XRCALL28 CL27 BOT4 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
+XRCALL29 BOT4 CL29 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
 XRCALL30 CL29 CL30 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
 XRCALL31 CL30 CL31 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
-XRCALL32 CL31 BOT4 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
-XRCALL33 BOT4 CL33 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
-XRCALL34 CL33 CL34 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
+XRCALL32 CL31 CL32 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
+XRCALL33 CL32 BOT5 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
+XRCALL34 BOT5 CL34 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
 XRCALL35 CL34 CL35 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
 XRCALL36 CL35 CL36 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
-XRCALL37 CL36 BOT5 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
-XRCALL38 BOT5 CL38 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
+XRCALL37 CL36 CL37 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
+XRCALL38 CL37 CL38 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
 XRCALL39 CL38 CL39 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
-XRCALL40 CL39 CL40 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
-XRCALL41 CL40 CL41 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
+XRCALL40 CL39 BOT6 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
+XRCALL41 BOT6 CL41 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
 XRCALL42 CL41 CL42 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
-XRCALL43 CL42 BOT6 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
-XRCALL44 BOT6 CL44 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
+XRCALL43 CL42 CL43 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
+XRCALL44 CL43 CL44 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
 XRCALL45 CL44 CL45 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
 XRCALL46 CL45 CL46 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2
 XRCALL47 CL46 CL47 VSS sky130_fd_pr__res_high_po W=5.73 L=1 m=2

@@ -22,10 +22,10 @@ XR3D R3N3 MID VSS sky130_fd_pr__res_high_po W=1.41 L=6.8
 XC3 MID VSS sky130_fd_pr__cap_mim_m3_1 W=24.35 L=24.35
 
 * R4 C4 section
-* The follower's gate, 1.1 to 1.9 pF with its gain, is most of C4. R4 of 4.1 kohm
-* puts the pole near 18 MHz with the largest gate and this 0.2 pF.
-XR4A MID R4N1 VSS sky130_fd_pr__res_high_po W=1.41 L=7.55
-XR4B R4N1 OUT VSS sky130_fd_pr__res_high_po W=1.41 L=7.55
+* The follower's gate, 1.3 to 2.3 pF with its gain, is most of C4. R4 of 3.7 kohm
+* puts the pole near 17 MHz with the largest gate and this 0.2 pF.
+XR4A MID R4N1 VSS sky130_fd_pr__res_high_po W=1.41 L=6.8
+XR4B R4N1 OUT VSS sky130_fd_pr__res_high_po W=1.41 L=6.8
 XC4 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * wire estimates
