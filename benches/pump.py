@@ -22,7 +22,7 @@ FREF = 50e6
 PERIOD = 1 / FREF
 TARGET_HZ = 20 * FREF
 # Window bottoms from the oscillator's live region; the top is VDD - 0.25 V everywhere.
-WINDOW_BOTTOM = {"tt": 1.2, "slow": 1.1, "fast": 1.3}
+WINDOW_BOTTOM = {"tt": 1.14, "slow": 1.09, "fast": 1.15}
 # Loop-gain target of the plan: 13 uA at 2.5 GHz/V and N = 20, in 0.5 uA codes.
 CODE_GAIN = 26 * 2.5e9
 TOP_CODE = 127

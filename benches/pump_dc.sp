@@ -52,12 +52,12 @@ XDHIGH lo 0 0 vdrv vdrv hi sky130_fd_sc_hd__inv_1
 XBIASA hi calen sel2 sel1 sel0 irefa ipeda vcal vbna vdda 0 bias_gen
 VIREFA irefa irefpa 0
 XPUMPA up upb dn dnb c6 c5 c4 c3 c2 c1 c0 ofs sc1p sc0p pre1 pre0 vcal outa c1topa irefpa vdda 0 charge_pump
-* OUT held by a staircase from 1.1 V to VDD - 0.25 V in eight steps, 6 us apart, each read 3 us in
+* OUT held by a staircase from 1.05 V to VDD - 0.25 V in eight steps, 6 us apart, each read 3 us in
 * The sweeps run as transients because a DC sweep needs gmin stepping at every point
 * with the bias generator's output on IREF, which costs minutes a corner. The sink's
 * gate line (about 18 pF on a 5 uA diode) settles with about 0.4 us, hence the 3 us.
 VOUTA outa stair 0
-VSTAIR stair 0 PWL(0 1.1 3u {1.1+0*(vdd-1.35)/8} 3.001u {1.1+1*(vdd-1.35)/8} 9u {1.1+1*(vdd-1.35)/8} 9.001u {1.1+2*(vdd-1.35)/8} 15u {1.1+2*(vdd-1.35)/8} 15.001u {1.1+3*(vdd-1.35)/8} 21u {1.1+3*(vdd-1.35)/8} 21.001u {1.1+4*(vdd-1.35)/8} 27u {1.1+4*(vdd-1.35)/8} 27.001u {1.1+5*(vdd-1.35)/8} 33u {1.1+5*(vdd-1.35)/8} 33.001u {1.1+6*(vdd-1.35)/8} 39u {1.1+6*(vdd-1.35)/8} 39.001u {1.1+7*(vdd-1.35)/8} 45u {1.1+7*(vdd-1.35)/8} 45.001u {1.1+8*(vdd-1.35)/8})
+VSTAIR stair 0 PWL(0 1.05 3u {1.05+0*(vdd-1.30)/8} 3.001u {1.05+1*(vdd-1.30)/8} 9u {1.05+1*(vdd-1.30)/8} 9.001u {1.05+2*(vdd-1.30)/8} 15u {1.05+2*(vdd-1.30)/8} 15.001u {1.05+3*(vdd-1.30)/8} 21u {1.05+3*(vdd-1.30)/8} 21.001u {1.05+4*(vdd-1.30)/8} 27u {1.05+4*(vdd-1.30)/8} 27.001u {1.05+5*(vdd-1.30)/8} 33u {1.05+5*(vdd-1.30)/8} 33.001u {1.05+6*(vdd-1.30)/8} 39u {1.05+6*(vdd-1.30)/8} 39.001u {1.05+7*(vdd-1.30)/8} 45u {1.05+7*(vdd-1.30)/8} 45.001u {1.05+8*(vdd-1.30)/8})
 VC1TOPA c1topa 0 1.3
 ILOAD vcal 0 0
 * the ring's pedestal diode, about a PMOS gate-source voltage below VDD, as a source to read the current
@@ -80,7 +80,7 @@ VC1TOPB c1topb 0 1.3
 set num_threads=1
 option method=trap
 
-* reference currents and the control window, 1.1 V to VDD - 0.25 V
+* reference currents and the control window, 1.05 V to VDD - 0.25 V
 alter vddb dc = 0
 op
 let vddv = v(vdda)
@@ -90,8 +90,8 @@ let ipedua = 1e6*i(vped)
 set iref = "$&irefua"
 echo "iref_ua = $&irefua"
 echo "iped_ua = $&ipedua"
-let vstep = (vddv - 1.35)/8
-let vlist = 1.1 + vstep*vector(9)
+let vstep = (vddv - 1.30)/8
+let vlist = 1.05 + vstep*vector(9)
 echo "vctrl_v" $&vlist
 
 * source, sink and offset over the window at the codes in use and at the top code
@@ -220,7 +220,7 @@ let rpre1 = 0.05/abs(i(vc1topa))
 set rpre1 = "$&rpre1"
 alter vspre1 dc = $vddv
 alter vc1topa dc = 1.3
-let vheld = $vtap - 1.15
+let vheld = $vtap - 1.10
 set vheld = "$&vheld"
 alter vouta dc = $vheld
 alter vspre0 dc = 0
