@@ -210,7 +210,7 @@ foreach k 0 1 2 3 4 5 6 7
 end
 echo "vcal_rs_ohm = $rmax"
 
-* precharge paths from tap 7, each node held 50 mV below it
+* precharge paths from tap 7, divider and switch together, each node held 50 mV below the tap
 let vnear = $vtap - 0.05
 set vnear = "$&vnear"
 alter vc1topa dc = $vnear
