@@ -279,13 +279,13 @@ def lag_runs(runner, code, vlock, vtop):
     return means, dump_error
 
 
-def spur_run(runner, band, code, vlock, lag):
+def spur_run(runner, band, code, vlock, lag, kvco):
     deck = SPUR_DECK.format(common=runner.common, loads=runner.loads, bands=static_bands(band, runner.vdd),
                             code_pins=code_pins(code), vlock=f"{vlock:.4f}", div_ns=f"{2 + lag * 1e9:.4f}",
                             vdd=runner.vdd, stop_ns=SPUR_NS)
     t, vctrl, c1top, ckv = load_waveform(runner.run("spur", deck), ["v(vctrl)", "v(c1top)", "v(ckv)"])
     start = SPUR_FROM_NS * 1e-9
-    spur = fm_spur_dbc(t, vctrl, FREF, runner.kvco, start=start)
+    spur = fm_spur_dbc(t, vctrl, FREF, kvco, start=start)
     settled = t >= start
     drift = np.polyfit(t[settled], c1top[settled], 1)[0]
     ring = ckv_frequency(t, ckv, runner.vdd, start, t[-1])
@@ -301,12 +301,12 @@ def main():
     bottom, top = WINDOW_BOTTOM[corner], vdd - 0.25
     runner = Runner(base, vdd)
 
-    # band whose middle of the window is nearest 1.0 GHz, then its curve across the window
+    # band nearest 1.0 GHz at the window's middle, then its curve across the window
     middle = (bottom + top) / 2
     freqs = band_scan(runner, middle)
     band = nearest_band(freqs, TARGET_HZ)
     volts = np.linspace(bottom + 0.02, top - 0.02, CURVE_POINTS)
-    for attempt in range(3):
+    for _ in range(3):
         curve = tuning_curve(runner, band, volts)
         if min(curve) <= TARGET_HZ <= max(curve):
             break
@@ -315,7 +315,6 @@ def main():
         if not 0 <= band <= 15:
             break
     vlock, kvco = lock_point(volts, curve, TARGET_HZ)
-    runner.kvco = kvco
     code = int(round(CODE_GAIN / kvco))
 
     # lag of zero drift from two lags, DUMP at the top code
@@ -324,7 +323,7 @@ def main():
     if not 0 < lag < PERIOD / 2:
         raise BenchError(f"lag of zero drift {lag * 1e9:.2f} ns is outside the detector's linear range")
 
-    spur, drift, vmean, ring = spur_run(runner, band, code, vlock, lag)
+    spur, drift, vmean, ring = spur_run(runner, band, code, vlock, lag, kvco)
     drift_mv_per_us = drift * 1e3 * 1e-6
 
     print(f"run: pump bench, schematic, {corner}; oscillator runs with the mmd's input stage, "
