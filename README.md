@@ -25,7 +25,7 @@ The figures come from the clean-clone CI check of 2026-12-20 (`.ci/run`, which r
 | osc_f_low (lowest band, bottom of window) | at most 0.80 GHz | 0.432 | 0.317 | 0.627 | `osc` bench, schematic | met |
 | osc_f_high (band 0, top of window) | at least 1.20 GHz | 1.931 | 1.672 | 2.593 | `osc` bench, schematic | met |
 | osc_overlap (adjacent bands) | at least 20% | 69.2 | 70.9 | 77.6 | `osc` bench, schematic | met |
-| ref_spur (integer mode, offset on) | at most -35 dBc | | -54.9 | | `pump` bench, schematic, Kvco 2.5 GHz/V | met |
+| ref_spur (integer mode, offset on) | at most -35 dBc | | -49.8 | | `pump` bench run alone at slow, schematic, this corner's ring: 2.46 GHz/V in band 0, lag of zero drift 5.25 ns | met |
 | lock_transistor_tt, lock_transistor | 1 | 1 | 1 (a) | (b) | `loop` bench, two-run form (see below) | met at tt and slow |
 | power (fractional mode) | at most 12 mW | 2.81 | | | `loop` bench, transistor runs at 20.05 | met |
 | modulator_exact, _low, _high, _swing | 0, 18, 22, at most 4 | 0, 18, 22, 4 | | | `modulator` bench, RTL against the Python reference | met |
