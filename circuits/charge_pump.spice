@@ -77,7 +77,7 @@ XPSRC1 PS GP1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps
 XPSRC0 PS GP0 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * source steering
-XPUP PS UPB OUT VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 80 mV at 63.5 uA, so the legs keep their headroom at the top
+XPUP PS UPB OUT VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the legs keep their headroom at the window's top at code 127
 XPUPDUMP PS UP DUMP VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * sink legs, 0.125 uA a unit, and cascode
@@ -105,7 +105,8 @@ XNOFS0 NO GN0 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps
 
 * offset scale banks, Icp/32 and Icp/16
 * The three lowest bits have no leg in the Icp/32 bank and the two lowest none in
-* the Icp/16 bank. That leaves the offset under 1% low at the codes in use.
+* the Icp/16 bank. That leaves the scaled offset about 4% low at code 12 and under
+* 1% low from code 26 up.
 XNSCA6 NSA GN6 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 XNSCA5 NSA GN5 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 XNSCA4 NSA GN4 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
