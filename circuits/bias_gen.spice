@@ -1,4 +1,4 @@
-* bias_gen: resistor-defined reference current and calibration divider
+* bias_gen: resistor-defined reference and pedestal currents, calibration divider
 
 .subckt bias_gen EN CAL_EN CAL_SEL2 CAL_SEL1 CAL_SEL0 IREF IPED VCAL VBN VDD VSS
 
