@@ -47,11 +47,15 @@ class Blocks:
     vcal_taps: dict
     vcal_resistance: dict
 
+    # Offset sink at each OFFSET_SCALE setting, relative to setting 0
+    offset_scale_ratio: dict = field(default_factory=lambda: {0: 1.0})
+
     # Where each figure came from
     sources: dict = field(default_factory=dict)
 
     def __post_init__(self):
         self.window = tuple(float(v) for v in self.window)
+        self.offset_scale_ratio = {int(k): float(v) for k, v in self.offset_scale_ratio.items()}
         self.tuning_hz = {int(band): [float(f) for f in curve] for band, curve in self.tuning_hz.items()}
         for name in ("pump_up", "pump_down", "pump_offset"):
             table = getattr(self, name)
@@ -104,7 +108,7 @@ class Blocks:
         except json.JSONDecodeError as error:
             raise BlocksError(f"block figures are not JSON: {error}") from None
         names = {item.name for item in fields(cls)}
-        missing = names - set(data) - {"sources"}
+        missing = names - set(data) - {"sources", "offset_scale_ratio"}
         if missing:
             raise BlocksError(f"block figures lack {sorted(missing)}")
         unknown = set(data) - names

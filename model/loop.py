@@ -165,6 +165,7 @@ class Controls:
     code: int = 0
     offset_en: bool = False
     precharge_v: float = None
+    offset_scale: int = 0
 
 
 @dataclass
@@ -223,7 +224,7 @@ class LoopModel:
         self.state.x = x
         self._replan()
 
-    def set_controls(self, band, code, offset_en, precharge_v=None, at=None):
+    def set_controls(self, band, code, offset_en, precharge_v=None, at=None, offset_scale=0):
         """Band, pump code, offset enable and precharge tap (None: loop closed), from time at.
 
         Without at, the change applies at the model's present time, which is the
@@ -236,8 +237,10 @@ class LoopModel:
             raise ModelError(f"pump code {code} outside 0 to 127")
         if at is not None:
             self._commit_to(at)
+        if offset_scale not in self.blocks.offset_scale_ratio:
+            raise ModelError(f"offset scale {offset_scale} was not measured")
         self.state.controls = Controls(band, int(code), bool(offset_en),
-                                       None if precharge_v is None else float(precharge_v))
+                                       None if precharge_v is None else float(precharge_v), offset_scale)
         return self._replan()
 
     def start_divider(self, at=None):
@@ -372,7 +375,8 @@ class LoopModel:
         if state.down:
             current -= self.pump.current("down", controls.code, v)
         if controls.offset_en:
-            current -= self.pump.current("offset", controls.code, v)
+            current -= (self.pump.current("offset", controls.code, v)
+                        * self.blocks.offset_scale_ratio[controls.offset_scale])
         return current
 
     def _next_event(self, state):

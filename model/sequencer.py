@@ -24,6 +24,20 @@ TIME_OUT = 40e-6
 PUMP_UNIT = 0.5e-6
 TARGET_GAIN = 13e-6 * 2.5e9 / 20
 CODE_MAX = 127
+OFFSET_SCALE_UP_TO = 17
+
+
+def pump_code(mean, kvco_counted):
+    """Code from N and the counted gain, as pump_gain sets it."""
+    if kvco_counted <= 0:
+        return CODE_MAX
+    code = round(TARGET_GAIN * mean / kvco_counted / PUMP_UNIT)
+    return int(min(max(code, 1), CODE_MAX))
+
+
+def offset_scale(mean, blocks):
+    """Offset setting 1 (0.28 Icp) at the low ratios, where the UP-only margin is least."""
+    return 1 if mean <= OFFSET_SCALE_UP_TO and 1 in blocks.offset_scale_ratio else 0
 
 
 @dataclass
@@ -96,7 +110,8 @@ class Sequencer:
 
     def control(self, band, code, precharge_v):
         pending = self.model.set_controls(band, code, self.offset_en and precharge_v is None,
-                                          precharge_v, at=self.now())
+                                          precharge_v, at=self.now(),
+                                          offset_scale=offset_scale(self.integer_mean(), self.blocks))
         if self.next_div is not None:
             self.next_div = pending
 
@@ -126,6 +141,16 @@ class Sequencer:
                 band = trial
         return band
 
+    def in_band(self, band):
+        """The target lies between the band's counts at the lowest and highest taps."""
+        counts = []
+        for tap in (self.taps[0], self.taps[-1]):
+            self.control(band, 0, tap)
+            self.run_cycles(SEARCH_SETTLE)
+            counts.append(self.run_cycles(SEARCH_COUNT))
+        self.result.events.append(("range", band, counts, self.now()))
+        return counts[0] <= SEARCH_COUNT <= counts[1]
+
     def expected_voltage(self, band):
         target = self.integer_mean() * self.blocks.fref
         v = self.model.oscillator.voltage_for(band, target)
@@ -148,10 +173,7 @@ class Sequencer:
         self.fixed_ratio = None
         kvco = (counts[1] - counts[0]) * GAIN_RATIO * self.blocks.fref / GAIN_COUNT / (high - low)
         self.result.events.append(("gain", low, high, counts, self.now()))
-        if kvco <= 0:
-            return kvco, CODE_MAX
-        code = round(TARGET_GAIN * self.integer_mean() / kvco / PUMP_UNIT)
-        return kvco, int(min(max(code, 1), CODE_MAX))
+        return kvco, pump_code(self.integer_mean(), kvco)
 
     def run(self):
         result = self.result
@@ -167,6 +189,9 @@ class Sequencer:
             self.release_clear()
 
             result.band = self.search()
+            if not self.in_band(result.band):
+                result.cal_fail, result.reason = True, "target outside every band"
+                return result
             result.kvco_counted, result.code = self.gain_count(result.band)
 
             # Close the loop from the upper tap with the modulator running

@@ -1,0 +1,264 @@
+#!/usr/bin/env python3
+"""Model bench: this corner's blocks measured, then the loop model's figures."""
+
+import math
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.characterise import CharacterisationError, characterise  # noqa: E402
+from model.blocks import BlocksError  # noqa: E402
+from model.linear import margins  # noqa: E402
+from model.loop import LoopModel, ModelError  # noqa: E402
+from model.modulator_reference import Modulator, word_for_mean  # noqa: E402
+from model.sequencer import (GAIN_COUNT, GAIN_RATIO, Sequencer, offset_scale,  # noqa: E402
+                             pump_code)
+
+RATIOS = (16, 20, 24)
+F_LOW, F_HIGH = 0.8e9, 1.2e9
+SWEEP_MEANS = np.round(np.arange(16.0, 24.0 + 1e-9, 0.1), 2)
+SWEEP_SETTLE = 150
+SWEEP_RECORD = 400
+LONG_EDGES = 65536
+SPLIT_OFFSET = 0.005
+
+
+class BenchError(RuntimeError):
+    """The bench could not give a figure."""
+
+
+def tap_pair(taps, voltage):
+    ordered = sorted(set(round(v, 6) for v in taps.values()))
+    pairs = list(zip(ordered[:-1], ordered[1:]))
+    return min(pairs, key=lambda p: abs((p[0] + p[1]) / 2 - voltage))
+
+
+def counted_gains(model, band, low, high, fref):
+    """Kvco the gain count can read at N = 8 over 64 cycles, each count one either way."""
+    cycles = GAIN_COUNT / fref
+    exact = [model.oscillator.frequency(band, v) * cycles / GAIN_RATIO for v in (low, high)]
+    gains = []
+    for first in (math.floor(exact[0]), math.ceil(exact[0])):
+        for second in (math.floor(exact[1]), math.ceil(exact[1])):
+            gains.append((second - first) * GAIN_RATIO / cycles / (high - low))
+    return gains
+
+
+def lock_points(blocks, model):
+    """(band, lock voltage, mean N) at N = 16, 20, 24 and at each band's window ends in range."""
+    low, high = blocks.window
+    points = []
+    for band in blocks.bands:
+        frequencies = [n * blocks.fref for n in RATIOS]
+        frequencies += [float(model.oscillator.frequency(band, v)) for v in (low, high)]
+        for f in frequencies:
+            if not F_LOW - 1 <= f <= F_HIGH + 1:
+                continue
+            v = model.oscillator.voltage_for(band, f)
+            if v is None or not low <= v <= high:
+                continue
+            points.append((band, v, f / blocks.fref))
+    return points
+
+
+def loop_margins(blocks, model):
+    """Worst bandwidth and margin over every band and lock point at the gain counts' codes."""
+    results = []
+    for band, v, mean in lock_points(blocks, model):
+        kvco = model.oscillator.gain(band, v)
+        tap_low, tap_high = tap_pair(blocks.vcal_taps, v)
+        for counted in counted_gains(model, band, tap_low, tap_high, blocks.fref):
+            code = pump_code(mean, counted)
+            icp = model.pump.current("up", code, v)
+            ugf, pm = margins(blocks, icp, kvco, mean)
+            results.append((ugf, pm, band, mean, code, kvco, icp))
+    if not results:
+        raise BenchError("no band locks inside the window between 0.8 and 1.2 GHz")
+    return results
+
+
+def sweep_band(blocks, model, mean):
+    """The band whose lock voltage lies nearest the window's middle, and that voltage."""
+    middle = sum(blocks.window) / 2
+    best = None
+    for band in blocks.bands:
+        v = model.oscillator.voltage_for(band, mean * blocks.fref)
+        if v is not None and blocks.window[0] <= v <= blocks.window[1]:
+            if best is None or abs(v - middle) < abs(best[1] - middle):
+                best = (band, v)
+    if best is None:
+        raise BenchError(f"no band locks at a mean N of {mean}")
+    return best
+
+
+def long_excursion(mean):
+    """Least DIV-edge displacement, in ring periods, over a long run of the modulator."""
+    integer, fraction = word_for_mean(mean)
+    modulator = Modulator()
+    ratios = np.array([modulator.step(fraction, integer) for _ in range(LONG_EDGES)], dtype=float)[8:]
+    drift = np.cumsum(ratios - ratios.mean())
+    return float(np.min(drift - drift.mean()))
+
+
+def up_only_sweep(blocks):
+    """Least UP-only width at each mean N, locked, modulator running."""
+    rows = []
+    for mean in SWEEP_MEANS:
+        model = LoopModel(blocks)
+        band, v = sweep_band(blocks, model, mean)
+        tap_low, tap_high = tap_pair(blocks.vcal_taps, v)
+        code = pump_code(mean, min(counted_gains(model, band, tap_low, tap_high, blocks.fref)))
+        integer, fraction = word_for_mean(mean)
+        modulator = Modulator()
+        model.preset(v)
+        model.set_controls(band, code, True, offset_scale=offset_scale(mean, blocks))
+        model.start_divider(at=0.0)
+        end = model.ref_time(SWEEP_SETTLE + SWEEP_RECORD)
+        t = 0.0
+        while t < end:
+            t = model.next_div_edge(modulator.step(fraction, integer) if fraction else integer)
+        widths = model.up_only
+        start = model.ref_time(SWEEP_SETTLE)
+        recorded = widths[widths[:, 0] >= start, 1]
+        if recorded.size < SWEEP_RECORD - 2:
+            raise BenchError(f"mean {mean}: {recorded.size} detector cycles recorded")
+        lag = float(np.mean(recorded))
+        long_run = lag + long_excursion(mean) / (mean * blocks.fref) if fraction else lag
+        rows.append((mean, float(recorded.min()), long_run, band, code))
+    return rows
+
+
+def split_targets(blocks, model):
+    """Targets just either side of each band's frequency at the middle tap, within range."""
+    taps = sorted(blocks.vcal_taps.values())
+    middle = min(taps, key=lambda v: abs(v - sum(blocks.window) / 2))
+    targets = []
+    for band in blocks.bands:
+        f = float(model.oscillator.frequency(band, middle))
+        for side in (-1, 1):
+            mean = round(f * (1 + side * SPLIT_OFFSET) / blocks.fref, 3)
+            if 16 <= mean <= 24:
+                targets.append(mean)
+    return targets
+
+
+def lock_times(blocks):
+    model = LoopModel(blocks)
+    targets = sorted(set([16.0, 20.0, 24.0, 20.05] + split_targets(blocks, model)))
+    results = []
+    for mean in targets:
+        result = Sequencer(blocks, mean).run()
+        results.append(result)
+    return results
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    corner = os.environ["SIGNOFF_CORNER"]
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    workers = int(os.environ.get("MODEL_WORKERS", "4"))
+
+    # Blocks
+    blocks = characterise(workdir / "blocks", corner, float(os.environ["SIGNOFF_VDD"]),
+                          os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], workers=workers)
+    blocks.save(workdir / "blocks.json")
+    print(f"run: block characterisation at {corner}, schematic netlists through the sign-off header, "
+          f"{workers} parallel runs, {blocks.sources['cpu_s'] / 60:.2f} CPU-minutes")
+    print(f"r1_kohm = {blocks.r1 / 1e3:.3f}")
+    print(f"c1_pf = {blocks.c1 * 1e12:.2f}")
+    print(f"c2_pf = {blocks.c2 * 1e12:.3f}")
+    print(f"r3_kohm = {blocks.r3 / 1e3:.3f}")
+    print(f"c3_pf = {blocks.c3 * 1e12:.3f}")
+    print(f"r4_kohm = {blocks.r4 / 1e3:.3f}")
+    print(f"c4_pf = {blocks.c4 * 1e12:.3f}")
+    print(f"follower_gate_pf = {blocks.follower_gate * 1e12:.3f}")
+    print(f"reset_width_ns = {blocks.reset_width * 1e9:.3f}")
+    print(f"div_delay_ns = {blocks.div_delay * 1e9:.3f}")
+    for name, volts in sorted(blocks.vcal_taps.items()):
+        source, switch_out, switch_c1 = blocks.vcal_resistance[name]
+        print(f"vcal_{name}_v = {volts:.4f}")
+        print(f"vcal_{name}_source_ohm = {source:.0f}")
+    model = LoopModel(blocks)
+    low, high = blocks.window
+    for band in blocks.bands:
+        f_low, f_high = model.oscillator.frequency(band, np.array([low, high])) / 1e9
+        print(f"band{band}_ghz_at_window_ends = {f_low:.4f} {f_high:.4f}")
+
+    # Margins
+    rows = loop_margins(blocks, model)
+    ugf_min = min(rows, key=lambda r: r[0])
+    ugf_max = max(rows, key=lambda r: r[0])
+    pm_min = min(rows, key=lambda r: r[1])
+    print(f"run: loop gain from this corner's blocks at {len(rows) // 4} lock points (every band at "
+          "N = 16, 20, 24 and at its window ends within 0.8 to 1.2 GHz), code from the gain count with "
+          "either count one off, detector half-period delay; model")
+    for label, row in (("least bandwidth", ugf_min), ("greatest bandwidth", ugf_max), ("least margin", pm_min)):
+        ugf, pm, band, mean, code, kvco, icp = row
+        print(f"  {label}: band {band}, N {mean:.2f}, code {code}, Icp {icp * 1e6:.2f} uA, "
+              f"Kvco {kvco / 1e9:.3f} GHz/V, {ugf / 1e6:.3f} MHz, {pm:.1f} deg")
+    print(f"bw_min_mhz = {ugf_min[0] / 1e6:.4f}")
+    print(f"bw_max_mhz = {ugf_max[0] / 1e6:.4f}")
+    print(f"pm_min_deg = {pm_min[1]:.2f}")
+
+    # UP-only sweep
+    started = cpu_seconds()
+    sweep = up_only_sweep(blocks)
+    least_model = min(sweep, key=lambda r: r[1])
+    least_long = min(sweep, key=lambda r: r[2])
+    print(f"run: UP-only sweep, mean N 16 to 24 in steps of 0.1, locked edge-by-edge model with the "
+          f"modulator reference over {SWEEP_RECORD} cycles, and the lag less the least displacement of "
+          f"{LONG_EDGES} modulator edges; model ({(cpu_seconds() - started) / 60:.2f} CPU-minutes)")
+    print(f"  least in the model run: {least_model[1] * 1e9:.3f} ns at N {least_model[0]:.2f}")
+    print(f"  least over the long sequence: {least_long[2] * 1e9:.3f} ns at N {least_long[0]:.2f}")
+    print(f"up_only_min_ns = {min(least_model[1], least_long[2]) * 1e9:.3f}")
+
+    # Lock from power-up
+    started = cpu_seconds()
+    results = lock_times(blocks)
+    print("run: lock from power-up, Python start-up sequence (bias 1 us, precharge 1 us, band search, gain "
+          "count at N = 8, close, four exact 32-cycle windows) driving the edge-by-edge model; "
+          f"model ({(cpu_seconds() - started) / 60:.2f} CPU-minutes); the synth_control RTL did not run here")
+    worst = None
+    for result in results:
+        shown = "cal_fail: " + result.reason if result.cal_fail else f"{result.lock_time * 1e6:.2f} us"
+        print(f"  N {result.mean:.3f}: band {result.band}, code {result.code}, {shown}")
+        if result.cal_fail:
+            worst = math.inf
+        elif worst is None or (worst != math.inf and result.lock_time > worst):
+            worst = result.lock_time
+    if worst == math.inf:
+        print("lock_failures = " + str(sum(r.cal_fail for r in results)))
+    else:
+        print(f"lock_time_us = {worst * 1e6:.3f}")
+
+    # Noise at the typical corner
+    if corner == "tt":
+        try:
+            from model.noise import noise_figures
+        except ImportError:
+            print("noise: model.noise is not in this tree, so no jitter or spur figure is given")
+        else:
+            for name, value in noise_figures(blocks).items():
+                print(f"{name} = {value:.3f}")
+    print(f"model_bench_cpu_min = {cpu_seconds() / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, CharacterisationError, BlocksError, ModelError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,234 @@
+"""Known answers of the loop model."""
+
+import math
+
+import numpy as np
+import pytest
+from scipy.linalg import expm
+
+from model.blocks import Blocks, BlocksError
+from model.linear import margins
+from model.loop import (PUMP, VCTRL, FilterPropagator, LoopModel, ModelError, filter_matrices,
+                        step_response)
+from model.sequencer import Sequencer
+from tests.model_blocks import ICP, ideal_blocks
+
+
+def run(model, ratio, cycles):
+    end = model.ref_time(model.state.ref_index + cycles)
+    t = 0.0
+    while t < end:
+        t = model.next_div_edge(ratio)
+
+
+def locked_model(blocks, band=0, code=26, offset=True, ratio=20, vctrl=None):
+    model = LoopModel(blocks)
+    model.preset(vctrl if vctrl is not None else model.oscillator.voltage_for(band, ratio * blocks.fref))
+    model.set_controls(band, code, offset)
+    model.start_divider(at=0.0)
+    return model
+
+
+def lags(model, count):
+    div = model.div_edges[-count:]
+    ref = model.ref_edges
+    return np.array([d - ref[ref <= d][-1] for d in div])
+
+
+# Filter
+
+def test_propagator_matches_matrix_exponential():
+    a, b = filter_matrices(ideal_blocks())
+    propagator = FilterPropagator(a, b)
+    x0 = np.array([1.30, 1.31, 1.32, 1.33, 0.0])
+    u = np.array([10e-6, 0.0])
+    for t in (1e-9, 20e-9, 3e-6):
+        augmented = np.zeros((6, 6))
+        augmented[:5, :5] = a
+        augmented[:5, 5] = b @ u
+        exact = (expm(augmented * t) @ np.append(x0, 1.0))[:5]
+        assert np.allclose(propagator.states(x0, u, [t])[0][:4], exact[:4], atol=1e-9)
+
+
+def test_current_into_r1_c1_gives_the_rc_step():
+    # With C2, C3 and C4 negligible, VCTRL follows I R1 + I t / C1.
+    blocks = ideal_blocks()
+    blocks.c2 = blocks.c3 = blocks.c4 = 1e-16
+    blocks.follower_gate = 0.0
+    a, b = filter_matrices(blocks)
+    propagator = FilterPropagator(a, b)
+    current, t = 10e-6, 2e-6
+    x = propagator.states(np.zeros(5), np.array([current, 0.0]), [t])[0]
+    expected = current * blocks.r1 + current * t / blocks.c1
+    assert x[VCTRL] == pytest.approx(expected, rel=1e-4)
+    assert x[PUMP] == pytest.approx(expected, rel=1e-4)
+
+
+def test_precharge_settles_at_the_tap():
+    model = LoopModel(ideal_blocks(), vctrl=0.0)
+    model.set_controls(0, 0, False, precharge_v=1.2)
+    model.advance_to(3e-6)
+    assert model.vctrl == pytest.approx(1.2, abs=1e-4)
+    assert model.c1top == pytest.approx(1.2, abs=1e-4)
+
+
+# Loop
+
+def test_locked_loop_without_offset_has_no_phase_error():
+    model = locked_model(ideal_blocks(), offset=False)
+    run(model, 20, 400)
+    assert np.max(np.abs(lags(model, 50))) < 20e-12
+
+
+def test_offset_of_a_quarter_icp_holds_a_quarter_period_lag():
+    model = locked_model(ideal_blocks())
+    run(model, 20, 400)
+    assert np.mean(lags(model, 50)) == pytest.approx(5e-9, abs=20e-12)
+    assert np.min(model.up_only[-50:, 1]) == pytest.approx(5e-9, abs=20e-12)
+
+
+def test_frequency_offset_drifts_as_expected():
+    blocks = ideal_blocks()
+    model = LoopModel(blocks)
+    v = model.oscillator.voltage_for(0, 20 * blocks.fref * 1.01)
+    model.preset(v)
+    model.set_controls(0, 0, False)
+    model.start_divider(at=0.0)
+    edges = [model.next_div_edge(20) for _ in range(10)]
+    period = 20 / (20 * blocks.fref * 1.01)
+    assert np.allclose(np.diff(edges), period, rtol=1e-6)
+
+
+def test_correction_has_the_right_sign():
+    blocks = ideal_blocks()
+    model = LoopModel(blocks)
+    lock = model.oscillator.voltage_for(0, 20 * blocks.fref)
+    changes = []
+    for offset in (-5e-3, 5e-3):
+        model = locked_model(blocks, offset=False, vctrl=lock + offset)
+        run(model, 20, 10)
+        changes.append(model.vctrl - (lock + offset))
+    slow_ring, fast_ring = changes
+    assert slow_ring > 0 > fast_ring
+
+
+def test_mismatch_moves_the_lag():
+    # DN overlaps UP for the reset width, so a DN current 10% high adds a tenth of it.
+    plain = locked_model(ideal_blocks())
+    skewed = locked_model(ideal_blocks(mismatch=0.1))
+    for model in (plain, skewed):
+        run(model, 20, 400)
+    shift = np.mean(lags(skewed, 20)) - np.mean(lags(plain, 20))
+    assert shift == pytest.approx(0.1 * 0.3e-9, abs=3e-12)
+
+
+def test_control_change_recomputes_the_pending_edge():
+    model = locked_model(ideal_blocks())
+    first = model.next_div_edge(20)
+    second = model.next_div_edge(20)
+    same = model.set_controls(0, 26, True, at=first + 5e-9)
+    assert same == pytest.approx(second, abs=1e-15)
+    later = model.set_controls(1, 26, True, at=first + 6e-9)
+    assert later > second
+
+
+def test_time_before_present_is_refused():
+    model = locked_model(ideal_blocks())
+    first = model.next_div_edge(20)
+    model.next_div_edge(20)
+    with pytest.raises(ModelError):
+        model.set_controls(0, 26, True, at=first - 1e-9)
+
+
+def test_step_response_returns_to_its_lag():
+    result = step_response(ideal_blocks(), 0, 26, step=5e-9)
+    assert result.initial == pytest.approx(5e-9, abs=20e-12)
+    assert result.final == pytest.approx(5e-9, abs=50e-12)
+    assert result.peak == pytest.approx(-5e-9, abs=0.2e-9)
+    assert 0.2e-6 < result.settling_time < 5e-6
+    opposite = step_response(ideal_blocks(), 0, 26, step=-5e-9)
+    assert opposite.peak > 0
+
+
+def test_ring_off_by_one_percent_loses_lock_count():
+    blocks = ideal_blocks()
+    model = locked_model(blocks, code=0, offset=False)
+    model.oscillator.scale = 1.01
+    run(model, 20, 128)
+    div, ref = model.div_edges, model.ref_edges
+    assert np.mean(np.diff(div)) == pytest.approx(20e-9 / 1.01, rel=1e-6)
+    window = model.ref_time(128)
+    assert np.count_nonzero(div < window) == np.count_nonzero(ref < window) + 1
+
+
+# Linear margins
+
+def test_margins_of_a_plain_second_order_loop():
+    blocks = ideal_blocks()
+    blocks.c2 = blocks.c3 = blocks.c4 = 1e-18
+    blocks.follower_gate = 0.0
+    blocks.r3 = blocks.r4 = 1e-3
+    blocks.fref = 1e12
+    kvco, n = 2.5e9, 20
+    k = ICP * kvco / (n * blocks.c1)
+    tau = blocks.r1 * blocks.c1
+    omega = math.sqrt((k * k * tau * tau + math.sqrt(k ** 4 * tau ** 4 + 4 * k * k)) / 2)
+    ugf, pm = margins(blocks, ICP, kvco, n)
+    assert ugf == pytest.approx(omega / (2 * math.pi), rel=1e-3)
+    assert pm == pytest.approx(math.degrees(math.atan(omega * tau)), abs=0.05)
+
+
+def test_margins_fall_with_gain():
+    blocks = ideal_blocks()
+    low = margins(blocks, ICP, 2.5e9, 20)
+    high = margins(blocks, 2 * ICP, 2.5e9, 20)
+    assert high[0] > low[0] * 1.5
+    assert high[1] < low[1]
+
+
+# Start-up
+
+def test_start_up_locks_and_picks_a_band_that_reaches():
+    blocks = ideal_blocks(bands=range(16))
+    sequencer = Sequencer(blocks, 20.05)
+    result = sequencer.run()
+    assert not result.cal_fail
+    assert result.lock_time < 25e-6
+    v = sequencer.model.oscillator.voltage_for(result.band, 20.05 * blocks.fref)
+    assert blocks.window[0] - 0.1 < v < blocks.window[1] + 0.1
+
+
+def test_target_outside_every_band_fails():
+    result = Sequencer(ideal_blocks(bands=range(16)), 30.0).run()
+    assert result.cal_fail and result.lock_time is None
+
+
+# Block figures
+
+def test_blocks_round_trip():
+    blocks = ideal_blocks()
+    again = Blocks.from_json(blocks.to_json())
+    assert again == blocks
+
+
+def test_blocks_missing_field_fails():
+    text = ideal_blocks().to_json().replace('"r1"', '"r_one"')
+    with pytest.raises(BlocksError):
+        Blocks.from_json(text)
+
+
+def test_blocks_garbled_text_fails():
+    with pytest.raises(BlocksError):
+        Blocks.from_json(ideal_blocks().to_json()[:-20])
+
+
+def test_blocks_missing_file_fails(tmp_path):
+    with pytest.raises(BlocksError):
+        Blocks.load(tmp_path / "none.json")
+
+
+def test_follower_outside_c4_fails():
+    blocks = ideal_blocks()
+    data = blocks.to_json().replace('"follower_gate": 1.2e-12', '"follower_gate": 2e-12')
+    with pytest.raises(BlocksError):
+        Blocks.from_json(data)
