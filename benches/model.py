@@ -17,9 +17,9 @@ from benches.characterise import CharacterisationError, characterise  # noqa: E4
 from model.blocks import BlocksError  # noqa: E402
 from model.linear import margins  # noqa: E402
 from model.loop import LoopModel, ModelError  # noqa: E402
-from model.modulator_reference import Modulator, word_for_mean  # noqa: E402
+from model.modulator_reference import word_for_mean  # noqa: E402
 from model.sequencer import (GAIN_COUNT, GAIN_RATIO, Sequencer, offset_scale,  # noqa: E402
-                             pump_code)
+                             pump_code, running_modulator)
 
 RATIOS = (16, 20, 24)
 F_LOW, F_HIGH = 0.8e9, 1.2e9
@@ -101,7 +101,7 @@ def sweep_band(blocks, model, mean):
 def long_excursion(mean):
     """Least DIV-edge displacement, in ring periods, over a long run of the modulator."""
     integer, fraction = word_for_mean(mean)
-    modulator = Modulator()
+    modulator = running_modulator(integer)
     ratios = np.array([modulator.step(fraction, integer) for _ in range(LONG_EDGES)], dtype=float)[8:]
     drift = np.cumsum(ratios - ratios.mean())
     return float(np.min(drift - drift.mean()))
@@ -116,7 +116,7 @@ def up_only_sweep(blocks):
         tap_low, tap_high = tap_pair(blocks.vcal_taps, v)
         code = pump_code(mean, min(counted_gains(model, band, tap_low, tap_high, blocks.fref)))
         integer, fraction = word_for_mean(mean)
-        modulator = Modulator()
+        modulator = running_modulator(integer)
         model.preset(v)
         model.set_controls(band, code, True, offset_scale=offset_scale(mean, blocks))
         model.start_divider(at=0.0)

@@ -40,6 +40,13 @@ def offset_scale(mean, blocks):
     return 1 if mean <= OFFSET_SCALE_UP_TO and 1 in blocks.offset_scale_ratio else 0
 
 
+def running_modulator(integer):
+    """A cleared modulator whose output starts at the integer word, as the RTL's clear leaves it."""
+    modulator = Modulator()
+    modulator.integer_word = modulator.integer_delayed = integer
+    return modulator
+
+
 @dataclass
 class StartUp:
     mean: float
@@ -121,8 +128,7 @@ class Sequencer:
 
     def release_clear(self):
         self.clear = False
-        self.modulator.clear()
-        self.modulator.integer_word = self.modulator.integer_delayed = self.integer
+        self.modulator = running_modulator(self.integer)
 
     # Steps
 
