@@ -12,13 +12,20 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.modulator_reference import CLEAR, WORD_BITS, constant, simulate, word_for_mean  # noqa: E402
+from model.modulator_reference import CLEAR, HELD, WORD_BITS, constant, simulate, word_for_mean  # noqa: E402
 
 SOURCES = [ROOT / "benches" / "modulator_tb.sv", ROOT / "logic" / "modulator.sv"]
 SEED = 7
 START_UP = 64
 SETTLE = 4
 FULL_SCALE = 1 << WORD_BITS
+
+# Rare excursions to 5 steps appear only after tens of thousands of edges, so the swing is
+# judged over long runs. The core sees the fraction alone, so the bench's 161 means need
+# one long run for each of their 19 fractions; the integer only moves N as a whole.
+LONG_EDGES = 65536
+RANDOM_WORDS = 16
+HELD_EDGES = 12
 
 # The running sum of N less the requested mean stays within 2.4 counts over the sweep.
 MEAN_SLACK = 4
@@ -45,22 +52,44 @@ def random_case(rng):
         if draw < 0.04:
             records.append(CLEAR)
             continue
+        if draw < 0.07:
+            records += [(HELD, rng.randrange(16, 24))] * rng.randrange(1, 10)
+            continue
         fraction = 0 if draw < 0.12 else rng.choice([1, FULL_SCALE - 1, rng.randrange(1, FULL_SCALE)])
         integer = rng.randrange(16, 24)
         records += [(fraction, integer)] * rng.randrange(1, 60)
     return records
 
 
+def long_fractions():
+    return sorted({word_for_mean(mean)[1] for mean in sweep_means()} - {0})
+
+
+def random_words(rng):
+    return [(rng.randrange(1, FULL_SCALE), rng.randrange(16, 24)) for _ in range(RANDOM_WORDS)]
+
+
+def held_case():
+    """Running at 20.05, then the clear held over a retune to 17 and 23, then released."""
+    return (constant(Fraction(2005, 100), 300) + [(HELD, 17)] * HELD_EDGES
+            + [(0, 17)] * 4 + [(HELD, 23)] * HELD_EDGES + constant(Fraction(2355, 100), 300))
+
+
 def build_cases():
     """Named stimulus lists, each starting from a clear."""
-    cases = {"mean_20.05": constant(Fraction(2005, 100), 20000)}
+    cases = {"mean_20.05": constant(Fraction(2005, 100), LONG_EDGES + START_UP)}
     for mean in sweep_means():
         cases[f"sweep_{float(mean):.2f}"] = constant(mean, 2048 + START_UP)
+    for index, fraction in enumerate(long_fractions()):
+        cases[f"long_{fraction}"] = [(fraction, 16 + index % 8)] * (LONG_EDGES + START_UP)
+    for fraction, integer in random_words(random.Random(SEED + 1)):
+        cases[f"random_long_{integer}_{fraction}"] = [(fraction, integer)] * (LONG_EDGES + START_UP)
     for fraction, integer in range_words():
         cases[f"range_{integer}_{fraction}"] = [(fraction, integer)] * 8192
     cases["clear_20.50_20.00"] = constant(Fraction(41, 2), 1000) + constant(20, 200)
     cases["clear_20.95_21.00"] = constant(Fraction(419, 20), 1000) + constant(21, 200)
     cases["random_words"] = random_case(random.Random(SEED))
+    cases["clear_held"] = held_case()
     return cases
 
 
@@ -71,6 +100,8 @@ def write_stimulus(path, cases):
             for record in records:
                 if record == CLEAR:
                     stimulus.write("1 0 0\n")
+                elif record[0] == HELD:
+                    stimulus.write(f"2 0 {record[1]}\n")
                 else:
                     fraction, integer = record
                     stimulus.write(f"0 {fraction} {integer}\n")
@@ -103,12 +134,13 @@ def collect_rtl(simulation, results, cases):
     if not results.exists():
         raise BenchError("the testbench wrote no results")
 
-    values = []
-    for number, line in enumerate(results.read_text().splitlines(), 1):
-        try:
-            values.append(int(line))
-        except ValueError:
-            raise BenchError(f"results line {number} unreadable: {line!r}") from None
+    text = results.read_bytes()
+    pulses = text.count(b"+") + text.count(b"!")
+    if pulses != len(cases) + sum(records.count(CLEAR) for records in cases.values()):
+        raise BenchError(f"{pulses} clear pulses reported")
+    values = [byte - 64 for byte in text if byte not in b"+!"]
+    if any(not 0 <= value < 32 for value in values):
+        raise BenchError("results hold a character outside N's range")
 
     expected = sum(sum(1 for record in records if record != CLEAR) for records in cases.values())
     if len(values) != expected:
@@ -120,7 +152,7 @@ def collect_rtl(simulation, results, cases):
         count = sum(1 for record in records if record != CLEAR)
         split[name] = values[position:position + count]
         position += count
-    return split
+    return split, text.count(b"!")
 
 
 def mean_kept(sequence, fraction, integer):
@@ -128,6 +160,20 @@ def mean_kept(sequence, fraction, integer):
     offsets = [n - integer for n in sequence[2:]]
     error = sum(offsets) - Fraction(fraction, FULL_SCALE) * len(offsets)
     return abs(error) <= MEAN_SLACK
+
+
+def held_errors(sequence, records):
+    """Edges with the clear held, and the two after its release, where N is not the integer word."""
+    errors = 0
+    since_held = None
+    for n, record in zip(sequence, [r for r in records if r != CLEAR]):
+        if record[0] == HELD:
+            since_held = 0
+            errors += n != record[1]
+        elif since_held is not None and since_held < 2:
+            since_held += 1
+            errors += n != record[1]
+    return errors
 
 
 def clear_errors(sequence, loaded, integer):
@@ -150,7 +196,7 @@ def main():
         except BaseException:
             simulation.kill()
             raise
-        rtl = collect_rtl(simulation, results, cases)
+        rtl, pulse_errors = collect_rtl(simulation, results, cases)
 
     # Sample comparison
     mismatches = 0
@@ -164,11 +210,16 @@ def main():
     settled = rtl["mean_20.05"][START_UP:]
     n_min, n_max = min(settled), max(settled)
 
-    # Swing over the mean range
-    swing_max = 0
-    for mean in sweep_means():
-        sequence = rtl[f"sweep_{float(mean):.2f}"][START_UP:]
-        swing_max = max(swing_max, max(sequence) - min(sequence))
+    # Swing over the means and the random words
+    swings = {name: max(sequence[START_UP:]) - min(sequence[START_UP:])
+              for name, sequence in rtl.items()
+              if name.startswith(("sweep_", "long_", "random_long_", "mean_"))}
+    for name, swing in swings.items():
+        if swing > 4:
+            print(f"{name}: swing {swing}", file=sys.stderr)
+    swing_means = max(swing for name, swing in swings.items() if not name.startswith("random_long_"))
+    swing_random = max(swing for name, swing in swings.items() if name.startswith("random_long_"))
+    swing_max = max(swing_means, swing_random)
 
     # Range cases
     range_case_errors = 0
@@ -184,11 +235,19 @@ def main():
 
     # Zero fraction after a fractional run
     clear_case_errors = (clear_errors(rtl["clear_20.50_20.00"], 1000, 20)
-                         + clear_errors(rtl["clear_20.95_21.00"], 1000, 21))
+                         + clear_errors(rtl["clear_20.95_21.00"], 1000, 21)
+                         + held_errors(rtl["clear_held"], cases["clear_held"])
+                         + held_errors(rtl["random_words"], cases["random_words"])
+                         + pulse_errors)
 
+    edges = sum(len(sequence) for sequence in rtl.values())
+    print(f"run: modulator RTL in Icarus against the Python reference, {edges} edges, "
+          f"{LONG_EDGES} a mean for the swing")
     print(f"mismatches = {mismatches}")
     print(f"n_min = {n_min}")
     print(f"n_max = {n_max}")
+    print(f"swing_means = {swing_means}")
+    print(f"swing_random = {swing_random}")
     print(f"swing_max = {swing_max}")
     print(f"range_case_errors = {range_case_errors}")
     print(f"clear_case_errors = {clear_case_errors}")

@@ -155,8 +155,11 @@ class Modulator:
     The word and integer part are registered on every edge and the core works on the
     registered word, so a fraction reaches N two edges after it is applied. The
     integer part is delayed to match. A zero fraction clears the core on the edge
-    that loads it.
+    that loads it. After a clear, N is the integer word at the input until the
+    integer pipeline has filled (two edges).
     """
+
+    FILL_EDGES = 2
 
     def __init__(self, k1=K1, k2=K2):
         self.core = ModulatorCore(k1, k2)
@@ -167,7 +170,14 @@ class Modulator:
         self.word = 0
         self.integer_word = 0
         self.integer_delayed = 0
+        self.filled = 0
         self.n_out = 0
+
+    def held(self, integer):
+        """N for an edge that arrives while the clear is held."""
+        self.clear()
+        self.n_out = integer
+        return integer
 
     def step(self, fraction, integer):
         if fraction == 0:
@@ -176,7 +186,11 @@ class Modulator:
         else:
             offset = self.core.step(self.word)
 
-        self.n_out = self.integer_delayed + offset
+        if self.filled < self.FILL_EDGES:
+            self.n_out = integer
+            self.filled += 1
+        else:
+            self.n_out = self.integer_delayed + offset
         self.integer_delayed = self.integer_word
         self.integer_word = integer
         self.word = fraction
@@ -184,15 +198,19 @@ class Modulator:
 
 
 CLEAR = "clear"
+HELD = "held"
 
 
 def simulate(stimulus):
-    """N after every edge, for records (fraction, integer) or CLEAR."""
+    """N after every edge, for records (fraction, integer), CLEAR, or (HELD, integer) for an
+    edge while the clear is held."""
     modulator = Modulator()
     sequence = []
     for record in stimulus:
         if record == CLEAR:
             modulator.clear()
+        elif record[0] == HELD:
+            sequence.append(modulator.held(record[1]))
         else:
             sequence.append(modulator.step(*record))
     return sequence

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model.modulator_reference import (
-    CLEAR, K1, V, WORD_BITS, Modulator, ModulatorCore, constant, impulse_response,
+    CLEAR, HELD, K1, V, WORD_BITS, Modulator, ModulatorCore, constant, impulse_response,
     integer_coefficients, noise_transfer, period, poles, roots_in_z, signal_transfer,
     simulate, word_for_mean,
 )
@@ -84,9 +84,26 @@ def test_mean_is_exact_over_one_period(fraction, cycles):
     assert Fraction(sum(sequence), cycles) == fraction
 
 
-def test_integer_and_fraction_arrive_together():
-    assert simulate(constant(Fraction(41, 2), 3)) == [0, 0, 20]
-    assert simulate(constant(21, 4)) == [0, 0, 21, 21]
+def test_integer_word_until_the_pipeline_fills():
+    assert simulate(constant(Fraction(41, 2), 3)) == [20, 20, 20]
+    assert simulate(constant(21, 4)) == [21, 21, 21, 21]
+
+
+def test_first_offsets_after_a_clear_are_zero_in_the_core():
+    core = ModulatorCore()
+    _, word = word_for_mean(Fraction(41, 2))
+    assert [core.step(0), core.step(word)] == [0, 0]
+
+
+def test_held_clear_gives_the_integer_word_never_zero():
+    sequence = simulate([(HELD, 23)] * 3 + [CLEAR] + constant(Fraction(2005, 100), 3)
+                        + [(HELD, 17)] * 2 + [(0, 17)])
+    assert sequence == [23, 23, 23, 20, 20, 20, 17, 17, 17]
+
+
+def test_swing_reaches_five_steps_in_a_long_run_at_20_55():
+    sequence = offsets(Fraction(2055, 100), 65536)
+    assert (min(sequence), max(sequence)) == (-2, 3)
 
 
 def test_zero_fraction_clears_at_once():
