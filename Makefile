@@ -19,11 +19,15 @@ build/.deps: requirements.txt
 netlist: build/netlist/pll_core.spice
 
 # logic compiles and synthesises
-logic: build/logic/modulator.json
-build/logic/modulator.json: $(LOGIC)
+logic: build/logic/modulator.json build/logic/synth_control.json
+build/logic/modulator.json: logic/modulator.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o build/logic/modulator.vvp logic/modulator.sv
 	TMPDIR=/tmp yosys -q -p "read_slang logic/modulator.sv; synth -top modulator; write_json $@"
+build/logic/synth_control.json: $(LOGIC)
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o build/logic/synth_control.vvp $(LOGIC)
+	TMPDIR=/tmp yosys -q -p "read_slang $(LOGIC) --top synth_control; synth -top synth_control; check -assert; write_json $@"
 
 # main job: typical-corner closed loop and its lock-transient plot
 loop: deps all
