@@ -74,11 +74,11 @@ module pump_gain #(
         end else begin
             offset_scale <= (integer_part <= 5'd17) ? 2'd1 : 2'd0;
 
-            if (clear) begin
+            if (load_table) begin
+                code <= (table_product[21:14] > 8'd127) ? 7'd127 : table_product[20:14];
+            end else if (clear) begin
                 code <= '0;
                 busy <= 1'b0;
-            end else if (load_table) begin
-                code <= (table_product[21:14] > 8'd127) ? 7'd127 : table_product[20:14];
             end else if (trim_start) begin
                 remainder_bits <= 15'(ratio_quarters) * 15'(GAIN_SCALE);
                 divisor        <= (count_difference[9] || count_difference == '0) ? 10'd1 : count_difference;

@@ -80,7 +80,7 @@ module startup_sequencer (
     assign search_start = precharge_done && !override_enable;
     assign load_table   = (state == SEARCH && search_done && search_found)
                           || (precharge_done && override_enable);
-    assign trim_start   = state == GAIN_COUNT_HIGH && timer == 7'd1;
+    assign trim_start   = state == TRIM && trim_wait;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -160,7 +160,8 @@ module startup_sequencer (
                             trim_wait        <= 1'b1;
                         end
 
-                    // pump_gain raises busy on the cycle after trim_start
+                    // trim_start goes out once the difference is registered, and pump_gain
+                    // raises busy on the cycle after it.
                     TRIM: begin
                         trim_wait <= 1'b0;
                         if (!trim_wait && !pump_busy)

@@ -1,0 +1,576 @@
+"""Cases of the logic bench: synth_control under cocotb, closed around the loop model."""
+
+import json
+import os
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.triggers import Timer
+from cocotb.utils import get_sim_time
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.blocks import Blocks  # noqa: E402
+from model.loop import LoopModel, ModelError  # noqa: E402
+from model.modulator_reference import WORD_BITS, word_for_mean  # noqa: E402
+
+PICO = 1e-12
+TREF = 20e-9
+LOCK_LIMIT = 25e-6
+TIME_OUT = 40e-6
+RESET_TIME = 100e-9
+CONTROL_DELAY = 0.1e-9
+# The mmd's DIV pulse is a few ring cycles wide; N is read on its falling edge.
+DIV_HIGH = 2e-9
+VERIFY_TIME = 4e-6
+MMD_RANGE = range(8, 32)
+
+FRACTION_ADDRESS, INTEGER_ADDRESS, CONTROL_ADDRESS = 0, 1, 2
+
+
+def control_word(override=None, duty=True, offset=True):
+    word = (int(duty) << 5) | (int(offset) << 6)
+    if override is not None:
+        word |= 1 | (override << 1)
+    return word
+
+
+def load_blocks():
+    return Blocks.load(os.environ["LOGIC_BLOCKS"])
+
+
+def record(result):
+    with open(os.environ["LOGIC_RESULTS"], "a") as results:
+        results.write(json.dumps(result) + "\n")
+
+
+def band_reaches(blocks, model, band, hz):
+    voltage = model.oscillator.voltage_for(band, hz)
+    return voltage is not None and blocks.window[0] <= voltage <= blocks.window[1]
+
+
+class Bench:
+    """Drives REF, DIV and the register port, and moves the model with the RTL's controls.
+
+    Events run in time order: REF edges from the model's REF, the RTL's controls read just
+    after each REF rising edge and handed to the model, DIV edges at the model's pending
+    time, register writes on REF's falling edge, and scheduled actions.
+    """
+
+    def __init__(self, dut, blocks, name, ref_duty=0.5):
+        self.dut = dut
+        self.blocks = blocks
+        self.name = name
+        self.model = LoopModel(blocks, vctrl=0.0)
+        self.ref_duty = ref_duty
+        self.ref_index = 0
+        self.ref_high = False
+        self.control_due = None
+        self.pending_div = None
+        self.div_fall = None
+        self.n_retimed = None
+        self.controls = None
+        self.started = False
+        self.writes = []
+        self.write_active = False
+        self.actions = []
+        self.checks = []
+        self.notes = {}
+        self.locked = False
+        self.cal_fail = False
+        self.lock_rises = []
+        self.lock_falls = []
+        self.fail_rise = None
+        self.searches = 0
+        self.last_cal_en = 0
+        self.n_faults = 0
+        self.reset_release = 0.0
+
+        dut.ref_clk.value = 0
+        dut.div_clk.value = 0
+        dut.rst_n.value = 1
+        dut.cfg_we.value = 0
+        dut.cfg_addr.value = 0
+        dut.cfg_data.value = 0
+        dut.duty_hi.value = 0
+
+    # Checks
+
+    def check(self, description, passed, detail=""):
+        self.checks.append([description, bool(passed), detail])
+        if not passed:
+            self.dut._log.warning(f"{self.name}: {description} failed {detail}")
+
+    def finish(self):
+        self.check("N stayed within the mmd's 8 to 31", self.n_faults == 0, f"{self.n_faults} DIV edges")
+        record({"case": self.name, "checks": self.checks, "notes": self.notes})
+
+    # Stimulus
+
+    def now(self):
+        return get_sim_time(unit="ps") * PICO
+
+    def write(self, address, data, at=None):
+        self.writes.append((self.now() if at is None else at, address, data))
+
+    def write_word(self, mean, at=None):
+        integer, fraction = word_for_mean(Fraction(mean).limit_denominator(1 << WORD_BITS))
+        self.write(FRACTION_ADDRESS, fraction, at)
+        self.write(INTEGER_ADDRESS, integer, at)
+
+    def at(self, time, action):
+        self.actions.append((time, action))
+        self.actions.sort(key=lambda item: item[0])
+
+    # Controls into the model
+
+    def read_controls(self):
+        dut = self.dut
+        cal_en = int(dut.cal_en.value)
+        precharge = int(dut.precharge.value)
+        tap = int(dut.cal_sel.value)
+        precharge_v = self.blocks.vcal_taps[f"tap{tap}"] if cal_en and precharge == 3 else None
+        return (int(dut.band.value), int(dut.code.value), bool(int(dut.offset_en.value)), precharge_v), cal_en
+
+    def apply_controls(self):
+        try:
+            controls, cal_en = self.read_controls()
+        except ValueError:
+            self.check("controls known", False, f"at {self.now() * 1e6:.3f} us")
+            raise
+        if cal_en and not self.last_cal_en:
+            self.searches += 1
+        self.last_cal_en = cal_en
+
+        if controls != self.controls:
+            self.controls = controls
+            self.pending_div = self.model.set_controls(*controls, at=self.now())
+
+        # DIV starts once the precharge has begun to lift VCTRL
+        if cal_en and not self.started:
+            self.started = True
+            self.model.start_divider(at=self.now())
+            self.pending_div = self.model.next_div_edge(int(self.dut.n.value))
+
+        locked = bool(int(self.dut.locked.value))
+        cal_fail = bool(int(self.dut.cal_fail.value))
+        if locked and not self.locked:
+            self.lock_rises.append(self.now())
+        if self.locked and not locked:
+            self.lock_falls.append(self.now())
+        if cal_fail and not self.cal_fail:
+            self.fail_rise = self.now()
+        self.locked, self.cal_fail = locked, cal_fail
+
+    # Event loop
+
+    async def run(self, duration=None, until=None, stop=None):
+        end = self.now() + duration if duration is not None else until
+        while True:
+            ref_next = self.model.ref_time(self.ref_index)
+            if self.ref_high:
+                ref_next = self.model.ref_time(self.ref_index - 1) + self.ref_duty * TREF
+            candidates = [ref_next]
+            if self.control_due is not None:
+                candidates.append(self.control_due)
+            if self.pending_div is not None:
+                candidates.append(self.pending_div)
+            if self.div_fall is not None:
+                candidates.append(self.div_fall)
+            if self.actions:
+                candidates.append(self.actions[0][0])
+            t = min(candidates)
+            if t > end:
+                await self.wait_until(end)
+                return
+            await self.wait_until(t)
+
+            if self.actions and t == self.actions[0][0]:
+                _, action = self.actions.pop(0)
+                action()
+            elif self.div_fall is not None and t == self.div_fall:
+                self.div_falls()
+            elif self.pending_div is not None and t == self.pending_div:
+                self.div_rises()
+            elif self.control_due is not None and t == self.control_due:
+                self.control_due = None
+                self.apply_controls()
+                if stop is not None and stop():
+                    return
+            else:
+                self.ref_edge()
+
+    async def wait_until(self, t):
+        steps = int(round(t / PICO)) - get_sim_time(unit="ps")
+        if steps > 0:
+            await Timer(steps, unit="ps")
+
+    def ref_edge(self):
+        if not self.ref_high:
+            self.dut.ref_clk.value = 1
+            self.ref_high = True
+            self.ref_index += 1
+            self.control_due = self.now() + CONTROL_DELAY
+        else:
+            self.dut.ref_clk.value = 0
+            self.ref_high = False
+            self.register_port()
+
+    def register_port(self):
+        if self.writes and self.writes[0][0] <= self.now():
+            _, address, data = self.writes.pop(0)
+            self.dut.cfg_we.value = 1
+            self.dut.cfg_addr.value = address
+            self.dut.cfg_data.value = data
+        else:
+            self.dut.cfg_we.value = 0
+
+    def div_rises(self):
+        self.dut.div_clk.value = 1
+        n = self.n_retimed if self.n_retimed is not None else int(self.dut.n.value)
+        rise = self.pending_div
+        self.pending_div = self.model.next_div_edge(n)
+        self.div_fall = rise + min(DIV_HIGH, (self.pending_div - rise) / 2)
+        self.div_fall = round(self.div_fall / PICO) * PICO
+
+    def div_falls(self):
+        self.dut.div_clk.value = 0
+        self.div_fall = None
+        try:
+            n = int(self.dut.n.value)
+        except ValueError:
+            n = None
+        if n not in MMD_RANGE:
+            self.n_faults += 1
+            n = 8 if n is None else min(max(n, 8), 31)
+        self.n_retimed = n
+
+    # Whole steps
+
+    async def reset(self, duration=RESET_TIME):
+        self.dut.rst_n.value = 0
+        await self.run(duration=duration)
+        self.dut.rst_n.value = 1
+        self.reset_release = self.now()
+
+        # The register port is out of reset two REF cycles after the release.
+        await self.run(duration=4 * TREF)
+
+    async def run_to_lock(self, limit=TIME_OUT + 2e-6):
+        """Runs until lock is declared, cal_fail rises or the limit passes; returns the lock time."""
+        start = self.now()
+        count = len(self.lock_rises)
+        await self.run(until=start + limit, stop=lambda: len(self.lock_rises) > count or self.cal_fail)
+        if len(self.lock_rises) > count:
+            return self.lock_rises[-1] - start
+        return None
+
+    async def verify_lock(self, mean, label, duration=VERIFY_TIME):
+        """Lock holds and DIV follows REF: no inexact window, a mean DIV period of 20 ns, no slip."""
+        start = self.now()
+        falls = len(self.lock_falls)
+        await self.run(duration=duration)
+        self.check(f"{label}: lock held for {duration * 1e6:.0f} us", self.locked and len(self.lock_falls) == falls)
+
+        div = self.model.div_edges
+        div = div[div >= start + 0.5e-6]
+        if div.size < 20:
+            self.check(f"{label}: DIV edges recorded", False, f"{div.size}")
+            return
+        # Least-squares period, so the modulator's displacement at the two ends does not count
+        period = np.polyfit(np.arange(div.size), div, 1)[0]
+        lag = div - np.round(div / TREF) * TREF
+        half = lag.size // 2
+        drift = abs(np.mean(lag[half:]) - np.mean(lag[:half]))
+        self.check(f"{label}: mean DIV period within 1e-4 of 20 ns", abs(period - TREF) < 1e-4 * TREF,
+                   f"{period * 1e9:.6f} ns")
+        self.check(f"{label}: DIV lag drift under 1 ns", drift < 1e-9, f"{drift * 1e9:.3f} ns")
+        band = int(self.dut.band.value)
+        self.check(f"{label}: band {band} reaches {float(mean) * 50:.3f} MHz inside the window",
+                   band_reaches(self.blocks, self.model, band, float(mean) * self.blocks.fref))
+        self.notes[f"{label} lag_ns"] = round(float(np.mean(lag)) * 1e9, 3)
+
+
+async def power_up(dut, name, mean, ref_duty=0.5, control=None):
+    """Reset with REF running, the word written at once, then lock and hold."""
+    blocks = load_blocks()
+    bench = Bench(dut, blocks, name, ref_duty=ref_duty)
+    try:
+        await bench.reset()
+        if control is not None:
+            bench.write(CONTROL_ADDRESS, control)
+        bench.write_word(mean)
+        lock_time = await bench.run_to_lock()
+        bench.notes["lock_time_us"] = None if lock_time is None else round(lock_time * 1e6, 3)
+        bench.check("no cal_fail", not bench.cal_fail)
+        bench.check("lock within 25 us of reset", lock_time is not None and lock_time <= LOCK_LIMIT,
+                    "none" if lock_time is None else f"{lock_time * 1e6:.2f} us")
+        if lock_time is not None:
+            await bench.verify_lock(mean, "after lock")
+    except (ModelError, ValueError, ArithmeticError, TypeError, KeyError) as error:
+        bench.check("case ran to its end", False, str(error))
+    bench.finish()
+    return bench
+
+
+# Power-up at the ends and the middle of the range
+
+@cocotb.test()
+async def power_up_0p8_ghz(dut):
+    await power_up(dut, "power_up_0.8_GHz", Fraction(16))
+
+
+@cocotb.test()
+async def power_up_1p0_ghz(dut):
+    await power_up(dut, "power_up_1.0_GHz", Fraction(20))
+
+
+@cocotb.test()
+async def power_up_1p2_ghz(dut):
+    await power_up(dut, "power_up_1.2_GHz", Fraction(24))
+
+
+@cocotb.test()
+async def power_up_fractional(dut):
+    await power_up(dut, "power_up_20.05", Fraction(2005, 100))
+
+
+# Targets next to every band split
+
+def split_targets(blocks):
+    """Means just above and below each band's frequency at the middle tap, inside 16 to 24."""
+    model = LoopModel(blocks)
+    middle = blocks.vcal_taps["tap4"]
+    targets = []
+    for band in blocks.bands:
+        hz = float(model.oscillator.frequency(band, middle))
+        for side in (0.995, 1.005):
+            mean = Fraction(round(hz * side / blocks.fref * (1 << WORD_BITS)), 1 << WORD_BITS)
+            if 16 <= mean < 24:
+                targets.append((band, side, mean))
+    return targets
+
+
+@cocotb.test()
+async def band_splits(dut):
+    blocks = load_blocks()
+    targets = split_targets(blocks)
+    if not targets:
+        bench = Bench(dut, blocks, "band_splits")
+        bench.check("band splits inside 16 to 24", False)
+        bench.finish()
+    for band, side, mean in targets:
+        label = "below" if side < 1 else "above"
+        await power_up(dut, f"split_band_{band}_{label}", mean)
+
+
+# Retune from 16 to 24 and back
+
+@cocotb.test()
+async def retune(dut):
+    blocks = load_blocks()
+    bench = Bench(dut, blocks, "retune_16_24_16")
+    try:
+        await bench.reset()
+        for step, mean in enumerate((16, 24, 16)):
+            searches = bench.searches
+            bench.write_word(mean)
+            lock_time = await bench.run_to_lock()
+            bench.notes[f"lock_time_{step}_{mean}_us"] = None if lock_time is None else round(lock_time * 1e6, 3)
+            bench.check(f"N = {mean}: locked without cal_fail", lock_time is not None and not bench.cal_fail)
+            if step:
+                bench.check(f"N = {mean}: band search rerun", bench.searches > searches)
+            if lock_time is None:
+                break
+            await bench.verify_lock(mean, f"N = {mean}")
+    except (ModelError, ValueError, ArithmeticError, TypeError, KeyError) as error:
+        bench.check("case ran to its end", False, str(error))
+    bench.finish()
+
+
+# New fraction while locked
+
+@cocotb.test()
+async def new_fraction(dut):
+    blocks = load_blocks()
+    bench = Bench(dut, blocks, "new_fraction_20.05_20.30")
+    try:
+        await bench.reset()
+        bench.write_word(Fraction(2005, 100))
+        lock_time = await bench.run_to_lock()
+        bench.check("20.05: locked", lock_time is not None)
+        if lock_time is not None:
+            await bench.verify_lock(Fraction(2005, 100), "20.05")
+            searches = bench.searches
+            _, fraction = word_for_mean(Fraction(2030, 100))
+            bench.write(FRACTION_ADDRESS, fraction)
+            await bench.run(duration=10e-6)
+            bench.check("20.30: no band search for a fraction write", bench.searches == searches)
+            bench.check("20.30: locked", bench.locked)
+            await bench.verify_lock(Fraction(2030, 100), "20.30")
+    except (ModelError, ValueError, ArithmeticError, TypeError, KeyError) as error:
+        bench.check("case ran to its end", False, str(error))
+    bench.finish()
+
+
+# Band override
+
+def override_bands(blocks, mean):
+    model = LoopModel(blocks)
+    hz = float(mean) * blocks.fref
+    right = [band for band in blocks.bands if band_reaches(blocks, model, band, hz)]
+    wrong = [band for band in blocks.bands if model.oscillator.voltage_for(band, hz) is None]
+    return right, wrong
+
+
+@cocotb.test()
+async def band_override(dut):
+    blocks = load_blocks()
+    mean = Fraction(20)
+    right, wrong = override_bands(blocks, mean)
+    if not right or not wrong:
+        bench = Bench(dut, blocks, "band_override")
+        bench.check("a right and a wrong band for 1.0 GHz", False, f"right {right}, wrong {wrong}")
+        bench.finish()
+        return
+
+    band = right[len(right) // 2]
+    bench = await power_up(dut, f"override_right_band_{band}", mean, control=control_word(override=band))
+    bench_band = int(dut.band.value)
+    if bench_band != band:
+        record({"case": "override_right_band", "checks": [["band held at the override", False, f"{bench_band}"]],
+                "notes": {}})
+
+    band = wrong[0]
+    bench = Bench(dut, blocks, f"override_wrong_band_{band}")
+    try:
+        await bench.reset()
+        bench.write(CONTROL_ADDRESS, control_word(override=band))
+        bench.write_word(mean)
+        await bench.run(duration=TIME_OUT + 3e-6)
+        bench.check("cal_fail asserted", bench.cal_fail)
+        bench.check("cal_fail within 40 us", bench.fail_rise is not None
+                    and bench.fail_rise - bench.reset_release <= TIME_OUT + 1e-6)
+        bench.check("never locked", not bench.lock_rises)
+        bench.check("band held at the override", int(dut.band.value) == band)
+    except (ModelError, ValueError, ArithmeticError, TypeError, KeyError) as error:
+        bench.check("case ran to its end", False, str(error))
+    bench.finish()
+
+
+# Reset in the middle of the search
+
+@cocotb.test()
+async def reset_in_search(dut):
+    blocks = load_blocks()
+    bench = Bench(dut, blocks, "reset_in_search")
+    try:
+        await bench.reset()
+        bench.write_word(Fraction(2005, 100))
+        await bench.run(until=bench.reset_release + 4e-6)
+        bench.check("search under way at 4 us", int(dut.cal_en.value) == 1)
+        await bench.reset()
+        bench.check("every output known after the reset", all(
+            getattr(dut, name).value.is_resolvable
+            for name in ("n", "code", "band", "cal_sel", "precharge", "locked", "cal_fail")))
+        bench.check("word back at its reset value", int(dut.n.value) == 20)
+        bench.write_word(Fraction(2005, 100))
+        lock_time = await bench.run_to_lock()
+        bench.notes["lock_time_us"] = None if lock_time is None else round(lock_time * 1e6, 3)
+        bench.check("locked again within 25 us", lock_time is not None and lock_time <= LOCK_LIMIT)
+        if lock_time is not None:
+            await bench.verify_lock(Fraction(2005, 100), "after the second reset")
+    except (ModelError, ValueError, ArithmeticError, TypeError, KeyError) as error:
+        bench.check("case ran to its end", False, str(error))
+    bench.finish()
+
+
+# Loss of lock forced by a frequency step
+
+@cocotb.test()
+async def frequency_step(dut):
+    blocks = load_blocks()
+    bench = Bench(dut, blocks, "loss_of_lock_frequency_step")
+    try:
+        await bench.reset()
+        bench.write_word(Fraction(20))
+        lock_time = await bench.run_to_lock()
+        bench.check("locked before the step", lock_time is not None)
+        if lock_time is not None:
+            await bench.run(duration=2e-6)
+            band = int(dut.band.value)
+            falls = len(bench.lock_falls)
+            searches = bench.searches
+
+            # The ring jumps 30% fast, beyond what VCTRL can take back in its band.
+            def step():
+                bench.model.oscillator.scale = 1.3
+                bench.pending_div = bench.model.advance_to(bench.now())
+
+            bench.at(bench.now() + 0.01e-6, step)
+            await bench.run(duration=2e-6)
+            bench.check("lock dropped within 2 us of the step", len(bench.lock_falls) > falls)
+            relock = await bench.run_to_lock()
+            bench.notes["relock_time_us"] = None if relock is None else round(relock * 1e6, 3)
+            bench.check("locked again without cal_fail", relock is not None and not bench.cal_fail)
+            bench.check("band search rerun after the loss", bench.searches > searches)
+            bench.check("another band after the rerun", int(dut.band.value) != band)
+            if relock is not None:
+                await bench.verify_lock(Fraction(20), "after the step")
+    except (ModelError, ValueError, ArithmeticError, TypeError, KeyError) as error:
+        bench.check("case ran to its end", False, str(error))
+    bench.finish()
+
+
+# Request outside every band
+
+def outside_every_band(blocks):
+    model = LoopModel(blocks)
+    low = min(float(model.oscillator.frequency(band, blocks.window[0])) for band in blocks.bands)
+    high = max(float(model.oscillator.frequency(band, blocks.window[1])) for band in blocks.bands)
+    for ratio in (8, 31):
+        hz = ratio * blocks.fref
+        if hz < 0.95 * low or hz > 1.05 * high:
+            return ratio
+    return None
+
+
+@cocotb.test()
+async def out_of_band(dut):
+    blocks = load_blocks()
+    ratio = outside_every_band(blocks)
+    bench = Bench(dut, blocks, "out_of_band")
+    bench.notes["ratio"] = ratio
+    failed = False
+    try:
+        if ratio is None:
+            bench.check("a ratio of 8 to 31 outside every band", False)
+        else:
+            await bench.reset()
+            bench.write_word(Fraction(ratio))
+            await bench.run(duration=TIME_OUT + 3e-6)
+            bench.check("cal_fail asserted", bench.cal_fail)
+            bench.check("cal_fail within 40 us", bench.fail_rise is not None
+                        and bench.fail_rise - bench.reset_release <= TIME_OUT + 1e-6)
+            bench.check("never locked", not bench.lock_rises)
+            failed = bench.cal_fail and not bench.lock_rises
+    except (ModelError, ValueError, ArithmeticError, TypeError, KeyError) as error:
+        bench.check("case ran to its end", False, str(error))
+    bench.notes["out_of_band_failed"] = int(failed)
+    bench.finish()
+
+
+# Lock-count edge: offset on with REF's duty off 50%, and offset off
+
+@cocotb.test()
+async def offset_on_ref_duty(dut):
+    await power_up(dut, "offset_on_16.05_ref_duty_35", Fraction(1605, 100), ref_duty=0.35)
+
+
+@cocotb.test()
+async def offset_off(dut):
+    await power_up(dut, "offset_off_20.05", Fraction(2005, 100), control=control_word(offset=False))
