@@ -292,7 +292,7 @@ class Bench:
         band = int(self.dut.band.value)
         self.check(f"{label}: band {band} reaches {float(mean) * 50:.3f} MHz inside the window",
                    band_reaches(self.blocks, self.model, band, float(mean) * self.blocks.fref))
-        self.notes[f"{label} lag_ns"] = round(float(np.mean(lag)) * 1e9, 3)
+        self.notes[f"{label} lag_ns"] = [round(float(value) * 1e9, 3) for value in (lag.min(), np.mean(lag), lag.max())]
 
 
 async def power_up(dut, name, mean, ref_duty=0.5, control=None):
@@ -564,11 +564,11 @@ async def out_of_band(dut):
     bench.finish()
 
 
-# Lock-count edge: offset on with REF's duty off 50%, and offset off
+# Lock-count edge: offset on with REF high for a quarter of its period, and offset off
 
 @cocotb.test()
 async def offset_on_ref_duty(dut):
-    await power_up(dut, "offset_on_16.05_ref_duty_35", Fraction(1605, 100), ref_duty=0.35)
+    await power_up(dut, "offset_on_16.05_ref_duty_25", Fraction(1605, 100), ref_duty=0.25)
 
 
 @cocotb.test()
