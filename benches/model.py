@@ -18,8 +18,8 @@ from model.blocks import BlocksError  # noqa: E402
 from model.linear import margins  # noqa: E402
 from model.loop import LoopModel, ModelError  # noqa: E402
 from model.modulator_reference import word_for_mean  # noqa: E402
-from model.sequencer import (GAIN_COUNT, GAIN_RATIO, Sequencer, offset_scale,  # noqa: E402
-                             pump_code, running_modulator)
+from model.control import (count_differences, gain_taps, offset_scale, pump_code,  # noqa: E402
+                           running_modulator)
 
 RATIOS = (16, 20, 24)
 F_LOW, F_HIGH = 0.8e9, 1.2e9
@@ -27,28 +27,12 @@ SWEEP_MEANS = np.round(np.arange(16.0, 24.0 + 1e-9, 0.1), 2)
 SWEEP_SETTLE = 150
 SWEEP_RECORD = 400
 LONG_EDGES = 65536
-SPLIT_OFFSET = 0.005
+LOCK_NAMES = ["power_up_0.8_GHz", "power_up_1.0_GHz", "power_up_1.2_GHz", "power_up_20.05"]
+LOCK_CASES = ["power_up_0p8_ghz", "power_up_1p0_ghz", "power_up_1p2_ghz", "power_up_fractional", "band_splits"]
 
 
 class BenchError(RuntimeError):
     """The bench could not give a figure."""
-
-
-def tap_pair(taps, voltage):
-    ordered = sorted(set(round(v, 6) for v in taps.values()))
-    pairs = list(zip(ordered[:-1], ordered[1:]))
-    return min(pairs, key=lambda p: abs((p[0] + p[1]) / 2 - voltage))
-
-
-def counted_gains(model, band, low, high, fref):
-    """Kvco the gain count can read at N = 8 over 64 cycles, each count one either way."""
-    cycles = GAIN_COUNT / fref
-    exact = [model.oscillator.frequency(band, v) * cycles / GAIN_RATIO for v in (low, high)]
-    gains = []
-    for first in (math.floor(exact[0]), math.ceil(exact[0])):
-        for second in (math.floor(exact[1]), math.ceil(exact[1])):
-            gains.append((second - first) * GAIN_RATIO / cycles / (high - low))
-    return gains
 
 
 def lock_points(blocks, model):
@@ -73,9 +57,9 @@ def loop_margins(blocks, model):
     results = []
     for band, v, mean in lock_points(blocks, model):
         kvco = model.oscillator.gain(band, v)
-        tap_low, tap_high = tap_pair(blocks.vcal_taps, v)
-        for counted in counted_gains(model, band, tap_low, tap_high, blocks.fref):
-            code = pump_code(mean, counted)
+        tap_low, tap_high = gain_taps(blocks.vcal_taps, v)
+        for difference in count_differences(model.oscillator, band, tap_low, tap_high, blocks.fref):
+            code = pump_code(mean, difference)
             icp = model.pump.current("up", code, v)
             ugf, pm = margins(blocks, icp, kvco, mean)
             results.append((ugf, pm, band, mean, code, kvco, icp))
@@ -113,12 +97,13 @@ def up_only_sweep(blocks):
     for mean in SWEEP_MEANS:
         model = LoopModel(blocks)
         band, v = sweep_band(blocks, model, mean)
-        tap_low, tap_high = tap_pair(blocks.vcal_taps, v)
-        code = pump_code(mean, min(counted_gains(model, band, tap_low, tap_high, blocks.fref)))
+        tap_low, tap_high = gain_taps(blocks.vcal_taps, v)
+        code = pump_code(mean, max(count_differences(model.oscillator, band, tap_low, tap_high, blocks.fref)))
         integer, fraction = word_for_mean(mean)
         modulator = running_modulator(integer)
         model.preset(v)
-        model.set_controls(band, code, True, offset_scale=offset_scale(mean, blocks))
+        scale = offset_scale(mean) if len(blocks.offset_scale_ratio) > 1 else 0
+        model.set_controls(band, code, True, offset_scale=scale)
         model.start_divider(at=0.0)
         end = model.ref_time(SWEEP_SETTLE + SWEEP_RECORD)
         t = 0.0
@@ -135,28 +120,26 @@ def up_only_sweep(blocks):
     return rows
 
 
-def split_targets(blocks, model):
-    """Targets just either side of each band's frequency at the middle tap, within range."""
-    taps = sorted(blocks.vcal_taps.values())
-    middle = min(taps, key=lambda v: abs(v - sum(blocks.window) / 2))
-    targets = []
-    for band in blocks.bands:
-        f = float(model.oscillator.frequency(band, middle))
-        for side in (-1, 1):
-            mean = round(f * (1 + side * SPLIT_OFFSET) / blocks.fref, 3)
-            if 16 <= mean <= 24:
-                targets.append(mean)
-    return targets
+def lock_times(workdir, blocks_path):
+    """Power-up cases of the logic bench, run on this corner's blocks: (case, lock time or None, misses)."""
+    from benches.logic import cocotb_cases
 
-
-def lock_times(blocks):
-    model = LoopModel(blocks)
-    targets = sorted(set([16.0, 20.0, 24.0, 20.05] + split_targets(blocks, model)))
-    results = []
-    for mean in targets:
-        result = Sequencer(blocks, mean).run()
-        results.append(result)
-    return results
+    folder = workdir / "lock"
+    folder.mkdir(exist_ok=True)
+    cases = cocotb_cases(folder, blocks_path, LOCK_CASES)
+    rows = []
+    for case in cases:
+        misses = [f"{description} {detail}".strip() for description, passed, detail in case["checks"]
+                  if not passed]
+        value = case["notes"].get("lock_time_us")
+        rows.append((case["case"], None if value is None else value * 1e-6, misses))
+    names = {row[0] for row in rows}
+    for name in LOCK_NAMES:
+        if name not in names:
+            rows.append((name, None, ["case did not record its checks"]))
+    if not any(name.startswith("split_band_") for name in names):
+        rows.append(("band_splits", None, ["no split target recorded"]))
+    return rows
 
 
 def cpu_seconds():
@@ -174,6 +157,7 @@ def main():
     blocks = characterise(workdir / "blocks", corner, float(os.environ["SIGNOFF_VDD"]),
                           os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], workers=workers)
     blocks.save(workdir / "blocks.json")
+    print(f"blocks: {workdir / 'blocks.json'}")
     print(f"run: block characterisation at {corner}, schematic netlists through the sign-off header, "
           f"{workers} parallel runs, {blocks.sources['cpu_s'] / 60:.2f} CPU-minutes")
     print(f"r1_kohm = {blocks.r1 / 1e3:.3f}")
@@ -201,7 +185,8 @@ def main():
     ugf_min = min(rows, key=lambda r: r[0])
     ugf_max = max(rows, key=lambda r: r[0])
     pm_min = min(rows, key=lambda r: r[1])
-    print(f"run: loop gain from this corner's blocks at {len(rows) // 4} lock points (every band at "
+    points = len({(row[2], row[3]) for row in rows})
+    print(f"run: loop gain from this corner's blocks at {points} lock points (every band at "
           "N = 16, 20, 24 and at its window ends within 0.8 to 1.2 GHz), code from the gain count with "
           "either count one off, detector half-period delay; model")
     for label, row in (("least bandwidth", ugf_min), ("greatest bandwidth", ugf_max), ("least margin", pm_min)):
@@ -226,22 +211,18 @@ def main():
 
     # Lock from power-up
     started = cpu_seconds()
-    results = lock_times(blocks)
-    print("run: lock from power-up, Python start-up sequence (bias 1 us, precharge 1 us, band search, gain "
-          "count at N = 8, close, four exact 32-cycle windows) driving the edge-by-edge model; "
-          f"model ({(cpu_seconds() - started) / 60:.2f} CPU-minutes); the synth_control RTL did not run here")
-    worst = None
-    for result in results:
-        shown = "cal_fail: " + result.reason if result.cal_fail else f"{result.lock_time * 1e6:.2f} us"
-        print(f"  N {result.mean:.3f}: band {result.band}, code {result.code}, {shown}")
-        if result.cal_fail:
-            worst = math.inf
-        elif worst is None or (worst != math.inf and result.lock_time > worst):
-            worst = result.lock_time
-    if worst == math.inf:
-        print("lock_failures = " + str(sum(r.cal_fail for r in results)))
+    rows = lock_times(workdir, workdir / "blocks.json")
+    print("run: lock from power-up, synth_control RTL in Icarus under cocotb driving the edge-by-edge model "
+          f"with this corner's blocks, {len(rows)} targets (0.8, 1.0, 1.2 GHz, 20.05 and next to every band "
+          f"split); model with RTL ({(cpu_seconds() - started) / 60:.2f} CPU-minutes)")
+    for name, lock_time, misses in rows:
+        shown = "no lock" if lock_time is None else f"{lock_time * 1e6:.2f} us"
+        print(f"  {name}: {shown}" + "".join(f"; miss: {miss}" for miss in misses))
+    unlocked = [name for name, lock_time, _ in rows if lock_time is None]
+    if unlocked:
+        print(f"lock_failures = {len(unlocked)}")
     else:
-        print(f"lock_time_us = {worst * 1e6:.3f}")
+        print(f"lock_time_us = {max(lock_time for _, lock_time, _ in rows) * 1e6:.3f}")
 
     # Noise at the typical corner
     if corner == "tt":

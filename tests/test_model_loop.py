@@ -10,7 +10,8 @@ from model.blocks import Blocks, BlocksError
 from model.linear import margins
 from model.loop import (PUMP, VCTRL, FilterPropagator, LoopModel, ModelError, filter_matrices,
                         step_response)
-from model.sequencer import Sequencer
+from model.control import count_differences, gain_taps, offset_scale, pump_code
+from model.loop import Oscillator
 from tests.model_blocks import ICP, ideal_blocks
 
 
@@ -186,21 +187,34 @@ def test_margins_fall_with_gain():
     assert high[1] < low[1]
 
 
-# Start-up
+# Control rules
 
-def test_start_up_locks_and_picks_a_band_that_reaches():
-    blocks = ideal_blocks(bands=range(16))
-    sequencer = Sequencer(blocks, 20.05)
-    result = sequencer.run()
-    assert not result.cal_fail
-    assert result.lock_time < 25e-6
-    v = sequencer.model.oscillator.voltage_for(result.band, 20.05 * blocks.fref)
-    assert blocks.window[0] - 0.1 < v < blocks.window[1] + 0.1
+def test_pump_code_follows_n_over_the_difference():
+    # 2.5 GHz/V over taps 0.08 V apart gives 32 counts, and code 26 at N = 20.
+    assert pump_code(20, 32) == 26
+    assert pump_code(20, 16) == 52
+    assert pump_code(16, 32) == 21
+    assert pump_code(20, 0) == 127
+    assert pump_code(20, 2000) == 127
 
 
-def test_target_outside_every_band_fails():
-    result = Sequencer(ideal_blocks(bands=range(16)), 30.0).run()
-    assert result.cal_fail and result.lock_time is None
+def test_offset_scale_rises_at_low_ratios():
+    assert offset_scale(16.05) == 1
+    assert offset_scale(17.9) == 1
+    assert offset_scale(18.0) == 0
+
+
+def test_gain_taps_are_centred_on_the_lock_voltage():
+    taps = {f"tap{k}": 1.2 + 0.04 * k for k in range(8)}
+    assert gain_taps(taps, 1.21) == pytest.approx((1.2, 1.28))
+    assert gain_taps(taps, 1.40) == pytest.approx((1.36, 1.44))
+    assert gain_taps(taps, 1.60) == pytest.approx((1.40, 1.48))
+
+
+def test_count_difference_of_a_known_gain():
+    oscillator = Oscillator(ideal_blocks())
+    differences = count_differences(oscillator, 0, 1.30, 1.38, 50e6)
+    assert 32 in differences and max(differences) - min(differences) <= 2
 
 
 # Block figures
