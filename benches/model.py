@@ -228,11 +228,11 @@ def main():
     if corner == "tt":
         try:
             from model.noise import noise_figures
-        except ImportError:
-            print("noise: model.noise is not in this tree, so no jitter or spur figure is given")
+            from benches.noise import report
+        except ImportError as error:
+            print(f"noise: the noise budget is not in this tree ({error}), so no jitter or spur figure is given")
         else:
-            for name, value in noise_figures(blocks).items():
-                print(f"{name} = {value:.3f}")
+            print(report(noise_figures(blocks, workdir)))
     print(f"model_bench_cpu_min = {cpu_seconds() / 60:.2f}")
     return 0
 
