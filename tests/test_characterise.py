@@ -1,0 +1,218 @@
+"""Known answers of the block characterisation's measurements."""
+
+import numpy as np
+import pytest
+
+from benches import characterise as ch
+from benches.characterise import CharacterisationError
+
+R1, C1, C2, R3, C3, R4, C4 = 3.7e3, 250e-12, 7e-12, 7.4e3, 1.2e-12, 4.1e3, 1.6e-12
+
+
+# Netlist helpers
+
+def test_ports_across_continuation_lines():
+    text = ".subckt charge_pump UP UPB CODE1\n+ CODE0 OUT VDD VSS\nX1 a b c\n.ends\n"
+    assert ch.subckt_ports(text, "charge_pump") == ["UP", "UPB", "CODE1", "CODE0", "OUT", "VDD", "VSS"]
+    assert ch.bus_width(ch.subckt_ports(text, "charge_pump"), "CODE") == 2
+    with pytest.raises(CharacterisationError):
+        ch.subckt_ports(text, "pfd")
+
+
+def test_instance_needs_every_port():
+    assert ch.instance("a", "div2", ["CKV", "CK2"], {"ckv": "n1", "CK2": "n2"}) == "Xa n1 n2 div2"
+    with pytest.raises(CharacterisationError):
+        ch.instance("a", "div2", ["CKV", "CK2"], {"CKV": "n1"})
+
+
+def test_tagged_lines_and_garbled_ones():
+    log = "noise\ntune 3 1.2 1e-9 7e-9\nother 1\n"
+    assert ch.tagged(log, "tune", 4, "x") == [[3, 1.2, 1e-9, 7e-9]]
+    with pytest.raises(CharacterisationError):
+        ch.tagged("tune 3 1.2 1e-9\n", "tune", 4, "x")
+    with pytest.raises(CharacterisationError):
+        ch.tagged("tune 3 1.2 first 7e-9\n", "tune", 4, "x")
+
+
+# Oscillator
+
+def test_tuning_frequency_from_the_measured_edges():
+    grid = [1.1, 1.2]
+    log = "tune 0 1.1 1e-9 7e-9\ntune 0 1.2 1e-9 4e-9\ntune 1 1.1 2e-9 14e-9\ntune 1 1.2 2e-9 8e-9\n"
+    curves = ch.tuning_figures({"t": log}, ["t"], [[0, 1]], grid)
+    periods = ch.TUNING_PERIODS
+    assert curves[0] == pytest.approx([periods / 6e-9, periods / 3e-9])
+    assert curves[1] == pytest.approx([periods / 12e-9, periods / 6e-9])
+
+
+def test_tuning_point_missing_fails():
+    log = "tune 0 1.1 1e-9 7e-9\n"
+    with pytest.raises(CharacterisationError):
+        ch.tuning_figures({"t": log}, ["t"], [[0]], [1.1, 1.2])
+
+
+# Pump
+
+def write_sweep(path, volts, current):
+    lines = ["v-sweep i(vout)"] + [f"{v:.6e} {i:.6e}" for v, i in zip(volts, current)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+class FakeDecks:
+    def __init__(self, workdir, corner="tt", vdd=1.8):
+        self.workdir = workdir
+        self.corner = corner
+        self.vdd = vdd
+
+
+def test_pump_currents_and_their_signs(tmp_path):
+    grid = np.array([1.2, 1.3, 1.4])
+    cases = [(26, "up", 0), (26, "down", 0), (26, "offset", 0), (26, "offset", 1)]
+    write_sweep(tmp_path / "pump_up_26_0.txt", grid, [13e-6] * 3)
+    write_sweep(tmp_path / "pump_down_26_0.txt", grid, [-13.5e-6] * 3)
+    write_sweep(tmp_path / "pump_offset_26_0.txt", grid, [-3.25e-6] * 3)
+    write_sweep(tmp_path / "pump_offset_26_1.txt", grid, [-3.656e-6] * 3)
+    tables, ratios = ch.pump_figures(FakeDecks(tmp_path), "pump", cases, grid)
+    assert tables["up"][26] == pytest.approx([13e-6] * 3)
+    assert tables["down"][26] == pytest.approx([13.5e-6] * 3)
+    assert tables["offset"][26] == pytest.approx([3.25e-6] * 3)
+    assert ratios[1] == pytest.approx(1.125, rel=1e-3)
+
+
+def test_pump_with_exchanged_up_and_down_fails(tmp_path):
+    grid = np.array([1.2, 1.3])
+    write_sweep(tmp_path / "pump_up_26_0.txt", grid, [-13e-6] * 2)
+    with pytest.raises(CharacterisationError):
+        ch.pump_figures(FakeDecks(tmp_path), "pump", [(26, "up", 0)], grid)
+
+
+def test_missing_or_garbled_sweep_fails(tmp_path):
+    with pytest.raises(CharacterisationError):
+        ch.read_sweep(tmp_path / "none.txt")
+    (tmp_path / "bad.txt").write_text("v-sweep i(vout)\n1.2\n")
+    with pytest.raises(CharacterisationError):
+        ch.read_sweep(tmp_path / "bad.txt")
+
+
+# Filter
+
+def node_voltages(f, extra_c4=0.0):
+    """Node voltages of the ladder for 1 A into its input."""
+    g1, g3, g4 = 1 / R1, 1 / R3, 1 / R4
+    rows = []
+    for frequency in f:
+        s = 2j * np.pi * frequency
+        y = np.array([[g1 + s * C1, -g1, 0, 0],
+                      [-g1, g1 + g3 + s * C2, -g3, 0],
+                      [0, -g3, g3 + g4 + s * C3, -g4],
+                      [0, 0, -g4, g4 + s * (C4 + extra_c4)]])
+        c1, vin, mid, out = np.linalg.solve(y, np.array([0, 1, 0, 0]))
+        rows.append([frequency, vin.real, vin.imag, c1.real, c1.imag, mid.real, mid.imag,
+                     out.real, out.imag])
+    return np.array(rows)
+
+
+def write_ac(path, rows):
+    header = "frequency vin_r vin_i c1_r c1_i mid_r mid_i out_r out_i"
+    np.savetxt(path, rows, header=header, comments="")
+
+
+def test_filter_values_from_node_voltages(tmp_path):
+    path = tmp_path / "filter.txt"
+    write_ac(path, node_voltages(np.logspace(6, 7.7, 8)))
+    fit = ch.fit_filter(path)
+    for name, value in (("r1", R1), ("c1", C1), ("c2", C2), ("r3", R3), ("c3", C3), ("r4", R4), ("c4", C4)):
+        assert fit[name] == pytest.approx(value, rel=1e-3), name
+
+
+def test_follower_gate_from_the_extra_current(tmp_path):
+    bare, loaded = tmp_path / "bare.txt", tmp_path / "loaded.txt"
+    f = np.logspace(6, 7.7, 8)
+    write_ac(bare, node_voltages(f))
+    write_ac(loaded, node_voltages(f, extra_c4=1.3e-12))
+    assert ch.follower_gate(loaded, ch.fit_filter(bare)) == pytest.approx(1.3e-12, rel=1e-3)
+
+
+def test_garbled_ac_data_fails(tmp_path):
+    path = tmp_path / "filter.txt"
+    path.write_text("frequency a b\n1e6 1 2\n")
+    with pytest.raises(CharacterisationError):
+        ch.fit_filter(path)
+    with pytest.raises(CharacterisationError):
+        ch.fit_filter(tmp_path / "none.txt")
+
+
+# Detector and divider
+
+def test_reset_width_from_the_detector_edges():
+    # REF leads in case 1, DIV leads in case 2; both reset 0.45 ns after the later edge.
+    log = ("edges1 5e-9 8e-9 8.44e-9 8.46e-9\n"
+           "edges2 28e-9 25e-9 28.46e-9 28.44e-9\n")
+    assert ch.reset_width(log, "pfd") == pytest.approx(0.45e-9, abs=1e-13)
+
+
+def test_reset_width_with_swapped_edges_fails():
+    log = ("edges1 8e-9 5e-9 8.44e-9 8.46e-9\n"
+           "edges2 28e-9 25e-9 28.46e-9 28.44e-9\n")
+    with pytest.raises(CharacterisationError):
+        ch.reset_width(log, "pfd")
+
+
+def square(t, period, delay, high):
+    phase = ((t - delay) % period) / period
+    return np.where((phase < high) & (t >= delay), 1.8, 0.0)
+
+
+def test_divider_delay_from_the_edges(tmp_path):
+    decks = FakeDecks(tmp_path)
+    t = np.arange(0, 65e-9, 5e-12)
+    period, ratio, delay = 2.5e-9, 8, 0.87e-9
+    ckv = square(t, period, 1e-9, 0.5)
+    div = square(t, period * ratio, 1e-9 + 3 * period + delay, 0.3)
+    np.savetxt(tmp_path / "divider.txt", np.column_stack([t, ckv, div]), header="time v(ckv) v(div)",
+               comments="")
+    assert ch.div_delay(decks, "divider", period, ratio) == pytest.approx(delay, abs=10e-12)
+
+
+def test_divider_with_the_wrong_ratio_fails(tmp_path):
+    decks = FakeDecks(tmp_path)
+    t = np.arange(0, 65e-9, 5e-12)
+    ckv = square(t, 2.5e-9, 1e-9, 0.5)
+    div = square(t, 2.5e-9 * 9, 1.5e-9, 0.3)
+    np.savetxt(tmp_path / "divider.txt", np.column_stack([t, ckv, div]), header="time v(ckv) v(div)",
+               comments="")
+    with pytest.raises(CharacterisationError):
+        ch.div_delay(decks, "divider", 2.5e-9, 8)
+
+
+# Calibration taps
+
+def star_two_port(source, switch_out, switch_c1):
+    gs, ga, gb = 1 / source, 1 / switch_out, 1 / switch_c1
+    total = gs + ga + gb
+    return ga * (gs + gb) / total, -ga * gb / total, gb * (gs + ga) / total
+
+
+def test_star_resistances_in_both_orders():
+    y11, y12, y22 = star_two_port(500.0, 400.0, 150.0)
+    assert ch.star_resistances(y11, y12, y22) == pytest.approx([500.0, 400.0, 150.0])
+    assert ch.star_resistances(y22, y12, y11) == pytest.approx([500.0, 150.0, 400.0])
+    with pytest.raises(CharacterisationError):
+        ch.star_resistances(y11, -y12, y22)
+
+
+def test_vcal_figures_from_operating_points():
+    y11, y12, y22 = star_two_port(500.0, 400.0, 150.0)
+    step = ch.PROBE_STEP
+    # Currents out of the circuit into each source: a raised source draws less.
+    base_out, base_c1 = 1e-9, -1e-9
+    line = (f"tap 0 1.25 {base_out} {base_c1} {base_out - y11 * step} {base_c1 - y12 * step} "
+            f"{base_out - y12 * step} {base_c1 - y22 * step}")
+    taps, resistances = ch.vcal_figures(line + "\n", "vcal", 0)
+    assert taps == {"tap0": 1.25}
+    assert resistances["tap0"] == pytest.approx([500.0, 400.0, 150.0], rel=1e-6)
+
+
+def test_vcal_tap_missing_fails():
+    with pytest.raises(CharacterisationError):
+        ch.vcal_figures("", "vcal", 3)
