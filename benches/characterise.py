@@ -23,9 +23,9 @@ FREF = 50e6
 # Control window per corner, the follower's live region (architecture, loop design table)
 WINDOWS = {"tt": (1.2, 1.55), "slow": (1.1, 1.46), "fast": (1.3, 1.64)}
 
-TUNING_POINTS = 9
+TUNING_POINTS = 7
 TUNING_STEP = 20e-12
-TUNING_STOP = 30e-9
+TUNING_STOP = 36e-9
 TUNING_FIRST = 3
 TUNING_PERIODS = 6
 PUMP_CODES = (8, 16, 26, 40, 60, 90, 127)
@@ -189,16 +189,19 @@ def control(lines):
 
 def tuning_grid(corner, vdd):
     low, high = WINDOWS[corner]
-    return np.round(np.linspace(low - 0.1, min(high + 0.1, vdd - 0.1), TUNING_POINTS), 4)
+    return np.round(np.linspace(low, min(high + 0.05, vdd - 0.1), TUNING_POINTS), 4)
 
 
 def iped_lines(decks):
-    """The pedestal's reference from bias_gen, its IREF fed from VDD through a bench resistor."""
+    """bias_gen's pedestal output as the oscillator bench models it, an NMOS mirror sinking 5 uA.
+
+    bias_gen itself would cost four times the CPU of each tuning run.
+    """
     if not decks.iped:
         return []
-    nets = {"EN": "vdd", "CAL_EN": "0", "IREF": "iref", "IPED": "iped", "VCAL": "vcal", "VBN": "vbn",
-            "VDD": "vdd", "VSS": "0", **{f"CAL_SEL{k}": "0" for k in range(decks.cal_bits)}}
-    return [instance("bias", "bias_gen", decks.ports["bias_gen"], nets), "Riref vdd iref 40k"]
+    return ["Vbench bench 0 1.8", "Ireference bench nbias 5u",
+            "Xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            "Xsink iped nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
 
 
 def tuning_deck(decks, name, bands, grid):
