@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := $(wildcard logic/*.sv)
 
-.PHONY: all deps netlist logic loop osc divider modulator duty-sweep test pytest signoff plots clean
+.PHONY: all deps netlist logic loop osc divider modulator duty-sweep test pytest signoff plots clean blocks
 
 all: netlist logic
 
@@ -56,3 +56,8 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# typical corner's block figures for the logic bench, from the model bench's characterisation
+blocks: deps all
+	signoff sim signoff/fraction_tick.toml model --corner tt
+	cp build/signoff/fraction_tick.sim.model/spec/model/tt/blocks.json tests/cases/blocks_tt.json

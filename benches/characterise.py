@@ -1,8 +1,7 @@
-#!/usr/bin/env python3
 """Block figures for the loop model, measured at one corner through the sign-off netlist."""
 
+import os
 import re
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -23,12 +22,12 @@ FREF = 50e6
 # Control window per corner, the follower's live region (architecture, loop design table)
 WINDOWS = {"tt": (1.2, 1.55), "slow": (1.1, 1.46), "fast": (1.3, 1.64)}
 
-TUNING_POINTS = 7
+TUNING_POINTS = 6
 TUNING_STEP = 20e-12
 TUNING_STOP = 36e-9
 TUNING_FIRST = 3
 TUNING_PERIODS = 6
-PUMP_CODES = (8, 16, 26, 40, 60, 90, 127)
+PUMP_CODES = (8, 16, 26, 40, 64, 127)
 PUMP_SWEEP_STEP = 0.05
 FILTER_FREQUENCIES = "dec 4 1e6 5e7"
 PROBE_STEP = 0.01
@@ -146,24 +145,27 @@ class Decks:
 # Runs
 
 def run_ngspice(path):
+    """Run one deck; return its log and the CPU seconds it took."""
     log = path.with_suffix(".log")
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(path)], stdout=stream, stderr=subprocess.STDOUT,
-                                cwd=path.parent)
+        process = subprocess.Popen(["ngspice", "-b", str(path)], stdout=stream, stderr=subprocess.STDOUT,
+                                   cwd=path.parent)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"(?m)^\s*Error", text) or "Simulation interrupted" in text:
+    if process.returncode != 0 or re.search(r"(?m)^\s*Error", text) or "Simulation interrupted" in text:
         tail = "\n".join(text.splitlines()[-12:])
-        raise CharacterisationError(f"ngspice failed on {path.name} (rc {result.returncode}):\n{tail}")
-    return text
+        raise CharacterisationError(f"ngspice failed on {path.name} (rc {process.returncode}):\n{tail}")
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def run_all(paths, workers):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    """Run decks side by side, one ngspice thread each; logs and CPU seconds by deck name."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        logs = list(pool.map(run_ngspice, paths))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return dict(zip([p.stem for p in paths], logs)), cpu
+        results = list(pool.map(run_ngspice, paths))
+    logs = {path.stem: log for path, (log, _) in zip(paths, results)}
+    cpu = {path.stem: seconds for path, (_, seconds) in zip(paths, results)}
+    return logs, cpu
 
 
 def tagged(log, tag, fields, name):
@@ -405,7 +407,7 @@ def pfd_deck(decks, name):
     nets.update({"UP": "up", "UPB": "upb", "DN": "dn", "DNB": "dnb"})
     lines += decks.support(pump_nets=nets)
     half = vdd / 2
-    body = ["tran 10p 40n 0 10p"]
+    body = ["tran 10p 34n 0 10p"]
     for k in (1, 2):
         body += [f"meas tran up_rise{k} when v(up)={half} rise={k}",
                  f"meas tran dn_rise{k} when v(dn)={half} rise={k}",
@@ -445,7 +447,7 @@ def mmd_deck(decks, name, period=2.5e-9, ratio=8):
                       {"CKV": "ckv", **{f"N{k}": f"n{k}" for k in range(5)}, "DIV": "div",
                        "VDD": "vdd", "VSS": "0"}),
              "Xload_div2 ckv 0 0 vdd vdd load_div2 sky130_fd_sc_hd__inv_2", "Cwire ckv 0 10f"]
-    body = ["set wr_singlescale", "set wr_vecnames", "tran 10p 65n 0 10p", "linearize v(ckv) v(div)",
+    body = ["set wr_singlescale", "set wr_vecnames", "tran 10p 45n 0 10p", "linearize v(ckv) v(div)",
             f"wrdata {decks.workdir}/{name}.txt v(ckv) v(div)"]
     return decks.write(name, lines + control(body), levels=("mmd",))
 
@@ -559,14 +561,8 @@ def characterise(workdir, corner, vdd, header, netlist, workers=4):
         reset_width=reset_width(logs["detector"], "detector"),
         div_delay=div_delay(decks, "divider"),
         vcal_taps=taps, vcal_resistance=resistances, offset_scale_ratio=scales,
-        sources={"blocks": run, "cpu_s": cpu},
+        sources={"blocks": run, "generator": "benches/characterise.py in the model bench (make blocks keeps tt)",
+                 "cpu_s": cpu},
     )
     return blocks
 
-
-if __name__ == "__main__":
-    import os
-    result = characterise(Path(os.environ["SIGNOFF_DIR"]) / "blocks", os.environ["SIGNOFF_CORNER"],
-                          float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_HEADER"],
-                          os.environ["SIGNOFF_NETLIST"], workers=int(os.environ.get("MODEL_WORKERS", "4")))
-    print(result.to_json())

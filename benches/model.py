@@ -158,8 +158,10 @@ def main():
                           os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], workers=workers)
     blocks.save(workdir / "blocks.json")
     print(f"blocks: {workdir / 'blocks.json'}")
+    deck_cpu = blocks.sources["cpu_s"]
     print(f"run: block characterisation at {corner}, schematic netlists through the sign-off header, "
-          f"{workers} parallel runs, {blocks.sources['cpu_s'] / 60:.2f} CPU-minutes")
+          f"{workers} parallel runs, {sum(deck_cpu.values()) / 60:.2f} CPU-minutes of ngspice ("
+          + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in sorted(deck_cpu.items())) + ")")
     print(f"r1_kohm = {blocks.r1 / 1e3:.3f}")
     print(f"c1_pf = {blocks.c1 * 1e12:.2f}")
     print(f"c2_pf = {blocks.c2 * 1e12:.3f}")
