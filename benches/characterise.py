@@ -29,6 +29,7 @@ TUNING_FIRST = 3
 TUNING_PERIODS = 6
 PUMP_CODES = (8, 16, 26, 40, 64, 127)
 PUMP_SWEEP_STEP = 0.05
+PUMP_RAMP_TIME = 10e-6
 FILTER_FREQUENCIES = "dec 4 1e6 5e7"
 PROBE_STEP = 0.01
 
@@ -255,15 +256,24 @@ def pump_grid(corner, vdd):
 
 
 def pump_deck(decks, name, codes, grid):
-    lines = [f"Vdd vdd 0 {decks.vdd}", f"Vout out 0 {grid[0]}", "Viped iped 0 1.0",
-             "Xfilter out c1top vfilter 0 loop_filter"]
+    """Pump currents along a slow triangle on the output, one run per code and state.
+
+    A DC sweep needs gmin stepping at every point here and costs five times as much. Going
+    up and down the same voltages, the output capacitance's current cancels in the mean.
+    """
+    # The ramp turns beyond the grid, so no grid point sits on the turn.
+    low, high = grid[0], grid[-1] + PUMP_SWEEP_STEP / 2
+    ramp = PUMP_RAMP_TIME
+    lines = [f"Vdd vdd 0 {decks.vdd}", "Viped iped 0 1.0",
+             f"Vout out 0 PWL(0 {low} {ramp / 10:.3e} {low} {1.1 * ramp:.3e} {high} {2.1 * ramp:.3e} {low})",
+             "Rc1top c1top out 1k"]
     nets = decks.pump_nets()
     for key in nets:
         if key.startswith(("CODE", "UP", "UPB", "DN", "DNB", "OFFSET_EN", "OFFSET_SCALE")):
             nets[key] = f"ctl_{key.lower()}"
     lines += [f"V{net} {net} 0 0" for key, net in nets.items() if net.startswith("ctl_")]
     lines += decks.support(pump_nets=nets)
-    sweep = f"dc vout {grid[0]} {grid[-1] + 1e-6} {PUMP_SWEEP_STEP}"
+    run = f"tran {ramp / 100:.3e} {2.1 * ramp:.3e} 0 {ramp / 40:.3e}"
     body = ["set wr_singlescale", "set wr_vecnames"]
     states = {"up": {"up": 1, "dnb": 1}, "down": {"upb": 1, "dn": 1},
               "offset": {"upb": 1, "dnb": 1, "offset_en": 1}}
@@ -278,26 +288,35 @@ def pump_deck(decks, name, codes, grid):
         for key, bit in states[state].items():
             levels[f"ctl_{key}"] = bit
         body += [f"alter v{net} dc = {bit * decks.vdd}" for net, bit in sorted(levels.items())]
-        body += [sweep, f"wrdata {decks.workdir}/{name}_{state}_{code}_{scale}.txt i(vout)", "destroy all"]
+        body += [run, f"wrdata {decks.workdir}/{name}_{state}_{code}_{scale}.txt v(out) i(vout)", "destroy all"]
     return decks.write(name, lines + control(body)), cases
 
 
-def read_sweep(path):
+def read_sweep(path, grid):
+    """Current at each grid voltage, the mean of the rising and the falling ramp."""
     if not path.is_file():
         raise CharacterisationError(f"{path.name}: no sweep written")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != 2 or data.shape[0] < 2:
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError:
+        raise CharacterisationError(f"{path.name}: garbled sweep") from None
+    if data.shape[1] != 3 or data.shape[0] < 4:
         raise CharacterisationError(f"{path.name}: garbled sweep")
-    return data[:, 0], data[:, 1]
+    t, volts, current = data.T
+    turn = int(np.argmax(volts))
+    rising, falling = slice(0, turn + 1), slice(turn, None)
+    if volts[turn] < grid[-1] + 1e-3 or volts[0] > grid[0] + 1e-6 or volts[-1] > grid[0] + 1e-3:
+        raise CharacterisationError(f"{path.name}: the ramp does not cover the grid")
+    up = np.interp(grid, volts[rising], current[rising])
+    down = np.interp(grid, volts[falling][::-1], current[falling][::-1])
+    return (up + down) / 2
 
 
 def pump_figures(decks, name, cases, grid):
     tables = {"up": {}, "down": {}, "offset": {}}
     scales = {}
     for code, state, scale in cases:
-        volts, current = read_sweep(decks.workdir / f"{name}_{state}_{code}_{scale}.txt")
-        if volts.size != grid.size or np.max(np.abs(volts - grid)) > 1e-4:
-            raise CharacterisationError(f"pump sweep {state} {code}: wrong voltage grid")
+        current = read_sweep(decks.workdir / f"{name}_{state}_{code}_{scale}.txt", grid)
         # i(vout) is the current into the source, so the pump's UP side reads positive.
         sign = 1 if state == "up" else -1
         if np.median(sign * current) <= 0:

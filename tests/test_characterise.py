@@ -53,8 +53,14 @@ def test_tuning_point_missing_fails():
 
 # Pump
 
-def write_sweep(path, volts, current):
-    lines = ["v-sweep i(vout)"] + [f"{v:.6e} {i:.6e}" for v, i in zip(volts, current)]
+def write_sweep(path, volts, current, capacitive=0.5e-6):
+    """A triangle over the grid with the pump's current, plus a capacitive current that flips sign."""
+    rising = np.linspace(volts[0], volts[-1] + 0.02, 30)
+    falling = rising[::-1]
+    v = np.concatenate([rising, falling[1:]])
+    t = np.arange(v.size) * 1e-7
+    i = np.interp(v, volts, current) + np.concatenate([np.full(30, capacitive), np.full(29, -capacitive)])
+    lines = ["time v(out) i(vout)"] + [f"{a:.8e} {b:.8e} {c:.8e}" for a, b, c in zip(t, v, i)]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -87,11 +93,15 @@ def test_pump_with_exchanged_up_and_down_fails(tmp_path):
 
 
 def test_missing_or_garbled_sweep_fails(tmp_path):
+    grid = np.array([1.2, 1.3])
     with pytest.raises(CharacterisationError):
-        ch.read_sweep(tmp_path / "none.txt")
-    (tmp_path / "bad.txt").write_text("v-sweep i(vout)\n1.2\n")
+        ch.read_sweep(tmp_path / "none.txt", grid)
+    (tmp_path / "bad.txt").write_text("time v(out) i(vout)\n0 1.2\n")
     with pytest.raises(CharacterisationError):
-        ch.read_sweep(tmp_path / "bad.txt")
+        ch.read_sweep(tmp_path / "bad.txt", grid)
+    write_sweep(tmp_path / "short.txt", np.array([1.2, 1.25]), [1e-6, 1e-6])
+    with pytest.raises(CharacterisationError):
+        ch.read_sweep(tmp_path / "short.txt", grid)
 
 
 # Filter
