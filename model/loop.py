@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
+from measure.phase import step_response as step_figures
 from model.blocks import Blocks
 
 # Filter nodes: C1's top plate, the pump output (C2), the ladder's middle (C3),
@@ -495,14 +496,9 @@ def step_response(blocks, band, code, step=5e-9, ratio=20, vctrl=None, offset_en
 
     ref = np.array([model.ref_time(k) for k in range(step_index, step_index + record_cycles)])
     errors = _lags(model, step_index, step_index + record_cycles)
-    response = phase_step_figures(errors, ref, step_time, settle_band)
+    response = step_figures(errors, ref, step_time, settle_band)
     return StepResult(response.peak, response.settling_time, response.final, float(lags.mean()),
                       ref, errors)
-
-
-def phase_step_figures(errors, ref, step_time, settle_band):
-    from measure.phase import step_response as measured_step
-    return measured_step(errors, ref, step_time, settle_band)
 
 
 def _run_cycles(model, ratio, cycles):
