@@ -466,7 +466,7 @@ def mmd_deck(decks, name, period=2.5e-9, ratio=8):
                       {"CKV": "ckv", **{f"N{k}": f"n{k}" for k in range(5)}, "DIV": "div",
                        "VDD": "vdd", "VSS": "0"}),
              "Xload_div2 ckv 0 0 vdd vdd load_div2 sky130_fd_sc_hd__inv_2", "Cwire ckv 0 10f"]
-    body = ["set wr_singlescale", "set wr_vecnames", "tran 10p 45n 0 10p", "linearize v(ckv) v(div)",
+    body = ["set wr_singlescale", "set wr_vecnames", "tran 10p 55n 0 10p", "linearize v(ckv) v(div)",
             f"wrdata {decks.workdir}/{name}.txt v(ckv) v(div)"]
     return decks.write(name, lines + control(body), levels=("mmd",))
 
@@ -479,7 +479,7 @@ def div_delay(decks, name, period=2.5e-9, ratio=8):
     t, ckv, div = data[:, 0], data[:, 1], data[:, 2]
     ckv_edges = crossings(t, ckv, decks.vdd / 2, rising=True)
     div_edges = crossings(t, div, decks.vdd / 2, rising=True)
-    div_edges = div_edges[div_edges > 20e-9]
+    div_edges = div_edges[div_edges > 10e-9]
     if div_edges.size < 2:
         raise CharacterisationError(f"{name}: DIV gave {div_edges.size} edges")
     spacing = np.diff(div_edges)
