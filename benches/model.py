@@ -57,12 +57,12 @@ def loop_margins(blocks, model):
     results = []
     for band, v, mean in lock_points(blocks, model):
         kvco = model.oscillator.gain(band, v)
-        tap_low, tap_high = gain_taps(blocks.vcal_taps, v)
-        for difference in count_differences(model.oscillator, band, tap_low, tap_high, blocks.fref):
-            code = pump_code(mean, difference)
-            icp = model.pump.current("up", code, v)
-            ugf, pm = margins(blocks, icp, kvco, mean)
-            results.append((ugf, pm, band, mean, code, kvco, icp))
+        for tap_low, tap_high in gain_taps(blocks.vcal_taps, v, spread=1):
+            for difference in count_differences(model.oscillator, band, tap_low, tap_high, blocks.fref):
+                code = pump_code(mean, difference)
+                icp = model.pump.current("up", code, v)
+                ugf, pm = margins(blocks, icp, kvco, mean)
+                results.append((ugf, pm, band, mean, code, kvco, icp))
     if not results:
         raise BenchError("no band locks inside the window between 0.8 and 1.2 GHz")
     return results
@@ -189,8 +189,9 @@ def main():
     pm_min = min(rows, key=lambda r: r[1])
     points = len({(row[2], row[3]) for row in rows})
     print(f"run: loop gain from this corner's blocks at {points} lock points (every band at "
-          "N = 16, 20, 24 and at its window ends within 0.8 to 1.2 GHz), code from the gain count with "
-          "either count one off, detector half-period delay; model")
+          "N = 16, 20, 24 and at its window ends within 0.8 to 1.2 GHz), code as pump_gain sets it from the "
+          "gain count at the tap pair nearest the lock voltage and the pairs one tap either side, each count "
+          "one either way, measured pump current at that code, detector half-period delay; model")
     for label, row in (("least bandwidth", ugf_min), ("greatest bandwidth", ugf_max), ("least margin", pm_min)):
         ugf, pm, band, mean, code, kvco, icp = row
         print(f"  {label}: band {band}, N {mean:.2f}, code {code}, Icp {icp * 1e6:.2f} uA, "

@@ -35,11 +35,15 @@ def pump_code(mean, difference):
     return min(max(code, 1), CODE_MAX)
 
 
-def gain_taps(taps, voltage):
-    """Tap pair k, k + 2 of the gain count whose middle lies nearest the lock voltage."""
+def gain_taps(taps, voltage, spread=0):
+    """Tap pairs k, k + 2 of the gain count: the one whose middle lies nearest the lock voltage,
+    and with spread 1 also the pairs one tap either side, since band_search places the pair
+    from coarse counts."""
     ordered = [taps[f"tap{k}"] for k in range(len(taps))]
     pairs = [(ordered[k], ordered[k + GAIN_TAP_STEP]) for k in range(len(ordered) - GAIN_TAP_STEP)]
-    return min(pairs, key=lambda pair: abs((pair[0] + pair[1]) / 2 - voltage))
+    nearest = min(range(len(pairs)), key=lambda k: abs((pairs[k][0] + pairs[k][1]) / 2 - voltage))
+    chosen = pairs[max(nearest - spread, 0):nearest + spread + 1]
+    return chosen[0] if spread == 0 else chosen
 
 
 def count_differences(oscillator, band, low, high, fref):

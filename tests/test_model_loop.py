@@ -209,6 +209,8 @@ def test_gain_taps_are_centred_on_the_lock_voltage():
     assert gain_taps(taps, 1.21) == pytest.approx((1.2, 1.28))
     assert gain_taps(taps, 1.40) == pytest.approx((1.36, 1.44))
     assert gain_taps(taps, 1.60) == pytest.approx((1.40, 1.48))
+    assert gain_taps(taps, 1.32, spread=1) == [pytest.approx(p) for p in ((1.24, 1.32), (1.28, 1.36), (1.32, 1.40))]
+    assert len(gain_taps(taps, 1.21, spread=1)) == 2
 
 
 def test_count_difference_of_a_known_gain():
