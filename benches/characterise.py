@@ -32,6 +32,8 @@ PUMP_SWEEP_STEP = 0.05
 PUMP_RAMP_TIME = 10e-6
 FILTER_FREQUENCIES = "dec 4 1e6 5e7"
 PROBE_STEP = 0.01
+# CKV at 625 MHz: at fast the mmd stops dividing with CKV at 400 MHz.
+DIVIDER_PERIOD = 1.6e-9
 
 
 class CharacterisationError(RuntimeError):
@@ -455,7 +457,7 @@ def reset_width(log, name):
 
 # Divider
 
-def mmd_deck(decks, name, period=2.5e-9, ratio=8):
+def mmd_deck(decks, name, period=DIVIDER_PERIOD, ratio=8):
     vdd = decks.vdd
     lines = [f"Vdd vdd 0 {vdd}",
              f"Vck ck_src 0 PULSE(0 {vdd} 1n 50p 50p {period / 2 - 50e-12:.4e} {period:.4e})",
@@ -471,7 +473,7 @@ def mmd_deck(decks, name, period=2.5e-9, ratio=8):
     return decks.write(name, lines + control(body), levels=("mmd",))
 
 
-def div_delay(decks, name, period=2.5e-9, ratio=8):
+def div_delay(decks, name, period=DIVIDER_PERIOD, ratio=8):
     path = decks.workdir / f"{name}.txt"
     if not path.is_file():
         raise CharacterisationError(f"{name}: no waveform written")
