@@ -32,8 +32,10 @@ PUMP_SWEEP_STEP = 0.05
 PUMP_RAMP_TIME = 10e-6
 FILTER_FREQUENCIES = "dec 4 1e6 5e7"
 PROBE_STEP = 0.01
-# CKV at 625 MHz: at fast the mmd stops dividing with CKV at 400 MHz.
+# From its operating point the mmd can miss DIV edges for up to 50 ns (seen at fast), so
+# only the edges of the run's second half count.
 DIVIDER_PERIOD = 1.6e-9
+DIVIDER_STOP = 85e-9
 
 
 class CharacterisationError(RuntimeError):
@@ -468,7 +470,7 @@ def mmd_deck(decks, name, period=DIVIDER_PERIOD, ratio=8):
                       {"CKV": "ckv", **{f"N{k}": f"n{k}" for k in range(5)}, "DIV": "div",
                        "VDD": "vdd", "VSS": "0"}),
              "Xload_div2 ckv 0 0 vdd vdd load_div2 sky130_fd_sc_hd__inv_2", "Cwire ckv 0 10f"]
-    body = ["set wr_singlescale", "set wr_vecnames", "tran 10p 55n 0 10p", "linearize v(ckv) v(div)",
+    body = ["set wr_singlescale", "set wr_vecnames", f"tran 10p {DIVIDER_STOP:.3e} 0 10p", "linearize v(ckv) v(div)",
             f"wrdata {decks.workdir}/{name}.txt v(ckv) v(div)"]
     return decks.write(name, lines + control(body), levels=("mmd",))
 
@@ -481,7 +483,7 @@ def div_delay(decks, name, period=DIVIDER_PERIOD, ratio=8):
     t, ckv, div = data[:, 0], data[:, 1], data[:, 2]
     ckv_edges = crossings(t, ckv, decks.vdd / 2, rising=True)
     div_edges = crossings(t, div, decks.vdd / 2, rising=True)
-    div_edges = div_edges[div_edges > 10e-9]
+    div_edges = div_edges[div_edges > DIVIDER_STOP / 2]
     if div_edges.size < 2:
         raise CharacterisationError(f"{name}: DIV gave {div_edges.size} edges")
     spacing = np.diff(div_edges)

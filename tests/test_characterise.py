@@ -175,8 +175,8 @@ def square(t, period, delay, high):
 
 def test_divider_delay_from_the_edges(tmp_path):
     decks = FakeDecks(tmp_path)
-    t = np.arange(0, 65e-9, 5e-12)
-    period, ratio, delay = 2.5e-9, 8, 0.87e-9
+    t = np.arange(0, 85e-9, 5e-12)
+    period, ratio, delay = 1.6e-9, 8, 0.87e-9
     ckv = square(t, period, 1e-9, 0.5)
     div = square(t, period * ratio, 1e-9 + 3 * period + delay, 0.3)
     np.savetxt(tmp_path / "divider.txt", np.column_stack([t, ckv, div]), header="time v(ckv) v(div)",
@@ -186,13 +186,13 @@ def test_divider_delay_from_the_edges(tmp_path):
 
 def test_divider_with_the_wrong_ratio_fails(tmp_path):
     decks = FakeDecks(tmp_path)
-    t = np.arange(0, 65e-9, 5e-12)
-    ckv = square(t, 2.5e-9, 1e-9, 0.5)
-    div = square(t, 2.5e-9 * 9, 1.5e-9, 0.3)
+    t = np.arange(0, 85e-9, 5e-12)
+    ckv = square(t, 1.6e-9, 1e-9, 0.5)
+    div = square(t, 1.6e-9 * 9, 1.5e-9, 0.3)
     np.savetxt(tmp_path / "divider.txt", np.column_stack([t, ckv, div]), header="time v(ckv) v(div)",
                comments="")
     with pytest.raises(CharacterisationError):
-        ch.div_delay(decks, "divider", 2.5e-9, 8)
+        ch.div_delay(decks, "divider", 1.6e-9, 8)
 
 
 # Calibration taps
