@@ -221,7 +221,8 @@ def main():
     for name, lock_time, misses in rows:
         shown = "no lock" if lock_time is None else f"{lock_time * 1e6:.2f} us"
         print(f"  {name}: {shown}" + "".join(f"; miss: {miss}" for miss in misses))
-    unlocked = [name for name, lock_time, _ in rows if lock_time is None]
+    # A case whose lock did not hold (drift, period, band) counts as no lock.
+    unlocked = [name for name, lock_time, misses in rows if lock_time is None or misses]
     if unlocked:
         print(f"lock_failures = {len(unlocked)}")
     else:
