@@ -1,0 +1,697 @@
+#!/usr/bin/env python3
+"""Noise characterisation of one corner's blocks and the loop's noise budget."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.kit import standard_cells  # noqa: E402
+from measure.edges import crossings  # noqa: E402
+from measure.waveform import load_waveform  # noqa: E402
+from model import noise  # noqa: E402
+
+FREF = 50e6
+TARGET = noise.F_CARRIER
+N_INTEGER = 20
+MEAN_FRACTIONAL = 20.05
+
+# Lock point search
+SEARCH_GUESS = {"tt": (4, 1.45), "slow": (3, 1.36), "fast": (8, 1.53)}
+SEARCH_STEP = 0.04
+SEARCH_TOLERANCE = 2e-3
+SEARCH_RUNS = 6
+
+# Charge kicks for the sensitivity: 1 fC is about 1% of a ring node's swing charge
+STEP = 5e-12
+START_UP = 30e-9
+KICKS = 36
+KICK_CYCLES = 7
+KICK_CHARGE = 1e-15
+KICK_WIDTH = 20e-12
+GOLDEN = 0.6180339887498949
+
+# Frozen bias points over one cycle, and the .noise grid
+FROZEN_POINTS = 16
+NOISE_GRID = "dec 5 1e3 1e8"
+FIT_BAND = (1e3, 1e8)
+
+# Nets inside the vco subcircuit
+RING_NODES = ("p1", "p2", "p3")
+RING_SUPPLY = "vring"
+RING_STAGE = re.compile(r"\.x[np][123]\.")
+
+# Assumed floor of the reference buffer, and of the detector with the mmd, at REF
+REFERENCE_FLOOR_DBC = -150.0
+DETECTOR_FLOOR_DBC = -150.0
+
+SEQUENCE_EDGES = 1 << 20
+
+
+class BenchError(RuntimeError):
+    """The bench could not produce a figure."""
+
+
+@dataclass
+class Kit:
+    header: str
+    netlist: str
+    corner: str
+    vdd: float
+    temperature: float
+    cpu: dict = field(default_factory=dict)
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                       os.environ.get("SIGNOFF_CORNER", "tt"), float(os.environ["SIGNOFF_VDD"]),
+                       float(os.environ.get("SIGNOFF_TEMP", "27")))
+        except KeyError as missing:
+            raise BenchError(f"{missing.args[0]} is not set; run under signoff") from None
+
+    def charge(self, step, seconds):
+        self.cpu[step] = self.cpu.get(step, 0.0) + seconds
+
+
+# ngspice
+
+def write_deck(path, lines, kit, levels=()):
+    """Write a deck with the kit cells that it and its levels use beyond the netlist."""
+    text = "\n".join(lines) + "\n"
+    used = [text] + [Path(level).read_text() for level in levels]
+    cells = path.with_name(path.stem + "_kit_cells.spice")
+    cells.write_text(standard_cells(used, Path(kit.netlist).read_text()))
+    text = text.replace(f".include {kit.netlist}", f".include {kit.netlist}\n.include {cells}", 1)
+    path.write_text(text)
+    return path
+
+
+def run_ngspice(path, kit, step):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = path.with_suffix(".log")
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", path.name], stdout=stream,
+                                stderr=subprocess.STDOUT, cwd=path.parent)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    kit.charge(step, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime))
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"(?m)^\s*Error|Simulation interrupted|doAnalyses", text):
+        tail = "\n".join(text.splitlines()[-15:])
+        raise BenchError(f"ngspice failed on {path.name} (rc {result.returncode}):\n{tail}")
+    return text
+
+
+def read_raw(path):
+    """Vectors of each real plot in an ASCII raw file, as a list of dicts."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no raw file")
+    lines = path.read_text().splitlines()
+    starts = [k for k, line in enumerate(lines) if line.startswith("Title:")] + [len(lines)]
+    plots = []
+    for begin, end in zip(starts[:-1], starts[1:]):
+        block = lines[begin:end]
+        header = {}
+        k = 0
+        while k < len(block) and not block[k].startswith("Variables:"):
+            key, _, value = block[k].partition(":")
+            header[key.strip()] = value.strip()
+            k += 1
+        try:
+            count = int(header["No. Variables"])
+            points = int(header["No. Points"])
+        except (KeyError, ValueError):
+            raise BenchError(f"{path}: plot without its sizes") from None
+        if header.get("Flags") != "real":
+            raise BenchError(f"{path}: plot '{header.get('Plotname')}' is not real")
+        names = [block[k + 1 + j].split()[1] for j in range(count)]
+        k += 1 + count
+        if k >= len(block) or block[k].strip() != "Values:":
+            raise BenchError(f"{path}: no Values section")
+        tokens = " ".join(block[k + 1:]).split()
+        if len(tokens) != points * (count + 1):
+            raise BenchError(f"{path}: {len(tokens)} values where {points * (count + 1)} are due")
+        try:
+            data = np.asarray(tokens, dtype=float).reshape(points, count + 1)[:, 1:]
+        except ValueError:
+            raise BenchError(f"{path}: unreadable value") from None
+        plots.append({name: data[:, j] for j, name in enumerate(names)})
+    if not plots:
+        raise BenchError(f"{path}: no plot")
+    return plots
+
+
+# Oscillator deck
+
+def subckt_ports(path, name):
+    match = re.search(rf"(?im)^\.subckt\s+{name}\s+((?:.*\n\+.*|.*))", Path(path).read_text())
+    if not match:
+        raise BenchError(f"{path}: no subcircuit {name}")
+    return match.group(1).replace("\n+", " ").split()
+
+
+def vco_instance(kit, band):
+    """The vco with its control pins driven, and the mmd, div2 and buffer as its load."""
+    ports = subckt_ports(ROOT / "circuits/vco.spice", "vco")
+    lines, nets = [], []
+    band_bits = {f"BAND{k}": (band >> k) & 1 for k in range(4)}
+    for port in ports:
+        upper = port.upper()
+        if upper == "VCTRL":
+            nets.append("vctrl")
+        elif upper in band_bits:
+            nets.append(f"b{upper[-1]}")
+            lines.append(f"V{upper.lower()} b{upper[-1]} 0 {kit.vdd * band_bits[upper]}")
+        elif upper == "CKV":
+            nets.append("ckv")
+        elif upper == "VDD":
+            nets.append("vdd")
+        elif upper == "VSS":
+            nets.append("0")
+        elif upper == "IPED":
+            nets.append("iped")
+            lines += pedestal_bias(kit)
+        else:
+            raise BenchError(f"vco port {port} has no connection in the noise bench")
+    # The mmd would change CKV's load every DIV cycle and break the constant period
+    # that the kick fit relies on, so its first cell and div2 are stood in by gates.
+    lines += [f"Vdd vdd 0 {kit.vdd}",
+              f"Xvco {' '.join(nets)} vco",
+              "Xload1 ckv 0 0 vdd vdd load1 sky130_fd_sc_hd__inv_2",
+              "Xload2 ckv 0 0 vdd vdd load2 sky130_fd_sc_hd__inv_2",
+              "Cwire ckv 0 20f"]
+    return lines
+
+
+def pedestal_bias(kit):
+    """The bias generator's pedestal output, with its own noise, on the vco's IPED pin."""
+    ports = subckt_ports(ROOT / "circuits/bias_gen.spice", "bias_gen")
+    nets = []
+    for port in ports:
+        upper = port.upper()
+        if upper in ("EN", "VDD"):
+            nets.append("vdd")
+        elif upper in ("VSS",) or upper.startswith("CAL"):
+            nets.append("0")
+        elif upper == "IPED":
+            nets.append("iped")
+        elif upper == "IREF":
+            nets.append("iref_bias")
+        else:
+            nets.append(f"bias_{upper.lower()}")
+    # IREF normally feeds the pump's reference diode; a diode-connected kit PMOS stands in.
+    return [f"Xbias {' '.join(nets)} bias_gen",
+            "Xirefload iref_bias iref_bias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 m=20"]
+
+
+def oscillator_deck(kit, path, band, vctrl, stop, extra=(), saves=("ckv",)):
+    levels = [ROOT / "circuits/vco.spice"]
+    lines = [
+        f"* noise bench oscillator at {kit.corner}, band {band}",
+        f".include {kit.header}",
+        f".include {kit.netlist}",
+        *[f".include {level}" for level in levels],
+        f"Vctrl vctrl 0 {vctrl:.5f}",
+        *vco_instance(kit, band),
+        *extra,
+        f".ic v(xvco.{RING_NODES[0]})=0",
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        f"save {' '.join(saves)}",
+        f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"linearize {' '.join(saves)}",
+        f"wrdata {path.stem}.txt {' '.join(saves)}",
+        ".endc",
+        ".end",
+    ]
+    return write_deck(path, lines, kit, levels)
+
+
+def oscillator_frequency(kit, workdir, band, vctrl, index):
+    path = oscillator_deck(kit, workdir / f"search_{index}.cir", band, vctrl, 45e-9)
+    run_ngspice(path, kit, "lock point")
+    t, ckv = load_waveform(path.with_suffix(".txt"), ["ckv"])
+    edges = crossings(t, ckv, kit.vdd / 2)
+    edges = edges[edges > 20e-9]
+    if edges.size < 10:
+        raise BenchError(f"band {band} at {vctrl:.3f} V: the ring does not run")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def lock_point(kit, workdir, band, guess):
+    """VCTRL at which the ring runs at the target, and the gain there, by secant steps."""
+    points = [(guess, oscillator_frequency(kit, workdir, band, guess, 0))]
+    points.append((guess + SEARCH_STEP, oscillator_frequency(kit, workdir, band, guess + SEARCH_STEP, 1)))
+    for index in range(2, SEARCH_RUNS):
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        if abs(f1 - TARGET) < SEARCH_TOLERANCE * TARGET:
+            break
+        if f1 == f0:
+            raise BenchError(f"band {band}: flat tuning near {v1:.3f} V")
+        v2 = v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0)
+        v2 = float(np.clip(v2, v1 - 0.15, v1 + 0.15))
+        points.append((v2, oscillator_frequency(kit, workdir, band, v2, index)))
+    vctrl, frequency = points[-1]
+    if abs(frequency - TARGET) > SEARCH_TOLERANCE * TARGET:
+        raise BenchError(f"band {band}: {frequency / 1e9:.4f} GHz after {len(points)} runs")
+    (v0, f0), (v1, f1) = sorted(points[-2:])
+    return vctrl, frequency, (f1 - f0) / (v1 - v0)
+
+
+# Sensitivity by charge kicks
+
+def kick_source(first_edge, period):
+    """PWL current into the first ring node: KICKS triangles at spread phases."""
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    points, times = ["0 0"], []
+    for k in range(KICKS):
+        start = first_edge + (k * KICK_CYCLES + (k * GOLDEN) % 1.0) * period
+        times.append(start + KICK_WIDTH / 2)
+        points += [f"{start:.12e} 0", f"{start + KICK_WIDTH / 2:.12e} {peak:.6e}",
+                   f"{start + KICK_WIDTH:.12e} 0"]
+    return f"Ikick 0 xvco.{RING_NODES[0]} PWL({' '.join(points)})", np.asarray(times)
+
+
+def sensitivity_run(kit, workdir, band, vctrl, frequency):
+    """Two transients, with KICKS charge kicks and without; the kick results and the ring's cycle."""
+    period = 1 / frequency
+    first_edge = START_UP + 3 * period
+    source, kick_times = kick_source(first_edge, period)
+    stop = kick_times[-1] + (KICK_CYCLES + 2) * period
+    nodes = [f"xvco.{node}" for node in RING_NODES + (RING_SUPPLY,)]
+    saves = ["ckv"] + nodes
+    runs = {}
+    for name, extra in (("kicks", [source]), ("plain", [])):
+        path = oscillator_deck(kit, workdir / f"{name}.cir", band, vctrl, stop, extra, saves)
+        run_ngspice(path, kit, "charge kicks")
+        runs[name] = load_waveform(path.with_suffix(".txt"), saves)
+    edges = {name: crossings(run[0], run[1], kit.vdd / 2) for name, run in runs.items()}
+    delays, measured_period, phases = noise.kick_shifts(edges["kicks"], edges["plain"], kick_times)
+
+    # The cycle before the first kick gives the frozen bias points
+    t, _, *voltages = runs["plain"]
+    before = edges["plain"][edges["plain"] < kick_times[0] - period / 4]
+    if before.size < 2:
+        raise BenchError("no whole cycle before the first kick")
+    start = before[-2]
+    sample_phases = np.arange(FROZEN_POINTS) / FROZEN_POINTS
+    samples = np.array([np.interp(start + sample_phases * measured_period, t, v) for v in voltages])
+    return {
+        "sensitivity": delays / KICK_CHARGE,
+        "kick_phases": phases % 1.0,
+        "period": measured_period,
+        "frozen": samples.T,
+        "frozen_phases": sample_phases,
+    }
+
+
+# Device noise at frozen bias points
+
+def frozen_noise(kit, workdir, band, vctrl, frozen):
+    """Noise current into the first ring node, and VRING's noise referred to VCTRL, at each point.
+
+    In the first run every ring node and VRING are held by sources, and the current
+    noise into the first node is read through a current-controlled source. In the
+    second the ring nodes are held and VRING is free, so the follower, pedestal and
+    their bias show as VCTRL noise. Per-device spectra come with each run.
+    """
+    holds = []
+    for j, node in enumerate(RING_NODES):
+        holds.append(f"Vhold{j} xvco.{node} 0 0")
+    holds.append(f"Vholds xvco.{RING_SUPPLY} 0 0")
+    holds.append("Hsense sense 0 Vhold0 1")
+    lines = [
+        f"* frozen ring points at {kit.corner}, band {band}",
+        f".include {kit.header}",
+        f".include {kit.netlist}",
+        f".include {ROOT}/circuits/vco.spice",
+        f"Vctrl vctrl 0 {vctrl:.5f} ac 1",
+        *vco_instance(kit, band),
+        *holds,
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+    ]
+    for point, values in enumerate(frozen):
+        lines += [f"alter vhold{j} dc = {values[j]:.6f}" for j in range(len(RING_NODES))]
+        lines += [f"alter vholds dc = {values[-1]:.6f}",
+                  f"noise v(sense) vctrl {NOISE_GRID} 1",
+                  f"setplot noise{2 * point + 1}",
+                  f"write ring_{point}.raw"]
+    lines += [".endc", ".end"]
+    path = write_deck(workdir / "frozen_ring.cir", lines, kit,
+                      [ROOT / "circuits/vco.spice"])
+    run_ngspice(path, kit, "frozen points")
+
+    supply_lines = [line for line in lines if not line.startswith("Vholds")]
+    supply_lines = [line for line in supply_lines if not line.startswith("alter vholds")]
+    supply_lines = [line.replace("noise v(sense)", f"noise v(xvco.{RING_SUPPLY})")
+                    .replace("write ring_", "write supply_") for line in supply_lines]
+    supply = write_deck(workdir / "frozen_supply.cir", supply_lines, kit,
+                        [ROOT / "circuits/vco.spice"])
+    run_ngspice(supply, kit, "frozen points")
+
+    ring, vring = [], []
+    for point in range(len(frozen)):
+        ring.append(noise_plot(workdir / f"ring_{point}.raw"))
+        vring.append(noise_plot(workdir / f"supply_{point}.raw"))
+    return ring, vring
+
+
+COMPONENT = re.compile(r"(\.(1overf|id|ig[bsd]|rb[dps][bds]|r[dgs])|_1overf|_thermal)$")
+
+
+def noise_plot(path):
+    """Frequency, total output density and per-device output densities, all squared."""
+    plots = [p for p in read_raw(path) if "onoise_spectrum" in p]
+    if len(plots) != 1:
+        raise BenchError(f"{path}: expected one noise spectrum plot")
+    plot = plots[0]
+    devices = {}
+    for name, values in plot.items():
+        match = re.fullmatch(r"onoise[._]([a-z])\.(.+)", name)
+        if match and not COMPONENT.search(name):
+            devices[match.group(2)] = values ** 2
+    if not devices:
+        raise BenchError(f"{path}: no per-device noise")
+    total = plot["onoise_spectrum"] ** 2
+    if not np.allclose(sum(devices.values()), total, rtol=1e-3, atol=0):
+        raise BenchError(f"{path}: the per-device densities do not add up to the total")
+    return {"f": plot["frequency"], "output": total, "input": plot["inoise_spectrum"] ** 2,
+            "devices": devices}
+
+
+def split_points(f, densities):
+    """White and flicker coefficients of each point's density."""
+    band = (f >= FIT_BAND[0]) & (f <= FIT_BAND[1])
+    pairs = [noise.split_white_flicker(f[band], d[band]) for d in densities]
+    return np.array([p[0] for p in pairs]), np.array([p[1] for p in pairs])
+
+
+def supply_group(device):
+    if device.startswith("xbias."):
+        return "pedestal_bias"
+    if "ped" in device.split(".")[-2]:
+        return "pedestal"
+    return "follower"
+
+
+# Charge pump at its lock state
+
+def pump_ports(kit, code, up):
+    ports = subckt_ports(ROOT / "circuits/charge_pump.spice", "charge_pump")
+    nets = []
+    for port in ports:
+        upper = port.upper()
+        levels = {"UP": up, "UPB": not up, "DN": False, "DNB": True, "OFFSET_EN": True}
+        if upper in levels:
+            nets.append("vdd" if levels[upper] else "0")
+        elif re.fullmatch(r"CODE\d+", upper):
+            nets.append("vdd" if (code >> int(upper[4:])) & 1 else "0")
+        elif upper.startswith("PRECHARGE"):
+            nets.append("0")
+        elif upper in ("VCAL", "C1TOP"):
+            nets.append("vlock")
+        elif upper == "OUT":
+            nets.append("out")
+        elif upper == "IREF":
+            nets.append("iref")
+        elif upper == "VDD":
+            nets.append("vdd")
+        elif upper == "VSS":
+            nets.append("0")
+        else:
+            raise BenchError(f"charge_pump port {port} has no connection in the noise bench")
+    return nets
+
+
+def bias_ports():
+    ports = subckt_ports(ROOT / "circuits/bias_gen.spice", "bias_gen")
+    nets = []
+    for port in ports:
+        upper = port.upper()
+        if upper in ("EN", "VDD"):
+            nets.append("vdd")
+        elif upper == "VSS" or upper.startswith("CAL"):
+            nets.append("0")
+        elif upper == "IREF":
+            nets.append("iref")
+        else:
+            nets.append(f"bias_{upper.lower()}")
+    return nets
+
+
+def pump_noise(kit, workdir, code, vctrl):
+    """Output current noise of the pump with its bias, UP on and UP off, offset on in both."""
+    results = {}
+    for state in ("on", "off"):
+        extra = []
+        if "IPED" in [p.upper() for p in subckt_ports(ROOT / "circuits/bias_gen.spice", "bias_gen")]:
+            extra.append("Xpedload bias_iped bias_iped vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2")
+        lines = [
+            f"* pump noise at {kit.corner}, code {code}, UP {state}",
+            f".include {kit.header}",
+            f".include {kit.netlist}",
+            f"Vdd vdd 0 {kit.vdd}",
+            f"Vlock vlock 0 {vctrl:.5f} ac 1",
+            f"Vhold out vlock 0",
+            "Hsense sense 0 Vhold 1",
+            f"Xpump {' '.join(pump_ports(kit, code, state == 'on'))} charge_pump",
+            f"Xbias {' '.join(bias_ports())} bias_gen",
+            *extra,
+            ".control",
+            "set num_threads=1",
+            "set filetype=ascii",
+            "op",
+            "print i(vhold)",
+            f"noise v(sense) vlock {NOISE_GRID} 1",
+            "setplot noise1",
+            f"write pump_{state}.raw",
+            ".endc",
+            ".end",
+        ]
+        path = write_deck(workdir / f"pump_{state}.cir", lines, kit)
+        log = run_ngspice(path, kit, "pump")
+        found = re.search(r"i\(vhold\)\s*=\s*(\S+)", log)
+        if not found:
+            raise BenchError(f"{path.name}: no output current printed")
+        plot = noise_plot(workdir / f"pump_{state}.raw")
+        plot["current"] = float(found.group(1))
+        results[state] = plot
+    return results
+
+
+def pump_group(device):
+    return "pump_bias" if device.startswith("xbias.") else "pump"
+
+
+# Kit resistors: .noise against 4kTR on one resistor of each kind
+
+RESISTOR = re.compile(r"(?im)^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__res_\w+)\s*(.*)$")
+
+
+def resistor_kinds(paths):
+    """First instance of each kit resistor model in the given subcircuit files."""
+    kinds = {}
+    for path in paths:
+        for match in RESISTOR.finditer(Path(path).read_text()):
+            model = match.group(5)
+            params = match.group(6).split("$")[0].strip()
+            kinds.setdefault(model, (Path(path).stem, match.group(1), params))
+    return kinds
+
+
+def resistor_check(kit, workdir, paths):
+    """ngspice's noise of one resistor of each kind against 4kTR at its own resistance."""
+    results = {}
+    for index, (model, (block, instance, params)) in enumerate(sorted(resistor_kinds(paths).items())):
+        lines = [
+            f"* single {model} as in {block} {instance}",
+            f".include {kit.header}",
+            "Itest 0 top dc 1u ac 1",
+            f"Xr top 0 0 {model} {params}",
+            ".control",
+            "set num_threads=1",
+            "op",
+            "print v(top)",
+            "noise v(top) itest dec 1 1e3 1e4",
+            "setplot noise1",
+            "print onoise_spectrum",
+            ".endc",
+            ".end",
+        ]
+        path = workdir / f"resistor_{index}.cir"
+        path.write_text("\n".join(lines) + "\n")
+        log = run_ngspice(path, kit, "resistors")
+        volts = re.search(r"v\(top\)\s*=\s*(\S+)", log)
+        density = re.findall(r"(?m)^0\s+\S+\s+(\S+)", log)
+        if not volts or not density:
+            raise BenchError(f"{path.name}: resistance or noise not printed")
+        resistance = float(volts.group(1)) / 1e-6
+        simulated = float(density[-1]) ** 2
+        expected = noise.thermal_density(resistance, kit.temperature)
+        results[model] = {"block": block, "resistance": resistance, "simulated": simulated,
+                          "expected": expected, "silent": simulated < 0.5 * expected}
+    return results
+
+
+# Budget
+
+PLAN_FILTER = {"r1": 3.7e3, "c1": 250e-12, "c2": 7e-12, "r3": 7.4e3, "c3": 1.2e-12,
+               "r4": 7.4e3, "c4": 1.2e-12}
+PLAN_LOOP_GAIN = 13e-6 * 2.5e9
+
+
+def floor_density(f, level_dbc):
+    return noise.phase_psd_from_dbc(level_dbc) * np.ones_like(f)
+
+
+def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
+                 reset_width=0.3e-9, kit=None):
+    """Phase-noise budget by source at N = 20 and mean N = 20.05, at this corner.
+
+    blocks is the corner's measured Blocks or None. loop (noise.LoopValues at N = 20)
+    comes from the model's measured blocks; without it the plan's filter values are
+    used with the oscillator gain and pump current measured here, the pump current
+    scaled as the gain count would set it. band and vctrl give the lock point at 1.0 GHz;
+    without them it is searched from a preset. code is the pump code at lock.
+    Returns the jitter figures in ps, the spur in dBc, by_source (ps rms at N = 20
+    and 20.05), the spectra, the figures measured on the way and CPU seconds per step.
+    """
+    kit = kit or Kit.from_environment()
+    workdir = Path(workdir) / "noise"
+    workdir.mkdir(parents=True, exist_ok=True)
+    notes = []
+
+    # Lock point and the ring's sensitivity
+    guess_band, guess_vctrl = SEARCH_GUESS.get(kit.corner, SEARCH_GUESS["tt"])
+    band = guess_band if band is None else band
+    lock_vctrl, frequency, kvco = lock_point(kit, workdir, band, guess_vctrl if vctrl is None else vctrl)
+    kicks = sensitivity_run(kit, workdir, band, lock_vctrl, frequency)
+    coefficients = noise.fourier_fit(kicks["kick_phases"], kicks["sensitivity"])
+    sensitivity = noise.fourier_eval(coefficients, kicks["frozen_phases"])
+    residual = kicks["sensitivity"] - noise.fourier_eval(coefficients, kicks["kick_phases"])
+
+    # Device noise at the frozen points
+    ring, supply = frozen_noise(kit, workdir, band, lock_vctrl, kicks["frozen"])
+    f_points = ring[0]["f"]
+    white, flicker = split_points(f_points, [point["output"] for point in ring])
+
+    referred = {}
+    for index, point in enumerate(supply):
+        gain = point["output"] / np.maximum(point["input"], 1e-300)
+        for device, density in point["devices"].items():
+            if RING_STAGE.search("." + device):
+                continue
+            group = supply_group(device)
+            referred.setdefault(group, [np.zeros_like(gain) for _ in supply])[index] += density / gain
+
+    # Pump with its bias at the lock code
+    pump_code = code if code is not None else round(PLAN_LOOP_GAIN / kvco / 1e-6)
+    pump = pump_noise(kit, workdir, pump_code, lock_vctrl)
+    icp = pump["on"]["current"] - pump["off"]["current"]
+    offset = -pump["off"]["current"]
+    if icp <= 0 or offset <= 0:
+        raise BenchError(f"pump currents out of sense: UP on {pump['on']['current']:.3e} A, "
+                         f"UP off {offset:.3e} A (into the held output)")
+    duty = offset / icp + reset_width * FREF
+
+    # Loop
+    if loop is None:
+        loop = noise.LoopValues(icp=icp, kvco=kvco, n=N_INTEGER, **PLAN_FILTER)
+        notes.append("loop: the plan's filter values with this bench's Kvco and pump current")
+    ugf, margin = noise.crossover(loop)
+
+    f = noise.frequency_grid()
+    spectra = {N_INTEGER: {}, MEAN_FRACTIONAL: {}}
+    for mean in spectra:
+        this = loop.with_n(mean)
+        transfer = noise.transfers(this, f)
+        out = spectra[mean]
+
+        ring_white = 3 * noise.cyclostationary_phase_psd(f, frequency, sensitivity, white,
+                                                         np.zeros_like(flicker))
+        ring_flicker = 3 * noise.cyclostationary_phase_psd(f, frequency, sensitivity,
+                                                           np.zeros_like(white), flicker)
+        out["ring thermal"] = ring_white * transfer["vco"]
+        out["ring flicker"] = ring_flicker * transfer["vco"]
+
+        for group, densities in referred.items():
+            w, fl = split_points(f_points, densities)
+            vctrl_density = np.mean(w) + np.mean(np.sqrt(fl)) ** 2 / f
+            out[group.replace("_", " ")] = vctrl_density * transfer["vctrl"]
+
+        for name, density in noise.resistor_vctrl_density(this, f).items():
+            out[name] = density * transfer["vctrl"]
+
+        for group in ("pump", "pump_bias"):
+            parts = {}
+            for state, weight in (("on", duty), ("off", 1 - duty)):
+                for device, density in pump[state]["devices"].items():
+                    if pump_group(device) != group:
+                        continue
+                    w, fl = noise.split_white_flicker(f_points, density)
+                    entry = parts.setdefault(device, [0.0, 0.0])
+                    entry[0] += weight * w
+                    entry[1] += weight * np.sqrt(fl)
+            current = sum(w + a ** 2 / f for w, a in parts.values())
+            out[group.replace("_", " ")] = current * transfer["pump"]
+
+        out["reference"] = floor_density(f, REFERENCE_FLOOR_DBC) * transfer["reference"]
+        out["detector and mmd"] = floor_density(f, DETECTOR_FLOOR_DBC) * transfer["reference"]
+
+    # Modulator quantisation from the reference's own sequence at 20.05
+    sequence, exact = noise.modulator_sequence(MEAN_FRACTIONAL, SEQUENCE_EDGES)
+    phase = noise.divider_phase(sequence, exact)
+    f_sequence, psd = noise.sequence_psd(phase, FREF)
+    keep = f_sequence > 0
+    quantisation = np.interp(f, f_sequence[keep], psd[keep], right=0.0)
+    fractional = loop.with_n(MEAN_FRACTIONAL)
+    closed = noise.transfers(fractional, f)["reference"] / MEAN_FRACTIONAL ** 2
+    spectra[MEAN_FRACTIONAL]["quantisation"] = quantisation * closed
+    formula = noise.quantisation_psd_formula(f, FREF) * closed
+    spur_f, spur = noise.largest_line(
+        phase, FREF, noise.F_LOW, FREF / 2,
+        weight=lambda x: noise.transfers(fractional, x)["reference"] / MEAN_FRACTIONAL ** 2)
+
+    def jitter_ps(density):
+        return noise.jitter_seconds(f, density) * 1e12
+
+    by_source = {name: (jitter_ps(spectra[N_INTEGER].get(name, 0 * f)),
+                        jitter_ps(spectra[MEAN_FRACTIONAL][name]))
+                 for name in spectra[MEAN_FRACTIONAL]}
+    total = {mean: sum(spectra[mean].values()) for mean in spectra}
+    return {
+        "jitter_int_ps": jitter_ps(total[N_INTEGER]),
+        "jitter_frac_ps": jitter_ps(total[MEAN_FRACTIONAL]),
+        "frac_spur_dbc": spur,
+        "frac_spur_hz": spur_f,
+        "by_source": by_source,
+        "quantisation_formula_ps": jitter_ps(formula),
+        "f": f,
+        "spectra": spectra,
+        "lock": {"band": band, "vctrl": lock_vctrl, "frequency": frequency, "kvco": kvco},
+        "pump": {"code": pump_code, "icp": icp, "offset": offset, "duty": duty},
+        "loop": loop,
+        "ugf": ugf,
+        "phase_margin": margin,
+        "sensitivity": {"phases": kicks["kick_phases"], "values": kicks["sensitivity"],
+                        "fit_rms_residual": float(np.sqrt(np.mean(residual ** 2))),
+                        "mean": float(coefficients[0])},
+        "ring_noise": {"white": white, "flicker": flicker},
+        "notes": notes,
+        "cpu": dict(kit.cpu),
+    }
