@@ -421,7 +421,8 @@ def pump_ports(kit, code, up):
             nets.append("vdd" if levels[upper] else "0")
         elif re.fullmatch(r"CODE\d+", upper):
             nets.append("vdd" if (code >> int(upper[4:])) & 1 else "0")
-        elif upper.startswith("PRECHARGE"):
+        elif upper.startswith("PRECHARGE") or upper.startswith("OFFSET_SCALE"):
+            # The offset keeps its plain quarter of the code at N = 20
             nets.append("0")
         elif upper in ("VCAL", "C1TOP"):
             nets.append("vlock")
@@ -559,15 +560,48 @@ def floor_density(f, level_dbc):
     return noise.phase_psd_from_dbc(level_dbc) * np.ones_like(f)
 
 
+def lock_from_blocks(blocks, band=None, code=None):
+    """Band, VCTRL, pump code and loop values at 1.0 GHz and N = 20 from measured blocks.
+
+    Without a band, the one whose 1.0 GHz point lies nearest the window's middle is
+    taken. Without a code, the code whose UP current gives the plan's loop gain
+    (13 uA at 2.5 GHz/V) at this Kvco is taken, as the gain count would set it.
+    """
+    from model.loop import Oscillator, Pump
+
+    oscillator = Oscillator(blocks)
+    middle = sum(blocks.window) / 2
+    if band is None:
+        choices = [(abs(v - middle), b) for b in blocks.bands
+                   if (v := oscillator.voltage_for(b, TARGET)) is not None]
+        if not choices:
+            raise BenchError(f"no band reaches {TARGET / 1e9:.2f} GHz in the measured curves")
+        band = min(choices)[1]
+    vctrl = oscillator.voltage_for(band, TARGET)
+    if vctrl is None:
+        raise BenchError(f"band {band} does not reach {TARGET / 1e9:.2f} GHz")
+    kvco = oscillator.gain(band, vctrl)
+    pump = Pump(blocks)
+    if code is None:
+        wanted = PLAN_LOOP_GAIN / kvco
+        code = min(blocks.codes, key=lambda c: abs(pump.current("up", c, vctrl) - wanted))
+        if abs(pump.current("up", code, vctrl) - wanted) > 0.5 * wanted:
+            code = int(round(code * wanted / pump.current("up", code, vctrl)))
+    icp = pump.current("up", code, vctrl)
+    loop = noise.LoopValues(icp=icp, kvco=kvco, n=N_INTEGER, r1=blocks.r1, c1=blocks.c1,
+                            c2=blocks.c2, r3=blocks.r3, c3=blocks.c3, r4=blocks.r4,
+                            c4=blocks.c4, fref=blocks.fref)
+    return band, vctrl, code, loop
+
+
 def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
-                 reset_width=0.3e-9, kit=None):
+                 reset_width=None, kit=None):
     """Phase-noise budget by source at N = 20 and mean N = 20.05, at this corner.
 
-    blocks is the corner's measured Blocks or None. loop (noise.LoopValues at N = 20)
-    comes from the model's measured blocks; without it the plan's filter values are
-    used with the oscillator gain and pump current measured here, the pump current
-    scaled as the gain count would set it. band and vctrl give the lock point at 1.0 GHz;
-    without them it is searched from a preset. code is the pump code at lock.
+    blocks is the corner's measured Blocks (model/blocks.py) or None. With blocks the
+    lock point, pump code and loop values come from them (lock_from_blocks). Without
+    them, or where loop (noise.LoopValues at N = 20) is not given, the plan's filter
+    values are used with the oscillator gain and pump current measured here.
     Returns the jitter figures in ps, the spur in dBc, by_source (ps rms at N = 20
     and 20.05), the spectra, the figures measured on the way and CPU seconds per step.
     """
@@ -575,6 +609,12 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
     workdir = Path(workdir) / "noise"
     workdir.mkdir(parents=True, exist_ok=True)
     notes = []
+    if blocks is not None:
+        band, vctrl, code, block_loop = lock_from_blocks(blocks, band, code)
+        loop = loop or block_loop
+        reset_width = blocks.reset_width if reset_width is None else reset_width
+        notes.append(f"loop: this corner's measured blocks, band {band}, code {code}")
+    reset_width = 0.3e-9 if reset_width is None else reset_width
 
     # Lock point and the ring's sensitivity
     guess_band, guess_vctrl = SEARCH_GUESS.get(kit.corner, SEARCH_GUESS["tt"])

@@ -1,5 +1,6 @@
 """Phase-noise budget of the loop: transfer functions, source spectra and integrals."""
 
+import os
 from dataclasses import dataclass, replace
 from fractions import Fraction
 
@@ -359,3 +360,10 @@ def largest_line(samples, rate, f_low, f_high, weight=None):
         raise NoiseError("no spectral bin inside the spur band")
     best = np.argmax(np.where(band, spectrum, 0))
     return float(f[best]), float(20 * np.log10(spectrum[best] / 2))
+
+
+def noise_figures(blocks, workdir=None):
+    """The noise budget at this corner from its measured blocks (benches/noise.py runs the simulations)."""
+    from benches.noise import noise_budget
+
+    return noise_budget(blocks, workdir or os.environ.get("SIGNOFF_DIR", "."))

@@ -1,0 +1,288 @@
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import noise as bench
+from model import noise
+
+CASES = Path(__file__).parent / "cases"
+KT = 4 * noise.BOLTZMANN * (27 + noise.KELVIN)
+
+
+# Integrals
+
+def test_white_phase_noise_integral():
+    f = noise.frequency_grid()
+    level = 1e-12
+    expected = np.sqrt(level * (noise.F_HIGH - noise.F_LOW)) / (2 * np.pi * noise.F_CARRIER)
+    assert noise.jitter_seconds(f, np.full_like(f, level)) == pytest.approx(expected, rel=1e-9)
+    assert noise.jitter_seconds(f, np.full_like(f, 2 * level)) == pytest.approx(np.sqrt(2) * expected,
+                                                                               rel=1e-9)
+
+
+def test_power_law_integral():
+    f = noise.frequency_grid(points_per_decade=7)
+    psd = 1e-2 / f ** 2
+    expected = 1e-2 * (1 / noise.F_LOW - 1 / noise.F_HIGH)
+    assert noise.integrate_psd(f, psd) == pytest.approx(expected, rel=1e-9)
+
+
+def test_integral_rejects_bad_input():
+    f = noise.frequency_grid()
+    with pytest.raises(noise.NoiseError):
+        noise.integrate_psd(f[::-1], np.ones_like(f))
+    with pytest.raises(noise.NoiseError):
+        noise.integrate_psd(f, -np.ones_like(f))
+    with pytest.raises(noise.NoiseError):
+        noise.integrate_psd(f[f > 1e5], np.ones(np.count_nonzero(f > 1e5)))
+    with pytest.raises(noise.NoiseError):
+        noise.integrate_psd(f, np.full_like(f, np.nan))
+
+
+def test_dbc_round_trip():
+    assert noise.dbc_per_hz(noise.phase_psd_from_dbc(-150.0)) == pytest.approx(-150.0)
+    assert noise.phase_psd_from_dbc(-150.0) == pytest.approx(2e-15)
+
+
+# Resistors
+
+def test_thermal_density_of_one_kilohm():
+    assert noise.thermal_density(1e3) == pytest.approx(1.6576e-17, rel=1e-4)
+    with pytest.raises(noise.NoiseError):
+        noise.thermal_density(-1e3)
+
+
+def open_filter(**values):
+    """A filter where C1 is a short and the other capacitors are open at 1 kHz."""
+    base = dict(icp=10e-6, kvco=2e9, n=20, r1=3e3, c1=1.0, c2=1e-21, r3=5e3, c3=1e-21, r4=7e3,
+                c4=1e-21)
+    base.update(values)
+    return noise.LoopValues(**base)
+
+
+def test_each_resistor_shows_its_own_4ktr_at_vctrl():
+    loop = open_filter()
+    densities = noise.resistor_vctrl_density(loop, np.array([1e3]))
+    for name, resistance in (("R1", 3e3), ("R3", 5e3), ("R4", 7e3)):
+        assert densities[name][0] == pytest.approx(KT * resistance, rel=1e-4), name
+
+
+def test_doubled_resistor_doubles_its_density():
+    single = noise.resistor_vctrl_density(open_filter(), np.array([1e3]))["R4"][0]
+    double = noise.resistor_vctrl_density(open_filter(r4=14e3), np.array([1e3]))["R4"][0]
+    assert double == pytest.approx(2 * single, rel=1e-4)
+
+
+RESISTOR_DECK = """* single resistor known answer
+{header}
+Itest 0 top dc 1u ac 1
+Xr top 0 0 {model} {params}
+.control
+set num_threads=1
+op
+print v(top)
+noise v(top) itest dec 1 1e3 1e4
+setplot noise1
+print onoise_spectrum
+.endc
+.end
+"""
+
+
+def kit_header():
+    root = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
+    parts = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
+             "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+             "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
+             "rescap/res_typical__cap_typical.spice", "rescap/res_typical__cap_typical__lin.spice"]
+    params = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+              ".param process_mc_factor=1", ".param mismatch_factor=1", ".temp 27"]
+    return "\n".join(params + [f".include {root / part}" for part in parts])
+
+
+@pytest.mark.parametrize("model, params, silent", [
+    ("sky130_fd_pr__res_high_po", "W=1.41 L=6.8", False),
+    ("sky130_fd_pr__res_xhigh_po", "W=0.35 L=20", True),
+])
+def test_single_kit_resistor_against_4ktr(tmp_path, model, params, silent):
+    header = tmp_path / "header.spice"
+    header.write_text(kit_header() + "\n")
+    kit = bench.Kit(str(header), "", "tt", 1.8, 27.0)
+    source = tmp_path / "filter.spice"
+    source.write_text(f"XR1 a b 0 {model} {params}\n")
+    result = bench.resistor_check(kit, tmp_path, [source])[model]
+    assert result["expected"] == pytest.approx(KT * result["resistance"], rel=1e-9)
+    assert result["silent"] is silent
+    if not silent:
+        assert result["simulated"] == pytest.approx(result["expected"], rel=0.05)
+
+
+# Loop transfers
+
+def plan_loop(**values):
+    base = dict(icp=13e-6, kvco=2.5e9, n=20, r1=3.7e3, c1=250e-12, c2=7e-12, r3=7.4e3, c3=1.2e-12,
+                r4=7.4e3, c4=1.2e-12)
+    base.update(values)
+    return noise.LoopValues(**base)
+
+
+def test_transfers_at_their_limits():
+    loop = plan_loop()
+    transfer = noise.transfers(loop, np.array([1e3, 40e6]))
+    assert transfer["vco"][0] < 1e-4 and transfer["vco"][1] == pytest.approx(1, rel=0.02)
+    assert transfer["reference"][0] == pytest.approx(20 ** 2, rel=1e-3)
+    assert transfer["reference"][1] < 1e-2
+    # Pump current noise referred to REF is 2 pi / Icp inside the loop
+    assert transfer["pump"][0] == pytest.approx((2 * np.pi * 20 / 13e-6) ** 2, rel=1e-3)
+
+
+def test_crossover_moves_with_gain():
+    ugf, margin = noise.crossover(plan_loop())
+    assert 0.7e6 < ugf < 1.2e6 and 45 < margin < 70
+    faster, _ = noise.crossover(plan_loop(icp=26e-6))
+    assert faster > 1.5 * ugf
+
+
+# Sensitivity from kicks
+
+def synthetic_oscillator(period, kick_times, charge, isf, settle=0.3):
+    """Edges of a noiseless oscillator whose phase steps by isf(phase) * charge at each kick.
+
+    After a kick the next edges carry a decaying amplitude error as a ring's do.
+    """
+    edges, shift, t = [], 0.0, 0.0
+    pending = list(kick_times)
+    transient = 0.0
+    for n in range(400):
+        t = n * period + shift
+        while pending and pending[0] < t:
+            kick = pending.pop(0)
+            previous = edges[-1]
+            phase = (kick - previous) / period
+            step = isf(phase) * charge
+            shift += step
+            transient = 0.5 * period * charge * 1e12
+            t = n * period + shift
+        edges.append(t + transient)
+        transient *= settle
+    return np.array(edges)
+
+
+def test_kick_shifts_recover_a_known_sensitivity():
+    period = 1e-9
+    charge = 1e-15
+    kick_times = np.array([(10 + 7 * k + (k * bench.GOLDEN) % 1.0) * period for k in range(40)])
+    isf = lambda x: 3e3 * np.cos(2 * np.pi * x) - 1e3  # s/C
+    kicked = synthetic_oscillator(period, kick_times, charge, isf)
+    plain = np.arange(400) * period
+    delays, measured, phases = noise.kick_shifts(kicked, plain, kick_times)
+    assert measured == pytest.approx(period)
+    np.testing.assert_allclose(delays / charge, isf(phases), rtol=0, atol=5)
+    coefficients = noise.fourier_fit(phases, delays / charge, harmonics=3)
+    assert coefficients[0] == pytest.approx(-1e3, abs=5)
+    assert coefficients[1] == pytest.approx(3e3, abs=5)
+
+
+def test_kick_shifts_see_a_flipped_sign():
+    period = 1e-9
+    kick_times = np.array([(10 + 7 * k + 0.25) * period for k in range(20)])
+    kicked = synthetic_oscillator(period, kick_times, 1e-15, lambda x: 2e3)
+    plain = np.arange(400) * period
+    delays, _, _ = noise.kick_shifts(kicked, plain, kick_times)
+    assert np.all(delays > 0)
+    delays_swapped, _, _ = noise.kick_shifts(plain, kicked, kick_times)
+    assert np.all(delays_swapped < 0)
+
+
+def test_kick_shifts_reject_runs_that_differ_before_the_kicks():
+    period = 1e-9
+    kick_times = np.array([(10 + 7 * k) * period for k in range(5)])
+    plain = np.arange(100) * period
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(plain * 1.01, plain, kick_times)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(plain, plain, np.array([98.5e-9]))
+
+
+# Cyclostationary sum
+
+def test_constant_sensitivity_gives_the_stationary_answer():
+    f = np.array([1e5, 1e6])
+    points = np.full(16, 2e3)
+    white = np.full(16, 1e-23)
+    flicker = np.full(16, 1e-17)
+    result = noise.cyclostationary_phase_psd(f, 1e9, points, white, flicker)
+    expected = (2 * np.pi * 1e9) ** 2 * 4e6 * (1e-23 + 1e-17 / f) / (2 * np.pi * f) ** 2
+    np.testing.assert_allclose(result, expected, rtol=1e-12)
+
+
+def test_flicker_cancels_with_a_sensitivity_of_zero_mean():
+    f = np.array([1e5])
+    points = 2e3 * np.cos(2 * np.pi * np.arange(16) / 16)
+    result = noise.cyclostationary_phase_psd(f, 1e9, points, np.zeros(16), np.full(16, 1e-17))
+    assert result[0] == pytest.approx(0, abs=1e-30)
+
+
+def test_white_and_flicker_split():
+    f = np.logspace(3, 8, 26)
+    white, flicker = noise.split_white_flicker(f, 3e-23 + 4e-17 / f)
+    assert white == pytest.approx(3e-23, rel=1e-6)
+    assert flicker == pytest.approx(4e-17, rel=1e-6)
+
+
+# Modulator
+
+def test_sequence_psd_of_white_samples():
+    rng = np.random.default_rng(1)
+    samples = rng.normal(0, 0.5, 1 << 18)
+    f, psd = noise.sequence_psd(samples, 50e6)
+    inside = (f > 1e6) & (f < 20e6)
+    assert np.mean(psd[inside]) == pytest.approx(2 * 0.25 / 50e6, rel=0.02)
+
+
+def test_quantisation_sequence_matches_the_formula():
+    sequence, exact = noise.modulator_sequence(20.05, 1 << 17)
+    assert float(exact) == pytest.approx(20.05, abs=1e-6)
+    assert sequence.min() >= 18 and sequence.max() <= 23
+    f, psd = noise.sequence_psd(noise.divider_phase(sequence, exact), 50e6)
+    inside = (f > 1e6) & (f < 10e6)
+    ratio = np.mean(psd[inside]) / np.mean(noise.quantisation_psd_formula(f[inside], 50e6))
+    assert 0.8 < ratio < 1.25
+
+
+def test_largest_line_of_a_known_tone():
+    rate = 50e6
+    count = 1 << 16
+    k = np.arange(count)
+    for amplitude in (1e-2, 2e-2):
+        tone = amplitude * np.cos(2 * np.pi * 1000 * k / count)
+        f, level = noise.largest_line(tone, rate, 10e3, 25e6)
+        assert f == pytest.approx(1000 * rate / count)
+        assert level == pytest.approx(20 * np.log10(amplitude / 2), abs=0.05)
+
+
+# ngspice raw files
+
+def test_raw_file_and_device_sum():
+    plot = bench.noise_plot(CASES / "noise_two_devices_raw.txt")
+    assert set(plot["devices"]) == {"xa.m1", "xb.r1.rbody"}
+    np.testing.assert_allclose(plot["output"], [5e-18, 2e-18])
+
+
+def test_raw_file_whose_devices_do_not_add_up(tmp_path):
+    text = (CASES / "noise_two_devices_raw.txt").read_text().replace("1.414213562e-09", "2.0e-09", 1)
+    path = tmp_path / "bad.raw"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.noise_plot(path)
+
+
+def test_missing_and_garbled_raw_files(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.read_raw(tmp_path / "none.raw")
+    path = tmp_path / "cut.raw"
+    path.write_text("\n".join((CASES / "noise_two_devices_raw.txt").read_text().splitlines()[:-2]))
+    with pytest.raises(bench.BenchError):
+        bench.read_raw(path)
