@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Noise characterisation of one corner's blocks and the loop's noise budget."""
 
+import json
 import os
 import re
 import resource
@@ -625,29 +626,53 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
     sensitivity = noise.fourier_eval(coefficients, kicks["frozen_phases"])
     residual = kicks["sensitivity"] - noise.fourier_eval(coefficients, kicks["kick_phases"])
 
-    # Device noise at the frozen points
+    # Device noise at the frozen points, combined device by device
     ring, supply = frozen_noise(kit, workdir, band, lock_vctrl, kicks["frozen"])
     f_points = ring[0]["f"]
-    white, flicker = split_points(f_points, [point["output"] for point in ring])
+    uniform = np.full(len(ring), 1 / len(ring))
+    ring_timing = {"white": 0.0, "flicker": 0.0}
+    for device in ring[0]["devices"]:
+        white, flicker = split_points(f_points, [point["devices"][device] for point in ring])
+        w, fl = noise.cyclostationary(uniform, sensitivity, white, flicker)
+        ring_timing["white"] += w
+        ring_timing["flicker"] += fl
 
     referred = {}
-    for index, point in enumerate(supply):
-        gain = point["output"] / np.maximum(point["input"], 1e-300)
-        for device, density in point["devices"].items():
-            if RING_STAGE.search("." + device):
-                continue
-            group = supply_group(device)
-            referred.setdefault(group, [np.zeros_like(gain) for _ in supply])[index] += density / gain
+    gains = [np.sqrt(point["output"] / np.maximum(point["input"], 1e-300)) for point in supply]
+    for device in supply[0]["devices"]:
+        if RING_STAGE.search("." + device):
+            continue
+        densities = [point["devices"][device] / gain ** 2 for point, gain in zip(supply, gains)]
+        white, flicker = split_points(f_points, densities)
+        w, fl = noise.cyclostationary(uniform, np.ones_like(uniform), white, flicker)
+        entry = referred.setdefault(supply_group(device), [0.0, 0.0])
+        entry[0] += w
+        entry[1] += fl
 
-    # Pump with its bias at the lock code
+    # Pump with its bias at the lock code, UP on for the duty and off for the rest
     pump_code = code if code is not None else round(PLAN_LOOP_GAIN / kvco / 1e-6)
     pump = pump_noise(kit, workdir, pump_code, lock_vctrl)
     icp = pump["on"]["current"] - pump["off"]["current"]
     offset = -pump["off"]["current"]
     if icp <= 0 or offset <= 0:
         raise BenchError(f"pump currents out of sense: UP on {pump['on']['current']:.3e} A, "
-                         f"UP off {offset:.3e} A (into the held output)")
+                         f"UP off {pump['off']['current']:.3e} A (into the held output)")
     duty = offset / icp + reset_width * FREF
+    pump_parts = {}
+    for device in pump["on"]["devices"]:
+        white, flicker = split_points(f_points, [pump[state]["devices"][device] for state in ("on", "off")])
+        w, fl = noise.cyclostationary([duty, 1 - duty], [1.0, 1.0], white, flicker)
+        entry = pump_parts.setdefault(pump_group(device), [0.0, 0.0])
+        entry[0] += w
+        entry[1] += fl
+
+    # Kit resistors of the filter, bias and oscillator against 4kTR
+    resistors = resistor_check(kit, workdir, [ROOT / f"circuits/{name}.spice"
+                                              for name in ("loop_filter", "bias_gen", "ring_core")])
+    for model, check in resistors.items():
+        if check["silent"] and check["block"] != "loop_filter":
+            notes.append(f"{model} in {check['block']} is silent in .noise; its noise is not in the "
+                         "device figures")
 
     # Loop
     if loop is None:
@@ -662,33 +687,21 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
         transfer = noise.transfers(this, f)
         out = spectra[mean]
 
-        ring_white = 3 * noise.cyclostationary_phase_psd(f, frequency, sensitivity, white,
-                                                         np.zeros_like(flicker))
-        ring_flicker = 3 * noise.cyclostationary_phase_psd(f, frequency, sensitivity,
-                                                           np.zeros_like(white), flicker)
-        out["ring thermal"] = ring_white * transfer["vco"]
-        out["ring flicker"] = ring_flicker * transfer["vco"]
+        # Three ring nodes alike, each with its own devices
+        out["ring thermal"] = 3 * noise.timing_to_phase(f, frequency, ring_timing["white"], 0.0) \
+            * transfer["vco"]
+        out["ring flicker"] = 3 * noise.timing_to_phase(f, frequency, 0.0, ring_timing["flicker"]) \
+            * transfer["vco"]
 
-        for group, densities in referred.items():
-            w, fl = split_points(f_points, densities)
-            vctrl_density = np.mean(w) + np.mean(np.sqrt(fl)) ** 2 / f
-            out[group.replace("_", " ")] = vctrl_density * transfer["vctrl"]
+        for group, (w, fl) in referred.items():
+            out[group.replace("_", " ")] = (w + fl / f) * transfer["vctrl"]
 
         for name, density in noise.resistor_vctrl_density(this, f).items():
             out[name] = density * transfer["vctrl"]
 
-        for group in ("pump", "pump_bias"):
-            parts = {}
-            for state, weight in (("on", duty), ("off", 1 - duty)):
-                for device, density in pump[state]["devices"].items():
-                    if pump_group(device) != group:
-                        continue
-                    w, fl = noise.split_white_flicker(f_points, density)
-                    entry = parts.setdefault(device, [0.0, 0.0])
-                    entry[0] += weight * w
-                    entry[1] += weight * np.sqrt(fl)
-            current = sum(w + a ** 2 / f for w, a in parts.values())
-            out[group.replace("_", " ")] = current * transfer["pump"]
+        # UP on for the duty, off for the rest of the cycle
+        for group, (w, fl) in pump_parts.items():
+            out[group.replace("_", " ")] = (w + fl / f) * transfer["pump"]
 
         out["reference"] = floor_density(f, REFERENCE_FLOOR_DBC) * transfer["reference"]
         out["detector and mmd"] = floor_density(f, DETECTOR_FLOOR_DBC) * transfer["reference"]
@@ -697,8 +710,10 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
     sequence, exact = noise.modulator_sequence(MEAN_FRACTIONAL, SEQUENCE_EDGES)
     phase = noise.divider_phase(sequence, exact)
     f_sequence, psd = noise.sequence_psd(phase, FREF)
-    keep = f_sequence > 0
-    quantisation = np.interp(f, f_sequence[keep], psd[keep], right=0.0)
+    # The lowest bins hold the window's leakage, so the formula stands in below them
+    keep = f_sequence >= 4 * f_sequence[1]
+    quantisation = np.where(f < f_sequence[keep][0], noise.quantisation_psd_formula(f, FREF),
+                            np.interp(f, f_sequence[keep], psd[keep], right=0.0))
     fractional = loop.with_n(MEAN_FRACTIONAL)
     closed = noise.transfers(fractional, f)["reference"] / MEAN_FRACTIONAL ** 2
     spectra[MEAN_FRACTIONAL]["quantisation"] = quantisation * closed
@@ -714,7 +729,11 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
                         jitter_ps(spectra[MEAN_FRACTIONAL][name]))
                  for name in spectra[MEAN_FRACTIONAL]}
     total = {mean: sum(spectra[mean].values()) for mean in spectra}
+    kind = "measured blocks" if blocks is not None else "the plan's filter values"
     return {
+        "run": (f"noise budget at {kit.corner}, schematic, loop from {kind}; estimates from simulated "
+                "sensitivities and device noise, not from a noisy transient"),
+        "resistors": resistors,
         "jitter_int_ps": jitter_ps(total[N_INTEGER]),
         "jitter_frac_ps": jitter_ps(total[MEAN_FRACTIONAL]),
         "frac_spur_dbc": spur,
@@ -731,7 +750,80 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
         "sensitivity": {"phases": kicks["kick_phases"], "values": kicks["sensitivity"],
                         "fit_rms_residual": float(np.sqrt(np.mean(residual ** 2))),
                         "mean": float(coefficients[0])},
-        "ring_noise": {"white": white, "flicker": flicker},
+        "ring_timing": ring_timing,
         "notes": notes,
         "cpu": dict(kit.cpu),
     }
+
+
+def budget_json(result):
+    """The budget's figures and spectra as JSON, for the plot."""
+    spectra = {str(mean): {name: list(map(float, values)) for name, values in by_name.items()}
+               for mean, by_name in result["spectra"].items()}
+    return json.dumps({
+        "run": result["run"],
+        "f": list(map(float, result["f"])),
+        "spectra": spectra,
+        "by_source": result["by_source"],
+        "jitter_int_ps": result["jitter_int_ps"],
+        "jitter_frac_ps": result["jitter_frac_ps"],
+        "frac_spur_dbc": result["frac_spur_dbc"],
+    }, indent=1)
+
+
+def report(result):
+    lines = [f"run: {result['run']}"]
+    lock, pump = result["lock"], result["pump"]
+    lines.append(f"lock point: band {lock['band']}, VCTRL {lock['vctrl']:.4f} V, "
+                 f"{lock['frequency'] / 1e9:.4f} GHz, Kvco {lock['kvco'] / 1e9:.3f} GHz/V")
+    lines.append(f"pump: code {pump['code']}, Icp {pump['icp'] * 1e6:.2f} uA, offset "
+                 f"{pump['offset'] * 1e6:.2f} uA, UP duty {pump['duty']:.3f}")
+    lines.append(f"loop: UGF {result['ugf'] / 1e6:.3f} MHz, phase margin {result['phase_margin']:.1f} deg")
+    sensitivity = result["sensitivity"]
+    lines.append(f"ring sensitivity: {len(sensitivity['values'])} kicks of {KICK_CHARGE * 1e15:.1f} fC, "
+                 f"peak {np.max(np.abs(sensitivity['values'])):.0f} s/C, mean {sensitivity['mean']:.0f} s/C, "
+                 f"fit residual {sensitivity['fit_rms_residual']:.0f} s/C rms")
+    for note in result["notes"]:
+        lines.append(f"note: {note}")
+    lines.append(f"{'source':22s} {'N = 20 (ps)':>12s} {'N = 20.05 (ps)':>15s}")
+    for name, (integer, fractional) in result["by_source"].items():
+        lines.append(f"{name:22s} {integer:12.2f} {fractional:15.2f}")
+    lines.append(f"quantisation by the NTF formula: {result['quantisation_formula_ps']:.2f} ps")
+    lines.append(f"largest fractional line at {result['frac_spur_hz'] / 1e6:.3f} MHz")
+    for name, check in result["resistors"].items():
+        lines.append(f"resistor {name} ({check['block']}): {check['resistance']:.0f} ohm, .noise "
+                     f"{np.sqrt(check['simulated']) * 1e9:.3g} nV/rtHz against 4kTR "
+                     f"{np.sqrt(check['expected']) * 1e9:.3g}")
+        if check["silent"]:
+            lines[-1] += (" (silent; 4kTR added by hand)" if check["block"] == "loop_filter"
+                          else " (silent; left out)")
+    for step, seconds in result["cpu"].items():
+        lines.append(f"cpu {step}: {seconds:.1f} s")
+    lines.append(f"jitter_int_ps = {result['jitter_int_ps']:.3f}")
+    lines.append(f"jitter_frac_ps = {result['jitter_frac_ps']:.3f}")
+    lines.append(f"frac_spur_dbc = {result['frac_spur_dbc']:.2f}")
+    return "\n".join(lines)
+
+
+def main():
+    kit = Kit.from_environment()
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    blocks = None
+    try:
+        from benches.characterise import characterise
+    except ImportError:
+        characterise = None
+    if characterise is not None and "--plan-loop" not in sys.argv:
+        blocks = characterise(workdir, kit.corner, kit.vdd, kit.header, kit.netlist, workers=1)
+    try:
+        result = noise_budget(blocks, workdir, kit=kit)
+    except (BenchError, noise.NoiseError) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        return 1
+    print(report(result))
+    (workdir / "noise" / "budget.json").write_text(budget_json(result))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

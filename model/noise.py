@@ -270,24 +270,33 @@ def split_white_flicker(f, density):
     return max(white, 0.0), max(flicker, 0.0)
 
 
-def cyclostationary_phase_psd(f, carrier, sensitivity, white, flicker):
-    """S_phi of a node from its sensitivity and noise at points spread evenly over one cycle.
+def cyclostationary(fractions, weights, white, flicker):
+    """White and flicker coefficients of one noise source seen through a periodic weight.
 
-    sensitivity: edge delay per injected charge (s/C) at each point; white (A^2/Hz) and
-    flicker (A^2, the coefficient of 1/f) of the node's noise current at the same points.
-    The white part adds in power over the cycle; the flicker part, which is slow
-    against the period, adds in amplitude.
+    The source's density at point x of the cycle is white[x] + flicker[x] / f, the
+    point stands for a fraction of the cycle's time, and weights[x] scales what the
+    source does there (an edge delay per charge, or one over a gain). The white part
+    adds in power over the cycle. The flicker part is slow against the period, so
+    the same sample of it acts at every point and it adds in amplitude.
     """
-    sensitivity = np.asarray(sensitivity, dtype=float)
+    fractions = np.asarray(fractions, dtype=float)
+    weights = np.asarray(weights, dtype=float)
     white = np.asarray(white, dtype=float)
     flicker = np.asarray(flicker, dtype=float)
-    if not (sensitivity.shape == white.shape == flicker.shape) or sensitivity.size < 4:
-        raise NoiseError("sensitivity and noise need the same points, at least four")
+    if not (fractions.shape == weights.shape == white.shape == flicker.shape) or fractions.ndim != 1:
+        raise NoiseError("fractions, weights and noise need the same points")
+    if np.any(fractions < 0) or not np.isclose(fractions.sum(), 1.0):
+        raise NoiseError("the fractions of the cycle must add up to one")
+    if np.any(white < 0) or np.any(flicker < 0):
+        raise NoiseError("noise coefficients must not be negative")
+    return (float(np.sum(fractions * weights ** 2 * white)),
+            float(np.sum(fractions * weights * np.sqrt(flicker)) ** 2))
+
+
+def timing_to_phase(f, carrier, white, flicker):
+    """S_phi of an oscillator whose edge timing takes white + flicker / f (s^2/s per Hz)."""
     f = np.asarray(f, dtype=float)
-    white_part = np.mean(sensitivity ** 2 * white)
-    flicker_part = np.mean(sensitivity * np.sqrt(flicker)) ** 2
-    timing = (white_part + flicker_part / f) / (2 * np.pi * f) ** 2
-    return (2 * np.pi * carrier) ** 2 * timing
+    return (2 * np.pi * carrier) ** 2 * (white + flicker / f) / (2 * np.pi * f) ** 2
 
 
 # Modulator

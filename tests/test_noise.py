@@ -208,21 +208,31 @@ def test_kick_shifts_reject_runs_that_differ_before_the_kicks():
 
 # Cyclostationary sum
 
-def test_constant_sensitivity_gives_the_stationary_answer():
+def test_constant_weight_gives_the_stationary_answer():
+    uniform = np.full(16, 1 / 16)
+    white, flicker = noise.cyclostationary(uniform, np.full(16, 2e3), np.full(16, 1e-23),
+                                           np.full(16, 1e-17))
+    assert white == pytest.approx(4e6 * 1e-23)
+    assert flicker == pytest.approx(4e6 * 1e-17)
     f = np.array([1e5, 1e6])
-    points = np.full(16, 2e3)
-    white = np.full(16, 1e-23)
-    flicker = np.full(16, 1e-17)
-    result = noise.cyclostationary_phase_psd(f, 1e9, points, white, flicker)
-    expected = (2 * np.pi * 1e9) ** 2 * 4e6 * (1e-23 + 1e-17 / f) / (2 * np.pi * f) ** 2
-    np.testing.assert_allclose(result, expected, rtol=1e-12)
+    expected = (2 * np.pi * 1e9) ** 2 * (white + flicker / f) / (2 * np.pi * f) ** 2
+    np.testing.assert_allclose(noise.timing_to_phase(f, 1e9, white, flicker), expected, rtol=1e-12)
 
 
-def test_flicker_cancels_with_a_sensitivity_of_zero_mean():
-    f = np.array([1e5])
-    points = 2e3 * np.cos(2 * np.pi * np.arange(16) / 16)
-    result = noise.cyclostationary_phase_psd(f, 1e9, points, np.zeros(16), np.full(16, 1e-17))
-    assert result[0] == pytest.approx(0, abs=1e-30)
+def test_flicker_cancels_with_a_weight_of_zero_mean():
+    uniform = np.full(16, 1 / 16)
+    weights = 2e3 * np.cos(2 * np.pi * np.arange(16) / 16)
+    white, flicker = noise.cyclostationary(uniform, weights, np.full(16, 1e-23), np.full(16, 1e-17))
+    assert flicker == pytest.approx(0, abs=1e-30)
+    assert white == pytest.approx(0.5 * 4e6 * 1e-23)
+
+
+def test_switched_source_by_its_duty():
+    white, flicker = noise.cyclostationary([0.25, 0.75], [1.0, 1.0], [4e-24, 0.0], [1e-18, 0.0])
+    assert white == pytest.approx(1e-24)
+    assert flicker == pytest.approx(0.0625e-18)
+    with pytest.raises(noise.NoiseError):
+        noise.cyclostationary([0.5, 0.75], [1.0, 1.0], [0.0, 0.0], [0.0, 0.0])
 
 
 def test_white_and_flicker_split():
