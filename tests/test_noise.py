@@ -1,3 +1,4 @@
+import json
 import os
 from pathlib import Path
 
@@ -296,3 +297,49 @@ def test_missing_and_garbled_raw_files(tmp_path):
     path.write_text("\n".join((CASES / "noise_two_devices_raw.txt").read_text().splitlines()[:-2]))
     with pytest.raises(bench.BenchError):
         bench.read_raw(path)
+
+
+# Lock point from measured blocks
+
+def test_lock_from_blocks_picks_the_band_and_code():
+    from tests.model_blocks import ideal_blocks
+
+    blocks = ideal_blocks(kvco=2.5e9, icp=13e-6)
+    band, vctrl, code, loop = bench.lock_from_blocks(blocks)
+    assert band == 0
+    assert vctrl == pytest.approx(1.35, abs=1e-3)
+    assert loop.kvco == pytest.approx(2.5e9, rel=1e-3)
+    assert code == 26 and loop.icp == pytest.approx(13e-6)
+    assert (loop.r1, loop.c4) == (3.7e3, 1.6e-12)
+
+    # Band 1 runs 4% slow, so its 1.0 GHz point lies higher in the window
+    band, vctrl, _, _ = bench.lock_from_blocks(blocks, band=1)
+    assert band == 1 and vctrl == pytest.approx(1.35 + 0.04e9 / 0.96 / 2.5e9, abs=2e-3)
+
+
+# Plot
+
+def test_plot_from_a_budget(tmp_path):
+    from scripts import plot_phase_noise
+
+    f = noise.frequency_grid()
+    budget = {"run": "made-up budget", "f": list(f),
+              "spectra": {"20": {"ring": list(1e-8 / f ** 2)},
+                          "20.05": {"ring": list(1e-8 / f ** 2), "quantisation": list(1e-20 * f)}},
+              "jitter_int_ps": 1.0, "jitter_frac_ps": 2.0}
+    path = tmp_path / "budget.json"
+    path.write_text(json.dumps(budget))
+    data, grid, spectra = plot_phase_noise.load(path)
+    plot_phase_noise.plot(data, grid, spectra, tmp_path / "plot.png")
+    assert (tmp_path / "plot.png").stat().st_size > 1000
+
+
+def test_plot_refuses_missing_and_garbled_budgets(tmp_path):
+    from scripts import plot_phase_noise
+
+    with pytest.raises(SystemExit):
+        plot_phase_noise.load(tmp_path / "none.json")
+    path = tmp_path / "bad.json"
+    path.write_text('{"f": [1, 2]}')
+    with pytest.raises(SystemExit):
+        plot_phase_noise.load(path)
