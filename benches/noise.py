@@ -658,10 +658,13 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
         raise BenchError(f"pump currents out of sense: UP on {pump['on']['current']:.3e} A, "
                          f"UP off {pump['off']['current']:.3e} A (into the held output)")
     duty = offset / icp + reset_width * FREF
+    # Bias noise scales every pump current alike, so its slow part follows the net
+    # output current, which changes sign between the states and averages to zero.
     pump_parts = {}
     for device in pump["on"]["devices"]:
         white, flicker = split_points(f_points, [pump[state]["devices"][device] for state in ("on", "off")])
-        w, fl = noise.cyclostationary([duty, 1 - duty], [1.0, 1.0], white, flicker)
+        signs = [1.0, -1.0] if pump_group(device) == "pump_bias" else [1.0, 1.0]
+        w, fl = noise.cyclostationary([duty, 1 - duty], signs, white, flicker)
         entry = pump_parts.setdefault(pump_group(device), [0.0, 0.0])
         entry[0] += w
         entry[1] += fl
@@ -718,7 +721,7 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
     closed = noise.transfers(fractional, f)["reference"] / MEAN_FRACTIONAL ** 2
     spectra[MEAN_FRACTIONAL]["quantisation"] = quantisation * closed
     formula = noise.quantisation_psd_formula(f, FREF) * closed
-    spur_f, spur = noise.largest_line(
+    spur_f, spur, spur_excess = noise.largest_line(
         phase, FREF, noise.F_LOW, FREF / 2,
         weight=lambda x: noise.transfers(fractional, x)["reference"] / MEAN_FRACTIONAL ** 2)
 
@@ -738,6 +741,7 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
         "jitter_frac_ps": jitter_ps(total[MEAN_FRACTIONAL]),
         "frac_spur_dbc": spur,
         "frac_spur_hz": spur_f,
+        "frac_spur_excess_db": spur_excess,
         "by_source": by_source,
         "quantisation_formula_ps": jitter_ps(formula),
         "f": f,
@@ -789,7 +793,9 @@ def report(result):
     for name, (integer, fractional) in result["by_source"].items():
         lines.append(f"{name:22s} {integer:12.2f} {fractional:15.2f}")
     lines.append(f"quantisation by the NTF formula: {result['quantisation_formula_ps']:.2f} ps")
-    lines.append(f"largest fractional line at {result['frac_spur_hz'] / 1e6:.3f} MHz")
+    lines.append(f"largest bin of the 20.05 phase at {result['frac_spur_hz'] / 1e6:.3f} MHz, "
+                 f"{result['frac_spur_excess_db']:.1f} dB over its neighbours' median "
+                 f"(bin {FREF / SEQUENCE_EDGES:.1f} Hz); frac_spur_dbc is this bin, an upper bound")
     for name, check in result["resistors"].items():
         lines.append(f"resistor {name} ({check['block']}): {check['resistance']:.0f} ohm, .noise "
                      f"{np.sqrt(check['simulated']) * 1e9:.3g} nV/rtHz against 4kTR "

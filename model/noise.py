@@ -348,11 +348,11 @@ def quantisation_psd_formula(f, fref):
     return 2 * (2 * np.pi) ** 2 / (12 * fref) * np.abs(ntf) ** 2 / np.abs(1 - z_inverse) ** 2
 
 
-def largest_line(samples, rate, f_low, f_high, weight=None):
-    """Largest spectral line of a phase sequence, as (frequency, dBc of one sideband).
+def line_spectrum(samples, rate, weight=None):
+    """Peak deviation (rad) of each bin of a phase sequence, Blackman-Harris windowed.
 
-    A Blackman-Harris window keeps leakage 92 dB down; a line of peak deviation A rad
-    gives sidebands of (A/2)^2. weight(f) multiplies the deviation (a loop transfer).
+    The window keeps leakage 92 dB down. weight(f) multiplies the deviation's
+    square (a loop transfer).
     """
     samples = np.asarray(samples, dtype=float)
     samples = samples - samples.mean()
@@ -364,11 +364,26 @@ def largest_line(samples, rate, f_low, f_high, weight=None):
     f = np.fft.rfftfreq(count, 1 / rate)
     if weight is not None:
         spectrum = spectrum * np.sqrt(weight(np.maximum(f, f[1])))
+    return f, spectrum
+
+
+def largest_line(samples, rate, f_low, f_high, weight=None, neighbours=256):
+    """Largest bin of a phase sequence as (frequency, dBc of one sideband, dB over its neighbours).
+
+    A line of peak deviation A rad gives sidebands of (A/2)^2. Where the sequence is
+    noise-like the largest bin is noise, so the level is an upper bound on any line
+    there, and the third figure (the bin over the median of its neighbours) tells
+    a line (well over 13 dB) from the largest of many noise bins (about 12 dB).
+    """
+    f, spectrum = line_spectrum(samples, rate, weight)
     band = (f >= f_low) & (f <= f_high)
     if not np.any(band):
         raise NoiseError("no spectral bin inside the spur band")
-    best = np.argmax(np.where(band, spectrum, 0))
-    return float(f[best]), float(20 * np.log10(spectrum[best] / 2))
+    best = int(np.argmax(np.where(band, spectrum, 0)))
+    around = np.concatenate((spectrum[max(best - neighbours, 1):max(best - 3, 1)],
+                             spectrum[best + 4:best + neighbours]))
+    excess = 20 * np.log10(spectrum[best] / np.median(around)) if around.size else float("inf")
+    return float(f[best]), float(20 * np.log10(spectrum[best] / 2)), float(excess)
 
 
 def noise_figures(blocks, workdir=None):

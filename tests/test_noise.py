@@ -269,9 +269,16 @@ def test_largest_line_of_a_known_tone():
     k = np.arange(count)
     for amplitude in (1e-2, 2e-2):
         tone = amplitude * np.cos(2 * np.pi * 1000 * k / count)
-        f, level = noise.largest_line(tone, rate, 10e3, 25e6)
+        f, level, excess = noise.largest_line(tone, rate, 10e3, 25e6)
         assert f == pytest.approx(1000 * rate / count)
         assert level == pytest.approx(20 * np.log10(amplitude / 2), abs=0.05)
+        assert excess > 100
+
+
+def test_largest_line_of_noise_is_not_a_line():
+    rng = np.random.default_rng(2)
+    _, _, excess = noise.largest_line(rng.normal(0, 1e-3, 1 << 16), 50e6, 10e3, 25e6)
+    assert 8 < excess < 16
 
 
 # ngspice raw files
