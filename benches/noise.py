@@ -160,8 +160,26 @@ def subckt_ports(path, name):
     return match.group(1).replace("\n+", " ").split()
 
 
+def check_vco_nets():
+    """The ring nets that the bench holds and kicks must be nets of the vco subcircuit.
+
+    ngspice takes an unknown hierarchical name as a new node without a word, so a
+    renamed net would leave the sources hanging and the noise silent.
+    """
+    text = Path(ROOT / "circuits/vco.spice").read_text()
+    body = re.search(r"(?ims)^\.subckt\s+vco\b(.*?)^\.ends", text)
+    if not body:
+        raise BenchError("circuits/vco.spice: no vco subcircuit")
+    tokens = {token.lower() for line in body.group(1).splitlines()
+              if line.strip() and not line.lstrip().startswith("*") for token in line.split()}
+    missing = [net for net in RING_NODES + (RING_SUPPLY,) if net not in tokens]
+    if missing:
+        raise BenchError(f"vco has no net {', '.join(missing)}; set RING_NODES and RING_SUPPLY")
+
+
 def vco_instance(kit, band):
-    """The vco with its control pins driven, and the mmd, div2 and buffer as its load."""
+    """The vco with its control pins driven and two kit inverters loading CKV."""
+    check_vco_nets()
     ports = subckt_ports(ROOT / "circuits/vco.spice", "vco")
     lines, nets = [], []
     band_bits = {f"BAND{k}": (band >> k) & 1 for k in range(4)}

@@ -350,3 +350,10 @@ def test_plot_refuses_missing_and_garbled_budgets(tmp_path):
     path.write_text('{"f": [1, 2]}')
     with pytest.raises(SystemExit):
         plot_phase_noise.load(path)
+
+
+def test_bench_refuses_ring_nets_that_the_vco_lacks(monkeypatch):
+    bench.check_vco_nets()
+    monkeypatch.setattr(bench, "RING_SUPPLY", "no_such_net")
+    with pytest.raises(bench.BenchError):
+        bench.check_vco_nets()
