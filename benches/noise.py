@@ -49,6 +49,7 @@ FIT_BAND = (1e3, 1e8)
 RING_NODES = ("p1", "p2", "p3")
 RING_SUPPLY = "vring"
 RING_STAGE = re.compile(r"\.x[np][123]\.")
+PEDESTAL = re.compile(r"x(ped|pcas|pref|rfilt|cfilt|bypass)")
 
 # Assumed floor of the reference buffer, and of the detector with the mmd, at REF
 REFERENCE_FLOOR_DBC = -150.0
@@ -337,9 +338,111 @@ def sensitivity_run(kit, workdir, band, vctrl, frequency):
     }
 
 
+# Silent kit resistors inside the blocks
+
+def subckt_library():
+    """Ports and element lines of every project subcircuit, by lower-case name."""
+    library = {}
+    for path in sorted((ROOT / "circuits").glob("*.spice")):
+        text = re.sub(r"\n\+", " ", path.read_text())
+        for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends", text):
+            ports = [p for p in match.group(2).split() if "=" not in p]
+            lines = [line.split("$")[0].split() for line in match.group(3).splitlines()]
+            library[match.group(1).lower()] = (ports, [t for t in lines if t and t[0][0] in "xX"])
+    return library
+
+
+def resistor_instances(top, models, library=None):
+    """Every instance of the given resistor models under the top-level instances.
+
+    top: (instance name, nets, subcircuit) as placed in the deck. Returns
+    (path, net a, net b, model, parameters) with nets in ngspice's flattened names.
+    """
+    library = library or subckt_library()
+    found = []
+
+    def walk(path, subckt, connection):
+        ports, elements = library[subckt]
+        mapping = {port.lower(): net for port, net in zip(ports, connection)}
+
+        def flat(net):
+            net = net.lower()
+            if net == "0":
+                return "0"
+            return mapping.get(net, f"{path}.{net}")
+
+        for tokens in elements:
+            positional = [t for t in tokens[1:] if "=" not in t]
+            params = " ".join(t for t in tokens[1:] if "=" in t)
+            if not positional:
+                continue
+            name, nets, kind = tokens[0].lower(), positional[:-1], positional[-1].lower()
+            if kind in models:
+                found.append((f"{path}.{name}", flat(nets[0]), flat(nets[1]), kind, params))
+            elif kind in library:
+                walk(f"{path}.{name}", kind, [flat(n) for n in nets])
+
+    for name, nets, subckt in top:
+        walk(name.lower(), subckt.lower(), [n.lower() for n in nets])
+    return found
+
+
+def resistor_values(kit, workdir, instances):
+    """Resistance of each instance alone, from 1 uA through it."""
+    if not instances:
+        return []
+    lines = [f"* resistance of the silent resistors at {kit.corner}", f".include {kit.header}"]
+    for k, (_, _, _, model, params) in enumerate(instances):
+        lines += [f"Itest{k} 0 top{k} dc 1u", f"Xr{k} top{k} 0 0 {model} {params}"]
+    lines += [".control", "set num_threads=1", "op",
+              *[f"print v(top{k})" for k in range(len(instances))], ".endc", ".end"]
+    path = workdir / "silent_values.cir"
+    path.write_text("\n".join(lines) + "\n")
+    log = run_ngspice(path, kit, "resistors")
+    values = []
+    for k in range(len(instances)):
+        found = re.search(rf"v\(top{k}\)\s*=\s*(\S+)", log)
+        if not found:
+            raise BenchError(f"{path.name}: no resistance for {instances[k][0]}")
+        values.append(float(found.group(1)) / 1e-6)
+    return values
+
+
+def top_instances(lines, library):
+    """Project subcircuits placed in a deck, as (name, nets, subcircuit)."""
+    placed = []
+    for line in lines:
+        tokens = [t for t in line.split() if "=" not in t]
+        if tokens and tokens[0][0] in "xX" and tokens[-1].lower() in library:
+            placed.append((tokens[0], tokens[1:-1], tokens[-1]))
+    return placed
+
+
+def silent_lines(instances, input_source, output, stem):
+    """Deck and control lines that run one AC transfer from each resistor's terminals to output."""
+    netlist, control = [], [f"alter @{input_source}[acmag] = 0"]
+    for k, (_, a, b, _, _) in enumerate(instances):
+        netlist.append(f"Iadd{k} {a} {b} dc 0 ac 0")
+        control += [f"alter @iadd{k}[acmag] = 1", f"ac {NOISE_GRID}", f"wrdata {stem}_{k}.txt {output}",
+                    f"alter @iadd{k}[acmag] = 0"]
+    return netlist, control
+
+
+def silent_densities(workdir, instances, values, stem, temperature):
+    """Output density of each silent resistor's 4kT/R, added by hand, by instance path."""
+    out = {}
+    for k, ((path, *_), resistance) in enumerate(zip(instances, values)):
+        data = np.loadtxt(workdir / f"{stem}_{k}.txt", ndmin=2)
+        if data.shape[1] < 3:
+            raise BenchError(f"{stem}_{k}.txt: no complex transfer")
+        gain = data[:, 1] ** 2 + data[:, 2] ** 2
+        out[path] = noise.thermal_density(resistance, temperature) / resistance ** 2 * gain
+    return out
+
+
 # Device noise at frozen bias points
 
-def frozen_noise(kit, workdir, band, vctrl, frozen):
+def frozen_noise(kit, workdir, band, vctrl, frozen, silent_models=()):
     """Noise current into the first ring node, and VRING's noise referred to VCTRL, at each point.
 
     In the first run every ring node and VRING are held by sources, and the current
@@ -379,6 +482,16 @@ def frozen_noise(kit, workdir, band, vctrl, frozen):
     supply_lines = [line for line in supply_lines if not line.startswith("alter vholds")]
     supply_lines = [line.replace("noise v(sense)", f"noise v(xvco.{RING_SUPPLY})")
                     .replace("write ring_", "write supply_") for line in supply_lines]
+
+    # Silent kit resistors: their 4kT/R through an AC run each, at the last point
+    library = subckt_library()
+    silent = resistor_instances(top_instances(supply_lines, library), silent_models, library)
+    values = resistor_values(kit, workdir, silent)
+    netlist, control = silent_lines(silent, "vctrl", f"v(xvco.{RING_SUPPLY})", "supply_silent")
+    end = supply_lines.index(".endc")
+    supply_lines = supply_lines[:end] + control + supply_lines[end:]
+    start = supply_lines.index(".control")
+    supply_lines = supply_lines[:start] + netlist + supply_lines[start:]
     supply = write_deck(workdir / "frozen_supply.cir", supply_lines, kit,
                         [ROOT / "circuits/vco.spice"])
     run_ngspice(supply, kit, "frozen points")
@@ -387,7 +500,8 @@ def frozen_noise(kit, workdir, band, vctrl, frozen):
     for point in range(len(frozen)):
         ring.append(noise_plot(workdir / f"ring_{point}.raw"))
         vring.append(noise_plot(workdir / f"supply_{point}.raw"))
-    return ring, vring
+    added = silent_densities(workdir, silent, values, "supply_silent", kit.temperature)
+    return ring, vring, added
 
 
 COMPONENT = re.compile(r"(\.(1overf|id|ig[bsd]|rb[dps][bds]|r[dgs])|_1overf|_thermal)$")
@@ -421,9 +535,10 @@ def split_points(f, densities):
 
 
 def supply_group(device):
-    if device.startswith("xbias."):
+    parts = device.split(".")
+    if parts[0] == "xbias":
         return "pedestal_bias"
-    if "ped" in device.split(".")[-2]:
+    if any(PEDESTAL.match(part) for part in parts[1:]):
         return "pedestal"
     return "follower"
 
@@ -474,9 +589,13 @@ def bias_ports():
     return nets
 
 
-def pump_noise(kit, workdir, code, vctrl):
-    """Output current noise of the pump with its bias, UP on and UP off, offset on in both."""
+def pump_noise(kit, workdir, code, vctrl, silent_models=()):
+    """Output current noise of the pump with its bias, UP on and UP off, offset on in both.
+
+    Silent kit resistors get their 4kT/R by hand in each state, through an AC run.
+    """
     results = {}
+    library = subckt_library()
     for state in ("on", "off"):
         extra = []
         if "IPED" in [p.upper() for p in subckt_ports(ROOT / "circuits/bias_gen.spice", "bias_gen")]:
@@ -492,6 +611,10 @@ def pump_noise(kit, workdir, code, vctrl):
             f"Xpump {' '.join(pump_ports(kit, code, state == 'on'))} charge_pump",
             f"Xbias {' '.join(bias_ports())} bias_gen",
             *extra,
+        ]
+        silent = resistor_instances(top_instances(lines, library), silent_models, library)
+        netlist, control = silent_lines(silent, "vlock", "v(sense)", f"pump_{state}_silent")
+        lines += netlist + [
             ".control",
             "set num_threads=1",
             "set filetype=ascii",
@@ -500,6 +623,7 @@ def pump_noise(kit, workdir, code, vctrl):
             f"noise v(sense) vlock {NOISE_GRID} 1",
             "setplot noise1",
             f"write pump_{state}.raw",
+            *control,
             ".endc",
             ".end",
         ]
@@ -510,6 +634,8 @@ def pump_noise(kit, workdir, code, vctrl):
             raise BenchError(f"{path.name}: no output current printed")
         plot = noise_plot(workdir / f"pump_{state}.raw")
         plot["current"] = float(found.group(1))
+        values = resistor_values(kit, workdir, silent)
+        plot["silent"] = silent_densities(workdir, silent, values, f"pump_{state}_silent", kit.temperature)
         results[state] = plot
     return results
 
@@ -573,6 +699,14 @@ def resistor_check(kit, workdir, paths):
 PLAN_FILTER = {"r1": 3.7e3, "c1": 250e-12, "c2": 7e-12, "r3": 7.4e3, "c3": 1.2e-12,
                "r4": 7.4e3, "c4": 1.2e-12}
 PLAN_LOOP_GAIN = 13e-6 * 2.5e9
+
+
+def log_interp(f, grid, values):
+    """Density on f from its values on a coarser log grid; zero stays zero."""
+    values = np.asarray(values, dtype=float)
+    if not np.any(values > 0):
+        return np.zeros_like(f)
+    return np.exp(np.interp(np.log(f), np.log(grid), np.log(np.maximum(values, 1e-300))))
 
 
 def floor_density(f, level_dbc):
@@ -644,8 +778,15 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
     sensitivity = noise.fourier_eval(coefficients, kicks["frozen_phases"])
     residual = kicks["sensitivity"] - noise.fourier_eval(coefficients, kicks["kick_phases"])
 
+    # Kit resistors against 4kTR; the silent kinds get theirs by hand
+    resistors = resistor_check(kit, workdir, [ROOT / f"circuits/{name}.spice" for name in
+                                              ("loop_filter", "bias_gen", "ring_core", "band_bank",
+                                               "charge_pump")])
+    silent_models = {model for model, check in resistors.items() if check["silent"]}
+
     # Device noise at the frozen points, combined device by device
-    ring, supply = frozen_noise(kit, workdir, band, lock_vctrl, kicks["frozen"])
+    ring, supply, supply_silent = frozen_noise(kit, workdir, band, lock_vctrl, kicks["frozen"],
+                                               silent_models)
     f_points = ring[0]["f"]
     uniform = np.full(len(ring), 1 / len(ring))
     ring_timing = {"white": 0.0, "flicker": 0.0}
@@ -663,13 +804,16 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
         densities = [point["devices"][device] / gain ** 2 for point, gain in zip(supply, gains)]
         white, flicker = split_points(f_points, densities)
         w, fl = noise.cyclostationary(uniform, np.ones_like(uniform), white, flicker)
-        entry = referred.setdefault(supply_group(device), [0.0, 0.0])
+        entry = referred.setdefault(supply_group(device), [0.0, 0.0, np.zeros_like(f_points)])
         entry[0] += w
         entry[1] += fl
+    for device, density in supply_silent.items():
+        entry = referred.setdefault(supply_group(device), [0.0, 0.0, np.zeros_like(f_points)])
+        entry[2] = entry[2] + density / gains[-1] ** 2
 
     # Pump with its bias at the lock code, UP on for the duty and off for the rest
     pump_code = code if code is not None else round(PLAN_LOOP_GAIN / kvco / 1e-6)
-    pump = pump_noise(kit, workdir, pump_code, lock_vctrl)
+    pump = pump_noise(kit, workdir, pump_code, lock_vctrl, silent_models)
     icp = pump["on"]["current"] - pump["off"]["current"]
     offset = -pump["off"]["current"]
     if icp <= 0 or offset <= 0:
@@ -683,17 +827,15 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
         white, flicker = split_points(f_points, [pump[state]["devices"][device] for state in ("on", "off")])
         signs = [1.0, -1.0] if pump_group(device) == "pump_bias" else [1.0, 1.0]
         w, fl = noise.cyclostationary([duty, 1 - duty], signs, white, flicker)
-        entry = pump_parts.setdefault(pump_group(device), [0.0, 0.0])
+        entry = pump_parts.setdefault(pump_group(device), [0.0, 0.0, np.zeros_like(f_points)])
         entry[0] += w
         entry[1] += fl
+    for device in pump["on"]["silent"]:
+        entry = pump_parts.setdefault(pump_group(device), [0.0, 0.0, np.zeros_like(f_points)])
+        entry[2] = entry[2] + duty * pump["on"]["silent"][device] + (1 - duty) * pump["off"]["silent"][device]
 
-    # Kit resistors of the filter, bias and oscillator against 4kTR
-    resistors = resistor_check(kit, workdir, [ROOT / f"circuits/{name}.spice"
-                                              for name in ("loop_filter", "bias_gen", "ring_core")])
-    for model, check in resistors.items():
-        if check["silent"] and check["block"] != "loop_filter":
-            notes.append(f"{model} in {check['block']} is silent in .noise; its noise is not in the "
-                         "device figures")
+    if silent_models:
+        notes.append(f"silent in .noise, 4kTR added by hand: {', '.join(sorted(silent_models))}")
 
     # Loop
     if loop is None:
@@ -714,15 +856,15 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
         out["ring flicker"] = 3 * noise.timing_to_phase(f, frequency, 0.0, ring_timing["flicker"]) \
             * transfer["vco"]
 
-        for group, (w, fl) in referred.items():
-            out[group.replace("_", " ")] = (w + fl / f) * transfer["vctrl"]
+        for group, (w, fl, shaped) in referred.items():
+            out[group.replace("_", " ")] = (w + fl / f + log_interp(f, f_points, shaped)) * transfer["vctrl"]
 
         for name, density in noise.resistor_vctrl_density(this, f).items():
             out[name] = density * transfer["vctrl"]
 
         # UP on for the duty, off for the rest of the cycle
-        for group, (w, fl) in pump_parts.items():
-            out[group.replace("_", " ")] = (w + fl / f) * transfer["pump"]
+        for group, (w, fl, shaped) in pump_parts.items():
+            out[group.replace("_", " ")] = (w + fl / f + log_interp(f, f_points, shaped)) * transfer["pump"]
 
         out["reference"] = floor_density(f, REFERENCE_FLOOR_DBC) * transfer["reference"]
         out["detector and mmd"] = floor_density(f, DETECTOR_FLOOR_DBC) * transfer["reference"]
