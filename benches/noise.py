@@ -35,7 +35,7 @@ SEARCH_RUNS = 6
 STEP = 5e-12
 START_UP = 30e-9
 KICKS = 36
-KICK_CYCLES = 7
+KICK_CYCLES = 5
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 20e-12
 GOLDEN = 0.6180339887498949
@@ -812,9 +812,14 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
         entry[2] = entry[2] + density / gains[-1] ** 2
 
     # Pump with its bias at the lock code, UP on for the duty and off for the rest
-    pump_code = code if code is not None else round(PLAN_LOOP_GAIN / kvco / 1e-6)
+    pump_code = code if code is not None else round(PLAN_LOOP_GAIN / kvco / 0.5e-6)
     pump = pump_noise(kit, workdir, pump_code, lock_vctrl, silent_models)
     icp = pump["on"]["current"] - pump["off"]["current"]
+    if code is None and icp > 0 and abs(icp * kvco / PLAN_LOOP_GAIN - 1) > 0.1:
+        # Without blocks the code is set as the gain count would, from the measured unit
+        pump_code = max(1, round(pump_code * PLAN_LOOP_GAIN / kvco / icp))
+        pump = pump_noise(kit, workdir, pump_code, lock_vctrl, silent_models)
+        icp = pump["on"]["current"] - pump["off"]["current"]
     offset = -pump["off"]["current"]
     if icp <= 0 or offset <= 0:
         raise BenchError(f"pump currents out of sense: UP on {pump['on']['current']:.3e} A, "
@@ -961,8 +966,7 @@ def report(result):
                      f"{np.sqrt(check['simulated']) * 1e9:.3g} nV/rtHz against 4kTR "
                      f"{np.sqrt(check['expected']) * 1e9:.3g}")
         if check["silent"]:
-            lines[-1] += (" (silent; 4kTR added by hand)" if check["block"] == "loop_filter"
-                          else " (silent; left out)")
+            lines[-1] += " (silent; 4kTR added by hand)"
     for step, seconds in result["cpu"].items():
         lines.append(f"cpu {step}: {seconds:.1f} s")
     lines.append(f"jitter_int_ps = {result['jitter_int_ps']:.3f}")
