@@ -898,7 +898,7 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
                  for name in spectra[MEAN_FRACTIONAL]}
     total = {mean: sum(spectra[mean].values()) for mean in spectra}
     kind = "measured blocks" if blocks is not None else "the plan's filter values"
-    return {
+    result = {
         "run": (f"noise budget at {kit.corner}, schematic, loop from {kind}; estimates from simulated "
                 "sensitivities and device noise, not from a noisy transient"),
         "resistors": resistors,
@@ -923,6 +923,8 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
         "notes": notes,
         "cpu": dict(kit.cpu),
     }
+    (workdir / "budget.json").write_text(budget_json(result))
+    return result
 
 
 def budget_json(result):
@@ -991,7 +993,6 @@ def main():
         print(f"noise bench failed: {error}", file=sys.stderr)
         return 1
     print(report(result))
-    (workdir / "noise" / "budget.json").write_text(budget_json(result))
     return 0
 
 
