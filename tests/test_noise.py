@@ -357,3 +357,38 @@ def test_bench_refuses_ring_nets_that_the_vco_lacks(monkeypatch):
     monkeypatch.setattr(bench, "RING_SUPPLY", "no_such_net")
     with pytest.raises(bench.BenchError):
         bench.check_vco_nets()
+
+
+# Silent resistors and device groups
+
+def test_resistor_instances_follow_ports_through_the_hierarchy():
+    library = {
+        "top": (["A", "B", "VSS"], [["XMID", "A", "INNER", "VSS", "mid"],
+                                    ["XR0", "INNER", "B", "VSS", "sky130_fd_pr__res_xhigh_po", "W=0.35", "L=20"]]),
+        "mid": (["P", "Q", "VSS"], [["XR1", "P", "LOCAL", "VSS", "sky130_fd_pr__res_xhigh_po", "W=0.35", "L=5"],
+                                    ["XR2", "LOCAL", "Q", "VSS", "sky130_fd_pr__res_high_po", "W=1", "L=2"]]),
+    }
+    found = bench.resistor_instances([("Xdut", ["n1", "n2", "0"], "top")],
+                                     {"sky130_fd_pr__res_xhigh_po"}, library)
+    assert found == [
+        ("xdut.xmid.xr1", "n1", "xdut.xmid.local", "sky130_fd_pr__res_xhigh_po", "W=0.35 L=5"),
+        ("xdut.xr0", "xdut.inner", "n2", "sky130_fd_pr__res_xhigh_po", "W=0.35 L=20"),
+    ]
+
+
+def test_silent_density_is_4ktr_through_the_transfer(tmp_path):
+    f = np.array([1e3, 1e6])
+    (tmp_path / "case_0.txt").write_text("".join(f"{x} 3000.0 4000.0\n" for x in f))
+    out = bench.silent_densities(tmp_path, [("xa.xr", "a", "b", "m", "")], [1e6], "case", 27.0)
+    np.testing.assert_allclose(out["xa.xr"], KT / 1e6 * 5000.0 ** 2, rtol=1e-12)
+
+
+def test_device_groups():
+    assert bench.supply_group("xvco.xring.xfollow.msky130_fd_pr__nfet_01v8_lvt") == "follower"
+    assert bench.supply_group("xvco.xring.xped.msky130_fd_pr__pfet_01v8") == "pedestal"
+    assert bench.supply_group("xvco.xring.xrfilt") == "pedestal"
+    assert bench.supply_group("xbias.xncore.msky130_fd_pr__nfet_01v8_lvt") == "pedestal_bias"
+    assert bench.pump_group("xbias.xrbias0.rbody") == "pump_bias"
+    assert bench.pump_group("xpump.xnofs0.msky130_fd_pr__nfet_01v8") == "pump"
+    assert bench.RING_STAGE.search(".xvco.xring.xn2.msky130_fd_pr__nfet_01v8_lvt")
+    assert not bench.RING_STAGE.search(".xvco.xring.xnb.msky130_fd_pr__nfet_01v8")
