@@ -713,12 +713,21 @@ def floor_density(f, level_dbc):
     return noise.phase_psd_from_dbc(level_dbc) * np.ones_like(f)
 
 
+def gain_count_code(blocks, oscillator, band, vctrl):
+    """The pump code that pump_gain sets at N = 20 from the gain count at this lock point."""
+    from model.control import GAIN_CYCLES, GAIN_RATIO, gain_taps, pump_code
+
+    low, high = gain_taps(blocks.vcal_taps, vctrl)
+    counts = [float(oscillator.frequency(band, v)) * GAIN_CYCLES / blocks.fref / GAIN_RATIO
+              for v in (low, high)]
+    return pump_code(N_INTEGER, round(counts[1] - counts[0]))
+
+
 def lock_from_blocks(blocks, band=None, code=None):
     """Band, VCTRL, pump code and loop values at 1.0 GHz and N = 20 from measured blocks.
 
     Without a band, the one whose 1.0 GHz point lies nearest the window's middle is
-    taken. Without a code, the code whose UP current gives the plan's loop gain
-    (13 uA at 2.5 GHz/V) at this Kvco is taken, as the gain count would set it.
+    taken. Without a code, the one that the gain count and pump_gain would set.
     """
     from model.loop import Oscillator, Pump
 
@@ -736,10 +745,7 @@ def lock_from_blocks(blocks, band=None, code=None):
     kvco = oscillator.gain(band, vctrl)
     pump = Pump(blocks)
     if code is None:
-        wanted = PLAN_LOOP_GAIN / kvco
-        code = min(blocks.codes, key=lambda c: abs(pump.current("up", c, vctrl) - wanted))
-        if abs(pump.current("up", code, vctrl) - wanted) > 0.5 * wanted:
-            code = int(round(code * wanted / pump.current("up", code, vctrl)))
+        code = gain_count_code(blocks, oscillator, band, vctrl)
     icp = pump.current("up", code, vctrl)
     loop = noise.LoopValues(icp=icp, kvco=kvco, n=N_INTEGER, r1=blocks.r1, c1=blocks.c1,
                             c2=blocks.c2, r3=blocks.r3, c3=blocks.c3, r4=blocks.r4,
