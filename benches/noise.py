@@ -56,6 +56,8 @@ REFERENCE_FLOOR_DBC = -150.0
 DETECTOR_FLOOR_DBC = -150.0
 
 SEQUENCE_EDGES = 1 << 20
+EDGE_CYCLES = 1 << 15
+EDGE_SEGMENT = 1 << 13
 
 
 class BenchError(RuntimeError):
@@ -881,6 +883,7 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
         out["detector and mmd"] = floor_density(f, DETECTOR_FLOOR_DBC) * transfer["reference"]
 
     # Modulator quantisation from the reference's own sequence at 20.05
+    python_start = resource.getrusage(resource.RUSAGE_SELF)
     sequence, exact = noise.modulator_sequence(MEAN_FRACTIONAL, SEQUENCE_EDGES)
     phase = noise.divider_phase(sequence, exact)
     f_sequence, psd = noise.sequence_psd(phase, FREF)
@@ -899,10 +902,25 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
     def jitter_ps(density):
         return noise.jitter_seconds(f, density) * 1e12
 
+    # The same quantisation through the edge-by-edge model, as a check of the linear loop
+    edge_check = None
+    if blocks is not None:
+        f_edge, edge_psd, edge_divider = noise.edge_model_quantisation(
+            blocks, band, code, MEAN_FRACTIONAL, EDGE_CYCLES, segment=EDGE_SEGMENT)
+        f_linear, linear_psd = noise.sequence_psd(edge_divider, FREF, EDGE_SEGMENT)
+        keep = f_edge > 0
+        linear_psd = linear_psd[keep] * noise.transfers(fractional, f_edge[keep])["reference"] \
+            / MEAN_FRACTIONAL ** 2
+        edge_check = (noise.jitter_seconds(f_edge[keep], edge_psd[keep]) * 1e12,
+                      noise.jitter_seconds(f_edge[keep], linear_psd) * 1e12)
+
     by_source = {name: (jitter_ps(spectra[N_INTEGER].get(name, 0 * f)),
                         jitter_ps(spectra[MEAN_FRACTIONAL][name]))
                  for name in spectra[MEAN_FRACTIONAL]}
     total = {mean: sum(spectra[mean].values()) for mean in spectra}
+    python_end = resource.getrusage(resource.RUSAGE_SELF)
+    kit.charge("modulator and edge model (Python)", python_end.ru_utime - python_start.ru_utime
+               + python_end.ru_stime - python_start.ru_stime)
     kind = "measured blocks" if blocks is not None else "the plan's filter values"
     result = {
         "run": (f"noise budget at {kit.corner}, schematic, loop from {kind}; estimates from simulated "
@@ -915,6 +933,7 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
         "frac_spur_excess_db": spur_excess,
         "by_source": by_source,
         "quantisation_formula_ps": jitter_ps(formula),
+        "quantisation_edge_model_ps": edge_check,
         "f": f,
         "spectra": spectra,
         "lock": {"band": band, "vctrl": lock_vctrl, "frequency": frequency, "kvco": kvco},
@@ -966,6 +985,10 @@ def report(result):
     for name, (integer, fractional) in result["by_source"].items():
         lines.append(f"{name:22s} {integer:12.2f} {fractional:15.2f}")
     lines.append(f"quantisation by the NTF formula: {result['quantisation_formula_ps']:.2f} ps")
+    if result["quantisation_edge_model_ps"] is not None:
+        edge, linear = result["quantisation_edge_model_ps"]
+        lines.append(f"quantisation through the edge-by-edge model over {EDGE_CYCLES} cycles: {edge:.2f} ps "
+                     f"(linear loop on the same ratios: {linear:.2f} ps)")
     lines.append(f"largest bin of the 20.05 phase at {result['frac_spur_hz'] / 1e6:.3f} MHz, "
                  f"{result['frac_spur_excess_db']:.1f} dB over its neighbours' median "
                  f"(bin {FREF / SEQUENCE_EDGES:.1f} Hz); frac_spur_dbc is this bin, an upper bound")

@@ -391,3 +391,33 @@ def noise_figures(blocks, workdir=None):
     from benches.noise import noise_budget
 
     return noise_budget(blocks, workdir or os.environ.get("SIGNOFF_DIR", "."))
+
+
+def edge_model_quantisation(blocks, band, code, mean, cycles, settle=800, segment=1 << 12):
+    """Output phase of the edge-by-edge model at a constant word, sampled at DIV edges.
+
+    The oscillator's phase at the k-th DIV edge is the sum of the ratios so far, so
+    2 pi (sum - f0 t_k) is its error against a clean carrier at mean times fref.
+    Returns (f, one-sided density of that error, the divider phase of the same
+    ratios) after settle cycles, for comparison with the linear loop.
+    """
+    from model.loop import LoopModel
+
+    sequence, exact = modulator_sequence(mean, cycles + settle)
+    carrier = float(exact) * blocks.fref
+    model = LoopModel(blocks)
+    vctrl = model.oscillator.voltage_for(band, carrier)
+    if vctrl is None:
+        raise NoiseError(f"band {band} does not reach {carrier / 1e9:.4f} GHz in the measured curves")
+    model.preset(vctrl)
+    model.set_controls(band, code, True)
+    model.start_divider(at=0.0)
+    times = np.array([model.next_div_edge(int(n)) for n in sequence])
+    counts = np.cumsum(sequence)
+    error = 2 * np.pi * (counts[settle:] - carrier * (times[settle:] - times[settle - 1])
+                         - counts[settle - 1])
+    drift = np.polyfit(np.arange(error.size), error, 1)[0]
+    if abs(drift) * error.size > 2 * np.pi:
+        raise NoiseError(f"the edge model drifts {drift:.3e} rad a cycle; it is not locked at {mean}")
+    f, psd = sequence_psd(error - error.mean(), blocks.fref, segment)
+    return f, psd, divider_phase(sequence[settle:], exact)

@@ -395,3 +395,16 @@ def test_device_groups():
     assert bench.pump_group("xpump.xnofs0.msky130_fd_pr__nfet_01v8") == "pump"
     assert bench.RING_STAGE.search(".xvco.xring.xn2.msky130_fd_pr__nfet_01v8_lvt")
     assert not bench.RING_STAGE.search(".xvco.xring.xnb.msky130_fd_pr__nfet_01v8")
+
+
+def test_edge_model_quantisation_agrees_with_the_linear_loop():
+    from tests.model_blocks import ideal_blocks
+
+    blocks = ideal_blocks()
+    f, psd, divider = noise.edge_model_quantisation(blocks, 0, 26, 20.05, 1 << 13, segment=1 << 12)
+    loop = noise.LoopValues(icp=13e-6, kvco=2.5e9, n=20.05, r1=blocks.r1, c1=blocks.c1, c2=blocks.c2,
+                            r3=blocks.r3, c3=blocks.c3, r4=blocks.r4, c4=blocks.c4)
+    _, linear = noise.sequence_psd(divider, 50e6, 1 << 12)
+    inside = (f > 2e6) & (f < 12e6)
+    ratio = psd[inside] / (linear[inside] * noise.transfers(loop, f[inside])["reference"] / 20.05 ** 2)
+    assert np.median(ratio) == pytest.approx(1.0, abs=0.1)
