@@ -912,7 +912,14 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
         linear_psd = linear_psd[keep] * noise.transfers(fractional, f_edge[keep])["reference"] \
             / MEAN_FRACTIONAL ** 2
         edge_check = (noise.jitter_seconds(f_edge[keep], edge_psd[keep]) * 1e12,
-                      noise.jitter_seconds(f_edge[keep], linear_psd) * 1e12)
+                      noise.jitter_seconds(f_edge[keep], linear_psd) * 1e12,
+                      jitter_ps(spectra[MEAN_FRACTIONAL]["quantisation"]))
+
+        # The edge model carries the measured curves' bends, so its spectrum is the figure
+        first = f_edge[keep][0]
+        spectra[MEAN_FRACTIONAL]["quantisation"] = np.where(
+            f < first, spectra[MEAN_FRACTIONAL]["quantisation"],
+            np.interp(f, f_edge[keep], edge_psd[keep], right=0.0))
 
     by_source = {name: (jitter_ps(spectra[N_INTEGER].get(name, 0 * f)),
                         jitter_ps(spectra[MEAN_FRACTIONAL][name]))
@@ -921,7 +928,8 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
     python_end = resource.getrusage(resource.RUSAGE_SELF)
     kit.charge("modulator and edge model (Python)", python_end.ru_utime - python_start.ru_utime
                + python_end.ru_stime - python_start.ru_stime)
-    kind = "measured blocks" if blocks is not None else "the plan's filter values"
+    kind = ("measured blocks, quantisation through the edge-by-edge model" if blocks is not None
+            else "the plan's filter values")
     result = {
         "run": (f"noise budget at {kit.corner}, schematic, loop from {kind}; estimates from simulated "
                 "sensitivities and device noise, not from a noisy transient"),
@@ -986,9 +994,12 @@ def report(result):
         lines.append(f"{name:22s} {integer:12.2f} {fractional:15.2f}")
     lines.append(f"quantisation by the NTF formula: {result['quantisation_formula_ps']:.2f} ps")
     if result["quantisation_edge_model_ps"] is not None:
-        edge, linear = result["quantisation_edge_model_ps"]
+        edge, linear, long_linear = result["quantisation_edge_model_ps"]
         lines.append(f"quantisation through the edge-by-edge model over {EDGE_CYCLES} cycles: {edge:.2f} ps "
-                     f"(linear loop on the same ratios: {linear:.2f} ps)")
+                     f"(linear loop on the same ratios: {linear:.2f} ps, on {SEQUENCE_EDGES}: "
+                     f"{long_linear:.2f} ps); the budget takes the edge model's")
+    else:
+        lines.append("quantisation: linear loop on the modulator reference's sequence (no blocks given)")
     lines.append(f"largest bin of the 20.05 phase at {result['frac_spur_hz'] / 1e6:.3f} MHz, "
                  f"{result['frac_spur_excess_db']:.1f} dB over its neighbours' median "
                  f"(bin {FREF / SEQUENCE_EDGES:.1f} Hz); frac_spur_dbc is this bin, an upper bound")
