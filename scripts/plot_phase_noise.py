@@ -35,6 +35,7 @@ def plot(data, f, spectra, output):
     for axis, key in zip(axes, ("20", "20.05")):
         by_name = spectra[key]
         total = sum(by_name.values())
+        axis.set_prop_cycle(color=plt.cm.tab20(np.linspace(0, 1, 20)))
         for name, values in by_name.items():
             if np.max(values) <= 0:
                 continue
