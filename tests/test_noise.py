@@ -408,3 +408,14 @@ def test_edge_model_quantisation_agrees_with_the_linear_loop():
     inside = (f > 2e6) & (f < 12e6)
     ratio = psd[inside] / (linear[inside] * noise.transfers(loop, f[inside])["reference"] / 20.05 ** 2)
     assert np.median(ratio) == pytest.approx(1.0, abs=0.1)
+
+
+def test_each_kick_carries_its_charge():
+    line, times = bench.kick_source(30e-9, 1e-9)
+    values = np.array(line.split("PWL(")[1].rstrip(")").split(), dtype=float).reshape(-1, 2)
+    t, current = values[:, 0], values[:, 1]
+    assert line.startswith(f"Ikick 0 xvco.{bench.RING_NODES[0]} ")
+    assert times.size == bench.KICKS and np.all(np.diff(times) > (bench.KICK_CYCLES - 1) * 1e-9)
+    total = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(t))
+    assert total == pytest.approx(bench.KICKS * bench.KICK_CHARGE, rel=1e-9)
+    assert np.all(current >= 0)
