@@ -273,20 +273,30 @@ def oscillator_frequency(kit, workdir, band, vctrl, index):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def lock_point(kit, workdir, band, guess):
-    """VCTRL at which the ring runs at the target, and the gain there, by secant steps."""
-    points = [(guess, oscillator_frequency(kit, workdir, band, guess, 0))]
-    points.append((guess + SEARCH_STEP, oscillator_frequency(kit, workdir, band, guess + SEARCH_STEP, 1)))
+def lock_point(kit, workdir, band, guess, slope=None):
+    """VCTRL at which the ring runs at the target, and the gain there, by secant steps.
+
+    slope (Hz/V, from the measured blocks) aims the second run; without it the
+    second run is SEARCH_STEP above the first.
+    """
+    first = oscillator_frequency(kit, workdir, band, guess, 0)
+    if abs(first - TARGET) < SEARCH_TOLERANCE * TARGET:
+        step = SEARCH_STEP / 4
+    elif slope:
+        step = float(np.clip((TARGET - first) / slope, -0.15, 0.15))
+    else:
+        step = SEARCH_STEP
+    points = [(guess, first), (guess + step, oscillator_frequency(kit, workdir, band, guess + step, 1))]
     for index in range(2, SEARCH_RUNS):
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        if abs(f1 - TARGET) < SEARCH_TOLERANCE * TARGET:
+        if min(abs(f - TARGET) for _, f in points) < SEARCH_TOLERANCE * TARGET:
             break
+        (v0, f0), (v1, f1) = points[-2], points[-1]
         if f1 == f0:
             raise BenchError(f"band {band}: flat tuning near {v1:.3f} V")
         v2 = v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0)
         v2 = float(np.clip(v2, v1 - 0.15, v1 + 0.15))
         points.append((v2, oscillator_frequency(kit, workdir, band, v2, index)))
-    vctrl, frequency = points[-1]
+    vctrl, frequency = min(points, key=lambda point: abs(point[1] - TARGET))
     if abs(frequency - TARGET) > SEARCH_TOLERANCE * TARGET:
         raise BenchError(f"band {band}: {frequency / 1e9:.4f} GHz after {len(points)} runs")
     (v0, f0), (v1, f1) = sorted(points[-2:])
@@ -780,7 +790,8 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
     # Lock point and the ring's sensitivity
     guess_band, guess_vctrl = SEARCH_GUESS.get(kit.corner, SEARCH_GUESS["tt"])
     band = guess_band if band is None else band
-    lock_vctrl, frequency, kvco = lock_point(kit, workdir, band, guess_vctrl if vctrl is None else vctrl)
+    lock_vctrl, frequency, kvco = lock_point(kit, workdir, band, guess_vctrl if vctrl is None else vctrl,
+                                             loop.kvco if loop is not None else None)
     kicks = sensitivity_run(kit, workdir, band, lock_vctrl, frequency)
     coefficients = noise.fourier_fit(kicks["kick_phases"], kicks["sensitivity"])
     sensitivity = noise.fourier_eval(coefficients, kicks["frozen_phases"])

@@ -419,3 +419,25 @@ def test_each_kick_carries_its_charge():
     total = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(t))
     assert total == pytest.approx(bench.KICKS * bench.KICK_CHARGE, rel=1e-9)
     assert np.all(current >= 0)
+
+
+@pytest.mark.parametrize("slope", [None, 2.5e9, 1.5e9])
+def test_lock_point_search_on_a_known_curve(monkeypatch, slope):
+    runs = []
+
+    def frequency(kit, workdir, band, vctrl, index):
+        runs.append(vctrl)
+        return 1.0e9 + 2.0e9 * (vctrl - 1.40) + 0.5e9 * (vctrl - 1.40) ** 2
+
+    monkeypatch.setattr(bench, "oscillator_frequency", frequency)
+    vctrl, hz, kvco = bench.lock_point(None, None, 4, 1.30, slope)
+    assert abs(hz - 1e9) < bench.SEARCH_TOLERANCE * 1e9
+    assert vctrl == pytest.approx(1.40, abs=2e-3)
+    assert kvco == pytest.approx(2.0e9, rel=0.05)
+    assert len(runs) <= 4
+
+
+def test_lock_point_search_gives_up_on_a_flat_curve(monkeypatch):
+    monkeypatch.setattr(bench, "oscillator_frequency", lambda *args: 0.7e9)
+    with pytest.raises(bench.BenchError):
+        bench.lock_point(None, None, 4, 1.30)
