@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := $(wildcard logic/*.sv)
 
-.PHONY: all deps netlist logic loop osc divider modulator duty-sweep test pytest signoff plots clean blocks
+.PHONY: all deps netlist logic loop osc divider modulator duty-sweep test pytest signoff plots phase-noise clean blocks
 
 all: netlist logic
 
@@ -44,6 +44,11 @@ duty-sweep: deps all
 plots: deps all
 	signoff sim signoff/fraction_tick.toml osc --corner tt
 	$(PYTHON) scripts/plot_tuning.py build/signoff/fraction_tick.sim.osc/spec/osc/tt doc/plots/tuning_tt.png
+
+# model bench at tt, whose noise budget leaves budget.json for the phase-noise plot
+phase-noise: deps all
+	signoff sim signoff/fraction_tick.toml model --corner tt
+	$(PYTHON) scripts/plot_phase_noise.py build/signoff/fraction_tick.sim.model/spec/model/tt/noise/budget.json doc/plots/phase_noise_tt.png
 
 pytest: deps all
 	$(PYTHON) -m pytest -q tests

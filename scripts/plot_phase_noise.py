@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Phase noise by source from the noise bench's budget.json (doc/plots/phase_noise_tt.png)."""
+"""Phase noise by source from a noise budget's budget.json; make phase-noise writes doc/plots/phase_noise_tt.png."""
 
 import argparse
 import json

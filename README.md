@@ -66,7 +66,7 @@ Two commands do all set-up and work on a fresh machine of this kind (Debian with
 | `make loop` | installs the Python requirements, netlists `pll_core` from its xschem schematic, runs the closed loop at the typical corner and writes `doc/plots/lock_transient_tt.png` |
 | `make test` | installs the Python requirements, builds netlists and logic, runs pytest, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
-`.ci/run` installs the Debian and Python packages that the project uses and calls `make test`. Single benches run at one corner while designing, for example `make osc CORNER=slow`, `make divider CORNER=fast` or `make modulator`.
+`.ci/run` installs the Debian and Python packages that the project uses and calls `make test`. Single benches run at one corner while designing, for example `make osc CORNER=slow`, `make divider CORNER=fast` or `make modulator`. `make phase-noise` runs the model bench at the typical corner and redraws `doc/plots/phase_noise_tt.png` from its noise budget.
 
 The project needs the `signoff` command, which judges every bench against the locked limits in `signoff/fraction_tick.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
