@@ -441,3 +441,16 @@ def test_lock_point_search_gives_up_on_a_flat_curve(monkeypatch):
     monkeypatch.setattr(bench, "oscillator_frequency", lambda *args: 0.7e9)
     with pytest.raises(bench.BenchError):
         bench.lock_point(None, None, 4, 1.30)
+
+
+def test_loop_agrees_with_the_model_margins():
+    from model.linear import margins
+    from tests.model_blocks import ideal_blocks
+
+    blocks = ideal_blocks()
+    loop = noise.LoopValues(icp=13e-6, kvco=2.5e9, n=20, r1=blocks.r1, c1=blocks.c1, c2=blocks.c2,
+                            r3=blocks.r3, c3=blocks.c3, r4=blocks.r4, c4=blocks.c4)
+    ugf, margin = noise.crossover(loop)
+    expected_ugf, expected_margin = margins(blocks, 13e-6, 2.5e9, 20)
+    assert ugf == pytest.approx(expected_ugf, rel=2e-3)
+    assert margin == pytest.approx(expected_margin, abs=0.1)
