@@ -49,8 +49,15 @@ def record(result):
 
 
 def band_reaches(blocks, model, band, hz):
-    voltage = model.oscillator.voltage_for(band, hz)
+    """The band's measured curve, at the model's present scale, passes hz inside the window."""
+    voltage = model.oscillator.voltage_for(band, hz / model.oscillator.scale)
     return voltage is not None and blocks.window[0] <= voltage <= blocks.window[1]
+
+
+def band_misses(blocks, model, band, hz):
+    """The band stays 3% or more away from hz anywhere from 0 V to the supply."""
+    span = model.oscillator.frequency(band, np.linspace(0.0, blocks.vdd, 181))
+    return span.max() < 0.97 * hz or span.min() > 1.03 * hz
 
 
 class Bench:
@@ -419,44 +426,47 @@ async def new_fraction(dut):
 
 # Band override
 
-def override_bands(blocks, mean):
+def override_case(blocks):
+    """A mean with a band that reaches it and a band that misses it even at the rails."""
     model = LoopModel(blocks)
-    hz = float(mean) * blocks.fref
-    right = [band for band in blocks.bands if band_reaches(blocks, model, band, hz)]
-    wrong = [band for band in blocks.bands if model.oscillator.voltage_for(band, hz) is None]
-    return right, wrong
+    for mean in (Fraction(20), Fraction(24), Fraction(16)):
+        hz = float(mean) * blocks.fref
+        right = [band for band in blocks.bands if band_reaches(blocks, model, band, hz)]
+        wrong = [band for band in blocks.bands if band_misses(blocks, model, band, hz)]
+        if right and wrong:
+            return mean, right[len(right) // 2], wrong[-1]
+    return None
 
 
 @cocotb.test()
 async def band_override(dut):
     blocks = load_blocks()
-    mean = Fraction(20)
-    right, wrong = override_bands(blocks, mean)
-    if not right or not wrong:
+    chosen = override_case(blocks)
+    if chosen is None:
         bench = Bench(dut, blocks, "band_override")
-        bench.check("a right and a wrong band for 1.0 GHz", False, f"right {right}, wrong {wrong}")
+        bench.check("a right and a wrong band for 16, 20 or 24", False)
         bench.finish()
         return
+    mean, right, wrong = chosen
 
-    band = right[len(right) // 2]
-    bench = await power_up(dut, f"override_right_band_{band}", mean, control=control_word(override=band))
+    bench = await power_up(dut, f"override_right_band_{right}_at_{mean}", mean,
+                           control=control_word(override=right))
     bench_band = int(dut.band.value)
-    if bench_band != band:
+    if bench_band != right:
         record({"case": "override_right_band", "checks": [["band held at the override", False, f"{bench_band}"]],
                 "notes": {}})
 
-    band = wrong[0]
-    bench = Bench(dut, blocks, f"override_wrong_band_{band}")
+    bench = Bench(dut, blocks, f"override_wrong_band_{wrong}_at_{mean}")
     try:
         await bench.reset()
-        bench.write(CONTROL_ADDRESS, control_word(override=band))
+        bench.write(CONTROL_ADDRESS, control_word(override=wrong))
         bench.write_word(mean)
         await bench.run(duration=TIME_OUT + 3e-6)
         bench.check("cal_fail asserted", bench.cal_fail)
         bench.check("cal_fail within 40 us", bench.fail_rise is not None
                     and bench.fail_rise - bench.reset_release <= TIME_OUT + 1e-6)
         bench.check("never locked", not bench.lock_rises)
-        bench.check("band held at the override", int(dut.band.value) == band)
+        bench.check("band held at the override", int(dut.band.value) == wrong)
     except (ModelError, ValueError, ArithmeticError, TypeError, KeyError) as error:
         bench.check("case ran to its end", False, str(error))
     bench.finish()
