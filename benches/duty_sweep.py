@@ -7,6 +7,10 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.getcwd())
+
+from measure.duty import duty_from_edges  # noqa: E402
+
 ROOT = os.getcwd()
 RUN_DIR = os.environ["SIGNOFF_DIR"]
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -108,12 +112,7 @@ def edge_measures(node, label, first):
 def duty_from(values, label):
     rises = [values[f"{label}_rise{n}"] for n in range(CYCLES_MEASURED + 1)]
     falls = [values[f"{label}_fall{n}"] for n in range(CYCLES_MEASURED + 1)]
-    period = (rises[-1] - rises[0]) / CYCLES_MEASURED
-    highs = []
-    for n in range(CYCLES_MEASURED):
-        fall = next(f for f in falls if f > rises[n])
-        highs.append(fall - rises[n])
-    return 100 * sum(highs) / len(highs) / period, period
+    return duty_from_edges(rises, falls), (rises[-1] - rises[0]) / CYCLES_MEASURED
 
 
 def edge_keys(label):
@@ -125,9 +124,7 @@ def sweep_deck(period, source_duty, code):
     control = [".control", "set num_threads=1", f"tran {period / 100} {stop}"]
     control += edge_measures("ckb", "input", CYCLES_SETTLE)
     control += edge_measures("clk_out", "output", CYCLES_SETTLE)
-    control += edge_measures("xcorrector.clk_out_n", "complement", CYCLES_SETTLE)
     control += [f"meas tran output_level avg v(clk_out) from={CYCLES_SETTLE * period} to={(CYCLES_SETTLE + CYCLES_MEASURED) * period}",
-                f"meas tran complement_level avg v(xcorrector.clk_out_n) from={CYCLES_SETTLE * period} to={(CYCLES_SETTLE + CYCLES_MEASURED) * period}",
                 f"meas tran supply_corrector avg i(Vdd_corrector) from={CYCLES_SETTLE * period} to={(CYCLES_SETTLE + CYCLES_MEASURED) * period}",
                 f"meas tran supply_buffer avg i(Vdd_buffer) from={CYCLES_SETTLE * period} to={(CYCLES_SETTLE + CYCLES_MEASURED) * period}",
                 ".endc", ".end", ""]
@@ -136,7 +133,7 @@ def sweep_deck(period, source_duty, code):
 
 
 def sweep_keys():
-    return edge_keys("input") + ["output_level", "complement_level", "supply_corrector", "supply_buffer"]
+    return edge_keys("input") + ["output_level", "supply_corrector", "supply_buffer"]
 
 
 def duty_or_stuck(values, label):
@@ -163,22 +160,10 @@ def calibrate_source(name, period, target):
     return source_duty, measured
 
 
-def wrapped(delay, period):
-    return (delay + period / 2) % period - period / 2
-
-
 def sweep_point(name, period, source_duty, code):
     values = run_deck(name, sweep_deck(period, source_duty, code), sweep_keys())
-    output, output_lost = duty_or_stuck(values, "output")
-    complement, complement_lost = duty_or_stuck(values, "complement")
-    lost = output_lost or complement_lost
-    if lost:
-        skew_rise = skew_fall = math.nan
-    else:
-        skew_rise = wrapped(values["output_rise0"] - values["complement_fall0"], period) * 1e12
-        skew_fall = wrapped(values["output_fall0"] - values["complement_rise0"], period) * 1e12
-    return {"output": output, "complement": complement, "lost": lost,
-            "skew_rise": skew_rise, "skew_fall": skew_fall,
+    output, lost = duty_or_stuck(values, "output")
+    return {"output": output, "lost": lost,
             "corrector_mw": -values["supply_corrector"] * VDD * 1e3,
             "buffer_mw": -values["supply_buffer"] * VDD * 1e3}
 
@@ -211,7 +196,9 @@ def decision_deck(period, source_duty, code):
     # Preset the sensor nodes to mid-rail to skip the start-up charge of the filters.
     stop = 200e-9
     lines = [deck_head("duty comparator decision run"), clock_source(period, source_duty), corrector(code),
-             ".ic v(xcorrector.average)={0} v(xcorrector.average_n)={0} v(xcorrector.xsensor.true_mid)={0} v(xcorrector.xsensor.complement_mid)={0}".format(VDD / 2),
+             ".ic v(xcorrector.average)={0} v(xcorrector.average_n)={0} v(xcorrector.xsensor.clock_1)={0} "
+             "v(xcorrector.xsensor.clock_2)={0} v(xcorrector.xsensor.reference_1)={0} "
+             "v(xcorrector.xsensor.reference_2)={0} v(xcorrector.xsensor.half)={0}".format(VDD / 2),
              ".control", "set num_threads=1", f"tran {period / 50} {stop}"]
     lines += edge_measures("clk_out", "output", int(150e-9 / period))
     lines += [f"meas tran decision find v(duty_hi) at={stop - 5e-9}",
@@ -229,10 +216,10 @@ def offset_deck():
              f"Vcommon common 0 {VDD / 2}",
              f"Bramp_p ramp_p 0 V = v(common) + {span / 2} * (time / {stop} - 0.5)",
              f"Bramp_n ramp_n 0 V = v(common) - {span / 2} * (time / {stop} - 0.5)",
-             "Rsource_p ramp_p average 200k",
-             "Rsource_n ramp_n average_n 200k",
-             "Cfilter_p average 0 200f",
-             "Cfilter_n average_n 0 200f",
+             "Rsource_p ramp_p average 15k",
+             "Rsource_n ramp_n average_n 15k",
+             "Cfilter_p average 0 60f",
+             "Cfilter_n average_n 0 60f",
              comparator_clock(20e-9),
              f"Vdd_source vdd_source 0 {VDD}",
              "Xcomparator average average_n cmp_clk duty_hi vdd_source 0 duty_comparator",
@@ -310,9 +297,6 @@ def main():
             figures.append((f"{tag}_crossing_code", crossing[case]))
             figures.append((f"{tag}_step_ps", step_ps))
             figures.append((f"{tag}_best_error_pct", abs(best["output"] - 50)))
-            figures.append((f"{tag}_complement_error_pct", best["output"] + best["complement"] - 100))
-            figures.append((f"{tag}_skew_rise_ps", best["skew_rise"]))
-            figures.append((f"{tag}_skew_fall_ps", best["skew_fall"]))
     figures.append(("clock_lost_points", sum(1 for point in sweep.values() if point["lost"])))
     point = sweep[(("600mhz", 600e6, 42.0), 64)]
     figures.append(("corrector_power_mw", point["corrector_mw"]))
@@ -326,8 +310,8 @@ def main():
         figures.append((f"decision_{target:.0f}_duty_pct", duty))
         figures.append((f"decision_{target:.0f}_difference_mv", (values["average"] - values["average_n"]) * 1e3))
         figures.append((f"decision_{target:.0f}", decision))
-    # the source filter lags the ramp by one time constant
-    figures.append(("comparator_offset_mv", span * ((offset["flip"] - 40e-9) / stop - 0.5) * 1e3))
+    # the source filter and the comparator's gate lag the ramp by about 5 ns
+    figures.append(("comparator_offset_mv", span * ((offset["flip"] - 5e-9) / stop - 0.5) * 1e3))
 
     for name, value in figures:
         print(f"{name} = {value:.4g}")

@@ -1,9 +1,13 @@
-"""Duty cycle of a clock trace."""
+"""Duty cycle of a clock trace, and the figures of a closed-loop trim run."""
 
 import numpy as np
 
 from measure.edges import crossings
-from measure.waveform import WaveformError
+from measure.waveform import WaveformError, load_waveform
+
+
+class DutyError(WaveformError):
+    """A trim run that gives no figure: no settling, too few intervals, a bad code."""
 
 
 def duty_cycle(t, v, level, hysteresis=0.0, start=None, end=None):
@@ -14,12 +18,21 @@ def duty_cycle(t, v, level, hysteresis=0.0, start=None, end=None):
     """
     rises = crossings(t, v, level, rising=True, hysteresis=hysteresis)
     falls = crossings(t, v, level, rising=False, hysteresis=hysteresis)
+    return duty_from_edges(rises, falls, start, end)
+
+
+def duty_from_edges(rises, falls, start=None, end=None):
+    """High-time share in percent from rising and falling edge times."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
     if start is not None:
         rises, falls = rises[rises >= start], falls[falls >= start]
     if end is not None:
         rises, falls = rises[rises <= end], falls[falls <= end]
     if rises.size < 2:
         raise WaveformError("duty_cycle: no whole period in the window")
+    if np.any(np.diff(rises) <= 0) or np.any(np.diff(falls) <= 0):
+        raise WaveformError("duty_cycle: edge times do not increase")
 
     # One fall inside each period
     index = np.searchsorted(falls, rises[:-1], side="right")
@@ -27,3 +40,68 @@ def duty_cycle(t, v, level, hysteresis=0.0, start=None, end=None):
         raise WaveformError("duty_cycle: a period has no falling edge")
     high = falls[index] - rises[:-1]
     return 100.0 * high.sum() / (rises[-1] - rises[0])
+
+
+def worst_case(errors):
+    """Name and value of the largest error in a mapping of case name to error."""
+    if not errors:
+        raise DutyError("worst_case: no cases")
+    name = max(errors, key=lambda key: errors[key])
+    return name, errors[name]
+
+
+def code_at(traces, level, when):
+    """Trim code from the bit traces (trim0 first) sampled at time when."""
+    t = traces[0]
+    code = 0
+    for bit, trace in enumerate(traces[1:]):
+        value = np.interp(when, t, trace)
+        code += (1 << bit) * int(value > level)
+    return code
+
+
+def trim_run_figures(path, vdd, period, guard=5e-9):
+    """Figures of one closed-loop trim run from its wrdata file.
+
+    The trim steps on CMP_CLK's falling edges. Every interval between steps from
+    the one where settled rises to the end of the run is measured, and the error
+    is the largest |duty - 50%| among them.
+    """
+    names = ["v(clk_out)", "v(cmp_clk)", "v(settled)", "v(done)", "v(duty_hi)"]
+    names += [f"v(trim{bit})" for bit in range(7)]
+    t, out, compare, settled, done, duty_hi, *bits = load_waveform(path, names)
+    level = vdd / 2
+    steps = crossings(t, compare, level, rising=False)
+    decisions = crossings(t, compare, level, rising=True)
+    settled_at = crossings(t, settled, level, rising=True)
+    if settled_at.size == 0:
+        raise DutyError(f"{path}: the trim never settled in {steps.size} steps")
+    if crossings(t, done, level, rising=True).size == 0:
+        raise DutyError(f"{path}: the run ended before its last measured interval")
+
+    # intervals from the settling step on
+    first = int(np.searchsorted(steps, settled_at[0] - guard))
+    intervals = [(steps[k] + guard, steps[k + 1]) for k in range(first, steps.size - 1)]
+    if len(intervals) < 2:
+        raise DutyError(f"{path}: fewer than two intervals after settling")
+    trace = (t, *bits)
+    codes, duties, wrong = [], [], 0
+    for start, end in intervals:
+        codes.append(code_at(trace, level, (start + end) / 2))
+        duties.append(duty_cycle(t, out, level, start=start, end=end))
+        inside = decisions[(decisions > start) & (decisions < end)]
+        for moment in inside:
+            said_high = np.interp(moment + 2e-9, t, duty_hi) > level
+            wrong += int(said_high != (duties[-1] > 50.0))
+    errors = [abs(duty - 50.0) for duty in duties]
+    worst = int(np.argmax(errors))
+    figures = {
+        "error_pct": errors[worst],
+        "worst_duty_pct": duties[worst],
+        "worst_code": codes[worst],
+        "settling_steps": first + 1,
+        "final_step_ps": (max(duties) - min(duties)) / 100.0 * period * 1e12,
+        "code_spread": max(codes) - min(codes),
+        "wrong_decisions": wrong,
+    }
+    return figures

@@ -1,0 +1,203 @@
+#!/usr/bin/env python3
+"""Duty corrector closed through duty_trim_counter in d_cosim, at one corner or mismatch sample."""
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, os.getcwd())
+
+from benches.kit import standard_cells
+from measure.duty import DutyError, duty_cycle, trim_run_figures, worst_case
+from measure.waveform import WaveformError, load_waveform
+
+ROOT = Path.cwd()
+RUN_DIR = Path(os.environ["SIGNOFF_DIR"])
+HEADER = Path(os.environ["SIGNOFF_HEADER"])
+NETLIST = Path(os.environ["SIGNOFF_NETLIST"])
+VDD = float(os.environ["SIGNOFF_VDD"])
+CORNER = os.environ.get("SIGNOFF_CORNER", "?")
+
+CASES = [(600e6, 42.0), (600e6, 58.0), (400e6, 42.0), (400e6, 58.0)]
+# A mismatch sample moves the offsets, not the trim range, so it runs only the case that needs the
+# finest decisions: the largest step in duty per code is at 600 MHz.
+SAMPLE_CASE = (600e6, 58.0)
+EDGE = 40e-12
+STEPS_PER_CYCLE = 50
+COMPARE_PERIOD = 80e-9
+COMPARE_HIGH = 20e-9
+FIRST_DECISION = 60e-9
+MOST_STEPS = 16
+CALIBRATION_CYCLES = 12
+BRIDGE_DELAY = "10p"
+TRACES = ["v(ckb)", "v(clk_out)", "v(cmp_clk)", "v(settled)", "v(done)", "v(duty_hi)",
+          "v(xcorrector.average)", "v(xcorrector.average_n)"] + \
+    [f"v(trim{bit})" for bit in range(7)]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def mismatch_sample():
+    return re.search(r"(?im)^\.param\s+mc_mm_switch\s*=\s*1\b", HEADER.read_text()) is not None
+
+
+def run_deck(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    started = os.times()
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    finished = os.times()
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    failed = result.returncode != 0 or re.search(r"(?m)^(Error|.*\berror\b)", result.stdout + result.stderr,
+                                                   re.IGNORECASE)
+    if failed:
+        raise SimulationError(f"ngspice failed (exit {result.returncode}), see {folder}/run.log")
+    return (finished.children_user - started.children_user) + (finished.children_system - started.children_system)
+
+
+def deck_head(title, cells):
+    netlist = NETLIST.read_text()
+    corrector = (ROOT / "circuits/duty_corrector.spice").read_text()
+    return [title, f".include {HEADER}", f".include {NETLIST}", corrector,
+            standard_cells([cells], netlist + corrector), ".options method=trap", ""]
+
+
+def clock_source(period, duty):
+    # The kit inverter before CK2 inverts, so the pulse is the low time.
+    low = (1 - duty / 100) * period
+    return [
+        f"Vsource source 0 PULSE(0 {VDD} 0 {EDGE} {EDGE} {low - EDGE:.6e} {period:.6e})",
+        "Xsource source 0 0 vdd vdd ck2 sky130_fd_sc_hd__inv_2",
+        "Cwire_ck2 ck2 0 2f",
+        "Xbuffer ck2 ckb ckbn vdd 0 clock_buffer",
+        f"Vdd vdd 0 {VDD}",
+        "Cconverter clk_out 0 200f",
+    ]
+
+
+def calibration_deck(period, duty):
+    stop = CALIBRATION_CYCLES * period
+    lines = deck_head("duty bench input calibration", "sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1")
+    lines += clock_source(period, duty)
+    lines += [
+        "Xhigh 0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1",
+        "Xcorrector ckb ckbn tie_high tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_high "
+        "clk_out duty_hi vdd 0 duty_corrector",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        f"tran {period / STEPS_PER_CYCLE:.4e} {stop:.6e}",
+        "wrdata calibration.txt v(ckb) v(clk_out)",
+        ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def loop_deck(period, duty, case_average):
+    stop = FIRST_DECISION + MOST_STEPS * COMPARE_PERIOD
+    low_time = COMPARE_PERIOD - COMPARE_HIGH
+    sensor = "xcorrector.xsensor"
+    lines = deck_head("duty bench closed-loop run",
+                      "sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__conb_1")
+    lines += clock_source(period, duty)
+    lines += [
+        "* comparator clock, high for one reference period in four",
+        f"Vcompare compare_n 0 PULSE({VDD} 0 {FIRST_DECISION:.6e} 100p 100p {COMPARE_HIGH - 100e-12:.6e} "
+        f"{COMPARE_PERIOD:.6e})",
+        "Xcompare compare_n 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__inv_2",
+        "",
+        "* trim counter in d_cosim; Icarus clears only on a falling edge after time zero",
+        f"Vreset reset_n 0 PWL(0 {VDD} 1n {VDD} 1.1n 0 3n 0 3.1n {VDD})",
+        "Xhigh 0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1",
+        "Aadc [cmp_clk reset_n tie_high duty_hi] [clk_d reset_d enable_d duty_hi_d] to_digital",
+        "Acounter [clk_d reset_d enable_d duty_hi_d] "
+        "[trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d settled_d done_d] counter_model",
+        "Adac [trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d settled_d done_d] "
+        "[trim6_a trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a settled done] to_analog",
+        *[f"Xtrim{bit} trim{bit}_a 0 0 vdd vdd trim{bit} sky130_fd_sc_hd__buf_2" for bit in range(7)],
+        f".model to_digital adc_bridge(in_low={VDD / 2} in_high={VDD / 2} rise_delay={BRIDGE_DELAY} "
+        f"fall_delay={BRIDGE_DELAY})",
+        f".model to_analog dac_bridge(out_low=0 out_high={VDD} out_undef={VDD / 2} t_rise=50p t_fall=50p)",
+        f'.model counter_model d_cosim(simulation="ivlng" sim_args=["{RUN_DIR}/duty_loop.vvp"] delay=10p)',
+        "",
+        "Xcorrector ckb ckbn trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp_clk tie_high clk_out duty_hi vdd 0 "
+        "duty_corrector",
+        "",
+        "* the clock ran long before the corrector was enabled, so the sensor starts at its averages",
+        f".ic v({sensor}.clock_1)={case_average:.4f} v({sensor}.clock_2)={case_average:.4f} "
+        f"v(xcorrector.average)={case_average:.4f}",
+        f".ic v({sensor}.half)={VDD / 2} v({sensor}.reference_1)={VDD / 2} v({sensor}.reference_2)={VDD / 2} "
+        f"v(xcorrector.average_n)={VDD / 2}",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        f"stop when v(done) > {VDD / 2}",
+        f"tran {period / STEPS_PER_CYCLE:.4e} {stop:.6e}",
+        "wrdata loop.txt " + " ".join(TRACES),
+        ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def calibrate(folder, period, target):
+    # The source inverter and the buffer shift the duty by a nearly fixed time, so two corrections settle it.
+    source = target
+    seconds = 0.0
+    for attempt in range(3):
+        run = folder / f"calibrate{attempt}"
+        seconds += run_deck(run, calibration_deck(period, source))
+        t, ckb, out = load_waveform(run / "calibration.txt", ["v(ckb)", "v(clk_out)"])
+        measured = duty_cycle(t, ckb, VDD / 2, start=2 * period)
+        uncorrected = duty_cycle(t, out, VDD / 2, start=2 * period)
+        if abs(measured - target) < 0.05:
+            break
+        source += target - measured
+    return source, measured, uncorrected, seconds
+
+
+def run_case(frequency, target):
+    name = f"{frequency / 1e6:.0f}mhz_in{target:.0f}"
+    folder = RUN_DIR / name
+    period = 1 / frequency
+    source, measured, uncorrected, seconds = calibrate(folder, period, target)
+    seconds += run_deck(folder / "loop", loop_deck(period, source, VDD * uncorrected / 100))
+    figures = trim_run_figures(folder / "loop" / "loop.txt", VDD, period)
+    figures["input_pct"] = measured
+    figures["uncorrected_pct"] = uncorrected
+    return name, figures, seconds
+
+
+def build_counter():
+    subprocess.run(["iverilog", "-g2012", "-o", str(RUN_DIR / "duty_loop.vvp"),
+                    str(ROOT / "logic/duty_trim_counter.sv"), str(ROOT / "benches/duty_loop.sv")],
+                   check=True)
+
+
+def main():
+    RUN_DIR.mkdir(parents=True, exist_ok=True)
+    build_counter()
+    sample = mismatch_sample()
+    cases = [SAMPLE_CASE] if sample else CASES
+    label = "mismatch sample" if sample else "nominal"
+    print(f"run: closed-loop trim run, corrector schematic, {CORNER} {label}, "
+          f"cases {', '.join(f'{f / 1e6:.0f} MHz from {d:.0f}%' for f, d in cases)}")
+    results = {}
+    total = 0.0
+    for frequency, target in cases:
+        name, figures, seconds = run_case(frequency, target)
+        results[name] = figures
+        total += seconds
+        for key, value in figures.items():
+            print(f"{name}_{key} = {value:.4g}")
+        print(f"{name}_cpu_s = {seconds:.1f}")
+    name, error = worst_case({key: value["error_pct"] for key, value in results.items()})
+    print(f"worst case: {name}")
+    print(f"duty_error_pct = {error:.4g}")
+    print(f"cpu_min = {total / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, WaveformError, DutyError, subprocess.CalledProcessError, OSError) as error:
+        print(f"duty bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
