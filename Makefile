@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := $(wildcard logic/*.sv)
 
-.PHONY: all deps netlist logic loop osc divider modulator duty-sweep test pytest signoff plots clean
+.PHONY: all deps netlist logic logic-blocks loop osc divider modulator duty-sweep test pytest signoff plots clean
 
 all: netlist logic
 
@@ -28,6 +28,11 @@ build/logic/synth_control.json: $(LOGIC)
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -o build/logic/synth_control.vvp $(LOGIC)
 	TMPDIR=/tmp yosys -q -p "read_slang $(LOGIC) --top synth_control; synth -top synth_control; check -assert; write_json $@"
+
+# block figures of the typical corner for the logic bench, written by the model bench's characterisation
+logic-blocks: deps all
+	-signoff sim signoff/fraction_tick.toml model --corner tt
+	cp build/signoff/fraction_tick.sim.model/spec/model/tt/blocks.json tests/cases/blocks_tt.json
 
 # main job: typical-corner closed loop and its lock-transient plot
 loop: deps all

@@ -14,6 +14,7 @@ from cocotb.utils import get_sim_time
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure.div_follow import div_follow  # noqa: E402
 from model.blocks import Blocks  # noqa: E402
 from model.loop import LoopModel, ModelError  # noqa: E402
 from model.modulator_reference import WORD_BITS, word_for_mean  # noqa: E402
@@ -141,7 +142,8 @@ class Bench:
         precharge = int(dut.precharge.value)
         tap = int(dut.cal_sel.value)
         precharge_v = self.blocks.vcal_taps[f"tap{tap}"] if cal_en and precharge == 3 else None
-        return (int(dut.band.value), int(dut.code.value), bool(int(dut.offset_en.value)), precharge_v), cal_en
+        return (int(dut.band.value), int(dut.code.value), bool(int(dut.offset_en.value)), precharge_v,
+                int(dut.offset_scale.value)), cal_en
 
     def apply_controls(self):
         try:
@@ -155,7 +157,9 @@ class Bench:
 
         if controls != self.controls:
             self.controls = controls
-            self.pending_div = self.model.set_controls(*controls, at=self.now())
+            band, code, offset_en, precharge_v, offset_scale = controls
+            self.pending_div = self.model.set_controls(band, code, offset_en, precharge_v, at=self.now(),
+                                                       offset_scale=offset_scale)
 
         # DIV starts once the precharge has begun to lift VCTRL
         if cal_en and not self.started:
@@ -285,21 +289,19 @@ class Bench:
 
         div = self.model.div_edges
         div = div[div >= start + 0.5e-6]
-        if div.size < 20:
-            self.check(f"{label}: DIV edges recorded", False, f"{div.size}")
+        try:
+            report = div_follow(div, TREF)
+        except ValueError as error:
+            self.check(f"{label}: DIV edges recorded", False, str(error))
             return
-        # Least-squares period, so the modulator's displacement at the two ends does not count
-        period = np.polyfit(np.arange(div.size), div, 1)[0]
-        lag = div - np.round(div / TREF) * TREF
-        half = lag.size // 2
-        drift = abs(np.mean(lag[half:]) - np.mean(lag[:half]))
-        self.check(f"{label}: mean DIV period within 1e-4 of 20 ns", abs(period - TREF) < 1e-4 * TREF,
-                   f"{period * 1e9:.6f} ns")
-        self.check(f"{label}: DIV lag drift under 1 ns", drift < 1e-9, f"{drift * 1e9:.3f} ns")
+        self.check(f"{label}: mean DIV period within 1e-4 of 20 ns", abs(report.period - TREF) < 1e-4 * TREF,
+                   f"{report.period * 1e9:.6f} ns")
+        self.check(f"{label}: DIV lag drift under 1 ns", report.drift < 1e-9, f"{report.drift * 1e9:.3f} ns")
         band = int(self.dut.band.value)
         self.check(f"{label}: band {band} reaches {float(mean) * 50:.3f} MHz inside the window",
                    band_reaches(self.blocks, self.model, band, float(mean) * self.blocks.fref))
-        self.notes[f"{label} lag_ns"] = [round(float(value) * 1e9, 3) for value in (lag.min(), np.mean(lag), lag.max())]
+        self.notes[f"{label} lag_ns"] = [round(value * 1e9, 3)
+                                         for value in (report.lag_min, report.lag_mean, report.lag_max)]
 
 
 async def power_up(dut, name, mean, ref_duty=0.5, control=None):
