@@ -43,7 +43,6 @@ module band_search (
     logic [7:0] measured, middle_count;
     logic [3:0] result;
     logic [1:0] bit_index;
-    logic       last_kept;
 
     logic [9:0] difference;
     logic [7:0] window_count;
@@ -80,7 +79,6 @@ module band_search (
             middle_count <= '0;
             result       <= '0;
             bit_index    <= '0;
-            last_kept    <= 1'b0;
             band         <= 4'd8;
             tap          <= MIDDLE_TAP;
             gain_tap     <= 3'd3;
@@ -126,7 +124,6 @@ module band_search (
 
                 // Binary search at the middle tap
                 TRIAL: begin
-                    last_kept <= measured > TARGET;
                     if (measured > TARGET)
                         result <= band;
                     if (bit_index != 2'd0) begin

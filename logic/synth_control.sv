@@ -44,7 +44,6 @@ module synth_control (
     logic        pump_clear, load_table, trim_start, pump_busy;
     logic        lock_enable, lost;
     logic        clear_request, hold_eight_request;
-    logic        trim_settled;
 
     // Reset release, synchronised to each clock
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -194,7 +193,7 @@ module synth_control (
         .enable(dc_en),
         .duty_hi(duty_hi),
         .trim(trim),
-        .settled(trim_settled)
+        .settled()
     );
 
     assign offset_en = offset_enable;
