@@ -97,6 +97,7 @@ class Bench:
         self.last_cal_en = 0
         self.n_faults = 0
         self.reset_release = 0.0
+        self.trace = []
 
         dut.ref_clk.value = 0
         dut.div_clk.value = 0
@@ -158,6 +159,8 @@ class Bench:
         if controls != self.controls:
             self.controls = controls
             band, code, offset_en, precharge_v, offset_scale = controls
+            if cal_en:
+                self.trace.append((band, int(self.dut.cal_sel.value)))
             self.pending_div = self.model.set_controls(band, code, offset_en, precharge_v, at=self.now(),
                                                        offset_scale=offset_scale)
 
@@ -300,6 +303,7 @@ class Bench:
         band = int(self.dut.band.value)
         self.check(f"{label}: band {band} reaches {float(mean) * 50:.3f} MHz inside the window",
                    band_reaches(self.blocks, self.model, band, float(mean) * self.blocks.fref))
+        self.notes[f"{label} band, code"] = [band, int(self.dut.code.value)]
         self.notes[f"{label} lag_ns"] = [round(value * 1e9, 3)
                                          for value in (report.lag_min, report.lag_mean, report.lag_max)]
 
@@ -315,6 +319,8 @@ async def power_up(dut, name, mean, ref_duty=0.5, control=None):
         bench.write_word(mean)
         lock_time = await bench.run_to_lock()
         bench.notes["lock_time_us"] = None if lock_time is None else round(lock_time * 1e6, 3)
+        bench.notes["calibration (band, tap)"] = [step for k, step in enumerate(bench.trace)
+                                                  if k == 0 or step != bench.trace[k - 1]]
         bench.check("no cal_fail", not bench.cal_fail)
         bench.check("lock within 25 us of reset", lock_time is not None and lock_time <= LOCK_LIMIT,
                     "none" if lock_time is None else f"{lock_time * 1e6:.2f} us")
