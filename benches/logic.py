@@ -67,11 +67,6 @@ def main():
     parser.add_argument("--case", action="append", help="run only this case (while designing)")
     arguments = parser.parse_args()
 
-    try:
-        blocks = Blocks.load(arguments.blocks)
-    except BlocksError as error:
-        raise BenchError(str(error)) from None
-
     with tempfile.TemporaryDirectory(prefix="logic_") as scratch:
         folder = Path(os.environ.get("SIGNOFF_DIR") or scratch)
         folder.mkdir(parents=True, exist_ok=True)
@@ -81,7 +76,13 @@ def main():
         print("run: reset test, synth_control RTL in Icarus, REF running and DIV stopped")
         print(f"unknown_outputs = {unknown}")
         print(f"reset_n_faults = {reset_n_faults}")
+        if unknown:
+            print(f"unknown outputs, in port order from n to cal_fail: {ports}")
 
+        try:
+            blocks = Blocks.load(arguments.blocks)
+        except BlocksError as error:
+            raise BenchError(str(error)) from None
         cases = cocotb_cases(folder, arguments.blocks, arguments.case)
         children = os.times()
         cpu = time.process_time() - started + children.children_user + children.children_system
