@@ -74,7 +74,7 @@ The project needs the `signoff` command, which judges every bench against the lo
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, xschem symbols, and the `pll_core` assembly schematic |
 | `benches/` | ngspice decks and bench scripts (`osc`, `divider`, `modulator`, `loop`) |
-| `logic/` | synthesisable SystemVerilog (the modulator) |
+| `logic/` | synthesisable SystemVerilog: `synth_control` (registers, start-up sequencer, band search, pump gain, lock detector, word handshake, DIV-side ratio control with the modulator, duty-trim counter) |
 | `model/` | the modulator's z-domain reference in Python |
 | `measure/` | measurement scripts that turn waveforms into figures |
 | `scripts/` | plot generators |
