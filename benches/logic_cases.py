@@ -435,7 +435,11 @@ async def new_fraction(dut):
 # Band override
 
 def override_case(blocks):
-    """A mean with a band that reaches it and a band that misses it even at the rails."""
+    """A mean with a band that reaches it and a wrong band.
+
+    The wrong band misses the mean by 3% or more from 0 V to the supply where such a band exists, otherwise it is
+    the band whose measured curve ends farthest from the mean.
+    """
     model = LoopModel(blocks)
     for mean in (Fraction(20), Fraction(24), Fraction(16)):
         hz = float(mean) * blocks.fref
@@ -443,7 +447,16 @@ def override_case(blocks):
         wrong = [band for band in blocks.bands if band_misses(blocks, model, band, hz)]
         if right and wrong:
             return mean, right[len(right) // 2], wrong[-1]
-    return None
+
+    mean = Fraction(20)
+    hz = float(mean) * blocks.fref
+    right = [band for band in blocks.bands if band_reaches(blocks, model, band, hz)]
+    ends = {band: model.oscillator.frequency(band, np.array(blocks.tuning_vctrl)[[0, -1]]) for band in blocks.bands}
+    distance = {band: max(ends[band][0] / hz, hz / ends[band][1]) for band in blocks.bands}
+    wrong = max(distance, key=distance.get)
+    if not right or distance[wrong] <= 1:
+        return None
+    return mean, right[len(right) // 2], wrong
 
 
 @cocotb.test()

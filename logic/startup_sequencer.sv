@@ -216,7 +216,7 @@ module startup_sequencer (
             end
             LOAD: begin
                 cal_en  = 1'b1;
-                cal_sel = gain_tap;
+                cal_sel = override_enable ? MIDDLE_TAP : gain_tap;
             end
             GAIN_SETTLE_LOW, GAIN_COUNT_LOW: begin
                 cal_en             = 1'b1;
