@@ -7,7 +7,8 @@
 module div_edge_counter (
     input  logic       ref_clk,
     input  logic       div_clk,
-    input  logic       rst_n,
+    input  logic       ref_rst_n,
+    input  logic       div_rst_n,
     input  logic       read_on_fall,
     output logic [9:0] count
 );
@@ -18,8 +19,8 @@ module div_edge_counter (
     // DIV side
     assign binary_next = binary + 10'd1;
 
-    always_ff @(posedge div_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
             binary <= '0;
             gray   <= '0;
         end else begin
@@ -29,23 +30,23 @@ module div_edge_counter (
     end
 
     // Readings on both REF edges
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
             on_rise <= '0;
         else
             on_rise <= gray;
     end
 
-    always_ff @(negedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(negedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
             on_fall <= '0;
         else
             on_fall <= gray;
     end
 
     // Second stage and Gray to binary
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
             synchronised <= '0;
             count        <= '0;
         end else begin

@@ -92,7 +92,8 @@ module synth_control (
     word_handshake #(.WIDTH(25), .RESET_WORD(RESET_WORD)) handshake (
         .ref_clk(ref_clk),
         .div_clk(div_clk),
-        .rst_n(rst_n),
+        .ref_rst_n(ref_rst_n),
+        .div_rst_n(div_rst_n),
         .word_ref({integer_part, fraction}),
         .send(word_written),
         .word_div({integer_div, fraction_div}),
@@ -102,7 +103,8 @@ module synth_control (
     div_edge_counter edge_counter (
         .ref_clk(ref_clk),
         .div_clk(div_clk),
-        .rst_n(rst_n),
+        .ref_rst_n(ref_rst_n),
+        .div_rst_n(div_rst_n),
         .read_on_fall(!offset_enable),
         .count(div_edges)
     );

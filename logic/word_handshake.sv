@@ -10,7 +10,8 @@ module word_handshake #(
 ) (
     input  logic             ref_clk,
     input  logic             div_clk,
-    input  logic             rst_n,
+    input  logic             ref_rst_n,
+    input  logic             div_rst_n,
     input  logic [WIDTH-1:0] word_ref,
     input  logic             send,
     output logic [WIDTH-1:0] word_div,
@@ -22,8 +23,8 @@ module word_handshake #(
     logic             request_meta, request_div, acknowledge;
 
     // REF side
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
             held             <= RESET_WORD;
             pending          <= 1'b0;
             request          <= 1'b0;
@@ -45,8 +46,8 @@ module word_handshake #(
     assign delivered = !pending && !send && acknowledge_ref == request;
 
     // DIV side
-    always_ff @(posedge div_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
             request_meta <= 1'b0;
             request_div  <= 1'b0;
             acknowledge  <= 1'b0;
