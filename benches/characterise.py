@@ -1,8 +1,7 @@
-#!/usr/bin/env python3
 """Block figures for the loop model, measured at one corner through the sign-off netlist."""
 
+import os
 import re
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -23,13 +22,14 @@ FREF = 50e6
 # Control window per corner, the follower's live region (architecture, loop design table)
 WINDOWS = {"tt": (1.2, 1.55), "slow": (1.1, 1.46), "fast": (1.3, 1.64)}
 
-TUNING_POINTS = 9
+TUNING_POINTS = 6
 TUNING_STEP = 20e-12
-TUNING_STOP = 30e-9
-TUNING_FIRST = 3
-TUNING_PERIODS = 6
-PUMP_CODES = (8, 16, 26, 40, 60, 90, 127)
+TUNING_STOP = 38e-9
+TUNING_FIRST = 2
+TUNING_PERIODS = 5
+PUMP_CODES = (8, 16, 26, 40, 64, 127)
 PUMP_SWEEP_STEP = 0.05
+PUMP_RAMP_TIME = 10e-6
 FILTER_FREQUENCIES = "dec 4 1e6 5e7"
 PROBE_STEP = 0.01
 
@@ -146,24 +146,27 @@ class Decks:
 # Runs
 
 def run_ngspice(path):
+    """Run one deck; return its log and the CPU seconds it took."""
     log = path.with_suffix(".log")
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(path)], stdout=stream, stderr=subprocess.STDOUT,
-                                cwd=path.parent)
+        process = subprocess.Popen(["ngspice", "-b", str(path)], stdout=stream, stderr=subprocess.STDOUT,
+                                   cwd=path.parent)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"(?m)^\s*Error", text) or "Simulation interrupted" in text:
+    if process.returncode != 0 or re.search(r"(?m)^\s*Error", text) or "Simulation interrupted" in text:
         tail = "\n".join(text.splitlines()[-12:])
-        raise CharacterisationError(f"ngspice failed on {path.name} (rc {result.returncode}):\n{tail}")
-    return text
+        raise CharacterisationError(f"ngspice failed on {path.name} (rc {process.returncode}):\n{tail}")
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def run_all(paths, workers):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    """Run decks side by side, one ngspice thread each; logs and CPU seconds by deck name."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        logs = list(pool.map(run_ngspice, paths))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return dict(zip([p.stem for p in paths], logs)), cpu
+        results = list(pool.map(run_ngspice, paths))
+    logs = {path.stem: log for path, (log, _) in zip(paths, results)}
+    cpu = {path.stem: seconds for path, (_, seconds) in zip(paths, results)}
+    return logs, cpu
 
 
 def tagged(log, tag, fields, name):
@@ -189,16 +192,19 @@ def control(lines):
 
 def tuning_grid(corner, vdd):
     low, high = WINDOWS[corner]
-    return np.round(np.linspace(low - 0.1, min(high + 0.1, vdd - 0.1), TUNING_POINTS), 4)
+    return np.round(np.linspace(low, min(high + 0.05, vdd - 0.1), TUNING_POINTS), 4)
 
 
 def iped_lines(decks):
-    """The pedestal's reference from bias_gen, its IREF fed from VDD through a bench resistor."""
+    """bias_gen's pedestal output as the oscillator bench models it, an NMOS mirror sinking 5 uA.
+
+    bias_gen itself would cost four times the CPU of each tuning run.
+    """
     if not decks.iped:
         return []
-    nets = {"EN": "vdd", "CAL_EN": "0", "IREF": "iref", "IPED": "iped", "VCAL": "vcal", "VBN": "vbn",
-            "VDD": "vdd", "VSS": "0", **{f"CAL_SEL{k}": "0" for k in range(decks.cal_bits)}}
-    return [instance("bias", "bias_gen", decks.ports["bias_gen"], nets), "Riref vdd iref 40k"]
+    return ["Vbench bench 0 1.8", "Ireference bench nbias 5u",
+            "Xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            "Xsink iped nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
 
 
 def tuning_deck(decks, name, bands, grid):
@@ -250,15 +256,24 @@ def pump_grid(corner, vdd):
 
 
 def pump_deck(decks, name, codes, grid):
-    lines = [f"Vdd vdd 0 {decks.vdd}", f"Vout out 0 {grid[0]}", "Viped iped 0 1.0",
-             "Xfilter out c1top vfilter 0 loop_filter"]
+    """Pump currents along a slow triangle on the output, one run per code and state.
+
+    A DC sweep needs gmin stepping at every point here and costs five times as much. Going
+    up and down the same voltages, the output capacitance's current cancels in the mean.
+    """
+    # The ramp turns beyond the grid, so no grid point sits on the turn.
+    low, high = grid[0], grid[-1] + PUMP_SWEEP_STEP / 2
+    ramp = PUMP_RAMP_TIME
+    lines = [f"Vdd vdd 0 {decks.vdd}", "Viped iped 0 1.0",
+             f"Vout out 0 PWL(0 {low} {ramp / 10:.3e} {low} {1.1 * ramp:.3e} {high} {2.1 * ramp:.3e} {low})",
+             "Rc1top c1top out 1k"]
     nets = decks.pump_nets()
     for key in nets:
         if key.startswith(("CODE", "UP", "UPB", "DN", "DNB", "OFFSET_EN", "OFFSET_SCALE")):
             nets[key] = f"ctl_{key.lower()}"
     lines += [f"V{net} {net} 0 0" for key, net in nets.items() if net.startswith("ctl_")]
     lines += decks.support(pump_nets=nets)
-    sweep = f"dc vout {grid[0]} {grid[-1] + 1e-6} {PUMP_SWEEP_STEP}"
+    run = f"tran {ramp / 100:.3e} {2.1 * ramp:.3e} 0 {ramp / 40:.3e}"
     body = ["set wr_singlescale", "set wr_vecnames"]
     states = {"up": {"up": 1, "dnb": 1}, "down": {"upb": 1, "dn": 1},
               "offset": {"upb": 1, "dnb": 1, "offset_en": 1}}
@@ -273,26 +288,35 @@ def pump_deck(decks, name, codes, grid):
         for key, bit in states[state].items():
             levels[f"ctl_{key}"] = bit
         body += [f"alter v{net} dc = {bit * decks.vdd}" for net, bit in sorted(levels.items())]
-        body += [sweep, f"wrdata {decks.workdir}/{name}_{state}_{code}_{scale}.txt i(vout)", "destroy all"]
+        body += [run, f"wrdata {decks.workdir}/{name}_{state}_{code}_{scale}.txt v(out) i(vout)", "destroy all"]
     return decks.write(name, lines + control(body)), cases
 
 
-def read_sweep(path):
+def read_sweep(path, grid):
+    """Current at each grid voltage, the mean of the rising and the falling ramp."""
     if not path.is_file():
         raise CharacterisationError(f"{path.name}: no sweep written")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != 2 or data.shape[0] < 2:
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError:
+        raise CharacterisationError(f"{path.name}: garbled sweep") from None
+    if data.shape[1] != 3 or data.shape[0] < 4:
         raise CharacterisationError(f"{path.name}: garbled sweep")
-    return data[:, 0], data[:, 1]
+    t, volts, current = data.T
+    turn = int(np.argmax(volts))
+    rising, falling = slice(0, turn + 1), slice(turn, None)
+    if volts[turn] < grid[-1] + 1e-3 or volts[0] > grid[0] + 1e-6 or volts[-1] > grid[0] + 1e-3:
+        raise CharacterisationError(f"{path.name}: the ramp does not cover the grid")
+    up = np.interp(grid, volts[rising], current[rising])
+    down = np.interp(grid, volts[falling][::-1], current[falling][::-1])
+    return (up + down) / 2
 
 
 def pump_figures(decks, name, cases, grid):
     tables = {"up": {}, "down": {}, "offset": {}}
     scales = {}
     for code, state, scale in cases:
-        volts, current = read_sweep(decks.workdir / f"{name}_{state}_{code}_{scale}.txt")
-        if volts.size != grid.size or np.max(np.abs(volts - grid)) > 1e-4:
-            raise CharacterisationError(f"pump sweep {state} {code}: wrong voltage grid")
+        current = read_sweep(decks.workdir / f"{name}_{state}_{code}_{scale}.txt", grid)
         # i(vout) is the current into the source, so the pump's UP side reads positive.
         sign = 1 if state == "up" else -1
         if np.median(sign * current) <= 0:
@@ -402,7 +426,7 @@ def pfd_deck(decks, name):
     nets.update({"UP": "up", "UPB": "upb", "DN": "dn", "DNB": "dnb"})
     lines += decks.support(pump_nets=nets)
     half = vdd / 2
-    body = ["tran 10p 40n 0 10p"]
+    body = ["tran 10p 34n 0 10p"]
     for k in (1, 2):
         body += [f"meas tran up_rise{k} when v(up)={half} rise={k}",
                  f"meas tran dn_rise{k} when v(dn)={half} rise={k}",
@@ -442,7 +466,7 @@ def mmd_deck(decks, name, period=2.5e-9, ratio=8):
                       {"CKV": "ckv", **{f"N{k}": f"n{k}" for k in range(5)}, "DIV": "div",
                        "VDD": "vdd", "VSS": "0"}),
              "Xload_div2 ckv 0 0 vdd vdd load_div2 sky130_fd_sc_hd__inv_2", "Cwire ckv 0 10f"]
-    body = ["set wr_singlescale", "set wr_vecnames", "tran 10p 65n 0 10p", "linearize v(ckv) v(div)",
+    body = ["set wr_singlescale", "set wr_vecnames", "tran 10p 55n 0 10p", "linearize v(ckv) v(div)",
             f"wrdata {decks.workdir}/{name}.txt v(ckv) v(div)"]
     return decks.write(name, lines + control(body), levels=("mmd",))
 
@@ -455,7 +479,7 @@ def div_delay(decks, name, period=2.5e-9, ratio=8):
     t, ckv, div = data[:, 0], data[:, 1], data[:, 2]
     ckv_edges = crossings(t, ckv, decks.vdd / 2, rising=True)
     div_edges = crossings(t, div, decks.vdd / 2, rising=True)
-    div_edges = div_edges[div_edges > 20e-9]
+    div_edges = div_edges[div_edges > 10e-9]
     if div_edges.size < 2:
         raise CharacterisationError(f"{name}: DIV gave {div_edges.size} edges")
     spacing = np.diff(div_edges)
@@ -556,14 +580,8 @@ def characterise(workdir, corner, vdd, header, netlist, workers=4):
         reset_width=reset_width(logs["detector"], "detector"),
         div_delay=div_delay(decks, "divider"),
         vcal_taps=taps, vcal_resistance=resistances, offset_scale_ratio=scales,
-        sources={"blocks": run, "cpu_s": cpu},
+        sources={"blocks": run, "generator": "benches/characterise.py in the model bench (make blocks keeps tt)",
+                 "cpu_s": cpu},
     )
     return blocks
 
-
-if __name__ == "__main__":
-    import os
-    result = characterise(Path(os.environ["SIGNOFF_DIR"]) / "blocks", os.environ["SIGNOFF_CORNER"],
-                          float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_HEADER"],
-                          os.environ["SIGNOFF_NETLIST"], workers=int(os.environ.get("MODEL_WORKERS", "4")))
-    print(result.to_json())
