@@ -437,16 +437,18 @@ async def new_fraction(dut):
 def override_case(blocks):
     """A mean with a band that reaches it and a wrong band.
 
-    The wrong band misses the mean by 3% or more from 0 V to the supply where such a band exists, otherwise it is
-    the band whose measured curve ends farthest from the mean.
+    The wrong band misses the mean by 3% or more from 0 V to the supply where such a band exists, at 20, 24 or 16,
+    or else at the ends of the divider's range (31 and 8 without a fraction), because at the typical corner every
+    band reaches every mean of 16 to 24 somewhere below the supply. Failing that, it is the band whose measured curve
+    ends farthest from 20.
     """
     model = LoopModel(blocks)
-    for mean in (Fraction(20), Fraction(24), Fraction(16)):
+    for mean in (Fraction(20), Fraction(24), Fraction(16), Fraction(31), Fraction(8)):
         hz = float(mean) * blocks.fref
         right = [band for band in blocks.bands if band_reaches(blocks, model, band, hz)]
         wrong = [band for band in blocks.bands if band_misses(blocks, model, band, hz)]
         if right and wrong:
-            return mean, right[len(right) // 2], wrong[-1]
+            return mean, right[len(right) // 2], wrong[-1] if mean > 16 else wrong[0]
 
     mean = Fraction(20)
     hz = float(mean) * blocks.fref
@@ -488,6 +490,7 @@ async def band_override(dut):
                     and bench.fail_rise - bench.reset_release <= TIME_OUT + 1e-6)
         bench.check("never locked", not bench.lock_rises)
         bench.check("band held at the override", int(dut.band.value) == wrong)
+        bench.notes["model vctrl_v at the end"] = round(bench.model.vctrl, 3)
     except (ModelError, ValueError, ArithmeticError, TypeError, KeyError) as error:
         bench.check("case ran to its end", False, str(error))
     bench.finish()
@@ -560,38 +563,46 @@ async def frequency_step(dut):
 # Request outside every band
 
 def outside_every_band(blocks):
+    """A ratio outside every band's window, and the ring scale that puts it there.
+
+    A ratio of 8 or 31 (no fraction) is taken where it lies outside every band. Where the bands
+    cover both, as at the typical corner (about 0.3 to 1.8 GHz), the model's ring is slowed
+    until 24 (1.2 GHz) lies 10% above every band at the window's top, which to the logic is a
+    request outside every band.
+    """
     model = LoopModel(blocks)
     low = min(float(model.oscillator.frequency(band, blocks.window[0])) for band in blocks.bands)
     high = max(float(model.oscillator.frequency(band, blocks.window[1])) for band in blocks.bands)
     for ratio in (8, 31):
         hz = ratio * blocks.fref
         if hz < 0.95 * low or hz > 1.05 * high:
-            return ratio
-    return None
+            return ratio, 1.0
+    ratio = 24
+    return ratio, ratio * blocks.fref / (1.1 * high)
 
 
 @cocotb.test()
 async def out_of_band(dut):
     blocks = load_blocks()
-    ratio = outside_every_band(blocks)
+    ratio, scale = outside_every_band(blocks)
     bench = Bench(dut, blocks, "out_of_band")
-    bench.notes["ratio"] = ratio
+    bench.model.oscillator.scale = scale
+    bench.notes["ratio, ring scale"] = [ratio, round(scale, 4)]
     failed = False
     try:
-        if ratio is None:
-            bench.check("a ratio of 8 to 31 outside every band", False)
-        else:
-            await bench.reset()
-            bench.write_word(Fraction(ratio))
-            await bench.run(duration=TIME_OUT + 3e-6)
-            bench.check("cal_fail asserted", bench.cal_fail)
-            bench.check("cal_fail within 40 us", bench.fail_rise is not None
-                        and bench.fail_rise - bench.reset_release <= TIME_OUT + 1e-6)
-            bench.check("never locked", not bench.lock_rises)
-            failed = bench.cal_fail and not bench.lock_rises
+        await bench.reset()
+        bench.write_word(Fraction(ratio))
+        await bench.run(duration=TIME_OUT + 3e-6)
+        bench.check("cal_fail asserted", bench.cal_fail)
+        bench.check("cal_fail within 40 us", bench.fail_rise is not None
+                    and bench.fail_rise - bench.reset_release <= TIME_OUT + 1e-6)
+        bench.check("never locked", not bench.lock_rises)
+        failed = bench.cal_fail and not bench.lock_rises
     except (ModelError, ValueError, ArithmeticError, TypeError, KeyError) as error:
         bench.check("case ran to its end", False, str(error))
     bench.notes["out_of_band_failed"] = int(failed)
+    bench.notes["cal_fail_us"] = None if bench.fail_rise is None else round(
+        (bench.fail_rise - bench.reset_release) * 1e6, 3)
     bench.finish()
 
 

@@ -40,9 +40,15 @@ def test_split_targets_sit_either_side_of_each_middle_frequency():
 
 def test_out_of_band_ratio_lies_outside_every_band(blocks):
     # The bands cover about 0.46 to 1.5 GHz, so 8 (0.4 GHz) lies outside and 31 (1.55 GHz) does not.
-    assert outside_every_band(blocks) == 8
+    assert outside_every_band(blocks) == (8, 1.0)
+
+
+def test_out_of_band_slows_the_ring_when_the_bands_cover_every_ratio():
+    # One band from 0.125 to 1.875 GHz over 1.1 to 1.6 V, 1.7 GHz at the window's top
     wide = ideal_blocks(kvco=3.5e9, bands=(0,))
-    assert outside_every_band(wide) is None
+    ratio, scale = outside_every_band(wide)
+    assert ratio == 24
+    assert scale == pytest.approx(1.2e9 / (1.1 * 1.7e9))
 
 
 def test_override_case_has_a_band_that_reaches_and_one_that_misses():
