@@ -14,6 +14,7 @@ from cocotb.utils import get_sim_time
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure.div_follow import div_follow  # noqa: E402
 from model.blocks import Blocks  # noqa: E402
 from model.loop import LoopModel, ModelError  # noqa: E402
 from model.modulator_reference import WORD_BITS, word_for_mean  # noqa: E402
@@ -49,8 +50,15 @@ def record(result):
 
 
 def band_reaches(blocks, model, band, hz):
-    voltage = model.oscillator.voltage_for(band, hz)
+    """The band's measured curve, at the model's present scale, passes hz inside the window."""
+    voltage = model.oscillator.voltage_for(band, hz / model.oscillator.scale)
     return voltage is not None and blocks.window[0] <= voltage <= blocks.window[1]
+
+
+def band_misses(blocks, model, band, hz):
+    """The band stays 3% or more away from hz anywhere from 0 V to the supply."""
+    span = model.oscillator.frequency(band, np.linspace(0.0, blocks.vdd, 181))
+    return span.max() < 0.97 * hz or span.min() > 1.03 * hz
 
 
 class Bench:
@@ -89,6 +97,7 @@ class Bench:
         self.last_cal_en = 0
         self.n_faults = 0
         self.reset_release = 0.0
+        self.trace = []
 
         dut.ref_clk.value = 0
         dut.div_clk.value = 0
@@ -134,7 +143,8 @@ class Bench:
         precharge = int(dut.precharge.value)
         tap = int(dut.cal_sel.value)
         precharge_v = self.blocks.vcal_taps[f"tap{tap}"] if cal_en and precharge == 3 else None
-        return (int(dut.band.value), int(dut.code.value), bool(int(dut.offset_en.value)), precharge_v), cal_en
+        return (int(dut.band.value), int(dut.code.value), bool(int(dut.offset_en.value)), precharge_v,
+                int(dut.offset_scale.value)), cal_en
 
     def apply_controls(self):
         try:
@@ -148,7 +158,11 @@ class Bench:
 
         if controls != self.controls:
             self.controls = controls
-            self.pending_div = self.model.set_controls(*controls, at=self.now())
+            band, code, offset_en, precharge_v, offset_scale = controls
+            if cal_en:
+                self.trace.append((band, int(self.dut.cal_sel.value)))
+            self.pending_div = self.model.set_controls(band, code, offset_en, precharge_v, at=self.now(),
+                                                       offset_scale=offset_scale)
 
         # DIV starts once the precharge has begun to lift VCTRL
         if cal_en and not self.started:
@@ -278,21 +292,20 @@ class Bench:
 
         div = self.model.div_edges
         div = div[div >= start + 0.5e-6]
-        if div.size < 20:
-            self.check(f"{label}: DIV edges recorded", False, f"{div.size}")
+        try:
+            report = div_follow(div, TREF)
+        except ValueError as error:
+            self.check(f"{label}: DIV edges recorded", False, str(error))
             return
-        # Least-squares period, so the modulator's displacement at the two ends does not count
-        period = np.polyfit(np.arange(div.size), div, 1)[0]
-        lag = div - np.round(div / TREF) * TREF
-        half = lag.size // 2
-        drift = abs(np.mean(lag[half:]) - np.mean(lag[:half]))
-        self.check(f"{label}: mean DIV period within 1e-4 of 20 ns", abs(period - TREF) < 1e-4 * TREF,
-                   f"{period * 1e9:.6f} ns")
-        self.check(f"{label}: DIV lag drift under 1 ns", drift < 1e-9, f"{drift * 1e9:.3f} ns")
+        self.check(f"{label}: mean DIV period within 1e-4 of 20 ns", abs(report.period - TREF) < 1e-4 * TREF,
+                   f"{report.period * 1e9:.6f} ns")
+        self.check(f"{label}: DIV lag drift under 1 ns", report.drift < 1e-9, f"{report.drift * 1e9:.3f} ns")
         band = int(self.dut.band.value)
         self.check(f"{label}: band {band} reaches {float(mean) * 50:.3f} MHz inside the window",
                    band_reaches(self.blocks, self.model, band, float(mean) * self.blocks.fref))
-        self.notes[f"{label} lag_ns"] = [round(float(value) * 1e9, 3) for value in (lag.min(), np.mean(lag), lag.max())]
+        self.notes[f"{label} band, code"] = [band, int(self.dut.code.value)]
+        self.notes[f"{label} lag_ns"] = [round(value * 1e9, 3)
+                                         for value in (report.lag_min, report.lag_mean, report.lag_max)]
 
 
 async def power_up(dut, name, mean, ref_duty=0.5, control=None):
@@ -306,6 +319,8 @@ async def power_up(dut, name, mean, ref_duty=0.5, control=None):
         bench.write_word(mean)
         lock_time = await bench.run_to_lock()
         bench.notes["lock_time_us"] = None if lock_time is None else round(lock_time * 1e6, 3)
+        bench.notes["calibration (band, tap)"] = [step for k, step in enumerate(bench.trace)
+                                                  if k == 0 or step != bench.trace[k - 1]]
         bench.check("no cal_fail", not bench.cal_fail)
         bench.check("lock within 25 us of reset", lock_time is not None and lock_time <= LOCK_LIMIT,
                     "none" if lock_time is None else f"{lock_time * 1e6:.2f} us")
@@ -419,44 +434,63 @@ async def new_fraction(dut):
 
 # Band override
 
-def override_bands(blocks, mean):
+def override_case(blocks):
+    """A mean with a band that reaches it and a wrong band.
+
+    The wrong band misses the mean by 3% or more from 0 V to the supply where such a band exists, at 20, 24 or 16,
+    or else at the ends of the divider's range (31 and 8 without a fraction), because at the typical corner every
+    band reaches every mean of 16 to 24 somewhere below the supply. Failing that, it is the band whose measured curve
+    ends farthest from 20.
+    """
     model = LoopModel(blocks)
+    for mean in (Fraction(20), Fraction(24), Fraction(16), Fraction(31), Fraction(8)):
+        hz = float(mean) * blocks.fref
+        right = [band for band in blocks.bands if band_reaches(blocks, model, band, hz)]
+        wrong = [band for band in blocks.bands if band_misses(blocks, model, band, hz)]
+        if right and wrong:
+            return mean, right[len(right) // 2], wrong[-1] if mean > 16 else wrong[0]
+
+    mean = Fraction(20)
     hz = float(mean) * blocks.fref
     right = [band for band in blocks.bands if band_reaches(blocks, model, band, hz)]
-    wrong = [band for band in blocks.bands if model.oscillator.voltage_for(band, hz) is None]
-    return right, wrong
+    ends = {band: model.oscillator.frequency(band, np.array(blocks.tuning_vctrl)[[0, -1]]) for band in blocks.bands}
+    distance = {band: max(ends[band][0] / hz, hz / ends[band][1]) for band in blocks.bands}
+    wrong = max(distance, key=distance.get)
+    if not right or distance[wrong] <= 1:
+        return None
+    return mean, right[len(right) // 2], wrong
 
 
 @cocotb.test()
 async def band_override(dut):
     blocks = load_blocks()
-    mean = Fraction(20)
-    right, wrong = override_bands(blocks, mean)
-    if not right or not wrong:
+    chosen = override_case(blocks)
+    if chosen is None:
         bench = Bench(dut, blocks, "band_override")
-        bench.check("a right and a wrong band for 1.0 GHz", False, f"right {right}, wrong {wrong}")
+        bench.check("a right and a wrong band for 16, 20 or 24", False)
         bench.finish()
         return
+    mean, right, wrong = chosen
 
-    band = right[len(right) // 2]
-    bench = await power_up(dut, f"override_right_band_{band}", mean, control=control_word(override=band))
+    bench = await power_up(dut, f"override_right_band_{right}_at_{mean}", mean,
+                           control=control_word(override=right))
     bench_band = int(dut.band.value)
-    if bench_band != band:
+    if bench_band != right:
         record({"case": "override_right_band", "checks": [["band held at the override", False, f"{bench_band}"]],
                 "notes": {}})
 
-    band = wrong[0]
-    bench = Bench(dut, blocks, f"override_wrong_band_{band}")
+    bench = Bench(dut, blocks, f"override_wrong_band_{wrong}_at_{mean}")
     try:
         await bench.reset()
-        bench.write(CONTROL_ADDRESS, control_word(override=band))
+        bench.write(CONTROL_ADDRESS, control_word(override=wrong))
         bench.write_word(mean)
         await bench.run(duration=TIME_OUT + 3e-6)
         bench.check("cal_fail asserted", bench.cal_fail)
         bench.check("cal_fail within 40 us", bench.fail_rise is not None
                     and bench.fail_rise - bench.reset_release <= TIME_OUT + 1e-6)
         bench.check("never locked", not bench.lock_rises)
-        bench.check("band held at the override", int(dut.band.value) == band)
+        bench.check("band held at the override", int(dut.band.value) == wrong)
+        bench.notes["model vctrl_v at the end"] = round(bench.model.vctrl, 3)
     except (ModelError, ValueError, ArithmeticError, TypeError, KeyError) as error:
         bench.check("case ran to its end", False, str(error))
     bench.finish()
@@ -529,38 +563,46 @@ async def frequency_step(dut):
 # Request outside every band
 
 def outside_every_band(blocks):
+    """A ratio outside every band's window, and the ring scale that puts it there.
+
+    A ratio of 8 or 31 (no fraction) is taken where it lies outside every band. Where the bands
+    cover both, as at the typical corner (about 0.3 to 1.8 GHz), the model's ring is slowed
+    until 24 (1.2 GHz) lies 10% above every band at the window's top, which to the logic is a
+    request outside every band.
+    """
     model = LoopModel(blocks)
     low = min(float(model.oscillator.frequency(band, blocks.window[0])) for band in blocks.bands)
     high = max(float(model.oscillator.frequency(band, blocks.window[1])) for band in blocks.bands)
     for ratio in (8, 31):
         hz = ratio * blocks.fref
         if hz < 0.95 * low or hz > 1.05 * high:
-            return ratio
-    return None
+            return ratio, 1.0
+    ratio = 24
+    return ratio, ratio * blocks.fref / (1.1 * high)
 
 
 @cocotb.test()
 async def out_of_band(dut):
     blocks = load_blocks()
-    ratio = outside_every_band(blocks)
+    ratio, scale = outside_every_band(blocks)
     bench = Bench(dut, blocks, "out_of_band")
-    bench.notes["ratio"] = ratio
+    bench.model.oscillator.scale = scale
+    bench.notes["ratio, ring scale"] = [ratio, round(scale, 4)]
     failed = False
     try:
-        if ratio is None:
-            bench.check("a ratio of 8 to 31 outside every band", False)
-        else:
-            await bench.reset()
-            bench.write_word(Fraction(ratio))
-            await bench.run(duration=TIME_OUT + 3e-6)
-            bench.check("cal_fail asserted", bench.cal_fail)
-            bench.check("cal_fail within 40 us", bench.fail_rise is not None
-                        and bench.fail_rise - bench.reset_release <= TIME_OUT + 1e-6)
-            bench.check("never locked", not bench.lock_rises)
-            failed = bench.cal_fail and not bench.lock_rises
+        await bench.reset()
+        bench.write_word(Fraction(ratio))
+        await bench.run(duration=TIME_OUT + 3e-6)
+        bench.check("cal_fail asserted", bench.cal_fail)
+        bench.check("cal_fail within 40 us", bench.fail_rise is not None
+                    and bench.fail_rise - bench.reset_release <= TIME_OUT + 1e-6)
+        bench.check("never locked", not bench.lock_rises)
+        failed = bench.cal_fail and not bench.lock_rises
     except (ModelError, ValueError, ArithmeticError, TypeError, KeyError) as error:
         bench.check("case ran to its end", False, str(error))
     bench.notes["out_of_band_failed"] = int(failed)
+    bench.notes["cal_fail_us"] = None if bench.fail_rise is None else round(
+        (bench.fail_rise - bench.reset_release) * 1e6, 3)
     bench.finish()
 
 
