@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 """Model bench: this corner's blocks measured, then the loop model's figures."""
 
-import math
 import os
 import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.characterise import CharacterisationError, characterise  # noqa: E402
+from benches.logic import cocotb_cases  # noqa: E402
 from model.blocks import BlocksError  # noqa: E402
 from model.linear import margins  # noqa: E402
 from model.loop import LoopModel, ModelError  # noqa: E402
@@ -122,8 +121,6 @@ def up_only_sweep(blocks):
 
 def lock_times(workdir, blocks_path):
     """Power-up cases of the logic bench, run on this corner's blocks: (case, lock time or None, misses)."""
-    from benches.logic import cocotb_cases
-
     folder = workdir / "lock"
     folder.mkdir(exist_ok=True)
     cases = cocotb_cases(folder, blocks_path, LOCK_CASES)
