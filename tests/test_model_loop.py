@@ -151,15 +151,21 @@ def test_step_response_returns_to_its_lag():
     assert opposite.peak > 0
 
 
-def test_ring_off_by_one_percent_loses_lock_count():
+@pytest.mark.parametrize("scale, extra_edges", [(1.001, 0), (1.01, 1), (1.03, 3)])
+def test_ring_off_by_a_fraction_counts_and_drifts(scale, extra_edges):
+    # At 0.1% the four 32-cycle windows still count exactly, and only the lag's drift
+    # (2.56 ns over 128 cycles) shows the ring is off.
     blocks = ideal_blocks()
     model = locked_model(blocks, code=0, offset=False)
-    model.oscillator.scale = 1.01
+    model.oscillator.scale = scale
     run(model, 20, 128)
     div, ref = model.div_edges, model.ref_edges
-    assert np.mean(np.diff(div)) == pytest.approx(20e-9 / 1.01, rel=1e-6)
+    assert np.mean(np.diff(div)) == pytest.approx(20e-9 / scale, rel=1e-6)
     window = model.ref_time(128)
-    assert np.count_nonzero(div < window) == np.count_nonzero(ref < window) + 1
+    assert np.count_nonzero(div < window) == np.count_nonzero(ref < window) + extra_edges
+    drift = 128 * 20e-9 * (1 - 1 / scale)
+    assert div[0] - div[127] + 127 * 20e-9 == pytest.approx(127 * 20e-9 * (1 - 1 / scale), rel=1e-4)
+    assert drift > 1e-9
 
 
 # Linear margins
