@@ -19,7 +19,7 @@ from model.blocks import Blocks  # noqa: E402
 
 FREF = 50e6
 
-# Control window per corner, the follower's live region (architecture, loop design table)
+# Control window per corner, the follower's live region
 WINDOWS = {"tt": (1.2, 1.55), "slow": (1.1, 1.46), "fast": (1.3, 1.64)}
 
 TUNING_POINTS = 6
