@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := $(wildcard logic/*.sv)
 
-.PHONY: all deps netlist logic loop osc divider modulator duty-sweep test pytest signoff plots clean
+.PHONY: all deps netlist logic loop osc divider modulator duty-sweep test pytest signoff plots phase-noise clean blocks
 
 all: netlist logic
 
@@ -19,11 +19,15 @@ build/.deps: requirements.txt
 netlist: build/netlist/pll_core.spice
 
 # logic compiles and synthesises
-logic: build/logic/modulator.json
-build/logic/modulator.json: $(LOGIC)
+logic: build/logic/modulator.json build/logic/synth_control.json
+build/logic/modulator.json: logic/modulator.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o build/logic/modulator.vvp logic/modulator.sv
 	TMPDIR=/tmp yosys -q -p "read_slang logic/modulator.sv; synth -top modulator; write_json $@"
+build/logic/synth_control.json: $(LOGIC)
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o build/logic/synth_control.vvp $(LOGIC)
+	TMPDIR=/tmp yosys -q -p "read_slang $(LOGIC) --top synth_control; synth -top synth_control; check -assert; write_json $@"
 
 # main job: typical-corner closed loop and its lock-transient plot
 loop: deps all
@@ -41,6 +45,11 @@ plots: deps all
 	signoff sim signoff/fraction_tick.toml osc --corner tt
 	$(PYTHON) scripts/plot_tuning.py build/signoff/fraction_tick.sim.osc/spec/osc/tt doc/plots/tuning_tt.png
 
+# model bench at tt, whose noise budget leaves budget.json for the phase-noise plot
+phase-noise: deps all
+	signoff sim signoff/fraction_tick.toml model --corner tt
+	$(PYTHON) scripts/plot_phase_noise.py build/signoff/fraction_tick.sim.model/spec/model/tt/noise/budget.json doc/plots/phase_noise_tt.png
+
 pytest: deps all
 	$(PYTHON) -m pytest -q tests
 
@@ -53,3 +62,9 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# typical corner's block figures for the logic bench, from the model bench's characterisation,
+# which are written whether or not the model bench's rows are met
+blocks: deps all
+	-signoff sim signoff/fraction_tick.toml model --corner tt
+	cp build/signoff/fraction_tick.sim.model/spec/model/tt/blocks.json tests/cases/blocks_tt.json

@@ -1,0 +1,246 @@
+#!/usr/bin/env python3
+"""Model bench: this corner's blocks measured, then the loop model's figures."""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.characterise import CharacterisationError, characterise  # noqa: E402
+from benches.logic import cocotb_cases  # noqa: E402
+from model.blocks import BlocksError  # noqa: E402
+from model.linear import margins  # noqa: E402
+from model.loop import LoopModel, ModelError  # noqa: E402
+from model.modulator_reference import word_for_mean  # noqa: E402
+from model.control import (count_differences, gain_taps, offset_scale, pump_code,  # noqa: E402
+                           running_modulator)
+
+RATIOS = (16, 20, 24)
+F_LOW, F_HIGH = 0.8e9, 1.2e9
+SWEEP_MEANS = np.round(np.arange(16.0, 24.0 + 1e-9, 0.1), 2)
+SWEEP_SETTLE = 150
+SWEEP_RECORD = 400
+LONG_EDGES = 65536
+LOCK_NAMES = ["power_up_0.8_GHz", "power_up_1.0_GHz", "power_up_1.2_GHz", "power_up_20.05"]
+LOCK_CASES = ["power_up_0p8_ghz", "power_up_1p0_ghz", "power_up_1p2_ghz", "power_up_fractional", "band_splits"]
+
+
+class BenchError(RuntimeError):
+    """The bench could not give a figure."""
+
+
+def lock_points(blocks, model):
+    """(band, lock voltage, mean N) at N = 16, 20, 24 and at each band's window ends in range."""
+    low, high = blocks.window
+    points = []
+    for band in blocks.bands:
+        frequencies = [n * blocks.fref for n in RATIOS]
+        frequencies += [float(model.oscillator.frequency(band, v)) for v in (low, high)]
+        for f in frequencies:
+            if not F_LOW - 1 <= f <= F_HIGH + 1:
+                continue
+            v = model.oscillator.voltage_for(band, f)
+            if v is None or not low <= v <= high:
+                continue
+            points.append((band, v, f / blocks.fref))
+    return points
+
+
+def loop_margins(blocks, model):
+    """Worst bandwidth and margin over every band and lock point at the gain counts' codes."""
+    results = []
+    for band, v, mean in lock_points(blocks, model):
+        kvco = model.oscillator.gain(band, v)
+        for tap_low, tap_high in gain_taps(blocks.vcal_taps, v, spread=1):
+            for difference in count_differences(model.oscillator, band, tap_low, tap_high, blocks.fref):
+                code = pump_code(mean, difference)
+                icp = model.pump.current("up", code, v)
+                ugf, pm = margins(blocks, icp, kvco, mean)
+                results.append((ugf, pm, band, mean, code, kvco, icp))
+    if not results:
+        raise BenchError("no band locks inside the window between 0.8 and 1.2 GHz")
+    return results
+
+
+def sweep_band(blocks, model, mean):
+    """The band whose lock voltage lies nearest the window's middle, and that voltage."""
+    middle = sum(blocks.window) / 2
+    best = None
+    for band in blocks.bands:
+        v = model.oscillator.voltage_for(band, mean * blocks.fref)
+        if v is not None and blocks.window[0] <= v <= blocks.window[1]:
+            if best is None or abs(v - middle) < abs(best[1] - middle):
+                best = (band, v)
+    if best is None:
+        raise BenchError(f"no band locks at a mean N of {mean}")
+    return best
+
+
+def long_excursion(mean):
+    """Least DIV-edge displacement, in ring periods, over a long run of the modulator."""
+    integer, fraction = word_for_mean(mean)
+    modulator = running_modulator(integer)
+    ratios = np.array([modulator.step(fraction, integer) for _ in range(LONG_EDGES)], dtype=float)[8:]
+    drift = np.cumsum(ratios - ratios.mean())
+    return float(np.min(drift - drift.mean()))
+
+
+def up_only_sweep(blocks):
+    """Least UP-only width at each mean N, locked, modulator running."""
+    rows = []
+    for mean in SWEEP_MEANS:
+        model = LoopModel(blocks)
+        band, v = sweep_band(blocks, model, mean)
+        tap_low, tap_high = gain_taps(blocks.vcal_taps, v)
+        code = pump_code(mean, max(count_differences(model.oscillator, band, tap_low, tap_high, blocks.fref)))
+        integer, fraction = word_for_mean(mean)
+        modulator = running_modulator(integer)
+        model.preset(v)
+        scale = offset_scale(mean) if len(blocks.offset_scale_ratio) > 1 else 0
+        model.set_controls(band, code, True, offset_scale=scale)
+        model.start_divider(at=0.0)
+        end = model.ref_time(SWEEP_SETTLE + SWEEP_RECORD)
+        t = 0.0
+        while t < end:
+            t = model.next_div_edge(modulator.step(fraction, integer) if fraction else integer)
+        widths = model.up_only
+        start = model.ref_time(SWEEP_SETTLE)
+        recorded = widths[widths[:, 0] >= start, 1]
+        if recorded.size < SWEEP_RECORD - 2:
+            raise BenchError(f"mean {mean}: {recorded.size} detector cycles recorded")
+        lag = float(np.mean(recorded))
+        long_run = lag + long_excursion(mean) / (mean * blocks.fref) if fraction else lag
+        rows.append((mean, float(recorded.min()), long_run, band, code))
+    return rows
+
+
+def lock_times(workdir, blocks_path):
+    """Power-up cases of the logic bench, run on this corner's blocks: (case, lock time or None, misses)."""
+    folder = workdir / "lock"
+    folder.mkdir(exist_ok=True)
+    cases = cocotb_cases(folder, blocks_path, LOCK_CASES)
+    rows = []
+    for case in cases:
+        misses = [f"{description} {detail}".strip() for description, passed, detail in case["checks"]
+                  if not passed]
+        value = case["notes"].get("lock_time_us")
+        rows.append((case["case"], None if value is None else value * 1e-6, misses))
+    names = {row[0] for row in rows}
+    for name in LOCK_NAMES:
+        if name not in names:
+            rows.append((name, None, ["case did not record its checks"]))
+    if not any(name.startswith("split_band_") for name in names):
+        rows.append(("band_splits", None, ["no split target recorded"]))
+    return rows
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    corner = os.environ["SIGNOFF_CORNER"]
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    workers = int(os.environ.get("MODEL_WORKERS", "4"))
+
+    # Blocks
+    blocks = characterise(workdir / "blocks", corner, float(os.environ["SIGNOFF_VDD"]),
+                          os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], workers=workers)
+    blocks.save(workdir / "blocks.json")
+    print(f"blocks: {workdir / 'blocks.json'}")
+    deck_cpu = blocks.sources["cpu_s"]
+    print(f"run: block characterisation at {corner}, schematic netlists through the sign-off header, "
+          f"{workers} parallel runs, {sum(deck_cpu.values()) / 60:.2f} CPU-minutes of ngspice ("
+          + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in sorted(deck_cpu.items())) + ")")
+    print(f"r1_kohm = {blocks.r1 / 1e3:.3f}")
+    print(f"c1_pf = {blocks.c1 * 1e12:.2f}")
+    print(f"c2_pf = {blocks.c2 * 1e12:.3f}")
+    print(f"r3_kohm = {blocks.r3 / 1e3:.3f}")
+    print(f"c3_pf = {blocks.c3 * 1e12:.3f}")
+    print(f"r4_kohm = {blocks.r4 / 1e3:.3f}")
+    print(f"c4_pf = {blocks.c4 * 1e12:.3f}")
+    print(f"follower_gate_pf = {blocks.follower_gate * 1e12:.3f}")
+    print(f"reset_width_ns = {blocks.reset_width * 1e9:.3f}")
+    print(f"div_delay_ns = {blocks.div_delay * 1e9:.3f}")
+    for name, volts in sorted(blocks.vcal_taps.items()):
+        source, switch_out, switch_c1 = blocks.vcal_resistance[name]
+        print(f"vcal_{name}_v = {volts:.4f}")
+        print(f"vcal_{name}_source_ohm = {source:.0f}")
+    model = LoopModel(blocks)
+    low, high = blocks.window
+    for band in blocks.bands:
+        f_low, f_high = model.oscillator.frequency(band, np.array([low, high])) / 1e9
+        print(f"band{band}_ghz_at_window_ends = {f_low:.4f} {f_high:.4f}")
+
+    # Margins
+    rows = loop_margins(blocks, model)
+    ugf_min = min(rows, key=lambda r: r[0])
+    ugf_max = max(rows, key=lambda r: r[0])
+    pm_min = min(rows, key=lambda r: r[1])
+    points = len({(row[2], row[3]) for row in rows})
+    print(f"run: loop gain from this corner's blocks at {points} lock points (every band at "
+          "N = 16, 20, 24 and at its window ends within 0.8 to 1.2 GHz), code as pump_gain sets it from the "
+          "gain count at the tap pair nearest the lock voltage and the pairs one tap either side, each count "
+          "one either way, measured pump current at that code, detector half-period delay; model")
+    for label, row in (("least bandwidth", ugf_min), ("greatest bandwidth", ugf_max), ("least margin", pm_min)):
+        ugf, pm, band, mean, code, kvco, icp = row
+        print(f"  {label}: band {band}, N {mean:.2f}, code {code}, Icp {icp * 1e6:.2f} uA, "
+              f"Kvco {kvco / 1e9:.3f} GHz/V, {ugf / 1e6:.3f} MHz, {pm:.1f} deg")
+    print(f"bw_min_mhz = {ugf_min[0] / 1e6:.4f}")
+    print(f"bw_max_mhz = {ugf_max[0] / 1e6:.4f}")
+    print(f"pm_min_deg = {pm_min[1]:.2f}")
+
+    # UP-only sweep
+    started = cpu_seconds()
+    sweep = up_only_sweep(blocks)
+    least_model = min(sweep, key=lambda r: r[1])
+    least_long = min(sweep, key=lambda r: r[2])
+    print(f"run: UP-only sweep, mean N 16 to 24 in steps of 0.1, locked edge-by-edge model with the "
+          f"modulator reference over {SWEEP_RECORD} cycles, and the lag less the least displacement of "
+          f"{LONG_EDGES} modulator edges; model ({(cpu_seconds() - started) / 60:.2f} CPU-minutes)")
+    print(f"  least in the model run: {least_model[1] * 1e9:.3f} ns at N {least_model[0]:.2f}")
+    print(f"  least over the long sequence: {least_long[2] * 1e9:.3f} ns at N {least_long[0]:.2f}")
+    print(f"up_only_min_ns = {min(least_model[1], least_long[2]) * 1e9:.3f}")
+
+    # Lock from power-up
+    started = cpu_seconds()
+    rows = lock_times(workdir, workdir / "blocks.json")
+    print("run: lock from power-up, synth_control RTL in Icarus under cocotb driving the edge-by-edge model "
+          f"with this corner's blocks, {len(rows)} targets (0.8, 1.0, 1.2 GHz, 20.05 and next to every band "
+          f"split); model with RTL ({(cpu_seconds() - started) / 60:.2f} CPU-minutes)")
+    for name, lock_time, misses in rows:
+        shown = "no lock" if lock_time is None else f"{lock_time * 1e6:.2f} us"
+        print(f"  {name}: {shown}" + "".join(f"; miss: {miss}" for miss in misses))
+    # A case whose lock did not hold (drift, period, band) counts as no lock.
+    unlocked = [name for name, lock_time, misses in rows if lock_time is None or misses]
+    if unlocked:
+        print(f"lock_failures = {len(unlocked)}")
+    else:
+        print(f"lock_time_us = {max(lock_time for _, lock_time, _ in rows) * 1e6:.3f}")
+
+    # Noise at the typical corner
+    if corner == "tt":
+        try:
+            from model.noise import noise_figures
+            from benches.noise import report
+        except ImportError as error:
+            print(f"noise: the noise budget is not in this tree ({error}), so no jitter or spur figure is given")
+        else:
+            print(report(noise_figures(blocks, workdir)))
+    print(f"model_bench_cpu_min = {cpu_seconds() / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, CharacterisationError, BlocksError, ModelError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
