@@ -59,6 +59,10 @@ SEQUENCE_EDGES = 1 << 20
 EDGE_CYCLES = 1 << 15
 EDGE_SEGMENT = 1 << 13
 
+# Seeded noise for the check of the sensitivity, about 1 fC a sample
+NOISE_CHECK_STEP = 20e-12
+NOISE_CHECK_DENSITY = 1e-19
+
 
 class BenchError(RuntimeError):
     """The bench could not produce a figure."""
@@ -348,6 +352,44 @@ def sensitivity_run(kit, workdir, band, vctrl, frequency):
         "frozen": samples.T,
         "frozen_phases": sample_phases,
     }
+
+
+def noise_check(kit, workdir, band, vctrl, frequency, sensitivity_coefficients, density, seed=1):
+    """A check of the sensitivity: seeded white current noise into the first ring node.
+
+    The noise is a PWL of Gaussian samples every NOISE_CHECK_STEP with a one-sided
+    density of density (A^2/Hz), far above the devices' own so that it stands clear
+    of the simulator's numerical noise, yet about 1 fC a sample, inside the kicks'
+    linear range. Its timing wander against a run without it grows by
+    mean(h^2) density / 2 per second; the slope of the wander's variance over lags
+    of 1 to 16 cycles sets aside what does not accumulate. Returns the ratio of
+    measured to predicted, both, and the cycles used. A check of the method, not a
+    jitter figure.
+    """
+    period = 1 / frequency
+    start = START_UP + 3 * period
+    stop = start + KICKS * KICK_CYCLES * period
+    rng = np.random.default_rng(seed)
+    times = np.arange(start, stop, NOISE_CHECK_STEP)
+    samples = rng.normal(0.0, np.sqrt(density / (2 * NOISE_CHECK_STEP)), times.size)
+    points = " ".join(f"{t:.12e} {i:.6e}" for t, i in zip(times, samples))
+    source = f"Inoise 0 xvco.{RING_NODES[0]} PWL(0 0 {points})"
+    edges = {}
+    for name, extra in (("seeded", [source]), ("quiet", [])):
+        path = oscillator_deck(kit, workdir / f"{name}.cir", band, vctrl, stop + 3 * period, extra, ["ckv"])
+        run_ngspice(path, kit, "noise check")
+        t, ckv = load_waveform(path.with_suffix(".txt"), ["ckv"])
+        edges[name] = crossings(t, ckv, kit.vdd / 2)
+    if abs(edges["seeded"].size - edges["quiet"].size) > 1:
+        raise BenchError(f"the seeded run has {edges['seeded'].size} edges against {edges['quiet'].size}; "
+                         "the noise is not small")
+    count = min(edges["seeded"].size, edges["quiet"].size)
+    inside = (edges["quiet"][:count] > start + 3 * period) & (edges["quiet"][:count] < stop)
+    wander = (edges["seeded"][:count] - edges["quiet"][:count])[inside]
+    measured = noise.wander_rate(wander, period)
+    phases = np.linspace(0, 1, 256, endpoint=False)
+    predicted = float(np.mean(noise.fourier_eval(sensitivity_coefficients, phases) ** 2)) * density / 2
+    return measured / predicted, measured, predicted, wander.size
 
 
 # Silent kit resistors inside the blocks
@@ -1028,6 +1070,24 @@ def report(result):
     return "\n".join(lines)
 
 
+def run_noise_check(kit, workdir):
+    workdir = workdir / "noise_check"
+    workdir.mkdir(parents=True, exist_ok=True)
+    band, guess = SEARCH_GUESS.get(kit.corner, SEARCH_GUESS["tt"])
+    vctrl, frequency, _ = lock_point(kit, workdir, band, guess)
+    kicks = sensitivity_run(kit, workdir, band, vctrl, frequency)
+    coefficients = noise.fourier_fit(kicks["kick_phases"], kicks["sensitivity"])
+    print(f"run: check of the ring's sensitivity with seeded white noise at {kit.corner}, schematic, band {band}, "
+          f"VCTRL {vctrl:.4f} V; a method check, not a jitter figure")
+    for density in (NOISE_CHECK_DENSITY,):
+        ratio, measured, predicted, count = noise_check(kit, workdir, band, vctrl, frequency, coefficients, density)
+        print(f"injected {density:.1e} A^2/Hz: timing wander {measured:.4e} s^2/s measured over {count} "
+              f"cycles, {predicted:.4e} predicted, ratio {ratio:.3f}")
+    for step, seconds in kit.cpu.items():
+        print(f"cpu {step}: {seconds:.1f} s")
+    return 0
+
+
 def main():
     kit = Kit.from_environment()
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -1036,6 +1096,8 @@ def main():
         from benches.characterise import characterise
     except ImportError:
         characterise = None
+    if "--noise-check" in sys.argv:
+        return run_noise_check(kit, workdir)
     if characterise is not None and "--plan-loop" not in sys.argv:
         blocks = characterise(workdir, kit.corner, kit.vdd, kit.header, kit.netlist, workers=1)
     try:

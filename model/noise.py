@@ -236,6 +236,20 @@ def kick_shifts(edges, reference_edges, kick_times):
     return delays, period, phases
 
 
+def wander_rate(wander, period, lags=16):
+    """Growth of a timing wander's variance per second, from its slope over lags of 1 to lags cycles.
+
+    A part that does not accumulate (an amplitude transient, the simulator's own
+    noise) adds the same to every lag and drops out of the slope.
+    """
+    wander = np.asarray(wander, dtype=float)
+    if wander.size < 4 * lags:
+        raise NoiseError(f"{wander.size} cycles are too few for lags up to {lags}")
+    steps = np.arange(1, lags + 1)
+    variances = [np.var(wander[k:] - wander[:-k]) for k in steps]
+    return float(np.polyfit(steps, variances, 1)[0] / period)
+
+
 def fourier_fit(phases, values, harmonics=6):
     """Coefficients of a periodic fit in the cycle phase (0 to 1)."""
     phases = np.asarray(phases, dtype=float)

@@ -454,3 +454,14 @@ def test_loop_agrees_with_the_model_margins():
     expected_ugf, expected_margin = margins(blocks, 13e-6, 2.5e9, 20)
     assert ugf == pytest.approx(expected_ugf, rel=2e-3)
     assert margin == pytest.approx(expected_margin, abs=0.1)
+
+
+def test_wander_rate_of_a_random_walk_with_jitter_on_top():
+    rng = np.random.default_rng(3)
+    period = 1e-9
+    walk = np.cumsum(rng.normal(0, 20e-15, 20000))
+    wander = walk + rng.normal(0, 50e-15, walk.size)
+    assert noise.wander_rate(wander, period) == pytest.approx((20e-15) ** 2 / period, rel=0.1)
+    assert noise.wander_rate(2 * wander, period) == pytest.approx(4 * (20e-15) ** 2 / period, rel=0.1)
+    with pytest.raises(noise.NoiseError):
+        noise.wander_rate(wander[:20], period)
