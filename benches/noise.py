@@ -361,8 +361,8 @@ def noise_check(kit, workdir, band, vctrl, frequency, sensitivity_coefficients, 
     density of density (A^2/Hz), far above the devices' own so that it stands clear
     of the simulator's numerical noise, yet about 1 fC a sample, inside the kicks'
     linear range. Its timing wander against a run without it grows by
-    mean(h^2) density / 2 per second; the slope of the wander's variance over lags
-    of 1 to 16 cycles sets aside what does not accumulate. Returns the ratio of
+    mean(h^2) density / 2 per second; the slope of the wander's variance over short lags
+    (noise.wander_rate) sets aside what does not accumulate. Returns the ratio of
     measured to predicted, both, and the cycles used. A check of the method, not a
     jitter figure.
     """
@@ -373,7 +373,8 @@ def noise_check(kit, workdir, band, vctrl, frequency, sensitivity_coefficients, 
     times = np.arange(start, stop, NOISE_CHECK_STEP)
     samples = rng.normal(0.0, np.sqrt(density / (2 * NOISE_CHECK_STEP)), times.size)
     points = " ".join(f"{t:.12e} {i:.6e}" for t, i in zip(times, samples))
-    source = f"Inoise 0 xvco.{RING_NODES[0]} PWL(0 0 {points})"
+    # Zero up to the first sample, so the source does not ramp through the start-up
+    source = f"Inoise 0 xvco.{RING_NODES[0]} PWL(0 0 {start - NOISE_CHECK_STEP:.12e} 0 {points})"
     edges = {}
     for name, extra in (("seeded", [source]), ("quiet", [])):
         path = oscillator_deck(kit, workdir / f"{name}.cir", band, vctrl, stop + 3 * period, extra, ["ckv"])

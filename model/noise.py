@@ -236,13 +236,17 @@ def kick_shifts(edges, reference_edges, kick_times):
     return delays, period, phases
 
 
-def wander_rate(wander, period, lags=16):
+def wander_rate(wander, period, lags=None):
     """Growth of a timing wander's variance per second, from its slope over lags of 1 to lags cycles.
 
     A part that does not accumulate (an amplitude transient, the simulator's own
-    noise) adds the same to every lag and drops out of the slope.
+    noise) adds the same to every lag and drops out of the slope. Lags longer than
+    a twentieth of the record have too few independent steps, so by default the
+    fit stops there (at 4 to 16 cycles).
     """
     wander = np.asarray(wander, dtype=float)
+    if lags is None:
+        lags = max(4, min(16, wander.size // 20))
     if wander.size < 4 * lags:
         raise NoiseError(f"{wander.size} cycles are too few for lags up to {lags}")
     steps = np.arange(1, lags + 1)

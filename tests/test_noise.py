@@ -464,4 +464,4 @@ def test_wander_rate_of_a_random_walk_with_jitter_on_top():
     assert noise.wander_rate(wander, period) == pytest.approx((20e-15) ** 2 / period, rel=0.1)
     assert noise.wander_rate(2 * wander, period) == pytest.approx(4 * (20e-15) ** 2 / period, rel=0.1)
     with pytest.raises(noise.NoiseError):
-        noise.wander_rate(wander[:20], period)
+        noise.wander_rate(wander[:10], period)
