@@ -62,6 +62,7 @@ EDGE_SEGMENT = 1 << 13
 # Seeded noise for the check of the sensitivity, about 1 fC a sample
 NOISE_CHECK_STEP = 20e-12
 NOISE_CHECK_DENSITY = 1e-19
+NOISE_CHECK_CYCLES = 400
 
 
 class BenchError(RuntimeError):
@@ -368,7 +369,7 @@ def noise_check(kit, workdir, band, vctrl, frequency, sensitivity_coefficients, 
     """
     period = 1 / frequency
     start = START_UP + 3 * period
-    stop = start + KICKS * KICK_CYCLES * period
+    stop = start + NOISE_CHECK_CYCLES * period
     rng = np.random.default_rng(seed)
     times = np.arange(start, stop, NOISE_CHECK_STEP)
     samples = rng.normal(0.0, np.sqrt(density / (2 * NOISE_CHECK_STEP)), times.size)
