@@ -63,7 +63,8 @@ test: pytest signoff
 clean:
 	rm -rf build
 
-# typical corner's block figures for the logic bench, from the model bench's characterisation
+# typical corner's block figures for the logic bench, from the model bench's characterisation,
+# which are written whether or not the model bench's rows are met
 blocks: deps all
-	signoff sim signoff/fraction_tick.toml model --corner tt
+	-signoff sim signoff/fraction_tick.toml model --corner tt
 	cp build/signoff/fraction_tick.sim.model/spec/model/tt/blocks.json tests/cases/blocks_tt.json

@@ -44,7 +44,6 @@ module synth_control (
     logic        pump_clear, load_table, trim_start, pump_busy;
     logic        lock_enable, lost;
     logic        clear_request, hold_eight_request;
-    logic        trim_settled;
 
     // Reset release, synchronised to each clock
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -93,7 +92,8 @@ module synth_control (
     word_handshake #(.WIDTH(25), .RESET_WORD(RESET_WORD)) handshake (
         .ref_clk(ref_clk),
         .div_clk(div_clk),
-        .rst_n(rst_n),
+        .ref_rst_n(ref_rst_n),
+        .div_rst_n(div_rst_n),
         .word_ref({integer_part, fraction}),
         .send(word_written),
         .word_div({integer_div, fraction_div}),
@@ -103,7 +103,8 @@ module synth_control (
     div_edge_counter edge_counter (
         .ref_clk(ref_clk),
         .div_clk(div_clk),
-        .rst_n(rst_n),
+        .ref_rst_n(ref_rst_n),
+        .div_rst_n(div_rst_n),
         .read_on_fall(!offset_enable),
         .count(div_edges)
     );
@@ -194,7 +195,7 @@ module synth_control (
         .enable(dc_en),
         .duty_hi(duty_hi),
         .trim(trim),
-        .settled(trim_settled)
+        .settled()
     );
 
     assign offset_en = offset_enable;
