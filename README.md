@@ -32,8 +32,8 @@ The figures come from the clean-clone CI check of 2026-12-20 (`.ci/run`, which r
 | modulator_range_cases, modulator_clear (project rows) | 0, 0 | 0, 0 | | | `modulator` bench | met |
 | divider_sequence (project row) | 0 wrong periods | | 0 of 40 | 0 of 40 | `divider` bench, mmd schematic at 0.8 and 1.2 GHz | met |
 | lock_time, loop_bw_min, loop_bw_max, phase_margin | 25 us, 0.6 to 1.8 MHz, 45 deg | | | | model | not built |
-| jitter_integer, jitter_fractional | 15 and 70 ps rms | 12.1, 30.8 | | | noise budget of `benches/noise.py` on the characterised blocks, schematic, run alone with `signoff sim`; an estimate from simulated sensitivities and device noise, which the `model` bench prints | met |
-| frac_spur (stretch) | at most -40 dBc | -50.7 | | | the same run: largest bin of the 20.05 phase spectrum through the linear loop, an upper bound | met |
+| jitter_integer, jitter_fractional | 15 and 70 ps rms | 13.2, 26.2 | | | noise budget of `benches/noise.py` on the characterised blocks, schematic, run alone with `signoff sim`; an estimate from simulated sensitivities and device noise, which the `model` bench prints | met |
+| frac_spur (stretch) | at most -40 dBc | -52.7 | | | the same run: largest bin of the 20.05 phase spectrum through the linear loop, an upper bound | met |
 | duty, duty_mismatch, duty_tight (stretch) | 1.0%, 1.0%, 0.5% | | | | `duty` bench | not built |
 | model_peak_error, model_settling | at most 20% | | | | model against transistors | not built |
 | logic_* and flow rows | | | | | logic bench and OpenROAD flow | not built |
