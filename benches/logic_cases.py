@@ -615,4 +615,4 @@ async def offset_on_ref_duty(dut):
 
 @cocotb.test()
 async def offset_off(dut):
-    await power_up(dut, "offset_off_20.05", Fraction(2005, 100), control=control_word(offset=False))
+    await power_up(dut, "offset_off_20.37", Fraction(2037, 100), control=control_word(offset=False))
