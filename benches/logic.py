@@ -19,9 +19,6 @@ from model.blocks import Blocks, BlocksError  # noqa: E402
 SOURCES = sorted((ROOT / "logic").glob("*.sv"))
 RESET_BENCH = ROOT / "benches" / "logic_reset_tb.sv"
 BLOCKS = ROOT / "tests" / "cases" / "blocks_tt.json"
-CASES = ["power_up_0p8_ghz", "power_up_1p0_ghz", "power_up_1p2_ghz", "power_up_fractional", "band_splits",
-         "retune", "new_fraction", "band_override", "reset_in_search", "frequency_step", "out_of_band",
-         "offset_on_ref_duty", "offset_off"]
 
 
 class BenchError(Exception):

@@ -383,6 +383,25 @@ async def band_splits(dut):
         await power_up(dut, f"split_band_{band}_{label}", mean)
 
 
+# Target above every band's middle: the search ends in the fastest band and the top tap must accept it
+
+@cocotb.test()
+async def upper_window_end(dut):
+    blocks = load_blocks()
+    model = LoopModel(blocks)
+    middle = float(model.oscillator.frequency(min(blocks.bands), blocks.vcal_taps["tap4"]))
+    top = float(model.oscillator.frequency(min(blocks.bands), blocks.vcal_taps["tap7"]))
+    ratios = [ratio for ratio in range(8, 32) if 1.03 * middle < ratio * blocks.fref < 0.97 * top]
+    if not ratios:
+        bench = Bench(dut, blocks, "upper_window_end")
+        bench.check("a ratio between the fastest band's middle and top taps", False)
+        bench.finish()
+        return
+    bench = await power_up(dut, f"upper_window_end_{ratios[0]}", Fraction(ratios[0]))
+    record({"case": f"upper_window_end_{ratios[0]}_path", "notes": {},
+            "checks": [["the top tap was counted", any(tap == 7 for _, tap in bench.trace), ""]]})
+
+
 # Retune from 16 to 24 and back
 
 @cocotb.test()
