@@ -19,9 +19,6 @@ from model.blocks import Blocks, BlocksError  # noqa: E402
 SOURCES = sorted((ROOT / "logic").glob("*.sv"))
 RESET_BENCH = ROOT / "benches" / "logic_reset_tb.sv"
 BLOCKS = ROOT / "tests" / "cases" / "blocks_tt.json"
-CASES = ["power_up_0p8_ghz", "power_up_1p0_ghz", "power_up_1p2_ghz", "power_up_fractional", "band_splits",
-         "retune", "new_fraction", "band_override", "reset_in_search", "frequency_step", "out_of_band",
-         "offset_on_ref_duty", "offset_off"]
 
 
 class BenchError(Exception):
@@ -106,7 +103,7 @@ def main():
     recorded = {case["case"] for case in cases}
     expected = {"power_up_0.8_GHz", "power_up_1.0_GHz", "power_up_1.2_GHz", "power_up_20.05", "retune_16_24_16",
                 "new_fraction_20.05_20.30", "reset_in_search", "loss_of_lock_frequency_step", "out_of_band",
-                "offset_on_16.05_ref_duty_25", "offset_off_20.05"}
+                "offset_on_16.05_ref_duty_25", "offset_off_20.37"}
     for name in sorted(expected - recorded):
         failures += 1
         misses.append(f"{name}: case did not record its checks")
