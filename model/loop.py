@@ -143,6 +143,7 @@ class Pump:
     """UP, DN and offset currents against the pump output voltage and the code."""
 
     def __init__(self, blocks):
+        self.vdd = blocks.vdd
         self.grid = np.asarray(blocks.pump_vctrl, dtype=float)
         self.codes = np.array([0] + blocks.codes, dtype=float)
         self.tables = {}
@@ -155,7 +156,23 @@ class Pump:
         """Current of one path at a code, linear between measured codes and voltages."""
         table = self.tables[name]
         at_voltage = np.array([np.interp(vout, self.grid, row) for row in table])
-        return float(np.interp(code, self.codes, at_voltage))
+        return float(np.interp(code, self.codes, at_voltage)) * self.compliance(name, vout)
+
+    def compliance(self, name, vout):
+        """Share of the current left outside the measured span.
+
+        The tables hold the value of their last point beyond the span, which would let
+        the source drive VCTRL above VDD. We taper the source to zero at VDD and the
+        sinks to zero at VSS, a straight line from the span's ends.
+        """
+        low, high = self.grid[0], self.grid[-1]
+        if name == "up" and vout > high:
+            if vout >= self.vdd:
+                return 0.0
+            return (self.vdd - vout) / (self.vdd - high)
+        if name != "up" and vout < low:
+            return max(0.0, vout / low)
+        return 1.0
 
 
 # Loop state

@@ -65,6 +65,33 @@ def test_current_into_r1_c1_gives_the_rc_step():
     assert x[PUMP] == pytest.approx(expected, rel=1e-4)
 
 
+def test_pump_source_tapers_to_zero_at_the_supply():
+    from model.loop import Pump
+    blocks = ideal_blocks()
+    blocks.pump_vctrl = [0.9, 1.2, 1.5, 1.6]
+    pump = Pump(blocks)
+    code = blocks.codes[-1]
+    top = pump.grid[-1]
+    inside = pump.current("up", code, top)
+    halfway = pump.current("up", code, (top + blocks.vdd) / 2)
+    assert halfway == pytest.approx(inside / 2, rel=1e-6)
+    assert pump.current("up", code, blocks.vdd) == 0.0
+    assert pump.current("up", code, blocks.vdd + 0.1) == 0.0
+    assert pump.current("down", code, blocks.vdd + 0.1) > 0.0
+    assert pump.current("down", code, 0.0) == 0.0
+    assert pump.current("offset", code, pump.grid[0] / 2) == pytest.approx(
+        pump.current("offset", code, pump.grid[0]) / 2, rel=1e-6)
+
+
+def test_loop_cannot_pull_vctrl_above_the_supply():
+    blocks = ideal_blocks()
+    blocks.pump_vctrl = [0.9, 1.2, 1.5, 1.6]
+    model = locked_model(blocks, band=0, code=blocks.codes[-1], offset=False)
+    model.oscillator.scale = 0.3
+    run(model, 20, 3000)
+    assert model.vctrl < blocks.vdd
+
+
 def test_precharge_settles_at_the_tap():
     model = LoopModel(ideal_blocks(), vctrl=0.0)
     model.set_controls(0, 0, False, precharge_v=1.2)
