@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := $(wildcard logic/*.sv)
 
-.PHONY: all deps netlist logic loop osc divider modulator duty-sweep test pytest signoff plots clean
+.PHONY: all deps netlist logic loop osc divider modulator duty duty-sweep test pytest signoff plots clean
 
 all: netlist logic
 
@@ -30,7 +30,7 @@ loop: deps all
 	signoff sim signoff/fraction_tick.toml loop --corner tt
 	$(PYTHON) scripts/plot_lock.py build/signoff/fraction_tick.sim.loop/spec/loop/tt doc/plots/lock_transient_tt.png
 
-osc divider modulator: deps all
+osc divider modulator duty: deps all
 	signoff sim signoff/fraction_tick.toml $@ --corner $(or $(CORNER),tt)
 
 # open-loop trim sweep of the corrector, outside CI

@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, os.getcwd())
 
 from benches.kit import standard_cells
-from measure.duty import DutyError, duty_cycle, trim_run_figures, worst_case
+from measure.duty import DutyError, duty_cycle, ramp_offset, trim_run_figures, worst_case
 from measure.waveform import WaveformError, load_waveform
 
 ROOT = Path.cwd()
@@ -21,8 +21,9 @@ VDD = float(os.environ["SIGNOFF_VDD"])
 CORNER = os.environ.get("SIGNOFF_CORNER", "?")
 
 CASES = [(600e6, 42.0), (600e6, 58.0), (400e6, 42.0), (400e6, 58.0)]
-# A mismatch sample moves the offsets, not the trim range, so it runs only the case that needs the
-# finest decisions: the largest step in duty per code is at 600 MHz.
+# Mismatch moves the comparator's and the divider's offsets, which are the same share of duty at either
+# frequency, so a sample runs only the nominal worst case: 600 MHz from 58%, where the trim ends on its
+# largest step.
 SAMPLE_CASE = (600e6, 58.0)
 EDGE = 40e-12
 STEPS_PER_CYCLE = 50
@@ -32,9 +33,14 @@ FIRST_DECISION = 60e-9
 MOST_STEPS = 16
 CALIBRATION_CYCLES = 12
 BRIDGE_DELAY = "10p"
+OFFSET_SPAN = 0.012
+OFFSET_STOP = 3e-6
 TRACES = ["v(ckb)", "v(clk_out)", "v(cmp_clk)", "v(settled)", "v(done)", "v(duty_hi)",
           "v(xcorrector.average)", "v(xcorrector.average_n)"] + \
     [f"v(trim{bit})" for bit in range(7)]
+
+
+REVERSAL = re.compile(r"(?m)^Error: time reversal \(\S+->\S+\) in Icarus Shim VPI!\n?")
 
 
 class SimulationError(RuntimeError):
@@ -46,17 +52,23 @@ def mismatch_sample():
 
 
 def run_deck(folder, text):
+    """Run one deck; return its CPU seconds and the co-simulator's time reversals."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
     started = os.times()
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     finished = os.times()
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    failed = result.returncode != 0 or re.search(r"(?m)^(Error|.*\berror\b)", result.stdout + result.stderr,
-                                                   re.IGNORECASE)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+
+    # A rejected analog step after a trim event rolls the time back by a few ps, which the Icarus shim
+    # reports as an error. The trim sequence check in the measurement catches any step taken twice.
+    reversals = len(REVERSAL.findall(log))
+    failed = result.returncode != 0 or re.search(r"(?m)^(Error|.*\berror\b)", REVERSAL.sub("", log), re.IGNORECASE)
     if failed:
         raise SimulationError(f"ngspice failed (exit {result.returncode}), see {folder}/run.log")
-    return (finished.children_user - started.children_user) + (finished.children_system - started.children_system)
+    seconds = (finished.children_user - started.children_user) + (finished.children_system - started.children_system)
+    return seconds, reversals
 
 
 def deck_head(title, cells):
@@ -87,7 +99,7 @@ def calibration_deck(period, duty):
         "Xhigh 0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1",
         "Xcorrector ckb ckbn tie_high tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_high "
         "clk_out duty_hi vdd 0 duty_corrector",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         f"tran {period / STEPS_PER_CYCLE:.4e} {stop:.6e}",
         "wrdata calibration.txt v(ckb) v(clk_out)",
         ".endc", ".end", ""]
@@ -129,12 +141,41 @@ def loop_deck(period, duty, case_average):
         f"v(xcorrector.average)={case_average:.4f}",
         f".ic v({sensor}.half)={VDD / 2} v({sensor}.reference_1)={VDD / 2} v({sensor}.reference_2)={VDD / 2} "
         f"v(xcorrector.average_n)={VDD / 2}",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         f"stop when v(done) > {VDD / 2}",
         f"tran {period / STEPS_PER_CYCLE:.4e} {stop:.6e}",
         "wrdata loop.txt " + " ".join(TRACES),
         ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def offset_deck():
+    # 12 mV of differential ramp in 3 us, one decision each 40 ns, high for 20 ns as in the loop
+    lines = deck_head("duty comparator offset run", "sky130_fd_sc_hd__inv_2")
+    lines += [
+        f"Vdd vdd 0 {VDD}",
+        f"Bramp_p ramp_p 0 V = {VDD / 2} + {OFFSET_SPAN / 2} * (time / {OFFSET_STOP} - 0.5)",
+        f"Bramp_n ramp_n 0 V = {VDD / 2} - {OFFSET_SPAN / 2} * (time / {OFFSET_STOP} - 0.5)",
+        "Rsource_p ramp_p average 15k",
+        "Rsource_n ramp_n average_n 15k",
+        "Cfilter_p average 0 60f",
+        "Cfilter_n average_n 0 60f",
+        "Vcompare compare_n 0 PULSE({0} 0 20n 100p 100p 19.9n 40n)".format(VDD),
+        "Xcompare compare_n 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__inv_2",
+        "Xcomparator average average_n cmp_clk duty_hi vdd 0 duty_comparator",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+        f"tran 50p {OFFSET_STOP}",
+        "wrdata offset.txt v(duty_hi) v(cmp_clk) v(ramp_p) v(ramp_n)",
+        ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def comparator_offset():
+    folder = RUN_DIR / "offset"
+    seconds, _ = run_deck(folder, offset_deck())
+    t, decision, clock, ramp_p, ramp_n = load_waveform(folder / "offset.txt",
+                                                       ["v(duty_hi)", "v(cmp_clk)", "v(ramp_p)", "v(ramp_n)"])
+    return ramp_offset(t, decision, clock, ramp_p - ramp_n, VDD / 2), seconds
 
 
 def calibrate(folder, period, target):
@@ -143,7 +184,7 @@ def calibrate(folder, period, target):
     seconds = 0.0
     for attempt in range(3):
         run = folder / f"calibrate{attempt}"
-        seconds += run_deck(run, calibration_deck(period, source))
+        seconds += run_deck(run, calibration_deck(period, source))[0]
         t, ckb, out = load_waveform(run / "calibration.txt", ["v(ckb)", "v(clk_out)"])
         measured = duty_cycle(t, ckb, VDD / 2, start=2 * period)
         uncorrected = duty_cycle(t, out, VDD / 2, start=2 * period)
@@ -158,8 +199,10 @@ def run_case(frequency, target):
     folder = RUN_DIR / name
     period = 1 / frequency
     source, measured, uncorrected, seconds = calibrate(folder, period, target)
-    seconds += run_deck(folder / "loop", loop_deck(period, source, VDD * uncorrected / 100))
+    loop_seconds, reversals = run_deck(folder / "loop", loop_deck(period, source, VDD * uncorrected / 100))
+    seconds += loop_seconds
     figures = trim_run_figures(folder / "loop" / "loop.txt", VDD, period)
+    figures["cosim_reversals"] = reversals
     figures["input_pct"] = measured
     figures["uncorrected_pct"] = uncorrected
     return name, figures, seconds
@@ -179,8 +222,9 @@ def main():
     label = "mismatch sample" if sample else "nominal"
     print(f"run: closed-loop trim run, corrector schematic, {CORNER} {label}, "
           f"cases {', '.join(f'{f / 1e6:.0f} MHz from {d:.0f}%' for f, d in cases)}")
+    offset, total = comparator_offset()
+    print(f"comparator_offset_mv = {offset * 1e3:.3f}")
     results = {}
-    total = 0.0
     for frequency, target in cases:
         name, figures, seconds = run_case(frequency, target)
         results[name] = figures

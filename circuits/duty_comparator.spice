@@ -4,14 +4,14 @@
 
 * input pair and clocked tail
 XMTAIL tail CMP_CLK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail switch, well below the long pair's resistance
-XMIN_P drain_p AVG tail VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 48 um2 for 0.69 mV of pair offset at 1 sigma, 1% of duty is 18 mV
-XMIN_N drain_n AVGN tail VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ matches MIN_P
+XMIN_P drain_p AVG tail VSS sky130_fd_pr__nfet_01v8 w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ 56 um2 for 0.63 mV of pair offset at 1 sigma, 1% of duty is 18 mV
+XMIN_N drain_n AVGN tail VSS sky130_fd_pr__nfet_01v8 w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ matches MIN_P
 
 * cross-coupled latch
-XMLN_P latch_p latch_n drain_p VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 um2, its offset is divided by the input pair's gain
-XMLN_N latch_n latch_p drain_n VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches MLN_P
-XMLP_P latch_p latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 um2 for matching
-XMLP_N latch_n latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches MLP_P
+XMLN_P latch_p latch_n drain_p VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8 um2, its offset is divided by the input pair's gain
+XMLN_N latch_n latch_p drain_n VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches MLN_P
+XMLP_P latch_p latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8 um2 for matching, the pfet mismatch is the larger
+XMLP_N latch_n latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches MLP_P
 
 * reset while CMP_CLK is low
 XMRST1 latch_p CMP_CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ resets well inside half a clock

@@ -91,19 +91,35 @@ XMNB7_trim trim_sd7 therm7n trim_nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad
 XRDB7_trim trim_sd7 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=33.41  $ same as the pull-up segment
 
 * output chain
+* The complement branch and its weak cross-coupled pairs only shape the edges now. Without them the
+* trim range fell from about +/-11% to +/-7% of duty at 400 MHz, so they stay.
 XMN_SPLIT split trim_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ small, its input edge is slow
-XMP_SPLIT split trim_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18  $ ratio centres the duty near code 64
-XMN_TRUE1 true1 split VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ fanout near 4
-XMP_TRUE1 true1 split VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ fanout near 4
-XMN_TRUE2 true2 true1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ fanout near 4
-XMP_TRUE2 true2 true1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ fanout near 4
-XMN_OUT OUT true2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 200 fF at 600 MHz in about 80 ps
-XMP_OUT OUT true2 VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ the sensor averages the edge shapes too, so the rise is matched to the fall (0.2% of duty at 600 MHz was lost at 3 to 1)
+XMP_SPLIT split trim_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=7.18 ps=7.18  $ ratio centres the duty at code 64 with the stronger output stage
+XMN_TRUE1 true1 split VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ long, trimmed for complement skew
+XMP_TRUE1 true1 split VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ trimmed for complement skew
+XMN_COMP1 split VDD comp1 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ pass gate delay matches the inverter
+XMP_COMP1 split VSS comp1 VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ carries the rising edge
+XMN_ALIGN1 true1 comp1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pair pulls the edges together
+XMP_ALIGN1 true1 comp1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ weak
+XMN_ALIGN2 comp1 true1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak
+XMP_ALIGN2 comp1 true1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ weak
+XMN_TRUE2 true2 true1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fanout near 3
+XMP_TRUE2 true2 true1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ fanout near 3
+XMN_COMP2 comp2 comp1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches the true side
+XMP_COMP2 comp2 comp1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches the true side
+XMN_ALIGN3 true2 comp2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak
+XMP_ALIGN3 true2 comp2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ weak
+XMN_ALIGN4 comp2 true2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak
+XMP_ALIGN4 comp2 true2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ weak
+XMN_OUT OUT true2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 200 fF at 600 MHz in about 100 ps
+XMP_OUT OUT true2 VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ the sensor averages the edge shapes too, so the rise is matched to the fall (at 2 to 1 the average sat 0.8% of duty low)
 
 * CKBN sees the same input load as CKB
 XMPA_dummy dummy_a CKBN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ copy of the CKB input
 XMNA_dummy dummy_a CKBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the CKB input
 XCA_dummy dummy_a VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ stands in for the stage load
+
+* replica of the converter clock input
 
 * wire estimates
 Cwire_trim_a trim_a VSS 2f

@@ -23,7 +23,6 @@ L 4 -100 140 -80 140 {}
 L 4 -100 160 -80 160 {}
 L 4 -100 180 -80 180 {}
 L 4 80 0 100 0 {}
-L 4 80 20 100 20 {}
 L 4 60 -60 60 -40 {}
 L 4 60 220 60 240 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=CKB dir=in}
@@ -37,7 +36,6 @@ B 5 -102.5 137.5 -97.5 142.5 {name=TRIM1 dir=in}
 B 5 -102.5 157.5 -97.5 162.5 {name=TRIM0 dir=in}
 B 5 -102.5 177.5 -97.5 182.5 {name=EN dir=in}
 B 5 97.5 -2.5 102.5 2.5 {name=OUT dir=out}
-B 5 97.5 17.5 102.5 22.5 {name=OUTN dir=out}
 B 5 57.5 -62.5 62.5 -57.5 {name=VDD dir=inout}
 B 5 57.5 237.5 62.5 242.5 {name=VSS dir=inout}
 T {CKB} -75 -6 0 0 0.2 0.2 {}
@@ -51,7 +49,6 @@ T {TRIM1} -75 134 0 0 0.2 0.2 {}
 T {TRIM0} -75 154 0 0 0.2 0.2 {}
 T {EN} -75 174 0 0 0.2 0.2 {}
 T {OUT} 75 -6 0 1 0.2 0.2 {}
-T {OUTN} 75 14 0 1 0.2 0.2 {}
 T {VDD} 60 -36 0 0 0.2 0.2 {hcenter=true}
 T {VSS} 60 204 0 0 0.2 0.2 {hcenter=true}
 T {@symname} -80 -62 0 0 0.3 0.3 {}

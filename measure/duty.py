@@ -79,6 +79,15 @@ def trim_run_figures(path, vdd, period, guard=5e-9):
     if crossings(t, done, level, rising=True).size == 0:
         raise DutyError(f"{path}: the run ended before its last measured interval")
 
+    # one step a falling edge: 32, 16, 8, 4 and 2 codes, then single codes, clamped at the ends
+    bounds = np.concatenate(([t[0]], steps, [t[-1]]))
+    every_code = [code_at((t, *bits), level, (bounds[k] + bounds[k + 1]) / 2) for k in range(steps.size)]
+    for k in range(1, len(every_code)):
+        expected = 32 >> (k - 1) if k <= 5 else 1
+        change = abs(every_code[k] - every_code[k - 1])
+        if change != expected and not (every_code[k] in (0, 127) and change < expected):
+            raise DutyError(f"{path}: step {k} moved the trim by {change} codes, not {expected}")
+
     # intervals from the settling step on
     first = int(np.searchsorted(steps, settled_at[0] - guard))
     intervals = [(steps[k] + guard, steps[k + 1]) for k in range(first, steps.size - 1)]
@@ -105,3 +114,22 @@ def trim_run_figures(path, vdd, period, guard=5e-9):
         "wrong_decisions": wrong,
     }
     return figures
+
+
+def ramp_offset(t, decision, clock, ramp, level, guard=1e-9):
+    """Input difference at which a clocked comparator first says high on a rising ramp.
+
+    Each decision is read as the held output just before the next clock edge, so a
+    glitch of an undecided latch does not count. The first decision only clears
+    the power-up state, and the second must be low.
+    """
+    edges = crossings(t, clock, level, rising=True)
+    if edges.size < 3:
+        raise DutyError("ramp_offset: fewer than three decisions")
+    held = np.interp(edges[1:] - guard, t, decision) > level
+    if held[1]:
+        raise DutyError("ramp_offset: the comparator said high at the start of the ramp")
+    high = np.nonzero(held[1:])[0]
+    if high.size == 0:
+        raise DutyError("ramp_offset: the comparator never said high")
+    return float(np.interp(edges[high[0] + 1], t, ramp))

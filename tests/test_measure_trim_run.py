@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.duty import DutyError, duty_from_edges, trim_run_figures, worst_case
+from measure.duty import DutyError, duty_from_edges, ramp_offset, trim_run_figures, worst_case
 from measure.waveform import WaveformError
 
 VDD = 1.8
@@ -142,3 +142,44 @@ def test_worst_case_in_both_orders(order):
 def test_worst_case_needs_cases():
     with pytest.raises(DutyError):
         worst_case({})
+
+
+def ramp_case(offset, clock_period=20e-9, stop=2e-6, span=0.012):
+    t = np.linspace(0, stop, 40001)
+    ramp = span * (t / stop - 0.5)
+    edges = np.arange(15e-9, stop, clock_period)
+    clock = np.where(((t - 15e-9) % clock_period < 5e-9) & (t >= 15e-9), VDD, 0.0)
+    decided = edges[np.interp(edges, t, ramp) > offset]
+    decision = np.where(t >= decided[0] + 0.3e-9, VDD, 0.0)
+    return t, decision, clock, ramp, decided[0]
+
+
+@pytest.mark.parametrize("offset", [-1.3e-3, 0.8e-3])
+def test_ramp_offset_known(offset):
+    t, decision, clock, ramp, edge = ramp_case(offset)
+    found = ramp_offset(t, decision, clock, ramp, VDD / 2)
+    # read at the deciding edge, within one clock's worth of ramp above the true offset
+    assert offset < found <= offset + 0.012 * 20e-9 / 2e-6 + 1e-9
+    assert found == pytest.approx(np.interp(edge, t, ramp), abs=2e-6)
+
+
+def test_ramp_offset_needs_a_flip():
+    t, decision, clock, ramp, _ = ramp_case(0.0)
+    with pytest.raises(DutyError):
+        ramp_offset(t, np.zeros_like(t), clock, ramp, VDD / 2)
+    with pytest.raises(DutyError):
+        ramp_offset(t, VDD - decision, clock, ramp, VDD / 2)
+
+
+def test_double_step_fails(tmp_path):
+    codes = [64, 96, 80, 88, 92, 90, 91, 90, 92, 91]
+    with pytest.raises(DutyError):
+        trim_run_figures(write_run(tmp_path / "loop.txt", codes=codes), VDD, PERIOD)
+
+
+def test_clamped_step_passes(tmp_path):
+    codes = [64, 96, 112, 120, 124, 126, 127, 127, 127, 127]
+    for code in codes:
+        DUTY.setdefault(code, 48.0)
+    figures = trim_run_figures(write_run(tmp_path / "loop.txt", codes=codes, settled_step=7), VDD, PERIOD)
+    assert figures["worst_code"] == 127
