@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, os.getcwd())
@@ -26,7 +25,9 @@ CASES = [(600e6, 42.0), (600e6, 58.0), (400e6, 42.0), (400e6, 58.0)]
 # largest step.
 SAMPLE_CASE = (600e6, 58.0)
 EDGE = 40e-12
-STEPS_PER_CYCLE = 50
+# At 50 steps a cycle the edges came out 7 ps off and the duty 0.55% off the value at 200 steps; 100 keeps
+# it within 0.07%.
+STEPS_PER_CYCLE = 100
 COMPARE_PERIOD = 80e-9
 COMPARE_HIGH = 20e-9
 FIRST_DECISION = 60e-9
@@ -219,7 +220,7 @@ def main():
     build_counter()
     sample = mismatch_sample()
     cases = [SAMPLE_CASE] if sample else CASES
-    label = "mismatch sample" if sample else "nominal"
+    label = f"mismatch sample, seed {os.environ.get('SIGNOFF_SEED', '?')}" if sample else "nominal"
     print(f"run: closed-loop trim run, corrector schematic, {CORNER} {label}, "
           f"cases {', '.join(f'{f / 1e6:.0f} MHz from {d:.0f}%' for f, d in cases)}")
     offset, total = comparator_offset()

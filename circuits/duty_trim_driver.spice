@@ -39,56 +39,56 @@ XMNA_trim trim_na CKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 XRUA_trim trim_pa trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=0.05  $ base pull-up
 XRDA_trim trim_na trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=0.05  $ base pull-down
 XMPA0_trim trim_pu0 fine0 trim_pa VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ scales with its leg
-XRUA0_trim trim_pu0 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=21.96  $ unit leg
+XRUA0_trim trim_pu0 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=24.6  $ unit leg
 XMNA0_trim trim_pd0 fine0 trim_na VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ scales with its leg
-XRDA0_trim trim_pd0 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=21.96  $ same as the pull-up leg
+XRDA0_trim trim_pd0 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=24.6  $ same as the pull-up leg
 XMPA1_trim trim_pu1 fine1 trim_pa VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ scales with its leg
-XRUA1_trim trim_pu1 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=10.05  $ weight 2, 4% stronger to stay binary
+XRUA1_trim trim_pu1 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=11.26  $ weight 2, 4% stronger to stay binary
 XMNA1_trim trim_pd1 fine1 trim_na VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ scales with its leg
-XRDA1_trim trim_pd1 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=10.05  $ same as the pull-up leg
+XRDA1_trim trim_pd1 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=11.26  $ same as the pull-up leg
 XMPA2_trim trim_pu2 fine2 trim_pa VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ scales with its leg
-XRUA2_trim trim_pu2 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=4.1  $ weight 4, 13% stronger to stay binary
+XRUA2_trim trim_pu2 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=4.59  $ weight 4, 13% stronger to stay binary
 XMNA2_trim trim_pd2 fine2 trim_na VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ scales with its leg
-XRDA2_trim trim_pd2 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=4.1  $ same as the pull-up leg
+XRDA2_trim trim_pd2 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=4.59  $ same as the pull-up leg
 XMPA3_trim trim_pu3 fine3 trim_pa VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ scales with its leg
-XRUA3_trim trim_pu3 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=1.25  $ weight 8, 29% stronger to stay binary
+XRUA3_trim trim_pu3 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=1.4  $ weight 8, 29% stronger to stay binary
 XMNA3_trim trim_pd3 fine3 trim_na VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ scales with its leg
-XRDA3_trim trim_pd3 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=1.25  $ same as the pull-up leg
+XRDA3_trim trim_pd3 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=1.4  $ same as the pull-up leg
 XCA_trim trim_a VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ sets the fine step with the leg share
 
 * trim path, coarse stage
 XMPB_trim trim_pb trim_a VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ well below the segment resistance
 XMNB_trim trim_nb trim_a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same, for n mobility
-XRUB_trim trim_pb trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=6.26  $ base pull-up
-XRDB_trim trim_nb trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=6.26  $ base pull-down
+XRUB_trim trim_pb trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=7.01  $ base pull-up
+XRDB_trim trim_nb trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=7.01  $ base pull-down
 XMPB1_trim trim_su1 therm1n trim_pb VDD sky130_fd_pr__pfet_01v8 w=0.72 l=0.15 ad=0.2088 as=0.2088 pd=2.02 ps=2.02  $ an eighth of its segment
-XRUB1_trim trim_su1 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=13.58  $ graded for equal segment steps
+XRUB1_trim trim_su1 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=15.21  $ graded for equal segment steps, all legs 12% longer for range at 400 MHz
 XMNB1_trim trim_sd1 therm1n trim_nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ an eighth of its segment
-XRDB1_trim trim_sd1 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=13.58  $ same as the pull-up segment
+XRDB1_trim trim_sd1 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=15.21  $ same as the pull-up segment
 XMPB2_trim trim_su2 therm2n trim_pb VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ an eighth of its segment
-XRUB2_trim trim_su2 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=5.56  $ graded for equal segment steps
+XRUB2_trim trim_su2 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=6.23  $ graded for equal segment steps, all legs 12% longer for range at 400 MHz
 XMNB2_trim trim_sd2 therm2n trim_nb VSS sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8  $ an eighth of its segment
-XRDB2_trim trim_sd2 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=5.56  $ same as the pull-up segment
+XRDB2_trim trim_sd2 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=6.23  $ same as the pull-up segment
 XMPB3_trim trim_su3 therm3n trim_pb VDD sky130_fd_pr__pfet_01v8 w=3.66 l=0.15 ad=1.0614 as=1.0614 pd=7.9 ps=7.9  $ an eighth of its segment
-XRUB3_trim trim_su3 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=1.89  $ graded for equal segment steps
+XRUB3_trim trim_su3 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=2.12  $ graded for equal segment steps, all legs 12% longer for range at 400 MHz
 XMNB3_trim trim_sd3 therm3n trim_nb VSS sky130_fd_pr__nfet_01v8 w=1.41 l=0.15 ad=0.4089 as=0.4089 pd=3.4 ps=3.4  $ an eighth of its segment
-XRDB3_trim trim_sd3 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=1.89  $ same as the pull-up segment
+XRDB3_trim trim_sd3 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=2.12  $ same as the pull-up segment
 XMPB4_trim trim_su4 therm4n trim_pb VDD sky130_fd_pr__pfet_01v8 w=3.24 l=0.15 ad=0.9396 as=0.9396 pd=7.06 ps=7.06  $ an eighth of its segment
-XRUB4_trim trim_su4 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=2.26  $ graded for equal segment steps
+XRUB4_trim trim_su4 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=2.53  $ graded for equal segment steps, all legs 12% longer for range at 400 MHz
 XMNB4_trim trim_sd4 therm4n trim_nb VSS sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 ad=0.3596 as=0.3596 pd=3.06 ps=3.06  $ an eighth of its segment
-XRDB4_trim trim_sd4 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=2.26  $ same as the pull-up segment
+XRDB4_trim trim_sd4 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=2.53  $ same as the pull-up segment
 XMPB5_trim trim_su5 therm5n trim_pb VDD sky130_fd_pr__pfet_01v8 w=1.41 l=0.15 ad=0.4089 as=0.4089 pd=3.4 ps=3.4  $ an eighth of its segment
-XRUB5_trim trim_su5 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=6.43  $ graded for equal segment steps
+XRUB5_trim trim_su5 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=7.2  $ graded for equal segment steps, all legs 12% longer for range at 400 MHz
 XMNB5_trim trim_sd5 therm5n trim_nb VSS sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66  $ an eighth of its segment
-XRDB5_trim trim_sd5 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=6.43  $ same as the pull-up segment
+XRDB5_trim trim_sd5 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=7.2  $ same as the pull-up segment
 XMPB6_trim trim_su6 therm6n trim_pb VDD sky130_fd_pr__pfet_01v8 w=0.59 l=0.15 ad=0.1711 as=0.1711 pd=1.76 ps=1.76  $ an eighth of its segment
-XRUB6_trim trim_su6 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=16.75  $ graded for equal segment steps
+XRUB6_trim trim_su6 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=18.76  $ graded for equal segment steps, all legs 12% longer for range at 400 MHz
 XMNB6_trim trim_sd6 therm6n trim_nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ an eighth of its segment
-XRDB6_trim trim_sd6 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=16.75  $ same as the pull-up segment
+XRDB6_trim trim_sd6 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=18.76  $ same as the pull-up segment
 XMPB7_trim trim_su7 therm7n trim_pb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ an eighth of its segment
-XRUB7_trim trim_su7 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=33.41  $ graded for equal segment steps
+XRUB7_trim trim_su7 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=37.42  $ graded for equal segment steps, all legs 12% longer for range at 400 MHz
 XMNB7_trim trim_sd7 therm7n trim_nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ an eighth of its segment
-XRDB7_trim trim_sd7 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=33.41  $ same as the pull-up segment
+XRDB7_trim trim_sd7 trim_b VSS sky130_fd_pr__res_high_po w=0.35 l=37.42  $ same as the pull-up segment
 
 * output chain
 * The complement branch and its weak cross-coupled pairs only shape the edges now. Without them the

@@ -1,10 +1,9 @@
 `timescale 1ns / 1ps
 
-// Trim search for the duty corrector. From mid-scale the trim moves against the comparator's
-// decision by 32, 16, 8, 4 and 2 codes, then by single codes for as long as it is enabled, so it
-// ends dithering between the two codes on either side of 50% duty. settled rises when a single-code
-// step is undone by the next one. The comparator decides on the rising edge of clk, so the trim
-// steps on the falling edge and the sensor has the rest of the period to follow it.
+// Trim search for the duty corrector. From mid-scale the trim moves against the comparator's decision
+// by 32, 16, 8, 4 and 2 codes, then by single codes for as long as it is enabled, and settled rises
+// once a single-code step is undone by the next. The comparator decides on the rising edge of clk, so
+// the trim steps on the falling edge and the sensor has the rest of the period to follow it.
 module duty_trim_counter (
     input  logic       clk,
     input  logic       rst_n,
