@@ -35,8 +35,8 @@ BLOCKS = {
 LEAVES = {
     "ring_core": ["VCTRL", "P1", "P2", "P3", "CKV", "VRING", "VDD", "VSS"],
     "band_bank": ["P1", "P2", "P3"] + bus("BAND", 3) + ["VSS"],
-    "duty_trim_driver": ["CKB", "CKBN"] + bus("TRIM", 6) + ["EN", "OUT", "OUTN", "VDD", "VSS"],
-    "duty_sensor": ["OUT", "OUTN", "AVG", "AVGN", "VDD", "VSS"],
+    "duty_trim_driver": ["CKB", "CKBN"] + bus("TRIM", 6) + ["EN", "OUT", "VDD", "VSS"],
+    "duty_sensor": ["OUT", "AVG", "AVGN", "VDD", "VSS"],
     "duty_comparator": ["AVG", "AVGN", "CMP_CLK", "DUTY_HI", "VDD", "VSS"],
 }
 
