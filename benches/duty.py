@@ -21,8 +21,8 @@ CORNER = os.environ.get("SIGNOFF_CORNER", "?")
 
 CASES = [(600e6, 42.0), (600e6, 58.0), (400e6, 42.0), (400e6, 58.0)]
 # Mismatch moves the comparator's and the divider's offsets, which are the same share of duty at either
-# frequency, so a sample runs only the nominal worst case: 600 MHz from 58%, where the trim ends on its
-# largest step.
+# frequency, so a sample runs one case only: 600 MHz from 58%, where the trim ends on one of its largest
+# steps in duty (0.31% at tt, beside 0.32% at 400 MHz from 42%).
 SAMPLE_CASE = (600e6, 58.0)
 EDGE = 40e-12
 # At 50 steps a cycle the edges came out 7 ps off and the duty 0.55% off the value at 200 steps; 100 keeps
@@ -65,7 +65,8 @@ def run_deck(folder, text):
     # A rejected analog step after a trim event rolls the time back by a few ps, which the Icarus shim
     # reports as an error. The trim sequence check in the measurement catches any step taken twice.
     reversals = len(REVERSAL.findall(log))
-    failed = result.returncode != 0 or re.search(r"(?m)^(Error|.*\berror\b)", REVERSAL.sub("", log), re.IGNORECASE)
+    failed = result.returncode != 0 or re.search(r"(?m)^(Error|.*\berror\b|.*mismatched XSPICE/co-simulator|.*Unable to open)",
+                                                   REVERSAL.sub("", log), re.IGNORECASE)
     if failed:
         raise SimulationError(f"ngspice failed (exit {result.returncode}), see {folder}/run.log")
     seconds = (finished.children_user - started.children_user) + (finished.children_system - started.children_system)
@@ -132,7 +133,8 @@ def loop_deck(period, duty, case_average):
         f".model to_digital adc_bridge(in_low={VDD / 2} in_high={VDD / 2} rise_delay={BRIDGE_DELAY} "
         f"fall_delay={BRIDGE_DELAY})",
         f".model to_analog dac_bridge(out_low=0 out_high={VDD} out_undef={VDD / 2} t_rise=50p t_fall=50p)",
-        f'.model counter_model d_cosim(simulation="ivlng" sim_args=["{RUN_DIR}/duty_loop.vvp"] delay=10p)',
+        # ngspice lower-cases the model line, so the compiled counter is named relative to the run folder
+        '.model counter_model d_cosim(simulation="ivlng" sim_args=["../../duty_loop.vvp"] delay=10p)',
         "",
         "Xcorrector ckb ckbn trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp_clk tie_high clk_out duty_hi vdd 0 "
         "duty_corrector",
