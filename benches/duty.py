@@ -77,7 +77,10 @@ def deck_head(title, cells):
     netlist = NETLIST.read_text()
     corrector = (ROOT / "circuits/duty_corrector.spice").read_text()
     return [title, f".include {HEADER}", f".include {NETLIST}", corrector,
-            standard_cells([cells], netlist + corrector), ".options method=trap", ""]
+            standard_cells([cells], netlist + corrector),
+            # One mismatch sample stopped on "timestep too small" at a comparator decision with the default ten
+            # Newton iterations a time point; a hundred let it through.
+            ".options method=trap itl4=100", ""]
 
 
 def clock_source(period, duty):
