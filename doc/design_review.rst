@@ -78,29 +78,166 @@ The last column names the test or run that covers each case. Where that test bel
      - Retuning from N = 16 to 24 at slow needs a band the search did not choose, and no sequencer step follows a retune or a loss of lock, so the loop stays railed.
      - loses lock for good after a retune
      - The sequencer reruns band search and gain count after an integer-part write or a lasting loss of lock.
-     - Logic case retuning 16 to 24 and back (pending with the logic).
+     - ``logic`` bench cases ``retune_16_24_16`` (a new search each time) and ``loss_of_lock_frequency_step`` (ring 30% fast, lock drops, the search reruns and picks another band).
    * - S2
      - Above the first cell's limit the divider misses edges, DIV slows, and the detector pumps VCTRL to the rail, where it stays.
      - latches the loop at the rail
      - The output buffer and mmd must divide at the ring's highest frequency (any band, VCTRL at VDD) at the same corner.
-     - Still open, and confirmed on the schematic. Band 0 with VCTRL at VDD runs at 2.6 GHz (slow), 3.2 GHz (tt) and 4.3 GHz (fast), while the mmd divides N = 31 correctly only up to 2.26 GHz at slow and 2.94 GHz at tt, so the ring can outrun the divider. A bench case at the ring's top frequency is still to come (``divider_top_speed`` in the pending list).
+     - The oscillator's cascode and drain limit now bound band 0 with VCTRL at VDD to 1.95 GHz at slow and 3.64 GHz at fast (``osc`` bench, ``f_band0_rail_ghz``). The ``divider`` bench runs the mmd from the ring itself there, with N stepping, and counts every DIV period (row ``divider_rail``: 0 wrong of 20 at slow and at fast).
    * - S3
      - The band search counts at VCAL near mid-window, but a frequency reached only near the window's end then reads as out of range, or sets the pump code from the wrong gain.
      - false calibration failure
      - VCAL taps near both window ends, failure only when the target lies outside the counts there, and gain taken at the taps nearest the target.
-     - Confirmed on the schematic: the oscillator tunes only above VCTRL of about 1.2 V (slow) to 1.4 V (fast), so VCAL at 1.15 V sits on every band's flat floor. The taps must move into the tuning range; pending with the logic and the model (``calibration_taps``).
+     - The eight VCAL taps now lie inside every corner's control window (``pump_dc`` prints them: 1.106 to 1.454 V at slow, 1.163 to 1.530 V at tt, 1.220 to 1.607 V at fast). After the search at the middle tap, ``band_search`` counts the chosen band at the end tap towards the target and the neighbour band at the other end, and raises ``cal_fail`` only when both miss. Covered by the ``logic`` bench's cases 0.5% either side of every band's middle-tap frequency and its out-of-band case.
    * - S4
      - A 64-cycle gain count with 8 cycles of settling after each VCAL step reads the count difference 15% low, so the pump code is about 42% high at slow.
      - phase margin under 45 degrees at slow
      - During the gain count, hold the modulator clear with N fixed, and allow 64 settling cycles after each VCAL step.
-     - Pending with the logic and the model.
+     - Every power-up case of the ``logic`` bench runs the gain count with N held at 8 and 64 settling cycles after each tap step; the ``model`` bench's margins take the tap pair and count quantisation of that rule.
    * - S5
      - With the offset on, a late DIV edge can land after REF's falling edge, where the lock detector reads its count, giving a false loss of lock.
      - false loss of lock
      - With the offset on, read the count on REF's rising edge.
-     - Logic case with delays and REF duty error (pending).
+     - ``logic`` bench cases ``offset_on_16.05_ref_duty_25`` (REF high a quarter period) and ``offset_off_20.37``. The planted fault ``lock_count_edge.patch`` (count read on the wrong REF edge) fails both.
    * - S6
      - DIV's high time is only a few oscillator cycles, so N changed by the modulator after DIV rises can reach the mmd while it is captured on DIV's falling edge.
      - wrong ratio at some corners
      - DIV's least high time is specified, and the modulator-to-mmd N path is constrained against that falling edge.
-     - ``divider`` bench prints ``div_high_min_ns``; the flow constraint is pending with the logic.
+     - ``divider`` bench prints ``div_high_min_ns`` (3.28 ns at 1.2 GHz, slow and fast). Every N source in ``synth_control`` is a flop on DIV's rising edge; the path constraint waits for the flow (``div_high_time`` in the pending list).
+
+Review of the first transistor loop
+-----------------------------------
+
+The first closed loop was read again as a whole: its netlists, benches, waveforms and a clean-clone CI run, with short single-threaded runs of the follower, filter, pump and bias generator at the three corners. Twelve faults were found (L1 to L12). The plan was then reviewed twice more, once for the revised plan (P1 to P5) and once for the moved oscillator window (W1 to W5). Every fix is in the design, and no limit was eased. Figures in the last column are schematic runs with estimated wire loads unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A 3.5 kohm resistor from VDD fed VRING, so the follower conducted only in the top 0.2 to 0.3 V of the window. Kvco ran from 0.04 to 3.2 GHz/V across a band, and the supply pushing was 383 to 530 MHz/V.
+     - blocks jitter and the gain count, breaks the spur on a real supply
+     - The bleed is gone and the LVT follower (0.3 um, isolated p-well on VRING) carries the whole ring current. A 20 uA cascoded pedestal keeps the ring running below the window. The window is the follower's live region at each corner.
+     - ``osc`` bench rows ``osc_kvco_ratio`` (1.52, 1.45, 1.56 at tt, slow, fast; limit 2.5), ``osc_pushing`` (81, 88, 63 MHz/V on the ring node, 10 to 50 MHz tones and VDD steps; limit 100) and ``osc_window`` (at least 0.37 V wide). VRING is printed at both window ends.
+   * - L2
+     - With band 0 at VCTRL = VDD the ring reached 2.62 GHz at slow and 4.34 GHz at fast, above what the mmd divides at slow.
+     - blocks lock after an overshoot
+     - A cascode with a filtered gate and a 1 mA PMOS limit above the follower bound the ring's top.
+     - ``divider`` bench row ``divider_rail``: CKV from the ring at band 0 and VCTRL at VDD (1.96 GHz at slow, 3.44 GHz at fast), N stepping, 0 wrong periods of 20 at both corners.
+   * - L3
+     - The follower's gate (0.87 pF then) was larger than C4 (0.59 pF), so the ladder cost 13 to 20 deg at 1 MHz and the fast corner reached 1.9 MHz and 34.5 deg.
+     - blocks loop_bw_max and phase_margin
+     - R1 3.7 kohm, C1 250 pF, C2 7 pF, R3 7.4 kohm with 1.2 pF, R4 3.7 kohm with 0.2 pF, and the follower's gate (1.3 to 2.3 pF) as the rest of C4. R4 is sized for the largest gate (ladder poles 17.9 and 17.1 MHz).
+     - ``model`` bench measures the follower's gate into C4 and gives 0.76 to 0.97 MHz and at least 51.6 deg over every band and N = 16, 20 and 24 at each corner.
+   * - L4
+     - The gain-count taps sat on the flat part of every band, so the pump code pinned at its top. The dump follower's 30 uA tail let DUMP collapse at code 40 at slow.
+     - blocks phase_margin
+     - Eight VCAL taps at 0.645 to 0.851 of VDD, inside every window, with pairs k and k + 2 about 0.1 V apart. Dump tail of 2 Icp + 5 uA from the code legs, with LVT loads.
+     - ``pump_dc`` prints every tap and its resistance (under 570 ohm); row ``pump_dump_hold`` (58.7 mV at code 127 at slow; limit 100 mV). The model's first run on the old taps reproduced the fault (code 127, 8.9 deg).
+   * - L5
+     - The duty sensor compared CLK_OUT with its own complement, so the loop settled at half the complement's duty error (0.85 to 1.4% at slow).
+     - blocks duty at slow
+     - CLK_OUT's RC average against the same RC fed from a VDD/2 divider of matched res_high_po (360 um2 a leg). The complement output stage was removed.
+     - ``duty`` bench at every corner (worst 0.717% at slow) and in the mismatch samples.
+   * - L6
+     - The transistor runs stepped the pump code from 0 when the loop closed, and the offset sink took about 1 us to turn on, so both the lagging and the leading run raised C1. The settling run's peak error measured the pump starting, not a phase step.
+     - makes lock_transistor and the model comparison untrue
+     - Code and offset are set from time zero, every filter node, VRING and the ring are preset, and REF comes from a d_cosim module that places each REF edge at the settled lag until the loop closes, with only the closing edge moved 1 ns. C1 must rise in the lagging run and fall in the leading run, and the first lag must be within 0.2 ns of its target. The settling run settles before a clean 5 ns REF step.
+     - ``loop`` bench figures ``lagging_c1top_change_mv``, ``leading_c1top_change_mv``, ``c1top_change_difference_mv``, ``*_first_lag_error_ns`` and ``settling_step_*``. ``tests/test_measure_loop_runs.py`` fails exchanged UP and DN and a kept sign.
+   * - L7
+     - The lock verdict allowed the modulator's excursion plus 1 ns around a window mean, so a DIV running 0.6% fast with a flat VCTRL passed.
+     - weakens lock_transistor
+     - The residual is each lag less the displacement that the commanded N sequence predicts. Lock needs equal counts, every residual within 1 ns of their mean, a slope under 10 ps a period and VCTRL drift under 2 mV.
+     - ``tests/test_measure_lock.py``: 0.6% fast or slow fails, 0.075% fails on slope alone, another ratio sequence fails.
+   * - L8
+     - The settling run modelled the follower's gate as 30 fF, fitted the ring across its knee, and had no divider delay. The pump bench typed in Kvco and the locked lag.
+     - weakens the model comparison and ref_spur
+     - The settling run keeps the follower, its limit, cascode, pedestal and decap on transistors. The ring fit spans the lock region only and fails on a knee inside it. The behavioural DIV carries the mmd's measured delay. The pump bench measures this corner's Kvco and finds the lag of zero drift.
+     - ``loop`` bench ``ring_fit_residual_mhz`` and ``divider_delay_ns``; ``tests/test_measure_ring.py``. ``pump`` bench at slow: 2.46 GHz/V, lag 5.25 ns, -49.8 dBc.
+   * - L9
+     - The modulator's swing was judged over 2048 edges a mean. At 20.55 the RTL spans 18 to 23 after 40060 edges.
+     - makes modulator_swing untrue
+     - The swing is judged over 65536 edges for each of the bench's fractions and for 16 random words from a fixed seed. Three ways to bound it to 4 without a clamp were tried and all reach 5 in long runs, so the row stays pending with its best figure (see below).
+     - ``modulator`` bench ``swing_means``, ``swing_random`` and ``swing_max`` (5).
+   * - L10
+     - The asynchronous clear set N to 0, outside the mmd's 8 to 31, while DIV runs.
+     - blocks start-up
+     - N is the integer word from the clear until the modulator's pipeline has filled (two edges). The Python reference does the same.
+     - ``modulator`` bench ``clear_case_errors`` (a clear held over a retune, and a check at every clear pulse); Icarus reset test; every ``logic`` case checks N within 8 to 31 at every DIV edge.
+   * - L11
+     - With a swing of 5 the DIV edge moves by up to 3.3 ring periods, 4.1 ns at 0.8 GHz, against the 5 ns lag of the offset.
+     - costs margin on jitter_fractional
+     - ``pump_gain`` sets the offset to 0.281 Icp for integer parts of 17 or less.
+     - ``model`` bench row ``up_only_width``: least UP-only pulse over mean N from 16 to 24, 2.29 ns at every corner (limit 1 ns).
+   * - L12
+     - CI took 56 minutes and 225 CPU-minutes, because each corner's loop bench ran a timing run and two short runs that repeated its run-in.
+     - misses the CI aim
+     - No separate timing run (the first short run is timed and the projection printed), short runs from a full operating point that close after 70 to 90 ns and stop by count, CPU printed per run. ``.ci/run`` prints wall and CPU time.
+     - ``loop`` bench's CPU lines and ``.ci/run``'s last lines. The README records the totals of the last run, which still miss the aim (see there).
+
+The modulator's swing was worked on three times. A nearest-integer split with a signed fraction changes nothing, because shifting the input by a whole step only shifts the output sequence. A rounding quantiser, with or without the split, still reaches 5 within 262144 edges at four of the bench's fractions. A quantiser that takes the other neighbouring level when the nearer one would leave -2 to +2 holds 4 at the bench's fractions but 3 of 307 random words reach 5 within 262144 edges. The impulse response of the noise transfer D^4/V sums to 8.1 in magnitude, so the structure itself does not bound the swing to 4. Only a five-level quantiser holds it, and that is the clamp that R2 rules out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With a pedestal-fed ring band 0 tops out at 1.0 to 1.15 GHz at slow.
+     - blocks osc_f_high
+     - The follower powers the ring, and the window is its live region.
+     - ``osc`` bench: band 0 reaches 1.36 GHz at slow at the window's top.
+   * - P2
+     - A pedestal carrying most of the ring current from a plain 40 uA mirror gives 13.5 to 16.9 ps alone.
+     - blocks jitter_integer
+     - The pedestal is 20 uA, about a tenth of the ring current at 0.8 GHz, with its gate filtered near 30 kHz and a bypass that conducts only while VCTRL is near ground.
+     - Noise budget by source in the ``model`` bench: pedestal 0.31 ps and its bias 0.01 ps at tt.
+   * - P3
+     - A gain count at N = 20 resolves only 6.4 counts, which costs phase margin.
+     - costs phase_margin
+     - The gain count runs at N = 8.
+     - ``model`` bench margins take every count difference one count either way at N = 8.
+   * - P4
+     - Against VDD/2, 1% of duty is 18 mV, so a 5 mV comparator offset is 0.29%, and a small divider alone gives 0.67%.
+     - costs duty, fails duty_mismatch
+     - Divider legs of 360 um2. The comparator's input pair is 56 um2 and its latch devices 8 um2, which gave an offset sigma of 0.50 mV over 20 seeded samples (3 sigma 1.5 mV). Sizing was chosen over chopping because the bang-bang counter would then have to combine two decisions.
+     - ``duty`` bench's comparator ramp in every mismatch sample (offsets within 1.3 mV); row ``duty_mismatch``.
+   * - P5
+     - With REF slaved to DIV, a preset 10 MHz off turns the lagging run's C1 change negative, so the sign test can fail a good loop or pass one that is not in lock.
+     - makes lock_transistor fail or pass falsely
+     - A run whose DIV period before closing is more than 0.2% from 20 ns (scaled by the commanded ratios) has not started in lock and fails, and opposite signs are required.
+     - ``loop`` bench ``*_start_deviation_pct`` and ``transistor_started_in_lock``; ``tests/test_measure_loop_runs.py``. It caught a 0.7% bias of the ring's characterisation at tt.
+   * - W1
+     - At slow, 1.2 GHz (extracted) is reached only by band 0, near the window's top.
+     - breaks the two-band rule and the pump's accuracy
+     - Aim at band 1 reaching 1.5 GHz in the schematic at the window's top.
+     - Row ``osc_band1_top``: 1.77 GHz at tt and 2.63 at fast, but 1.26 GHz at slow, so it is pending. LVT and regular pull-ups in parallel reach about 1.44 GHz at slow but cost the cold crossing a quarter of its top.
+   * - W2
+     - The ring runs at low overdrive, so hot is its fast side, and ss at 1.71 V and -40 C is its slowest case.
+     - blocks osc_f_high over the temperature range
+     - The crossing is run by the ``osc`` bench from the start and kept as rows ``osc_top_cold`` (ss, 1.71 V, -40 C) and ``osc_bottom_hot`` (ff, 1.71 V, 125 C).
+     - ``osc_bottom_hot`` is met (0.28 GHz). ``osc_top_cold`` reaches 0.92 GHz after three recorded attempts (regular pull-ups 0.47 GHz, LVT pull-ups about 1.0 GHz before junction areas, the present ring 0.92 GHz) and is pending. The LVT follower needs 0.53 V of gate-source voltage there, so VRING stops near 0.94 V, and even without the band bank and wires the ring gave only 1.14 GHz. Only a higher window top or a follower of lower threshold reaches 1.2 GHz.
+   * - W3
+     - Secant error, count quantisation, code rounding and the pump's own error stack to 0.737 of the nominal gain (0.59 MHz).
+     - blocks loop_bw_min
+     - 7-bit code of 0.5 uA, pump within 3.3% of nominal over the window, gain tap pair centred on the expected lock voltage.
+     - Rows ``pump_source_error`` and ``pump_sink_error`` (``pump_dc``, every corner); ``model`` bench's ``bw_min_mhz`` (0.76 MHz or more).
+   * - W4
+     - The follower's gate-drain capacitance couples 0.35 to 0.5 of VDD's ripple into VCTRL above the loop bandwidth.
+     - costs phase margin and spur
+     - A cascode with a 20 pF gate filter between the follower's drain and the MIM-decoupled limit node. VCTRL keeps 1.3 to 3% of a 10 to 50 MHz tone. R4 is sized for the largest gate.
+     - ``osc`` bench tone runs through the real ``loop_filter`` (row ``osc_pushing``). At CKV the tones read 108 to 154 MHz/V because the output buffer's delay moves with VDD, which is printed as the stretch row ``osc_pushing_ckv``.
+   * - W5
+     - The 5 ns lag less 3.3 ring periods leaves DIV only 0.875 ns from REF at N = 16.
+     - costs margin on the lock detector and the UP-only rule
+     - Offset of (8 + S)/32 Icp, with S = 1 (0.281 Icp) for N of 17 or less.
+     - ``pump_dc`` ``offset_scale1_error_pct``; ``model`` row ``up_only_width``; the ``logic`` bench prints at least 3.35 ns between DIV and the edge where the lock count is read.

@@ -156,3 +156,135 @@ Too few DIV edges at slow
 Loop bench over its time limit
    In the same check the loop bench at fast passed its 60-minute limit during the short transistor runs, with the machine's eight cores shared by every bench. Its limit is now 100 minutes. A try at 30 steps a cycle instead of 50 saved little time (the step near the edges is set by the error control) and gave one miscounted period at tt, so the runs stay at 50 steps a cycle.
 
+
+Failures met in the repairs after the first loop's review
+=========================================================
+
+Oscillator
+----------
+
+Ring stalled with regular pull-ups at twice minimum length
+   With regular PMOS pull-ups and LVT pull-downs at 0.3 um, the first follower-fed ring ran at only 0.6 GHz in band 0 at tt, and with regular pull-ups even at 0.15 um the ring at ss and -40 C ran at 0.3 GHz. LVT pull-ups at their shortest bin (0.35 um) and LVT pull-downs at 0.15 um replaced them, because the slow corner leaves no room for twice-minimum pull-downs.
+
+Shorter follower gave a lower VRING
+   A follower at 0.15 or 0.25 um left VRING 40 to 60 mV lower at ss and -40 C than one at 0.3 um, because the halo implants raise the LVT threshold at short length. The follower stays at 0.3 um, which also gives the least pushing.
+
+Supply tones through the cascode's gate
+   The first cascode (0.15 um, 5 pF on its gate) let 4 to 5% of a VDD tone reach VCTRL, 120 to 203 MHz/V of pushing. The limit PMOS runs in triode, so its node carries the whole tone, and the cascode's gate-drain capacitance coupled it onto the gate. The gate now has 20 pF of stacked MIM, the cascode is 0.3 um and the follower's drain has 5 pF, which leaves 1.3 to 3% of the tone on VCTRL.
+
+Ramps trailing through the filter
+   Driving the tuning ramps through the loop filter, VCTRL trailed the source by 0.33 V. The ramps now drive VCTRL through about 1 kohm, as the precharge does, and read VCTRL at the follower's gate.
+
+Ring start kicking VCTRL
+   The ring's start moved VRING and kicked VCTRL up by 47 mV, which swamped a 10 MHz supply tone. The tone runs are measured against a plain twin run that starts alike, and the static supply steps start from their own operating points.
+
+Whole mmd on every tuning point
+   With the whole mmd on CKV each ramp took 37 CPU-seconds. The ramps now carry the mmd's input stage, and one run with the whole mmd at the lock point checks the difference (under 0.9%).
+
+Top overstated without junction areas
+   The first sizing decks left out drain and source areas and gave 1.42 GHz for band 0 at slow; with the areas it was 1.28. Eight fingers with shared diffusions recovered about 7% (1.37 GHz).
+
+Window under 0.3 V at slow
+   With a 30 uA pedestal the follower took over three quarters of the current only from 1.17 V at slow. The pedestal is now 20 uA and the window opens at 1.09 V.
+
+Divider
+-------
+
+N a period late at the ring's rail
+   At the rail case (3.4 GHz at fast) DIV is high for only about 1.03 ns, and the bench's sequencer changed N 1.5 ns after DIV rose, so 13 of 20 periods took their ratio a period late. The bench's sequencer now changes N 0.3 ns after DIV rises there. The mmd itself divided correctly.
+
+Detector, pump and bias
+-----------------------
+
+Dump follower short of the window's top
+   The first 7-bit pump kept DUMP within 95 mV of OUT at 1.1 V but 170 to 310 mV below it at VDD - 0.25 V. The follower's input pair had its drains on a regular PMOS diode near 0.75 V, so the pair went into triode above about 1.2 V. LVT loads and a W = 40 um pair keep DUMP within 62 mV over the window at every code and corner.
+
+Pump figures lost between sweeps
+   pump_dc kept its error maxima in ``let`` vectors, which belong to the plot that made them, so they were gone after the next sweep and the figures came out empty. They are kept in ``set`` variables now.
+
+DC sweeps needing gmin stepping
+   With bias_gen's transistor output on the pump's IREF, every point of a DC sweep needed gmin stepping (4 to 5 CPU-minutes a corner). The cause was not found. The current sweeps run as staircase transients (pump_dc) or slow triangles (characterisation) instead, within 1% of the DC values.
+
+Calibration taps too low, then too close
+   The first taps fell below the fast corner's window, and the next ones were only 40 mV apart. Once the oscillator's windows were measured, the chain was tapped at 0.645 to 0.851 of VDD, 45 to 58 mV a step.
+
+No band at 1.0 GHz in the spur bench
+   At slow the nearest band's curve at the window's middle did not hold 1.0 GHz. The pump bench now steps to the next band until the chosen band's curve across the window holds the target.
+
+Duty corrector
+--------------
+
+Average is not the crossing duty
+   With a 12/6 um output stage CLK_OUT rose in 218 ps and fell in 138 ps into 200 fF, and its RC average sat 0.82% of duty below its crossing duty. The output stage is N 10 um and P 36 um, and the average now lies within 0.15% of the crossing duty.
+
+Kickback set the reference
+   The comparator's kickback pulled both sensor outputs by about 190 mV, and the reference side, behind the divider's 14.7 kohm, recovered more slowly, which left 5.8 mV (0.32% of duty) at each decision. The reference side's first resistor now makes up the difference.
+
+Trim range halved
+   Removing the complement branch with its output stage cut the trim range from about 11% to 7% of duty at 400 MHz. The complement branch stays inside the driver without an output stage, and the split PMOS was widened to recentre code 64.
+
+Trim short at fast 400 MHz
+   At fast, 400 MHz from 58%, the loop ran to code 0 and stopped at 51.0%. Every trim leg is 12% longer.
+
+Edges 7 ps off at 50 steps a cycle
+   At 50 steps a cycle the edges landed about 7 ps off and the duty read 0.55% wrong. The duty bench runs at 100 steps a cycle.
+
+Segment boundary under mismatch
+   In three of ten mismatch samples the trim dithers across a 26 to 35 ps gap between codes 31 and 32, where a coarse segment starts, and the error reaches 1.10 to 1.86%. A larger fine-stage capacitor brought one sample to 0.55% but was not carried through every segment and corner, so ``duty_mismatch`` is pending.
+
+Logic
+-----
+
+Pump code cleared as it was loaded
+   The band table's code was loaded on the REF edge on which the sequencer still cleared the pump code, and the clear won. A table load now has priority over the clear.
+
+Code trim read the old count difference
+   The trim started on the edge that registered the gain count's difference, so it divided by the previous value and set code 127. The trim now starts one cycle later.
+
+Register writes lost after reset
+   The logic bench wrote the word while the reset synchroniser still held the registers, so every power-up ran at the reset word. The bench writes four REF cycles after the release.
+
+Lock not lost on a short frequency step
+   A ring step of 5 or 30% that starts and ends inside one 32-cycle window leaves the count exact, so the lock detector rightly keeps lock. The loss-of-lock case now holds the ring 30% fast.
+
+Modulator clear set N to 0
+   The clear set N to 0, outside the mmd's range. N is the integer word until the pipeline has filled.
+
+Model and loop bench
+--------------------
+
+Control change inside the divider's delay
+   A control change between the end of the ring's count and DIV's rise made the model ask the ring for a count it had already passed. The end of the count is kept, and only the divider's delay is run again.
+
+Pump beyond the supply in the model
+   Outside its measured span the model's pump held the last measured current, so in a wrong-band case VCTRL rose to 1.94 V and the loop locked where the real pump could not. The model's source now tapers to zero at VDD and its sinks to zero at VSS.
+
+mmd start-up at fast
+   From its operating point the mmd can miss DIV edges for up to 50 ns at fast. The characterisation clocks it at 625 MHz and judges the delay on the run's second half, and the loop bench's reference module waits for a DIV period that matches its ratio.
+
+Detector in the wrong pattern
+   The pfd's operating point holds DN set, so each DIV edge was paired with the REF edge after it. A 1 ns REF pulse at 0.5 ns clears DN in every loop run.
+
+Ring start pulling VCTRL down
+   Started from its operating point, the ring pulled VCTRL down 150 mV through the follower's gate. VRING is preset to its running value and the ring nodes to a state that oscillates at once.
+
+Characterised ring 0.7% slow
+   The ring characterised from its operating point ran 0.7% slower than from its running state, so the transistor runs started 0.9% off. The characterisation starts from the same running state as the transistor runs.
+
+Slaved lag held 1 ns off
+   Slaving REF at the settled lag plus 1 ns held VCTRL about 2 mV off C1 and the ring 0.6% off before the loop closed. REF is slaved at the settled lag, and only the closing edge is moved by 1 ns.
+
+Counts one DIV edge long
+   The DIV count ended half a period after the last REF edge and took one edge too many. Both counts now run between REF falling edges.
+
+Noise budget
+------------
+
+Kick fit with a moving period
+   The mmd on CKV changed the ring's period every DIV cycle, which left a 3 ps sawtooth in the fitted sensitivity. A second run without kicks is subtracted edge by edge, and gates stand in for the mmd on CKV.
+
+Flicker summed as one source
+   The first flicker sum added a node's noise in amplitude over the cycle, as if pull-up and pull-down were one source. Summed device by device, ring flicker rose from 1.95 to 3.51 ps.
+
+Seeded noise check too strong
+   The first seeded white-noise check drew 1 to 2 mA a sample, which changed the ring's period. It now uses 1e-19 A^2/Hz at 20 ps a sample, about 1 fC, inside the kicks' linear range.
