@@ -6,9 +6,10 @@
 // is proportional to Kvco, so the code is GAIN_SCALE N / difference, worked out by a
 // restoring division over 16 REF cycles. The offset scale rises one step at N of 17 or less.
 module pump_gain #(
-    // Code 26 (13 uA) at N = 20 for a difference of 32 counts: 2.5 GHz/V over taps 0.08 V
-    // apart, counted 64 REF cycles at N = 8. Scaled by 16 for the rounding.
-    parameter int GAIN_SCALE = 166
+    // Code 26 (13 uA) at N = 20 for a difference of 42 counts: 2.5 GHz/V over taps k and
+    // k + 2, which bias_gen places 0.0586 VDD apart (0.105 V at 1.8 V), counted 64 REF cycles
+    // at N = 8. Scaled by 16 for the rounding.
+    parameter int GAIN_SCALE = 219
 ) (
     input  logic       clk,
     input  logic       rst_n,

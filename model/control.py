@@ -5,7 +5,7 @@ import math
 from model.modulator_reference import Modulator
 
 # pump_gain: code = GAIN_SCALE x (N in quarters) / count difference / 16, rounded
-GAIN_SCALE = 166
+GAIN_SCALE = 219
 CODE_MAX = 127
 GAIN_RATIO = 8
 GAIN_CYCLES = 64

@@ -223,10 +223,10 @@ def test_margins_fall_with_gain():
 # Control rules
 
 def test_pump_code_follows_n_over_the_difference():
-    # 2.5 GHz/V over taps 0.08 V apart gives 32 counts, and code 26 at N = 20.
-    assert pump_code(20, 32) == 26
-    assert pump_code(20, 16) == 52
-    assert pump_code(16, 32) == 21
+    # 2.5 GHz/V over taps 0.105 V apart gives 42 counts, and code 26 at N = 20.
+    assert pump_code(20, 42) == 26
+    assert pump_code(20, 21) == 52
+    assert pump_code(16, 42) == 21
     assert pump_code(20, 0) == 127
     assert pump_code(20, 2000) == 127
 
