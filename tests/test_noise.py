@@ -312,13 +312,13 @@ def test_lock_from_blocks_picks_the_band_and_code():
     from tests.model_blocks import ideal_blocks
 
     blocks = ideal_blocks(kvco=2.5e9, icp=13e-6)
-    blocks.vcal_taps = {f"tap{k}": 1.2 + 0.04 * k for k in range(8)}
+    blocks.vcal_taps = {f"tap{k}": 1.2 + 0.0525 * k for k in range(8)}
     blocks.vcal_resistance = {name: [600.0, 200.0, 100.0] for name in blocks.vcal_taps}
     band, vctrl, code, loop = bench.lock_from_blocks(blocks)
     assert band == 0
     assert vctrl == pytest.approx(1.35, abs=1e-3)
     assert loop.kvco == pytest.approx(2.5e9, rel=1e-3)
-    # Taps 1.32 and 1.40 V count 32 apart, so pump_gain sets code 26 (13 uA)
+    # Taps 1.305 and 1.41 V count 42 apart, so pump_gain sets code 26 (13 uA)
     assert code == 26 and loop.icp == pytest.approx(13e-6)
     assert (loop.r1, loop.c4) == (3.7e3, 1.6e-12)
 
