@@ -26,9 +26,18 @@ build/logic/modulator.json: $(LOGIC)
 	TMPDIR=/tmp yosys -q -p "read_slang logic/modulator.sv; synth -top modulator; write_json $@"
 
 # main job: typical-corner closed loop and its lock-transient plot
+# The bench's own log is followed while it runs. signoff sim fails on any unmet or
+# missing row, so its status does not stop the plot; a run without figures does.
+LOOP_RUN := build/signoff/fraction_tick.sim.loop/spec/loop/tt
 loop: deps all
-	signoff sim signoff/fraction_tick.toml loop --corner tt
-	$(PYTHON) scripts/plot_lock.py build/signoff/fraction_tick.sim.loop/spec/loop/tt doc/plots/lock_transient_tt.png
+	@rm -f $(LOOP_RUN)/command.log
+	@signoff sim signoff/fraction_tick.toml loop --corner tt > build/loop_tt.log 2>&1 & pid=$$!; \
+	  until [ -f $(LOOP_RUN)/command.log ] || ! kill -0 $$pid 2>/dev/null; do sleep 2; done; \
+	  tail -n +1 -F --pid=$$pid $(LOOP_RUN)/command.log 2>/dev/null; \
+	  wait $$pid; echo "== signoff sim (exit $$?)"; cat build/loop_tt.log
+	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock_transient_tt.png
+	@grep -q "every run gave its figures" $(LOOP_RUN)/command.log || \
+	  { echo "loop bench: a run gave no figures, see $(LOOP_RUN)" >&2; exit 1; }
 
 osc divider modulator: deps all
 	signoff sim signoff/fraction_tick.toml $@ --corner $(or $(CORNER),tt)

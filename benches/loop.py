@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
-"""Closed-loop bench: the fraction-tick loop at one corner, on transistors."""
+"""Closed-loop bench: the fraction-tick loop at one corner, in the two-run form."""
 
+import json
+import math
 import os
-import resource
+import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,251 +16,375 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.kit import KitError, standard_cells  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.lock import lock_report  # noqa: E402
-from measure.phase import indexed_phase_errors, step_response  # noqa: E402
-from measure.power import average_power  # noqa: E402
+from measure.loop_runs import (commanded_ratios, lock_start, period_errors,  # noqa: E402
+                               periodic_change, up_only_widths)
+from measure.phase import indexed_phase_errors, phase_errors, step_response  # noqa: E402
+from measure.power import average_power, window_mean  # noqa: E402
+from measure.ring import divider_delay, fit_curve, monotonic_in, oscillator_point  # noqa: E402
 from measure.waveform import WaveformError, load_waveform  # noqa: E402
-from model.modulator_reference import simulate  # noqa: E402
-from benches.kit import KitError, standard_cells  # noqa: E402
 
 FREF = 50e6
 TREF = 1 / FREF
 N_INTEGER = 20
 FRAC_WORD = 52429
+MEAN_RATIO = N_INTEGER + FRAC_WORD / 2**20
 
-TIMING_CYCLES = 10
-SETTLE_LIMIT_MIN = 30.0
 TRANSISTOR_STEP = 20e-12
 BEHAVIOURAL_STEP = 200e-12
+WORKERS = 2
 
-# Settling run: quarter-cycle phase step at N = 20, then 20.05
-CLOSE_AFTER_EDGE = 6
+# Settling run: settle at N = 20, REF a quarter cycle later, settle, then 20.05
+REF_START = TREF / 4
+CLEAR_PULSE = 0.5e-9
+LAG_GUESS = 5e-9
+STEP_TIME = 1.5e-6
+STEP_SIZE = TREF / 4
 FRAC_TIME = 3.5e-6
 END_TIME = 5.5e-6
 LOCK_WINDOW = 1.0e-6
 SETTLE_BAND = 0.25e-9
 
-# Short transistor runs of the two-run form, started in lock at 20.05
+# Short runs on transistors, REF slaved to DIV until the loop closes
+SLAVED_EDGES = 3
 SHORT_CYCLES = 10
-SHORT_CLOSE_EDGE_LEAST = 8
 LAG_OFFSET = 1.0e-9
+FIRST_LAG_LIMIT = 0.2e-9
+START_LIMIT = 0.002
+START_MARGIN = 5e-9
 
-# Preset codes and voltages, as calibration leaves them at N = 20 (1.0 GHz)
+# Ring characterisation around the lock point
+RING_SPAN = 0.10
+RING_POINTS = 5
+RING_RUN = 32e-9
+RING_SETTLE = 12e-9
+DIVIDER_PERIODS = (1.0e-9, 0.9e-9)
+DIVIDER_RUN = 50e-9
+
+# Presets as calibration leaves them at N = 20 (1.0 GHz): band and a VCTRL guess. The
+# pump code follows N / Kvco from this corner's ring, 26 units at 2.5 GHz/V and N = 20.
 PRESETS = {
-    "tt": {"band": 4, "code": 20, "vctrl": 1.45},
-    "slow": {"band": 3, "code": 20, "vctrl": 1.36},
-    "fast": {"band": 8, "code": 20, "vctrl": 1.53},
+    "tt": {"band": 4, "vctrl": 1.45},
+    "slow": {"band": 3, "vctrl": 1.36},
+    "fast": {"band": 8, "vctrl": 1.53},
 }
+CODE_AT_REFERENCE = 26
+KVCO_REFERENCE = 2.5e9
+LEGACY_CODE = 20
+STATIC_INPUTS = {"OFFSET_EN": 1, "BIAS_EN": 1, "EN": 1, "CAL_EN": 0, "CMP_CLK": 0, "DC_EN": 0}
 TRIM_MID = 64
 
 DRIVER = "sky130_fd_sc_hd__buf_2"
 BRIDGE_DELAY = "1e-12"
+COSIM_DELAY = 10e-12
+DAC_RISE = 50e-12
+
+STARTED = time.monotonic()
 
 
 class BenchError(RuntimeError):
     """The bench could not produce a figure."""
 
 
+def progress(message):
+    minutes = (time.monotonic() - STARTED) / 60
+    print(f"[{minutes:5.1f} min] {message}", flush=True)
+
+
 def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-def control_lines(preset, vdd, close_time):
-    """Control inputs of pll_core: static ones tied to a rail, the pump code driven."""
-    lines = ["* pump code through kit buffers, written when the sequencer closes the loop"]
+# Netlist reading and derived subcircuits
+
+class Subckt:
+    def __init__(self, name, ports, lines):
+        self.name, self.ports, self.lines = name, ports, lines
+
+    def text(self, name=None, ports=None, lines=None):
+        ports = self.ports if ports is None else ports
+        body = self.lines if lines is None else lines
+        return "\n".join([f".subckt {name or self.name} {' '.join(ports)}", *body,
+                          f".ends {name or self.name}", ""])
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip() if not raw.lstrip().startswith("*") else ""
+        if not line.strip():
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def read_subckts(*texts):
+    found = {}
+    for text in texts:
+        current = None
+        for line in logical_lines(text):
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                current = Subckt(words[1], words[2:], [])
+            elif words[0].lower() == ".ends":
+                if current is not None:
+                    found[current.name.lower()] = current
+                current = None
+            elif current is not None:
+                current.lines.append(line)
+    return found
+
+
+def element(line):
+    """Nodes and model of one element line; (nodes, model) with model None for primitives."""
+    words = line.split()
+    kind = words[0][0].lower()
+    if kind == "x":
+        params = [k for k, word in enumerate(words) if "=" in word]
+        end = params[0] if params else len(words)
+        return words[1:end - 1], words[end - 1]
+    count = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "d": 2, "e": 4, "g": 4,
+             "q": 3, "m": 4}.get(kind)
+    if count is None:
+        raise BenchError(f"element kind not handled in a derived netlist: {line}")
+    return words[1:1 + count], None
+
+
+def renamed(line, mapping):
+    words = line.split()
+    nodes, _ = element(line)
+    for k in range(len(nodes)):
+        words[1 + k] = mapping.get(nodes[k], nodes[k])
+    return " ".join(words)
+
+
+def instances(subckt, model):
+    return [line for line in subckt.lines if element(line)[1] and element(line)[1].lower() == model]
+
+
+def one_instance(subckt, model):
+    found = instances(subckt, model)
+    if len(found) != 1:
+        raise BenchError(f"{subckt.name} holds {len(found)} instances of {model}, not one")
+    return found[0]
+
+
+def port(subckt, name):
+    for candidate in subckt.ports:
+        if candidate.lower() == name.lower():
+            return candidate
+    raise BenchError(f"{subckt.name} has no port {name}")
+
+
+def net_of(parent, model, subckt, port_name):
+    """Net in parent that an instance of model ties to its port port_name."""
+    nodes, _ = element(one_instance(parent, model))
+    return nodes[subckt.ports.index(port(subckt, port_name))]
+
+
+def tie_floating(lines, ground):
+    """A 1 Gohm path to ground for every net left with no DC path of its own."""
+    connections = {}
+    for line in lines:
+        nodes, _ = element(line)
+        for node in nodes:
+            connections.setdefault(node, set()).add(line.split()[0][0].lower())
+    loose = [node for node, kinds in connections.items()
+             if node not in (ground, "0") and kinds <= {"c"}]
+    return [f"Rtie_{node} {node} {ground} 1G" for node in sorted(loose)]
+
+
+def ring_split(subckts):
+    """ring_core's devices on the ring side (inverters, band nodes, output buffer) and the rest.
+
+    The ring side grows from the ring_core ports that vco shares with band_bank
+    and from CKV, through every device, but never across another port of ring_core.
+    """
+    vco, ring = subckts["vco"], subckts["ring_core"]
+    ring_nets, _ = element(one_instance(vco, "ring_core"))
+    bank_nets, _ = element(one_instance(vco, "band_bank"))
+    vco_ports = {name.lower() for name in vco.ports}
+    seeds = {ring.ports[k] for k, net in enumerate(ring_nets)
+             if (net in bank_nets and net.lower() not in vco_ports) or net.lower() == "ckv"}
+    rails = set(ring.ports) - seeds
+    side = set(seeds)
+    changed = True
+    while changed:
+        changed = False
+        for line in ring.lines:
+            nodes, _ = element(line)
+            if side & set(nodes):
+                grown = {node for node in nodes if node not in rails and node != "0"} - side
+                if grown:
+                    side |= grown
+                    changed = True
+    ring_lines = [line for line in ring.lines if side & set(element(line)[0])]
+    supply_lines = [line for line in ring.lines if line not in ring_lines]
+    vring = port(ring, "VRING")
+    if not any(vring in element(line)[0] for line in supply_lines):
+        raise BenchError("no device of ring_core feeds VRING outside the ring")
+    return seeds, supply_lines, ring_lines
+
+
+def polynomial(coefficients, variable):
+    return " + ".join(f"({c:.10e})*pwr({variable},{k})" for k, c in enumerate(coefficients))
+
+
+def derived_vco(subckts, ring_model, name, extra_ports=(), bank=True, extra_nets=None):
+    vco = subckts["vco"]
+    lines = []
+    for line in vco.lines:
+        model = element(line)[1]
+        if model and model.lower() == "ring_core":
+            for ring_line in ring_model(line):
+                lines.append(ring_line)
+        elif model and model.lower() == "band_bank" and not bank:
+            continue
+        else:
+            lines.append(line)
+    return vco.text(name, vco.ports + list(extra_ports), lines)
+
+
+def derived_pll(subckts, name, vco_name, drop, extra_ports=()):
+    pll = subckts["pll_core"]
+    ground = port(pll, "VSS")
+    lines = []
+    for line in pll.lines:
+        model = element(line)[1]
+        if model and model.lower() in drop:
+            continue
+        if model and model.lower() == "vco":
+            words = line.split()
+            nodes, _ = element(line)
+            lines.append(" ".join([words[0], *nodes, *extra_ports, vco_name]))
+        else:
+            lines.append(line)
+    lines += tie_floating(lines, ground)
+    used = {node for line in lines for node in element(line)[0]}
+    lines += [f"Rtie_{name_}_port {name_} {ground} 1G" for name_ in pll.ports
+              if name_ not in used]
+    return pll.text(name, pll.ports + list(extra_ports), lines)
+
+
+def settling_subckts(subckts, frequency_fit, current_fit):
+    """pll_core with the ring behavioural: its current drawn from VRING and its frequency
+    (GHz) on the CKV net, the follower, pedestal and decap on transistors; the mmd,
+    div2, buffer and corrector left out, the divider being modelled in the deck."""
+    ring = subckts["ring_core"]
+    seeds, supply_lines, _ = ring_split(subckts)
+    vring, ground = port(ring, "VRING"), port(ring, "VSS")
+    ckv = [name for name in ring.ports if name.lower() == "ckv"][0]
+    behavioural = [
+        *supply_lines,
+        f"Bring_load {vring} {ground} I = max({polynomial(current_fit, f'v({vring})')}, 0)",
+        f"Bring_frequency {ckv} {ground} V = max({polynomial(frequency_fit, f'v({vring})')}, 0.05)",
+        *[f"Rtie_{node} {node} {ground} 1G" for node in sorted(seeds) if node != ckv],
+    ]
+    ring_text = ring.text("ring_behavioural", lines=behavioural)
+
+    def swap(line):
+        words = line.split()
+        nodes, _ = element(line)
+        return [" ".join([words[0], *nodes, "ring_behavioural"])]
+
+    vco_text = derived_vco(subckts, swap, "vco_behavioural", bank=False)
+    pll_text = derived_pll(subckts, "pll_behavioural", "vco_behavioural",
+                           {"mmd", "div2", "clock_buffer", "duty_corrector"})
+    return ring_text + vco_text + pll_text
+
+
+def characterisation_subckts(subckts):
+    """pll_core with ring_core cut at VRING into its supply and its ring, each side on a
+    port of its own so the deck can measure the ring's current; the corrector left out."""
+    ring = subckts["ring_core"]
+    _, supply_lines, ring_lines = ring_split(subckts)
+    vring = port(ring, "VRING")
+    index = ring.ports.index(vring)
+    text = ring.text("ring_supply", lines=supply_lines + tie_floating(supply_lines, port(ring, "VSS")))
+    text += ring.text("ring_alone", lines=ring_lines)
+
+    def split(line):
+        words = line.split()
+        nodes, _ = element(line)
+        feed, load = list(nodes), list(nodes)
+        feed[index], load[index] = "RING_FEED", "RING_LOAD"
+        return [" ".join([words[0] + "_supply", *feed, "ring_supply"]),
+                " ".join([words[0] + "_alone", *load, "ring_alone"])]
+
+    text += derived_vco(subckts, split, "vco_split", extra_ports=("RING_FEED", "RING_LOAD"))
+    text += derived_pll(subckts, "pll_split", "vco_split", {"duty_corrector"},
+                        extra_ports=("RING_FEED", "RING_LOAD"))
+    return text
+
+
+# Port connections of pll_core and its variants
+
+def control_nets(ports, preset, vdd):
+    """Net of every pll_core port: signals by name, static inputs tied to a rail."""
     nets = {}
-    close = f"PWL(0 0 {close_time:.12e} 0 {close_time + 100e-12:.12e} {vdd})"
-    for k, bit in zip(range(5, -1, -1), bits(preset["code"], 6)):
-        lines.append(f"Vcode{k} code{k}_src 0 {close if bit else 0}")
-        lines.append(f"Xcode{k} code{k}_src 0 0 vdrv vdrv code{k} {DRIVER}")
-        nets[f"CODE{k}"] = f"code{k}"
-
-    def tie(name, bit):
-        nets[name] = "vdda" if bit else "0"
-
-    for k, bit in zip(range(3, -1, -1), bits(preset["band"], 4)):
-        tie(f"BAND{k}", bit)
-    for k, bit in zip(range(6, -1, -1), bits(TRIM_MID, 7)):
-        tie(f"TRIM{k}", bit)
-    for name, bit in (("OFFSET_EN", 1), ("PRECHARGE1", 0), ("PRECHARGE0", 0), ("BIAS_EN", 1),
-                      ("CAL_EN", 0), ("CAL_SEL1", 0), ("CAL_SEL0", 0), ("CMP_CLK", 0),
-                      ("DC_EN", 0)):
-        tie(name, bit)
-    return lines, nets
-
-
-def supplies_and_reference(vdd, ref_anchor, stop_time):
-    """Supplies and the 50 MHz reference, a PWL source through kit inverters.
-
-    ref_anchor is the REF edge paired with the DIV edge before the loop closes. With
-    the pump off while DIV runs in, the tri-state detector can settle in either of
-    its two steady patterns, DN from each DIV edge to the next REF edge being the
-    wrong one. One extra REF pulse in the low half of that period leaves it in the
-    UP pattern of a locked loop, whichever it was in. Without an anchor the
-    reference runs plain, a quarter period in.
-    """
-    start = TREF / 4 if ref_anchor is None else ref_anchor % TREF
-    extra = None if ref_anchor is None else ref_anchor + TREF / 2 + 0.5e-9
-    points = ["0 0"] if start > 0 else []
-    for k in range(int(stop_time / TREF) + 2):
-        rise = start + k * TREF
-        points += [f"{rise:.12e} 0", f"{rise + 100e-12:.12e} {vdd}",
-                   f"{rise + TREF / 2:.12e} {vdd}", f"{rise + TREF / 2 + 100e-12:.12e} 0"]
-        if extra is not None and rise < extra < rise + TREF:
-            points += [f"{extra:.12e} 0", f"{extra + 100e-12:.12e} {vdd}",
-                       f"{extra + 1e-9:.12e} {vdd}", f"{extra + 1.1e-9:.12e} 0"]
-    return [
-        "* supplies: the IP alone on vdda",
-        f"Vdda vdda 0 {vdd}",
-        f"Vdrv vdrv 0 {vdd}",
-        "",
-        "* 50 MHz reference through kit inverters, one extra pulse before the loop closes",
-        "Vref ref_src 0 PWL(" + " ".join(points) + ")",
-        "Xref1 ref_src 0 0 vdrv vdrv ref_b sky130_fd_sc_hd__inv_2",
-        "Xref2 ref_b 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_4",
-        "",
-    ]
+    code_width = sum(1 for name in ports if re.fullmatch(r"CODE\d+", name, re.I))
+    code = preset.get("code", 0)
+    if code >= 2**code_width:
+        raise BenchError(f"pump code {code} does not fit {code_width} bits")
+    fixed = dict(STATIC_INPUTS)
+    fixed.update(preset.get("inputs", {}))
+    signals = {"REF": "ref", "DIV": "div", "VCTRL": "vctrl", "CKV": "ckv", "CLK_OUT": "clk_out",
+               "DUTY_HI": "duty_hi", "VDD": "vdda", "VSS": "0"}
+    for name in ports:
+        upper = name.upper()
+        indexed = re.fullmatch(r"([A-Z_]+?)(\d+)", upper)
+        if upper in signals:
+            nets[name] = signals[upper]
+        elif indexed and indexed.group(1) == "N":
+            nets[name] = f"n{indexed.group(2)}"
+        elif indexed and indexed.group(1) == "CODE":
+            nets[name] = "vdda" if (code >> int(indexed.group(2))) & 1 else "0"
+        elif indexed and indexed.group(1) == "BAND":
+            nets[name] = "vdda" if (preset["band"] >> int(indexed.group(2))) & 1 else "0"
+        elif indexed and indexed.group(1) == "TRIM":
+            nets[name] = "vdda" if (TRIM_MID >> int(indexed.group(2))) & 1 else "0"
+        elif indexed and indexed.group(1) == "OFFSET_SCALE":
+            nets[name] = "vdda" if (preset.get("offset_scale", 0) >> int(indexed.group(2))) & 1 else "0"
+        elif indexed and indexed.group(1) in ("PRECHARGE", "CAL_SEL"):
+            nets[name] = "0"
+        elif upper in fixed:
+            nets[name] = "vdda" if fixed[upper] else "0"
+        elif upper in ("RING_FEED", "RING_LOAD"):
+            nets[name] = upper.lower()
+        else:
+            raise BenchError(f"pll_core port {name} has no connection in the loop bench")
+    return nets
 
 
-def modulator_lines(vdd, workdir, behavioural, frac_time):
-    """The modulator in d_cosim, clocked by DIV, driving N through kit buffers.
-
-    The behavioural run takes the same module with the mmd's retiming added, which
-    gives the ratio that applies to each DIV period.
-    """
-    module = "loop_divider_model" if behavioural else "loop_modulator"
-    applied = " q4_d q3_d q2_d q1_d q0_d" if behavioural else ""
-    frac_on = f"PWL(0 0 {frac_time:.12e} 0 {frac_time + 100e-12:.12e} {vdd})" if frac_time > 0 \
-        else f"{vdd}"
-    return [
-        "* modulator in d_cosim, clocked by DIV",
-        # Icarus clears only on a falling edge after time zero, so clear_n starts high.
-        f"Vclear clear_src 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 3n 0 3.1n {vdd})",
-        f"Vfrac frac_src 0 {frac_on}",
-        "Aadc [div clear_src frac_src] [div_d clear_d frac_d] to_digital",
-        f"Amod [div_d clear_d frac_d] [n4_d n3_d n2_d n1_d n0_d{applied}] modulator_model",
-        "Adac [n4_d n3_d n2_d n1_d n0_d] [n4_a n3_a n2_a n1_a n0_a] to_analog",
-        *([] if behavioural else
-          [f"Xnbuf{k} n{k}_a 0 0 vdrv vdrv n{k} {DRIVER}" for k in range(5)]),
-        f".model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} "
-        f"rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})",
-        f".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} "
-        "t_rise=50p t_fall=50p)",
-        f'.model modulator_model d_cosim(simulation="ivlng" sim_args=["{workdir}/{module}.vvp"] delay=10p)',
-        "",
-    ]
+def pll_instance(subckt_name, ports, nets):
+    return f"Xpll {' '.join(nets[name] for name in ports)} {subckt_name}"
 
 
-def transistor_core(nets):
-    """pll_core whole: every analog block and divider on transistors."""
-    port = nets.__getitem__
-    return [
-        "* the IP",
-        "Xpll ref n4 n3 n2 n1 n0 "
-        + " ".join(port(f"CODE{k}") for k in range(5, -1, -1))
-        + f" {port('OFFSET_EN')} {port('PRECHARGE1')} {port('PRECHARGE0')}"
-        + f" {port('BIAS_EN')} {port('CAL_EN')} {port('CAL_SEL1')} {port('CAL_SEL0')} "
-        + " ".join(port(f"BAND{k}") for k in range(3, -1, -1)) + " "
-        + " ".join(port(f"TRIM{k}") for k in range(6, -1, -1))
-        + f" {port('CMP_CLK')} {port('DC_EN')} div vctrl ckv clk_out duty_hi vdda 0 pll_core",
-        "Cconverter clk_out 0 200f",
-        "",
-    ]
+def inner_nets(subckts, vdd):
+    """Hierarchical names of the detector outputs and filter nodes inside Xpll."""
+    pll = subckts["pll_core"]
+    names = {}
+    for label, model, port_name in (("up", "pfd", "UP"), ("dn", "pfd", "DN"),
+                                    ("c1top", "loop_filter", "C1TOP"),
+                                    ("pump_out", "loop_filter", "IN")):
+        net = net_of(pll, model, subckts[model], port_name)
+        names[label] = net.lower() if net in pll.ports else f"xpll.{net.lower()}"
+    filter_line = one_instance(pll, "loop_filter")
+    filter_cell = subckts["loop_filter"]
+    instance = filter_line.split()[0].lower()
+    internal = {node for line in filter_cell.lines for node in element(line)[0]}
+    internal -= set(filter_cell.ports) | {"0"}
+    names["filter_inner"] = sorted(f"xpll.{instance}.{node.lower()}" for node in internal)
+    return names
 
 
-def behavioural_core(nets, vdd, fit):
-    """Detector, pump, filter and bias on transistors; oscillator and divider behavioural.
+# Running ngspice
 
-    The divider's phase runs as a quadrature oscillator at f(VCTRL) / N, so the run
-    needs no step finer than the detector's edges. N is retimed on DIV's falling edge
-    and applied from the next rising edge, as in the mmd.
-    """
-    port = nets.__getitem__
-    polynomial = " + ".join(f"({c:.8e})*pwr(v(vctrl),{k})" for k, c in enumerate(fit))
-    return [
-        "* detector, pump, filter and bias on transistors",
-        "Xpfd ref div up upb dn dnb vdda 0 pfd",
-        "Xpump up upb dn dnb "
-        + " ".join(port(f"CODE{k}") for k in range(5, -1, -1))
-        + f" {port('OFFSET_EN')} {port('PRECHARGE1')} {port('PRECHARGE0')} vcal vctrl_pump c1top iref vdda 0 charge_pump",
-        "Xfilter vctrl_pump c1top vctrl 0 loop_filter",
-        f"Xbias {port('BIAS_EN')} {port('CAL_EN')} {port('CAL_SEL1')} {port('CAL_SEL0')} iref vcal vbn vdda 0 bias_gen",
-        "Cfollower vctrl 0 30f",
-        "",
-        "* behavioural oscillator and divider (fitted to this corner's oscillator run)",
-        f"Bfvco fvco 0 V = {polynomial}",
-        "Aratio [q4_d q3_d q2_d q1_d q0_d] [q4 q3 q2 q1 q0] to_analog",
-        "Bratio_applied ratio 0 V = max(8, ("
-        + "+".join(f"{2**k}*v(q{k})" for k in range(5)) + f")/{vdd})",
-        "Cphase_x phase_x 0 1p",
-        "Cphase_y phase_y 0 1p",
-        "Bphase_x 0 phase_x I = 1p*(-6.283185307e9*v(fvco)/v(ratio)*v(phase_y)"
-        " + 1e8*(1-v(phase_x)*v(phase_x)-v(phase_y)*v(phase_y))*v(phase_x))",
-        "Bphase_y 0 phase_y I = 1p*(6.283185307e9*v(fvco)/v(ratio)*v(phase_x)"
-        " + 1e8*(1-v(phase_x)*v(phase_x)-v(phase_y)*v(phase_y))*v(phase_y))",
-        f"Bdiv_edge div_edge 0 V = {vdd / 2}*(1+tanh(20*v(phase_y)))",
-        "Xdiv1 div_edge 0 0 vdda vdda div_b sky130_fd_sc_hd__inv_2",
-        "Xdiv2 div_b 0 0 vdda vdda div sky130_fd_sc_hd__inv_4",
-        "",
-    ]
-
-
-def deck(corner, vdd, header, netlist, workdir, name, stop_time, ref_anchor, preset,
-         close_time, frac_time, probes, fit=None):
-    """A closed-loop deck, whole on transistors or with a behavioural oscillator."""
-    control, nets = control_lines(preset, vdd, close_time)
-    vctrl = preset["vctrl"]
-    c1top = preset.get("c1top", vctrl)
-    behavioural = fit is not None
-    if behavioural:
-        core = behavioural_core(nets, vdd, fit)
-        initial = f".ic v(vctrl)={vctrl} v(vctrl_pump)={vctrl} v(c1top)={c1top} v(phase_x)=1 v(phase_y)=0"
-        includes = []
-        step = BEHAVIOURAL_STEP
-    else:
-        core = transistor_core(nets)
-        initial = f".ic v(vctrl)={vctrl} v(xpll.vctrl_pump)={vctrl} v(xpll.c1top)={c1top}"
-        includes = [
-            f".include {ROOT}/circuits/vco.spice",
-            f".include {ROOT}/circuits/mmd.spice",
-            f".include {ROOT}/circuits/duty_corrector.spice",
-            f".include {ROOT}/build/netlist/pll_core.spice",
-        ]
-        step = TRANSISTOR_STEP
-    probes = " ".join(probes)
-
-    lines = [
-        f"* fraction-tick closed loop at {corner}, "
-        + ("behavioural oscillator and divider" if behavioural else "transistors"),
-        f".include {header}",
-        f".include {netlist}",
-        *includes,
-        "",
-        *supplies_and_reference(vdd, ref_anchor, stop_time),
-        *control,
-        "",
-        *modulator_lines(vdd, workdir, behavioural, frac_time),
-        *core,
-        "* preset voltages",
-        initial,
-        "",
-        ".control",
-        "set num_threads=1",
-        "option method=trap",
-        f"save {probes}",
-        f"tran {TRANSISTOR_STEP:.3e} {stop_time:.6e} 0 {step:.3e}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        f"linearize {probes}",
-        f"wrdata {workdir}/{name}.txt {probes}",
-        ".endc",
-        ".end",
-        "",
-    ]
-    levels = [line.split(None, 1)[1] for line in includes]
-    return write_deck(workdir / f"{name}.cir", lines, netlist, levels)
 def write_deck(path, lines, netlist, levels=()):
     """Write a deck with the kit cells that it and its levels use beyond the netlist's."""
     text = "\n".join(lines)
@@ -270,233 +397,439 @@ def write_deck(path, lines, netlist, levels=()):
     return path
 
 
-def run_ngspice(path, log):
-    """Run one deck; return the child CPU seconds it took."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+def run_ngspice(path):
+    """Run one deck in its folder; return the CPU seconds (user + sys) it took."""
+    log = path.with_suffix(".log")
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(path)], stdout=stream,
-                                stderr=subprocess.STDOUT, cwd=path.parent)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = Path(log).read_text(errors="replace")
+        process = subprocess.Popen(["ngspice", "-b", str(path.name)], stdout=stream,
+                                   stderr=subprocess.STDOUT, cwd=path.parent)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
     # A missing or stale co-simulation image is only a warning in ngspice.
     failed = ("Error" in text or "mismatched XSPICE/co-simulator" in text
-              or "Simulation interrupted" in text)
-    if result.returncode != 0 or failed:
+              or "Simulation interrupted" in text or "doAnalyses: TRAN" in text)
+    if process.returncode != 0 or failed:
         tail = "\n".join(text.splitlines()[-15:])
-        raise BenchError(f"ngspice failed on {path.name} (rc {result.returncode}):\n{tail}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-
-def modulator_excursion(t_vco):
-    """Largest DIV-edge displacement of the 20.05 sequence, in seconds."""
-    sequence = np.asarray(simulate([(FRAC_WORD, N_INTEGER)] * 4000), dtype=float)
-    steady = sequence[100:]
-    drift = np.cumsum(steady - steady.mean())
-    return float(np.max(np.abs(drift - drift.mean()))) * t_vco
-
-
-def up_only_widths(t, up, dn, vdd, start, end):
-    """UP-only time of each detector cycle: DN's rise minus UP's rise."""
-    up_rise = crossings(t, up, vdd / 2, rising=True)
-    dn_rise = crossings(t, dn, vdd / 2, rising=True)
-    up_rise = up_rise[(up_rise >= start) & (up_rise < end)]
-    widths = []
-    for edge in up_rise:
-        later = dn_rise[dn_rise >= edge]
-        if later.size == 0 or later[0] - edge > TREF / 2:
-            raise BenchError(f"no DN reset follows the UP edge at {edge:.6e} s")
-        widths.append(later[0] - edge)
-    if not widths:
-        raise BenchError("no UP pulse in the fractional segment")
-    return np.asarray(widths)
-
-
-def characterise_oscillator(corner, vdd, header, netlist, workdir, preset):
-    """Oscillator frequency against VCTRL in the preset band, loaded as in pll_core."""
-    points = preset["vctrl"] + np.linspace(-0.12, 0.12, 5)
-    band = [vdd * b for b in bits(preset["band"], 4)]
-    ratio = [vdd * b for b in bits(N_INTEGER, 5)]
-    paths = []
-    for index, point in enumerate(points):
-        lines = [
-            f"* oscillator characterisation at {corner}, VCTRL {point:.4f} V",
-            f".include {header}",
-            f".include {netlist}",
-            f".include {ROOT}/circuits/vco.spice",
-            f".include {ROOT}/circuits/mmd.spice",
-            f"Vdd vdd 0 {vdd}",
-            # A stiff source: through the filter's 22 kohm the follower's gate charge
-            # takes over 100 ns to settle after the ring starts, and reads low.
-            f"Vctrl vctrl 0 {point:.4f}",
-            *[f"Vb{k} b{k} 0 {level}" for k, level in zip(range(3, -1, -1), band)],
-            *[f"Vn{k} n{k} 0 {level}" for k, level in zip(range(4, -1, -1), ratio)],
-            "Xvco vctrl b3 b2 b1 b0 ckv vdd 0 vco",
-            "Xmmd ckv n4 n3 n2 n1 n0 div vdd 0 mmd",
-            "Xdiv2 ckv ck2 vdd 0 div2",
-            "Xbuffer ck2 ckb ckbn vdd 0 clock_buffer",
-            "Cwire ckv 0 20f",
-            ".control",
-            "set num_threads=1",
-            "option method=trap",
-            f"tran {TRANSISTOR_STEP:.3e} 50n",
-            f"meas tran first when v(ckv)={vdd / 2} rise=8",
-            f"meas tran last when v(ckv)={vdd / 2} rise=24",
-            "echo point $&first $&last",
-            ".endc",
-            ".end",
-            "",
-        ]
-        levels = [ROOT / "circuits/vco.spice", ROOT / "circuits/mmd.spice"]
-        paths.append(write_deck(workdir / f"oscillator_{index}.cir", lines, netlist, levels))
-    run_parallel(paths)
-
-    frequencies = []
-    for point, path in zip(points, paths):
-        found = [line.split() for line in path.with_suffix(".log").read_text().splitlines()
-                 if line.startswith("point ")]
-        if len(found) != 1 or len(found[0]) != 3:
-            raise BenchError(f"{path.name}: no frequency measured")
-        first, last = float(found[0][1]), float(found[0][2])
-        frequencies.append((point, 16 / (last - first)))
-        print(f"oscillator point {point:.3f} V: {frequencies[-1][1] / 1e9:.4f} GHz")
-    volts, hertz = np.array(frequencies).T
-    return np.polynomial.polynomial.polyfit(volts, hertz / 1e9, 2)
-
-
-def locking_voltage(fit, guess):
-    """VCTRL at which the fitted oscillator runs at N times fref."""
-    target = N_INTEGER * FREF / 1e9
-    roots = np.polynomial.polynomial.polyroots(np.array(fit) - [target, 0, 0])
-    real = [r.real for r in roots if abs(r.imag) < 1e-9 and abs(r.real - guess) < 0.2]
-    if not real:
-        raise BenchError(f"the preset band does not reach {target:.3f} GHz near {guess:.3f} V")
-    return float(min(real, key=lambda r: abs(r - guess)))
+        raise BenchError(f"ngspice failed on {path.name} (rc {process.returncode}):\n{tail}")
+    return usage.ru_utime + usage.ru_stime
 
 
 def run_parallel(paths):
-    """Run decks side by side, one ngspice thread each."""
-    with ThreadPoolExecutor(max_workers=len(paths)) as pool:
-        return list(pool.map(lambda path: run_ngspice(path, path.with_suffix(".log")), paths))
+    """Run decks WORKERS at a time, one ngspice thread each."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(run_ngspice, paths))
 
 
-def settling_probes(behavioural):
-    inner = "" if behavioural else "xpll."
-    return ["v(ref)", "v(div)", "v(vctrl)", f"v({inner}c1top)", f"v({inner}up)",
-            f"v({inner}dn)", "i(vdda)"]
+def control_block(probes, stop, workdir, name, step):
+    probes = " ".join(probes)
+    return [
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        f"save {probes}",
+        f"tran {TRANSISTOR_STEP:.3e} {stop:.6e} 0 {step:.3e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"linearize {probes}",
+        f"wrdata {name}.txt {probes}",
+        ".endc",
+        ".end",
+        "",
+    ]
 
 
-def analyse_settling(workdir, name, vdd, close_time, behavioural, prefix):
-    """Phase step, lock at 20.05 and the UP-only width from a settling run."""
-    probes = settling_probes(behavioural)
-    t, ref, div, vctrl, c1top, up, dn, supply = load_waveform(workdir / f"{name}.txt", probes)
+def compile_module(workdir, top, name, parameters=None):
+    sources = ["logic/modulator.sv", "benches/loop_modulator.sv",
+               "benches/loop_divider_model.sv", "benches/loop_reference.sv"]
+    options = [f"-P{top}.{key}={value}" for key, value in (parameters or {}).items()]
+    image = workdir / f"{name}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", top, *options, "-o", str(image),
+                    *(str(ROOT / source) for source in sources)], check=True)
+    return image.name
+
+
+# Characterisation: the ring around the lock point and the mmd's delay
+
+def ring_deck(context, preset, index, vctrl):
+    corner, vdd, header, netlist, workdir, subckts, text = context
+    ports = subckts["pll_core"].ports + ["RING_FEED", "RING_LOAD"]
+    nets = control_nets(ports, preset, vdd)
+    nets.update({name: "0" for name in ports if name.upper() == "REF"})
+    ratio = bits(N_INTEGER, 5)
+    lines = [
+        f"* ring point at {corner}, VCTRL {vctrl:.4f} V, pll_core with the ring cut at VRING",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/circuits/mmd.spice",
+        text,
+        f"Vdda vdda 0 {vdd}",
+        *[f"Vn{4 - k} n{4 - k} 0 {vdd * bit}" for k, bit in enumerate(ratio)],
+        # A stiff source: through R4 the follower's gate charge would take over
+        # 100 ns to settle after the ring starts, and the point would read low.
+        f"Vforce vctrl 0 {vctrl:.5f}",
+        "Vring_meter ring_feed ring_load 0",
+        pll_instance("pll_split", ports, nets),
+        *control_block(["v(ckv)", "v(ring_feed)", "i(vring_meter)", "v(div)"], RING_RUN, workdir,
+                       f"ring_{index}", TRANSISTOR_STEP),
+    ]
+    return write_deck(workdir / f"ring_{index}.cir", lines, netlist, [ROOT / "circuits/mmd.spice"])
+
+
+def divider_deck(context, index, period):
+    corner, vdd, header, netlist, workdir, subckts, text = context
+    mmd = subckts["mmd"]
+    nets = {"CKV": "ckv", "DIV": "div", "VDD": "vdda", "VSS": "0"}
+    for k in range(5):
+        nets[f"N{k}"] = f"n{k}"
+    first = 5e-9
+    points = ["0 0"]
+    edge = first
+    while edge < DIVIDER_RUN:
+        points += [f"{edge:.12e} 0", f"{edge + 40e-12:.12e} {vdd}",
+                   f"{edge + period / 2:.12e} {vdd}", f"{edge + period / 2 + 40e-12:.12e} 0"]
+        edge += period
+    lines = [
+        f"* mmd clock-to-DIV delay at {corner}, clock period {period * 1e9:.2f} ns",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/circuits/mmd.spice",
+        f"Vdda vdda 0 {vdd}",
+        f"Vdrv vdrv 0 {vdd}",
+        *[f"Vn{4 - k} n{4 - k} 0 {vdd * bit}" for k, bit in enumerate(bits(N_INTEGER, 5))],
+        "Vclock clock_src 0 PWL(" + " ".join(points) + ")",
+        "Xclock1 clock_src 0 0 vdrv vdrv clock_b sky130_fd_sc_hd__inv_2",
+        "Xclock2 clock_b 0 0 vdrv vdrv ckv sky130_fd_sc_hd__inv_4",
+        f"Xmmd {' '.join(nets[name.upper()] for name in mmd.ports)} mmd",
+        "Cdiv div 0 20f",
+        *control_block(["v(ckv)", "v(div)"], DIVIDER_RUN, workdir, f"divider_{index}",
+                       TRANSISTOR_STEP),
+    ]
+    return write_deck(workdir / f"divider_{index}.cir", lines, netlist, [ROOT / "circuits/mmd.spice"])
+
+
+def characterise(context, vdd, preset):
+    """Ring frequency and current against VRING over the lock region, VRING against
+    VCTRL, and the mmd's clock-to-DIV delay."""
+    workdir = context[4]
+    points = preset["vctrl"] + np.linspace(-RING_SPAN, RING_SPAN, RING_POINTS)
+    paths = [ring_deck(context, preset, k, point) for k, point in enumerate(points)]
+    paths += [divider_deck(context, k, period) for k, period in enumerate(DIVIDER_PERIODS)]
+    progress(f"characterisation: {RING_POINTS} ring points and 2 divider runs, "
+             f"{WORKERS} at a time")
+    cpu = run_parallel(paths)
+
+    rows = []
+    first_div = []
+    for k, point in enumerate(points):
+        t, ckv, supply, current, div = load_waveform(
+            workdir / f"ring_{k}.txt", ["v(ckv)", "v(ring_feed)", "i(vring_meter)", "v(div)"])
+        rises = crossings(t, ckv, vdd / 2, rising=True)
+        found = oscillator_point(t, rises, supply, current, RING_SETTLE)
+        rows.append((point, found.frequency, found.supply, found.current))
+        div_rises = crossings(t, div, vdd / 2, rising=True)
+        first_div.append(div_rises[0] if div_rises.size else math.nan)
+        print(f"ring point {point:.3f} V: {found.frequency / 1e9:.4f} GHz, VRING "
+              f"{found.supply:.4f} V, ring current {found.current * 1e3:.3f} mA")
+    vctrl, frequency, vring, current = np.array(rows).T
+
+    frequency_fit = fit_curve(vring, frequency / 1e9, 2)
+    current_fit = fit_curve(vring, current, 2)
+    follower_fit = fit_curve(vctrl, vring, 2)
+    if not monotonic_in(frequency_fit) or not monotonic_in(follower_fit):
+        raise BenchError("the ring's fit turns over inside the lock region")
+    if frequency_fit.worst_residual > 0.002 * frequency.mean() / 1e9:
+        raise BenchError(f"the ring's fit leaves {frequency_fit.worst_residual * 1e3:.2f} MHz")
+
+    edges = []
+    for k in range(len(DIVIDER_PERIODS)):
+        t, clock, div = load_waveform(workdir / f"divider_{k}.txt", ["v(ckv)", "v(div)"])
+        edges += [crossings(t, clock, vdd / 2, rising=True), crossings(t, div, vdd / 2, rising=True)]
+    delay = divider_delay(*edges)
+    return {
+        "vctrl": vctrl, "frequency": frequency, "vring": vring, "current": current,
+        "frequency_fit": frequency_fit, "current_fit": current_fit, "follower_fit": follower_fit,
+        "divider_delay": delay, "cpu": cpu, "first_div": float(np.nanmin(first_div)),
+        "ring_cpu_per_ns": float(np.mean(cpu[:RING_POINTS]) / (RING_RUN * 1e9)),
+    }
+
+
+def vctrl_for(ring, frequency_hz):
+    """VCTRL at which the fitted ring runs at frequency_hz, inside the characterised span."""
+    poly = np.polynomial.polynomial
+    candidates = poly.polyroots(np.array(ring["frequency_fit"].coefficients)
+                                - [frequency_hz / 1e9, 0, 0])
+    vring = [r.real for r in candidates if abs(r.imag) < 1e-9
+             and ring["frequency_fit"].low - 0.02 <= r.real <= ring["frequency_fit"].high + 0.02]
+    if len(vring) != 1:
+        raise BenchError(f"the characterised span does not bracket {frequency_hz / 1e9:.4f} GHz")
+    roots = poly.polyroots(np.array(ring["follower_fit"].coefficients) - [vring[0], 0, 0])
+    vctrl = [r.real for r in roots if abs(r.imag) < 1e-9
+             and ring["follower_fit"].low - 0.05 <= r.real <= ring["follower_fit"].high + 0.05]
+    if len(vctrl) != 1:
+        raise BenchError("VRING's fit gives no single VCTRL for the lock point")
+    return float(vctrl[0]), float(vring[0])
+
+
+def pump_code(kvco, width):
+    """Pump code for this ring's gain at N = 20, as the gain count would set it."""
+    if width < 7:
+        return LEGACY_CODE
+    return int(min(2**width - 1, max(1, round(CODE_AT_REFERENCE * KVCO_REFERENCE / kvco))))
+
+
+def kvco_at(ring, vctrl):
+    poly = np.polynomial.polynomial
+    vring = poly.polyval(vctrl, ring["follower_fit"].coefficients)
+    df = poly.polyval(vring, poly.polyder(ring["frequency_fit"].coefficients)) * 1e9
+    dv = poly.polyval(vctrl, poly.polyder(ring["follower_fit"].coefficients))
+    return float(df * dv)
+
+
+# Settling run: behavioural ring and divider, the rest on transistors
+
+def settling_reference(vdd):
+    # The detector's operating point can hold DN set, which would pair each DIV edge with
+    # the REF edge after it. One short REF pulse before the first DIV edge clears it, or
+    # else merely starts the first UP pulse early.
+    points = ["0 0", f"{CLEAR_PULSE:.12e} 0", f"{CLEAR_PULSE + 100e-12:.12e} {vdd}",
+              f"{2 * CLEAR_PULSE:.12e} {vdd}", f"{2 * CLEAR_PULSE + 100e-12:.12e} 0"]
+    for k in range(int(END_TIME / TREF) + 2):
+        rise = REF_START + k * TREF + (STEP_SIZE if REF_START + k * TREF >= STEP_TIME else 0.0)
+        points += [f"{rise:.12e} 0", f"{rise + 100e-12:.12e} {vdd}",
+                   f"{rise + TREF / 2:.12e} {vdd}", f"{rise + TREF / 2 + 100e-12:.12e} 0"]
+    return "Vref ref_src 0 PWL(" + " ".join(points) + ")"
+
+
+def step_edge():
+    """First REF edge moved by the step."""
+    k = math.ceil((STEP_TIME - REF_START) / TREF)
+    return REF_START + k * TREF + STEP_SIZE
+
+
+def settling_deck(context, ring, preset, inner, image):
+    corner, vdd, header, netlist, workdir, subckts, _ = context
+    text = settling_subckts(subckts, ring["frequency_fit"].coefficients,
+                            ring["current_fit"].coefficients)
+    ports = subckts["pll_core"].ports
+    nets = control_nets(ports, preset, vdd)
+    angle = 2 * math.pi * ring["divider_delay"] / TREF
+    start = angle - 2 * math.pi * (REF_START + LAG_GUESS) / TREF
+    vctrl = preset["vctrl"]
+    initial = [f"v(vctrl)={vctrl:.5f}", f"v({inner['c1top']})={vctrl:.5f}",
+               f"v({inner['pump_out']})={vctrl:.5f}", *(f"v({node})={vctrl:.5f}"
+                                                      for node in inner["filter_inner"]),
+               f"v(phase_x)={math.cos(start):.6f}", f"v(phase_y)={math.sin(start):.6f}"]
+    frac_on = f"PWL(0 0 {FRAC_TIME:.12e} 0 {FRAC_TIME + 100e-12:.12e} {vdd})"
+    lines = [
+        f"* settling run at {corner}: behavioural ring and divider, the rest of pll_core on "
+        "transistors",
+        f".include {header}",
+        f".include {netlist}",
+        text,
+        "* supplies: the IP alone on vdda",
+        f"Vdda vdda 0 {vdd}",
+        f"Vdrv vdrv 0 {vdd}",
+        "",
+        "* 50 MHz reference through kit inverters, a quarter cycle later from the step on",
+        settling_reference(vdd),
+        "Xref1 ref_src 0 0 vdrv vdrv ref_b sky130_fd_sc_hd__inv_2",
+        "Xref2 ref_b 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_4",
+        "",
+        "* the IP with a behavioural ring, whose frequency in GHz is the ckv net",
+        pll_instance("pll_behavioural", ports, nets),
+        "",
+        "* modulator and the mmd's retiming in d_cosim, clocked by DIV",
+        # Icarus clears only on a falling edge after time zero, so clear_n starts high.
+        f"Vclear clear_src 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 3n 0 3.1n {vdd})",
+        f"Vfrac frac_src 0 {frac_on}",
+        "Aadc [div clear_src frac_src] [div_d clear_d frac_d] to_digital",
+        "Amod [div_d clear_d frac_d] [n4_d n3_d n2_d n1_d n0_d q4_d q3_d q2_d q1_d q0_d] "
+        "divider_model",
+        "Adac [n4_d n3_d n2_d n1_d n0_d q4_d q3_d q2_d q1_d q0_d] "
+        "[n4 n3 n2 n1 n0 q4 q3 q2 q1 q0] to_analog",
+        f".model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} "
+        f"rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})",
+        f".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} "
+        "t_rise=50p t_fall=50p)",
+        f'.model divider_model d_cosim(simulation="ivlng" sim_args=["./{image}"] delay=10p)',
+        "",
+        "* divider: the phase of f / N as a quadrature oscillator, DIV turned by the mmd's delay",
+        "Bratio ratio 0 V = max(8, (" + "+".join(f"{2**k}*v(q{k})" for k in range(5)) + f")/{vdd})",
+        "Cphase_x phase_x 0 1p",
+        "Cphase_y phase_y 0 1p",
+        "Bphase_x 0 phase_x I = 1p*(-6.283185307e9*v(ckv)/v(ratio)*v(phase_y)"
+        " + 1e8*(1-v(phase_x)*v(phase_x)-v(phase_y)*v(phase_y))*v(phase_x))",
+        "Bphase_y 0 phase_y I = 1p*(6.283185307e9*v(ckv)/v(ratio)*v(phase_x)"
+        " + 1e8*(1-v(phase_x)*v(phase_x)-v(phase_y)*v(phase_y))*v(phase_y))",
+        f"Bdiv_edge div_edge 0 V = {vdd / 2}*(1+tanh(20*(v(phase_y)*{math.cos(angle):.8f}"
+        f" - v(phase_x)*{math.sin(angle):.8f})))",
+        "Xdiv1 div_edge 0 0 vdda vdda div_b sky130_fd_sc_hd__inv_2",
+        "Xdiv2 div_b 0 0 vdda vdda div sky130_fd_sc_hd__inv_4",
+        "",
+        "* preset voltages",
+        ".ic " + " ".join(initial),
+        "",
+        *control_block(settling_probes(inner), END_TIME, workdir, "settling", BEHAVIOURAL_STEP),
+    ]
+    return write_deck(workdir / "settling.cir", lines, netlist)
+
+
+def settling_probes(inner):
+    return ["v(ref_src)", "v(ref)", "v(div)", "v(vctrl)", f"v({inner['c1top']})",
+            f"v({inner['pump_out']})", f"v({inner['up']})", f"v({inner['dn']})",
+            *[f"v(n{k})" for k in range(4, -1, -1)]]
+
+
+def analyse_settling(workdir, vdd, inner, ring):
+    probes = settling_probes(inner)
+    t, ref_src, ref, div, vctrl, c1top, pump_out, up, dn, *ratio_bits = load_waveform(
+        workdir / "settling.txt", probes)
+    fit = ring["follower_fit"]
+    visited = vctrl[t > 0.2e-6]
+    if visited.min() < fit.low or visited.max() > fit.high:
+        raise BenchError(f"VCTRL visits {visited.min():.3f} to {visited.max():.3f} V, outside the "
+                         f"ring's fit from {fit.low:.3f} to {fit.high:.3f} V")
     ref_edges = crossings(t, ref, vdd / 2, rising=True)
-    div_edges = crossings(t, div, vdd / 2, rising=True)
+    div_rises = crossings(t, div, vdd / 2, rising=True)
+    div_falls = crossings(t, div, vdd / 2, rising=False)
+    ratios = commanded_ratios(t, ratio_bits, div_rises, div_falls, vdd)
+    source_edges = crossings(t, ref_src, vdd / 2, rising=True)
+    count = min(source_edges.size, ref_edges.size, 20)
+    path_delay = float(np.mean(ref_edges[:count] - source_edges[:count]))
 
-    # Phase step
-    step_ref = ref_edges[(ref_edges > close_time) & (ref_edges < FRAC_TIME)]
-    errors = indexed_phase_errors(step_ref, div_edges)
-    response = step_response(errors, step_ref, close_time, SETTLE_BAND)
-    print(f"{prefix}step_initial_error_ns = {errors[0] * 1e9:.3f}")
-    print(f"{prefix}step_final_error_ns = {response.final * 1e9:.3f}")
-    print(f"peak_error_ns = {abs(response.peak) * 1e9:.3f}")
-    print(f"settling_us = {response.settling_time * 1e6:.3f}")
+    # Settled before the step
+    step = step_edge() + path_delay
+    before = ref_edges[(ref_edges > STEP_TIME - 1e-6) & (ref_edges < step - 1e-9)]
+    lags = phase_errors(before, div_rises)
+    prestep = float(np.ptp(lags[-10:]))
 
-    # Integer-mode frequency and the modulator's excursion
-    integer_edges = div_edges[(div_edges > FRAC_TIME - 1e-6) & (div_edges < FRAC_TIME)]
-    f_vco = N_INTEGER / np.mean(np.diff(integer_edges))
-    excursion = modulator_excursion(1 / f_vco)
-    print(f"{prefix}f_vco_ghz = {f_vco / 1e9:.5f}")
-    print(f"excursion_ns = {excursion * 1e9:.3f}")
+    # The quarter-cycle step, paired from before it so the index holds through the step
+    span = ref_edges[(ref_edges > step - 10 * TREF) & (ref_edges < FRAC_TIME)]
+    errors = indexed_phase_errors(span, div_rises)
+    response = step_response(errors, span, step - 1e-9, SETTLE_BAND,
+                             final=float(errors[-10:].mean()))
+    after = errors[span >= step - 1e-9] - response.final
+    undershoot = float(-np.min(after * np.sign(response.peak)))
 
-    # Lock over the last microsecond at 20.05, bounded at REF falling edges
+    # Lock at 20.05 over the last microsecond, bounded at REF falling edges
     last = ref_edges[ref_edges < END_TIME - TREF][-1]
     window_end = last + TREF / 2
     window_start = ref_edges[ref_edges >= window_end - LOCK_WINDOW][0] + TREF / 2
-    report = lock_report(ref_edges, div_edges, t, vctrl, window_start, window_end, excursion)
-    print(f"{prefix}ref_count = {report.ref_count}")
-    print(f"{prefix}div_count = {report.div_count}")
-    print(f"{prefix}phase_deviation_ns = {report.worst_deviation * 1e9:.3f}")
-    print(f"{prefix}vctrl_drift_mv = {report.vctrl_drift * 1e3:.3f}")
-    print(f"{prefix}locked = {report.locked}")
-
-    fraction_start = FRAC_TIME + 0.5e-6
-    widths = up_only_widths(t, up, dn, vdd, fraction_start, t[-1])
-    in_window = t > window_start
+    report = lock_report(ref_edges, div_rises, ratios[:-1], MEAN_RATIO, t, vctrl,
+                         window_start, window_end)
+    widths = up_only_widths(t, up, dn, vdd, FRAC_TIME + 0.5e-6, t[-1])
     return {
-        "locked": report.locked,
-        "lag": report.mean_error,
-        "vctrl": float(np.mean(vctrl[in_window])),
-        "c1top": float(np.mean(c1top[in_window])),
+        "path_delay": path_delay, "prestep_spread": prestep, "step": response,
+        "undershoot": undershoot, "report": report,
+        "lag": report.mean_lag,
+        "vctrl": window_mean(t, vctrl, window_start, window_end),
+        "c1top": window_mean(t, c1top, window_start, window_end),
+        "pump_out": window_mean(t, pump_out, window_start, window_end),
         "up_only_min": float(widths.min()),
-        "power": average_power(t, supply, vdd, fraction_start, t[-1], convention="source"),
+        "window": (window_start, window_end),
     }
 
 
-def short_probes():
-    return ["v(ref)", "v(div)", "v(xpll.c1top)", "v(ckv)", "v(n4)", "v(n3)", "v(n2)",
-            "v(n1)", "v(n0)", "v(xpll.up)", "v(xpll.dn)", "i(vdda)"]
+# Short runs: the whole loop on transistors, started in lock
+
+def short_probes(inner):
+    return ["v(ref)", "v(div)", "v(ckv)", "v(vctrl)", f"v({inner['c1top']})",
+            f"v({inner['up']})", f"v({inner['dn']})", *[f"v(n{k})" for k in range(4, -1, -1)],
+            "i(vdda)"]
 
 
-def analyse_short(workdir, name, vdd, close_time, stop_time):
-    """Counts, pump correction and power of a short transistor run."""
-    t, ref, div, c1top, ckv, *rest = load_waveform(workdir / f"{name}.txt", short_probes())
-    ratio_bits, up, dn, supply = rest[:5], rest[5], rest[6], rest[7]
-    ref_edges = crossings(t, ref, vdd / 2, rising=True)
-    div_edges = crossings(t, div, vdd / 2, rising=True)
+def short_deck(context, name, settled, preset, inner, image, stop):
+    corner, vdd, header, netlist, workdir, subckts, _ = context
+    ports = subckts["pll_core"].ports
+    nets = control_nets(ports, preset, vdd)
+    initial = [f"v(vctrl)={settled['vctrl']:.5f}", f"v({inner['c1top']})={settled['c1top']:.5f}",
+               f"v({inner['pump_out']})={settled['pump_out']:.5f}",
+               *(f"v({node})={settled['vctrl']:.5f}" for node in inner["filter_inner"])]
+    levels = [ROOT / f"circuits/{cell}.spice" for cell in ("vco", "mmd", "duty_corrector")]
+    lines = [
+        f"* {name} run at {corner}: the whole loop on transistors, REF slaved to DIV until "
+        "the loop closes",
+        f".include {header}",
+        f".include {netlist}",
+        *[f".include {level}" for level in levels],
+        f".include {ROOT}/build/netlist/pll_core.spice",
+        "",
+        "* supplies: the IP alone on vdda",
+        f"Vdda vdda 0 {vdd}",
+        f"Vdrv vdrv 0 {vdd}",
+        "",
+        "* modulator and REF in d_cosim, REF and N through kit cells",
+        f"Vclear clear_src 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 3n 0 3.1n {vdd})",
+        "Aadc [div clear_src] [div_d clear_d] to_digital",
+        "Aref [div_d clear_d] [n4_d n3_d n2_d n1_d n0_d ref_d] reference_model",
+        "Adac [n4_d n3_d n2_d n1_d n0_d ref_d] [n4_a n3_a n2_a n1_a n0_a ref_src] to_analog",
+        *[f"Xnbuf{k} n{k}_a 0 0 vdrv vdrv n{k} {DRIVER}" for k in range(5)],
+        "Xref1 ref_src 0 0 vdrv vdrv ref_b sky130_fd_sc_hd__inv_2",
+        "Xref2 ref_b 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_4",
+        f".model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} "
+        f"rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})",
+        f".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} "
+        f"t_rise={DAC_RISE:.3e} t_fall={DAC_RISE:.3e})",
+        f'.model reference_model d_cosim(simulation="ivlng" sim_args=["./{image}"] '
+        f"delay={COSIM_DELAY:.3e})",
+        "",
+        "* the IP",
+        pll_instance("pll_core", ports, nets),
+        "Cconverter clk_out 0 200f",
+        "",
+        "* operating point of the settled loop",
+        ".ic " + " ".join(initial),
+        "",
+        *control_block(short_probes(inner), stop, workdir, name, TRANSISTOR_STEP),
+    ]
+    return write_deck(workdir / f"{name}.cir", lines, netlist,
+                      levels + [ROOT / "build/netlist/pll_core.spice"])
+
+
+def analyse_short(workdir, name, vdd, inner, target_lag):
+    t, ref, div, ckv, vctrl, c1top, up, dn, *rest = load_waveform(workdir / f"{name}.txt",
+                                                                  short_probes(inner))
+    ratio_bits, supply = rest[:5], rest[5]
+    ref_rises = crossings(t, ref, vdd / 2, rising=True)
+    div_rises = crossings(t, div, vdd / 2, rising=True)
     div_falls = crossings(t, div, vdd / 2, rising=False)
-    ckv_edges = crossings(t, ckv, vdd / 2, rising=True)
+    ckv_rises = crossings(t, ckv, vdd / 2, rising=True)
+    ratios = commanded_ratios(t, ratio_bits, div_rises, div_falls, vdd)
+    if div_rises.size < 2:
+        raise BenchError(f"{name}: DIV did not start")
+    slaved = ref_rises[ref_rises > div_rises[0]]
+    if slaved.size < SLAVED_EDGES + 1 or not 0 < slaved[0] - div_rises[0] < 1e-9:
+        raise BenchError(f"{name}: the first REF edge does not follow the first DIV edge")
 
-    # N at each retiming edge governs the period that starts at the next DIV rise
-    errors = 0
-    checked = 0
-    for rise, following in zip(div_edges[:-1], div_edges[1:]):
-        if rise < close_time:
-            continue
-        falls = div_falls[div_falls < rise]
-        if falls.size == 0:
-            continue
-        sample = np.searchsorted(t, falls[-1]) - 1
-        commanded = sum(int(ratio_bits[4 - k][sample] > vdd / 2) << k for k in range(5))
-        counted = int(np.count_nonzero((ckv_edges > rise) & (ckv_edges <= following)))
-        checked += 1
-        errors += counted != commanded
-    ref_window = ref_edges[(ref_edges > close_time) & (ref_edges < stop_time - TREF)]
-    div_window = div_edges[(div_edges > ref_window[0]) & (div_edges < ref_window[-1] + TREF)]
-    if checked < SHORT_CYCLES - 2:
-        raise BenchError(f"{name}: only {checked} DIV periods after the loop closed")
-
-    lag = indexed_phase_errors(ref_window, div_edges)
-    drift = c1top[-1] - np.interp(close_time, t, c1top)
-    widths = up_only_widths(t, up, dn, vdd, close_time + TREF, t[-1])
-    power = average_power(t, supply, vdd, close_time, t[-1], convention="source")
+    # The loop closes at the last slaved REF edge
+    closing = slaved[SLAVED_EDGES]
+    end = closing + SHORT_CYCLES * TREF
+    if ref_rises[-1] < end or div_rises[-1] < end:
+        raise BenchError(f"{name}: the run ends before {SHORT_CYCLES} cycles after closing")
+    start = lock_start(div_rises, ratios, closing, MEAN_RATIO)
+    first_lag = float(div_rises[div_rises > closing][0] - closing)
+    errors, checked = period_errors(ratios, div_rises, ckv_rises, div_rises[1])
+    ref_window = ref_rises[(ref_rises >= closing) & (ref_rises < end)]
+    div_window = div_rises[(div_rises > closing) & (div_rises < end + TREF / 2)]
+    widths = up_only_widths(t, up, dn, vdd, closing, end)
     return {
-        "period_errors": errors,
-        "periods": checked,
+        "start_period": start.period, "start_deviation": start.deviation,
+        "first_lag": first_lag, "first_lag_error": first_lag - target_lag,
+        "period_errors": errors, "periods": checked,
         "count_match": int(ref_window.size == div_window.size),
-        "first_lag": float(lag[0]),
-        "c1top_change": float(drift),
+        "c1top_change": periodic_change(t, c1top, ref_rises, closing, end),
         "up_only_min": float(widths.min()),
-        "power": power,
+        "power": average_power(t, supply, vdd, closing, end, convention="source"),
+        "closing": float(closing),
     }
 
 
-def whole_run(common, preset, div_edges, settled):
-    """The settling run on transistors alone, where it fits the time limit."""
-    workdir, vdd = common[4], common[1]
-    print("run: settling run on transistors, whole loop, single run at this corner")
-    anchor = div_edges[CLOSE_AFTER_EDGE - 1]
-    close_time = div_edges[CLOSE_AFTER_EDGE] + 2e-9
-    path = deck(*common, "whole", END_TIME, anchor, dict(PRESETS[common[0]]),
-                close_time, FRAC_TIME, settling_probes(False))
-    run_ngspice(path, path.with_suffix(".log"))
-    whole = analyse_settling(workdir, "whole", vdd, close_time, False, "")
-    print(f"power_mw = {whole['power'] * 1e3:.3f}")
-    print(f"up_only_min_ns = {whole['up_only_min'] * 1e9:.3f}")
-    print(f"vctrl_locked_v = {whole['vctrl']:.4f}")
-    return 0
-
+# Figures
 
 def main():
+    sys.stdout.reconfigure(line_buffering=True)
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -507,85 +840,118 @@ def main():
     pll_netlist = ROOT / "build/netlist/pll_core.spice"
     if not pll_netlist.is_file():
         raise BenchError(f"{pll_netlist} is missing: run make netlist first")
-    sources = ["logic/modulator.sv", "benches/loop_modulator.sv", "benches/loop_divider_model.sv"]
-    for module in ("loop_modulator", "loop_divider_model"):
-        subprocess.run(["iverilog", "-g2012", "-s", module, "-o", str(workdir / f"{module}.vvp"),
-                        *(str(ROOT / source) for source in sources)], check=True)
-    common = (corner, vdd, header, netlist, workdir)
+    subckts = read_subckts(*(Path(path).read_text() for path in (
+        netlist, ROOT / "circuits/vco.spice", ROOT / "circuits/mmd.spice",
+        ROOT / "circuits/duty_corrector.spice", pll_netlist)))
+    for cell in ("pll_core", "vco", "ring_core", "band_bank", "pfd", "loop_filter", "mmd"):
+        if cell not in subckts:
+            raise BenchError(f"no subcircuit {cell} in the netlists")
+    context = (corner, vdd, header, netlist, workdir, subckts, characterisation_subckts(subckts))
+    inner = inner_nets(subckts, vdd)
+    total_cpu = 0.0
 
-    # Oscillator characterisation and the behavioural settling run
-    fit = characterise_oscillator(corner, vdd, header, netlist, workdir, preset)
-    preset["vctrl"] = locking_voltage(fit, preset["vctrl"])
+    # Characterisation
+    ring = characterise(context, vdd, preset)
+    total_cpu += sum(ring["cpu"])
+    print(f"run: characterisation, pll_core schematic at {corner} with VCTRL forced "
+          f"({sum(ring['cpu']) / 60:.2f} CPU-minutes)")
+    print(f"ring_fit_residual_mhz = {ring['frequency_fit'].worst_residual * 1e3:.3f}")
+    print(f"ring_fit_low_v = {ring['vctrl'].min():.3f}")
+    print(f"ring_fit_high_v = {ring['vctrl'].max():.3f}")
+    print(f"divider_delay_ns = {ring['divider_delay'] * 1e9:.3f}")
+    preset["vctrl"], _ = vctrl_for(ring, N_INTEGER * FREF)
+    kvco = kvco_at(ring, preset["vctrl"])
     print(f"preset_vctrl_v = {preset['vctrl']:.4f}")
-    path = deck(*common, "settling_timing", TIMING_CYCLES * TREF, None, preset, 1.0,
-                FRAC_TIME, ["v(div)"], fit)
-    run_ngspice(path, path.with_suffix(".log"))
-    t, div = load_waveform(workdir / "settling_timing.txt", ["v(div)"])
-    div_edges = crossings(t, div, vdd / 2, rising=True)
-    if div_edges.size < CLOSE_AFTER_EDGE + 1:
-        raise BenchError(f"behavioural DIV gave {div_edges.size} edges in ten reference cycles")
-    anchor = div_edges[CLOSE_AFTER_EDGE - 1]
-    close_time = div_edges[CLOSE_AFTER_EDGE] + 2e-9
-    path = deck(*common, "settling", END_TIME, anchor, preset, close_time, FRAC_TIME,
-                settling_probes(True), fit)
-    cpu = run_ngspice(path, path.with_suffix(".log"))
-    print("run: settling run, behavioural oscillator and dividers fitted at this corner, "
-          f"detector, pump, filter and bias on transistors ({cpu / 60:.1f} CPU-minutes)")
-    settled = analyse_settling(workdir, "settling", vdd, close_time, True, "settling_")
-    preset.update(vctrl=settled["vctrl"], c1top=settled["c1top"])
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
+    width = sum(1 for name in subckts["pll_core"].ports if re.fullmatch(r"CODE\d+", name, re.I))
+    preset["code"] = pump_code(kvco, width)
+    print(f"pump_code = {preset['code']}")
 
-    # Timing run on transistors: ten reference cycles at the settled voltages, pump off
-    timing_stop = TIMING_CYCLES * TREF
-    path = deck(*common, "timing", timing_stop, None, preset, 1.0, 0.0, ["v(div)"])
-    cpu = run_ngspice(path, path.with_suffix(".log"))
-    t, div = load_waveform(workdir / "timing.txt", ["v(div)"])
-    div_edges = crossings(t, div, vdd / 2, rising=True)
-    if div_edges.size < SHORT_CLOSE_EDGE_LEAST + 1:
-        raise BenchError(f"DIV gave {div_edges.size} edges in the transistor timing run")
-    settle_cpu_min = cpu / timing_stop * END_TIME / 60
-    print(f"timing_cpu_s = {cpu:.1f}")
-    print(f"projected_settling_cpu_min = {settle_cpu_min:.1f}")
-    if settle_cpu_min <= SETTLE_LIMIT_MIN:
-        return whole_run(common, preset, div_edges, settled)
-    print(f"run: the settling run would take {settle_cpu_min:.0f} CPU-minutes on transistors, "
-          "so the two-run form serves: the settling run above and ten reference cycles "
-          "on transistors alone, started in lock")
+    # Settling run
+    image = compile_module(workdir, "loop_divider_model", "loop_divider_model")
+    path = settling_deck(context, ring, preset, inner, image)
+    progress("settling run: behavioural ring and dividers, the rest on transistors, "
+             f"{END_TIME * 1e6:.1f} us")
+    cpu = run_ngspice(path)
+    total_cpu += cpu
+    settled = analyse_settling(workdir, vdd, inner, ring)
+    report = settled["report"]
+    print("run: settling run, behavioural ring and dividers fitted at this corner, follower, "
+          f"decap, detector, pump, filter and bias on transistors ({cpu / 60:.2f} CPU-minutes)")
+    print(f"settling_prestep_spread_ns = {settled['prestep_spread'] * 1e9:.3f}")
+    print(f"settling_step_ns = {STEP_SIZE * 1e9:.3f}")
+    print(f"settling_step_peak_error_ns = {abs(settled['step'].peak) * 1e9:.3f}")
+    print(f"settling_step_undershoot_ns = {settled['undershoot'] * 1e9:.3f}")
+    print(f"settling_step_settling_us = {settled['step'].settling_time * 1e6:.3f}")
+    print(f"settling_ref_count = {report.ref_count}")
+    print(f"settling_div_count = {report.div_count}")
+    print(f"settling_lag_ns = {report.mean_lag * 1e9:.3f}")
+    print(f"settling_residual_span_ns = {report.residual_span * 1e9:.3f}")
+    print(f"settling_residual_slope_ps = {report.residual_slope * 1e12:.3f}")
+    print(f"settling_vctrl_drift_mv = {report.vctrl_drift * 1e3:.3f}")
+    print(f"settling_up_only_min_ns = {settled['up_only_min'] * 1e9:.3f}")
+    print(f"settling_vctrl_v = {settled['vctrl']:.4f}")
+    print(f"settling_locked = {report.locked}")
 
-    # Short transistor runs, DIV lagging and leading the locked phase. The loop closes
-    # after the timing run's last DIV edge, once the follower's gate has recovered
-    # from the ring's start.
-    anchor = div_edges[-2]
-    close_time = div_edges[-1] + 2e-9
-    stop_time = close_time + SHORT_CYCLES * TREF
-    lag = settled["lag"]
+    # Short runs on transistors, lagging and leading the settled phase
+    stop = (ring["first_div"] + START_MARGIN + (SLAVED_EDGES + SHORT_CYCLES) * TREF
+            + settled["lag"] + LAG_OFFSET + 2e-9)
+    runs = {}
     paths = []
     for name, offset in (("lagging", LAG_OFFSET), ("leading", -LAG_OFFSET)):
-        paths.append(deck(*common, name, stop_time, anchor - lag - offset, preset,
-                          close_time, 0.0, short_probes()))
-    run_parallel(paths)
-    lagging = analyse_short(workdir, "lagging", vdd, close_time, stop_time)
-    leading = analyse_short(workdir, "leading", vdd, close_time, stop_time)
-    print("run: lagging and leading, whole loop on transistors at 20.05 for ten reference "
-          f"cycles, DIV {LAG_OFFSET * 1e9:.1f} ns behind and ahead of the settled phase")
-    for name, run in (("lagging", lagging), ("leading", leading)):
+        lead = settled["lag"] + offset + settled["path_delay"] + COSIM_DELAY + DAC_RISE / 2
+        image = compile_module(workdir, "loop_reference", f"reference_{name}", {
+            "LEAD_NS": f"{lead * 1e9:.4f}", "VCO_PERIOD_NS": f"{TREF / MEAN_RATIO * 1e9:.6f}",
+            "SLAVED_EDGES": SLAVED_EDGES})
+        paths.append(short_deck(context, name, settled, preset, inner, image, stop))
+    estimate = ring["ring_cpu_per_ns"] * stop * 1e9 / 60
+    progress(f"lagging and leading runs, whole loop on transistors, {stop * 1e9:.0f} ns each, "
+             f"in parallel; about {estimate:.0f} CPU-minutes each")
+    cpus = run_parallel(paths)
+    total_cpu += sum(cpus)
+    projection = cpus[0] / stop * END_TIME / 60
+    print(f"run: lagging and leading, whole loop on transistors at 20.05, REF slaved to DIV "
+          f"until the loop closes, then {SHORT_CYCLES} reference cycles with DIV "
+          f"{LAG_OFFSET * 1e9:.1f} ns behind and ahead of the settled lag")
+    print(f"lagging_cpu_min = {cpus[0] / 60:.2f}")
+    print(f"leading_cpu_min = {cpus[1] / 60:.2f}")
+    print(f"projected_whole_settling_cpu_min = {projection:.0f}")
+    for (name, offset), cpu in zip((("lagging", LAG_OFFSET), ("leading", -LAG_OFFSET)), cpus):
+        runs[name] = analyse_short(workdir, name, vdd, inner, settled["lag"] + offset)
+        run = runs[name]
+        print(f"{name}_start_period_ns = {run['start_period'] * 1e9:.4f}")
+        print(f"{name}_start_deviation_pct = {run['start_deviation'] * 100:.3f}")
         print(f"{name}_first_lag_ns = {run['first_lag'] * 1e9:.3f}")
+        print(f"{name}_first_lag_error_ns = {run['first_lag_error'] * 1e9:.3f}")
         print(f"{name}_period_errors = {run['period_errors']}")
         print(f"{name}_periods_checked = {run['periods']}")
         print(f"{name}_count_match = {run['count_match']}")
         print(f"{name}_c1top_change_mv = {run['c1top_change'] * 1e3:.4f}")
-    counts_right = all(run["period_errors"] == 0 and run["count_match"] for run in (lagging, leading))
-    correction_right = lagging["c1top_change"] > leading["c1top_change"]
-    print(f"transistor_count_right = {int(counts_right)}")
-    print(f"transistor_correction_right = {int(correction_right)}")
+        print(f"{name}_power_mw = {run['power'] * 1e3:.3f}")
+    lagging, leading = runs["lagging"], runs["leading"]
+    print(f"c1top_change_difference_mv = "
+          f"{(lagging['c1top_change'] - leading['c1top_change']) * 1e3:.4f}")
+    started = all(abs(run["start_deviation"]) <= START_LIMIT
+                  and abs(run["first_lag_error"]) <= FIRST_LAG_LIMIT for run in runs.values())
+    counts = all(run["period_errors"] == 0 and run["count_match"] for run in runs.values())
+    correction = lagging["c1top_change"] > 0 > leading["c1top_change"]
+    print(f"transistor_started_in_lock = {int(started)}")
+    print(f"transistor_count_right = {int(counts)}")
+    print(f"transistor_correction_right = {int(correction)}")
 
     # Figures of the loop
-    locked = int(settled["locked"] and counts_right and correction_right)
-    print(f"locked = {locked}")
-    power = (lagging["power"] + leading["power"]) / 2
-    print(f"power_mw = {power * 1e3:.3f}")
+    print("run: loop figures; locked from the settling run and both transistor runs, power "
+          "from the transistor runs in fractional mode")
+    print(f"locked = {int(report.locked and started and counts and correction)}")
+    print(f"power_mw = {(lagging['power'] + leading['power']) / 2 * 1e3:.3f}")
     up_only = min(settled["up_only_min"], lagging["up_only_min"], leading["up_only_min"])
     print(f"up_only_min_ns = {up_only * 1e9:.3f}")
-    print(f"vctrl_locked_v = {settled['vctrl']:.4f}")
+    print(f"bench_cpu_min = {total_cpu / 60:.2f}")
+    (workdir / "loop_runs.json").write_text(json.dumps({
+        "corner": corner, "vdd": vdd, "step_time": step_edge() + settled["path_delay"],
+        "frac_time": FRAC_TIME, "lock_window": settled["window"], "ref_start": REF_START,
+    }))
+    progress("loop bench: every run gave its figures")
     return 0
 
 
@@ -593,5 +959,5 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (BenchError, KitError, WaveformError, subprocess.CalledProcessError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
+        print(f"loop bench failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

@@ -19,12 +19,15 @@ module loop_divider_model (
     );
 
     // Taken on DIV's falling edge, counted from the next rising edge
-    always_ff @(negedge div or negedge clear_n)
-        if (!clear_n) n_retimed <= '0;
-        else          n_retimed <= n;
+    initial begin
+        n_retimed = 5'd20;
+        n_applied = 5'd20;
+    end
 
-    always_ff @(posedge div or negedge clear_n)
-        if (!clear_n) n_applied <= '0;
-        else          n_applied <= n_retimed;
+    always_ff @(negedge div)
+        n_retimed <= n;
+
+    always_ff @(posedge div)
+        n_applied <= n_retimed;
 
 endmodule

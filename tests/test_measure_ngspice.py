@@ -40,8 +40,10 @@ def test_ripple_spur(run):
 
 def test_lock_over_the_case(run):
     t, ref_edges, div_edges, vctrl = run
-    report = lock_report(ref_edges, div_edges, t, vctrl, 10e-9, 110e-9, 0.0)
+    # integer mode: every ratio 20 at a mean of 20
+    ratios = np.full(div_edges.size, 20)
+    report = lock_report(ref_edges, div_edges, ratios, 20, t, vctrl, 10e-9, 110e-9)
     assert report.locked == 1
     assert report.ref_count == report.div_count == 5
-    assert report.mean_error == pytest.approx(3e-9, abs=1e-15)
+    assert report.mean_lag == pytest.approx(3e-9, abs=1e-15)
     assert abs(report.vctrl_drift) < 1e-6
