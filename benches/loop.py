@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -48,12 +49,15 @@ LOCK_WINDOW = 1.0e-6
 SETTLE_BAND = 0.25e-9
 
 # Short runs on transistors, REF slaved to DIV until the loop closes
-SLAVED_EDGES = 3
+PRIMING_EDGES = 2
+SLAVED_EDGES = 2
 SHORT_CYCLES = 10
+SHORT_TAIL = 2e-9
+SHORT_LIMIT = 400e-9
 LAG_OFFSET = 1.0e-9
 FIRST_LAG_LIMIT = 0.2e-9
 START_LIMIT = 0.002
-START_MARGIN = 5e-9
+REF_PERIOD_LIMIT = 5e-12
 
 # Ring characterisation around the lock point
 RING_SPAN = 0.10
@@ -62,6 +66,9 @@ RING_RUN = 32e-9
 RING_SETTLE = 12e-9
 DIVIDER_PERIODS = (1.0e-9, 0.9e-9)
 DIVIDER_RUN = 50e-9
+# The whole loop with the corrector costs about three times the characterisation deck
+# per simulated ns (measured at tt); only the progress line uses it.
+WHOLE_LOOP_COST = 3.0
 
 # Presets as calibration leaves them at N = 20 (1.0 GHz): band and a VCTRL guess. The
 # pump code follows N / Kvco from this corner's ring, 26 units at 2.5 GHz/V and N = 20.
@@ -380,6 +387,16 @@ def inner_nets(subckts, vdd):
     internal = {node for line in filter_cell.lines for node in element(line)[0]}
     internal -= set(filter_cell.ports) | {"0"}
     names["filter_inner"] = sorted(f"xpll.{instance}.{node.lower()}" for node in internal)
+
+    # ring nodes and VRING inside the vco
+    vco_instance = one_instance(pll, "vco").split()[0].lower()
+    ring = subckts["ring_core"]
+    ring_nets, _ = element(one_instance(subckts["vco"], "ring_core"))
+    seeds, _, _ = ring_split(subckts)
+    names["vring"] = f"xpll.{vco_instance}.{ring_nets[ring.ports.index(port(ring, 'VRING'))].lower()}"
+    names["ring_nodes"] = [f"xpll.{vco_instance}.{ring_nets[k].lower()}"
+                           for k, name in enumerate(ring.ports)
+                           if name in seeds and name.lower() != "ckv"]
     return names
 
 
@@ -406,9 +423,15 @@ def run_ngspice(path):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
-    # A missing or stale co-simulation image is only a warning in ngspice.
-    failed = ("Error" in text or "mismatched XSPICE/co-simulator" in text
-              or "Simulation interrupted" in text or "doAnalyses: TRAN" in text)
+    # A missing or stale co-simulation image is only a warning in ngspice. Icarus reports
+    # a time reversal when ngspice rejects a step after a delayed event; the REF periods
+    # are checked instead. A deck that stops on a condition says so.
+    errors = [line for line in text.splitlines() if "Error" in line
+              and not re.search(r"time reversal .* in Icarus Shim VPI", line)]
+    stopped = "condition met: stop" in text
+    failed = (errors or "mismatched XSPICE/co-simulator" in text
+              or ("simulation interrupted" in text.lower() and not stopped)
+              or "doAnalyses: TRAN" in text)
     if process.returncode != 0 or failed:
         tail = "\n".join(text.splitlines()[-15:])
         raise BenchError(f"ngspice failed on {path.name} (rc {process.returncode}):\n{tail}")
@@ -421,18 +444,21 @@ def run_parallel(paths):
         return list(pool.map(run_ngspice, paths))
 
 
-def control_block(probes, stop, workdir, name, step):
+def control_block(probes, stop, workdir, name, step, stop_when=None, linear=True):
+    """Transient and data file. A run that stops on a condition keeps ngspice's own time
+    points, because linearize would fill the span after the stop up to the transient's end."""
     probes = " ".join(probes)
     return [
         ".control",
         "set num_threads=1",
         "option method=trap",
         f"save {probes}",
+        *([f"stop when {stop_when}"] if stop_when else []),
         f"tran {TRANSISTOR_STEP:.3e} {stop:.6e} 0 {step:.3e}",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        f"linearize {probes}",
+        *([f"linearize {probes}"] if linear else []),
         f"wrdata {name}.txt {probes}",
         ".endc",
         ".end",
@@ -735,18 +761,24 @@ def analyse_settling(workdir, vdd, inner, ring):
 # Short runs: the whole loop on transistors, started in lock
 
 def short_probes(inner):
-    return ["v(ref)", "v(div)", "v(ckv)", "v(vctrl)", f"v({inner['c1top']})",
+    return ["v(ref)", "v(div)", "v(ckv)", "v(vctrl)", "v(done_a)", f"v({inner['c1top']})",
             f"v({inner['up']})", f"v({inner['dn']})", *[f"v(n{k})" for k in range(4, -1, -1)],
             "i(vdda)"]
 
 
-def short_deck(context, name, settled, preset, inner, image, stop):
+def short_deck(context, name, settled, preset, inner, image, vring):
     corner, vdd, header, netlist, workdir, subckts, _ = context
     ports = subckts["pll_core"].ports
     nets = control_nets(ports, preset, vdd)
+    # The ring starts from a state that oscillates at once, with VRING at its running
+    # value. From the ring's own operating point (every node at its trip point) the
+    # start pulls VRING, and through the follower's gate VCTRL, by over 0.1 V.
+    ring_nodes = [f"v({node})={level:.4f}" for node, level in
+                  zip(inner["ring_nodes"], [0.0, vring, 0.0] * len(inner["ring_nodes"]))]
     initial = [f"v(vctrl)={settled['vctrl']:.5f}", f"v({inner['c1top']})={settled['c1top']:.5f}",
                f"v({inner['pump_out']})={settled['pump_out']:.5f}",
-               *(f"v({node})={settled['vctrl']:.5f}" for node in inner["filter_inner"])]
+               *(f"v({node})={settled['vctrl']:.5f}" for node in inner["filter_inner"]),
+               f"v({inner['vring']})={vring:.4f}", *ring_nodes]
     levels = [ROOT / f"circuits/{cell}.spice" for cell in ("vco", "mmd", "duty_corrector")]
     lines = [
         f"* {name} run at {corner}: the whole loop on transistors, REF slaved to DIV until "
@@ -763,8 +795,9 @@ def short_deck(context, name, settled, preset, inner, image, stop):
         "* modulator and REF in d_cosim, REF and N through kit cells",
         f"Vclear clear_src 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 3n 0 3.1n {vdd})",
         "Aadc [div clear_src] [div_d clear_d] to_digital",
-        "Aref [div_d clear_d] [n4_d n3_d n2_d n1_d n0_d ref_d] reference_model",
-        "Adac [n4_d n3_d n2_d n1_d n0_d ref_d] [n4_a n3_a n2_a n1_a n0_a ref_src] to_analog",
+        "Aref [div_d clear_d] [n4_d n3_d n2_d n1_d n0_d ref_d done_d] reference_model",
+        "Adac [n4_d n3_d n2_d n1_d n0_d ref_d done_d] [n4_a n3_a n2_a n1_a n0_a ref_src done_a] "
+        "to_analog",
         *[f"Xnbuf{k} n{k}_a 0 0 vdrv vdrv n{k} {DRIVER}" for k in range(5)],
         "Xref1 ref_src 0 0 vdrv vdrv ref_b sky130_fd_sc_hd__inv_2",
         "Xref2 ref_b 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_4",
@@ -782,15 +815,16 @@ def short_deck(context, name, settled, preset, inner, image, stop):
         "* operating point of the settled loop",
         ".ic " + " ".join(initial),
         "",
-        *control_block(short_probes(inner), stop, workdir, name, TRANSISTOR_STEP),
+        *control_block(short_probes(inner), SHORT_LIMIT, workdir, name, TRANSISTOR_STEP,
+                       f"v(done_a) > {vdd / 2}", linear=False),
     ]
     return write_deck(workdir / f"{name}.cir", lines, netlist,
                       levels + [ROOT / "build/netlist/pll_core.spice"])
 
 
 def analyse_short(workdir, name, vdd, inner, target_lag):
-    t, ref, div, ckv, vctrl, c1top, up, dn, *rest = load_waveform(workdir / f"{name}.txt",
-                                                                  short_probes(inner))
+    t, ref, div, ckv, vctrl, done, c1top, up, dn, *rest = load_waveform(
+        workdir / f"{name}.txt", short_probes(inner))
     ratio_bits, supply = rest[:5], rest[5]
     ref_rises = crossings(t, ref, vdd / 2, rising=True)
     div_rises = crossings(t, div, vdd / 2, rising=True)
@@ -800,17 +834,24 @@ def analyse_short(workdir, name, vdd, inner, target_lag):
     if div_rises.size < 2:
         raise BenchError(f"{name}: DIV did not start")
     slaved = ref_rises[ref_rises > div_rises[0]]
-    if slaved.size < SLAVED_EDGES + 1 or not 0 < slaved[0] - div_rises[0] < 1e-9:
-        raise BenchError(f"{name}: the first REF edge does not follow the first DIV edge")
+    if slaved.size < PRIMING_EDGES + SLAVED_EDGES or div_rises.size < PRIMING_EDGES:
+        raise BenchError(f"{name}: too few REF or DIV edges before the loop closes")
+    if not np.all((slaved[:PRIMING_EDGES] - div_rises[:PRIMING_EDGES] > 0)
+                  & (slaved[:PRIMING_EDGES] - div_rises[:PRIMING_EDGES] < 1e-9)):
+        raise BenchError(f"{name}: the priming REF pulses do not follow the first DIV edges")
 
     # The loop closes at the last slaved REF edge
-    closing = slaved[SLAVED_EDGES]
+    closing = slaved[PRIMING_EDGES + SLAVED_EDGES - 1]
     end = closing + SHORT_CYCLES * TREF
-    if ref_rises[-1] < end or div_rises[-1] < end:
+    if ref_rises[-1] < end - 1e-9 or div_rises[-1] < end or np.max(done) < vdd / 2:
         raise BenchError(f"{name}: the run ends before {SHORT_CYCLES} cycles after closing")
+    free = ref_rises[(ref_rises >= closing - 1e-12) & (ref_rises <= end + 1e-9)]
+    ref_error = float(np.max(np.abs(np.diff(free) - TREF)))
+    if ref_error > REF_PERIOD_LIMIT:
+        raise BenchError(f"{name}: REF periods after closing are off by {ref_error * 1e12:.1f} ps")
     start = lock_start(div_rises, ratios, closing, MEAN_RATIO)
     first_lag = float(div_rises[div_rises > closing][0] - closing)
-    errors, checked = period_errors(ratios, div_rises, ckv_rises, div_rises[1])
+    errors, checked = period_errors(ratios, div_rises, ckv_rises, div_rises[PRIMING_EDGES - 1])
     ref_window = ref_rises[(ref_rises >= closing) & (ref_rises < end)]
     div_window = div_rises[(div_rises > closing) & (div_rises < end + TREF / 2)]
     widths = up_only_widths(t, up, dn, vdd, closing, end)
@@ -822,8 +863,46 @@ def analyse_short(workdir, name, vdd, inner, target_lag):
         "c1top_change": periodic_change(t, c1top, ref_rises, closing, end),
         "up_only_min": float(widths.min()),
         "power": average_power(t, supply, vdd, closing, end, convention="source"),
-        "closing": float(closing),
+        "closing": float(closing), "ref_error": ref_error, "simulated": float(t[-1]),
     }
+
+
+# The edge-by-edge model's answer to the same step
+
+def model_comparison(context, preset, settled):
+    corner, vdd, header, netlist, workdir = context[:5]
+    try:
+        from benches.characterise import characterise as characterise_blocks
+        from model.loop import step_response as model_step_response
+    except ImportError as error:
+        print(f"run: model comparison not run, the edge-by-edge model is missing ({error})")
+        return True
+    progress("model comparison: block characterisation, then the model's step response")
+    blocks_dir = workdir / "blocks"
+    blocks_dir.mkdir(exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # The loop's own figures stand when the model fails, so its error is reported here.
+    try:
+        blocks = characterise_blocks(blocks_dir, corner, vdd, header, netlist, workers=WORKERS)
+        model = model_step_response(blocks, preset["band"], preset["code"], step=STEP_SIZE,
+                                    ratio=N_INTEGER, settle_band=SETTLE_BAND)
+    except Exception as error:  # noqa: BLE001
+        print(f"model comparison failed: {type(error).__name__}: {error}", flush=True)
+        return False
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    measured = settled["step"]
+    peak_diff = abs(abs(model.peak) - abs(measured.peak)) / abs(measured.peak) * 100
+    settling_diff = (abs(model.settling_time - measured.settling_time)
+                     / measured.settling_time * 100)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"run: model, edge-by-edge from this corner's characterised blocks "
+          f"({cpu / 60:.2f} CPU-minutes of characterisation), the settling run's step")
+    print(f"model_step_peak_error_ns = {abs(model.peak) * 1e9:.3f}")
+    print(f"model_step_settling_us = {model.settling_time * 1e6:.3f}")
+    print("run: model against the settling run (transistors but for the ring and dividers)")
+    print(f"peak_error_diff_pct = {peak_diff:.2f}")
+    print(f"settling_diff_pct = {settling_diff:.2f}")
+    return True
 
 
 # Figures
@@ -894,31 +973,34 @@ def main():
     print(f"settling_locked = {report.locked}")
 
     # Short runs on transistors, lagging and leading the settled phase
-    stop = (ring["first_div"] + START_MARGIN + (SLAVED_EDGES + SHORT_CYCLES) * TREF
-            + settled["lag"] + LAG_OFFSET + 2e-9)
+    vring = float(np.polynomial.polynomial.polyval(settled["vctrl"],
+                                                  ring["follower_fit"].coefficients))
     runs = {}
     paths = []
     for name, offset in (("lagging", LAG_OFFSET), ("leading", -LAG_OFFSET)):
         lead = settled["lag"] + offset + settled["path_delay"] + COSIM_DELAY + DAC_RISE / 2
+        tail = settled["lag"] + offset + SHORT_TAIL
         image = compile_module(workdir, "loop_reference", f"reference_{name}", {
             "LEAD_NS": f"{lead * 1e9:.4f}", "VCO_PERIOD_NS": f"{TREF / MEAN_RATIO * 1e9:.6f}",
-            "SLAVED_EDGES": SLAVED_EDGES})
-        paths.append(short_deck(context, name, settled, preset, inner, image, stop))
-    estimate = ring["ring_cpu_per_ns"] * stop * 1e9 / 60
-    progress(f"lagging and leading runs, whole loop on transistors, {stop * 1e9:.0f} ns each, "
-             f"in parallel; about {estimate:.0f} CPU-minutes each")
+            "PRIMING_EDGES": PRIMING_EDGES, "SLAVED_EDGES": SLAVED_EDGES,
+            "CYCLES": SHORT_CYCLES, "TAIL_NS": f"{tail * 1e9:.3f}"})
+        paths.append(short_deck(context, name, settled, preset, inner, image, vring))
+    expected = ring["first_div"] + (PRIMING_EDGES + SLAVED_EDGES + SHORT_CYCLES) * TREF
+    estimate = WHOLE_LOOP_COST * ring["ring_cpu_per_ns"] * expected * 1e9 / 60
+    progress(f"lagging and leading runs, whole loop on transistors, about {expected * 1e9:.0f} ns "
+             f"each, in parallel; projected {estimate:.0f} CPU-minutes each")
     cpus = run_parallel(paths)
     total_cpu += sum(cpus)
-    projection = cpus[0] / stop * END_TIME / 60
     print(f"run: lagging and leading, whole loop on transistors at 20.05, REF slaved to DIV "
           f"until the loop closes, then {SHORT_CYCLES} reference cycles with DIV "
           f"{LAG_OFFSET * 1e9:.1f} ns behind and ahead of the settled lag")
     print(f"lagging_cpu_min = {cpus[0] / 60:.2f}")
     print(f"leading_cpu_min = {cpus[1] / 60:.2f}")
-    print(f"projected_whole_settling_cpu_min = {projection:.0f}")
     for (name, offset), cpu in zip((("lagging", LAG_OFFSET), ("leading", -LAG_OFFSET)), cpus):
         runs[name] = analyse_short(workdir, name, vdd, inner, settled["lag"] + offset)
         run = runs[name]
+        print(f"{name}_closing_ns = {run['closing'] * 1e9:.2f}")
+        print(f"{name}_simulated_ns = {run['simulated'] * 1e9:.1f}")
         print(f"{name}_start_period_ns = {run['start_period'] * 1e9:.4f}")
         print(f"{name}_start_deviation_pct = {run['start_deviation'] * 100:.3f}")
         print(f"{name}_first_lag_ns = {run['first_lag'] * 1e9:.3f}")
@@ -929,6 +1011,8 @@ def main():
         print(f"{name}_c1top_change_mv = {run['c1top_change'] * 1e3:.4f}")
         print(f"{name}_power_mw = {run['power'] * 1e3:.3f}")
     lagging, leading = runs["lagging"], runs["leading"]
+    projection = cpus[0] / lagging["simulated"] * END_TIME / 60
+    print(f"projected_whole_settling_cpu_min = {projection:.0f}")
     print(f"c1top_change_difference_mv = "
           f"{(lagging['c1top_change'] - leading['c1top_change']) * 1e3:.4f}")
     started = all(abs(run["start_deviation"]) <= START_LIMIT
@@ -946,11 +1030,18 @@ def main():
     print(f"power_mw = {(lagging['power'] + leading['power']) / 2 * 1e3:.3f}")
     up_only = min(settled["up_only_min"], lagging["up_only_min"], leading["up_only_min"])
     print(f"up_only_min_ns = {up_only * 1e9:.3f}")
-    print(f"bench_cpu_min = {total_cpu / 60:.2f}")
+    compared = model_comparison(context, preset, settled)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    bench_cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"run: the whole loop bench at {corner}, user and sys time of the script and its runs")
+    print(f"bench_cpu_min = {bench_cpu / 60:.2f}")
     (workdir / "loop_runs.json").write_text(json.dumps({
         "corner": corner, "vdd": vdd, "step_time": step_edge() + settled["path_delay"],
         "frac_time": FRAC_TIME, "lock_window": settled["window"], "ref_start": REF_START,
     }))
+    if not compared:
+        return 1
     progress("loop bench: every run gave its figures")
     return 0
 

@@ -3,27 +3,34 @@
 // Reference for the whole-transistor runs: the modulator at 20.05 on DIV, and REF slaved
 // to DIV until the loop closes. Each slaved REF edge is placed LEAD_NS ahead of the DIV
 // edge that the mmd will give after counting the ratio it has retimed, so the detector
-// sees the run's lag from its first cycle. The first DIV edge, which no REF edge can
-// precede, gets a short REF pulse right after it, which leaves the detector idle.
+// sees the run's lag from its first cycle. The mmd's first periods depend on the state
+// it powers up in, so the first PRIMING_EDGES DIV edges each get a short REF pulse right
+// after them, which leaves the detector idle. done rises TAIL_NS after the REF edge that
+// ends CYCLES reference periods from the loop's closing, and the deck stops there.
 module loop_reference #(
     parameter real LEAD_NS = 5.0,
     parameter real VCO_PERIOD_NS = 0.997506,
-    parameter int  SLAVED_EDGES = 3
+    parameter int  PRIMING_EDGES = 2,
+    parameter int  SLAVED_EDGES = 2,
+    parameter int  CYCLES = 10,
+    parameter real TAIL_NS = 10.0
 ) (
     input  logic       div,
     input  logic       clear_n,
     output logic [4:0] n,
-    output logic       ref_clock
+    output logic       ref_clock,
+    output logic       done
 );
 
     localparam real REF_PERIOD_NS = 20.0;
-    localparam real FIRST_GAP_NS = 0.05;
+    localparam real GAP_NS = 0.05;
     localparam real CLEAR_PULSE_NS = 0.5;
+    localparam int  LAST_EDGE = PRIMING_EDGES + SLAVED_EDGES - 2;
 
     logic [4:0] n_retimed;
     int         div_edges;
     logic       cleared;
-    real        delay, release_time;
+    real        delay, closing_time;
     event       loop_closed;
 
     loop_modulator modulator_wrapper (
@@ -35,6 +42,7 @@ module loop_reference #(
 
     initial begin
         ref_clock = 1'b0;
+        done = 1'b0;
         n_retimed = 5'd20;
         div_edges = 0;
         cleared = 1'b0;
@@ -56,19 +64,21 @@ module loop_reference #(
     always @(negedge div)
         n_retimed <= n;
 
-    // slaved edges, counted from the first DIV edge after clear
+    // priming pulses, then slaved edges
     always @(posedge div) begin
-        if (cleared && clear_n && div_edges < SLAVED_EDGES) begin
-            if (div_edges == 0) begin
-                ref_clock <= #(FIRST_GAP_NS) 1'b1;
-                ref_clock <= #(FIRST_GAP_NS + 1.0) 1'b0;
+        if (cleared && clear_n && div_edges <= LAST_EDGE) begin
+            if (div_edges < PRIMING_EDGES) begin
+                ref_clock <= #(GAP_NS) 1'b1;
+                ref_clock <= #(GAP_NS + 1.0) 1'b0;
             end
-            delay = n_retimed * VCO_PERIOD_NS - LEAD_NS;
-            ref_clock <= #(delay) 1'b1;
-            ref_clock <= #(delay + REF_PERIOD_NS / 2) 1'b0;
-            if (div_edges == SLAVED_EDGES - 1) begin
-                release_time = $realtime + delay;
-                -> loop_closed;
+            if (div_edges >= PRIMING_EDGES - 1) begin
+                delay = n_retimed * VCO_PERIOD_NS - LEAD_NS;
+                ref_clock <= #(delay) 1'b1;
+                ref_clock <= #(delay + REF_PERIOD_NS / 2) 1'b0;
+                if (div_edges == LAST_EDGE) begin
+                    closing_time = $realtime + delay;
+                    -> loop_closed;
+                end
             end
             div_edges = div_edges + 1;
         end
@@ -76,11 +86,14 @@ module loop_reference #(
 
     // free-running from the last slaved edge
     always @(loop_closed) begin
-        #(release_time - $realtime);
-        forever begin
-            #(REF_PERIOD_NS / 2) ref_clock = 1'b0;
-            #(REF_PERIOD_NS / 2) ref_clock = 1'b1;
-        end
+        #(closing_time - $realtime);
+        fork
+            forever begin
+                #(REF_PERIOD_NS / 2) ref_clock = 1'b0;
+                #(REF_PERIOD_NS / 2) ref_clock = 1'b1;
+            end
+            #(CYCLES * REF_PERIOD_NS + TAIL_NS) done = 1'b1;
+        join
     end
 
 endmodule
