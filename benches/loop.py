@@ -40,6 +40,7 @@ WORKERS = 2
 # Settling run: settle at N = 20, REF a quarter cycle later, settle, then 20.05
 REF_START = TREF / 4
 CLEAR_PULSE = 0.5e-9
+CLEAR_END = 3.1e-9
 LAG_GUESS = 5e-9
 STEP_TIME = 1.5e-6
 STEP_SIZE = TREF / 4
@@ -48,7 +49,8 @@ END_TIME = 5.5e-6
 LOCK_WINDOW = 1.0e-6
 SETTLE_BAND = 0.25e-9
 
-# Short runs on transistors, REF slaved to DIV until the loop closes
+# Short runs on transistors, REF slaved to DIV until the loop closes; the mmd usually
+# needs two DIV edges before its periods match N
 PRIMING_EDGES = 2
 SLAVED_EDGES = 2
 SHORT_CYCLES = 10
@@ -668,7 +670,7 @@ def settling_deck(context, ring, preset, inner, image):
         "",
         "* modulator and the mmd's retiming in d_cosim, clocked by DIV",
         # Icarus clears only on a falling edge after time zero, so clear_n starts high.
-        f"Vclear clear_src 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 3n 0 3.1n {vdd})",
+        f"Vclear clear_src 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 {CLEAR_END - 0.1e-9:.3e} 0 {CLEAR_END:.3e} {vdd})",
         f"Vfrac frac_src 0 {frac_on}",
         "Aadc [div clear_src frac_src] [div_d clear_d frac_d] to_digital",
         "Amod [div_d clear_d frac_d] [n4_d n3_d n2_d n1_d n0_d q4_d q3_d q2_d q1_d q0_d] "
@@ -793,7 +795,7 @@ def short_deck(context, name, settled, preset, inner, image, vring):
         f"Vdrv vdrv 0 {vdd}",
         "",
         "* modulator and REF in d_cosim, REF and N through kit cells",
-        f"Vclear clear_src 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 3n 0 3.1n {vdd})",
+        f"Vclear clear_src 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 {CLEAR_END - 0.1e-9:.3e} 0 {CLEAR_END:.3e} {vdd})",
         "Aadc [div clear_src] [div_d clear_d] to_digital",
         "Aref [div_d clear_d] [n4_d n3_d n2_d n1_d n0_d ref_d done_d] reference_model",
         "Adac [n4_d n3_d n2_d n1_d n0_d ref_d done_d] [n4_a n3_a n2_a n1_a n0_a ref_src done_a] "
@@ -822,7 +824,7 @@ def short_deck(context, name, settled, preset, inner, image, vring):
                       levels + [ROOT / "build/netlist/pll_core.spice"])
 
 
-def analyse_short(workdir, name, vdd, inner, target_lag):
+def analyse_short(workdir, name, vdd, inner, target_lag, tail):
     t, ref, div, ckv, vctrl, done, c1top, up, dn, *rest = load_waveform(
         workdir / f"{name}.txt", short_probes(inner))
     ratio_bits, supply = rest[:5], rest[5]
@@ -833,25 +835,27 @@ def analyse_short(workdir, name, vdd, inner, target_lag):
     ratios = commanded_ratios(t, ratio_bits, div_rises, div_falls, vdd)
     if div_rises.size < 2:
         raise BenchError(f"{name}: DIV did not start")
-    slaved = ref_rises[ref_rises > div_rises[0]]
-    if slaved.size < PRIMING_EDGES + SLAVED_EDGES or div_rises.size < PRIMING_EDGES:
-        raise BenchError(f"{name}: too few REF or DIV edges before the loop closes")
-    if not np.all((slaved[:PRIMING_EDGES] - div_rises[:PRIMING_EDGES] > 0)
-                  & (slaved[:PRIMING_EDGES] - div_rises[:PRIMING_EDGES] < 1e-9)):
-        raise BenchError(f"{name}: the priming REF pulses do not follow the first DIV edges")
 
-    # The loop closes at the last slaved REF edge
-    closing = slaved[PRIMING_EDGES + SLAVED_EDGES - 1]
+    # The loop closed a fixed time before done rose, at the last slaved REF edge
+    done_rises = crossings(t, done, vdd / 2, rising=True)
+    if done_rises.size != 1:
+        raise BenchError(f"{name}: the run did not reach {SHORT_CYCLES} cycles after closing")
+    expected = done_rises[0] - tail - SHORT_CYCLES * TREF
+    closing = ref_rises[np.argmin(np.abs(ref_rises - expected))]
+    if abs(closing - expected) > 0.5e-9:
+        raise BenchError(f"{name}: no REF edge where the loop closed")
     end = closing + SHORT_CYCLES * TREF
-    if ref_rises[-1] < end - 1e-9 or div_rises[-1] < end or np.max(done) < vdd / 2:
-        raise BenchError(f"{name}: the run ends before {SHORT_CYCLES} cycles after closing")
+    primed = [edge for edge in div_rises[div_rises < closing]
+              if np.any((ref_rises > edge) & (ref_rises < edge + 1e-9))]
+    print(f"{name}_priming_pulses = {len(primed)}")
     free = ref_rises[(ref_rises >= closing - 1e-12) & (ref_rises <= end + 1e-9)]
     ref_error = float(np.max(np.abs(np.diff(free) - TREF)))
     if ref_error > REF_PERIOD_LIMIT:
         raise BenchError(f"{name}: REF periods after closing are off by {ref_error * 1e12:.1f} ps")
     start = lock_start(div_rises, ratios, closing, MEAN_RATIO)
     first_lag = float(div_rises[div_rises > closing][0] - closing)
-    errors, checked = period_errors(ratios, div_rises, ckv_rises, div_rises[PRIMING_EDGES - 1])
+    errors, checked = period_errors(ratios, div_rises, ckv_rises,
+                                    closing - (SLAVED_EDGES + 0.5) * TREF)
     ref_window = ref_rises[(ref_rises >= closing) & (ref_rises < end)]
     div_window = div_rises[(div_rises > closing) & (div_rises < end + TREF / 2)]
     widths = up_only_widths(t, up, dn, vdd, closing, end)
@@ -977,12 +981,14 @@ def main():
                                                   ring["follower_fit"].coefficients))
     runs = {}
     paths = []
+    tails = {}
     for name, offset in (("lagging", LAG_OFFSET), ("leading", -LAG_OFFSET)):
         lead = settled["lag"] + offset + settled["path_delay"] + COSIM_DELAY + DAC_RISE / 2
         tail = settled["lag"] + offset + SHORT_TAIL
+        tails[name] = tail + COSIM_DELAY + DAC_RISE / 2
         image = compile_module(workdir, "loop_reference", f"reference_{name}", {
             "LEAD_NS": f"{lead * 1e9:.4f}", "VCO_PERIOD_NS": f"{TREF / MEAN_RATIO * 1e9:.6f}",
-            "PRIMING_EDGES": PRIMING_EDGES, "SLAVED_EDGES": SLAVED_EDGES,
+            "SLAVED_EDGES": SLAVED_EDGES,
             "CYCLES": SHORT_CYCLES, "TAIL_NS": f"{tail * 1e9:.3f}"})
         paths.append(short_deck(context, name, settled, preset, inner, image, vring))
     expected = ring["first_div"] + (PRIMING_EDGES + SLAVED_EDGES + SHORT_CYCLES) * TREF
@@ -997,7 +1003,8 @@ def main():
     print(f"lagging_cpu_min = {cpus[0] / 60:.2f}")
     print(f"leading_cpu_min = {cpus[1] / 60:.2f}")
     for (name, offset), cpu in zip((("lagging", LAG_OFFSET), ("leading", -LAG_OFFSET)), cpus):
-        runs[name] = analyse_short(workdir, name, vdd, inner, settled["lag"] + offset)
+        runs[name] = analyse_short(workdir, name, vdd, inner, settled["lag"] + offset,
+                                   tails[name])
         run = runs[name]
         print(f"{name}_closing_ns = {run['closing'] * 1e9:.2f}")
         print(f"{name}_simulated_ns = {run['simulated'] * 1e9:.1f}")

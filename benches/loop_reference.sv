@@ -4,13 +4,13 @@
 // to DIV until the loop closes. Each slaved REF edge is placed LEAD_NS ahead of the DIV
 // edge that the mmd will give after counting the ratio it has retimed, so the detector
 // sees the run's lag from its first cycle. The mmd's first periods depend on the state
-// it powers up in, so the first PRIMING_EDGES DIV edges each get a short REF pulse right
-// after them, which leaves the detector idle. done rises TAIL_NS after the REF edge that
-// ends CYCLES reference periods from the loop's closing, and the deck stops there.
+// it powers up in, so until one DIV period matches its ratio every DIV edge gets a short
+// REF pulse right after it, which leaves the detector idle. done rises TAIL_NS after the
+// REF edge that ends CYCLES reference periods from the loop's closing, and the deck
+// stops there.
 module loop_reference #(
     parameter real LEAD_NS = 5.0,
     parameter real VCO_PERIOD_NS = 0.997506,
-    parameter int  PRIMING_EDGES = 2,
     parameter int  SLAVED_EDGES = 2,
     parameter int  CYCLES = 10,
     parameter real TAIL_NS = 10.0
@@ -25,12 +25,11 @@ module loop_reference #(
     localparam real REF_PERIOD_NS = 20.0;
     localparam real GAP_NS = 0.05;
     localparam real CLEAR_PULSE_NS = 0.5;
-    localparam int  LAST_EDGE = PRIMING_EDGES + SLAVED_EDGES - 2;
 
     logic [4:0] n_retimed;
-    int         div_edges;
-    logic       cleared;
-    real        delay, closing_time;
+    int         div_edges, slaved;
+    logic       slaving;
+    real        delay, closing_time, last_edge, last_ratio, error;
     event       loop_closed;
 
     loop_modulator modulator_wrapper (
@@ -45,7 +44,8 @@ module loop_reference #(
         done = 1'b0;
         n_retimed = 5'd20;
         div_edges = 0;
-        cleared = 1'b0;
+        slaved = 0;
+        slaving = 1'b0;
     end
 
     // The detector's operating point can hold DN set, which would sink pump current
@@ -55,31 +55,31 @@ module loop_reference #(
         #(CLEAR_PULSE_NS) ref_clock = 1'b0;
     end
 
-    // DIV edges count only after the clear pulse, so a DIV that starts high at
-    // time zero is not taken for the first edge
-    always @(negedge clear_n)
-        cleared = 1'b1;
-
     // as the mmd retimes N
     always @(negedge div)
         n_retimed <= n;
 
-    // priming pulses, then slaved edges
+    // priming pulses until a period matches its ratio, then slaved edges
     always @(posedge div) begin
-        if (cleared && clear_n && div_edges <= LAST_EDGE) begin
-            if (div_edges < PRIMING_EDGES) begin
+        if ($realtime > 0.0 && slaved < SLAVED_EDGES) begin
+            if (!slaving) begin
                 ref_clock <= #(GAP_NS) 1'b1;
                 ref_clock <= #(GAP_NS + 1.0) 1'b0;
             end
-            if (div_edges >= PRIMING_EDGES - 1) begin
+            error = $realtime - last_edge - last_ratio * VCO_PERIOD_NS;
+            if (slaving || (div_edges > 0 && error < VCO_PERIOD_NS / 2 && error > -VCO_PERIOD_NS / 2)) begin
                 delay = n_retimed * VCO_PERIOD_NS - LEAD_NS;
                 ref_clock <= #(delay) 1'b1;
                 ref_clock <= #(delay + REF_PERIOD_NS / 2) 1'b0;
-                if (div_edges == LAST_EDGE) begin
+                slaving = 1'b1;
+                slaved = slaved + 1;
+                if (slaved == SLAVED_EDGES) begin
                     closing_time = $realtime + delay;
                     -> loop_closed;
                 end
             end
+            last_edge = $realtime;
+            last_ratio = n_retimed;
             div_edges = div_edges + 1;
         end
     end
