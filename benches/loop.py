@@ -35,7 +35,8 @@ MEAN_RATIO = N_INTEGER + FRAC_WORD / 2**20
 
 TRANSISTOR_STEP = 20e-12
 BEHAVIOURAL_STEP = 200e-12
-WORKERS = 2
+# parallel ngspice runs of the bench, one thread each
+WORKERS = int(os.environ.get("LOOP_WORKERS", "2"))
 
 # Settling run: settle at N = 20, REF a quarter cycle later, settle, then 20.05
 REF_START = TREF / 4
@@ -66,6 +67,7 @@ RING_SPAN = 0.10
 RING_POINTS = 5
 RING_RUN = 32e-9
 RING_SETTLE = 12e-9
+FOLLOWER_DROP = 0.45
 DIVIDER_PERIODS = (1.0e-9, 0.9e-9)
 DIVIDER_RUN = 50e-9
 # The whole loop with the corrector costs about three times the characterisation deck
@@ -75,9 +77,9 @@ WHOLE_LOOP_COST = 3.0
 # Presets as calibration leaves them at N = 20 (1.0 GHz): band and a VCTRL guess. The
 # pump code follows N / Kvco from this corner's ring, 26 units at 2.5 GHz/V and N = 20.
 PRESETS = {
-    "tt": {"band": 4, "vctrl": 1.45},
-    "slow": {"band": 3, "vctrl": 1.36},
-    "fast": {"band": 8, "vctrl": 1.53},
+    "tt": {"band": 3, "vctrl": 1.37},
+    "slow": {"band": 0, "vctrl": 1.32},
+    "fast": {"band": 6, "vctrl": 1.47},
 }
 CODE_AT_REFERENCE = 26
 KVCO_REFERENCE = 2.5e9
@@ -480,8 +482,16 @@ def compile_module(workdir, top, name, parameters=None):
 
 # Characterisation: the ring around the lock point and the mmd's delay
 
+def ring_state(inner, vring):
+    """Ring nodes alternately low and at VRING, a state that oscillates at once."""
+    return [f"v({node})={level:.4f}" for node, level in
+            zip(inner["ring_nodes"], [0.0, vring, 0.0] * len(inner["ring_nodes"]))]
+
+
 def ring_deck(context, preset, index, vctrl):
     corner, vdd, header, netlist, workdir, subckts, text = context
+    inner = inner_nets(subckts, vdd)
+    vring = vctrl - FOLLOWER_DROP
     ports = subckts["pll_core"].ports + ["RING_FEED", "RING_LOAD"]
     nets = control_nets(ports, preset, vdd)
     nets.update({name: "0" for name in ports if name.upper() == "REF"})
@@ -498,6 +508,11 @@ def ring_deck(context, preset, index, vctrl):
         # 100 ns to settle after the ring starts, and the point would read low.
         f"Vforce vctrl 0 {vctrl:.5f}",
         "Vring_meter ring_feed ring_load 0",
+        # From its own operating point (every node at its trip point) the ring runs near
+        # 0.7% slow for over 40 ns, so it starts, as in the transistor runs, from a state
+        # that oscillates at once.
+        ".ic " + " ".join([f"v(ring_feed)={vring:.4f}", f"v(ring_load)={vring:.4f}",
+                           *ring_state(inner, vring)]),
         pll_instance("pll_split", ports, nets),
         *control_block(["v(ckv)", "v(ring_feed)", "i(vring_meter)", "v(div)"], RING_RUN, workdir,
                        f"ring_{index}", TRANSISTOR_STEP),
@@ -775,8 +790,7 @@ def short_deck(context, name, settled, preset, inner, image, vring):
     # The ring starts from a state that oscillates at once, with VRING at its running
     # value. From the ring's own operating point (every node at its trip point) the
     # start pulls VRING, and through the follower's gate VCTRL, by over 0.1 V.
-    ring_nodes = [f"v({node})={level:.4f}" for node, level in
-                  zip(inner["ring_nodes"], [0.0, vring, 0.0] * len(inner["ring_nodes"]))]
+    ring_nodes = ring_state(inner, vring)
     initial = [f"v(vctrl)={settled['vctrl']:.5f}", f"v({inner['c1top']})={settled['c1top']:.5f}",
                f"v({inner['pump_out']})={settled['pump_out']:.5f}",
                *(f"v({node})={settled['vctrl']:.5f}" for node in inner["filter_inner"]),
