@@ -79,7 +79,7 @@ WHOLE_LOOP_COST = 3.0
 PRESETS = {
     "tt": {"band": 3, "vctrl": 1.37},
     "slow": {"band": 0, "vctrl": 1.32},
-    "fast": {"band": 6, "vctrl": 1.47},
+    "fast": {"band": 3, "vctrl": 1.46},
 }
 CODE_AT_REFERENCE = 26
 KVCO_REFERENCE = 2.5e9
@@ -947,9 +947,16 @@ def main():
     inner = inner_nets(subckts, vdd)
     total_cpu = 0.0
 
-    # Characterisation
+    # Characterisation, once more around the lock point if the first span misses it
     ring = characterise(context, vdd, preset)
     total_cpu += sum(ring["cpu"])
+    if not ring["frequency"].min() < N_INTEGER * FREF < ring["frequency"].max():
+        slope, offset = np.polyfit(ring["vctrl"], ring["frequency"], 1)
+        preset["vctrl"] = float((N_INTEGER * FREF - offset) / slope)
+        progress(f"the span misses {N_INTEGER * FREF / 1e9:.2f} GHz; characterising again "
+                 f"around {preset['vctrl']:.3f} V")
+        ring = characterise(context, vdd, preset)
+        total_cpu += sum(ring["cpu"])
     print(f"run: characterisation, pll_core schematic at {corner} with VCTRL forced "
           f"({sum(ring['cpu']) / 60:.2f} CPU-minutes)")
     print(f"ring_fit_residual_mhz = {ring['frequency_fit'].worst_residual * 1e3:.3f}")
