@@ -79,7 +79,7 @@ WHOLE_LOOP_COST = 3.0
 PRESETS = {
     "tt": {"band": 3, "vctrl": 1.37},
     "slow": {"band": 0, "vctrl": 1.32},
-    "fast": {"band": 3, "vctrl": 1.46},
+    "fast": {"band": 11, "vctrl": 1.46},
 }
 CODE_AT_REFERENCE = 26
 KVCO_REFERENCE = 2.5e9

@@ -40,12 +40,13 @@ The figures come from the clean-clone CI check of 2026-12-20 (`.ci/run`, which r
 
 (a) From `signoff sim signoff/fraction_tick.toml loop --corner slow` after the mend described below (closing after the timing run's last DIV edge): settling run locked, 0 wrong periods, C1 up 2.28 mV lagging against 1.91 mV leading, 2.61 mW. (b) At fast the settling run locked in the CI check (lag 6.17 ns, settled in 1.85 us), but the transistor runs did not finish within the bench's time limit there, so no figure is given.
 
-The closed loop at the typical corner on transistors would take about 395 CPU-minutes for its settling run (projected from a timed ten-cycle run), so the `loop` bench uses the specification's two-run form at every corner and says so in its output:
+A settling run of the whole loop on transistors would take about 200 CPU-minutes at tt (the bench projects it from its first transistor run and prints it), so the `loop` bench uses the specification's two-run form at every corner and names each run in its output:
 
-- the settling run puts the transistor detector, pump, filter and bias around a behavioural oscillator and divider, fitted to a five-point oscillator run of this corner's schematic. It starts from preset voltages with DIV on REF's edge, a quarter reference cycle ahead of the locked lag, settles, switches to 20.05 and must hold lock over its last microsecond (equal REF and DIV counts, phase within the modulator's excursion plus 1 ns, VCTRL drift under 2 mV);
-- two runs of the whole loop on transistors, started at the settled voltages with DIV 1 ns behind and 1 ns ahead of the settled phase, must each give the commanded N in every DIV period and equal REF and DIV counts, and the lagging run must move C1 up against the leading run.
+- The characterisation runs `pll_core` with VCTRL held at five points around the lock voltage, with the ring cut at VRING so that its own current is measured, and times the mmd's CKV-to-DIV delay.
+- The settling run keeps everything but the ring and the dividers on transistors, including the follower, its drain limit and the decap. The ring is a fitted current drawn from VRING and a fitted frequency, and the divider turns the phase of f/N by the mmd's delay. With the pump code and offset set from time zero it settles at N = 20 from preset voltages, takes a quarter-cycle REF step (5 ns later) and settles again, then switches to 20.05. Lock is judged over its last microsecond on the residual lag, which is the lag less the displacement that the commanded N sequence predicts. The residual must stay within 1 ns of its mean and drift less than 10 ps a period, REF and DIV counts must agree and VCTRL must drift under 2 mV.
+- Two runs of the whole loop on transistors start from the settled operating point, with every filter node, VRING and the ring preset. REF comes from a small d_cosim module that places each REF edge 1 ns behind (lagging run) or ahead of (leading run) the settled lag until the loop closes, then runs free for ten reference cycles. A run counts as started in lock when its DIV period before closing, scaled by the commanded ratios, is within 0.2% of 20 ns and its first lag within 0.2 ns of the target. C1 must rise in the lagging run and fall in the leading one, and every DIV period must hold the commanded N.
 
-`loop.locked` is 1 only when all of these hold. Settling-run figures at tt: DIV starts 0.05 ns behind REF and settles to a lag of 6.24 ns (the offset alone would give 5 ns) within 0.25 ns after 2.05 us, with a peak deviation of 10.6 ns from its final value; over the last microsecond at 20.05 the lag stays within 1.24 ns of its mean (limit 2.09 + 1 ns) and VCTRL drifts 0.12 mV. The least UP-only pulse at 20.05 is 2.0 ns (at least 1 ns is needed to keep the detector on its UP side). The transistor runs gave 0 wrong periods of 9 in each run and a C1 rise of 4.71 mV lagging against 4.06 mV leading.
+`loop.locked` is 1 only when all of these hold.
 
 The clean-clone CI check took 74 minutes of wall time on 8 cores, against an aim of 30, most of it in the loop bench's transistor runs and the divider bench with its planted fault. It ended in SIGNOFF FAIL on one row, lock_transistor: at slow the transistor timing run gave one DIV edge fewer than the short runs needed, and at fast the bench passed its 60-minute limit. Both causes are in `doc/failures.rst` and were mended after the check (the short runs close after the timing run's last DIV edge, and the bench's limit is 100 minutes). The mended bench was then run alone at slow, as marked below the table; the whole CI check was not run again, so the fast corner's transistor runs have not yet finished under the new limit.
 
