@@ -1015,7 +1015,7 @@ def main():
     expected = ring["first_div"] + (PRIMING_EDGES + SLAVED_EDGES + SHORT_CYCLES) * TREF
     estimate = WHOLE_LOOP_COST * ring["ring_cpu_per_ns"] * expected * 1e9 / 60
     progress(f"lagging and leading runs, whole loop on transistors, about {expected * 1e9:.0f} ns "
-             f"each, in parallel; projected {estimate:.0f} CPU-minutes each")
+             f"each, {WORKERS} at a time; projected {estimate:.0f} CPU-minutes each")
     cpus = run_parallel(paths)
     total_cpu += sum(cpus)
     print(f"run: lagging and leading, whole loop on transistors at 20.05, REF slaved to DIV "
