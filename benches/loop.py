@@ -53,7 +53,7 @@ SETTLE_BAND = 0.25e-9
 # Short runs on transistors, REF slaved to DIV until the loop closes; the mmd usually
 # needs two DIV edges before its periods match N
 PRIMING_EDGES = 2
-SLAVED_EDGES = 2
+SLAVED_EDGES = 4
 SHORT_CYCLES = 10
 SHORT_TAIL = 2e-9
 SHORT_LIMIT = 400e-9
@@ -1004,12 +1004,13 @@ def main():
     paths = []
     tails = {}
     for name, offset in (("lagging", LAG_OFFSET), ("leading", -LAG_OFFSET)):
-        lead = settled["lag"] + offset + settled["path_delay"] + COSIM_DELAY + DAC_RISE / 2
+        lead = settled["lag"] + settled["path_delay"] + COSIM_DELAY + DAC_RISE / 2
         tail = settled["lag"] + offset + SHORT_TAIL
         tails[name] = tail + COSIM_DELAY + DAC_RISE / 2
         image = compile_module(workdir, "loop_reference", f"reference_{name}", {
-            "LEAD_NS": f"{lead * 1e9:.4f}", "VCO_PERIOD_NS": f"{TREF / MEAN_RATIO * 1e9:.6f}",
-            "SLAVED_EDGES": SLAVED_EDGES,
+            "LEAD_NS": f"{lead * 1e9:.4f}", "CLOSING_SHIFT_NS": f"{offset * 1e9:.3f}",
+            "VCO_PERIOD_NS": f"{TREF / MEAN_RATIO * 1e9:.6f}",
+            "OFFSET_NS": f"{settled['lag'] * 1e9:.4f}", "SLAVED_EDGES": SLAVED_EDGES,
             "CYCLES": SHORT_CYCLES, "TAIL_NS": f"{tail * 1e9:.3f}"})
         paths.append(short_deck(context, name, settled, preset, inner, image, vring))
     expected = ring["first_div"] + (PRIMING_EDGES + SLAVED_EDGES + SHORT_CYCLES) * TREF
