@@ -870,8 +870,10 @@ def analyse_short(workdir, name, vdd, inner, target_lag, tail):
     first_lag = float(div_rises[div_rises > closing][0] - closing)
     errors, checked = period_errors(ratios, div_rises, ckv_rises,
                                     closing - (SLAVED_EDGES + 0.5) * TREF)
-    ref_window = ref_rises[(ref_rises >= closing) & (ref_rises < end)]
-    div_window = div_rises[(div_rises > closing) & (div_rises < end + TREF / 2)]
+    # counts between REF falling edges, which keeps each lagging DIV edge with its REF edge
+    low, high = closing - TREF / 2, end - TREF / 2
+    ref_window = ref_rises[(ref_rises >= low) & (ref_rises < high)]
+    div_window = div_rises[(div_rises >= low) & (div_rises < high)]
     widths = up_only_widths(t, up, dn, vdd, closing, end)
     return {
         "start_period": start.period, "start_deviation": start.deviation,
