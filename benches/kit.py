@@ -28,3 +28,15 @@ def standard_cells(texts, defined_text):
     if missing:
         raise KitError(f"kit cells not found: {sorted(missing)}")
     return "".join(found[name] for name in sorted(found))
+
+
+def mmd_input_stage(root):
+    """The mmd's input inverters from its subcircuit, with CKV, VDD and VSS renamed to bench nets."""
+    names = {"CKV": "ckv", "VDD": "vdd", "VSS": "0"}
+    lines = []
+    for line in (Path(root) / "circuits" / "mmd.spice").read_text().splitlines():
+        if line.upper().startswith("XMI"):
+            lines.append(" ".join(names.get(token, token) for token in line.split("$")[0].split()))
+    if not lines:
+        raise KitError("no input stage (XMI devices) found in circuits/mmd.spice")
+    return "\n".join(lines)

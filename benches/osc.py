@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.kit import KitError, standard_cells  # noqa: E402
+from benches.kit import KitError, mmd_input_stage, standard_cells  # noqa: E402
 from measure.oscillator import (  # noqa: E402
     OscillatorError, band_overlaps, curve_at, cycle_frequencies, gain_ratio, live_bottom,
     segment_slopes, step_pushing, tone_deviations, worst)
@@ -162,20 +162,6 @@ class NoLockPoint(BenchError):
     """No band holds the lock frequency inside the window."""
 
 
-def input_stage():
-    """The mmd's input inverters, with its ports renamed to the bench's nets."""
-    names = {"CKV": "ckv", "VDD": "vdd", "VSS": "0"}
-    lines = []
-    for line in (ROOT / "circuits" / "mmd.spice").read_text().splitlines():
-        if line.upper().startswith("XMI"):
-            device = line.split("$")[0].split()
-            device = [names.get(token, token) for token in device]
-            lines.append(" ".join(device))
-    if not lines:
-        raise BenchError("no input stage (XMI devices) found in circuits/mmd.spice")
-    return "\n".join(lines)
-
-
 def band_lines(band, vdd):
     lines = []
     for bit in range(3, -1, -1):
@@ -201,7 +187,7 @@ class Runner:
         if whole_mmd:
             loads, mmd = FULL_LOADS, f".include {ROOT}/circuits/mmd.spice\n"
         else:
-            loads, mmd = INPUT_LOADS.format(input_stage=input_stage()), ""
+            loads, mmd = INPUT_LOADS.format(input_stage=mmd_input_stage(ROOT)), ""
         drive = (FILTER_DRIVE if filter_drive else RAMP_DRIVE).format(tune=tune)
         deck = DECK.format(
             name=name, header=self.header, netlist=self.netlist, root=ROOT, loads=loads, mmd=mmd, drive=drive,

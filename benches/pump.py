@@ -16,7 +16,7 @@ from measure.edges import crossings, frequency  # noqa: E402
 from measure.power import window_mean  # noqa: E402
 from measure.spur import fm_spur_dbc, lock_point, nearest_band, zero_drift_lag  # noqa: E402
 from measure.waveform import WaveformError, load_waveform  # noqa: E402
-from benches.kit import KitError, standard_cells  # noqa: E402
+from benches.kit import KitError, mmd_input_stage, standard_cells  # noqa: E402
 
 FREF = 50e6
 PERIOD = 1 / FREF
@@ -148,18 +148,6 @@ class BenchError(RuntimeError):
     """A run that cannot be judged."""
 
 
-def input_stage():
-    """The mmd's input inverters, with its ports renamed to the bench's nets."""
-    names = {"CKV": "ckv", "VDD": "vdd", "VSS": "0"}
-    lines = []
-    for line in (ROOT / "circuits" / "mmd.spice").read_text().splitlines():
-        if line.upper().startswith("XMI"):
-            lines.append(" ".join(names.get(token, token) for token in line.split("$")[0].split()))
-    if not lines:
-        raise BenchError("no input stage (XMI devices) found in circuits/mmd.spice")
-    return "\n".join(lines)
-
-
 def code_pins(code):
     """Pump code and offset pins for the deck: code bits, offset on, scale 0."""
     if not 0 < code <= TOP_CODE:
@@ -193,7 +181,7 @@ class Runner:
         base.mkdir(parents=True, exist_ok=True)
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         self.common = COMMON.format(header=header, netlist=netlist, root=ROOT, vdd=vdd)
-        self.loads = LOADS.format(input_stage=input_stage())
+        self.loads = LOADS.format(input_stage=mmd_input_stage(ROOT))
         texts = [OSC_DECK, LAG_COPY, SPUR_DECK, static_bands(0, vdd)]
         texts += [(ROOT / "circuits" / name).read_text() for name in ("vco.spice", "mmd.spice")]
         (base / "kit_cells.spice").write_text(standard_cells(texts, Path(netlist).read_text()))
