@@ -123,7 +123,7 @@ The first closed loop was read again as a whole: its netlists, benches, waveform
      - A 3.5 kohm resistor from VDD fed VRING, so the follower conducted only in the top 0.2 to 0.3 V of the window. Kvco ran from 0.04 to 3.2 GHz/V across a band, and the supply pushing was 383 to 530 MHz/V.
      - blocks jitter and the gain count, breaks the spur on a real supply
      - The bleed is gone and the LVT follower (0.3 um, isolated p-well on VRING) carries the whole ring current. A 20 uA cascoded pedestal keeps the ring running below the window. The window is the follower's live region at each corner.
-     - ``osc`` bench rows ``osc_kvco_ratio`` (1.52, 1.45, 1.56 at tt, slow, fast; limit 2.5), ``osc_pushing`` (81, 88, 63 MHz/V on the ring node, 10 to 50 MHz tones and VDD steps; limit 100) and ``osc_window`` (at least 0.37 V wide). VRING is printed at both window ends.
+     - ``osc`` bench rows ``osc_kvco_ratio`` (1.52, 1.45, 1.56 at tt, slow, fast; limit 2.5), ``osc_pushing`` (88, 99.5 and 67 MHz/V on the ring node at tt, slow and fast, worst of the 10 to 50 MHz tones and the VDD steps; limit 100, so slow has only 0.5% to spare) and ``osc_window`` (at least 0.37 V wide). VRING is printed at both window ends.
    * - L2
      - With band 0 at VCTRL = VDD the ring reached 2.62 GHz at slow and 4.34 GHz at fast, above what the mmd divides at slow.
      - blocks lock after an overshoot
@@ -235,7 +235,7 @@ The modulator's swing was worked on three times. A nearest-integer split with a 
      - The follower's gate-drain capacitance couples 0.35 to 0.5 of VDD's ripple into VCTRL above the loop bandwidth.
      - costs phase margin and spur
      - A cascode with a 20 pF gate filter between the follower's drain and the MIM-decoupled limit node. VCTRL keeps 1.3 to 3% of a 10 to 50 MHz tone. R4 is sized for the largest gate.
-     - ``osc`` bench tone runs through the real ``loop_filter`` (row ``osc_pushing``). At CKV the tones read 108 to 154 MHz/V because the output buffer's delay moves with VDD, which is printed as the stretch row ``osc_pushing_ckv``.
+     - ``osc`` bench tone runs through the real ``loop_filter`` (row ``osc_pushing``). At CKV the tones read 118 to 169 MHz/V because the output buffer's delay moves with VDD, which is printed as the stretch row ``osc_pushing_ckv``.
    * - W5
      - The 5 ns lag less 3.3 ring periods leaves DIV only 0.875 ns from REF at N = 16.
      - costs margin on the lock detector and the UP-only rule

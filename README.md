@@ -20,7 +20,35 @@ fraction-tick is a fractional-N clock synthesiser IP on SKY130 that clocks a low
 
 Every figure below comes from the clean-clone CI check described under "CI time" (`signoff run signoff/fraction_tick.toml`), unless its row names another run. "Schematic" means the block netlists with junction areas and estimated wire loads. Nothing is extracted from layout yet. "Model" means the edge-by-edge model of `model/`, fed in the same run by that corner's own block measurements. The limits are the specification's, and `signoff/pending` gives the reason and the best figure for every row that is not met.
 
-@@TABLE@@
+| row | limit | tt | slow | fast | source | status |
+|---|---|---|---|---|---|---|
+| osc_f_low (lowest band, bottom of window) | at most 0.80 GHz | 0.221 | 0.191 | 0.290 | `osc` bench, schematic | met |
+| osc_f_high (band 0, top of window) | at least 1.20 GHz | 1.907 | 1.363 | 2.790 | `osc` bench, schematic | met |
+| osc_overlap (adjacent bands) | at least 20% | 96.4 | 94.1 | 97.8 | `osc` bench, schematic | met |
+| osc_kvco_ratio, osc_pushing, osc_window (project rows) | at most 2.5, at most 100 MHz/V, at least 0.3 V | 1.52, 88.3, 0.42 | 1.45, 99.5, 0.37 | 1.56, 66.8, 0.49 | `osc` bench, schematic; pushing on the ring's own node | met (pushing with 0.5% to spare at slow) |
+| osc_band1_top (project row) | at least 1.5 GHz | 1.77 | 1.26 | 2.63 | `osc` bench, schematic | pending at slow |
+| osc_top_cold, osc_bottom_hot (crossings) | at least 1.2, at most 0.8 GHz | | 0.924 (ss, 1.71 V, -40 C) | 0.282 (ff, 1.71 V, 125 C) | `osc` bench, schematic | cold pending, hot met |
+| divider_sequence, divider_rail (project rows) | 0 wrong periods | | 0 | 0 | `divider` bench, mmd schematic; the rail case with CKV from the ring at band 0 and VCTRL at VDD | met |
+| ref_spur (integer mode, offset on) | at most -35 dBc | | -49.8 | | `pump` bench, schematic, this corner's ring (2.46 GHz/V) at the lag of zero drift | met |
+| pump_source_error, pump_sink_error, pump_dump_hold (project rows) | 10%, 10%, 100 mV | 3.2, 1.1 | 3.1, 1.5, 58.7 mV | 2.8, 1.0 | `pump_dc` and `pump` benches, schematic | met |
+| lock_time | at most 25 us | 18.7 | 18.0 | 18.0 | `model` bench: synth_control RTL under cocotb driving the model | met |
+| loop_bw_min, loop_bw_max | 0.6 to 1.8 MHz | 0.776 to 0.961 | 0.783 to 0.964 | 0.803 to 0.984 | `model` bench, model at every band and N = 16, 20, 24 | met |
+| phase_margin | at least 45 deg | 53.2 | 52.5 | 54.2 | `model` bench, model | met |
+| up_only_width (project row) | at least 1 ns | 2.29 | 2.29 | 2.29 | `model` bench, model over mean N 16 to 24 | met |
+| jitter_integer, jitter_fractional | 15 and 70 ps rms | 11.9, 32.6 | | | `model` bench noise budget, an estimate from simulated sensitivities and device noise | met |
+| frac_spur (stretch) | at most -40 dBc | -50.1 | | | `model` bench, largest bin through the linear loop, an upper bound | met |
+| duty | at most 1.0% | 0.37 | 0.72 | 0.37 | `duty` bench, corrector schematic closed through the trim counter | met |
+| duty_mismatch | at most 1.0% in each of 10 samples | 0.14 to 1.86 | | | `duty` bench, 10 fixed seeds at 600 MHz from 58% | pending |
+| duty_tight (stretch) | at most 0.5% | 0.37 | 0.72 | 0.37 | `duty` bench | missed at slow |
+| lock_transistor_tt, lock_transistor | 1 | 0 | 0 | 0 | `loop` bench, two-run form (below) | pending |
+| power (fractional mode) | at most 12 mW | 2.53 | | | `loop` bench, whole-transistor runs at 20.05 | met |
+| model_peak_error | at most 20% | 1.9 | 3.0 | 0.7 | `loop` bench, model against the settling run's 5 ns REF step | met |
+| model_settling | at most 20% | 25.8 | 58.9 | 7.3 | the same | pending |
+| modulator_exact, _low, _high | 0, 18, 22 | 0, 18, 22 | | | `modulator` bench, RTL against the Python reference over 2.8 million edges | met |
+| modulator_swing | at most 4 | 5 | | | `modulator` bench, 65536 edges a mean | pending |
+| modulator_range_cases, modulator_clear (project rows) | 0, 0 | 0, 0 | | | `modulator` bench | met |
+| logic_bench, logic_out_of_band, logic_reset | 0, 1, 0 | 0, 1, 0 | | | `logic` bench, cocotb around the model at the typical corner's block figures, and the Icarus reset test | met |
+| logic_setup_slack, logic_hold_slack, logic_route | | | | | OpenROAD flow | not built |
 
 The oscillator's follower carries the whole ring current, so the control window is the follower's live region at each corner (1.13 to 1.55 V at tt, 1.09 to 1.46 V at slow, 1.15 to 1.64 V at fast). A cascode with a filtered gate and a 1 mA PMOS limit sit above the follower. They bound band 0 with VCTRL at VDD to 1.95 GHz at slow, where the mmd still divides, and keep supply tones off the follower's gate. The ring's weak case is ss at 1.71 V and -40 C, where band 0 reaches only 0.92 GHz at the window's top. The design review (W1, W2) explains why, and both oscillator rows that miss are pending.
 
@@ -33,6 +61,8 @@ A settling run of the whole loop on transistors would take about 200 CPU-minutes
 `loop.locked` is 1 only when all of these hold. At present the settling runs lock and the transistor runs count right and correct with the right sign, but their DIV period before closing is up to 0.9% off 20 ns, so `lock_transistor` is pending (see there).
 
 The model's loop figures come from the `model` bench. It measures every block at its corner (tuning curves of every band, pump current against VCTRL at the codes in use, filter values with the follower's gate in C4, detector reset width, CKV-to-DIV delay, VCAL taps and their resistance), then computes the loop gain at every band and N = 16, 20 and 24 with the code that the gain count would set. The lock time comes from the `synth_control` RTL in Icarus under cocotb, driving the edge-by-edge model from power-up. The jitter figures are estimates from simulated sensitivities and device noise (the ring's impulse sensitivity from 36 small charge kicks in one transient, `.noise` at 16 points of the cycle, and the 4kTR of kit resistors that `.noise` leaves silent added by hand). They are never taken from a noiseless transient.
+
+The logic bench's case outside every band needs a request that no band can reach. At the typical corner the bands run from 0.22 to 1.9 GHz, which covers every ratio from 8 to 31, so the case slows the model's ring until a request of N = 24 (1.2 GHz) lies 10% above the fastest band (to 0.57 of the schematic's curves, inside the 0.45 to 0.8 that an extracted ring runs at against its schematic). The sequencer must then end in `cal_fail` within 40 us and never declare lock.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
