@@ -52,13 +52,13 @@ Every figure below comes from the clean-clone CI check described under "CI time"
 
 The oscillator's follower carries the whole ring current, so the control window is the follower's live region at each corner (1.13 to 1.55 V at tt, 1.09 to 1.46 V at slow, 1.15 to 1.64 V at fast). A cascode with a filtered gate and a 1 mA PMOS limit sit above the follower. They bound band 0 with VCTRL at VDD to 1.95 GHz at slow, where the mmd still divides, and keep supply tones off the follower's gate. The ring's weak case is ss at 1.71 V and -40 C, where band 0 reaches only 0.92 GHz at the window's top. The design review (W1, W2) explains why, and both oscillator rows that miss are pending.
 
-A settling run of the whole loop on transistors would take about 200 CPU-minutes at tt (the bench projects it from its first transistor run and prints it), so the `loop` bench uses the specification's two-run form at every corner and names each run in its output:
+A settling run of the whole loop on transistors would take 200 to 330 CPU-minutes a corner (the bench projects it from its first transistor run and prints it), so the `loop` bench uses the specification's two-run form at every corner and names each run in its output:
 
 - The characterisation runs `pll_core` with VCTRL held at five points around the lock voltage, with the ring cut at VRING so that its own current is measured, and times the mmd's CKV-to-DIV delay.
 - The settling run keeps everything but the ring and the dividers on transistors, including the follower, its drain limit and the decap. The ring is a fitted current drawn from VRING and a fitted frequency, and the divider turns the phase of f/N by the mmd's delay. With the pump code and offset set from time zero it settles at N = 20 from preset voltages, takes a quarter-cycle REF step (5 ns later) and settles again, then switches to 20.05. Lock is judged over its last microsecond on the residual lag, which is the lag less the displacement that the commanded N sequence predicts. The residual must stay within 1 ns of its mean and drift less than 10 ps a period, REF and DIV counts must agree and VCTRL must drift under 2 mV.
 - Two runs of the whole loop on transistors start from the settled operating point, with every filter node, VRING and the ring preset. REF comes from a small d_cosim module that places each REF edge at the settled lag until the loop closes, and the closing edge 1 ns later (lagging run) or earlier (leading run). REF then runs free for ten reference cycles. A run counts as started in lock when its DIV period before closing, scaled by the commanded ratios, is within 0.2% of 20 ns and its first lag within 0.2 ns of the target. C1 must rise in the lagging run and fall in the leading one, and every DIV period must hold the commanded N.
 
-`loop.locked` is 1 only when all of these hold. At present the settling runs lock and the transistor runs count right and correct with the right sign, but their DIV period before closing is up to 0.9% off 20 ns, so `lock_transistor` is pending (see there).
+`loop.locked` is 1 only when all of these hold. At present the settling runs lock and the transistor runs count right and correct with the right sign, but their DIV period before closing is 0.4 to 0.7% short of 20 ns, over the 0.2% start rule, so `lock_transistor` is pending (see there).
 
 The model's loop figures come from the `model` bench. It measures every block at its corner (tuning curves of every band, pump current against VCTRL at the codes in use, filter values with the follower's gate in C4, detector reset width, CKV-to-DIV delay, VCAL taps and their resistance), then computes the loop gain at every band and N = 16, 20 and 24 with the code that the gain count would set. The lock time comes from the `synth_control` RTL in Icarus under cocotb, driving the edge-by-edge model from power-up. The jitter figures are estimates from simulated sensitivities and device noise (the ring's impulse sensitivity from 36 small charge kicks in one transient, `.noise` at 16 points of the cycle, and the 4kTR of kit resistors that `.noise` leaves silent added by hand). They are never taken from a noiseless transient.
 
