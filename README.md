@@ -85,7 +85,7 @@ The project needs the `signoff` command, which judges every bench against the lo
 
 ## CI time
 
-The clean-clone CI check of 2026-12-20 (`.ci/run` on a fresh clone of main with an empty HOME, on this 8-core machine) passed with SIGNOFF OPEN: every failing row is on the pending list and all four planted faults were caught. It took 54.5 minutes of wall time and 334 CPU-minutes (user plus sys, printed by `.ci/run`). Both figures miss the project's budget of 45 minutes on 8 cores and 170 CPU-minutes, and on a 2-core machine this CI would take about 170 minutes, over the 120-minute limit. The largest parts are the loop bench (46, 40 and 56 CPU-minutes at tt, slow and fast, two thirds of it in the whole-transistor runs), the duty bench (about 11 CPU-minutes a corner and 3 a mismatch sample) and the model and divider benches with the faults that rerun them. The budget is listed in `signoff/pending` as `ci_time`.
+Two clean-clone CI checks were run on 2026-12-20 (`.ci/run` on a fresh clone of main with an empty HOME, on this 8-core machine), the second on the final bench code. Both passed with SIGNOFF OPEN and gave the same table of figures: every failing row is on the pending list and all four planted faults were caught. They took 54.5 and 53.4 minutes of wall time and 334 and 337 CPU-minutes (user plus sys, printed by `.ci/run`). Both figures miss the project's budget of 45 minutes on 8 cores and 170 CPU-minutes, and on a 2-core machine this CI would take about 170 minutes, over the 120-minute limit. The largest parts are the loop bench (46, 40 and 56 CPU-minutes at tt, slow and fast, two thirds of it in the whole-transistor runs), the duty bench (about 11 CPU-minutes a corner and 3 a mismatch sample) and the model and divider benches with the faults that rerun them. The budget is listed in `signoff/pending` as `ci_time`.
 
 ## Layout
 
