@@ -904,21 +904,42 @@ def model_comparison(context, preset, settled):
     # The loop's own figures stand when the model fails, so its error is reported here.
     try:
         blocks = characterise_blocks(blocks_dir, corner, vdd, header, netlist, workers=WORKERS)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+        # Transistor side, paired as the settling analysis pairs it
+        t, ref, div = load_waveform(workdir / "settling.txt", ["v(ref)", "v(div)"])
+        ref_edges = crossings(t, ref, vdd / 2, rising=True)
+        div_rises = crossings(t, div, vdd / 2, rising=True)
+        step = step_edge() + settled["path_delay"]
+        span = ref_edges[(ref_edges > step - 10 * TREF) & (ref_edges < FRAC_TIME)]
+        errors = indexed_phase_errors(span, div_rises)
+        moved = span >= step - 1e-9
+
+        # A phase step returns a type-2 loop to the lag it held before, while 2 us after
+        # the step, where the record ends, the tail is still about 0.1 ns out. Both sides
+        # are judged against their lag before the step, from the moved REF edge.
+        lock = float(errors[~moved].mean())
+        measured = step_response(errors, span - span[moved][0], 0.0, SETTLE_BAND, final=lock)
         model = model_step_response(blocks, preset["band"], preset["code"], step=STEP_SIZE,
-                                    ratio=N_INTEGER, settle_band=SETTLE_BAND)
+                                    ratio=N_INTEGER, settle_band=SETTLE_BAND,
+                                    record_cycles=int(moved.sum()))
     except Exception as error:  # noqa: BLE001
         print(f"model comparison failed: {type(error).__name__}: {error}", flush=True)
         return False
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    measured = settled["step"]
     peak_diff = abs(abs(model.peak) - abs(measured.peak)) / abs(measured.peak) * 100
     settling_diff = (abs(model.settling_time - measured.settling_time)
                      / measured.settling_time * 100)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     print(f"run: model, edge-by-edge from this corner's characterised blocks "
           f"({cpu / 60:.2f} CPU-minutes of characterisation), the settling run's step")
+    print(f"model_step_lag_ns = {model.initial * 1e9:.3f}")
     print(f"model_step_peak_error_ns = {abs(model.peak) * 1e9:.3f}")
     print(f"model_step_settling_us = {model.settling_time * 1e6:.3f}")
+    print("run: settling run's step against its lag before the step, from the moved REF edge "
+          f"over {int(moved.sum())} cycles, as the model's")
+    print(f"transistor_step_lag_ns = {lock * 1e9:.3f}")
+    print(f"transistor_step_peak_error_ns = {abs(measured.peak) * 1e9:.3f}")
+    print(f"transistor_step_settling_us = {measured.settling_time * 1e6:.3f}")
     print("run: model against the settling run (transistors but for the ring and dividers)")
     print(f"peak_error_diff_pct = {peak_diff:.2f}")
     print(f"settling_diff_pct = {settling_diff:.2f}")

@@ -488,9 +488,10 @@ def step_response(blocks, band, code, step=5e-9, ratio=20, vctrl=None, offset_en
 
     The loop starts at the band's lock voltage (or vctrl), runs lock_cycles REF
     cycles and must then hold a steady lag; REF then moves by step (positive:
-    later, so DIV leads). Errors are DIV less REF for each REF edge after the step;
-    peak is the largest deviation from the final lag (signed), and settling the
-    time from the step until the error stays within settle_band of it.
+    later, so DIV leads). Errors are DIV less REF for each REF edge from the moved
+    one on. A phase step leaves a type-2 loop at the lag it held before, so peak
+    and settling are judged against that lag, and settling runs from the moved
+    REF edge. final is the mean of the record's last ten errors.
     """
     model = LoopModel(blocks)
     if vctrl is None:
@@ -506,15 +507,15 @@ def step_response(blocks, band, code, step=5e-9, ratio=20, vctrl=None, offset_en
     lags = _lags(model, lock_cycles - 40, lock_cycles)
     if np.ptp(lags) > 0.05e-9:
         raise ModelError(f"the loop is not locked before the step (lag spread {np.ptp(lags) * 1e9:.3f} ns)")
+    initial = float(lags.mean())
     step_index = model.state.ref_index
-    step_time = model.ref_time(step_index)
     model.step_reference(step)
     _run_cycles(model, ratio, record_cycles)
 
     ref = np.array([model.ref_time(k) for k in range(step_index, step_index + record_cycles)])
     errors = _lags(model, step_index, step_index + record_cycles)
-    response = step_figures(errors, ref, step_time, settle_band)
-    return StepResult(response.peak, response.settling_time, response.final, float(lags.mean()),
+    response = step_figures(errors, ref, ref[0], settle_band, final=initial)
+    return StepResult(response.peak, response.settling_time, float(errors[-10:].mean()), initial,
                       ref, errors)
 
 

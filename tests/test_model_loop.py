@@ -178,6 +178,18 @@ def test_step_response_returns_to_its_lag():
     assert opposite.peak > 0
 
 
+def test_step_settling_is_judged_against_the_lag_before_the_step():
+    full = step_response(ideal_blocks(), 0, 26, step=5e-9)
+    assert full.errors[0] == pytest.approx(full.initial - 5e-9, abs=20e-12)
+
+    # Cut 15 cycles after settling, the tail is still 0.2 ns out, and judging against it
+    # would shorten the settling time by 0.4 us.
+    cycles = int(full.settling_time * 50e6) + 15
+    short = step_response(ideal_blocks(), 0, 26, step=5e-9, record_cycles=cycles)
+    assert abs(short.final - short.initial) > 0.1e-9
+    assert short.settling_time == pytest.approx(full.settling_time, rel=1e-9)
+
+
 @pytest.mark.parametrize("scale, extra_edges", [(1.001, 0), (1.01, 1), (1.03, 3)])
 def test_ring_off_by_a_fraction_counts_and_drifts(scale, extra_edges):
     # At 0.1% the four 32-cycle windows still count exactly, and only the lag's drift
