@@ -1,6 +1,8 @@
 """Known answers of the loop model."""
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,9 +12,12 @@ from model.blocks import Blocks, BlocksError
 from model.linear import margins
 from model.loop import (PUMP, VCTRL, FilterPropagator, LoopModel, ModelError, filter_matrices,
                         step_response)
-from model.control import count_differences, gain_taps, offset_scale, pump_code
+from model.control import (GAIN_SCALE, OFFSET_SCALE_UP_TO, count_differences, gain_taps,
+                           offset_scale, pump_code)
 from model.loop import Oscillator
 from tests.model_blocks import ICP, ideal_blocks
+
+LOGIC = Path(__file__).resolve().parents[1] / "logic"
 
 
 def run(model, ratio, cycles):
@@ -241,6 +246,41 @@ def test_pump_code_follows_n_over_the_difference():
     assert pump_code(16, 42) == 21
     assert pump_code(20, 0) == 127
     assert pump_code(20, 2000) == 127
+
+
+def rtl_gain_scale(pump_gain, synth_control):
+    """GAIN_SCALE as synth_control builds pump_gain: its override if it sets one, else the default."""
+    default = re.findall(r"parameter\s+(?:int\s+)?GAIN_SCALE\s*=\s*(\d+)", pump_gain)
+    if len(default) != 1:
+        raise ValueError(f"pump_gain declares GAIN_SCALE {len(default)} times")
+    override = re.search(r"\bpump_gain\s*#\s*\((.*?)\)\s*\w+\s*\(", synth_control, re.S)
+    if override:
+        value = re.search(r"\.GAIN_SCALE\s*\(\s*(\d+)\s*\)", override.group(1))
+        if value:
+            return int(value.group(1))
+    return int(default[0])
+
+
+def test_gain_scale_matches_the_rtl():
+    rtl = rtl_gain_scale((LOGIC / "pump_gain.sv").read_text(), (LOGIC / "synth_control.sv").read_text())
+    assert rtl == GAIN_SCALE
+
+
+def test_offset_threshold_matches_the_rtl():
+    text = (LOGIC / "pump_gain.sv").read_text()
+    found = re.findall(r"integer_part\s*<=\s*5'd(\d+)", text)
+    assert found == [str(OFFSET_SCALE_UP_TO)]
+
+
+@pytest.mark.parametrize("synth_control, expected", [
+    ("pump_gain gain (.clk(ref_clk));", 219),
+    ("pump_gain #(.GAIN_SCALE(230)) gain (.clk(ref_clk));", 230),
+    ("pump_gain #(\n    .GAIN_SCALE(199)\n) gain (\n .clk(ref_clk));", 199),
+])
+def test_gain_scale_reader(synth_control, expected):
+    assert rtl_gain_scale("parameter int GAIN_SCALE = 219", synth_control) == expected
+    with pytest.raises(ValueError):
+        rtl_gain_scale("localparam int OTHER = 219", synth_control)
 
 
 def test_offset_scale_rises_at_low_ratios():
