@@ -185,30 +185,33 @@ def check_vco_nets():
         raise BenchError(f"vco has no net {', '.join(missing)}; set RING_NODES and RING_SUPPLY")
 
 
+def port_nets(cell, nets_by_port):
+    """Nets of a subcircuit's ports in order; nets_by_port maps the upper-case name to a net or None."""
+    nets = []
+    for port in subckt_ports(ROOT / f"circuits/{cell}.spice", cell):
+        net = nets_by_port(port.upper())
+        if net is None:
+            raise BenchError(f"{cell} port {port} has no connection in the noise bench")
+        nets.append(net)
+    return nets
+
+
+def bias_nets(iped, iref):
+    """bias_gen enabled on its first setting, IPED and IREF on the given nets, the rest on their own."""
+    fixed = {"EN": "vdd", "VDD": "vdd", "VSS": "0", "IPED": iped, "IREF": iref}
+    return port_nets("bias_gen", lambda port: fixed.get(port, "0" if port.startswith("CAL")
+                                                        else f"bias_{port.lower()}"))
+
+
 def vco_instance(kit, band):
     """The vco with its control pins driven and two kit inverters loading CKV."""
     check_vco_nets()
-    ports = subckt_ports(ROOT / "circuits/vco.spice", "vco")
-    lines, nets = [], []
     band_bits = {f"BAND{k}": (band >> k) & 1 for k in range(4)}
-    for port in ports:
-        upper = port.upper()
-        if upper == "VCTRL":
-            nets.append("vctrl")
-        elif upper in band_bits:
-            nets.append(f"b{upper[-1]}")
-            lines.append(f"V{upper.lower()} b{upper[-1]} 0 {kit.vdd * band_bits[upper]}")
-        elif upper == "CKV":
-            nets.append("ckv")
-        elif upper == "VDD":
-            nets.append("vdd")
-        elif upper == "VSS":
-            nets.append("0")
-        elif upper == "IPED":
-            nets.append("iped")
-            lines += pedestal_bias(kit)
-        else:
-            raise BenchError(f"vco port {port} has no connection in the noise bench")
+    fixed = {"VCTRL": "vctrl", "CKV": "ckv", "VDD": "vdd", "VSS": "0", "IPED": "iped"}
+    nets = port_nets("vco", lambda port: f"b{port[-1]}" if port in band_bits else fixed.get(port))
+    lines = [f"V{name.lower()} b{name[-1]} 0 {kit.vdd * bit}" for name, bit in band_bits.items()]
+    if "iped" in nets:
+        lines += pedestal_bias()
     # The mmd would change CKV's load every DIV cycle and break the constant period
     # that the kick fit relies on, so its first cell and div2 are stood in by gates.
     lines += [f"Vdd vdd 0 {kit.vdd}",
@@ -219,24 +222,10 @@ def vco_instance(kit, band):
     return lines
 
 
-def pedestal_bias(kit):
+def pedestal_bias():
     """The bias generator's pedestal output, with its own noise, on the vco's IPED pin."""
-    ports = subckt_ports(ROOT / "circuits/bias_gen.spice", "bias_gen")
-    nets = []
-    for port in ports:
-        upper = port.upper()
-        if upper in ("EN", "VDD"):
-            nets.append("vdd")
-        elif upper in ("VSS",) or upper.startswith("CAL"):
-            nets.append("0")
-        elif upper == "IPED":
-            nets.append("iped")
-        elif upper == "IREF":
-            nets.append("iref_bias")
-        else:
-            nets.append(f"bias_{upper.lower()}")
     # IREF normally feeds the pump's reference diode; a diode-connected kit PMOS stands in.
-    return [f"Xbias {' '.join(nets)} bias_gen",
+    return [f"Xbias {' '.join(bias_nets('iped', 'iref_bias'))} bias_gen",
             "Xirefload iref_bias iref_bias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 m=20"]
 
 
@@ -601,48 +590,21 @@ def supply_group(device):
 
 # Charge pump at its lock state
 
-def pump_ports(kit, code, up):
-    ports = subckt_ports(ROOT / "circuits/charge_pump.spice", "charge_pump")
-    nets = []
-    for port in ports:
-        upper = port.upper()
-        levels = {"UP": up, "UPB": not up, "DN": False, "DNB": True, "OFFSET_EN": True}
-        if upper in levels:
-            nets.append("vdd" if levels[upper] else "0")
-        elif re.fullmatch(r"CODE\d+", upper):
-            nets.append("vdd" if (code >> int(upper[4:])) & 1 else "0")
-        elif upper.startswith("PRECHARGE") or upper.startswith("OFFSET_SCALE"):
-            # The offset keeps its plain quarter of the code at N = 20
-            nets.append("0")
-        elif upper in ("VCAL", "C1TOP"):
-            nets.append("vlock")
-        elif upper == "OUT":
-            nets.append("out")
-        elif upper == "IREF":
-            nets.append("iref")
-        elif upper == "VDD":
-            nets.append("vdd")
-        elif upper == "VSS":
-            nets.append("0")
-        else:
-            raise BenchError(f"charge_pump port {port} has no connection in the noise bench")
-    return nets
+def pump_nets(code, up):
+    levels = {"UP": up, "UPB": not up, "DN": False, "DNB": True, "OFFSET_EN": True}
+    fixed = {"VCAL": "vlock", "C1TOP": "vlock", "OUT": "out", "IREF": "iref", "VDD": "vdd", "VSS": "0"}
 
+    def net(port):
+        if port in levels:
+            return "vdd" if levels[port] else "0"
+        if re.fullmatch(r"CODE\d+", port):
+            return "vdd" if (code >> int(port[4:])) & 1 else "0"
+        # The offset keeps its plain quarter of the code at N = 20
+        if port.startswith(("PRECHARGE", "OFFSET_SCALE")):
+            return "0"
+        return fixed.get(port)
 
-def bias_ports():
-    ports = subckt_ports(ROOT / "circuits/bias_gen.spice", "bias_gen")
-    nets = []
-    for port in ports:
-        upper = port.upper()
-        if upper in ("EN", "VDD"):
-            nets.append("vdd")
-        elif upper == "VSS" or upper.startswith("CAL"):
-            nets.append("0")
-        elif upper == "IREF":
-            nets.append("iref")
-        else:
-            nets.append(f"bias_{upper.lower()}")
-    return nets
+    return port_nets("charge_pump", net)
 
 
 def pump_noise(kit, workdir, code, vctrl, silent_models=()):
@@ -662,10 +624,10 @@ def pump_noise(kit, workdir, code, vctrl, silent_models=()):
             f".include {kit.netlist}",
             f"Vdd vdd 0 {kit.vdd}",
             f"Vlock vlock 0 {vctrl:.5f} ac 1",
-            f"Vhold out vlock 0",
+            "Vhold out vlock 0",
             "Hsense sense 0 Vhold 1",
-            f"Xpump {' '.join(pump_ports(kit, code, state == 'on'))} charge_pump",
-            f"Xbias {' '.join(bias_ports())} bias_gen",
+            f"Xpump {' '.join(pump_nets(code, state == 'on'))} charge_pump",
+            f"Xbias {' '.join(bias_nets('bias_iped', 'iref'))} bias_gen",
             *extra,
         ]
         silent = resistor_instances(top_instances(lines, library), silent_models, library)
@@ -809,6 +771,21 @@ def lock_from_blocks(blocks, band=None, code=None):
     return band, vctrl, code, loop
 
 
+def add_to_group(groups, name, f_points, white=0.0, flicker=0.0, shaped=None):
+    """Add a device's white and flicker coefficients, or its density on f_points, to its group."""
+    entry = groups.setdefault(name, [0.0, 0.0, np.zeros_like(f_points)])
+    entry[0] += white
+    entry[1] += flicker
+    if shaped is not None:
+        entry[2] = entry[2] + shaped
+
+
+def group_densities(groups, f, f_points, transfer):
+    """Each group's density on f through its transfer, named as the budget prints it."""
+    return {name.replace("_", " "): (white + flicker / f + log_interp(f, f_points, shaped)) * transfer
+            for name, (white, flicker, shaped) in groups.items()}
+
+
 def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
                  reset_width=None, kit=None):
     """Phase-noise budget by source at N = 20 and mean N = 20.05, at this corner.
@@ -866,13 +843,10 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
             continue
         densities = [point["devices"][device] / gain ** 2 for point, gain in zip(supply, gains)]
         white, flicker = split_points(f_points, densities)
-        w, fl = noise.cyclostationary(uniform, np.ones_like(uniform), white, flicker)
-        entry = referred.setdefault(supply_group(device), [0.0, 0.0, np.zeros_like(f_points)])
-        entry[0] += w
-        entry[1] += fl
+        add_to_group(referred, supply_group(device), f_points,
+                     *noise.cyclostationary(uniform, np.ones_like(uniform), white, flicker))
     for device, density in supply_silent.items():
-        entry = referred.setdefault(supply_group(device), [0.0, 0.0, np.zeros_like(f_points)])
-        entry[2] = entry[2] + density / gains[-1] ** 2
+        add_to_group(referred, supply_group(device), f_points, shaped=density / gains[-1] ** 2)
 
     # Pump with its bias at the lock code, UP on for the duty and off for the rest
     pump_code = code if code is not None else round(PLAN_LOOP_GAIN / kvco / 0.5e-6)
@@ -894,13 +868,11 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
     for device in pump["on"]["devices"]:
         white, flicker = split_points(f_points, [pump[state]["devices"][device] for state in ("on", "off")])
         signs = [1.0, -1.0] if pump_group(device) == "pump_bias" else [1.0, 1.0]
-        w, fl = noise.cyclostationary([duty, 1 - duty], signs, white, flicker)
-        entry = pump_parts.setdefault(pump_group(device), [0.0, 0.0, np.zeros_like(f_points)])
-        entry[0] += w
-        entry[1] += fl
+        add_to_group(pump_parts, pump_group(device), f_points,
+                     *noise.cyclostationary([duty, 1 - duty], signs, white, flicker))
     for device in pump["on"]["silent"]:
-        entry = pump_parts.setdefault(pump_group(device), [0.0, 0.0, np.zeros_like(f_points)])
-        entry[2] = entry[2] + duty * pump["on"]["silent"][device] + (1 - duty) * pump["off"]["silent"][device]
+        add_to_group(pump_parts, pump_group(device), f_points, shaped=duty * pump["on"]["silent"][device]
+                     + (1 - duty) * pump["off"]["silent"][device])
 
     if silent_models:
         notes.append(f"silent in .noise, 4kTR added by hand: {', '.join(sorted(silent_models))}")
@@ -924,15 +896,13 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
         out["ring flicker"] = 3 * noise.timing_to_phase(f, frequency, 0.0, ring_timing["flicker"]) \
             * transfer["vco"]
 
-        for group, (w, fl, shaped) in referred.items():
-            out[group.replace("_", " ")] = (w + fl / f + log_interp(f, f_points, shaped)) * transfer["vctrl"]
+        out.update(group_densities(referred, f, f_points, transfer["vctrl"]))
 
         for name, density in noise.resistor_vctrl_density(this, f).items():
             out[name] = density * transfer["vctrl"]
 
         # UP on for the duty, off for the rest of the cycle
-        for group, (w, fl, shaped) in pump_parts.items():
-            out[group.replace("_", " ")] = (w + fl / f + log_interp(f, f_points, shaped)) * transfer["pump"]
+        out.update(group_densities(pump_parts, f, f_points, transfer["pump"]))
 
         out["reference"] = floor_density(f, REFERENCE_FLOOR_DBC) * transfer["reference"]
         out["detector and mmd"] = floor_density(f, DETECTOR_FLOOR_DBC) * transfer["reference"]
@@ -947,12 +917,16 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
     quantisation = np.where(f < f_sequence[keep][0], noise.quantisation_psd_formula(f, FREF),
                             np.interp(f, f_sequence[keep], psd[keep], right=0.0))
     fractional = loop.with_n(MEAN_FRACTIONAL)
-    closed = noise.transfers(fractional, f)["reference"] / MEAN_FRACTIONAL ** 2
+
+    def divider_transfer(x):
+        return noise.transfers(fractional, x)["reference"] / MEAN_FRACTIONAL ** 2
+
+    closed = divider_transfer(f)
     spectra[MEAN_FRACTIONAL]["quantisation"] = quantisation * closed
     formula = noise.quantisation_psd_formula(f, FREF) * closed
     spur_f, spur, spur_excess = noise.largest_line(
         phase, FREF, noise.F_LOW, FREF / 2,
-        weight=lambda x: noise.transfers(fractional, x)["reference"] / MEAN_FRACTIONAL ** 2)
+        weight=divider_transfer)
 
     def jitter_ps(density):
         return noise.jitter_seconds(f, density) * 1e12
@@ -964,8 +938,7 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
             blocks, band, code, MEAN_FRACTIONAL, EDGE_CYCLES, segment=EDGE_SEGMENT)
         f_linear, linear_psd = noise.sequence_psd(edge_divider, FREF, EDGE_SEGMENT)
         keep = f_edge > 0
-        linear_psd = linear_psd[keep] * noise.transfers(fractional, f_edge[keep])["reference"] \
-            / MEAN_FRACTIONAL ** 2
+        linear_psd = linear_psd[keep] * divider_transfer(f_edge[keep])
         edge_check = (noise.jitter_seconds(f_edge[keep], edge_psd[keep]) * 1e12,
                       noise.jitter_seconds(f_edge[keep], linear_psd) * 1e12,
                       jitter_ps(spectra[MEAN_FRACTIONAL]["quantisation"]))
