@@ -25,6 +25,8 @@ WINDOWS = {"tt": (1.2, 1.55), "slow": (1.1, 1.46), "fast": (1.3, 1.64)}
 TUNING_POINTS = 6
 TUNING_STEP = 20e-12
 TUNING_STOP = 38e-9
+TUNING_MARGIN = 1.3
+TUNING_SLACK = 1e-9
 TUNING_FIRST = 2
 TUNING_PERIODS = 5
 PUMP_CODES = (8, 16, 26, 40, 64, 127)
@@ -212,7 +214,6 @@ def iped_lines(decks):
 
 
 def tuning_deck(decks, name, bands, grid):
-    half = decks.vdd / 2
     band_nets = {f"BAND{k}": f"b{k}" for k in range(4)}
     lines = [f"Vdd vdd 0 {decks.vdd}", "Vctrl vctrl 0 1.2", *[f"Vb{k} b{k} 0 0" for k in range(4)],
              *iped_lines(decks), decks.vco(band_nets),
@@ -222,20 +223,37 @@ def tuning_deck(decks, name, bands, grid):
     text = (ROOT / "circuits/vco.spice").read_text()
     if re.search(r"\bP1\b", text):
         lines.append(".ic v(xvco.p1)=0")
-    body = ["save ckv"]
-    for band in bands:
+    return decks.write(name, lines + control(tuning_control(bands, grid, decks.vdd)), levels=("vco", "mmd"))
+
+
+def tuning_control(bands, grid, vdd):
+    """Control lines of the tuning runs, slowest band first and each band up its grid.
+
+    Each run stops a margin after the last edge of a run known to be slower: the
+    point below in the same band, or for a band's first point the slower band before it.
+    """
+    half = vdd / 2
+    body = ["save ckv", f"set first_stop = {TUNING_STOP:.3e}"]
+    for band in sorted(bands, reverse=True):
         for k, bit in enumerate(bits(band, 4)):
-            body.append(f"alter vb{k} dc = {bit * decks.vdd}")
-        for point in grid:
+            body.append(f"alter vb{k} dc = {bit * vdd}")
+        body.append("set stop = $first_stop")
+        for index, point in enumerate(grid):
             body += [
                 f"alter vctrl dc = {point}",
-                f"tran {TUNING_STEP:.3e} {TUNING_STOP:.3e} 0 {TUNING_STEP:.3e}",
+                f"tran {TUNING_STEP:.3e} $stop 0 {TUNING_STEP:.3e}",
                 f"meas tran first when v(ckv)={half} rise={TUNING_FIRST}",
                 f"meas tran last when v(ckv)={half} rise={TUNING_FIRST + TUNING_PERIODS}",
                 f"echo tune {band} {point} $&first $&last",
+                f"let next = {TUNING_MARGIN} * last + {TUNING_SLACK:.3e}",
+                f"if next > {TUNING_STOP:.3e}",
+                f"let next = {TUNING_STOP:.3e}",
+                "end",
+                "set stop = $&next",
+                *(["set first_stop = $&next"] if index == 0 else []),
                 "destroy all",
             ]
-    return decks.write(name, lines + control(body), levels=("vco", "mmd"))
+    return body
 
 
 def tuning_figures(logs, names, bands_by_deck, grid):

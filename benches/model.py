@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: this corner's blocks measured, then the loop model's figures."""
 
+import functools
 import os
 import resource
 import sys
@@ -83,9 +84,15 @@ def sweep_band(blocks, model, mean):
 
 def long_excursion(mean):
     """Least DIV-edge displacement, in ring periods, over a long run of the modulator."""
-    integer, fraction = word_for_mean(mean)
-    modulator = running_modulator(integer)
-    ratios = np.array([modulator.step(fraction, integer) for _ in range(LONG_EDGES)], dtype=float)[8:]
+    return fraction_excursion(word_for_mean(mean)[1])
+
+
+@functools.lru_cache(maxsize=None)
+def fraction_excursion(fraction):
+    # The integer part adds to every ratio and drops out of the drift, so the sweep's 81
+    # means need only their 10 fraction words.
+    modulator = running_modulator(0)
+    ratios = np.array([modulator.step(fraction, 0) for _ in range(LONG_EDGES)], dtype=float)[8:]
     drift = np.cumsum(ratios - ratios.mean())
     return float(np.min(drift - drift.mean()))
 

@@ -151,12 +151,17 @@ class Pump:
             table = getattr(blocks, f"pump_{name}")
             rows = [np.zeros(self.grid.size)] + [np.asarray(table[c], dtype=float) for c in blocks.codes]
             self.tables[name] = np.array(rows)
+        self._rows = {}
 
     def current(self, name, code, vout):
         """Current of one path at a code, linear between measured codes and voltages."""
-        table = self.tables[name]
-        at_voltage = np.array([np.interp(vout, self.grid, row) for row in table])
-        return float(np.interp(code, self.codes, at_voltage)) * self.compliance(name, vout)
+        # Bilinear, so the row at a code is interpolated once and kept
+        row = self._rows.get((name, code))
+        if row is None:
+            table = self.tables[name]
+            row = np.array([np.interp(code, self.codes, column) for column in table.T])
+            self._rows[(name, code)] = row
+        return float(np.interp(vout, self.grid, row)) * self.compliance(name, vout)
 
     def compliance(self, name, vout):
         """Share of the current left outside the measured span.

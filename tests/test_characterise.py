@@ -51,6 +51,28 @@ def test_tuning_point_missing_fails():
         ch.tuning_figures({"t": log}, ["t"], [[0]], [1.1, 1.2])
 
 
+def toy_tuning(tmp_path, frequency, bands=(0, 1), grid=(1.0, 1.1, 1.2)):
+    """The tuning runs' control lines on a sine whose frequency follows VCTRL and BAND0."""
+    lines = ["* toy ring", "Vctrl vctrl 0 1.0", *[f"Vb{k} b{k} 0 0" for k in range(4)],
+             f"Bckv ckv 0 V = 0.9 + 0.9 * sin(6.283185307 * ({frequency}) * time)", "Rckv ckv 0 1k"]
+    path = tmp_path / "toy.cir"
+    path.write_text("\n".join(lines + ch.control(ch.tuning_control(bands, grid, 1.8))) + "\n")
+    log, _ = ch.run_ngspice(path)
+    return ch.tuning_figures({"toy": log}, ["toy"], [list(bands)], list(grid))
+
+
+def test_tuning_runs_stop_early_and_still_measure(tmp_path):
+    curves = toy_tuning(tmp_path, "1e9 * v(vctrl) / (1 + v(b0) / 1.8)")
+    assert curves[0] == pytest.approx([1.0e9, 1.1e9, 1.2e9], rel=2e-3)
+    assert curves[1] == pytest.approx([0.5e9, 0.55e9, 0.6e9], rel=2e-3)
+
+
+def test_tuning_run_slower_than_the_one_before_fails(tmp_path):
+    # A ring that slows fourfold between points breaks the shortened run's assumption.
+    with pytest.raises(CharacterisationError):
+        toy_tuning(tmp_path, "1e9 * (1.2 - 9 * (v(vctrl) - 1.0))", bands=(0,), grid=(1.0, 1.1))
+
+
 # Pump
 
 def write_sweep(path, volts, current, capacitive=0.5e-6):
