@@ -88,12 +88,11 @@ class FilterPropagator:
         zu = self.inverse @ (self.b @ u)
         return (self.vectors @ (decay * z0[:, None] + forced * zu[:, None])).T
 
-    def node(self, x0, u, times, index):
-        """One node's voltage at each time after x0."""
+    def node_and_end(self, x0, u, times, index):
+        """One node's voltage at each time after x0, and the whole state at the last time."""
         decay, forced = self._modal(times)
-        z0 = self.inverse @ x0
-        zu = self.inverse @ (self.b @ u)
-        return self.vectors[index] @ (decay * z0[:, None] + forced * zu[:, None])
+        modes = decay * (self.inverse @ x0)[:, None] + forced * (self.inverse @ (self.b @ u))[:, None]
+        return self.vectors[index] @ modes, self.vectors @ modes[:, -1]
 
 
 # Oscillator and pump
@@ -457,7 +456,7 @@ class LoopModel:
         propagator = self._propagator(controls)
         steps = max(2, int(math.ceil(span / QUADRATURE_STEP)))
         times = np.linspace(0.0, span, steps + 1)
-        vctrl = propagator.node(state.x, u, times, VCTRL)
+        vctrl, x_end = propagator.node_and_end(state.x, u, times, VCTRL)
         f = self.oscillator.frequency(controls.band, vctrl)
         phase = np.concatenate(([0.0], np.cumsum((f[1:] + f[:-1]) / 2 * np.diff(times))))
         if until_phase is not None and state.ring_phase + phase[-1] >= until_phase:
@@ -471,7 +470,7 @@ class LoopModel:
             state.time += t
             state.ring_phase = until_phase
             return True
-        state.x = propagator.states(state.x, u, [span])[0]
+        state.x = x_end
         state.ring_phase += phase[-1]
         state.time = end
         return False

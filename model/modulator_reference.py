@@ -1,6 +1,7 @@
 """Z-domain reference of the fourth-order low-deviation modulator."""
 
 from fractions import Fraction
+from operator import mul
 
 import numpy as np
 
@@ -123,6 +124,8 @@ class ModulatorCore:
         self.output_taps = integer_coefficients(v, LSB_BITS)
         self.input_taps = integer_coefficients(v, LSB_BITS - WORD_BITS)
         self.noise_taps = integer_coefficients(D4, 0)
+        self.output_feedback = self.output_taps[1:]
+        self.noise_feedback = self.noise_taps[1:]
         self.clear()
 
     def clear(self):
@@ -132,9 +135,9 @@ class ModulatorCore:
 
     def quantiser_input(self):
         """Quantiser input in LSB, from the past samples alone."""
-        signal = sum(c * f for c, f in zip(self.input_taps, self.words))
-        feedback = sum(c * y for c, y in zip(self.output_taps[1:], self.outputs))
-        shaping = sum(c * q for c, q in zip(self.noise_taps[1:], self.noise))
+        signal = sum(map(mul, self.input_taps, self.words))
+        feedback = sum(map(mul, self.output_feedback, self.outputs))
+        shaping = sum(map(mul, self.noise_feedback, self.noise))
         return signal - feedback + shaping
 
     def step(self, word):
