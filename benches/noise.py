@@ -344,6 +344,13 @@ def sensitivity_run(kit, workdir, band, vctrl, frequency):
     }
 
 
+def ring_at_lock(kit, workdir, band, guess, slope=None):
+    """Lock point, the kick runs there and the sensitivity's Fourier fit."""
+    vctrl, frequency, kvco = lock_point(kit, workdir, band, guess, slope)
+    kicks = sensitivity_run(kit, workdir, band, vctrl, frequency)
+    return vctrl, frequency, kvco, kicks, noise.fourier_fit(kicks["kick_phases"], kicks["sensitivity"])
+
+
 def noise_check(kit, workdir, band, vctrl, frequency, sensitivity_coefficients, density, seed=1):
     """A check of the sensitivity: seeded white current noise into the first ring node.
 
@@ -811,10 +818,8 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
     # Lock point and the ring's sensitivity
     guess_band, guess_vctrl = SEARCH_GUESS.get(kit.corner, SEARCH_GUESS["tt"])
     band = guess_band if band is None else band
-    lock_vctrl, frequency, kvco = lock_point(kit, workdir, band, guess_vctrl if vctrl is None else vctrl,
-                                             loop.kvco if loop is not None else None)
-    kicks = sensitivity_run(kit, workdir, band, lock_vctrl, frequency)
-    coefficients = noise.fourier_fit(kicks["kick_phases"], kicks["sensitivity"])
+    lock_vctrl, frequency, kvco, kicks, coefficients = ring_at_lock(
+        kit, workdir, band, guess_vctrl if vctrl is None else vctrl, loop.kvco if loop is not None else None)
     sensitivity = noise.fourier_eval(coefficients, kicks["frozen_phases"])
     residual = kicks["sensitivity"] - noise.fourier_eval(coefficients, kicks["kick_phases"])
 
@@ -1049,9 +1054,7 @@ def run_noise_check(kit, workdir):
     workdir = workdir / "noise_check"
     workdir.mkdir(parents=True, exist_ok=True)
     band, guess = SEARCH_GUESS.get(kit.corner, SEARCH_GUESS["tt"])
-    vctrl, frequency, _ = lock_point(kit, workdir, band, guess)
-    kicks = sensitivity_run(kit, workdir, band, vctrl, frequency)
-    coefficients = noise.fourier_fit(kicks["kick_phases"], kicks["sensitivity"])
+    vctrl, frequency, _, _, coefficients = ring_at_lock(kit, workdir, band, guess)
     print(f"run: check of the ring's sensitivity with seeded white noise at {kit.corner}, schematic, band {band}, "
           f"VCTRL {vctrl:.4f} V; a method check, not a jitter figure")
     for density in (NOISE_CHECK_DENSITY,):
