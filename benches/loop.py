@@ -914,6 +914,9 @@ def model_comparison(context, preset, settled):
         span = ref_edges[(ref_edges > step - 10 * TREF) & (ref_edges < FRAC_TIME)]
         errors = indexed_phase_errors(span, div_rises)
         moved = span >= step - 1e-9
+        if np.count_nonzero(~moved) < 5 or np.count_nonzero(moved) < 50:
+            raise BenchError(f"the settling record holds {np.count_nonzero(~moved)} REF edges before "
+                             f"the step and {np.count_nonzero(moved)} after it")
 
         # A phase step returns a type-2 loop to the lag it held before, while 2 us after
         # the step, where the record ends, the tail is still about 0.1 ns out. Both sides

@@ -89,8 +89,8 @@ def long_excursion(mean):
 
 @functools.lru_cache(maxsize=None)
 def fraction_excursion(fraction):
-    # The integer part adds to every ratio and drops out of the drift, so the sweep's 81
-    # means need only their 10 fraction words.
+    # The integer part adds to every ratio and drops out of the drift, so the sweep's means
+    # share one run for each fraction word.
     modulator = running_modulator(0)
     ratios = np.array([modulator.step(fraction, 0) for _ in range(LONG_EDGES)], dtype=float)[8:]
     drift = np.cumsum(ratios - ratios.mean())
