@@ -197,7 +197,7 @@ def port_nets(cell, nets_by_port):
 
 
 def bias_nets(iped, iref):
-    """bias_gen enabled on its first setting, IPED and IREF on the given nets, the rest on their own."""
+    """bias_gen enabled with calibration off, IPED and IREF on the given nets, other outputs on their own."""
     fixed = {"EN": "vdd", "VDD": "vdd", "VSS": "0", "IPED": iped, "IREF": iref}
     return port_nets("bias_gen", lambda port: fixed.get(port, "0" if port.startswith("CAL")
                                                         else f"bias_{port.lower()}"))
