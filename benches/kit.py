@@ -1,7 +1,8 @@
-"""Kit standard cells for bench decks."""
+"""Kit cells and the ngspice runner shared by the bench scripts."""
 
 import os
 import re
+import subprocess
 from pathlib import Path
 
 
@@ -40,3 +41,27 @@ def mmd_input_stage(root):
     if not lines:
         raise KitError("no input stage (XMI devices) found in circuits/mmd.spice")
     return "\n".join(lines)
+
+
+class NgspiceError(RuntimeError):
+    """An ngspice run that failed or left an error in its log."""
+
+
+def run_ngspice(folder, name, deck):
+    """Write name.sp in folder, run ngspice on it there, and return its log and CPU seconds.
+
+    The CPU time comes from os.wait4 on this run's own process, because benches run ngspice
+    from several threads at once and a RUSAGE_CHILDREN difference would mix their runs.
+    """
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    # Popen has to hear of the exit, or it would wait on the reaped process again
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    if process.returncode != 0:
+        raise NgspiceError(f"{name}: ngspice exited with {process.returncode}, see {folder / name}.log")
+    return (folder / f"{name}.log").read_text(), cpu

@@ -2,7 +2,6 @@
 """Reference spur from this corner's ring gain, at the detector lag where VCTRL does not drift."""
 
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -16,7 +15,7 @@ from measure.edges import crossings, frequency  # noqa: E402
 from measure.power import window_mean  # noqa: E402
 from measure.spur import fm_spur_dbc, lock_point, nearest_band, zero_drift_lag  # noqa: E402
 from measure.waveform import WaveformError, load_waveform  # noqa: E402
-from benches.kit import KitError, mmd_input_stage, standard_cells  # noqa: E402
+from benches.kit import KitError, NgspiceError, mmd_input_stage, run_ngspice, standard_cells  # noqa: E402
 
 FREF = 50e6
 PERIOD = 1 / FREF
@@ -188,16 +187,10 @@ class Runner:
         self.cpu = {}
 
     def run(self, name, deck):
-        (self.base / f"{name}.sp").write_text(deck)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(self.base / f"{name}.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.base, stdout=log,
-                                    stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        if result.returncode != 0:
-            raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {self.base / name}.log")
-        log = (self.base / f"{name}.log").read_text()
+        try:
+            log, self.cpu[name] = run_ngspice(self.base, name, deck)
+        except NgspiceError as error:
+            raise BenchError(str(error)) from error
         if "Error" in log or "Simulation interrupted" in log or "Timestep too small" in log:
             raise BenchError(f"{name}: ngspice reported an error, see {self.base / name}.log")
         return self.base / f"{name}.dat"
