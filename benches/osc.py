@@ -5,6 +5,7 @@ import math
 import os
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.kit import KitError, mmd_input_stage, standard_cells  # noqa: E402
+from benches.kit import KitError, NgspiceError, mmd_input_stage, run_ngspice, standard_cells  # noqa: E402
 from measure.oscillator import (  # noqa: E402
     OscillatorError, band_overlaps, curve_at, cycle_frequencies, gain_ratio, live_bottom,
     segment_slopes, step_pushing, tone_deviations, worst)
@@ -27,6 +28,9 @@ RAMP_START_V = 0.8
 RAMP_NS_BAND0 = 100
 RAMP_NS_BAND15 = 240
 RAMP_OVERSHOOT_V = 0.05
+# At a crossing of the supply and temperature ranges only the crossing rows are judged, and
+# they read band 0 and band 1 at the window's top and the lowest band at its bottom.
+CROSSING_BANDS = (0, 1, 15)
 HOLD_NS = 5
 # The window starts where the follower carries three quarters of the ring current in the
 # lowest band, so the pedestal is at most a quarter there.
@@ -183,7 +187,8 @@ class Runner:
         texts += [(ROOT / "circuits" / name).read_text() for name in ("vco.spice", "mmd.spice")]
         (base / "kit_cells.spice").write_text(standard_cells(texts, Path(self.netlist).read_text()))
 
-    def transient(self, name, band, tune, stop_ns, supply=None, tones=False, whole_mmd=False, filter_drive=False):
+    def transient(self, name, band, tune, stop_ns, supply=None, tones=False, whole_mmd=False, filter_drive=False,
+                  step_ps=1000 / STEPS_PER_NS):
         if whole_mmd:
             loads, mmd = FULL_LOADS, f".include {ROOT}/circuits/mmd.spice\n"
         else:
@@ -194,7 +199,7 @@ class Runner:
             vdd=self.vdd if supply is None else supply, vdd_nominal=self.vdd,
             tone=TONE_V if tones else 0, tone1=TONES_HZ[0], tone2=TONES_HZ[1], tone3=TONES_HZ[2],
             bands=band_lines(band, self.vdd), follower=FOLLOWER, pedestal=PEDESTAL,
-            step_ps=f"{1000 / STEPS_PER_NS:.2f}", stop_ns=f"{stop_ns:.1f}")
+            step_ps=f"{step_ps:.2f}", stop_ns=f"{stop_ns:.1f}")
         self._run(name, deck)
         t, ckv, node, vctrl, vring, follower, pedestal = load_waveform(
             self.base / f"{name}.dat", ["v(ckv)", "v(xvco.p1)", "v(vctrl)", "v(xvco.vring)", FOLLOWER, PEDESTAL])
@@ -221,15 +226,11 @@ class Runner:
         raise BenchError(f"{name}: no capacitance printed")
 
     def _run(self, name, deck):
-        (self.base / f"{name}.sp").write_text(deck)
-        with open(self.base / f"{name}.log", "w") as log:
-            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.base, stdout=log,
-                                       stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(process.pid, 0)
-        self.cpu[name] = usage.ru_utime + usage.ru_stime
-        if status != 0:
-            raise BenchError(f"{name}: ngspice exited with status {status}")
-        return (self.base / f"{name}.log").read_text()
+        try:
+            log, self.cpu[name] = run_ngspice(self.base, name, deck)
+        except NgspiceError as error:
+            raise BenchError(str(error)) from error
+        return log
 
 
 def ramp_ns(band):
@@ -239,6 +240,20 @@ def ramp_ns(band):
 def ramp(vdd, band):
     top = vdd - TOP_MARGIN_V + RAMP_OVERSHOOT_V
     return f"pwl(0 {RAMP_START_V} {HOLD_NS}n {RAMP_START_V} {HOLD_NS + ramp_ns(band):.1f}n {top:.4f})"
+
+
+def ramp_step_ps(band):
+    """Longest time step of a band's ramp, so that every ramp takes about as many steps a cycle as band 0's."""
+    return 1000 / STEPS_PER_NS * ramp_ns(band) / ramp_ns(0)
+
+
+def at_crossing(corner, vdd, temp):
+    """True when this corner runs at another supply or temperature than its own, for a crossing row."""
+    limits = tomllib.loads((ROOT / "signoff" / "fraction_tick.limits.toml").read_text())
+    for entry in limits["corner"]:
+        if entry["name"] == corner:
+            return not (math.isclose(entry["vdd"], vdd) and math.isclose(entry["temp"], temp))
+    raise BenchError(f"corner {corner} is not in the limits file")
 
 
 def lock_point(curves, low, high):
@@ -258,12 +273,15 @@ def lock_point(curves, low, high):
     return best[0], best[1]
 
 
-def coverage(runner, vdd):
-    """Every band's ramp, the window, its ends, gain ratios, the rail case and the follower's gate."""
+def coverage(runner, vdd, bands):
+    """The bands' ramps, the window, its ends, gain ratios, the rail case and the follower's gate."""
+    settle_ns = 25
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {band: pool.submit(runner.transient, f"ramp_b{band:02d}", band, ramp(vdd, band),
-                                  HOLD_NS + ramp_ns(band)) for band in range(BANDS)}
+                                  HOLD_NS + ramp_ns(band), step_ps=ramp_step_ps(band)) for band in bands}
+        rail_job = pool.submit(runner.transient, "rail_b00", 0, f"{vdd}", settle_ns + 10)
         curves = {band: job.result() for band, job in jobs.items()}
+        rail = rail_job.result()
 
     lowest = curves[BANDS - 1]
     share = lowest["follower"] / (lowest["follower"] + lowest["pedestal"])
@@ -273,15 +291,11 @@ def coverage(runner, vdd):
     highs = np.array([curve_at(c["vctrl"], c["f"], [high], FIT_WIDTH_V)[0] for c in curves.values()])
     ratios = [gain_ratio(segment_slopes(c["vctrl"], c["f"], low, high, SLOPE_STEP_V, FIT_WIDTH_V))
               for c in curves.values()]
-    worst_band, worst_ratio = worst(ratios)
-    overlaps = band_overlaps(lows, highs)
+    every_band = list(bands) == list(range(BANDS))
 
-    settle_ns = 25
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        rail_job = pool.submit(runner.transient, "rail_b00", 0, f"{vdd}", settle_ns + 10)
         gate_jobs = [pool.submit(runner.gate_capacitance, f"gate_b{b:02d}_{which}", b, v)
                      for b in (0, BANDS - 1) for which, v in (("low", low), ("high", high))]
-        rail = rail_job.result()
         gates = [job.result() for job in gate_jobs]
 
     print(f"window_low_v = {low:.3f}")
@@ -289,20 +303,23 @@ def coverage(runner, vdd):
     print(f"window_width_v = {high - low:.3f}")
     print(f"f_low_ghz = {min(lows.min(), highs.min()):.4f}")
     print(f"f_high_ghz = {max(lows.max(), highs.max()):.4f}")
-    print(f"f_band1_top_ghz = {highs[1]:.4f}")
-    print(f"overlap_min_pct = {overlaps.min():.2f}")
-    print(f"kvco_ratio_max = {worst_ratio:.3f}")
-    print(f"kvco_ratio_worst_band = {worst_band}")
+    print(f"f_band1_top_ghz = {highs[list(bands).index(1)]:.4f}")
+    if every_band:
+        overlaps = band_overlaps(lows, highs)
+        worst_band, worst_ratio = worst(ratios)
+        print(f"overlap_min_pct = {overlaps.min():.2f}")
+        print(f"kvco_ratio_max = {worst_ratio:.3f}")
+        print(f"kvco_ratio_worst_band = {worst_band}")
     print(f"vring_band00_low_v = {curve_at(curves[0]['vctrl'], curves[0]['vring'], [low], FIT_WIDTH_V)[0]:.4f}")
     print(f"vring_band00_high_v = {curve_at(curves[0]['vctrl'], curves[0]['vring'], [high], FIT_WIDTH_V)[0]:.4f}")
     print(f"f_band0_rail_ghz = {np.mean(rail['f'][rail['t'] > settle_ns * 1e-9]):.4f}")
     print(f"follower_gate_pf_min = {min(gates) * 1e12:.3f}")
     print(f"follower_gate_pf_max = {max(gates) * 1e12:.3f}")
     print(f"pedestal_ua = {np.median(lowest['pedestal']) * 1e6:.2f}")
-    for b in range(BANDS):
-        print(f"f_b{b:02d}_lo_ghz = {lows[b]:.4f}")
-        print(f"f_b{b:02d}_hi_ghz = {highs[b]:.4f}")
-        print(f"kvco_ratio_b{b:02d} = {ratios[b]:.3f}")
+    for k, b in enumerate(bands):
+        print(f"f_b{b:02d}_lo_ghz = {lows[k]:.4f}")
+        print(f"f_b{b:02d}_hi_ghz = {highs[k]:.4f}")
+        print(f"kvco_ratio_b{b:02d} = {ratios[k]:.3f}")
     return curves, low, high
 
 
@@ -380,16 +397,21 @@ def lock_figures(runner, vdd, curves, low, high):
 def main():
     base = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    temp = os.environ.get("SIGNOFF_TEMP", "?")
+    corner = os.environ["SIGNOFF_CORNER"]
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    crossing = at_crossing(corner, vdd, temp)
     runner = Runner(base, vdd)
-    print(f"run: osc bench, schematic with estimated wire loads, corner {corner}, {vdd} V, {temp} C", flush=True)
-    curves, low, high = coverage(runner, vdd)
-    try:
-        lock_figures(runner, vdd, curves, low, high)
-    except NoLockPoint as error:
-        # The coverage figures stand, and the rows on the lock point's figures find none here.
-        print(f"no lock point: {error}, so no gain or pushing figures at this corner")
+    print(f"run: osc bench, schematic with estimated wire loads, corner {corner}, {vdd} V, {temp:g} C", flush=True)
+    if crossing:
+        print(f"crossing run: bands {', '.join(str(b) for b in CROSSING_BANDS)} only, no lock-point figures")
+        coverage(runner, vdd, CROSSING_BANDS)
+    else:
+        curves, low, high = coverage(runner, vdd, range(BANDS))
+        try:
+            lock_figures(runner, vdd, curves, low, high)
+        except NoLockPoint as error:
+            # The coverage figures stand, and the rows on the lock point's figures find none here.
+            print(f"no lock point: {error}, so no gain or pushing figures at this corner")
     ramps = sum(value for name, value in runner.cpu.items() if name.startswith("ramp"))
     print(f"cpu_ramps_minutes = {ramps / 60:.2f}")
     for name, value in sorted(runner.cpu.items()):
