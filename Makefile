@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := $(wildcard logic/*.sv)
 
-.PHONY: all deps netlist logic loop osc divider modulator duty duty-sweep test pytest signoff plots phase-noise clean blocks
+.PHONY: all deps netlist logic loop osc divider divider_rail modulator duty duty-sweep test pytest signoff plots phase-noise clean blocks
 
 all: netlist logic
 
@@ -43,7 +43,7 @@ loop: deps all
 	@grep -q "every run gave its figures" $(LOOP_RUN)/command.log || \
 	  { echo "loop bench: a run gave no figures, see $(LOOP_RUN)" >&2; exit 1; }
 
-osc divider modulator duty: deps all
+osc divider divider_rail modulator duty: deps all
 	signoff sim signoff/fraction_tick.toml $@ --corner $(or $(CORNER),tt)
 
 # open-loop trim sweep of the corrector, outside CI

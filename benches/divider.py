@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Divider sequence bench: every DIV period against the commanded N, also at the ring's rail frequency."""
+"""Divider sequence bench: every DIV period against the commanded N, at 0.8 and 1.2 GHz or at the ring's rail."""
 
+import argparse
 import os
 import subprocess
 import sys
@@ -14,10 +15,15 @@ from measure.divider import (  # noqa: E402
     DividerError, bits_at, check_periods, residual_delay, unwrap_delay)
 from measure.edges import crossings  # noqa: E402
 from measure.waveform import WaveformError, load_waveform  # noqa: E402
-from benches.kit import KitError, standard_cells  # noqa: E402
+from benches.kit import KitError, NgspiceError, run_ngspice, standard_cells  # noqa: E402
 
 WARMUP = [16, 16]
-SEQUENCE = [16, 15, 16, 15, 15, 16, 15, 15, 15, 16, 14, 18] + [21, 22] * 2 + [14, 17] * 2
+# Each kind of step once: 15 and 16 both ways (every N bit and the mode change), a repeated
+# ratio, a lone period in each mode, and the larger steps up and down.
+SEQUENCE = [16, 15, 15, 16, 14, 18, 21, 22, 14]
+# Cycles after the sequence, for the longest run: the first DIV rise comes up to one period
+# after the start, then the mmd's delay, which is about four cycles at the ring's rail.
+TAIL_CYCLES = max(SEQUENCE) + 12
 FREQUENCIES_GHZ = (0.8, 1.2)
 SEQUENCER_DELAY_NS = 1.5
 # At the ring's rail DIV is high for little more than a nanosecond, so N must follow DIV's rise
@@ -48,9 +54,9 @@ Xdiv_load2 div 0 0 vdd vdd div_load2 sky130_fd_sc_hd__inv_2
 * sequencer in Icarus, N through kit buffers
 Adiv_bridge [div] [div_digital] div_adc
 .model div_adc adc_bridge in_low={half_vdd} in_high={half_vdd} rise_delay=1p fall_delay=1p
-Asequencer [div_digital] [n4_digital n3_digital n2_digital n1_digital n0_digital] sequencer
+Asequencer [div_digital] [n4_digital n3_digital n2_digital n1_digital n0_digital done_digital] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["divider_sequencer"] delay=1p
-Abits [n4_digital n3_digital n2_digital n1_digital n0_digital] [n4_source n3_source n2_source n1_source n0_source] bits_dac
+Abits [n4_digital n3_digital n2_digital n1_digital n0_digital done_digital] [n4_source n3_source n2_source n1_source n0_source done] bits_dac
 .model bits_dac dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 Xn4 n4_source 0 0 vdd vdd n4 sky130_fd_sc_hd__buf_1
 Xn3 n3_source 0 0 vdd vdd n3 sky130_fd_sc_hd__buf_1
@@ -61,6 +67,10 @@ Xn0 n0_source 0 0 vdd vdd n0 sky130_fd_sc_hd__buf_1
 .options method=trap
 .control
 set num_threads=1
+* The XSPICE devices would otherwise force trtol to 1 for the whole circuit.
+set xtrtol=7
+* The sequencer marks the DIV rise that ends the last period, and the run stops there.
+stop when v(done) > {half_vdd}
 tran {step_ps}p {stop_ns}n 0 {step_ps}p
 set wr_singlescale
 set wr_vecnames
@@ -131,7 +141,7 @@ def write_run(folder, ghz, vdd, ring=False):
          "-o", str(folder / "divider_sequencer"), str(ROOT / "benches" / "divider_sequencer.sv")],
         check=True)
     period_ns = 1.0 / ghz
-    cycles = sum(ratios) + 2 * max(ratios) + 8
+    cycles = sum(ratios) + TAIL_CYCLES
     if ring:
         clock = RING_CLOCK.format(root=ROOT, vdd=vdd)
         title = f"ring at its rail, {ghz:.3f} GHz"
@@ -142,8 +152,8 @@ def write_run(folder, ghz, vdd, ring=False):
         title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
         vdd=vdd, half_vdd=vdd / 2, clock=clock,
         step_ps=f"{1000 * period_ns / STEPS_PER_CYCLE:.2f}", stop_ns=f"{cycles * period_ns:.2f}")
-    (folder / "divider.sp").write_text(deck)
     write_cells(folder, deck)
+    return deck
 
 
 def write_cells(folder, deck):
@@ -157,26 +167,19 @@ def rail_frequency(folder, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     deck = RING_ONLY.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                             vdd=vdd, clock=RING_CLOCK.format(root=ROOT, vdd=vdd))
-    (folder / "ring.sp").write_text(deck)
     write_cells(folder, deck)
-    with open(folder / "ring.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "ring.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise BenchError(f"{folder}: ngspice exited with {result.returncode}")
+    _, cpu = run_ngspice(folder, "ring", deck)
     t, ckv = load_waveform(folder / "ring.dat", ["v(ckv)"])
     rises = crossings(t, ckv, vdd / 2, rising=True, hysteresis=vdd / 5)
     rises = rises[rises > 6e-9]
     if rises.size < 4:
         raise BenchError(f"{folder}: the ring gave {rises.size} edges at its rail")
-    return (rises.size - 1) / (rises[-1] - rises[0]) / 1e9
+    return (rises.size - 1) / (rises[-1] - rises[0]) / 1e9, cpu
 
 
-def run_one(folder):
-    with open(folder / "divider.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "divider.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise BenchError(f"{folder}: ngspice exited with {result.returncode}")
-    return folder / "divider.dat"
+def run_one(folder, deck):
+    _, cpu = run_ngspice(folder, "divider", deck)
+    return folder / "divider.dat", cpu
 
 
 def judge(path, vdd):
@@ -200,30 +203,20 @@ def judge(path, vdd):
     return errors, checked, min(highs), residual_delay(ckv_rises, checked_rises)
 
 
-def main():
-    base = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    rail_ghz = rail_frequency(base / "ring_rail", vdd)
-    cases = [(ghz, base / f"divider_{ghz:.1f}ghz".replace(".", "p"), False) for ghz in FREQUENCIES_GHZ]
-    cases.append((rail_ghz, base / "divider_rail", True))
-    for ghz, folder, ring in cases:
-        write_run(folder, ghz, vdd, ring)
+def sequence_runs(base, vdd):
+    """The test sequence with CKV from a sine at each frequency, two runs at once."""
+    cases = [(ghz, base / f"divider_{ghz:.1f}ghz".replace(".", "p")) for ghz in FREQUENCIES_GHZ]
+    decks = [write_run(folder, ghz, vdd) for ghz, folder in cases]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        paths = list(pool.map(run_one, [folder for _, folder, _ in cases]))
+        results = list(pool.map(run_one, [folder for _, folder in cases], decks))
 
     total_errors = 0
     total_checked = 0
     least_high = []
     residuals = []
-    print(f"run: divider bench, mmd schematic, corner {os.environ.get('SIGNOFF_CORNER', '?')}, {vdd} V")
-    for (ghz, _, ring), path in zip(cases, paths):
+    print(f"run: divider bench, sequence runs, mmd schematic, corner {os.environ['SIGNOFF_CORNER']}, {vdd} V")
+    for (ghz, _), (path, _) in zip(cases, results):
         errors, checked, high, residual = judge(path, vdd)
-        if ring:
-            print(f"ring at its rail (band 0, VCTRL at VDD), {ghz:.3f} GHz: {errors} wrong of {checked} periods")
-            print(f"rail_ghz = {ghz:.4f}")
-            print(f"rail_period_errors = {errors}")
-            print(f"rail_periods_checked = {checked}")
-            continue
         print(f"{ghz} GHz: {errors} wrong of {checked} periods, least DIV high time {high * 1e9:.3f} ns")
         total_errors += errors
         total_checked += checked
@@ -235,11 +228,39 @@ def main():
     delay, spread = unwrap_delay(residuals, [1e-9 / ghz for ghz in FREQUENCIES_GHZ])
     print(f"ckv_to_div_delay_ns = {delay * 1e9:.3f}")
     print(f"ckv_to_div_delay_spread_ns = {spread * 1e9:.3f}")
+    return {folder.name: seconds for (_, folder), (_, seconds) in zip(cases, results)}
+
+
+def rail_run(base, vdd):
+    """The test sequence with CKV from the ring at its rail, after a short run that finds that frequency."""
+    rail_ghz, ring_cpu = rail_frequency(base / "ring_rail", vdd)
+    folder = base / "divider_rail"
+    path, rail_cpu = run_one(folder, write_run(folder, rail_ghz, vdd, ring=True))
+    errors, checked, high, _ = judge(path, vdd)
+    print(f"run: divider bench, rail run, mmd and ring schematics, corner {os.environ['SIGNOFF_CORNER']}, {vdd} V")
+    print(f"ring at its rail (band 0, VCTRL at VDD), {rail_ghz:.3f} GHz: {errors} wrong of {checked} periods, "
+          f"least DIV high time {high * 1e9:.3f} ns")
+    print(f"rail_ghz = {rail_ghz:.4f}")
+    print(f"rail_period_errors = {errors}")
+    print(f"rail_periods_checked = {checked}")
+    return {"ring_rail": ring_cpu, "divider_rail": rail_cpu}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rail", action="store_true", help="run the ring's rail case instead of the sine runs")
+    args = parser.parse_args()
+    base = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    cpu = rail_run(base, vdd) if args.rail else sequence_runs(base, vdd)
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_minutes = {seconds / 60:.2f}")
+    print(f"cpu_minutes = {sum(cpu.values()) / 60:.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, DividerError, KitError, WaveformError, subprocess.CalledProcessError, KeyError) as error:
+    except (BenchError, DividerError, KitError, NgspiceError, WaveformError, subprocess.CalledProcessError, KeyError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         sys.exit(1)

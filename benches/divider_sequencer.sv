@@ -10,27 +10,39 @@ module divider_sequencer #(
     output logic n3,
     output logic n2,
     output logic n1,
-    output logic n0
+    output logic n0,
+    output logic done
 );
 
     logic [4:0] ratios [LENGTH];
     logic [4:0] ratio;
     int index;
+    int entries;
+    int rises;
 
     // The list ends at the first zero entry, after which the last ratio is held.
     initial begin
         for (int i = 0; i < LENGTH; i++) ratios[i] = 5'd0;
         $readmemh("divider_sequence.hex", ratios);
         if (ratios[0] == 5'd0) $fatal(1, "divider_sequence.hex is missing or empty");
+        entries = 0;
+        while (entries < LENGTH && ratios[entries] != 5'd0) entries = entries + 1;
         index = 0;
+        rises = 0;
         ratio = ratios[0];
         {n4, n3, n2, n1, n0} = ratio;
+        done = 1'b0;
     end
 
+    // The rise after the last entry ends that entry's period, and the run can stop there.
     always @(posedge div) begin
+        rises = rises + 1;
         if (index + 1 < LENGTH && ratios[index + 1] != 5'd0) index = index + 1;
         ratio = ratios[index];
-        #(DELAY_NS) {n4, n3, n2, n1, n0} = ratio;
+        #(DELAY_NS) begin
+            {n4, n3, n2, n1, n0} = ratio;
+            if (rises > entries) done = 1'b1;
+        end
     end
 
 endmodule

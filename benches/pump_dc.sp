@@ -94,11 +94,10 @@ let vstep = (vddv - 1.30)/8
 let vlist = 1.05 + vstep*vector(9)
 echo "vctrl_v" $&vlist
 
-* source, sink and offset over the window at the codes in use and at the top code
+* source over the window at the codes in use and at the top code, sink and offset at the codes in use
 set uperr = 0
 set dnerr = 0
-set ofserr = 0
-set ofs1err = 0
+set ofsworst = 0
 foreach code 12 26 60 127
   let rest = $code
   let unit = $iref/40
@@ -131,50 +130,62 @@ foreach code 12 26 60 127
   echo "code $code dump_mv" $&dump
   alter vsup dc = 0
 
-  alter vsdn dc = 0
-  tran 6u 48u
-  linearize i(vouta)
-  let idn = -1e6*i(vouta)[0,8]
-  let err = 100*vecmax(abs(idn/$nominal - 1))
   if $code < 100
+    alter vsdn dc = 0
+    tran 6u 48u
+    linearize i(vouta)
+    let idn = -1e6*i(vouta)[0,8]
+    let err = 100*vecmax(abs(idn/$nominal - 1))
     if err > $dnerr
       set dnerr = "$&err"
     end
+    echo "code $code dn_ua" $&idn
+    alter vsdn dc = $vddv
   end
-  echo "code $code dn_ua" $&idn
-  alter vsdn dc = $vddv
-
-  alter vsofs dc = 0
-  tran 6u 48u
-  linearize i(vouta)
-  let iofs = -1e6*i(vouta)[0,8]
-  let err = 100*vecmax(abs(4*iofs/$nominal - 1))
-  if $code < 100
-    if err > $ofserr
-      set ofserr = "$&err"
-    end
-  end
-  echo "code $code offset_ua" $&iofs
-  alter vssc0 dc = 0
-  tran 6u 48u
-  linearize i(vouta)
-  let iofs = -1e6*i(vouta)[0,8]
-  let err = 100*vecmax(abs(32*iofs/(9*$nominal) - 1))
-  if $code < 100
-    if err > $ofs1err
-      set ofs1err = "$&err"
-    end
-  end
-  echo "code $code offset_scale1_ua" $&iofs
-  alter vssc0 dc = $vddv
-  alter vsofs dc = $vddv
 end
 echo "up_error_pct = $uperr"
 echo "dn_error_pct = $dnerr"
-echo "offset_error_pct = $ofserr"
-echo "offset_scale1_error_pct = $ofs1err"
 echo "up_error_top_code_pct = $uptop"
 echo "dump_error_top_code_mv = $dumpmv"
+
+* offset sink at each OFFSET_SCALE S against (8 + S)/32 of the code's current
+alter vsofs dc = 0
+foreach scale 0 1 2 3
+  let high1 = floor($scale/2)
+  let high0 = $scale - 2*high1
+  let level = $vddv*(1 - high1)
+  alter vssc1 dc = $&level
+  let level = $vddv*(1 - high0)
+  alter vssc0 dc = $&level
+  set serr = 0
+  foreach code 12 26 60
+    let rest = $code
+    foreach k 6 5 4 3 2 1 0
+      let weight = 2^$k
+      let bit = floor(rest/weight)
+      let rest = rest - bit*weight
+      let level = $vddv*(1 - bit)
+      alter vsc$k dc = $&level
+    end
+    tran 6u 48u
+    linearize i(vouta)
+    let design = (8 + $scale)*$code*$iref/(32*40)
+    let iofs = -1e6*i(vouta)[0,8]
+    let err = 100*vecmax(abs(iofs/design - 1))
+    if err > $serr
+      set serr = "$&err"
+    end
+    echo "code $code offset_scale{$scale}_ua" $&iofs
+  end
+  echo "offset_scale{$scale}_error_pct = $serr"
+  if $serr > $ofsworst
+    set ofsworst = "$serr"
+  end
+end
+echo "offset_error_worst_pct = $ofsworst"
+alter vssc1 dc = $vddv
+alter vssc0 dc = $vddv
+alter vsofs dc = $vddv
 
 * leakage into OUT and C1TOP with the pump idle and VCAL floating
 op
