@@ -45,6 +45,9 @@ TONE_V = 0.01
 TONE_SETTLE_NS = 20
 TONE_SPAN_NS = 100
 STEPS_PER_NS = 50
+# The ramps are bound by the longest step, not by the error control. At 48 ps band 15's Kvco
+# ratio at fast read 1.5% under its figure at 20 ps, and at 30 ps 0.5% under it.
+RAMP_STEP_MAX_PS = 30
 LOAD_MATCH = 0.01
 FOLLOWER = "@m.xvco.xring.xfollow.msky130_fd_pr__nfet_01v8_lvt[id]"
 PEDESTAL = "@m.xvco.xring.xpcas.msky130_fd_pr__pfet_01v8[id]"
@@ -243,8 +246,8 @@ def ramp(vdd, band):
 
 
 def ramp_step_ps(band):
-    """Longest time step of a band's ramp, so that every ramp takes about as many steps a cycle as band 0's."""
-    return 1000 / STEPS_PER_NS * ramp_ns(band) / ramp_ns(0)
+    """Longest time step of a band's ramp, as many a cycle as band 0's but never over RAMP_STEP_MAX_PS."""
+    return min(1000 / STEPS_PER_NS * ramp_ns(band) / ramp_ns(0), RAMP_STEP_MAX_PS)
 
 
 def at_crossing(corner, vdd, temp):
