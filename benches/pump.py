@@ -29,6 +29,10 @@ BAND_WINDOW_NS = 12
 CURVE_POINTS = 7
 LAGS_NS = (4.0, 7.0)
 LAG_CYCLES = 7
+# The lag run has no ring, so its longest step can be longer than the oscillator runs' 20 ps.
+# At 40 ps the lag of zero drift at slow moved by 3 ps against 20 ps and the spur not at all,
+# at 100 ps the lag moved by about 35 ps.
+LAG_STEP_PS = 40
 SETTLE_CYCLES = 3
 SPUR_NS = 400
 SPUR_FROM_NS = 200
@@ -104,7 +108,7 @@ VREFS refs 0 PULSE({vdd} 0 2n 50p 50p 10n 20n)
 .control
 set num_threads=1
 save {saves}
-tran 20p {stop_ns}n 0 20p
+tran 20p {stop_ns}n 0 {lag_step_ps}p
 set wr_singlescale
 set wr_vecnames
 wrdata lags.dat {saves}
@@ -246,7 +250,7 @@ def lag_runs(runner, code, vlock, vtop):
     saves = "i(vouta) v(outc) v(xpumpc.dump)"
     stop = len(LAGS_NS) * LAG_CYCLES * 20 + 2
     deck = LAG_DECK.format(common=runner.common, copies=sweep + "\n" + top, saves=saves, stop_ns=stop,
-                           vdd=runner.vdd)
+                           vdd=runner.vdd, lag_step_ps=LAG_STEP_PS)
     t, current, out_c, dump_c = load_waveform(runner.run("lags", deck), saves.split())
 
     # mean current over whole reference cycles once each lag has settled
