@@ -250,8 +250,7 @@ alter @vrefs[pulse] = [ $vddv 0 10n 50p 50p 10n 20n ]
 alter @vdivs[pulse] = [ $vddv 0 15n 50p 50p 10n 20n ]
 let half = $vddv/2
 set half = "$&half"
-* A 20 ps step reads the reset pulse within 4 ps of a 10 ps step in three quarters of the time.
-tran 20p 100n
+tran 10p 100n
 meas tran over1 trig v(dnx) val=$half rise=2 targ v(dnx) val=$half fall=2 > /dev/null
 meas tran over2 trig v(dnx) val=$half rise=3 targ v(dnx) val=$half fall=3 > /dev/null
 meas tran over3 trig v(dnx) val=$half rise=4 targ v(dnx) val=$half fall=4 > /dev/null
