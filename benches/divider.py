@@ -29,8 +29,8 @@ SEQUENCER_DELAY_NS = 1.5
 # At the ring's rail DIV is high for little more than a nanosecond, so N must follow DIV's rise
 # as quickly as the modulator's flip-flops would give it.
 RAIL_SEQUENCER_DELAY_NS = 0.3
-# Periods are counted, not timed to a picosecond, so 30 steps a cycle serve here and
-# the error control still shortens the step on every edge.
+# Periods are counted, not timed to a picosecond, so 30 steps a cycle serve here. With trtol
+# at 7 nearly every step is this long, so the delay figures are good to about 20 ps.
 STEPS_PER_CYCLE = 30
 BITS = ("n4", "n3", "n2", "n1", "n0")
 
