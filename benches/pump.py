@@ -2,7 +2,6 @@
 """Reference spur from this corner's ring gain, at the detector lag where VCTRL does not drift."""
 
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -16,7 +15,7 @@ from measure.edges import crossings, frequency  # noqa: E402
 from measure.power import window_mean  # noqa: E402
 from measure.spur import fm_spur_dbc, lock_point, nearest_band, zero_drift_lag  # noqa: E402
 from measure.waveform import WaveformError, load_waveform  # noqa: E402
-from benches.kit import KitError, mmd_input_stage, standard_cells  # noqa: E402
+from benches.kit import KitError, NgspiceError, mmd_input_stage, run_ngspice, standard_cells  # noqa: E402
 
 FREF = 50e6
 PERIOD = 1 / FREF
@@ -30,6 +29,10 @@ BAND_WINDOW_NS = 12
 CURVE_POINTS = 7
 LAGS_NS = (4.0, 7.0)
 LAG_CYCLES = 7
+# The lag run has no ring, so its longest step can be longer than the oscillator runs' 20 ps.
+# At 40 ps the lag of zero drift at slow moved by 3 ps against 20 ps and the spur not at all,
+# at 100 ps the lag moved by about 35 ps.
+LAG_STEP_PS = 40
 SETTLE_CYCLES = 3
 SPUR_NS = 400
 SPUR_FROM_NS = 200
@@ -105,7 +108,7 @@ VREFS refs 0 PULSE({vdd} 0 2n 50p 50p 10n 20n)
 .control
 set num_threads=1
 save {saves}
-tran 20p {stop_ns}n 0 20p
+tran 20p {stop_ns}n 0 {lag_step_ps}p
 set wr_singlescale
 set wr_vecnames
 wrdata lags.dat {saves}
@@ -188,16 +191,10 @@ class Runner:
         self.cpu = {}
 
     def run(self, name, deck):
-        (self.base / f"{name}.sp").write_text(deck)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(self.base / f"{name}.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.base, stdout=log,
-                                    stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        if result.returncode != 0:
-            raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {self.base / name}.log")
-        log = (self.base / f"{name}.log").read_text()
+        try:
+            log, self.cpu[name] = run_ngspice(self.base, name, deck)
+        except NgspiceError as error:
+            raise BenchError(str(error)) from error
         if "Error" in log or "Simulation interrupted" in log or "Timestep too small" in log:
             raise BenchError(f"{name}: ngspice reported an error, see {self.base / name}.log")
         return self.base / f"{name}.dat"
@@ -253,7 +250,7 @@ def lag_runs(runner, code, vlock, vtop):
     saves = "i(vouta) v(outc) v(xpumpc.dump)"
     stop = len(LAGS_NS) * LAG_CYCLES * 20 + 2
     deck = LAG_DECK.format(common=runner.common, copies=sweep + "\n" + top, saves=saves, stop_ns=stop,
-                           vdd=runner.vdd)
+                           vdd=runner.vdd, lag_step_ps=LAG_STEP_PS)
     t, current, out_c, dump_c = load_waveform(runner.run("lags", deck), saves.split())
 
     # mean current over whole reference cycles once each lag has settled
