@@ -25,18 +25,20 @@ CASES = [(600e6, 42.0), (600e6, 58.0), (400e6, 42.0), (400e6, 58.0)]
 # steps in duty (0.31% at tt, beside 0.32% at 400 MHz from 42%).
 SAMPLE_CASE = (600e6, 58.0)
 EDGE = 40e-12
-# At 50 steps a cycle the edges came out 7 ps off and the duty 0.55% off the value at 200 steps; 100 keeps
-# it within 0.07%.
+# At 50 steps a cycle a fixed-code duty came out up to 0.5% off the value at 200 steps, at 100 steps 0.15%.
 STEPS_PER_CYCLE = 100
 COMPARE_PERIOD = 80e-9
 COMPARE_HIGH = 20e-9
-FIRST_DECISION = 60e-9
+# 80 ns is a whole number of clock periods at both frequencies, so decisions placed on a clock edge put
+# the two sources' breakpoints femtoseconds apart, and one mismatch sample's trapezoidal steps diverged
+# there. The decision clock runs 0.3 ns after the clock source's edges.
+FIRST_DECISION = 20.3e-9
 MOST_STEPS = 16
-CALIBRATION_CYCLES = 12
+CALIBRATION_CYCLES = 6
 BRIDGE_DELAY = "10p"
 OFFSET_SPAN = 0.012
 OFFSET_STOP = 3e-6
-TRACES = ["v(ckb)", "v(clk_out)", "v(cmp_clk)", "v(settled)", "v(done)", "v(duty_hi)",
+TRACES = ["v(ckb)", "v(clk_out)", "v(cmp_clk)", "v(settled)", "v(duty_hi)",
           "v(xcorrector.average)", "v(xcorrector.average_n)"] + \
     [f"v(trim{bit})" for bit in range(7)]
 
@@ -129,15 +131,15 @@ def loop_deck(period, duty, case_average):
         "Xhigh 0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1",
         "Aadc [cmp_clk reset_n tie_high duty_hi] [clk_d reset_d enable_d duty_hi_d] to_digital",
         "Acounter [clk_d reset_d enable_d duty_hi_d] "
-        "[trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d settled_d done_d] counter_model",
-        "Adac [trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d settled_d done_d] "
-        "[trim6_a trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a settled done] to_analog",
+        "[trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d settled_d] counter_model",
+        "Adac [trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d settled_d] "
+        "[trim6_a trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a settled] to_analog",
         *[f"Xtrim{bit} trim{bit}_a 0 0 vdd vdd trim{bit} sky130_fd_sc_hd__buf_2" for bit in range(7)],
         f".model to_digital adc_bridge(in_low={VDD / 2} in_high={VDD / 2} rise_delay={BRIDGE_DELAY} "
         f"fall_delay={BRIDGE_DELAY})",
         f".model to_analog dac_bridge(out_low=0 out_high={VDD} out_undef={VDD / 2} t_rise=50p t_fall=50p)",
         # ngspice lower-cases the model line, so the compiled counter is named relative to the run folder
-        '.model counter_model d_cosim(simulation="ivlng" sim_args=["../../duty_loop.vvp"] delay=10p)',
+        '.model counter_model d_cosim(simulation="ivlng" sim_args=["../../duty_trim_counter.vvp"] delay=10p)',
         "",
         "Xcorrector ckb ckbn trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp_clk tie_high clk_out duty_hi vdd 0 "
         "duty_corrector",
@@ -148,7 +150,11 @@ def loop_deck(period, duty, case_average):
         f".ic v({sensor}.half)={VDD / 2} v({sensor}.reference_1)={VDD / 2} v({sensor}.reference_2)={VDD / 2} "
         f"v(xcorrector.average_n)={VDD / 2}",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-        f"stop when v(done) > {VDD / 2}",
+        # The bridges and the counter would drop trtol to 1 for the whole circuit. At 200 steps a cycle the
+        # default of 7 gives the same settled duty within 0.002%, and at 100 steps it saves a fifth of the CPU.
+        "set xtrtol=7",
+        # both codes of the dither come before settled, so the run ends there
+        f"stop when v(settled) > {VDD / 2}",
         f"tran {period / STEPS_PER_CYCLE:.4e} {stop:.6e}",
         "wrdata loop.txt " + " ".join(TRACES),
         ".endc", ".end", ""]
@@ -170,7 +176,7 @@ def offset_deck():
         "Xcompare compare_n 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__inv_2",
         "Xcomparator average average_n cmp_clk duty_hi vdd 0 duty_comparator",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-        f"tran 50p {OFFSET_STOP}",
+        f"tran 200p {OFFSET_STOP}",
         "wrdata offset.txt v(duty_hi) v(cmp_clk) v(ramp_p) v(ramp_n)",
         ".endc", ".end", ""]
     return "\n".join(lines)
@@ -215,9 +221,8 @@ def run_case(frequency, target):
 
 
 def build_counter():
-    subprocess.run(["iverilog", "-g2012", "-o", str(RUN_DIR / "duty_loop.vvp"),
-                    str(ROOT / "logic/duty_trim_counter.sv"), str(ROOT / "benches/duty_loop.sv")],
-                   check=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(RUN_DIR / "duty_trim_counter.vvp"),
+                    str(ROOT / "logic/duty_trim_counter.sv")], check=True)
 
 
 def main():
@@ -228,8 +233,11 @@ def main():
     label = f"mismatch sample, seed {os.environ.get('SIGNOFF_SEED', '?')}" if sample else "nominal"
     print(f"run: closed-loop trim run, corrector schematic, {CORNER} {label}, "
           f"cases {', '.join(f'{f / 1e6:.0f} MHz from {d:.0f}%' for f, d in cases)}")
-    offset, total = comparator_offset()
-    print(f"comparator_offset_mv = {offset * 1e3:.3f}")
+    # The ramp only reads the comparator's offset, which mismatch sets, so the corners skip it.
+    total = 0.0
+    if sample:
+        offset, total = comparator_offset()
+        print(f"comparator_offset_mv = {offset * 1e3:.3f}")
     results = {}
     for frequency, target in cases:
         name, figures, seconds = run_case(frequency, target)

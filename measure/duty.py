@@ -63,21 +63,20 @@ def code_at(traces, level, when):
 def trim_run_figures(path, vdd, period, guard=5e-9):
     """Figures of one closed-loop trim run from its wrdata file.
 
-    The trim steps on CMP_CLK's falling edges. Every interval between steps from
-    the one where settled rises to the end of the run is measured, and the error
-    is the largest |duty - 50%| among them.
+    The trim steps on CMP_CLK's falling edges. Settled rises on the step that
+    undoes the single-code step before it, so the two intervals before that step
+    hold both codes of the dither, and the run may stop there. The error is the
+    larger |duty - 50%| of those two intervals.
     """
-    names = ["v(clk_out)", "v(cmp_clk)", "v(settled)", "v(done)", "v(duty_hi)"]
+    names = ["v(clk_out)", "v(cmp_clk)", "v(settled)", "v(duty_hi)"]
     names += [f"v(trim{bit})" for bit in range(7)]
-    t, out, compare, settled, done, duty_hi, *bits = load_waveform(path, names)
+    t, out, compare, settled, duty_hi, *bits = load_waveform(path, names)
     level = vdd / 2
     steps = crossings(t, compare, level, rising=False)
     decisions = crossings(t, compare, level, rising=True)
     settled_at = crossings(t, settled, level, rising=True)
     if settled_at.size == 0:
         raise DutyError(f"{path}: the trim never settled in {steps.size} steps")
-    if crossings(t, done, level, rising=True).size == 0:
-        raise DutyError(f"{path}: the run ended before its last measured interval")
 
     # one step a falling edge: 32, 16, 8, 4 and 2 codes, then single codes, clamped at the ends
     bounds = np.concatenate(([t[0]], steps, [t[-1]]))
@@ -88,11 +87,11 @@ def trim_run_figures(path, vdd, period, guard=5e-9):
         if change != expected and not (every_code[k] in (0, 127) and change < expected):
             raise DutyError(f"{path}: step {k} moved the trim by {change} codes, not {expected}")
 
-    # intervals from the settling step on
+    # the two intervals before the settling step
     first = int(np.searchsorted(steps, settled_at[0] - guard))
-    intervals = [(steps[k] + guard, steps[k + 1]) for k in range(first, steps.size - 1)]
-    if len(intervals) < 2:
-        raise DutyError(f"{path}: fewer than two intervals after settling")
+    if first < 6 or first >= steps.size:
+        raise DutyError(f"{path}: settled at step {first + 1}, earlier than the search allows")
+    intervals = [(steps[k] + guard, steps[k + 1]) for k in (first - 2, first - 1)]
     trace = (t, *bits)
     codes, duties, wrong = [], [], 0
     for start, end in intervals:

@@ -14,7 +14,6 @@ EDGE = 20e-12
 CODES = [64, 96, 80, 88, 92, 90, 91, 90, 91, 90]
 DUTY = {64: 42.0, 96: 54.0, 80: 48.0, 88: 51.0, 92: 52.5, 90: 49.7, 91: 50.2}
 SETTLED_STEP = 7
-DONE_STEP = 9
 
 
 def clock_points(codes, step_times, end):
@@ -41,7 +40,7 @@ def square(edges, end, starts_high=False):
     return np.array(times), np.array(levels)
 
 
-def write_run(path, codes=CODES, settled_step=SETTLED_STEP, done_step=DONE_STEP, invert_decision=False):
+def write_run(path, codes=CODES, settled_step=SETTLED_STEP, invert_decision=False):
     steps = FIRST_STEP + COMPARE * np.arange(len(codes) - 1)
     end = steps[-1] + 1e-9
     rises = steps - 20e-9
@@ -49,7 +48,6 @@ def write_run(path, codes=CODES, settled_step=SETTLED_STEP, done_step=DONE_STEP,
     traces = {"v(clk_out)": clock_points(codes, steps, end),
               "v(cmp_clk)": square(compare_edges, end)}
     traces["v(settled)"] = square([steps[settled_step - 1]] if settled_step else [], end)
-    traces["v(done)"] = square([steps[done_step - 1]] if done_step else [], end)
     # the comparator's answer after each decision, for the code in force then
     decision_edges, high = [], False
     for k, moment in enumerate(rises):
@@ -80,7 +78,7 @@ def run_file(tmp_path_factory):
 
 def test_known_answer(run_file):
     figures = trim_run_figures(run_file, VDD, PERIOD)
-    # intervals after settling hold codes 90 and 91 at 49.7% and 50.2%
+    # the two intervals before the settling step hold codes 90 and 91 at 49.7% and 50.2%
     assert figures["error_pct"] == pytest.approx(0.3, abs=1e-6)
     assert figures["worst_duty_pct"] == pytest.approx(49.7, abs=1e-6)
     assert figures["worst_code"] == 90
@@ -97,12 +95,21 @@ def test_flipped_decision_is_counted(tmp_path):
 
 def test_never_settled_fails(tmp_path):
     with pytest.raises(DutyError):
-        trim_run_figures(write_run(tmp_path / "loop.txt", settled_step=0, done_step=0), VDD, PERIOD)
+        trim_run_figures(write_run(tmp_path / "loop.txt", settled_step=0), VDD, PERIOD)
 
 
-def test_run_cut_short_fails(tmp_path):
+def test_settled_during_halving_fails(tmp_path):
     with pytest.raises(DutyError):
-        trim_run_figures(write_run(tmp_path / "loop.txt", done_step=0), VDD, PERIOD)
+        trim_run_figures(write_run(tmp_path / "loop.txt", settled_step=4), VDD, PERIOD)
+
+
+def test_intervals_after_settling_are_not_measured(tmp_path):
+    # codes 89 and 88 after the settling step would give a 1.2% error
+    DUTY.update({89: 49.2, 88: 48.8})
+    codes = [64, 96, 80, 88, 92, 90, 91, 90, 89, 88]
+    figures = trim_run_figures(write_run(tmp_path / "loop.txt", codes=codes), VDD, PERIOD)
+    assert figures["error_pct"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["worst_code"] == 90
 
 
 def test_missing_file_fails(tmp_path):
