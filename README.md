@@ -37,9 +37,9 @@ Every figure below comes from the clean-clone CI check described under "CI time"
 | up_only_width (project row) | at least 1 ns | 2.29 | 2.29 | 2.29 | `model` bench, model over mean N 16 to 24 | met |
 | jitter_integer, jitter_fractional | 15 and 70 ps rms | 11.9, 32.6 | | | `model` bench noise budget, an estimate from simulated sensitivities and device noise | met |
 | frac_spur (stretch) | at most -40 dBc | -50.1 | | | `model` bench, largest bin through the linear loop, an upper bound | met |
-| duty | at most 1.0% | 0.37 | 0.72 | 0.37 | `duty` bench, corrector schematic closed through the trim counter | met |
-| duty_mismatch | at most 1.0% in each of 10 samples | 0.14 to 1.86 | | | `duty` bench, 10 fixed seeds at 600 MHz from 58% | pending |
-| duty_tight (stretch) | at most 0.5% | 0.37 | 0.72 | 0.37 | `duty` bench | missed at slow |
+| duty | at most 1.0% | 0.42 | 0.71 | 0.60 | `duty` bench run on its own (`signoff sim`) on the corrector schematic closed through the trim counter | met |
+| duty_mismatch | at most 1.0% in each of 10 samples | 0.17 to 1.08 | | | the same runs, 10 fixed seeds at 600 MHz from 58% | pending |
+| duty_tight (stretch) | at most 0.5% | 0.42 | 0.71 | 0.60 | the same runs | missed at slow and fast |
 | lock_transistor_tt, lock_transistor | 1 | 0 | 0 | 0 | `loop` bench, two-run form (below) | pending |
 | power (fractional mode) | at most 12 mW | 2.53 | | | `loop` bench, whole-transistor runs at 20.05 | met |
 | model_peak_error | at most 20% | 1.9 | 3.0 | 0.7 | `loop` bench, model against the settling run's 5 ns REF step | met |
