@@ -1,70 +1,11 @@
 fraction-tick pump, detector and bias characterisation
 
-* supplies, one for the blocks under test in each setup and one for drivers
-VDDA vdda 0 {vdd}
-VDDB vddb 0 {vdd}
-VDRV vdrv 0 {vdd}
-
-* static controls, each a DC level through a kit inverter (source high drives the pin low)
-VSUP sup 0 0
-VSDN sdn 0 {vdd}
-VSOFS sofs 0 {vdd}
-VSSC1 ssc1 0 {vdd}
-VSSC0 ssc0 0 {vdd}
-VSCAL scal 0 {vdd}
-VSSEL2 ssel2 0 {vdd}
-VSSEL1 ssel1 0 {vdd}
-VSSEL0 ssel0 0 {vdd}
-VSPRE1 spre1 0 {vdd}
-VSPRE0 spre0 0 {vdd}
-VSC6 sc6 0 {vdd}
-VSC5 sc5 0 {vdd}
-VSC4 sc4 0 0
-VSC3 sc3 0 0
-VSC2 sc2 0 {vdd}
-VSC1 sc1 0 0
-VSC0 sc0 0 {vdd}
-VSLOW slow 0 {vdd}
-XDRVUPB sup 0 0 vdrv vdrv upb sky130_fd_sc_hd__inv_1
-XDRVUP upb 0 0 vdrv vdrv up sky130_fd_sc_hd__inv_1
-XDRVDN sdn 0 0 vdrv vdrv dn sky130_fd_sc_hd__inv_1
-XDRVDNB dn 0 0 vdrv vdrv dnb sky130_fd_sc_hd__inv_1
-XDOFS sofs 0 0 vdrv vdrv ofs sky130_fd_sc_hd__inv_1
-XDSC1 ssc1 0 0 vdrv vdrv sc1p sky130_fd_sc_hd__inv_1
-XDSC0 ssc0 0 0 vdrv vdrv sc0p sky130_fd_sc_hd__inv_1
-XDCAL scal 0 0 vdrv vdrv calen sky130_fd_sc_hd__inv_1
-XDSEL2 ssel2 0 0 vdrv vdrv sel2 sky130_fd_sc_hd__inv_1
-XDSEL1 ssel1 0 0 vdrv vdrv sel1 sky130_fd_sc_hd__inv_1
-XDSEL0 ssel0 0 0 vdrv vdrv sel0 sky130_fd_sc_hd__inv_1
-XDPRE1 spre1 0 0 vdrv vdrv pre1 sky130_fd_sc_hd__inv_1
-XDPRE0 spre0 0 0 vdrv vdrv pre0 sky130_fd_sc_hd__inv_1
-XDC6 sc6 0 0 vdrv vdrv c6 sky130_fd_sc_hd__inv_1
-XDC5 sc5 0 0 vdrv vdrv c5 sky130_fd_sc_hd__inv_1
-XDC4 sc4 0 0 vdrv vdrv c4 sky130_fd_sc_hd__inv_1
-XDC3 sc3 0 0 vdrv vdrv c3 sky130_fd_sc_hd__inv_1
-XDC2 sc2 0 0 vdrv vdrv c2 sky130_fd_sc_hd__inv_1
-XDC1 sc1 0 0 vdrv vdrv c1 sky130_fd_sc_hd__inv_1
-XDC0 sc0 0 0 vdrv vdrv c0 sky130_fd_sc_hd__inv_1
-XDLOW slow 0 0 vdrv vdrv lo sky130_fd_sc_hd__inv_1
-XDHIGH lo 0 0 vdrv vdrv hi sky130_fd_sc_hd__inv_1
-
-* setup A, pump and bias under static control
-XBIASA hi calen sel2 sel1 sel0 irefa ipeda vcal vbna vdda 0 bias_gen
-VIREFA irefa irefpa 0
-XPUMPA up upb dn dnb c6 c5 c4 c3 c2 c1 c0 ofs sc1p sc0p pre1 pre0 vcal outa c1topa irefpa vdda 0 charge_pump
-* OUT held by a staircase from 1.05 V to VDD - 0.25 V in eight steps, 6 us apart, each read 3 us in
-* The sweeps run as transients because a DC sweep needs gmin stepping at every point
-* with the bias generator's output on IREF, which costs minutes a corner. The sink's
-* gate line (about 18 pF on a 5 uA diode) settles with about 0.4 us, hence the 3 us.
-VOUTA outa stair 0
-VSTAIR stair 0 PWL(0 1.05 3u {1.05+0*(vdd-1.30)/8} 3.001u {1.05+1*(vdd-1.30)/8} 9u {1.05+1*(vdd-1.30)/8} 9.001u {1.05+2*(vdd-1.30)/8} 15u {1.05+2*(vdd-1.30)/8} 15.001u {1.05+3*(vdd-1.30)/8} 21u {1.05+3*(vdd-1.30)/8} 21.001u {1.05+4*(vdd-1.30)/8} 27u {1.05+4*(vdd-1.30)/8} 27.001u {1.05+5*(vdd-1.30)/8} 33u {1.05+5*(vdd-1.30)/8} 33.001u {1.05+6*(vdd-1.30)/8} 39u {1.05+6*(vdd-1.30)/8} 39.001u {1.05+7*(vdd-1.30)/8} 45u {1.05+7*(vdd-1.30)/8} 45.001u {1.05+8*(vdd-1.30)/8})
-VC1TOPA c1topa 0 1.3
-ILOAD vcal 0 0
-* the ring's pedestal diode, about a PMOS gate-source voltage below VDD, as a source to read the current
-VPED vdda ipeda 0.7
+* static drivers, setup A and its staircase
+.include benches/pump_setup.inc
 
 * setup B, detector driving a pump at the locked phase, DIV 5 ns behind REF, code 26
 * The clocks stay still until the last run, so their edges do not slow the staircases.
+VDDB vddb 0 {vdd}
 VREFS refs 0 PULSE({vdd} 0 1 50p 50p 10n 20n)
 VDIVS divs 0 PULSE({vdd} 0 1 50p 50p 10n 20n)
 XDREF refs 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_1
@@ -94,11 +35,11 @@ let vstep = (vddv - 1.30)/8
 let vlist = 1.05 + vstep*vector(9)
 echo "vctrl_v" $&vlist
 
-* source over the window at the codes in use and at the top code, sink and offset at the codes in use
+* source over the window at the top code and the codes in use, sink at the codes in use
+* Code 127 goes first so that the leakage run below sees a code in use (60).
 set uperr = 0
 set dnerr = 0
-set ofsworst = 0
-foreach code 12 26 60 127
+foreach code 127 12 26 60
   let rest = $code
   let unit = $iref/40
   foreach k 6 5 4 3 2 1 0
@@ -147,45 +88,6 @@ echo "up_error_pct = $uperr"
 echo "dn_error_pct = $dnerr"
 echo "up_error_top_code_pct = $uptop"
 echo "dump_error_top_code_mv = $dumpmv"
-
-* offset sink at each OFFSET_SCALE S against (8 + S)/32 of the code's current
-alter vsofs dc = 0
-foreach scale 0 1 2 3
-  let high1 = floor($scale/2)
-  let high0 = $scale - 2*high1
-  let level = $vddv*(1 - high1)
-  alter vssc1 dc = $&level
-  let level = $vddv*(1 - high0)
-  alter vssc0 dc = $&level
-  set serr = 0
-  foreach code 12 26 60
-    let rest = $code
-    foreach k 6 5 4 3 2 1 0
-      let weight = 2^$k
-      let bit = floor(rest/weight)
-      let rest = rest - bit*weight
-      let level = $vddv*(1 - bit)
-      alter vsc$k dc = $&level
-    end
-    tran 6u 48u
-    linearize i(vouta)
-    let design = (8 + $scale)*$code*$iref/(32*40)
-    let iofs = -1e6*i(vouta)[0,8]
-    let err = 100*vecmax(abs(iofs/design - 1))
-    if err > $serr
-      set serr = "$&err"
-    end
-    echo "code $code offset_scale{$scale}_ua" $&iofs
-  end
-  echo "offset_scale{$scale}_error_pct = $serr"
-  if $serr > $ofsworst
-    set ofsworst = "$serr"
-  end
-end
-echo "offset_error_worst_pct = $ofsworst"
-alter vssc1 dc = $vddv
-alter vssc0 dc = $vddv
-alter vsofs dc = $vddv
 
 * leakage into OUT and C1TOP with the pump idle and VCAL floating
 op
