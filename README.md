@@ -31,7 +31,7 @@ Every figure below comes from the clean-clone CI check described under "CI time"
 | divider_sequence, divider_rail (project rows) | 0 wrong periods | | 0 | 0 | `divider` bench, mmd schematic, and `divider_rail` bench with CKV from the ring at band 0 and VCTRL at VDD | met |
 | ref_spur (integer mode, offset on) | at most -35 dBc | | -49.8 | | `pump` bench, schematic, this corner's ring (2.46 GHz/V) at the lag of zero drift | met |
 | pump_source_error, pump_sink_error, pump_dump_hold (project rows) | 10%, 10%, 100 mV | 3.2, 1.1 | 3.1, 1.5, 58.7 mV | 2.8, 1.0 | `pump_dc` and `pump` benches, schematic | met |
-| pump_offset_error (project row) | 10% | 3.0 | 2.6 | 4.1 | `pump_dc` bench, schematic, offset at every OFFSET_SCALE against (8 + S)/32 of the code's current; from `signoff sim` runs, not yet from a CI check | met |
+| pump_offset_error (project row) | 10% | 3.0 | 2.6 | 4.1 | `pump_offset` bench, schematic, offset at every OFFSET_SCALE against (8 + S)/32 of the code's current; from `signoff sim` runs, not yet from a CI check | met |
 | lock_time | at most 25 us | 18.7 | 18.0 | 18.0 | `model` bench: synth_control RTL under cocotb driving the model | met |
 | loop_bw_min, loop_bw_max | 0.6 to 1.8 MHz | 0.776 to 0.961 | 0.783 to 0.964 | 0.803 to 0.984 | `model` bench, model at every band and N = 16, 20, 24 | met |
 | phase_margin | at least 45 deg | 53.2 | 52.5 | 54.2 | `model` bench, model | met |
