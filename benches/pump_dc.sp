@@ -152,12 +152,13 @@ alter @vrefs[pulse] = [ $vddv 0 10n 50p 50p 10n 20n ]
 alter @vdivs[pulse] = [ $vddv 0 15n 50p 50p 10n 20n ]
 let half = $vddv/2
 set half = "$&half"
-* We read the second REF period only, which from the DC start already repeats every
-* later one. The run stops 3 ns after it, clear of the 40 ns edges, because a run that
-* ends on a clock edge can stop with a time step too small.
-tran 10p 43n
-meas tran over trig v(dnx) val=$half rise=2 targ v(dnx) val=$half fall=2 > /dev/null
-meas tran iddb avg i(vddb) from=20n to=40n > /dev/null
+* We read the third REF period only, because from there on every period repeats it
+* (the second still draws 0.03% less at slow). The run stops 3 ns after it, clear of
+* the 60 ns edges, because a run that ends on a clock edge can stop with a time step
+* too small.
+tran 10p 63n
+meas tran over trig v(dnx) val=$half rise=3 targ v(dnx) val=$half fall=3 > /dev/null
+meas tran iddb avg i(vddb) from=40n to=60n > /dev/null
 let overps = 1e12*over
 let powermw = -1e3*iddb*$vddv
 echo "reset_pulse_ps = $&overps"
