@@ -567,14 +567,22 @@ def vcal_figures(log, name, cal_bits):
 
 # Whole corner
 
-def characterise(workdir, corner, vdd, header, netlist, workers=4):
+def characterise(workdir, corner, vdd, header, netlist, workers=4, bands=range(16), divider_delay=None):
+    """Every block's figures at one corner, as the model reads them.
+
+    A caller that needs fewer bands, or that has measured the mmd's delay in its own
+    set-up, passes them, and those runs are left out.
+    """
+    bands = sorted(set(bands))
+    if not bands or not all(0 <= band < 16 for band in bands):
+        raise CharacterisationError(f"no such bands: {bands}")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     decks = Decks(workdir, corner, vdd, header, netlist)
 
     grid = tuning_grid(corner, vdd)
-    band_groups = [list(range(k, 16, workers)) for k in range(workers)]
-    tuning_names = [f"tuning_{k}" for k in range(workers)]
+    band_groups = [group for group in (bands[k::workers] for k in range(workers)) if group]
+    tuning_names = [f"tuning_{k}" for k in range(len(band_groups))]
     paths = [tuning_deck(decks, name, bands, grid) for name, bands in zip(tuning_names, band_groups)]
     codes = [c for c in PUMP_CODES if c < 1 << decks.code_bits] or [(1 << decks.code_bits) - 1]
     sweep = pump_grid(corner, vdd)
@@ -584,7 +592,9 @@ def characterise(workdir, corner, vdd, header, netlist, workers=4):
     paths += [pump_path,
               filter_deck(decks, "filter_bare", [(low + high) / 2], False),
               filter_deck(decks, "filter_follower", follower_points, True),
-              pfd_deck(decks, "detector"), mmd_deck(decks, "divider"), vcal_deck(decks, "vcal")]
+              pfd_deck(decks, "detector"), vcal_deck(decks, "vcal")]
+    if divider_delay is None:
+        paths.append(mmd_deck(decks, "divider"))
     logs, cpu = run_all(paths, workers)
 
     tuning = tuning_figures(logs, tuning_names, band_groups, grid)
@@ -593,6 +603,10 @@ def characterise(workdir, corner, vdd, header, netlist, workers=4):
     gate = max(follower_gate(workdir / f"filter_follower_{k}.txt", bare) for k in range(len(follower_points)))
     taps, resistances = vcal_figures(logs["vcal"], "vcal", decks.cal_bits)
     run = f"characterisation at {corner}, schematic"
+    if len(bands) < 16:
+        run += f", bands {', '.join(map(str, bands))} only"
+    if divider_delay is not None:
+        run += ", the caller's mmd delay"
     blocks = Blocks(
         corner=corner, vdd=vdd, fref=FREF, window=WINDOWS[corner],
         tuning_vctrl=list(grid), tuning_hz=tuning,
@@ -600,7 +614,7 @@ def characterise(workdir, corner, vdd, header, netlist, workers=4):
         r1=bare["r1"], c1=bare["c1"], c2=bare["c2"], r3=bare["r3"], c3=bare["c3"], r4=bare["r4"],
         c4=bare["c4"] + gate, follower_gate=gate,
         reset_width=reset_width(logs["detector"], "detector"),
-        div_delay=div_delay(decks, "divider"),
+        div_delay=div_delay(decks, "divider") if divider_delay is None else divider_delay,
         vcal_taps=taps, vcal_resistance=resistances, offset_scale_ratio=scales,
         sources={"blocks": run, "generator": "benches/characterise.py in the model bench (make blocks keeps tt)",
                  "cpu_s": cpu},

@@ -889,7 +889,7 @@ def analyse_short(workdir, name, vdd, inner, target_lag, tail):
 
 # The edge-by-edge model's answer to the same step
 
-def model_comparison(context, preset, settled):
+def model_comparison(context, preset, settled, ring):
     corner, vdd, header, netlist, workdir = context[:5]
     try:
         from benches.characterise import characterise as characterise_blocks
@@ -903,7 +903,10 @@ def model_comparison(context, preset, settled):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     # The loop's own figures stand when the model fails, so its error is reported here.
     try:
-        blocks = characterise_blocks(blocks_dir, corner, vdd, header, netlist, workers=WORKERS)
+        # Only the preset band's curve enters the step, and the settling run's divider
+        # turns by the delay measured here in pll_core, so the model takes the same.
+        blocks = characterise_blocks(blocks_dir, corner, vdd, header, netlist, workers=WORKERS,
+                                     bands=[preset["band"]], divider_delay=ring["divider_delay"])
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
         # Transistor side, paired as the settling analysis pairs it
@@ -1085,7 +1088,7 @@ def main():
     print(f"power_mw = {(lagging['power'] + leading['power']) / 2 * 1e3:.3f}")
     up_only = min(settled["up_only_min"], lagging["up_only_min"], leading["up_only_min"])
     print(f"up_only_min_ns = {up_only * 1e9:.3f}")
-    compared = model_comparison(context, preset, settled)
+    compared = model_comparison(context, preset, settled, ring)
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     bench_cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

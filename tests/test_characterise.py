@@ -248,3 +248,9 @@ def test_vcal_figures_from_operating_points():
 def test_vcal_tap_missing_fails():
     with pytest.raises(CharacterisationError):
         ch.vcal_figures("", "vcal", 3)
+
+
+@pytest.mark.parametrize("bands", [[], [16], [-1, 3]])
+def test_characterise_refuses_bands_that_do_not_exist(tmp_path, bands):
+    with pytest.raises(CharacterisationError):
+        ch.characterise(tmp_path, "tt", 1.8, "missing_header.spice", "missing_netlist.spice", bands=bands)
