@@ -20,8 +20,8 @@ sys.path.insert(0, str(ROOT))
 from benches.kit import KitError, standard_cells  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.lock import lock_report  # noqa: E402
-from measure.loop_runs import (commanded_ratios, lock_start, period_errors,  # noqa: E402
-                               periodic_change, up_only_widths)
+from measure.loop_runs import (commanded_ratios, detector_idle, lock_start,  # noqa: E402
+                               period_errors, periodic_change, state_after, up_only_widths)
 from measure.phase import indexed_phase_errors, phase_errors, step_response  # noqa: E402
 from measure.power import average_power, window_mean  # noqa: E402
 from measure.ring import divider_delay, fit_curve, monotonic_in, oscillator_point  # noqa: E402
@@ -43,18 +43,20 @@ REF_START = TREF / 4
 CLEAR_PULSE = 0.5e-9
 CLEAR_END = 3.1e-9
 LAG_GUESS = 5e-9
-STEP_TIME = 1.5e-6
+STEP_TIME = 1.0e-6
 STEP_SIZE = TREF / 4
-FRAC_TIME = 3.5e-6
-END_TIME = 5.5e-6
+FRAC_TIME = 3.0e-6
+END_TIME = 5.0e-6
 LOCK_WINDOW = 1.0e-6
 SETTLE_BAND = 0.25e-9
 
-# Short runs on transistors, REF slaved to DIV until the loop closes; the mmd usually
-# needs two DIV edges before its periods match N
-PRIMING_EDGES = 2
-SLAVED_EDGES = 4
+# Short runs on transistors, REF slaved to DIV until the loop closes. With the ratio
+# inputs at the integer word in the operating point, the mmd's first whole period is N.
+FIRST_SLAVED = 1
+SLAVED_EDGES = 3
+OPERATING_RATIO = N_INTEGER
 SHORT_CYCLES = 10
+START_PHASE = 1e-9
 SHORT_TAIL = 2e-9
 SHORT_LIMIT = 400e-9
 LAG_OFFSET = 1.0e-9
@@ -65,7 +67,7 @@ REF_PERIOD_LIMIT = 5e-12
 # Ring characterisation around the lock point
 RING_SPAN = 0.10
 RING_POINTS = 5
-RING_RUN = 32e-9
+RING_RUN = 24e-9
 RING_SETTLE = 12e-9
 FOLLOWER_DROP = 0.45
 DIVIDER_PERIODS = (1.0e-9, 0.9e-9)
@@ -88,6 +90,10 @@ STATIC_INPUTS = {"OFFSET_EN": 1, "BIAS_EN": 1, "EN": 1, "CAL_EN": 0, "CMP_CLK": 
 TRIM_MID = 64
 
 DRIVER = "sky130_fd_sc_hd__buf_2"
+INVERTER = "sky130_fd_sc_hd__inv_2"
+# The slave latch of the kit's dfrbp_1: Q follows the first node and inverts the second.
+DETECTOR_FLOP = "sky130_fd_sc_hd__dfrbp_1"
+FLOP_STORAGE = ("a_1108_47#", "a_1283_21#")
 BRIDGE_DELAY = "1e-12"
 COSIM_DELAY = 10e-12
 DAC_RISE = 50e-12
@@ -398,6 +404,13 @@ def inner_nets(subckts, vdd):
     ring_nets, _ = element(one_instance(subckts["vco"], "ring_core"))
     seeds, _, _ = ring_split(subckts)
     names["vring"] = f"xpll.{vco_instance}.{ring_nets[ring.ports.index(port(ring, 'VRING'))].lower()}"
+
+    # the detector's two flip-flops, whose storage nodes the transistor runs preset
+    pfd_instance = one_instance(pll, "pfd").split()[0].lower()
+    flops = instances(subckts["pfd"], DETECTOR_FLOP)
+    if len(flops) != 2:
+        raise BenchError(f"pfd holds {len(flops)} instances of {DETECTOR_FLOP}, not two")
+    names["detector_flops"] = [f"xpll.{pfd_instance}.{line.split()[0].lower()}" for line in flops]
     names["ring_nodes"] = [f"xpll.{vco_instance}.{ring_nets[k].lower()}"
                            for k, name in enumerate(ring.ports)
                            if name in seeds and name.lower() != "ckv"]
@@ -448,13 +461,16 @@ def run_parallel(paths):
         return list(pool.map(run_ngspice, paths))
 
 
-def control_block(probes, stop, workdir, name, step, stop_when=None, linear=True):
+def control_block(probes, stop, workdir, name, step, stop_when=None, linear=True, xspice=False):
     """Transient and data file. A run that stops on a condition keeps ngspice's own time
     points, because linearize would fill the span after the stop up to the transient's end."""
     probes = " ".join(probes)
     return [
         ".control",
         "set num_threads=1",
+        # An XSPICE device makes ngspice drop trtol to 1 for the whole circuit, which
+        # costs about half the run time and moved no figure of this bench (tt, lagging run).
+        *(["set xtrtol=7"] if xspice else []),
         "option method=trap",
         f"save {probes}",
         *([f"stop when {stop_when}"] if stop_when else []),
@@ -520,36 +536,41 @@ def ring_deck(context, preset, index, vctrl):
     return write_deck(workdir / f"ring_{index}.cir", lines, netlist, [ROOT / "circuits/mmd.spice"])
 
 
-def divider_deck(context, index, period):
+def divider_deck(context):
+    """The mmd alone at both clock periods, one copy a period, in one deck."""
     corner, vdd, header, netlist, workdir, subckts, text = context
     mmd = subckts["mmd"]
-    nets = {"CKV": "ckv", "DIV": "div", "VDD": "vdda", "VSS": "0"}
-    for k in range(5):
-        nets[f"N{k}"] = f"n{k}"
-    first = 5e-9
-    points = ["0 0"]
-    edge = first
-    while edge < DIVIDER_RUN:
-        points += [f"{edge:.12e} 0", f"{edge + 40e-12:.12e} {vdd}",
-                   f"{edge + period / 2:.12e} {vdd}", f"{edge + period / 2 + 40e-12:.12e} 0"]
-        edge += period
     lines = [
-        f"* mmd clock-to-DIV delay at {corner}, clock period {period * 1e9:.2f} ns",
+        f"* mmd clock-to-DIV delay at {corner}, clock periods "
+        f"{' and '.join(f'{period * 1e9:.2f}' for period in DIVIDER_PERIODS)} ns",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/circuits/mmd.spice",
         f"Vdda vdda 0 {vdd}",
         f"Vdrv vdrv 0 {vdd}",
         *[f"Vn{4 - k} n{4 - k} 0 {vdd * bit}" for k, bit in enumerate(bits(N_INTEGER, 5))],
-        "Vclock clock_src 0 PWL(" + " ".join(points) + ")",
-        "Xclock1 clock_src 0 0 vdrv vdrv clock_b sky130_fd_sc_hd__inv_2",
-        "Xclock2 clock_b 0 0 vdrv vdrv ckv sky130_fd_sc_hd__inv_4",
-        f"Xmmd {' '.join(nets[name.upper()] for name in mmd.ports)} mmd",
-        "Cdiv div 0 20f",
-        *control_block(["v(ckv)", "v(div)"], DIVIDER_RUN, workdir, f"divider_{index}",
-                       TRANSISTOR_STEP),
     ]
-    return write_deck(workdir / f"divider_{index}.cir", lines, netlist, [ROOT / "circuits/mmd.spice"])
+    probes = []
+    for index, period in enumerate(DIVIDER_PERIODS):
+        nets = {"CKV": f"ckv_{index}", "DIV": f"div_{index}", "VDD": "vdda", "VSS": "0"}
+        for k in range(5):
+            nets[f"N{k}"] = f"n{k}"
+        points = ["0 0"]
+        edge = 5e-9
+        while edge < DIVIDER_RUN:
+            points += [f"{edge:.12e} 0", f"{edge + 40e-12:.12e} {vdd}",
+                       f"{edge + period / 2:.12e} {vdd}", f"{edge + period / 2 + 40e-12:.12e} 0"]
+            edge += period
+        lines += [
+            f"Vclock_{index} clock_src_{index} 0 PWL(" + " ".join(points) + ")",
+            f"Xclock1_{index} clock_src_{index} 0 0 vdrv vdrv clock_b_{index} sky130_fd_sc_hd__inv_2",
+            f"Xclock2_{index} clock_b_{index} 0 0 vdrv vdrv ckv_{index} sky130_fd_sc_hd__inv_4",
+            f"Xmmd_{index} {' '.join(nets[name.upper()] for name in mmd.ports)} mmd",
+            f"Cdiv_{index} div_{index} 0 20f",
+        ]
+        probes += [f"v(ckv_{index})", f"v(div_{index})"]
+    lines += control_block(probes, DIVIDER_RUN, workdir, "divider", TRANSISTOR_STEP)
+    return write_deck(workdir / "divider.cir", lines, netlist, [ROOT / "circuits/mmd.spice"])
 
 
 def characterise(context, vdd, preset):
@@ -558,8 +579,8 @@ def characterise(context, vdd, preset):
     workdir = context[4]
     points = preset["vctrl"] + np.linspace(-RING_SPAN, RING_SPAN, RING_POINTS)
     paths = [ring_deck(context, preset, k, point) for k, point in enumerate(points)]
-    paths += [divider_deck(context, k, period) for k, period in enumerate(DIVIDER_PERIODS)]
-    progress(f"characterisation: {RING_POINTS} ring points and 2 divider runs, "
+    paths.append(divider_deck(context))
+    progress(f"characterisation: {RING_POINTS} ring points and the divider run, "
              f"{WORKERS} at a time")
     cpu = run_parallel(paths)
 
@@ -587,7 +608,7 @@ def characterise(context, vdd, preset):
 
     edges = []
     for k in range(len(DIVIDER_PERIODS)):
-        t, clock, div = load_waveform(workdir / f"divider_{k}.txt", ["v(ckv)", "v(div)"])
+        t, clock, div = load_waveform(workdir / "divider.txt", [f"v(ckv_{k})", f"v(div_{k})"])
         edges += [crossings(t, clock, vdd / 2, rising=True), crossings(t, div, vdd / 2, rising=True)]
     delay = divider_delay(*edges)
     return {
@@ -714,7 +735,8 @@ def settling_deck(context, ring, preset, inner, image):
         "* preset voltages",
         ".ic " + " ".join(initial),
         "",
-        *control_block(settling_probes(inner), END_TIME, workdir, "settling", BEHAVIOURAL_STEP),
+        *control_block(settling_probes(inner), END_TIME, workdir, "settling", BEHAVIOURAL_STEP,
+                       linear=False, xspice=True),
     ]
     return write_deck(workdir / "settling.cir", lines, netlist)
 
@@ -722,13 +744,15 @@ def settling_deck(context, ring, preset, inner, image):
 def settling_probes(inner):
     return ["v(ref_src)", "v(ref)", "v(div)", "v(vctrl)", f"v({inner['c1top']})",
             f"v({inner['pump_out']})", f"v({inner['up']})", f"v({inner['dn']})",
-            *[f"v(n{k})" for k in range(4, -1, -1)]]
+            *[f"v(n{k})" for k in range(4, -1, -1)],
+            *[f"v({node})" for node in inner["filter_inner"]]]
 
 
 def analyse_settling(workdir, vdd, inner, ring):
     probes = settling_probes(inner)
-    t, ref_src, ref, div, vctrl, c1top, pump_out, up, dn, *ratio_bits = load_waveform(
+    t, ref_src, ref, div, vctrl, c1top, pump_out, up, dn, *rest = load_waveform(
         workdir / "settling.txt", probes)
+    ratio_bits, filter_inner = rest[:5], rest[5:]
     fit = ring["follower_fit"]
     visited = vctrl[t > 0.2e-6]
     if visited.min() < fit.low or visited.max() > fit.high:
@@ -744,7 +768,7 @@ def analyse_settling(workdir, vdd, inner, ring):
 
     # Settled before the step
     step = step_edge() + path_delay
-    before = ref_edges[(ref_edges > STEP_TIME - 1e-6) & (ref_edges < step - 1e-9)]
+    before = ref_edges[(ref_edges > STEP_TIME - 0.5e-6) & (ref_edges < step - 1e-9)]
     lags = phase_errors(before, div_rises)
     prestep = float(np.ptp(lags[-10:]))
 
@@ -763,6 +787,14 @@ def analyse_settling(workdir, vdd, inner, ring):
     report = lock_report(ref_edges, div_rises, ratios[:-1], MEAN_RATIO, t, vctrl,
                          window_start, window_end)
     widths = up_only_widths(t, up, dn, vdd, FRAC_TIME + 0.5e-6, t[-1])
+
+    # Filter state START_PHASE after the DIV edges of the window, where the transistor
+    # runs begin. The pump node swings 5 mV over a period, and a start from its mean
+    # would leave the ring about 0.2% slow when the loop closes.
+    marks = div_rises[(div_rises >= window_start) & (div_rises < window_end - TREF)]
+    start_state = {node: state_after(t, trace, marks, START_PHASE) for node, trace in zip(
+        ["vctrl", inner["c1top"], inner["pump_out"], *inner["filter_inner"]],
+        [vctrl, c1top, pump_out, *filter_inner])}
     return {
         "path_delay": path_delay, "prestep_spread": prestep, "step": response,
         "undershoot": undershoot, "report": report,
@@ -770,6 +802,7 @@ def analyse_settling(workdir, vdd, inner, ring):
         "vctrl": window_mean(t, vctrl, window_start, window_end),
         "c1top": window_mean(t, c1top, window_start, window_end),
         "pump_out": window_mean(t, pump_out, window_start, window_end),
+        "start_state": start_state,
         "up_only_min": float(widths.min()),
         "window": (window_start, window_end),
     }
@@ -791,10 +824,10 @@ def short_deck(context, name, settled, preset, inner, image, vring):
     # value. From the ring's own operating point (every node at its trip point) the
     # start pulls VRING, and through the follower's gate VCTRL, by over 0.1 V.
     ring_nodes = ring_state(inner, vring)
-    initial = [f"v(vctrl)={settled['vctrl']:.5f}", f"v({inner['c1top']})={settled['c1top']:.5f}",
-               f"v({inner['pump_out']})={settled['pump_out']:.5f}",
-               *(f"v({node})={settled['vctrl']:.5f}" for node in inner["filter_inner"]),
-               f"v({inner['vring']})={vring:.4f}", *ring_nodes]
+    initial = [*(f"v({node})={level:.6f}" for node, level in settled["start_state"].items()),
+               f"v({inner['vring']})={vring:.4f}", *ring_nodes,
+               *(f"v({flop}.{FLOP_STORAGE[0]})=0 v({flop}.{FLOP_STORAGE[1]})={vdd}"
+                 for flop in inner["detector_flops"])]
     levels = [ROOT / f"circuits/{cell}.spice" for cell in ("vco", "mmd", "duty_corrector")]
     lines = [
         f"* {name} run at {corner}: the whole loop on transistors, REF slaved to DIV until "
@@ -814,7 +847,8 @@ def short_deck(context, name, settled, preset, inner, image, vring):
         "Aref [div_d clear_d] [n4_d n3_d n2_d n1_d n0_d ref_d done_d] reference_model",
         "Adac [n4_d n3_d n2_d n1_d n0_d ref_d done_d] [n4_a n3_a n2_a n1_a n0_a ref_src done_a] "
         "to_analog",
-        *[f"Xnbuf{k} n{k}_a 0 0 vdrv vdrv n{k} {DRIVER}" for k in range(5)],
+        *[f"Xnbuf{k} n{k}_a 0 0 vdrv vdrv n{k} "
+          f"{INVERTER if (OPERATING_RATIO >> k) & 1 else DRIVER}" for k in range(5)],
         "Xref1 ref_src 0 0 vdrv vdrv ref_b sky130_fd_sc_hd__inv_2",
         "Xref2 ref_b 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_4",
         f".model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} "
@@ -832,7 +866,7 @@ def short_deck(context, name, settled, preset, inner, image, vring):
         ".ic " + " ".join(initial),
         "",
         *control_block(short_probes(inner), SHORT_LIMIT, workdir, name, TRANSISTOR_STEP,
-                       f"v(done_a) > {vdd / 2}", linear=False),
+                       f"v(done_a) > {vdd / 2}", linear=False, xspice=True),
     ]
     return write_deck(workdir / f"{name}.cir", lines, netlist,
                       levels + [ROOT / "build/netlist/pll_core.spice"])
@@ -850,6 +884,10 @@ def analyse_short(workdir, name, vdd, inner, target_lag, tail):
     if div_rises.size < 2:
         raise BenchError(f"{name}: DIV did not start")
 
+    # The detector starts idle from its preset flip-flops
+    if not detector_idle(t, up, dn, vdd, div_rises[0]):
+        raise BenchError(f"{name}: UP or DN is set before the first DIV edge")
+
     # The loop closed a fixed time before done rose, at the last slaved REF edge
     done_rises = crossings(t, done, vdd / 2, rising=True)
     if done_rises.size != 1:
@@ -862,14 +900,15 @@ def analyse_short(workdir, name, vdd, inner, target_lag, tail):
     primed = [edge for edge in div_rises[div_rises < closing]
               if np.any((ref_rises > edge) & (ref_rises < edge + 1e-9))]
     print(f"{name}_priming_pulses = {len(primed)}")
+    print(f"{name}_first_div_edges_ns = "
+          f"{', '.join(f'{edge * 1e9:.2f}' for edge in div_rises[:FIRST_SLAVED + 1])}")
     free = ref_rises[(ref_rises >= closing - 1e-12) & (ref_rises <= end + 1e-9)]
     ref_error = float(np.max(np.abs(np.diff(free) - TREF)))
     if ref_error > REF_PERIOD_LIMIT:
         raise BenchError(f"{name}: REF periods after closing are off by {ref_error * 1e12:.1f} ps")
     start = lock_start(div_rises, ratios, closing, MEAN_RATIO)
     first_lag = float(div_rises[div_rises > closing][0] - closing)
-    errors, checked = period_errors(ratios, div_rises, ckv_rises,
-                                    closing - (SLAVED_EDGES + 0.5) * TREF)
+    errors, checked = period_errors(ratios, div_rises, ckv_rises, div_rises[0])
     # counts between REF falling edges, which keeps each lagging DIV edge with its REF edge
     low, high = closing - TREF / 2, end - TREF / 2
     ref_window = ref_rises[(ref_rises >= low) & (ref_rises < high)]
@@ -1000,7 +1039,7 @@ def main():
     print(f"settling_locked = {report.locked}")
 
     # Short runs on transistors, lagging and leading the settled phase
-    vring = float(np.polynomial.polynomial.polyval(settled["vctrl"],
+    vring = float(np.polynomial.polynomial.polyval(settled["start_state"]["vctrl"],
                                                   ring["follower_fit"].coefficients))
     runs = {}
     paths = []
@@ -1012,10 +1051,12 @@ def main():
         image = compile_module(workdir, "loop_reference", f"reference_{name}", {
             "LEAD_NS": f"{lead * 1e9:.4f}", "CLOSING_SHIFT_NS": f"{offset * 1e9:.3f}",
             "VCO_PERIOD_NS": f"{TREF / MEAN_RATIO * 1e9:.6f}",
-            "OFFSET_NS": f"{settled['lag'] * 1e9:.4f}", "SLAVED_EDGES": SLAVED_EDGES,
+            "OFFSET_NS": f"{settled['lag'] * 1e9:.4f}", "START_NS": f"{START_PHASE * 1e9:.3f}",
+            "FIRST_SLAVED": FIRST_SLAVED,
+            "SLAVED_EDGES": SLAVED_EDGES, "OPERATING_RATIO": OPERATING_RATIO,
             "CYCLES": SHORT_CYCLES, "TAIL_NS": f"{tail * 1e9:.3f}"})
         paths.append(short_deck(context, name, settled, preset, inner, image, vring))
-    expected = ring["first_div"] + (PRIMING_EDGES + SLAVED_EDGES + SHORT_CYCLES) * TREF
+    expected = ring["first_div"] + (FIRST_SLAVED + SLAVED_EDGES + SHORT_CYCLES) * TREF
     estimate = WHOLE_LOOP_COST * ring["ring_cpu_per_ns"] * expected * 1e9 / 60
     progress(f"lagging and leading runs, whole loop on transistors, about {expected * 1e9:.0f} ns "
              f"each, {WORKERS} at a time; projected {estimate:.0f} CPU-minutes each")

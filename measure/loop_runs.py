@@ -110,3 +110,24 @@ def periodic_change(t, v, ref_edges, start, end):
     if inside.size < 3:
         raise WaveformError("periodic_change: fewer than two whole reference periods")
     return window_mean(t, v, inside[-2], inside[-1]) - window_mean(t, v, inside[0], inside[1])
+
+
+def detector_idle(t, up, dn, vdd, until):
+    """True when neither UP nor DN is above vdd / 2 at any sample before until."""
+    t, up = check_trace(t, up, "detector_idle")
+    _, dn = check_trace(t, dn, "detector_idle")
+    before = t < until
+    if not np.any(before):
+        raise WaveformError("detector_idle: no sample before the first DIV edge")
+    return bool(np.all(up[before] <= vdd / 2) and np.all(dn[before] <= vdd / 2))
+
+
+def state_after(t, v, edges, delay):
+    """Mean of v at delay after each edge, the state of a periodic run at that phase."""
+    t, v = check_trace(t, v, "state_after")
+    marks = np.asarray(edges, dtype=float) + delay
+    if marks.size == 0:
+        raise WaveformError("state_after: no edges")
+    if marks.min() < t[0] or marks.max() > t[-1]:
+        raise WaveformError("state_after: an edge lies outside the trace")
+    return float(np.mean(np.interp(marks, t, v)))

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.loop_runs import (commanded_ratios, lock_start, period_errors, periodic_change,
-                               up_only_widths)
+from measure.loop_runs import (commanded_ratios, detector_idle, lock_start, period_errors,
+                               periodic_change, state_after, up_only_widths)
 from measure.waveform import WaveformError
 
 VDD = 1.8
@@ -113,3 +113,43 @@ def test_periodic_change_needs_two_periods():
     t = np.linspace(0, ref[-1], 100)
     with pytest.raises(WaveformError):
         periodic_change(t, t, ref, 0, 25e-9)
+
+
+# detector state at the start and the filter state at a phase
+
+def test_idle_detector_passes_and_a_set_output_fails():
+    t = np.linspace(0, 10e-9, 1001)
+    low = np.zeros_like(t)
+    high_early = np.where(t < 2e-9, VDD, 0.0)
+    assert detector_idle(t, low, low, VDD, 5e-9)
+    assert not detector_idle(t, high_early, low, VDD, 5e-9)
+    assert not detector_idle(t, low, high_early, VDD, 5e-9)
+    # a pulse after the first DIV edge is normal operation
+    late = np.where(t > 6e-9, VDD, 0.0)
+    assert detector_idle(t, late, late, VDD, 5e-9)
+
+
+def test_idle_detector_needs_samples_before_the_edge():
+    t = np.linspace(1e-9, 10e-9, 101)
+    with pytest.raises(WaveformError):
+        detector_idle(t, np.zeros_like(t), np.zeros_like(t), VDD, 0.5e-9)
+
+
+def test_state_after_reads_the_phase_of_a_sawtooth():
+    period = 20e-9
+    t = np.linspace(0, 200e-9, 20001)
+    # jumps to 5 mV at each edge and falls 0.5 mV a ns
+    phase = np.mod(t, period)
+    v = 1.36 + 5e-3 - 0.5e-3 * phase * 1e9
+    edges = np.arange(1, 9) * period
+    assert state_after(t, v, edges, 1e-9) == pytest.approx(1.3645, abs=2e-6)
+    assert state_after(t, v, edges, 2e-9) == pytest.approx(1.364, abs=2e-6)
+    assert state_after(t, v, edges, 14e-9) == pytest.approx(1.358, abs=2e-6)
+
+
+def test_state_after_rejects_edges_outside_the_trace():
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(WaveformError):
+        state_after(t, np.zeros_like(t), [50e-9, 99.5e-9], 1e-9)
+    with pytest.raises(WaveformError):
+        state_after(t, np.zeros_like(t), [], 1e-9)
