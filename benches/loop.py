@@ -57,7 +57,7 @@ SLAVED_EDGES = 3
 OPERATING_RATIO = N_INTEGER
 SHORT_CYCLES = 10
 START_PHASE = 1e-9
-SHORT_TAIL = 2e-9
+SHORT_TAIL = 1e-9
 SHORT_LIMIT = 400e-9
 LAG_OFFSET = 1.0e-9
 FIRST_LAG_LIMIT = 0.2e-9
@@ -94,6 +94,14 @@ INVERTER = "sky130_fd_sc_hd__inv_2"
 # The slave latch of the kit's dfrbp_1: Q follows the first node and inverts the second.
 DETECTOR_FLOP = "sky130_fd_sc_hd__dfrbp_1"
 FLOP_STORAGE = ("a_1108_47#", "a_1283_21#")
+# Master and slave of the kit's dfxtp_1 and dfxbp_1, each node with the sense in which it
+# follows Q; the second cell's extra node drives Q_N.
+RATIO_FLOPS = {
+    "sky130_fd_sc_hd__dfxtp_1": (("a_891_413#", 1), ("a_1059_315#", 0), ("a_634_159#", 1),
+                                 ("a_466_413#", 0)),
+    "sky130_fd_sc_hd__dfxbp_1": (("a_891_413#", 1), ("a_1059_315#", 0), ("a_634_159#", 1),
+                                 ("a_466_413#", 0), ("a_1490_369#", 1)),
+}
 BRIDGE_DELAY = "1e-12"
 COSIM_DELAY = 10e-12
 DAC_RISE = 50e-12
@@ -411,10 +419,37 @@ def inner_nets(subckts, vdd):
     if len(flops) != 2:
         raise BenchError(f"pfd holds {len(flops)} instances of {DETECTOR_FLOP}, not two")
     names["detector_flops"] = [f"xpll.{pfd_instance}.{line.split()[0].lower()}" for line in flops]
+    names["ratio_flops"] = ratio_flop_states(subckts, f"xpll.{one_instance(pll, 'mmd').split()[0].lower()}")
     names["ring_nodes"] = [f"xpll.{vco_instance}.{ring_nets[k].lower()}"
                            for k, name in enumerate(ring.ports)
                            if name in seeds and name.lower() != "ckv"]
     return names
+
+
+def ratio_flop_states(subckts, prefix):
+    """Storage node levels (0 or 1) of the mmd's flip-flops that hold the ratio, as they
+    stand after the integer word has been retimed: those fed from an N port, and those
+    fed from one of them."""
+    mmd = subckts["mmd"]
+    value = {port(mmd, f"N{k}"): (N_INTEGER >> k) & 1 for k in range(5)}
+    flops = [line for line in mmd.lines if (element(line)[1] or "").lower() in RATIO_FLOPS]
+    states = {}
+    changed = True
+    while changed:
+        changed = False
+        for line in flops:
+            nodes, model = element(line)
+            name = line.split()[0].lower()
+            if name in states or nodes[1] not in value:
+                continue
+            level = value[nodes[1]]
+            value[nodes[6]] = level
+            states[name] = [(f"{prefix}.{name}.{node}", level if sense else 1 - level)
+                            for node, sense in RATIO_FLOPS[model.lower()]]
+            changed = True
+    if sum(1 for line in flops if element(line)[0][1] in [port(mmd, f"N{k}") for k in range(5)]) != 5:
+        raise BenchError("the mmd does not retime its five ratio bits in kit flip-flops")
+    return [pair for name in sorted(states) for pair in states[name]]
 
 
 # Running ngspice
@@ -461,17 +496,20 @@ def run_parallel(paths):
         return list(pool.map(run_ngspice, paths))
 
 
-def control_block(probes, stop, workdir, name, step, stop_when=None, linear=True, xspice=False):
+def control_block(probes, stop, workdir, name, step, stop_when=None, linear=True, xspice=False,
+                  klu=False):
     """Transient and data file. A run that stops on a condition keeps ngspice's own time
     points, because linearize would fill the span after the stop up to the transient's end."""
     probes = " ".join(probes)
     return [
         ".control",
         "set num_threads=1",
-        # An XSPICE device makes ngspice drop trtol to 1 for the whole circuit, which
-        # costs about half the run time and moved no figure of this bench (tt, lagging run).
+        # An XSPICE device makes ngspice drop trtol to 1 for the whole circuit. At the
+        # 20 ps step of the transistor runs trtol 7 saves 40% and moves no figure beyond
+        # its resolution (tt, lagging run).
         *(["set xtrtol=7"] if xspice else []),
         "option method=trap",
+        *(["option klu"] if klu else []),
         f"save {probes}",
         *([f"stop when {stop_when}"] if stop_when else []),
         f"tran {TRANSISTOR_STEP:.3e} {stop:.6e} 0 {step:.3e}",
@@ -735,8 +773,10 @@ def settling_deck(context, ring, preset, inner, image):
         "* preset voltages",
         ".ic " + " ".join(initial),
         "",
+        # trtol stays at 1 here: at trtol 7 the 200 ps steps leave the kit inverters'
+        # edges ringing, and a second DIV edge set DN for a whole period (tt).
         *control_block(settling_probes(inner), END_TIME, workdir, "settling", BEHAVIOURAL_STEP,
-                       linear=False, xspice=True),
+                       linear=False),
     ]
     return write_deck(workdir / "settling.cir", lines, netlist)
 
@@ -827,7 +867,8 @@ def short_deck(context, name, settled, preset, inner, image, vring):
     initial = [*(f"v({node})={level:.6f}" for node, level in settled["start_state"].items()),
                f"v({inner['vring']})={vring:.4f}", *ring_nodes,
                *(f"v({flop}.{FLOP_STORAGE[0]})=0 v({flop}.{FLOP_STORAGE[1]})={vdd}"
-                 for flop in inner["detector_flops"])]
+                 for flop in inner["detector_flops"]),
+               *(f"v({node})={vdd * level}" for node, level in inner["ratio_flops"])]
     levels = [ROOT / f"circuits/{cell}.spice" for cell in ("vco", "mmd", "duty_corrector")]
     lines = [
         f"* {name} run at {corner}: the whole loop on transistors, REF slaved to DIV until "
@@ -866,7 +907,7 @@ def short_deck(context, name, settled, preset, inner, image, vring):
         ".ic " + " ".join(initial),
         "",
         *control_block(short_probes(inner), SHORT_LIMIT, workdir, name, TRANSISTOR_STEP,
-                       f"v(done_a) > {vdd / 2}", linear=False, xspice=True),
+                       f"v(done_a) > {vdd / 2}", linear=False, xspice=True, klu=True),
     ]
     return write_deck(workdir / f"{name}.cir", lines, netlist,
                       levels + [ROOT / "build/netlist/pll_core.spice"])
@@ -902,6 +943,8 @@ def analyse_short(workdir, name, vdd, inner, target_lag, tail):
     print(f"{name}_priming_pulses = {len(primed)}")
     print(f"{name}_first_div_edges_ns = "
           f"{', '.join(f'{edge * 1e9:.2f}' for edge in div_rises[:FIRST_SLAVED + 1])}")
+    first_period = np.count_nonzero((ckv_rises > div_rises[0]) & (ckv_rises <= div_rises[1]))
+    print(f"{name}_first_period_cycles = {first_period}")
     free = ref_rises[(ref_rises >= closing - 1e-12) & (ref_rises <= end + 1e-9)]
     ref_error = float(np.max(np.abs(np.diff(free) - TREF)))
     if ref_error > REF_PERIOD_LIMIT:
@@ -1046,7 +1089,7 @@ def main():
     tails = {}
     for name, offset in (("lagging", LAG_OFFSET), ("leading", -LAG_OFFSET)):
         lead = settled["lag"] + settled["path_delay"] + COSIM_DELAY + DAC_RISE / 2
-        tail = settled["lag"] + offset + SHORT_TAIL
+        tail = SHORT_TAIL
         tails[name] = tail + COSIM_DELAY + DAC_RISE / 2
         image = compile_module(workdir, "loop_reference", f"reference_{name}", {
             "LEAD_NS": f"{lead * 1e9:.4f}", "CLOSING_SHIFT_NS": f"{offset * 1e9:.3f}",
