@@ -419,7 +419,8 @@ def inner_nets(subckts, vdd):
     if len(flops) != 2:
         raise BenchError(f"pfd holds {len(flops)} instances of {DETECTOR_FLOP}, not two")
     names["detector_flops"] = [f"xpll.{pfd_instance}.{line.split()[0].lower()}" for line in flops]
-    names["ratio_flops"] = ratio_flop_states(subckts, f"xpll.{one_instance(pll, 'mmd').split()[0].lower()}")
+    mmd_instance = one_instance(pll, "mmd").split()[0].lower()
+    names["ratio_flops"] = ratio_flop_states(subckts, f"xpll.{mmd_instance}")
     names["ring_nodes"] = [f"xpll.{vco_instance}.{ring_nets[k].lower()}"
                            for k, name in enumerate(ring.ports)
                            if name in seeds and name.lower() != "ckv"]
@@ -447,7 +448,8 @@ def ratio_flop_states(subckts, prefix):
             states[name] = [(f"{prefix}.{name}.{node}", level if sense else 1 - level)
                             for node, sense in RATIO_FLOPS[model.lower()]]
             changed = True
-    if sum(1 for line in flops if element(line)[0][1] in [port(mmd, f"N{k}") for k in range(5)]) != 5:
+    ratio_ports = [port(mmd, f"N{k}") for k in range(5)]
+    if sum(1 for line in flops if element(line)[0][1] in ratio_ports) != 5:
         raise BenchError("the mmd does not retime its five ratio bits in kit flip-flops")
     return [pair for name in sorted(states) for pair in states[name]]
 
