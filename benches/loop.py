@@ -34,7 +34,10 @@ FRAC_WORD = 52429
 MEAN_RATIO = N_INTEGER + FRAC_WORD / 2**20
 
 TRANSISTOR_STEP = 20e-12
-BEHAVIOURAL_STEP = 200e-12
+# At trtol 7 a 200 ps step left the kit inverters after the behavioural divider ringing,
+# and a second DIV edge set DN for a whole period (tt). 100 ps also keeps the trap rule's
+# phase error of the divider's quadrature oscillator under 0.01% of frequency.
+BEHAVIOURAL_STEP = 100e-12
 # parallel ngspice runs of the bench, one thread each
 WORKERS = int(os.environ.get("LOOP_WORKERS", "2"))
 
@@ -775,10 +778,8 @@ def settling_deck(context, ring, preset, inner, image):
         "* preset voltages",
         ".ic " + " ".join(initial),
         "",
-        # trtol stays at 1 here: at trtol 7 the 200 ps steps leave the kit inverters'
-        # edges ringing, and a second DIV edge set DN for a whole period (tt).
         *control_block(settling_probes(inner), END_TIME, workdir, "settling", BEHAVIOURAL_STEP,
-                       linear=False),
+                       linear=False, xspice=True),
     ]
     return write_deck(workdir / "settling.cir", lines, netlist)
 
