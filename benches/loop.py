@@ -509,9 +509,9 @@ def control_block(probes, stop, workdir, name, step, stop_when=None, linear=True
     return [
         ".control",
         "set num_threads=1",
-        # An XSPICE device makes ngspice drop trtol to 1 for the whole circuit. At the
-        # 20 ps step of the transistor runs trtol 7 saves 40% and moves no figure beyond
-        # its resolution (tt, lagging run).
+        # An XSPICE device makes ngspice drop trtol to 1 for the whole circuit. At the steps
+        # used here trtol 7 moves no figure beyond its resolution (tt) and saves about 40%
+        # in the transistor runs.
         *(["set xtrtol=7"] if xspice else []),
         "option method=trap",
         *(["option klu"] if klu else []),
