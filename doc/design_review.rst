@@ -177,8 +177,8 @@ The first closed loop was read again as a whole: its netlists, benches, waveform
    * - L12
      - CI took 56 minutes and 225 CPU-minutes, because each corner's loop bench ran a timing run and two short runs that repeated its run-in.
      - misses the CI aim
-     - No separate timing run (the first short run is timed and the projection printed), short runs from a full operating point that close after 70 to 90 ns and stop by count, CPU printed per run. ``.ci/run`` prints wall and CPU time.
-     - ``loop`` bench's CPU lines and ``.ci/run``'s last lines. The README records the totals of the last run, which still miss the aim (see there).
+     - No separate timing run (the first short run is timed and the projection printed), short runs from a full operating point that stop by count, CPU printed per run. ``.ci/run`` prints wall and CPU time. In the second round the XSPICE benches keep ngspice's default trtol of 7 (``set xtrtol=7``; any XSPICE device otherwise forces 1 for the whole circuit), the transistor runs close after about 65 ns, runs stop by count where they can (divider sequence, duty trim at settled), the oscillator ramps take as many steps a cycle as band 0's, the offset runs and the divider's rail case are benches of their own so that the planted faults rerun only them, and the loop bench's model comparison characterises only the preset band.
+     - ``loop`` bench's CPU lines and ``.ci/run``'s last lines. The README records the last clean-clone check's wall and CPU time.
 
 The modulator's swing was worked on three times. A nearest-integer split with a signed fraction changes nothing, because shifting the input by a whole step only shifts the output sequence. A rounding quantiser, with or without the split, still reaches 5 within 262144 edges at four of the bench's fractions. A quantiser that takes the other neighbouring level when the nearer one would leave -2 to +2 holds 4 at the bench's fractions but 3 of 307 random words reach 5 within 262144 edges. The impulse response of the noise transfer D^4/V sums to 8.1 in magnitude, so the structure itself does not bound the swing to 4. Only a five-level quantiser holds it, and that is the clamp that R2 rules out.
 
@@ -210,12 +210,12 @@ The modulator's swing was worked on three times. A nearest-integer split with a 
      - Against VDD/2, 1% of duty is 18 mV, so a 5 mV comparator offset is 0.29%, and a small divider alone gives 0.67%.
      - costs duty, fails duty_mismatch
      - Divider legs of 360 um2. The comparator's input pair is 56 um2 and its latch devices 8 um2, which gave an offset sigma of 0.50 mV over 20 seeded samples (3 sigma 1.5 mV). Sizing was chosen over chopping because the bang-bang counter would then have to combine two decisions.
-     - ``duty`` bench's comparator ramp in every mismatch sample (offsets within 1.3 mV); row ``duty_mismatch``.
+     - ``duty`` bench's comparator ramp in every mismatch sample (offsets within 1.3 mV); row ``duty_mismatch``, whose misses come from the trim's coarse segment boundary, not from the sensor (see the pending list).
    * - P5
      - With REF slaved to DIV, a preset 10 MHz off turns the lagging run's C1 change negative, so the sign test can fail a good loop or pass one that is not in lock.
      - makes lock_transistor fail or pass falsely
      - A run whose DIV period before closing is more than 0.2% from 20 ns (scaled by the commanded ratios) has not started in lock and fails, and opposite signs are required.
-     - ``loop`` bench ``*_start_deviation_pct`` and ``transistor_started_in_lock``; ``tests/test_measure_loop_runs.py``. It caught a 0.7% bias of the ring's characterisation at tt.
+     - ``loop`` bench ``*_start_deviation_pct`` and ``transistor_started_in_lock``; ``tests/test_measure_loop_runs.py``. It caught a 0.7% bias of the ring's characterisation at tt, then a start 0.4 to 0.7% fast at every corner, which came from a REF pulse that set UP at start-up and from an mmd whose first period was 8 or 31 cycles. The detector's and the mmd's ratio flip-flops are now preset by ``.ic``, REF is slaved from the first DIV edge and the filter starts at its locked state 1 ns after a DIV edge, so the runs start within 0.04% at tt, slow and fast. The rule still fails a bad start (-1.16% when the mmd's first period was 31 cycles).
    * - W1
      - At slow, 1.2 GHz (extracted) is reached only by band 0, near the window's top.
      - breaks the two-band rule and the pump's accuracy

@@ -288,3 +288,60 @@ Flicker summed as one source
 
 Seeded noise check too strong
    The first seeded white-noise check drew 1 to 2 mA a sample, which changed the ring's period. It now uses 1e-19 A^2/Hz at 20 ps a sample, about 1 fC, inside the kicks' linear range.
+
+Failures met while closing the start rule and cutting CI time
+-------------------------------------------------------------
+
+Loop bench
+~~~~~~~~~~
+
+Clearing REF pulse set UP
+   A REF pulse at 0.5 ns was meant to clear a DN left set by the detector's operating point. At tt its reset was still active when the first DIV edge came, so that edge was lost and the next REF pulse set UP from 1.9 to 9.5 ns. At slow and fast nothing was set, so the pulse itself set UP until the first DIV edge. The detector's flip-flops are now preset idle by ``.ic`` and the pulse is gone, and the bench fails if UP or DN is set before the first DIV edge.
+
+mmd's first period of 8 or 31 cycles
+   The ratio that the mmd counts comes from its retiming flip-flops, whose state at the operating point is arbitrary, so the first period came out as 8 or 31 cycles. Slaving then waited for the third DIV edge (29 ns at tt, 53 ns at slow), and the offset charge missed in that time came back as one long UP pulse just before the start rule's window. A linear model of the filter shows that one lock-sized UP pulse moves the ring about 0.7% for 50 ns, which reproduced the 0.72% and 0.44% start errors at tt and slow. The ratio inputs and the retiming flip-flops are now preset to the integer word, the first period is 20 cycles at every corner, and REF is slaved from the first DIV edge.
+
+Filter started at its period mean
+   The pump node swings 5 mV over a locked period, so a start at its mean removed about 17 fC from C2, a quarter of a lock pulse, and the lagging run at tt ran 0.24% slow before closing. The filter now starts at its locked state 1 ns after a DIV edge, taken from the settling run.
+
+Settling run slipped at trtol 7
+   With ngspice's default trtol of 7 and the settling run's 200 ps step, the kit inverters after the behavioural divider rang at each DIV edge, the detector took a second edge and held DN for a whole period, and the loop slipped twice. At a 100 ps step the run is clean and cheaper than at trtol 1.
+
+Model comparison
+~~~~~~~~~~~~~~~~
+
+Settling judged against two different final values
+   The settling run's step was judged against the mean of its last ten errors, 2 us after the step, where the loop was still 0.04 to 0.17 ns from its lock lag, while the model's was judged 8 us after the step. The transistors' settling read 0.07 to 0.45 us short and the comparison missed by 26 and 59% at tt and slow. A phase step returns this loop to the lag it held before, so both sides are now judged against that lag, from the moved REF edge, over the same number of cycles.
+
+Dev runs outside sign-off
+   ngspice run by hand lacks the compatibility mode that sign-off's header sets, and the fast ring then ran 0.9% slower. Old and new decks are compared in the same set-up, and figures come from ``signoff sim``.
+
+Duty corrector
+~~~~~~~~~~~~~~
+
+Overlap that traps the search at slow
+   Making the fine range overlap every coarse step at tt (a 6.9 um fine MIM with wider base resistors, or fine legs twice as wide) turned the top boundary at slow into a backward step of 6 to 9% of duty at 600 MHz. From a 42% input the search then went up into the top segment, where one code is 1 to 1.5% of duty at slow, and ended at 1.14 to 1.16%. The circuit was returned to its sizes, and ``duty_mismatch`` stays pending.
+
+Decision clock on the clock edges
+   80 ns is a whole number of periods at 600 and 400 MHz, so every comparator decision fell on a source clock edge, 12 to 60 fs from it. In sample 8 of the CI check the trapezoidal steps diverged there and the run stopped with "Timestep too small". The decision clock now runs 0.3 ns after the source edges.
+
+Mismatch draws follow the deck
+   The same seed gives another mismatch draw when the deck's instances change, so a dev deck without the decision clock's inverter showed another boundary step than the bench at the same seed. Only the bench's own deck gives sample figures.
+
+Divider, oscillator and pump benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+XSPICE devices forced trtol to 1
+   Any XSPICE device makes ngspice use trtol 1 for the whole circuit. The divider runs took 1.56 times the CPU that trtol 7 gives, and the loop's transistor runs 1.7 times, with period counts and lags unchanged to within the time step. Every bench with a bridge or d_cosim now sets ``xtrtol=7``.
+
+KLU in the divider deck
+   The operating point of the fast 0.8 GHz divider deck failed with KLU, so the divider keeps the default solver.
+
+Ramps started near the window
+   Starting each band 0.1 V below the window read its bottom 0.4 to 0.9% high, because the ramp's lag had not built up, and moved the worst Kvco ratio at tt from 1.524 to 1.545. The ramps keep their full span and take a longer step instead, held at 30 ps because 48 ps moved the ratio at fast by 1.5%.
+
+Pump lag run at 100 ps
+   A 100 ps step moved the pump bench's lag of zero drift by 34 ps, so the lag run takes 40 ps, which moved it by 2.7 ps and left ref_spur at -49.79 dBc.
+
+Offset fault reran the whole pump_dc deck
+   The planted offset fault reran pump_dc at three corners although only its offset staircases give the row. They now form the ``pump_offset`` bench, and pump_dc reads its detector over the third REF period, where the supply current moves by less than 25 ppm a period (the second period moved power by 305 ppm at slow).
