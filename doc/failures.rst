@@ -289,11 +289,12 @@ Flicker summed as one source
 Seeded noise check too strong
    The first seeded white-noise check drew 1 to 2 mA a sample, which changed the ring's period. It now uses 1e-19 A^2/Hz at 20 ps a sample, about 1 fC, inside the kicks' linear range.
 
+
 Failures met while closing the start rule and cutting CI time
--------------------------------------------------------------
+=============================================================
 
 Loop bench
-~~~~~~~~~~
+----------
 
 Clearing REF pulse set UP
    A REF pulse at 0.5 ns was meant to clear a DN left set by the detector's operating point. At tt its reset was still active when the first DIV edge came, so that edge was lost and the next REF pulse set UP from 1.9 to 9.5 ns. At slow and fast nothing was set, so the pulse itself set UP until the first DIV edge. The detector's flip-flops are now preset idle by ``.ic`` and the pulse is gone, and the bench fails if UP or DN is set before the first DIV edge.
@@ -308,7 +309,7 @@ Settling run slipped at trtol 7
    With ngspice's default trtol of 7 and the settling run's 200 ps step, the kit inverters after the behavioural divider rang at each DIV edge, the detector took a second edge and held DN for a whole period, and the loop slipped twice. At a 100 ps step the run is clean and cheaper than at trtol 1.
 
 Model comparison
-~~~~~~~~~~~~~~~~
+----------------
 
 Settling judged against two different final values
    The settling run's step was judged against the mean of its last ten errors, 2 us after the step, where the loop was still 0.04 to 0.17 ns from its lock lag, while the model's was judged 8 us after the step. The transistors' settling read 0.07 to 0.45 us short and the comparison missed by 26 and 59% at tt and slow. A phase step returns this loop to the lag it held before, so both sides are now judged against that lag, from the moved REF edge, over the same number of cycles.
@@ -317,7 +318,7 @@ Dev runs outside sign-off
    ngspice run by hand lacks the compatibility mode that sign-off's header sets, and the fast ring then ran 0.9% slower. Old and new decks are compared in the same set-up, and figures come from ``signoff sim``.
 
 Duty corrector
-~~~~~~~~~~~~~~
+--------------
 
 Overlap that traps the search at slow
    Making the fine range overlap every coarse step at tt (a 6.9 um fine MIM with wider base resistors, or fine legs twice as wide) turned the top boundary at slow into a backward step of 6 to 9% of duty at 600 MHz. From a 42% input the search then went up into the top segment, where one code is 1 to 1.5% of duty at slow, and ended at 1.14 to 1.16%. The circuit was returned to its sizes, and ``duty_mismatch`` stays pending.
@@ -329,7 +330,7 @@ Mismatch draws follow the deck
    The same seed gives another mismatch draw when the deck's instances change, so a dev deck without the decision clock's inverter showed another boundary step than the bench at the same seed. Only the bench's own deck gives sample figures.
 
 Divider, oscillator and pump benches
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+------------------------------------
 
 XSPICE devices forced trtol to 1
    Any XSPICE device makes ngspice use trtol 1 for the whole circuit. The divider runs took 1.56 times the CPU that trtol 7 gives, and the loop's transistor runs 1.7 times, with period counts and lags unchanged to within the time step. Every bench with a bridge or d_cosim now sets ``xtrtol=7``.
