@@ -57,9 +57,9 @@ A settling run of the whole loop on transistors would take 200 to 330 CPU-minute
 
 - The characterisation runs `pll_core` with VCTRL held at five points around the lock voltage, with the ring cut at VRING so that its own current is measured, and times the mmd's CKV-to-DIV delay.
 - The settling run keeps everything but the ring and the dividers on transistors, including the follower, its drain limit and the decap. The ring is a fitted current drawn from VRING and a fitted frequency, and the divider turns the phase of f/N by the mmd's delay. With the pump code and offset set from time zero it settles at N = 20 from preset voltages, takes a quarter-cycle REF step (5 ns later) and settles again, then switches to 20.05. Lock is judged over its last microsecond on the residual lag, which is the lag less the displacement that the commanded N sequence predicts. The residual must stay within 1 ns of its mean and drift less than 10 ps a period, REF and DIV counts must agree and VCTRL must drift under 2 mV.
-- Two runs of the whole loop on transistors start from the settled operating point, with every filter node, VRING and the ring preset. REF comes from a small d_cosim module that places each REF edge at the settled lag until the loop closes, and the closing edge 1 ns later (lagging run) or earlier (leading run). REF then runs free for ten reference cycles. A run counts as started in lock when its DIV period before closing, scaled by the commanded ratios, is within 0.2% of 20 ns and its first lag within 0.2 ns of the target. C1 must rise in the lagging run and fall in the leading one, and every DIV period must hold the commanded N.
+- Two runs of the whole loop on transistors start from the settled operating point. Every filter node starts at its locked state 1 ns after a DIV edge, VRING and the ring nodes are preset, and the detector's and the mmd's ratio flip-flops are preset idle and at the integer word, so the mmd's first period is already N. REF comes from a small d_cosim module that answers each DIV edge from the first one at the settled lag, three times, and places the closing edge 1 ns later (lagging run) or earlier (leading run). The loop closes about 65 ns in, and REF then runs free for ten reference cycles. A run counts as started in lock when its DIV period before closing, scaled by the commanded ratios, is within 0.2% of 20 ns and its first lag within 0.2 ns of the target. C1 must rise in the lagging run and fall in the leading one, and every DIV period must hold the commanded N.
 
-`loop.locked` is 1 only when all of these hold. At present the settling runs lock and the transistor runs count right and correct with the right sign, but their DIV period before closing is 0.4 to 0.7% short of 20 ns, over the 0.2% start rule, so `lock_transistor` is pending (see there).
+`loop.locked` is 1 only when all of these hold. It holds at tt, slow and fast (see the table).
 
 The model's loop figures come from the `model` bench. It measures every block at its corner (tuning curves of every band, pump current against VCTRL at the codes in use, filter values with the follower's gate in C4, detector reset width, CKV-to-DIV delay, VCAL taps and their resistance), then computes the loop gain at every band and N = 16, 20 and 24 with the code that the gain count would set. The lock time comes from the `synth_control` RTL in Icarus under cocotb, driving the edge-by-edge model from power-up. The jitter figures are estimates from simulated sensitivities and device noise (the ring's impulse sensitivity from 36 small charge kicks in one transient, `.noise` at 16 points of the cycle, and the 4kTR of kit resistors that `.noise` leaves silent added by hand). They are never taken from a noiseless transient.
 
@@ -95,7 +95,7 @@ Two clean-clone CI checks were run on 2026-12-20 (`.ci/run` on a fresh clone of 
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, xschem symbols, and the `pll_core` assembly schematic |
-| `benches/` | bench scripts and decks (`osc`, `divider`, `pump`, `pump_dc`, `duty`, `modulator`, `logic`, `model`, `loop`), the block characterisation and the noise budget's runs |
+| `benches/` | bench scripts and decks (`osc`, `divider` and `divider_rail`, `pump`, `pump_dc`, `pump_offset`, `duty`, `modulator`, `logic`, `model`, `loop`), the block characterisation and the noise budget's runs |
 | `logic/` | synthesisable SystemVerilog: `synth_control` (registers, start-up sequencer, band search, pump gain, lock detector, word handshake, DIV edge counter, DIV-side ratio control with the modulator, duty-trim counter) |
 | `model/` | the edge-by-edge loop model, its linear margins, the noise budget and the modulator's z-domain reference |
 | `measure/` | measurement code that turns waveforms into figures, each with known-answer tests |
