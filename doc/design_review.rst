@@ -220,7 +220,7 @@ The modulator's swing was worked on three times. A nearest-integer split with a 
      - At slow, 1.2 GHz (extracted) is reached only by band 0, near the window's top.
      - breaks the two-band rule and the pump's accuracy
      - Aim at band 1 reaching 1.5 GHz in the schematic at the window's top.
-     - Row ``osc_band1_top``: 1.77 GHz at tt and 2.63 at fast, but 1.26 GHz at slow, so it is pending. LVT and regular pull-ups in parallel reach about 1.44 GHz at slow but cost the cold crossing a quarter of its top.
+     - Row ``osc_band1_top``: 1.77 GHz at tt and 2.63 at fast, but 1.26 GHz at slow after three recorded attempts (LVT pull-ups with single-finger junctions 1.19 GHz, LVT and regular pull-ups in parallel about 1.44 GHz before junction areas, the committed shared-diffusion ring 1.26 GHz), so it is pending. The parallel pull-ups cost the cold crossing a third of its top (1.0 to 0.70 GHz).
    * - W2
      - The ring runs at low overdrive, so hot is its fast side, and ss at 1.71 V and -40 C is its slowest case.
      - blocks osc_f_high over the temperature range
