@@ -25,26 +25,26 @@ Every figure below comes from the clean-clone CI check described under "CI time"
 | osc_f_low (lowest band, bottom of window) | at most 0.80 GHz | 0.221 | 0.191 | 0.290 | `osc` bench, schematic | met |
 | osc_f_high (band 0, top of window) | at least 1.20 GHz | 1.907 | 1.363 | 2.790 | `osc` bench, schematic | met |
 | osc_overlap (adjacent bands) | at least 20% | 96.4 | 94.1 | 97.8 | `osc` bench, schematic | met |
-| osc_kvco_ratio, osc_pushing, osc_window (project rows) | at most 2.5, at most 100 MHz/V, at least 0.3 V | 1.52, 88.3, 0.42 | 1.45, 99.5, 0.37 | 1.56, 66.8, 0.49 | `osc` bench, schematic; pushing on the ring's own node | met (pushing with 0.5% to spare at slow) |
+| osc_kvco_ratio, osc_pushing, osc_window (project rows) | at most 2.5, at most 100 MHz/V, at least 0.3 V | 1.52, 88.0, 0.42 | 1.45, 99.5, 0.37 | 1.56, 66.2, 0.49 | `osc` bench, schematic; pushing on the ring's own node | met (pushing with 0.5% to spare at slow) |
 | osc_band1_top (project row) | at least 1.5 GHz | 1.77 | 1.26 | 2.63 | `osc` bench, schematic | pending at slow |
 | osc_top_cold, osc_bottom_hot (crossings) | at least 1.2, at most 0.8 GHz | | 0.924 (ss, 1.71 V, -40 C) | 0.282 (ff, 1.71 V, 125 C) | `osc` bench, schematic | cold pending, hot met |
 | divider_sequence, divider_rail (project rows) | 0 wrong periods | | 0 | 0 | `divider` bench, mmd schematic, and `divider_rail` bench with CKV from the ring at band 0 and VCTRL at VDD | met |
 | ref_spur (integer mode, offset on) | at most -35 dBc | | -49.8 | | `pump` bench, schematic, this corner's ring (2.46 GHz/V) at the lag of zero drift | met |
 | pump_source_error, pump_sink_error, pump_dump_hold (project rows) | 10%, 10%, 100 mV | 3.2, 1.1 | 3.1, 1.5, 58.7 mV | 2.8, 1.0 | `pump_dc` and `pump` benches, schematic | met |
-| pump_offset_error (project row) | 10% | 3.0 | 2.6 | 4.1 | `pump_offset` bench, schematic, offset at every OFFSET_SCALE against (8 + S)/32 of the code's current; from `signoff sim` runs, not yet from a CI check | met |
+| pump_offset_error (project row) | 10% | 3.0 | 2.6 | 4.1 | `pump_offset` bench, schematic, offset at every OFFSET_SCALE against (8 + S)/32 of the code's current | met |
 | lock_time | at most 25 us | 18.7 | 18.0 | 18.0 | `model` bench: synth_control RTL under cocotb driving the model | met |
 | loop_bw_min, loop_bw_max | 0.6 to 1.8 MHz | 0.776 to 0.961 | 0.783 to 0.964 | 0.803 to 0.984 | `model` bench, model at every band and N = 16, 20, 24 | met |
 | phase_margin | at least 45 deg | 53.2 | 52.5 | 54.2 | `model` bench, model | met |
 | up_only_width (project row) | at least 1 ns | 2.29 | 2.29 | 2.29 | `model` bench, model over mean N 16 to 24 | met |
 | jitter_integer, jitter_fractional | 15 and 70 ps rms | 11.9, 32.6 | | | `model` bench noise budget, an estimate from simulated sensitivities and device noise | met |
 | frac_spur (stretch) | at most -40 dBc | -50.1 | | | `model` bench, largest bin through the linear loop, an upper bound | met |
-| duty | at most 1.0% | 0.42 | 0.71 | 0.60 | `duty` bench run on its own (`signoff sim`) on the corrector schematic closed through the trim counter | met |
-| duty_mismatch | at most 1.0% in each of 10 samples | 0.17 to 1.08 | | | the same runs, 10 fixed seeds at 600 MHz from 58% | pending |
-| duty_tight (stretch) | at most 0.5% | 0.42 | 0.71 | 0.60 | the same runs | missed at slow and fast |
-| lock_transistor_tt, lock_transistor | 1 | 0 | 0 | 0 | `loop` bench, two-run form (below) | pending |
+| duty | at most 1.0% | 0.42 | 0.71 | 0.60 | `duty` bench, corrector schematic closed through the trim counter | met |
+| duty_mismatch | at most 1.0% in each of 10 samples | 0.17 to 1.08 | | | `duty` bench, 10 fixed seeds at 600 MHz from 58% | pending (sample 2) |
+| duty_tight (stretch) | at most 0.5% | 0.42 | 0.71 | 0.60 | `duty` bench | missed at slow and fast |
+| lock_transistor_tt, lock_transistor | 1 | 1 | 1 | 1 | `loop` bench, two-run form (below); start within 0.04% of 20 ns at every corner | met |
 | power (fractional mode) | at most 12 mW | 2.53 | | | `loop` bench, whole-transistor runs at 20.05 | met |
-| model_peak_error | at most 20% | 0.20 | 0.33 | 0.12 | `loop` bench's model comparison, run again on the CI check's saved settling runs (not simulated again) with the model bench's blocks of each corner | met |
-| model_settling | at most 20% | 8.3 | 9.8 | 1.3 | the same | met |
+| model_peak_error | at most 20% | 0.17 | 0.34 | 0.02 | `loop` bench, model against the settling run's 5 ns REF step, both judged against the lag held before the step | met |
+| model_settling | at most 20% | 5.0 | 16.2 | 4.6 | the same | met |
 | modulator_exact, _low, _high | 0, 18, 22 | 0, 18, 22 | | | `modulator` bench, RTL against the Python reference over 2.8 million edges | met |
 | modulator_swing | at most 4 | 5 | | | `modulator` bench, 65536 edges a mean | pending |
 | modulator_range_cases, modulator_clear (project rows) | 0, 0 | 0, 0 | | | `modulator` bench | met |
@@ -88,7 +88,20 @@ The project needs the `signoff` command, which judges every bench against the lo
 
 ## CI time
 
-Two clean-clone CI checks were run on 2026-12-20 (`.ci/run` on a fresh clone of main with an empty HOME, on this 8-core machine), the second on the final bench code. Both passed with SIGNOFF OPEN and gave the same table of figures: every failing row is on the pending list and all four planted faults were caught. They took 54.5 and 53.4 minutes of wall time and 334 and 337 CPU-minutes (user plus sys, printed by `.ci/run`). Both figures miss the project's budget of 45 minutes on 8 cores and 170 CPU-minutes, and on a 2-core machine this CI would take about 170 minutes, over the 120-minute limit. The largest parts are the loop bench (46, 40 and 56 CPU-minutes at tt, slow and fast, two thirds of it in the whole-transistor runs), the duty bench (about 11 CPU-minutes a corner and 3 a mismatch sample) and the model and divider benches with the faults that rerun them. The budget is listed in `signoff/pending` as `ci_time`.
+The last clean-clone CI check was run on 2026-12-21 (`.ci/run` on a fresh clone of main with an empty HOME, on this 8-core machine, with nothing else running). It passed with SIGNOFF OPEN: every failing row is on the pending list, all four planted faults were caught and 428 pytest cases passed. It took 21.8 minutes of wall time and 128.1 CPU-minutes (user plus sys, printed by `.ci/run`), against the project's budget of 45 minutes on 8 cores and 170 CPU-minutes. On a 2-core machine the same work would take about 64 minutes of wall time if the two cores were kept busy, inside the 120-minute limit.
+
+| bench | CPU-minutes (tt, slow, fast) | total |
+|---|---|---|
+| `loop` | 16.2, 14.5, 17.8 | 48.5 |
+| `duty`, four cases a corner | 6.4, 5.9, 6.9 | 19.1 |
+| `duty`, 10 mismatch samples at tt | 1.5 to 2.0 each | 17.6 |
+| `model` | 6.2, 3.0, 3.6 | 12.8 |
+| `osc`, with its two crossings | 2.1, 1.9, 2.4, 0.3, 0.3 | 7.1 |
+| `divider`, `divider_rail` | slow 1.4 and 0.8, fast 2.0 and 0.9 | 5.2 |
+| `pump` | slow 3.6 | 3.6 |
+| `pump_dc`, `pump_offset`, `logic`, `modulator`, the four faults' reruns, pytest and the builds | | about 14 |
+
+The check before this one took 53.4 minutes and 337 CPU-minutes. Most of the saving came from keeping ngspice's default trtol of 7 in the benches with XSPICE devices (`set xtrtol=7`), from transistor runs that close after about 65 ns, from runs that stop by count, and from faults that rerun only short benches.
 
 ## Layout
 
