@@ -18,7 +18,7 @@ fraction-tick is a fractional-N clock synthesiser IP on SKY130 that clocks a low
 
 ## Results
 
-Every figure below comes from the clean-clone CI check described under "CI time" (`signoff run signoff/fraction_tick.toml`), unless its row names another run. "Schematic" means the block netlists with junction areas and estimated wire loads. Nothing is extracted from layout yet. "Model" means the edge-by-edge model of `model/`, fed in the same run by that corner's own block measurements. The limits are the specification's, and `signoff/pending` gives the reason and the best figure for every row that is not met.
+Every figure below comes from the two clean-clone CI checks described under "CI time", which gave the same figures (`signoff run signoff/fraction_tick.toml`), unless its row names another run. "Schematic" means the block netlists with junction areas and estimated wire loads. Nothing is extracted from layout yet. "Model" means the edge-by-edge model of `model/`, fed in the same run by that corner's own block measurements. The limits are the specification's, and `signoff/pending` gives the reason and the best figure for every row that is not met.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
@@ -88,7 +88,9 @@ The project needs the `signoff` command, which judges every bench against the lo
 
 ## CI time
 
-The last clean-clone CI check was run on 2026-12-21 (`.ci/run` on a fresh clone of main with an empty HOME, on this 8-core machine, with nothing else running). It passed with SIGNOFF OPEN: every failing row is on the pending list, all four planted faults were caught and 428 pytest cases passed. It took 21.8 minutes of wall time and 128.1 CPU-minutes (user plus sys, printed by `.ci/run`), against the project's budget of 45 minutes on 8 cores and 170 CPU-minutes. On a 2-core machine the same work would take about 64 minutes of wall time if the two cores were kept busy, inside the 120-minute limit.
+Two clean-clone CI checks were run on 2026-12-21 (`.ci/run` on a fresh clone of main with an empty HOME, on this 8-core machine, with no other simulation running). Between the two only README text, the pending list's project items and the two plots (redrawn from the first check's runs) changed, and after the second only this section of the README. Both passed with SIGNOFF OPEN and gave the same table of figures: every failing row is on the pending list, all four planted faults were caught and 428 pytest cases passed. They took 21.8 and 27.9 minutes of wall time and 128.1 and 152.9 CPU-minutes (user plus sys, printed by `.ci/run`), against the project's budget of 45 minutes on 8 cores and 170 CPU-minutes. The same runs cost up to 1.7 times more CPU in the second check (the loop bench's transistor runs at fast took 7.0 CPU-minutes against 4.2, for the same 266 ns), so the budget has about 10% to spare at worst. On a 2-core machine the work of the second check would take about 77 minutes of wall time if both cores were kept busy, inside the 120-minute limit.
+
+The table gives the first check's CPU time by bench.
 
 | bench | CPU-minutes (tt, slow, fast) | total |
 |---|---|---|
@@ -101,7 +103,7 @@ The last clean-clone CI check was run on 2026-12-21 (`.ci/run` on a fresh clone 
 | `pump` | slow 3.6 | 3.6 |
 | `pump_dc`, `pump_offset`, `logic`, `modulator`, the four faults' reruns, pytest and the builds | | about 14 |
 
-The check before this one took 53.4 minutes and 337 CPU-minutes. Most of the saving came from keeping ngspice's default trtol of 7 in the benches with XSPICE devices (`set xtrtol=7`), from transistor runs that close after about 65 ns, from runs that stop by count, and from faults that rerun only short benches.
+The last check before these two took 53.4 minutes and 337 CPU-minutes. Most of the saving came from keeping ngspice's default trtol of 7 in the benches with XSPICE devices (`set xtrtol=7`), from transistor runs that close after about 65 ns, from runs that stop by count, and from faults that rerun only short benches.
 
 ## Layout
 
