@@ -840,6 +840,7 @@ def analyse_settling(workdir, vdd, inner, ring):
         [vctrl, c1top, pump_out, *filter_inner])}
     return {
         "path_delay": path_delay, "prestep_spread": prestep, "step": response,
+        "step_span": span, "step_errors": errors,
         "undershoot": undershoot, "report": report,
         "lag": report.mean_lag,
         "vctrl": window_mean(t, vctrl, window_start, window_end),
@@ -994,14 +995,9 @@ def model_comparison(context, preset, settled, ring):
                                      bands=[preset["band"]], divider_delay=ring["divider_delay"])
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-        # Transistor side, paired as the settling analysis pairs it
-        t, ref, div = load_waveform(workdir / "settling.txt", ["v(ref)", "v(div)"])
-        ref_edges = crossings(t, ref, vdd / 2, rising=True)
-        div_rises = crossings(t, div, vdd / 2, rising=True)
-        step = step_edge() + settled["path_delay"]
-        span = ref_edges[(ref_edges > step - 10 * TREF) & (ref_edges < FRAC_TIME)]
-        errors = indexed_phase_errors(span, div_rises)
-        moved = span >= step - 1e-9
+        # Transistor side, the step's lags as the settling analysis paired them
+        span, errors = settled["step_span"], settled["step_errors"]
+        moved = span >= step_edge() + settled["path_delay"] - 1e-9
         if np.count_nonzero(~moved) < 5 or np.count_nonzero(moved) < 50:
             raise BenchError(f"the settling record holds {np.count_nonzero(~moved)} REF edges before "
                              f"the step and {np.count_nonzero(moved)} after it")
