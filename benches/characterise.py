@@ -1,8 +1,6 @@
 """Block figures for the loop model, measured at one corner through the sign-off netlist."""
 
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.kit import standard_cells  # noqa: E402
+from benches.kit import run_deck, standard_cells  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from model.blocks import Blocks  # noqa: E402
 
@@ -153,17 +151,11 @@ class Decks:
 
 def run_ngspice(path):
     """Run one deck; return its log and the CPU seconds it took."""
-    log = path.with_suffix(".log")
-    with open(log, "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", str(path)], stdout=stream, stderr=subprocess.STDOUT,
-                                   cwd=path.parent)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    text = log.read_text(errors="replace")
-    if process.returncode != 0 or re.search(r"(?m)^\s*Error", text) or "Simulation interrupted" in text:
+    returncode, text, cpu = run_deck(path)
+    if returncode != 0 or re.search(r"(?m)^\s*Error", text) or "Simulation interrupted" in text:
         tail = "\n".join(text.splitlines()[-12:])
-        raise CharacterisationError(f"ngspice failed on {path.name} (rc {process.returncode}):\n{tail}")
-    return text, usage.ru_utime + usage.ru_stime
+        raise CharacterisationError(f"ngspice failed on {path.name} (rc {returncode}):\n{tail}")
+    return text, cpu
 
 
 def run_all(paths, workers):

@@ -47,21 +47,28 @@ class NgspiceError(RuntimeError):
     """An ngspice run that failed or left an error in its log."""
 
 
-def run_ngspice(folder, name, deck):
-    """Write name.sp in folder, run ngspice on it there, and return its log and CPU seconds.
+def run_deck(path):
+    """Run ngspice on one deck in its own folder; return its exit code, log and CPU seconds.
 
     The CPU time comes from os.wait4 on this run's own process, because benches run ngspice
     from several threads at once and a RUSAGE_CHILDREN difference would mix their runs.
     """
-    folder = Path(folder)
-    (folder / f"{name}.sp").write_text(deck)
-    with open(folder / f"{name}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+    path = Path(path)
+    log = path.with_suffix(".log")
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=stream,
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     # Popen has to hear of the exit, or it would wait on the reaped process again
     process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    if process.returncode != 0:
-        raise NgspiceError(f"{name}: ngspice exited with {process.returncode}, see {folder / name}.log")
-    return (folder / f"{name}.log").read_text(), cpu
+    return process.returncode, log.read_text(errors="replace"), usage.ru_utime + usage.ru_stime
+
+
+def run_ngspice(folder, name, deck):
+    """Write name.sp in folder, run it there, and return its log and CPU seconds."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    returncode, log, cpu = run_deck(path)
+    if returncode != 0:
+        raise NgspiceError(f"{name}: ngspice exited with {returncode}, see {path.with_suffix('.log')}")
+    return log, cpu

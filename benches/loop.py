@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.kit import KitError, standard_cells  # noqa: E402
+from benches.kit import KitError, run_deck, standard_cells  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.lock import lock_report  # noqa: E402
 from measure.loop_runs import (commanded_ratios, detector_idle, lock_start,  # noqa: E402
@@ -473,13 +473,7 @@ def write_deck(path, lines, netlist, levels=()):
 
 def run_ngspice(path):
     """Run one deck in its folder; return the CPU seconds (user + sys) it took."""
-    log = path.with_suffix(".log")
-    with open(log, "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", str(path.name)], stdout=stream,
-                                   stderr=subprocess.STDOUT, cwd=path.parent)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    text = log.read_text(errors="replace")
+    returncode, text, cpu = run_deck(path)
     # A missing or stale co-simulation image is only a warning in ngspice. Icarus reports
     # a time reversal when ngspice rejects a step after a delayed event; the REF periods
     # are checked instead. A deck that stops on a condition says so.
@@ -489,10 +483,10 @@ def run_ngspice(path):
     failed = (errors or "mismatched XSPICE/co-simulator" in text
               or ("simulation interrupted" in text.lower() and not stopped)
               or "doAnalyses: TRAN" in text)
-    if process.returncode != 0 or failed:
+    if returncode != 0 or failed:
         tail = "\n".join(text.splitlines()[-15:])
-        raise BenchError(f"ngspice failed on {path.name} (rc {process.returncode}):\n{tail}")
-    return usage.ru_utime + usage.ru_stime
+        raise BenchError(f"ngspice failed on {path.name} (rc {returncode}):\n{tail}")
+    return cpu
 
 
 def run_parallel(paths):
