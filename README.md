@@ -88,7 +88,7 @@ The project needs the `signoff` command, which judges every bench against the lo
 
 ## CI time
 
-Two clean-clone CI checks were run on 2026-12-21 (`.ci/run` on a fresh clone of main with an empty HOME, on this 8-core machine, with no other simulation running). Between the two only README text, the pending list's project items and the two plots (redrawn from the first check's runs) changed, and after the second only this section of the README. Both passed with SIGNOFF OPEN and gave the same table of figures: every failing row is on the pending list, all four planted faults were caught and 428 pytest cases passed. They took 21.8 and 27.9 minutes of wall time and 128.1 and 152.9 CPU-minutes (user plus sys, printed by `.ci/run`), against the project's budget of 45 minutes on 8 cores and 170 CPU-minutes. The same runs cost up to 1.7 times more CPU in the second check (the loop bench's transistor runs at fast took 7.0 CPU-minutes against 4.2, for the same 266 ns), so the budget has about 10% to spare at worst. On a 2-core machine the work of the second check would take about 77 minutes of wall time if both cores were kept busy, inside the 120-minute limit.
+Two clean-clone CI checks were run on 2026-12-21 (`.ci/run` on a fresh clone of main with an empty HOME, on this 8-core machine, with no other simulation running). Between the two only README text, the pending list's project items and the two plots (redrawn from the first check's runs) changed. Both passed with SIGNOFF OPEN and gave the same table of figures: every failing row is on the pending list, all four planted faults were caught and 428 pytest cases passed. They took 21.8 and 27.9 minutes of wall time and 128.1 and 152.9 CPU-minutes (user plus sys, printed by `.ci/run`), against the project's budget of 45 minutes on 8 cores and 170 CPU-minutes. A third check ran on the commit after two bench refactors that change no simulation (the loop bench's model comparison takes the settling step's lags from the settling analysis instead of reading the waveform again, and the kit, loop and characterisation runners share one ngspice runner). It passed with SIGNOFF OPEN and the same figures, but took 44.0 minutes and 236.3 CPU-minutes, over the CPU budget: every bench, changed or not, took 1.7 to 1.8 times its CPU of the first check (the pump bench 6.5 against 3.6 CPU-minutes for the same deck), so this machine ran slower, and the budget is not met with margin. It stays in `signoff/pending` as `ci_time`. Only this paragraph and the pending list changed after the third check. The same runs cost up to 1.7 times more CPU in the second check (the loop bench's transistor runs at fast took 7.0 CPU-minutes against 4.2, for the same 266 ns) (see the third check below). On a 2-core machine the work of the second check would take about 77 minutes of wall time if both cores were kept busy, inside the 120-minute limit.
 
 The table gives the first check's CPU time by bench.
 
