@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := $(wildcard logic/*.sv)
 
-.PHONY: all deps netlist logic loop osc divider divider_rail modulator duty duty-sweep test pytest signoff plots phase-noise clean blocks
+.PHONY: all deps netlist logic layout loop osc divider divider_rail modulator duty duty-sweep test pytest signoff plots phase-noise clean blocks
 
-all: netlist logic
+all: netlist logic layout
 
 include mk/netlist.mk
 
@@ -28,6 +28,18 @@ build/logic/synth_control.json: $(LOGIC)
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -o build/logic/synth_control.vvp $(LOGIC)
 	TMPDIR=/tmp yosys -q -p "read_slang $(LOGIC) --top synth_control; synth -top synth_control; check -assert; write_json $@"
+
+# drawn cells, each written by its own Magic script
+# The script runs in build/layout and must exit non-zero on any error; the old .mag is
+# removed first, so a script that stops early leaves no stale layout behind.
+LAYOUT := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(LAYOUT:%=build/layout/%.mag)
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
+	@test -f $@ || { echo "layout/$*.tcl wrote no $@" >&2; tail -n 20 build/layout/$*.log; exit 1; }
 
 # main job: typical-corner closed loop and its lock-transient plot
 # The bench's own log is followed while it runs. signoff sim fails on any unmet or

@@ -72,3 +72,29 @@ def run_ngspice(folder, name, deck):
     if returncode != 0:
         raise NgspiceError(f"{name}: ngspice exited with {returncode}, see {path.with_suffix('.log')}")
     return log, cpu
+
+
+DRAWN = ("ring_core", "band_bank")
+
+
+def netlist_views(text, cells=DRAWN):
+    """'extracted' or 'schematic' for each cell's subcircuit in a sign-off netlist.
+
+    signoff writes a drawn cell as Magic's flat extraction under the comment line
+    '* CELL, extracted by Magic'; a cell without it is the hand-written schematic.
+    """
+    views = {}
+    for cell in cells:
+        if not re.search(rf"(?im)^\.subckt\s+{cell}\b", text):
+            raise KitError(f"no subcircuit {cell} in the sign-off netlist")
+        marked = re.search(rf"(?im)^\*\s*{cell}, extracted by Magic\s*\n\.subckt\s+{cell}\b", text)
+        views[cell] = "extracted" if marked else "schematic"
+    return views
+
+
+def print_views(path, cells=DRAWN):
+    """Print which view of each drawn cell this run simulates, and their count as a figure."""
+    views = netlist_views(Path(path).read_text(), cells)
+    print("netlist: " + ", ".join(f"{cell} {view}" for cell, view in views.items()))
+    print(f"extracted_cells = {sum(view == 'extracted' for view in views.values())}")
+    return views

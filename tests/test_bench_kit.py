@@ -3,7 +3,11 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from benches import pump
-from benches.kit import NgspiceError, run_ngspice
+from pathlib import Path
+
+from benches.kit import KitError, NgspiceError, netlist_views, print_views, run_ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
 
 RC_DECK = """\
 rc charge, {steps} steps
@@ -63,3 +67,34 @@ def test_pump_runner_fails_on_an_error_in_the_log(tmp_path):
     with pytest.raises(pump.BenchError):
         runner.run("scan", deck)
     assert runner.cpu["scan"] >= 0
+
+
+def test_netlist_views_tell_extracted_from_schematic():
+    text = (ROOT / "tests/cases/netlist_views.spice").read_text()
+    assert netlist_views(text) == {"ring_core": "extracted", "band_bank": "schematic"}
+
+
+def test_netlist_views_marker_must_head_its_own_cell():
+    text = (ROOT / "tests/cases/netlist_views.spice").read_text()
+    swapped = text.replace("* ring_core, extracted", "* band_bank, extracted")
+    assert netlist_views(swapped) == {"ring_core": "schematic", "band_bank": "schematic"}
+
+
+def test_netlist_views_missing_cell_fails():
+    text = (ROOT / "tests/cases/netlist_views.spice").read_text()
+    with pytest.raises(KitError):
+        netlist_views(text, ("ring_core", "mmd_cell"))
+
+
+def test_print_views_counts_extracted(tmp_path, capsys):
+    path = tmp_path / "netlist.spice"
+    path.write_text((ROOT / "tests/cases/netlist_views.spice").read_text())
+    print_views(path)
+    out = capsys.readouterr().out
+    assert "netlist: ring_core extracted, band_bank schematic" in out
+    assert "extracted_cells = 1" in out
+
+
+def test_print_views_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        print_views(tmp_path / "absent.spice")
