@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := $(wildcard logic/*.sv)
 
-.PHONY: all deps netlist logic layout loop osc divider divider_rail modulator duty duty-sweep test pytest signoff plots phase-noise clean blocks
+.PHONY: all deps netlist logic layout osc-views loop osc divider divider_rail modulator duty duty-sweep test pytest signoff plots phase-noise clean blocks
 
 all: netlist logic layout
 
@@ -62,9 +62,23 @@ osc divider divider_rail modulator duty: deps all
 duty-sweep: deps all
 	signoff sim signoff/fraction_tick.toml duty_sweep --corner $(or $(CORNER),tt)
 
-plots: deps all
-	signoff sim signoff/fraction_tick.toml osc --corner tt
-	$(PYTHON) scripts/plot_tuning.py build/signoff/fraction_tick.sim.osc/spec/osc/tt doc/plots/tuning_tt.png
+# osc bench on both views at the three corners, outside CI: the extracted-to-schematic ratio
+# table and the tuning plot (schematic beside extracted at tt). signoff sim exits non-zero on
+# any unmet row, so only a run without figures stops the target.
+OSC_RUN := build/signoff/fraction_tick.sim.osc/spec/osc
+VIEW_CORNERS := tt slow fast
+osc-views: deps all
+	@rm -rf build/osc_views
+	@for corner in $(VIEW_CORNERS); do for view in extracted schematic; do \
+	  flag=$$([ $$view = schematic ] && echo --schematic); \
+	  signoff sim signoff/fraction_tick.toml osc --corner $$corner $$flag > build/osc_$$view.log 2>&1; \
+	  grep -q "^f_high_ghz = " $(OSC_RUN)/$$corner/command.log || { echo "osc $$view $$corner: no figures" >&2; exit 1; }; \
+	  mkdir -p build/osc_views/$$view && cp -r $(OSC_RUN)/$$corner build/osc_views/$$view/$$corner; \
+	done; done
+	$(PYTHON) scripts/osc_views.py build/osc_views $(VIEW_CORNERS) | tee build/osc_views/ratio.md
+	$(PYTHON) scripts/plot_tuning.py build/osc_views/schematic/tt build/osc_views/extracted/tt --output doc/plots/tuning_tt.png
+
+plots: osc-views
 
 # model bench at tt, whose noise budget leaves budget.json for the phase-noise plot
 phase-noise: deps all
