@@ -101,10 +101,12 @@ def trim_run_figures(path, vdd, period, guard=5e-9, settle=1.5e-9):
     for start, end in intervals:
         codes.append(code_at(trace, level, (start + end) / 2))
         duties.append(duty_cycle(t, out, level, start=start, end=end))
-        inside = decisions[(decisions > start) & (decisions < end)]
-        for moment in inside:
-            said_high = np.interp(moment + 2e-9, t, duty_hi) > level
-            wrong += int(said_high != (duties[-1] > 50.0))
+        if not np.any((decisions > start) & (decisions < end)):
+            raise DutyError(f"{path}: no decision between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
+        # The comparator's output settles several ns after its clock edge, so the decision is
+        # read where the counter takes it, just before the step that ends the interval.
+        said_high = np.interp(end - 0.5e-9, t, duty_hi) > level
+        wrong += int(said_high != (duties[-1] > 50.0))
     following = code_at(trace, level, steps[first + 1] + settle)
     spread = max(codes + [following]) - min(codes + [following])
     if spread > 1:
