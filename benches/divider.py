@@ -15,7 +15,8 @@ from measure.divider import (  # noqa: E402
     DividerError, bits_at, check_periods, residual_delay, unwrap_delay)
 from measure.edges import crossings  # noqa: E402
 from measure.waveform import WaveformError, load_waveform  # noqa: E402
-from benches.kit import KitError, NgspiceError, print_views, run_ngspice, standard_cells, views_label  # noqa: E402
+from benches.kit import (  # noqa: E402
+    KitError, NgspiceError, print_views, run_ngspice, standard_cells, use_merged_netlist, views_label)
 
 WARMUP = [16, 16]
 # Each kind of step once: 15 and 16 both ways (every N bit and the mode change), a repeated
@@ -234,6 +235,7 @@ def sequence_runs(base, vdd):
 def rail_run(base, vdd):
     """The test sequence with CKV from the ring at its rail, after a short run that finds that frequency."""
     view = views_label(print_views(os.environ["SIGNOFF_NETLIST"]))
+    use_merged_netlist(base)
     rail_ghz, ring_cpu = rail_frequency(base / "ring_rail", vdd)
     folder = base / "divider_rail"
     path, rail_cpu = run_one(folder, write_run(folder, rail_ghz, vdd, ring=True))

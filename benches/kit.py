@@ -240,3 +240,17 @@ def merged_netlist(path, folder, cells=DRAWN):
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(merged)
     return target, counts
+
+
+def use_merged_netlist(folder, cells=DRAWN):
+    """Point $SIGNOFF_NETLIST at a merged copy in folder, print what was merged, and return the path.
+
+    Every later run of the bench, and every helper that reads the netlist from the environment,
+    then simulates the merged fingers.
+    """
+    path, counts = merged_netlist(os.environ["SIGNOFF_NETLIST"], folder, cells)
+    for cell, (before, after) in counts.items():
+        if before != after:
+            print(f"netlist: {cell} {before} devices as extracted, {after} with parallel fingers merged")
+    os.environ["SIGNOFF_NETLIST"] = str(path)
+    return path

@@ -16,7 +16,8 @@ from measure.power import window_mean  # noqa: E402
 from measure.spur import fm_spur_dbc, lock_point, nearest_band, zero_drift_lag  # noqa: E402
 from measure.waveform import WaveformError, load_waveform  # noqa: E402
 from benches.kit import (  # noqa: E402
-    KitError, NgspiceError, mmd_input_stage, print_views, run_ngspice, standard_cells, views_label)
+    KitError, NgspiceError, mmd_input_stage, print_views, run_ngspice, standard_cells, use_merged_netlist,
+    views_label)
 
 FREF = 50e6
 PERIOD = 1 / FREF
@@ -286,6 +287,7 @@ def main():
         raise BenchError(f"no control window known for corner {corner}")
     bottom, top = WINDOW_BOTTOM[corner], vdd - 0.25
     view = views_label(print_views(os.environ["SIGNOFF_NETLIST"]))
+    use_merged_netlist(base)
     runner = Runner(base, vdd)
 
     # band nearest 1.0 GHz at the window's middle, then its curve across the window

@@ -1,3 +1,4 @@
+import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -7,7 +8,7 @@ import pytest
 from benches import pump
 from benches.kit import (
     KitError, NgspiceError, current_vector, find_mosfets, merge_fingers, merged_netlist, netlist_views, print_views,
-    run_ngspice, subcircuits)
+    run_ngspice, subcircuits, use_merged_netlist)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -226,3 +227,13 @@ def test_merged_netlist_counts_devices(tmp_path):
     path, counts = merged_netlist(source, tmp_path / "run")
     assert path.is_file()
     assert counts == {"ring_core": (14, 11), "band_bank": (1, 1)}
+
+
+def test_use_merged_netlist_points_the_environment_at_the_copy(tmp_path, monkeypatch, capsys):
+    source = tmp_path / "netlist.spice"
+    source.write_text((ROOT / "tests/cases/extracted_ring.spice").read_text()
+                      + ".subckt band_bank P1 VSS\nX0 P1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(source))
+    path = use_merged_netlist(tmp_path / "run")
+    assert os.environ["SIGNOFF_NETLIST"] == str(path) != str(source)
+    assert "ring_core 14 devices as extracted, 11 with parallel fingers merged" in capsys.readouterr().out
