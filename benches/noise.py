@@ -14,7 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.kit import KitError, find_mosfets, run_deck, standard_cells, subcircuits  # noqa: E402
+from benches.kit import (  # noqa: E402
+    KitError, find_mosfets, netlist_views, run_deck, standard_cells, subcircuits, views_label)
 from measure.edges import crossings  # noqa: E402
 from measure.waveform import load_waveform  # noqa: E402
 from model import noise  # noqa: E402
@@ -1021,7 +1022,8 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
     kind = ("measured blocks, quantisation through the edge-by-edge model" if blocks is not None
             else "the plan's filter values")
     result = {
-        "run": (f"noise budget at {kit.corner}, schematic, loop from {kind}; estimates from simulated "
+        "run": (f"noise budget at {kit.corner}, {views_label(netlist_views(netlist_text))}, loop from {kind}; "
+                "estimates from simulated "
                 "sensitivities and device noise, not from a noisy transient"),
         "resistors": resistors,
         "jitter_int_ps": jitter_ps(total[N_INTEGER]),
