@@ -39,7 +39,7 @@ Every figure below comes from the two clean-clone CI checks described under "CI 
 | jitter_integer, jitter_fractional | 15 and 70 ps rms | 11.9, 32.6 | | | `model` bench noise budget, an estimate from simulated sensitivities and device noise | met |
 | frac_spur (stretch) | at most -40 dBc | -50.1 | | | `model` bench, largest bin through the linear loop, an upper bound | met |
 | duty | at most 1.0% | 0.42 | 0.71 | 0.60 | `duty` bench, corrector schematic closed through the trim counter | met |
-| duty_mismatch | at most 1.0% in each of 10 samples | 0.17 to 1.08 | | | `duty` bench, 10 fixed seeds at 600 MHz from 58% | pending (sample 2) |
+| duty_mismatch | at most 1.0% in each of 10 samples | 0.17 to 1.08, none in sample 4 | | | `duty` bench, 10 fixed seeds at 600 MHz from 58%; sample 4 leaves its dither pair for a code 1.87% off after settling | pending (samples 2 and 4) |
 | duty_tight (stretch) | at most 0.5% | 0.42 | 0.71 | 0.60 | `duty` bench | missed at slow and fast |
 | lock_transistor_tt, lock_transistor | 1 | 1 | 1 | 1 | `loop` bench, two-run form (below); start within 0.04% of 20 ns at every corner | met |
 | power (fractional mode) | at most 12 mW | 2.53 | | | `loop` bench, whole-transistor runs at 20.05 | met |
