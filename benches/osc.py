@@ -14,7 +14,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.kit import KitError, NgspiceError, mmd_input_stage, run_ngspice, standard_cells  # noqa: E402
+from benches.kit import (  # noqa: E402
+    KitError, NgspiceError, current_vector, find_mosfets, mmd_input_stage, print_views, run_ngspice,
+    standard_cells, use_merged_netlist)
 from measure.oscillator import (  # noqa: E402
     OscillatorError, band_overlaps, curve_at, cycle_frequencies, gain_ratio, live_bottom,
     segment_slopes, step_pushing, tone_deviations, worst)
@@ -49,8 +51,11 @@ STEPS_PER_NS = 50
 # ratio at fast read 1.5% under its figure at 20 ps, and at 30 ps 0.5% under it.
 RAMP_STEP_MAX_PS = 30
 LOAD_MATCH = 0.01
-FOLLOWER = "@m.xvco.xring.xfollow.msky130_fd_pr__nfet_01v8_lvt[id]"
-PEDESTAL = "@m.xvco.xring.xpcas.msky130_fd_pr__pfet_01v8[id]"
+# Follower and pedestal cascode by model and terminal nets, so that the schematic's one device
+# and the extraction's fingers are found alike
+RING_PATH = "xvco.xring"
+FOLLOWER = ("sky130_fd_pr__nfet_01v8_lvt", {"gate": "VCTRL", "source": "VRING"})
+PEDESTAL = ("sky130_fd_pr__pfet_01v8", {"gate": "VSS", "drain": "VRING"})
 
 DECK = """\
 * oscillator bench run {name}
@@ -85,11 +90,12 @@ Cwire_ckv ckv 0 10f
 .options method=trap
 .control
 set num_threads=1
-save v(ckv) v(xvco.p1) v(vctrl) v(xvco.vring) {follower} {pedestal}
+save v(ckv) v(xvco.p1) v(vctrl) v(xvco.vring) {saves}
 tran {step_ps}p {stop_ns}n 0 {step_ps}p
+{lets}
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.dat v(ckv) v(xvco.p1) v(vctrl) v(xvco.vring) {follower} {pedestal}
+wrdata {name}.dat v(ckv) v(xvco.p1) v(vctrl) v(xvco.vring) follower_id pedestal_id
 .endc
 .end
 """
@@ -183,12 +189,21 @@ class Runner:
         self.base = base
         self.vdd = vdd
         self.header = os.environ["SIGNOFF_HEADER"]
-        self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.cpu = {}
         base.mkdir(parents=True, exist_ok=True)
+        self.netlist = str(use_merged_netlist(base))
         texts = [DECK, FULL_LOADS, GATE_DECK, band_lines(0, vdd)]
         texts += [(ROOT / "circuits" / name).read_text() for name in ("vco.spice", "mmd.spice")]
-        (base / "kit_cells.spice").write_text(standard_cells(texts, Path(self.netlist).read_text()))
+        netlist_text = Path(self.netlist).read_text()
+        (base / "kit_cells.spice").write_text(standard_cells(texts, netlist_text))
+        self.saves, self.lets = [], []
+        for vector, (model, nets) in (("follower_id", FOLLOWER), ("pedestal_id", PEDESTAL)):
+            devices = find_mosfets(netlist_text, "ring_core", model, **nets)
+            print(f"{vector[:-3]}: {len(devices)} device(s) in ring_core, "
+                  f"{', '.join(instance for instance, _ in devices[:8])}{' ...' if len(devices) > 8 else ''}")
+            saves, lets = current_vector(vector, RING_PATH, model, devices)
+            self.saves += saves
+            self.lets += lets
 
     def transient(self, name, band, tune, stop_ns, supply=None, tones=False, whole_mmd=False, filter_drive=False,
                   step_ps=1000 / STEPS_PER_NS):
@@ -201,17 +216,20 @@ class Runner:
             name=name, header=self.header, netlist=self.netlist, root=ROOT, loads=loads, mmd=mmd, drive=drive,
             vdd=self.vdd if supply is None else supply, vdd_nominal=self.vdd,
             tone=TONE_V if tones else 0, tone1=TONES_HZ[0], tone2=TONES_HZ[1], tone3=TONES_HZ[2],
-            bands=band_lines(band, self.vdd), follower=FOLLOWER, pedestal=PEDESTAL,
+            bands=band_lines(band, self.vdd), saves=" ".join(self.saves), lets="\n".join(self.lets),
             step_ps=f"{step_ps:.2f}", stop_ns=f"{stop_ns:.1f}")
         self._run(name, deck)
         t, ckv, node, vctrl, vring, follower, pedestal = load_waveform(
-            self.base / f"{name}.dat", ["v(ckv)", "v(xvco.p1)", "v(vctrl)", "v(xvco.vring)", FOLLOWER, PEDESTAL])
+            self.base / f"{name}.dat", ["v(ckv)", "v(xvco.p1)", "v(vctrl)", "v(xvco.vring)", "follower_id",
+                                        "pedestal_id"])
         middles, frequencies = cycle_frequencies(t, ckv, self.vdd / 2, self.vdd / 5, start=HOLD_NS * 1e-9)
         # the ring's own node, ahead of the output buffer, at its swing's middle
         ring_level = (np.max(node) + np.min(node)) / 2
         ring_middles, ring_frequencies = cycle_frequencies(t, node, ring_level, (np.max(node) - np.min(node)) / 4,
                                                            start=HOLD_NS * 1e-9)
+        tail = t > t[-1] - 20e-9
         return {
+            "ckv_tail": (float(np.min(ckv[tail])), float(np.max(ckv[tail]))),
             "ring_t": ring_middles, "ring_f": ring_frequencies / 1e9,
             "wave_t": t, "wave_vctrl": vctrl,
             "t": middles, "f": frequencies / 1e9,
@@ -284,14 +302,28 @@ def coverage(runner, vdd, bands):
                                   HOLD_NS + ramp_ns(band), step_ps=ramp_step_ps(band)) for band in bands}
         rail_job = pool.submit(runner.transient, "rail_b00", 0, f"{vdd}", settle_ns + 10)
         curves = {band: job.result() for band, job in jobs.items()}
-        rail = rail_job.result()
+        # No row reads the rail case here (divider_rail judges it with the whole mmd), so a CKV
+        # that stops swinging there is reported and the other figures still come out.
+        try:
+            rail = rail_job.result()
+        except OscillatorError as error:
+            rail = None
+            print(f"rail run (band 0, VCTRL at VDD): no CKV frequency, {error}")
 
     lowest = curves[BANDS - 1]
     share = lowest["follower"] / (lowest["follower"] + lowest["pedestal"])
     low = math.ceil(live_bottom(lowest["vctrl"], share, LIVE_SHARE) * 100) / 100
     high = round(vdd - TOP_MARGIN_V, 3)
-    lows = np.array([curve_at(c["vctrl"], c["f"], [low], FIT_WIDTH_V)[0] for c in curves.values()])
-    highs = np.array([curve_at(c["vctrl"], c["f"], [high], FIT_WIDTH_V)[0] for c in curves.values()])
+    lows, highs = [], []
+    for band, curve in curves.items():
+        try:
+            lows.append(curve_at(curve["vctrl"], curve["f"], [low], FIT_WIDTH_V)[0])
+            highs.append(curve_at(curve["vctrl"], curve["f"], [high], FIT_WIDTH_V)[0])
+        except OscillatorError as error:
+            swing = curve["ckv_tail"]
+            raise BenchError(f"band {band}: {error}; CKV's last cycle counted at VCTRL {curve['vctrl'][-1]:.3f} V, "
+                             f"CKV between {swing[0]:.2f} and {swing[1]:.2f} V over the ramp's last 20 ns") from None
+    lows, highs = np.array(lows), np.array(highs)
     ratios = [gain_ratio(segment_slopes(c["vctrl"], c["f"], low, high, SLOPE_STEP_V, FIT_WIDTH_V))
               for c in curves.values()]
     every_band = list(bands) == list(range(BANDS))
@@ -315,7 +347,8 @@ def coverage(runner, vdd, bands):
         print(f"kvco_ratio_worst_band = {worst_band}")
     print(f"vring_band00_low_v = {curve_at(curves[0]['vctrl'], curves[0]['vring'], [low], FIT_WIDTH_V)[0]:.4f}")
     print(f"vring_band00_high_v = {curve_at(curves[0]['vctrl'], curves[0]['vring'], [high], FIT_WIDTH_V)[0]:.4f}")
-    print(f"f_band0_rail_ghz = {np.mean(rail['f'][rail['t'] > settle_ns * 1e-9]):.4f}")
+    if rail is not None:
+        print(f"f_band0_rail_ghz = {np.mean(rail['f'][rail['t'] > settle_ns * 1e-9]):.4f}")
     print(f"follower_gate_pf_min = {min(gates) * 1e12:.3f}")
     print(f"follower_gate_pf_max = {max(gates) * 1e12:.3f}")
     print(f"pedestal_ua = {np.median(lowest['pedestal']) * 1e6:.2f}")
@@ -403,8 +436,11 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     temp = float(os.environ["SIGNOFF_TEMP"])
     crossing = at_crossing(corner, vdd, temp)
+    views = print_views(os.environ["SIGNOFF_NETLIST"])
+    view = "extracted" if views["ring_core"] == "extracted" else "schematic with estimated wire loads"
+    print(f"run: osc bench, ring_core {view}, band_bank {views['band_bank']}, corner {corner}, {vdd} V, {temp:g} C",
+          flush=True)
     runner = Runner(base, vdd)
-    print(f"run: osc bench, schematic with estimated wire loads, corner {corner}, {vdd} V, {temp:g} C", flush=True)
     if crossing:
         print(f"crossing run: bands {', '.join(str(b) for b in CROSSING_BANDS)} only, no lock-point figures")
         coverage(runner, vdd, CROSSING_BANDS)
