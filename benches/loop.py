@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.kit import KitError, run_deck, standard_cells  # noqa: E402
+from benches.kit import KitError, print_views, run_deck, standard_cells  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.lock import lock_report  # noqa: E402
 from measure.loop_runs import (commanded_ratios, detector_idle, lock_start,  # noqa: E402
@@ -231,7 +231,9 @@ def ring_split(subckts):
     """ring_core's devices on the ring side (inverters, band nodes, output buffer) and the rest.
 
     The ring side grows from the ring_core ports that vco shares with band_bank
-    and from CKV, through every device, but never across another port of ring_core.
+    and from CKV, through every device, but never across another port of ring_core
+    and never through an ideal capacitor. Only extraction writes those, as wire
+    capacitance between any two nets.
     """
     vco, ring = subckts["vco"], subckts["ring_core"]
     ring_nets, _ = element(one_instance(vco, "ring_core"))
@@ -246,13 +248,20 @@ def ring_split(subckts):
         changed = False
         for line in ring.lines:
             nodes, _ = element(line)
-            if side & set(nodes):
+            if line[0].lower() != "c" and side & set(nodes):
                 grown = {node for node in nodes if node not in rails and node != "0"} - side
                 if grown:
                     side |= grown
                     changed = True
     ring_lines = [line for line in ring.lines if side & set(element(line)[0])]
     supply_lines = [line for line in ring.lines if line not in ring_lines]
+
+    # A wire capacitor from the ring to a net of the supply side would join the two
+    # halves of the cut. It stays with the ring, its far end on VSS, because every
+    # supply-side net is decoupled far beyond a wire's few fF.
+    ground = port(ring, "VSS")
+    far = {node for line in ring_lines for node in element(line)[0]} - side - rails - {"0"}
+    ring_lines = [renamed(line, {node: ground for node in far}) for line in ring_lines]
     vring = port(ring, "VRING")
     if not any(vring in element(line)[0] for line in supply_lines):
         raise BenchError("no device of ring_core feeds VRING outside the ring")
@@ -809,12 +818,19 @@ def analyse_settling(workdir, vdd, inner, ring):
     lags = phase_errors(before, div_rises)
     prestep = float(np.ptp(lags[-10:]))
 
-    # The quarter-cycle step, paired from before it so the index holds through the step
+    # The quarter-cycle step, paired from before it so the index holds through the step.
+    # A phase step returns a type-2 loop to the lag it held before, while 2 us after the
+    # step, where the record ends, the tail is still about 0.1 ns out. So the step is
+    # judged against the lag before it, from the moved REF edge, as the model's is.
     span = ref_edges[(ref_edges > step - 10 * TREF) & (ref_edges < FRAC_TIME)]
     errors = indexed_phase_errors(span, div_rises)
-    response = step_response(errors, span, step - 1e-9, SETTLE_BAND,
-                             final=float(errors[-10:].mean()))
-    after = errors[span >= step - 1e-9] - response.final
+    moved = span >= step - 1e-9
+    if np.count_nonzero(~moved) < 5 or np.count_nonzero(moved) < 50:
+        raise BenchError(f"the settling record holds {np.count_nonzero(~moved)} REF edges before "
+                         f"the step and {np.count_nonzero(moved)} after it")
+    step_lag = float(errors[~moved].mean())
+    response = step_response(errors, span - span[moved][0], 0.0, SETTLE_BAND, final=step_lag)
+    after = errors[moved] - step_lag
     undershoot = float(-np.min(after * np.sign(response.peak)))
 
     # Lock at 20.05 over the last microsecond, bounded at REF falling edges
@@ -834,7 +850,7 @@ def analyse_settling(workdir, vdd, inner, ring):
         [vctrl, c1top, pump_out, *filter_inner])}
     return {
         "path_delay": path_delay, "prestep_spread": prestep, "step": response,
-        "step_span": span, "step_errors": errors,
+        "step_lag": step_lag, "step_cycles": int(np.count_nonzero(moved)),
         "undershoot": undershoot, "report": report,
         "lag": report.mean_lag,
         "vctrl": window_mean(t, vctrl, window_start, window_end),
@@ -989,21 +1005,10 @@ def model_comparison(context, preset, settled, ring):
                                      bands=[preset["band"]], divider_delay=ring["divider_delay"])
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-        # Transistor side, the step's lags as the settling analysis paired them
-        span, errors = settled["step_span"], settled["step_errors"]
-        moved = span >= step_edge() + settled["path_delay"] - 1e-9
-        if np.count_nonzero(~moved) < 5 or np.count_nonzero(moved) < 50:
-            raise BenchError(f"the settling record holds {np.count_nonzero(~moved)} REF edges before "
-                             f"the step and {np.count_nonzero(moved)} after it")
-
-        # A phase step returns a type-2 loop to the lag it held before, while 2 us after
-        # the step, where the record ends, the tail is still about 0.1 ns out. Both sides
-        # are judged against their lag before the step, from the moved REF edge.
-        lock = float(errors[~moved].mean())
-        measured = step_response(errors, span - span[moved][0], 0.0, SETTLE_BAND, final=lock)
+        measured = settled["step"]
         model = model_step_response(blocks, preset["band"], preset["code"], step=STEP_SIZE,
                                     ratio=N_INTEGER, settle_band=SETTLE_BAND,
-                                    record_cycles=int(moved.sum()))
+                                    record_cycles=settled["step_cycles"])
     except Exception as error:  # noqa: BLE001
         print(f"model comparison failed: {type(error).__name__}: {error}", flush=True)
         return False
@@ -1017,8 +1022,8 @@ def model_comparison(context, preset, settled, ring):
     print(f"model_step_peak_error_ns = {abs(model.peak) * 1e9:.3f}")
     print(f"model_step_settling_us = {model.settling_time * 1e6:.3f}")
     print("run: settling run's step against its lag before the step, from the moved REF edge "
-          f"over {int(moved.sum())} cycles, as the model's")
-    print(f"transistor_step_lag_ns = {lock * 1e9:.3f}")
+          f"over {settled['step_cycles']} cycles, as the model's")
+    print(f"transistor_step_lag_ns = {settled['step_lag'] * 1e9:.3f}")
     print(f"transistor_step_peak_error_ns = {abs(measured.peak) * 1e9:.3f}")
     print(f"transistor_step_settling_us = {measured.settling_time * 1e6:.3f}")
     print("run: model against the settling run (transistors but for the ring and dividers)")
@@ -1037,6 +1042,8 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = Path(os.environ["SIGNOFF_DIR"])
     preset = dict(PRESETS[corner])
+    views = print_views(netlist)
+    drawn = ", ".join(f"{cell} {view}" for cell, view in views.items())
 
     pll_netlist = ROOT / "build/netlist/pll_core.spice"
     if not pll_netlist.is_file():
@@ -1061,7 +1068,7 @@ def main():
                  f"around {preset['vctrl']:.3f} V")
         ring = characterise(context, vdd, preset)
         total_cpu += sum(ring["cpu"])
-    print(f"run: characterisation, pll_core schematic at {corner} with VCTRL forced "
+    print(f"run: characterisation, pll_core at {corner} ({drawn}) with VCTRL forced "
           f"({sum(ring['cpu']) / 60:.2f} CPU-minutes)")
     print(f"ring_fit_residual_mhz = {ring['frequency_fit'].worst_residual * 1e3:.3f}")
     print(f"ring_fit_low_v = {ring['vctrl'].min():.3f}")
@@ -1125,8 +1132,8 @@ def main():
              f"each, {WORKERS} at a time; projected {estimate:.0f} CPU-minutes each")
     cpus = run_parallel(paths)
     total_cpu += sum(cpus)
-    print(f"run: lagging and leading, whole loop on transistors at 20.05, REF slaved to DIV "
-          f"until the loop closes, then {SHORT_CYCLES} reference cycles with DIV "
+    print(f"run: lagging and leading, whole loop on transistors ({drawn}) at 20.05, REF slaved "
+          f"to DIV until the loop closes, then {SHORT_CYCLES} reference cycles with DIV "
           f"{LAG_OFFSET * 1e9:.1f} ns behind and ahead of the settled lag")
     print(f"lagging_cpu_min = {cpus[0] / 60:.2f}")
     print(f"leading_cpu_min = {cpus[1] / 60:.2f}")
