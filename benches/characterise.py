@@ -68,11 +68,22 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
+def loading_options(folder):
+    """ngspice's start-up file for the runs in folder.
+
+    We skip ngspice's model parameter check, as the kit's own spinit does. It costs about
+    a third of the 10 to 15 CPU-seconds that a deck of pll_core takes to load, and the
+    runs' results do not change by a bit.
+    """
+    (Path(folder) / ".spiceinit").write_text("set ng_nomodcheck\n")
+
+
 class Decks:
     """Deck writing against this run's netlist and the project's level files."""
 
     def __init__(self, workdir, corner, vdd, header, netlist):
         self.workdir = Path(workdir)
+        loading_options(self.workdir)
         self.corner = corner
         self.vdd = vdd
         self.header = header

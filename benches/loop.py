@@ -58,7 +58,9 @@ SETTLE_BAND = 0.25e-9
 FIRST_SLAVED = 1
 SLAVED_EDGES = 3
 OPERATING_RATIO = N_INTEGER
-SHORT_CYCLES = 10
+# Every ratio the modulator gives at 20.05 (19, 20 and 21) has come by the third cycle
+# after closing, and by the sixth C1 has moved 0.1 mV either way (tt).
+SHORT_CYCLES = 6
 START_PHASE = 1e-9
 SHORT_TAIL = 1e-9
 SHORT_LIMIT = 400e-9
@@ -66,12 +68,17 @@ LAG_OFFSET = 1.0e-9
 FIRST_LAG_LIMIT = 0.2e-9
 START_LIMIT = 0.002
 REF_PERIOD_LIMIT = 5e-12
+# The power row is judged at tt alone, and only its run carries the duty corrector.
+POWER_RUN = "lagging"
+POWER_CORNERS = ("tt",)
 
 # Ring characterisation around the lock point
 RING_SPAN = 0.10
 RING_POINTS = 5
-RING_RUN = 24e-9
 RING_SETTLE = 12e-9
+RING_STEP_SETTLE = 6e-9
+RING_WINDOW = 12e-9
+VCTRL_STEP_TIME = 100e-12
 FOLLOWER_DROP = 0.45
 DIVIDER_PERIODS = (1.0e-9, 0.9e-9)
 DIVIDER_RUN = 50e-9
@@ -550,16 +557,33 @@ def ring_state(inner, vring):
             zip(inner["ring_nodes"], [0.0, vring, 0.0] * len(inner["ring_nodes"]))]
 
 
-def ring_deck(context, preset, index, vctrl):
+def ring_segments(points):
+    """Start, measuring start and end of each VCTRL level of the ring sweep."""
+    segments = []
+    start = 0.0
+    for k in range(len(points)):
+        settle = RING_SETTLE if k == 0 else RING_STEP_SETTLE
+        segments.append((start, start + settle, start + settle + RING_WINDOW))
+        start += settle + RING_WINDOW
+    return segments
+
+
+def ring_deck(context, preset, points):
+    """pll_core with the ring cut at VRING, VCTRL forced through each point in turn."""
     corner, vdd, header, netlist, workdir, subckts, text = context
     inner = inner_nets(subckts, vdd)
-    vring = vctrl - FOLLOWER_DROP
+    vring = points[0] - FOLLOWER_DROP
     ports = subckts["pll_core"].ports + ["RING_FEED", "RING_LOAD"]
     nets = control_nets(ports, preset, vdd)
     nets.update({name: "0" for name in ports if name.upper() == "REF"})
     ratio = bits(N_INTEGER, 5)
+    segments = ring_segments(points)
+    levels = [f"0 {points[0]:.5f}"]
+    for (start, _, _), before, after in zip(segments[1:], points, points[1:]):
+        levels += [f"{start:.12e} {before:.5f}", f"{start + VCTRL_STEP_TIME:.12e} {after:.5f}"]
     lines = [
-        f"* ring point at {corner}, VCTRL {vctrl:.4f} V, pll_core with the ring cut at VRING",
+        f"* ring sweep at {corner}, VCTRL {', '.join(f'{point:.4f}' for point in points)} V, "
+        "pll_core with the ring cut at VRING",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/circuits/mmd.spice",
@@ -568,7 +592,7 @@ def ring_deck(context, preset, index, vctrl):
         *[f"Vn{4 - k} n{4 - k} 0 {vdd * bit}" for k, bit in enumerate(ratio)],
         # A stiff source: through R4 the follower's gate charge would take over
         # 100 ns to settle after the ring starts, and the point would read low.
-        f"Vforce vctrl 0 {vctrl:.5f}",
+        f"Vforce vctrl 0 PWL({' '.join(levels)})",
         "Vring_meter ring_feed ring_load 0",
         # From its own operating point (every node at its trip point) the ring runs near
         # 0.7% slow for over 40 ns, so it starts, as in the transistor runs, from a state
@@ -576,10 +600,10 @@ def ring_deck(context, preset, index, vctrl):
         ".ic " + " ".join([f"v(ring_feed)={vring:.4f}", f"v(ring_load)={vring:.4f}",
                            *ring_state(inner, vring)]),
         pll_instance("pll_split", ports, nets),
-        *control_block(["v(ckv)", "v(ring_feed)", "i(vring_meter)", "v(div)"], RING_RUN, workdir,
-                       f"ring_{index}", TRANSISTOR_STEP),
+        *control_block(["v(ckv)", "v(ring_feed)", "i(vring_meter)", "v(div)"], segments[-1][2],
+                       workdir, "ring", TRANSISTOR_STEP),
     ]
-    return write_deck(workdir / f"ring_{index}.cir", lines, netlist, [ROOT / "circuits/mmd.spice"])
+    return write_deck(workdir / "ring.cir", lines, netlist, [ROOT / "circuits/mmd.spice"])
 
 
 def divider_deck(context):
@@ -624,24 +648,21 @@ def characterise(context, vdd, preset):
     VCTRL, and the mmd's clock-to-DIV delay."""
     workdir = context[4]
     points = preset["vctrl"] + np.linspace(-RING_SPAN, RING_SPAN, RING_POINTS)
-    paths = [ring_deck(context, preset, k, point) for k, point in enumerate(points)]
-    paths.append(divider_deck(context))
-    progress(f"characterisation: {RING_POINTS} ring points and the divider run, "
+    paths = [ring_deck(context, preset, points), divider_deck(context)]
+    progress(f"characterisation: {RING_POINTS} ring points in one sweep and the divider run, "
              f"{WORKERS} at a time")
     cpu = run_parallel(paths)
 
     rows = []
-    first_div = []
-    for k, point in enumerate(points):
-        t, ckv, supply, current, div = load_waveform(
-            workdir / f"ring_{k}.txt", ["v(ckv)", "v(ring_feed)", "i(vring_meter)", "v(div)"])
-        rises = crossings(t, ckv, vdd / 2, rising=True)
-        found = oscillator_point(t, rises, supply, current, RING_SETTLE)
+    t, ckv, supply, current, div = load_waveform(
+        workdir / "ring.txt", ["v(ckv)", "v(ring_feed)", "i(vring_meter)", "v(div)"])
+    rises = crossings(t, ckv, vdd / 2, rising=True)
+    for point, (_, start, end) in zip(points, ring_segments(points)):
+        found = oscillator_point(t, rises[rises <= end], supply, current, start)
         rows.append((point, found.frequency, found.supply, found.current))
-        div_rises = crossings(t, div, vdd / 2, rising=True)
-        first_div.append(div_rises[0] if div_rises.size else math.nan)
         print(f"ring point {point:.3f} V: {found.frequency / 1e9:.4f} GHz, VRING "
               f"{found.supply:.4f} V, ring current {found.current * 1e3:.3f} mA")
+    div_rises = crossings(t, div, vdd / 2, rising=True)
     vctrl, frequency, vring, current = np.array(rows).T
 
     frequency_fit = fit_curve(vring, frequency / 1e9, 2)
@@ -660,8 +681,9 @@ def characterise(context, vdd, preset):
     return {
         "vctrl": vctrl, "frequency": frequency, "vring": vring, "current": current,
         "frequency_fit": frequency_fit, "current_fit": current_fit, "follower_fit": follower_fit,
-        "divider_delay": delay, "cpu": cpu, "first_div": float(np.nanmin(first_div)),
-        "ring_cpu_per_ns": float(np.mean(cpu[:RING_POINTS]) / (RING_RUN * 1e9)),
+        "divider_delay": delay, "cpu": cpu,
+        "first_div": float(div_rises[0]) if div_rises.size else math.nan,
+        "ring_cpu_per_ns": float(cpu[0] / (t[-1] * 1e9)),
     }
 
 
@@ -870,9 +892,17 @@ def short_probes(inner):
             "i(vdda)"]
 
 
-def short_deck(context, name, settled, preset, inner, image, vring):
+def measures_power(corner, name):
+    return corner in POWER_CORNERS and name == POWER_RUN
+
+
+def short_deck(context, name, settled, preset, inner, image, vring, corrector=True):
     corner, vdd, header, netlist, workdir, subckts, _ = context
     ports = subckts["pll_core"].ports
+    top = "pll_core" if corrector else "pll_loop"
+    # The corrector hangs off the buffer and never reaches the loop, but costs about 30%
+    # of a run, so only the run that measures the power carries it.
+    derived = [] if corrector else [derived_pll(subckts, top, "vco", {"duty_corrector"})]
     nets = control_nets(ports, preset, vdd)
     # The ring starts from a state that oscillates at once, with VRING at its running
     # value. From the ring's own operating point (every node at its trip point) the
@@ -914,8 +944,9 @@ def short_deck(context, name, settled, preset, inner, image, vring):
         f"delay={COSIM_DELAY:.3e})",
         "",
         "* the IP",
-        pll_instance("pll_core", ports, nets),
-        "Cconverter clk_out 0 200f",
+        *derived,
+        pll_instance(top, ports, nets),
+        *(["Cconverter clk_out 0 200f"] if corrector else []),
         "",
         "* operating point of the settled loop",
         ".ic " + " ".join(initial),
@@ -1043,6 +1074,9 @@ def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     preset = dict(PRESETS[corner])
     views = print_views(netlist)
+    # ngspice skips its model parameter check here, as the kit's own spinit does. That saves
+    # about 4 CPU-seconds in the loading of every deck and moves no result.
+    (workdir / ".spiceinit").write_text("set ng_nomodcheck\n")
     drawn = ", ".join(f"{cell} {view}" for cell, view in views.items())
 
     pll_netlist = ROOT / "build/netlist/pll_core.spice"
@@ -1125,7 +1159,8 @@ def main():
             "FIRST_SLAVED": FIRST_SLAVED,
             "SLAVED_EDGES": SLAVED_EDGES, "OPERATING_RATIO": OPERATING_RATIO,
             "CYCLES": SHORT_CYCLES, "TAIL_NS": f"{tail * 1e9:.3f}"})
-        paths.append(short_deck(context, name, settled, preset, inner, image, vring))
+        paths.append(short_deck(context, name, settled, preset, inner, image, vring,
+                                corrector=measures_power(corner, name)))
     expected = ring["first_div"] + (FIRST_SLAVED + SLAVED_EDGES + SHORT_CYCLES) * TREF
     estimate = WHOLE_LOOP_COST * ring["ring_cpu_per_ns"] * expected * 1e9 / 60
     progress(f"lagging and leading runs, whole loop on transistors, about {expected * 1e9:.0f} ns "
@@ -1151,7 +1186,8 @@ def main():
         print(f"{name}_periods_checked = {run['periods']}")
         print(f"{name}_count_match = {run['count_match']}")
         print(f"{name}_c1top_change_mv = {run['c1top_change'] * 1e3:.4f}")
-        print(f"{name}_power_mw = {run['power'] * 1e3:.3f}")
+        label = "power" if measures_power(corner, name) else "power_without_corrector"
+        print(f"{name}_{label}_mw = {run['power'] * 1e3:.3f}")
     lagging, leading = runs["lagging"], runs["leading"]
     projection = cpus[0] / lagging["simulated"] * END_TIME / 60
     print(f"projected_whole_settling_cpu_min = {projection:.0f}")
@@ -1166,10 +1202,15 @@ def main():
     print(f"transistor_correction_right = {int(correction)}")
 
     # Figures of the loop
-    print("run: loop figures; locked from the settling run and both transistor runs, power "
-          "from the transistor runs in fractional mode")
+    if corner in POWER_CORNERS:
+        print("run: loop figures; locked from the settling run and both transistor runs, power "
+              f"from the {POWER_RUN} run in fractional mode, the one with the duty corrector")
+    else:
+        print("run: loop figures; locked from the settling run and both transistor runs, no "
+              f"power at {corner}, where neither run carries the duty corrector")
     print(f"locked = {int(report.locked and started and counts and correction)}")
-    print(f"power_mw = {(lagging['power'] + leading['power']) / 2 * 1e3:.3f}")
+    if corner in POWER_CORNERS:
+        print(f"power_mw = {runs[POWER_RUN]['power'] * 1e3:.3f}")
     up_only = min(settled["up_only_min"], lagging["up_only_min"], leading["up_only_min"])
     print(f"up_only_min_ns = {up_only * 1e9:.3f}")
     compared = model_comparison(context, preset, settled, ring)

@@ -3,7 +3,8 @@ from pathlib import Path
 import pytest
 
 from benches.loop import (BenchError, characterisation_subckts, control_nets, element,
-                          inner_nets, read_subckts, ring_split, settling_subckts, tie_floating)
+                          inner_nets, read_subckts, ring_segments, ring_split, settling_subckts,
+                          tie_floating)
 
 RING = """
 .subckt ring_core VCTRL P1 P2 P3 CKV VRING IPED VDD VSS
@@ -188,3 +189,10 @@ def test_inner_nets_on_both_views(ring_text):
     assert inner["vring"] == "xpll.x_vco.vring"
     assert inner["c1top"] == "xpll.c1top" and inner["up"] == "xpll.up"
     assert len(inner["detector_flops"]) == 2
+
+
+def test_ring_sweep_segments():
+    segments = ring_segments([1.27, 1.32, 1.37])
+    assert segments[0] == pytest.approx((0.0, 12e-9, 24e-9))
+    assert segments[1] == pytest.approx((24e-9, 30e-9, 42e-9))
+    assert segments[2] == pytest.approx((42e-9, 48e-9, 60e-9))
