@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.kit import run_deck, standard_cells  # noqa: E402
+from benches.kit import KitError, netlist_views, run_deck, standard_cells  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from model.blocks import Blocks  # noqa: E402
 
@@ -89,6 +89,7 @@ class Decks:
         self.header = header
         self.netlist = netlist
         self.netlist_text = Path(netlist).read_text()
+        self.merge_fingers()
         self.levels = {name: (ROOT / f"circuits/{name}.spice") for name in ("vco", "mmd")}
         level_text = "".join(path.read_text() for path in self.levels.values())
         self.ports = {}
@@ -100,6 +101,18 @@ class Decks:
         self.scale_bits = bus_width(self.ports["charge_pump"], "OFFSET_SCALE")
         self.cal_bits = bus_width(self.ports["bias_gen"], "CAL_SEL")
         self.iped = any(p.upper() == "IPED" for p in self.ports["vco"])
+
+    def merge_fingers(self):
+        """Take the parallel fingers of an extracted cell as one instance each."""
+        from benches.loop import merged_netlist
+        try:
+            views = netlist_views(self.netlist_text)
+        except KitError:
+            return
+        if any(view == "extracted" for view in views.values()):
+            self.netlist_text = merged_netlist(self.netlist_text, views)
+            self.netlist = str(self.workdir / "cells_merged.spice")
+            Path(self.netlist).write_text(self.netlist_text)
 
     def write(self, name, lines, levels=()):
         text = "\n".join(lines) + "\n"
@@ -605,7 +618,12 @@ def characterise(workdir, corner, vdd, header, netlist, workers=4, bands=range(1
     bare = fit_filter(workdir / "filter_bare_0.txt")
     gate = max(follower_gate(workdir / f"filter_follower_{k}.txt", bare) for k in range(len(follower_points)))
     taps, resistances = vcal_figures(logs["vcal"], "vcal", decks.cal_bits)
-    run = f"characterisation at {corner}, schematic"
+    try:
+        views = netlist_views(decks.netlist_text)
+        drawn = ", ".join(f"{cell} {view}" for cell, view in views.items())
+    except KitError:
+        drawn = "schematic"
+    run = f"characterisation at {corner}, {drawn}"
     if len(bands) < 16:
         run += f", bands {', '.join(map(str, bands))} only"
     if divider_delay is not None:

@@ -198,6 +198,64 @@ def renamed(line, mapping):
     return " ".join(words)
 
 
+def merge_parallel(lines):
+    """Devices of one model, size and nodes, in parallel, as one instance with their count as m.
+
+    Magic extracts every finger of a device drawn with m = 400 as a device of its own,
+    which would make each time step cost several times as much. Fingers with other
+    junction areas, or with drain and source the other way round, stay apart.
+    """
+    groups = {}
+    merged = []
+    for line in lines:
+        nodes, model = element(line)
+        if model is None:
+            merged.append(line)
+            continue
+        words = line.split()
+        params = words[len(nodes) + 2:]
+        count = 1.0
+        rest = []
+        for param in params:
+            key, _, value = param.partition("=")
+            if key.lower() == "m":
+                count = float(value)
+            else:
+                rest.append(param)
+        key = (model.lower(), tuple(nodes), tuple(sorted(rest)))
+        if key not in groups:
+            groups[key] = [words[0], nodes, model, rest, 0.0]
+            merged.append(key)
+        groups[key][4] += count
+    text = []
+    for item in merged:
+        if isinstance(item, str):
+            text.append(item)
+            continue
+        name, nodes, model, rest, count = groups[item]
+        multiplier = f" m={count:g}" if count != 1 else ""
+        text.append(" ".join([name, *nodes, model, *rest]) + multiplier)
+    return text
+
+
+def merged_netlist(text, views):
+    """The sign-off netlist with parallel fingers merged in every extracted cell."""
+    cells = read_subckts(text)
+    out = []
+    skip = False
+    for raw in text.splitlines():
+        words = raw.split()
+        if words and words[0].lower() == ".subckt" and views.get(words[1].lower()) == "extracted":
+            cell = cells[words[1].lower()]
+            out.append(cell.text(lines=merge_parallel(cell.lines)).rstrip("\n"))
+            skip = True
+        elif skip and words and words[0].lower() == ".ends":
+            skip = False
+        elif not skip:
+            out.append(raw)
+    return "\n".join(out) + "\n"
+
+
 def instances(subckt, model):
     return [line for line in subckt.lines if element(line)[1] and element(line)[1].lower() == model]
 
@@ -1078,6 +1136,11 @@ def main():
     # about 4 CPU-seconds in the loading of every deck and moves no result.
     (workdir / ".spiceinit").write_text("set ng_nomodcheck\n")
     drawn = ", ".join(f"{cell} {view}" for cell, view in views.items())
+
+    if any(view == "extracted" for view in views.values()):
+        merged = workdir / "cells_merged.spice"
+        merged.write_text(merged_netlist(Path(netlist).read_text(), views))
+        netlist = str(merged)
 
     pll_netlist = ROOT / "build/netlist/pll_core.spice"
     if not pll_netlist.is_file():

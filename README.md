@@ -42,7 +42,7 @@ Every figure below comes from the two clean-clone CI checks described under "CI 
 | duty_mismatch | at most 1.0% in each of 10 samples | 0.17 to 1.08 | | | `duty` bench, 10 fixed seeds at 600 MHz from 58% | pending (sample 2) |
 | duty_tight (stretch) | at most 0.5% | 0.42 | 0.71 | 0.60 | `duty` bench | missed at slow and fast |
 | lock_transistor_tt, lock_transistor | 1 | 1 | 1 | 1 | `loop` bench, two-run form (below); start within 0.04% of 20 ns at every corner | met |
-| power (fractional mode) | at most 12 mW | 2.53 | | | `loop` bench, whole-transistor runs at 20.05 | met |
+| power (fractional mode) | at most 12 mW | 2.53 | | | `loop` bench, the lagging whole-transistor run at 20.05, the one that carries the duty corrector | met |
 | model_peak_error | at most 20% | 0.17 | 0.34 | 0.02 | `loop` bench, model against the settling run's 5 ns REF step, both judged against the lag held before the step | met |
 | model_settling | at most 20% | 5.0 | 16.2 | 4.6 | the same | met |
 | modulator_exact, _low, _high | 0, 18, 22 | 0, 18, 22 | | | `modulator` bench, RTL against the Python reference over 2.8 million edges | met |
@@ -55,9 +55,9 @@ The oscillator's follower carries the whole ring current, so the control window 
 
 A settling run of the whole loop on transistors would take 200 to 330 CPU-minutes a corner (the bench projects it from its first transistor run and prints it), so the `loop` bench uses the specification's two-run form at every corner and names each run in its output:
 
-- The characterisation runs `pll_core` with VCTRL held at five points around the lock voltage, with the ring cut at VRING so that its own current is measured, and times the mmd's CKV-to-DIV delay.
+- The characterisation runs `pll_core` with VCTRL held at five points around the lock voltage in turn, in one deck, with the ring cut at VRING so that its own current is measured, and times the mmd's CKV-to-DIV delay.
 - The settling run keeps everything but the ring and the dividers on transistors, including the follower, its drain limit and the decap. The ring is a fitted current drawn from VRING and a fitted frequency, and the divider turns the phase of f/N by the mmd's delay. With the pump code and offset set from time zero it settles at N = 20 from preset voltages, takes a quarter-cycle REF step (5 ns later) and settles again, then switches to 20.05. Lock is judged over its last microsecond on the residual lag, which is the lag less the displacement that the commanded N sequence predicts. The residual must stay within 1 ns of its mean and drift less than 10 ps a period, REF and DIV counts must agree and VCTRL must drift under 2 mV.
-- Two runs of the whole loop on transistors start from the settled operating point. Every filter node starts at its locked state 1 ns after a DIV edge, VRING and the ring nodes are preset, and the detector's and the mmd's ratio flip-flops are preset idle and at the integer word, so the mmd's first period is already N. REF comes from a small d_cosim module that answers each DIV edge from the first one at the settled lag, three times, and places the closing edge 1 ns later (lagging run) or earlier (leading run). The loop closes about 65 ns in, and REF then runs free for ten reference cycles. A run counts as started in lock when its DIV period before closing, scaled by the commanded ratios, is within 0.2% of 20 ns and its first lag within 0.2 ns of the target. C1 must rise in the lagging run and fall in the leading one, and every DIV period must hold the commanded N.
+- Two runs of the whole loop on transistors start from the settled operating point. Every filter node starts at its locked state 1 ns after a DIV edge, VRING and the ring nodes are preset, and the detector's and the mmd's ratio flip-flops are preset idle and at the integer word, so the mmd's first period is already N. REF comes from a small d_cosim module that answers each DIV edge from the first one at the settled lag, three times, and places the closing edge 1 ns later (lagging run) or earlier (leading run). The loop closes about 65 ns in, and REF then runs free for six reference cycles, by which time every ratio that the modulator gives at 20.05 (19, 20 and 21) has come. Only the lagging run at tt, which gives the power, carries the duty corrector, because the corrector never reaches the loop. A run counts as started in lock when its DIV period before closing, scaled by the commanded ratios, is within 0.2% of 20 ns and its first lag within 0.2 ns of the target. C1 must rise in the lagging run and fall in the leading one, and every DIV period must hold the commanded N.
 
 `loop.locked` is 1 only when all of these hold. It holds at tt, slow and fast (see the table).
 
