@@ -48,8 +48,11 @@ CLEAR_END = 3.1e-9
 LAG_GUESS = 5e-9
 STEP_TIME = 1.0e-6
 STEP_SIZE = TREF / 4
-FRAC_TIME = 3.0e-6
-END_TIME = 5.0e-6
+# Against the lag before the step the slow corner's error was still 0.25 to 0.33 ns out
+# after 100 cycles, R1 C1 (0.9 us) being the loop's slowest mode, so the record after the
+# step runs 130 cycles.
+FRAC_TIME = 3.6e-6
+END_TIME = 5.6e-6
 LOCK_WINDOW = 1.0e-6
 SETTLE_BAND = 0.25e-9
 
@@ -716,7 +719,12 @@ def characterise(context, vdd, preset):
         workdir / "ring.txt", ["v(ckv)", "v(ring_feed)", "i(vring_meter)", "v(div)"])
     rises = crossings(t, ckv, vdd / 2, rising=True)
     for point, (_, start, end) in zip(points, ring_segments(points)):
-        found = oscillator_point(t, rises[rises <= end], supply, current, start)
+        try:
+            found = oscillator_point(t, rises[rises <= end], supply, current, start)
+        except WaveformError:
+            inside = (t >= start) & (t <= end)
+            raise BenchError(f"CKV gives no clock at VCTRL {point:.3f} V: it swings from "
+                             f"{ckv[inside].min():.3f} to {ckv[inside].max():.3f} V") from None
         rows.append((point, found.frequency, found.supply, found.current))
         print(f"ring point {point:.3f} V: {found.frequency / 1e9:.4f} GHz, VRING "
               f"{found.supply:.4f} V, ring current {found.current * 1e3:.3f} mA")
@@ -899,9 +907,9 @@ def analyse_settling(workdir, vdd, inner, ring):
     prestep = float(np.ptp(lags[-10:]))
 
     # The quarter-cycle step, paired from before it so the index holds through the step.
-    # A phase step returns a type-2 loop to the lag it held before, while 2 us after the
-    # step, where the record ends, the tail is still about 0.1 ns out. So the step is
-    # judged against the lag before it, from the moved REF edge, as the model's is.
+    # A phase step returns a type-2 loop to the lag it held before, while at the end of
+    # the record the tail is still about 0.1 ns out. So the step is judged against the
+    # lag before it, from the moved REF edge, as the model's is.
     span = ref_edges[(ref_edges > step - 10 * TREF) & (ref_edges < FRAC_TIME)]
     errors = indexed_phase_errors(span, div_rises)
     moved = span >= step - 1e-9
