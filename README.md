@@ -63,7 +63,7 @@ A settling run of the whole loop on transistors would take 200 to 330 CPU-minute
 
 The model's loop figures come from the `model` bench. It measures every block at its corner (tuning curves of every band, pump current against VCTRL at the codes in use, filter values with the follower's gate in C4, detector reset width, CKV-to-DIV delay, VCAL taps and their resistance), then computes the loop gain at every band and N = 16, 20 and 24 with the code that the gain count would set. The lock time comes from the `synth_control` RTL in Icarus under cocotb, driving the edge-by-edge model from power-up. The jitter figures are estimates from simulated sensitivities and device noise (the ring's impulse sensitivity from 36 small charge kicks in one transient, `.noise` at 16 points of the cycle, and the 4kTR of kit resistors that `.noise` leaves silent added by hand). They are never taken from a noiseless transient.
 
-The loop bench compares the model's answer to the quarter-cycle REF step with the settling run's. Both sides are judged against the lag that each held before the step and counted from the moved REF edge over the same 100 cycles. A type-2 loop returns to that lag, while 2 us after the step, where the settling run's record ends, its error is still 0.04 to 0.17 ns from it, so a final value taken from the record's tail would shorten the transistor side's settling time by up to 0.45 us.
+The loop bench compares the model's answer to the quarter-cycle REF step with the settling run's. Both sides are judged against the lag that each held before the step and counted from the moved REF edge over the same 130 cycles. A type-2 loop returns to that lag, but slowly, because R1 C1 (0.9 us) is its slowest mode. 100 cycles after the step the slow corner's error was still 0.25 to 0.33 ns from it, outside the 0.25 ns band, so the settling run records 130 cycles after the step before it switches to 20.05. A final value taken from the record's tail would shorten the transistor side's settling time by up to 0.45 us.
 
 The logic bench's case outside every band needs a request that no band can reach. At the typical corner the bands run from 0.22 to 1.9 GHz, which covers every ratio from 8 to 31, so the case slows the model's ring until a request of N = 24 (1.2 GHz) lies 10% above the fastest band (to 0.57 of the schematic's curves, inside the 0.45 to 0.8 that an extracted ring runs at against its schematic). The sequencer must then end in `cal_fail` within 40 us and never declare lock.
 
