@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.kit import KitError, run_deck, standard_cells  # noqa: E402
+from benches.kit import KitError, print_views, run_deck, standard_cells  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.lock import lock_report  # noqa: E402
 from measure.loop_runs import (commanded_ratios, detector_idle, lock_start,  # noqa: E402
@@ -48,8 +48,11 @@ CLEAR_END = 3.1e-9
 LAG_GUESS = 5e-9
 STEP_TIME = 1.0e-6
 STEP_SIZE = TREF / 4
-FRAC_TIME = 3.0e-6
-END_TIME = 5.0e-6
+# Against the lag before the step the slow corner's error was still 0.25 to 0.33 ns out
+# after 100 cycles, R1 C1 (0.9 us) being the loop's slowest mode, so the record after the
+# step runs 130 cycles.
+FRAC_TIME = 3.6e-6
+END_TIME = 5.6e-6
 LOCK_WINDOW = 1.0e-6
 SETTLE_BAND = 0.25e-9
 
@@ -58,7 +61,9 @@ SETTLE_BAND = 0.25e-9
 FIRST_SLAVED = 1
 SLAVED_EDGES = 3
 OPERATING_RATIO = N_INTEGER
-SHORT_CYCLES = 10
+# Every ratio the modulator gives at 20.05 (19, 20 and 21) has come by the third cycle
+# after closing, and by the sixth C1 has moved 0.1 mV either way (tt).
+SHORT_CYCLES = 6
 START_PHASE = 1e-9
 SHORT_TAIL = 1e-9
 SHORT_LIMIT = 400e-9
@@ -66,12 +71,17 @@ LAG_OFFSET = 1.0e-9
 FIRST_LAG_LIMIT = 0.2e-9
 START_LIMIT = 0.002
 REF_PERIOD_LIMIT = 5e-12
+# The power row is judged at tt alone, and only its run carries the duty corrector.
+POWER_RUN = "lagging"
+POWER_CORNERS = ("tt",)
 
 # Ring characterisation around the lock point
 RING_SPAN = 0.10
 RING_POINTS = 5
-RING_RUN = 24e-9
 RING_SETTLE = 12e-9
+RING_STEP_SETTLE = 6e-9
+RING_WINDOW = 12e-9
+VCTRL_STEP_TIME = 100e-12
 FOLLOWER_DROP = 0.45
 DIVIDER_PERIODS = (1.0e-9, 0.9e-9)
 DIVIDER_RUN = 50e-9
@@ -191,6 +201,64 @@ def renamed(line, mapping):
     return " ".join(words)
 
 
+def merge_parallel(lines):
+    """Devices of one model, size and nodes, in parallel, as one instance with their count as m.
+
+    Magic extracts every finger of a device drawn with m = 400 as a device of its own,
+    which would make each time step cost several times as much. Fingers with other
+    junction areas, or with drain and source the other way round, stay apart.
+    """
+    groups = {}
+    merged = []
+    for line in lines:
+        nodes, model = element(line)
+        if model is None:
+            merged.append(line)
+            continue
+        words = line.split()
+        params = words[len(nodes) + 2:]
+        count = 1.0
+        rest = []
+        for param in params:
+            key, _, value = param.partition("=")
+            if key.lower() == "m":
+                count = float(value)
+            else:
+                rest.append(param)
+        key = (model.lower(), tuple(nodes), tuple(sorted(rest)))
+        if key not in groups:
+            groups[key] = [words[0], nodes, model, rest, 0.0]
+            merged.append(key)
+        groups[key][4] += count
+    text = []
+    for item in merged:
+        if isinstance(item, str):
+            text.append(item)
+            continue
+        name, nodes, model, rest, count = groups[item]
+        multiplier = f" m={count:g}" if count != 1 else ""
+        text.append(" ".join([name, *nodes, model, *rest]) + multiplier)
+    return text
+
+
+def merged_netlist(text, views):
+    """The sign-off netlist with parallel fingers merged in every extracted cell."""
+    cells = read_subckts(text)
+    out = []
+    skip = False
+    for raw in text.splitlines():
+        words = raw.split()
+        if words and words[0].lower() == ".subckt" and views.get(words[1].lower()) == "extracted":
+            cell = cells[words[1].lower()]
+            out.append(cell.text(lines=merge_parallel(cell.lines)).rstrip("\n"))
+            skip = True
+        elif skip and words and words[0].lower() == ".ends":
+            skip = False
+        elif not skip:
+            out.append(raw)
+    return "\n".join(out) + "\n"
+
+
 def instances(subckt, model):
     return [line for line in subckt.lines if element(line)[1] and element(line)[1].lower() == model]
 
@@ -231,7 +299,9 @@ def ring_split(subckts):
     """ring_core's devices on the ring side (inverters, band nodes, output buffer) and the rest.
 
     The ring side grows from the ring_core ports that vco shares with band_bank
-    and from CKV, through every device, but never across another port of ring_core.
+    and from CKV, through every device, but never across another port of ring_core
+    and never through an ideal capacitor. Only extraction writes those, as wire
+    capacitance between any two nets.
     """
     vco, ring = subckts["vco"], subckts["ring_core"]
     ring_nets, _ = element(one_instance(vco, "ring_core"))
@@ -246,13 +316,20 @@ def ring_split(subckts):
         changed = False
         for line in ring.lines:
             nodes, _ = element(line)
-            if side & set(nodes):
+            if line[0].lower() != "c" and side & set(nodes):
                 grown = {node for node in nodes if node not in rails and node != "0"} - side
                 if grown:
                     side |= grown
                     changed = True
     ring_lines = [line for line in ring.lines if side & set(element(line)[0])]
     supply_lines = [line for line in ring.lines if line not in ring_lines]
+
+    # A wire capacitor from the ring to a net of the supply side would join the two
+    # halves of the cut. It stays with the ring, its far end on VSS, because every
+    # supply-side net is decoupled far beyond a wire's few fF.
+    ground = port(ring, "VSS")
+    far = {node for line in ring_lines for node in element(line)[0]} - side - rails - {"0"}
+    ring_lines = [renamed(line, {node: ground for node in far}) for line in ring_lines]
     vring = port(ring, "VRING")
     if not any(vring in element(line)[0] for line in supply_lines):
         raise BenchError("no device of ring_core feeds VRING outside the ring")
@@ -541,16 +618,33 @@ def ring_state(inner, vring):
             zip(inner["ring_nodes"], [0.0, vring, 0.0] * len(inner["ring_nodes"]))]
 
 
-def ring_deck(context, preset, index, vctrl):
+def ring_segments(points):
+    """Start, measuring start and end of each VCTRL level of the ring sweep."""
+    segments = []
+    start = 0.0
+    for k in range(len(points)):
+        settle = RING_SETTLE if k == 0 else RING_STEP_SETTLE
+        segments.append((start, start + settle, start + settle + RING_WINDOW))
+        start += settle + RING_WINDOW
+    return segments
+
+
+def ring_deck(context, preset, points):
+    """pll_core with the ring cut at VRING, VCTRL forced through each point in turn."""
     corner, vdd, header, netlist, workdir, subckts, text = context
     inner = inner_nets(subckts, vdd)
-    vring = vctrl - FOLLOWER_DROP
+    vring = points[0] - FOLLOWER_DROP
     ports = subckts["pll_core"].ports + ["RING_FEED", "RING_LOAD"]
     nets = control_nets(ports, preset, vdd)
     nets.update({name: "0" for name in ports if name.upper() == "REF"})
     ratio = bits(N_INTEGER, 5)
+    segments = ring_segments(points)
+    levels = [f"0 {points[0]:.5f}"]
+    for (start, _, _), before, after in zip(segments[1:], points, points[1:]):
+        levels += [f"{start:.12e} {before:.5f}", f"{start + VCTRL_STEP_TIME:.12e} {after:.5f}"]
     lines = [
-        f"* ring point at {corner}, VCTRL {vctrl:.4f} V, pll_core with the ring cut at VRING",
+        f"* ring sweep at {corner}, VCTRL {', '.join(f'{point:.4f}' for point in points)} V, "
+        "pll_core with the ring cut at VRING",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/circuits/mmd.spice",
@@ -559,7 +653,7 @@ def ring_deck(context, preset, index, vctrl):
         *[f"Vn{4 - k} n{4 - k} 0 {vdd * bit}" for k, bit in enumerate(ratio)],
         # A stiff source: through R4 the follower's gate charge would take over
         # 100 ns to settle after the ring starts, and the point would read low.
-        f"Vforce vctrl 0 {vctrl:.5f}",
+        f"Vforce vctrl 0 PWL({' '.join(levels)})",
         "Vring_meter ring_feed ring_load 0",
         # From its own operating point (every node at its trip point) the ring runs near
         # 0.7% slow for over 40 ns, so it starts, as in the transistor runs, from a state
@@ -567,10 +661,10 @@ def ring_deck(context, preset, index, vctrl):
         ".ic " + " ".join([f"v(ring_feed)={vring:.4f}", f"v(ring_load)={vring:.4f}",
                            *ring_state(inner, vring)]),
         pll_instance("pll_split", ports, nets),
-        *control_block(["v(ckv)", "v(ring_feed)", "i(vring_meter)", "v(div)"], RING_RUN, workdir,
-                       f"ring_{index}", TRANSISTOR_STEP),
+        *control_block(["v(ckv)", "v(ring_feed)", "i(vring_meter)", "v(div)"], segments[-1][2],
+                       workdir, "ring", TRANSISTOR_STEP),
     ]
-    return write_deck(workdir / f"ring_{index}.cir", lines, netlist, [ROOT / "circuits/mmd.spice"])
+    return write_deck(workdir / "ring.cir", lines, netlist, [ROOT / "circuits/mmd.spice"])
 
 
 def divider_deck(context):
@@ -615,24 +709,26 @@ def characterise(context, vdd, preset):
     VCTRL, and the mmd's clock-to-DIV delay."""
     workdir = context[4]
     points = preset["vctrl"] + np.linspace(-RING_SPAN, RING_SPAN, RING_POINTS)
-    paths = [ring_deck(context, preset, k, point) for k, point in enumerate(points)]
-    paths.append(divider_deck(context))
-    progress(f"characterisation: {RING_POINTS} ring points and the divider run, "
+    paths = [ring_deck(context, preset, points), divider_deck(context)]
+    progress(f"characterisation: {RING_POINTS} ring points in one sweep and the divider run, "
              f"{WORKERS} at a time")
     cpu = run_parallel(paths)
 
     rows = []
-    first_div = []
-    for k, point in enumerate(points):
-        t, ckv, supply, current, div = load_waveform(
-            workdir / f"ring_{k}.txt", ["v(ckv)", "v(ring_feed)", "i(vring_meter)", "v(div)"])
-        rises = crossings(t, ckv, vdd / 2, rising=True)
-        found = oscillator_point(t, rises, supply, current, RING_SETTLE)
+    t, ckv, supply, current, div = load_waveform(
+        workdir / "ring.txt", ["v(ckv)", "v(ring_feed)", "i(vring_meter)", "v(div)"])
+    rises = crossings(t, ckv, vdd / 2, rising=True)
+    for point, (_, start, end) in zip(points, ring_segments(points)):
+        try:
+            found = oscillator_point(t, rises[rises <= end], supply, current, start)
+        except WaveformError:
+            inside = (t >= start) & (t <= end)
+            raise BenchError(f"CKV gives no clock at VCTRL {point:.3f} V: it swings from "
+                             f"{ckv[inside].min():.3f} to {ckv[inside].max():.3f} V") from None
         rows.append((point, found.frequency, found.supply, found.current))
-        div_rises = crossings(t, div, vdd / 2, rising=True)
-        first_div.append(div_rises[0] if div_rises.size else math.nan)
         print(f"ring point {point:.3f} V: {found.frequency / 1e9:.4f} GHz, VRING "
               f"{found.supply:.4f} V, ring current {found.current * 1e3:.3f} mA")
+    div_rises = crossings(t, div, vdd / 2, rising=True)
     vctrl, frequency, vring, current = np.array(rows).T
 
     frequency_fit = fit_curve(vring, frequency / 1e9, 2)
@@ -651,8 +747,9 @@ def characterise(context, vdd, preset):
     return {
         "vctrl": vctrl, "frequency": frequency, "vring": vring, "current": current,
         "frequency_fit": frequency_fit, "current_fit": current_fit, "follower_fit": follower_fit,
-        "divider_delay": delay, "cpu": cpu, "first_div": float(np.nanmin(first_div)),
-        "ring_cpu_per_ns": float(np.mean(cpu[:RING_POINTS]) / (RING_RUN * 1e9)),
+        "divider_delay": delay, "cpu": cpu,
+        "first_div": float(div_rises[0]) if div_rises.size else math.nan,
+        "ring_cpu_per_ns": float(cpu[0] / (t[-1] * 1e9)),
     }
 
 
@@ -809,12 +906,19 @@ def analyse_settling(workdir, vdd, inner, ring):
     lags = phase_errors(before, div_rises)
     prestep = float(np.ptp(lags[-10:]))
 
-    # The quarter-cycle step, paired from before it so the index holds through the step
+    # The quarter-cycle step, paired from before it so the index holds through the step.
+    # A phase step returns a type-2 loop to the lag it held before, while at the end of
+    # the record the tail is still about 0.1 ns out. So the step is judged against the
+    # lag before it, from the moved REF edge, as the model's is.
     span = ref_edges[(ref_edges > step - 10 * TREF) & (ref_edges < FRAC_TIME)]
     errors = indexed_phase_errors(span, div_rises)
-    response = step_response(errors, span, step - 1e-9, SETTLE_BAND,
-                             final=float(errors[-10:].mean()))
-    after = errors[span >= step - 1e-9] - response.final
+    moved = span >= step - 1e-9
+    if np.count_nonzero(~moved) < 5 or np.count_nonzero(moved) < 50:
+        raise BenchError(f"the settling record holds {np.count_nonzero(~moved)} REF edges before "
+                         f"the step and {np.count_nonzero(moved)} after it")
+    step_lag = float(errors[~moved].mean())
+    response = step_response(errors, span - span[moved][0], 0.0, SETTLE_BAND, final=step_lag)
+    after = errors[moved] - step_lag
     undershoot = float(-np.min(after * np.sign(response.peak)))
 
     # Lock at 20.05 over the last microsecond, bounded at REF falling edges
@@ -834,7 +938,7 @@ def analyse_settling(workdir, vdd, inner, ring):
         [vctrl, c1top, pump_out, *filter_inner])}
     return {
         "path_delay": path_delay, "prestep_spread": prestep, "step": response,
-        "step_span": span, "step_errors": errors,
+        "step_lag": step_lag, "step_cycles": int(np.count_nonzero(moved)),
         "undershoot": undershoot, "report": report,
         "lag": report.mean_lag,
         "vctrl": window_mean(t, vctrl, window_start, window_end),
@@ -854,9 +958,17 @@ def short_probes(inner):
             "i(vdda)"]
 
 
-def short_deck(context, name, settled, preset, inner, image, vring):
+def measures_power(corner, name):
+    return corner in POWER_CORNERS and name == POWER_RUN
+
+
+def short_deck(context, name, settled, preset, inner, image, vring, corrector=True):
     corner, vdd, header, netlist, workdir, subckts, _ = context
     ports = subckts["pll_core"].ports
+    top = "pll_core" if corrector else "pll_loop"
+    # The corrector hangs off the buffer and never reaches the loop, but costs about 30%
+    # of a run, so only the run that measures the power carries it.
+    derived = [] if corrector else [derived_pll(subckts, top, "vco", {"duty_corrector"})]
     nets = control_nets(ports, preset, vdd)
     # The ring starts from a state that oscillates at once, with VRING at its running
     # value. From the ring's own operating point (every node at its trip point) the
@@ -898,8 +1010,9 @@ def short_deck(context, name, settled, preset, inner, image, vring):
         f"delay={COSIM_DELAY:.3e})",
         "",
         "* the IP",
-        pll_instance("pll_core", ports, nets),
-        "Cconverter clk_out 0 200f",
+        *derived,
+        pll_instance(top, ports, nets),
+        *(["Cconverter clk_out 0 200f"] if corrector else []),
         "",
         "* operating point of the settled loop",
         ".ic " + " ".join(initial),
@@ -989,21 +1102,10 @@ def model_comparison(context, preset, settled, ring):
                                      bands=[preset["band"]], divider_delay=ring["divider_delay"])
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-        # Transistor side, the step's lags as the settling analysis paired them
-        span, errors = settled["step_span"], settled["step_errors"]
-        moved = span >= step_edge() + settled["path_delay"] - 1e-9
-        if np.count_nonzero(~moved) < 5 or np.count_nonzero(moved) < 50:
-            raise BenchError(f"the settling record holds {np.count_nonzero(~moved)} REF edges before "
-                             f"the step and {np.count_nonzero(moved)} after it")
-
-        # A phase step returns a type-2 loop to the lag it held before, while 2 us after
-        # the step, where the record ends, the tail is still about 0.1 ns out. Both sides
-        # are judged against their lag before the step, from the moved REF edge.
-        lock = float(errors[~moved].mean())
-        measured = step_response(errors, span - span[moved][0], 0.0, SETTLE_BAND, final=lock)
+        measured = settled["step"]
         model = model_step_response(blocks, preset["band"], preset["code"], step=STEP_SIZE,
                                     ratio=N_INTEGER, settle_band=SETTLE_BAND,
-                                    record_cycles=int(moved.sum()))
+                                    record_cycles=settled["step_cycles"])
     except Exception as error:  # noqa: BLE001
         print(f"model comparison failed: {type(error).__name__}: {error}", flush=True)
         return False
@@ -1017,8 +1119,8 @@ def model_comparison(context, preset, settled, ring):
     print(f"model_step_peak_error_ns = {abs(model.peak) * 1e9:.3f}")
     print(f"model_step_settling_us = {model.settling_time * 1e6:.3f}")
     print("run: settling run's step against its lag before the step, from the moved REF edge "
-          f"over {int(moved.sum())} cycles, as the model's")
-    print(f"transistor_step_lag_ns = {lock * 1e9:.3f}")
+          f"over {settled['step_cycles']} cycles, as the model's")
+    print(f"transistor_step_lag_ns = {settled['step_lag'] * 1e9:.3f}")
     print(f"transistor_step_peak_error_ns = {abs(measured.peak) * 1e9:.3f}")
     print(f"transistor_step_settling_us = {measured.settling_time * 1e6:.3f}")
     print("run: model against the settling run (transistors but for the ring and dividers)")
@@ -1037,6 +1139,16 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = Path(os.environ["SIGNOFF_DIR"])
     preset = dict(PRESETS[corner])
+    views = print_views(netlist)
+    # ngspice skips its model parameter check here, as the kit's own spinit does. That saves
+    # about 4 CPU-seconds in the loading of every deck and moves no result.
+    (workdir / ".spiceinit").write_text("set ng_nomodcheck\n")
+    drawn = ", ".join(f"{cell} {view}" for cell, view in views.items())
+
+    if any(view == "extracted" for view in views.values()):
+        merged = workdir / "cells_merged.spice"
+        merged.write_text(merged_netlist(Path(netlist).read_text(), views))
+        netlist = str(merged)
 
     pll_netlist = ROOT / "build/netlist/pll_core.spice"
     if not pll_netlist.is_file():
@@ -1061,7 +1173,7 @@ def main():
                  f"around {preset['vctrl']:.3f} V")
         ring = characterise(context, vdd, preset)
         total_cpu += sum(ring["cpu"])
-    print(f"run: characterisation, pll_core schematic at {corner} with VCTRL forced "
+    print(f"run: characterisation, pll_core at {corner} ({drawn}) with VCTRL forced "
           f"({sum(ring['cpu']) / 60:.2f} CPU-minutes)")
     print(f"ring_fit_residual_mhz = {ring['frequency_fit'].worst_residual * 1e3:.3f}")
     print(f"ring_fit_low_v = {ring['vctrl'].min():.3f}")
@@ -1118,15 +1230,16 @@ def main():
             "FIRST_SLAVED": FIRST_SLAVED,
             "SLAVED_EDGES": SLAVED_EDGES, "OPERATING_RATIO": OPERATING_RATIO,
             "CYCLES": SHORT_CYCLES, "TAIL_NS": f"{tail * 1e9:.3f}"})
-        paths.append(short_deck(context, name, settled, preset, inner, image, vring))
+        paths.append(short_deck(context, name, settled, preset, inner, image, vring,
+                                corrector=measures_power(corner, name)))
     expected = ring["first_div"] + (FIRST_SLAVED + SLAVED_EDGES + SHORT_CYCLES) * TREF
     estimate = WHOLE_LOOP_COST * ring["ring_cpu_per_ns"] * expected * 1e9 / 60
     progress(f"lagging and leading runs, whole loop on transistors, about {expected * 1e9:.0f} ns "
              f"each, {WORKERS} at a time; projected {estimate:.0f} CPU-minutes each")
     cpus = run_parallel(paths)
     total_cpu += sum(cpus)
-    print(f"run: lagging and leading, whole loop on transistors at 20.05, REF slaved to DIV "
-          f"until the loop closes, then {SHORT_CYCLES} reference cycles with DIV "
+    print(f"run: lagging and leading, whole loop on transistors ({drawn}) at 20.05, REF slaved "
+          f"to DIV until the loop closes, then {SHORT_CYCLES} reference cycles with DIV "
           f"{LAG_OFFSET * 1e9:.1f} ns behind and ahead of the settled lag")
     print(f"lagging_cpu_min = {cpus[0] / 60:.2f}")
     print(f"leading_cpu_min = {cpus[1] / 60:.2f}")
@@ -1144,7 +1257,8 @@ def main():
         print(f"{name}_periods_checked = {run['periods']}")
         print(f"{name}_count_match = {run['count_match']}")
         print(f"{name}_c1top_change_mv = {run['c1top_change'] * 1e3:.4f}")
-        print(f"{name}_power_mw = {run['power'] * 1e3:.3f}")
+        label = "power" if measures_power(corner, name) else "power_without_corrector"
+        print(f"{name}_{label}_mw = {run['power'] * 1e3:.3f}")
     lagging, leading = runs["lagging"], runs["leading"]
     projection = cpus[0] / lagging["simulated"] * END_TIME / 60
     print(f"projected_whole_settling_cpu_min = {projection:.0f}")
@@ -1159,10 +1273,15 @@ def main():
     print(f"transistor_correction_right = {int(correction)}")
 
     # Figures of the loop
-    print("run: loop figures; locked from the settling run and both transistor runs, power "
-          "from the transistor runs in fractional mode")
+    if corner in POWER_CORNERS:
+        print("run: loop figures; locked from the settling run and both transistor runs, power "
+              f"from the {POWER_RUN} run in fractional mode, the one with the duty corrector")
+    else:
+        print("run: loop figures; locked from the settling run and both transistor runs, no "
+              f"power at {corner}, where neither run carries the duty corrector")
     print(f"locked = {int(report.locked and started and counts and correction)}")
-    print(f"power_mw = {(lagging['power'] + leading['power']) / 2 * 1e3:.3f}")
+    if corner in POWER_CORNERS:
+        print(f"power_mw = {runs[POWER_RUN]['power'] * 1e3:.3f}")
     up_only = min(settled["up_only_min"], lagging["up_only_min"], leading["up_only_min"])
     print(f"up_only_min_ns = {up_only * 1e9:.3f}")
     compared = model_comparison(context, preset, settled, ring)
