@@ -4,17 +4,41 @@ if {[catch {
 
 # geometry (um)
 set unit 2.0
-set column_pitch 5.06
+set plate 3.86
+set group_gap 1.2
 set slice_gap 1.5
 set cap_pitch 3.6
+set top 0.0
 set switch_widths {0.65 1.3 2.6 5.2}
-set bottom 0.0
-set top [expr {$bottom + 8 * $cap_pitch}]
-set switch_top [expr {$bottom - 1.5}]
-set bus_top [expr {$switch_top - 7.6}]
-set bus_pitch 1.0
-set slice_width [expr {4 * $column_pitch + $slice_gap}]
+
+# columns of one slice, left to right: group, units, centre
+set columns {}
+set x [expr {$plate / 2.0}]
+foreach {group units} {3 4 3 4 2 4 1 2 0 1} {
+    if {[llength $columns] > 0 && [lindex $columns end 0] != $group} {
+        set x [expr {$x + $group_gap}]
+    }
+    lappend columns [list $group $units $x]
+    set x [expr {$x + $plate}]
+}
+set slice_width [expr {$x - $plate / 2.0 + $slice_gap}]
 set right [expr {3 * $slice_width - $slice_gap}]
+
+# switch centres: group 3 under its column pair, the others under their column
+set switch_x {}
+foreach group {0 1 2 3} {
+    set centres {}
+    foreach column $columns {
+        if {[lindex $column 0] == $group} {
+            lappend centres [lindex $column 2]
+        }
+    }
+    lappend switch_x [expr {([lindex $centres 0] + [lindex $centres end]) / 2.0}]
+}
+set lowest [expr {$top - 4 * $cap_pitch - 0.5 - [lindex $switch_widths 3] - 1.75}]
+set vss_rail [expr {$lowest - 0.8}]
+set bus_top [expr {$vss_rail - 1.0}]
+set bus_pitch 1.0
 
 proc um {value} {
     return [format "%.3fum" $value]
@@ -25,14 +49,13 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# via1 and via2 stacked on one spot, metal pads around both
-proc via12 {x y} {
+proc via1 {x y} {
     rect metal1 [expr {$x - 0.28}] [expr {$y - 0.28}] [expr {$x + 0.28}] [expr {$y + 0.28}]
     rect metal2 [expr {$x - 0.28}] [expr {$y - 0.28}] [expr {$x + 0.28}] [expr {$y + 0.28}]
     rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
-proc via23 {x y} {
+proc via2 {x y} {
     rect metal2 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
     rect metal3 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
     rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -62,9 +85,8 @@ proc port_label {name layer x1 y1 x2 y2 index} {
 load band_bank_parts
 
 # device defs
-set columns {}
-for {set k 0} {$k < 4} {incr k} {
-    lappend columns [device sky130_fd_pr__cap_mim_m3_1 [list w $unit l $unit nx 1 ny [expr {1 << $k}]]]
+foreach units {1 2 4} {
+    set unit_column($units) [device sky130_fd_pr__cap_mim_m3_1 [list w $unit l $unit nx 1 ny $units]]
 }
 set switches {}
 foreach width $switch_widths {
@@ -75,48 +97,56 @@ foreach width $switch_widths {
 for {set node 1} {$node <= 3} {incr node} {
     set left [expr {($node - 1) * $slice_width}]
 
-    for {set k 0} {$k < 4} {incr k} {
-        set units [expr {1 << $k}]
-        set center [expr {$left + ($k + 0.5) * $column_pitch}]
-        set width [lindex $switch_widths $k]
+    # unit columns hang from the node bus
+    foreach column $columns {
+        lassign $column group units x
+        set x [expr {$left + $x}]
+        set y [expr {$top - $units * $cap_pitch / 2.0}]
+        place $unit_column($units) $x $y
 
-        # unit column, bottom-aligned
-        place [lindex $columns $k] $center [expr {$bottom + $units * $cap_pitch / 2.0}]
+        # join the bottom plates of the column
+        for {set i 1} {$i < $units} {incr i} {
+            set gap [expr {$top - $i * $cap_pitch}]
+            rect metal3 [expr {$x - $plate / 2.0}] [expr {$gap - 0.7}] [expr {$x + $plate / 2.0}] [expr {$gap + 0.7}]
+        }
 
-        # top plates up to the node's bus
-        rect metal4 [expr {$center - 0.99}] [expr {$bottom + ($units - 0.5) * $cap_pitch}] [expr {$center - 0.47}] [expr {$top + 1.3}]
+        # top plates up to the bus
+        rect metal4 [expr {$x - 0.99}] [expr {$top - $cap_pitch / 2.0}] [expr {$x - 0.47}] [expr {$top + 0.9}]
+    }
+    rect metal4 [expr {$left + [lindex $columns 0 2] - 0.99}] [expr {$top + 0.3}] [expr {$left + [lindex $columns end 2] - 0.47}] [expr {$top + 0.9}]
 
-        # switch under its column
-        set x [expr {$center - 0.5}]
-        set y [expr {$switch_top - $width / 2.0 - 0.875}]
-        place [lindex $switches $k] $x $y
+    for {set group 0} {$group < 4} {incr group} {
+        set units [expr {min(1 << $group, 4)}]
+        set width [lindex $switch_widths $group]
+        set x [expr {$left + [lindex $switch_x $group]}]
+        set plate_bottom [expr {$top - $units * $cap_pitch + 0.6}]
+        set y [expr {$plate_bottom - 1.1 - 0.875 - $width / 2.0}]
+        place [lindex $switches $group] $x $y
 
-        # drain to the bottom plate
+        # drain up to the bottom plate
         rect metal1 [expr {$x + 0.105}] [expr {$y - 0.1}] [expr {$x + 1.58}] [expr {$y + 0.1}]
-        via12 [expr {$x + 1.3}] $y
-        via23 [expr {$x + 1.3}] $y
-        rect metal3 [expr {$x + 0.95}] [expr {$y - 0.35}] [expr {$x + 1.65}] [expr {$bottom + 1.0}]
+        via1 [expr {$x + 1.3}] $y
+        via2 [expr {$x + 1.3}] $y
+        rect metal3 [expr {$x + 0.95}] [expr {$y - 0.35}] [expr {$x + 1.65}] [expr {$plate_bottom + 0.4}]
 
-        # source to its guard ring and up to the VSS rail
+        # source to its guard ring and down to the VSS rail
         rect locali [expr {$x - 0.875}] [expr {$y - 0.085}] [expr {$x - 0.135}] [expr {$y + 0.085}]
-        rect metal1 [expr {$x - 0.335}] $y [expr {$x - 0.105}] [expr {$bottom - 0.6}]
+        rect metal1 [expr {$x - 1.45}] [expr {$y - 0.1}] [expr {$x - 0.105}] [expr {$y + 0.1}]
+        rect metal1 [expr {$x - 1.45}] [expr {$vss_rail - 0.28}] [expr {$x - 1.15}] [expr {$y + 0.1}]
+        via1 [expr {$x - 1.3}] $vss_rail
 
         # gate down to its BAND bus
-        set bus [expr {$bus_top - $k * $bus_pitch}]
-        rect metal1 [expr {$x - 0.145}] [expr {$y - $width / 2.0 - 0.2}] [expr {$x + 0.145}] [expr {$bus - 0.25}]
-        rect metal1 [expr {$x - 0.25}] [expr {$bus - 0.25}] [expr {$x + 0.25}] [expr {$bus + 0.25}]
-        rect via1 [expr {$x - 0.15}] [expr {$bus - 0.15}] [expr {$x + 0.15}] [expr {$bus + 0.15}]
+        set bus [expr {$bus_top - $group * $bus_pitch}]
+        rect metal1 [expr {$x - 0.145}] [expr {$y - $width / 2.0 - 0.2}] [expr {$x + 0.145}] $bus
+        via1 $x $bus
     }
-
-    # node bus on the top edge
-    rect metal4 [expr {$left + 0.5 * $column_pitch - 0.99}] [expr {$top + 0.5}] [expr {$left + 3.5 * $column_pitch - 0.47}] [expr {$top + 1.3}]
 }
 
-# VSS rail over the switches, BAND buses under them
-rect metal1 -1.0 [expr {$bottom - 1.2}] [expr {$right + 1.0}] [expr {$bottom - 0.6}]
-for {set k 0} {$k < 4} {incr k} {
-    set bus [expr {$bus_top - $k * $bus_pitch}]
-    rect metal2 -1.0 [expr {$bus - 0.25}] [expr {$right + 1.0}] [expr {$bus + 0.25}]
+# VSS rail and BAND buses under the switches
+rect metal2 -1.0 [expr {$vss_rail - 0.3}] [expr {$right + 1.0}] [expr {$vss_rail + 0.3}]
+for {set group 0} {$group < 4} {incr group} {
+    set bus [expr {$bus_top - $group * $bus_pitch}]
+    rect metal2 -1.0 [expr {$bus - 0.3}] [expr {$right + 1.0}] [expr {$bus + 0.3}]
 }
 
 # flat top cell
@@ -127,23 +157,23 @@ cellname delete band_bank_parts
 
 # ports in the schematic's order
 for {set node 1} {$node <= 3} {incr node} {
-    set left [expr {($node - 1) * $slice_width}]
-    set x [expr {$left + 2 * $column_pitch - 0.5}]
-    port_label P$node metal4 $x [expr {$top + 0.5}] [expr {$x + 1.0}] [expr {$top + 1.3}] $node
+    set x [expr {($node - 1) * $slice_width + [lindex $columns 2 2]}]
+    port_label P$node metal4 [expr {$x - 0.5}] [expr {$top + 0.3}] [expr {$x + 0.5}] [expr {$top + 0.9}] $node
 }
-for {set k 3} {$k >= 0} {incr k -1} {
-    set bus [expr {$bus_top - $k * $bus_pitch}]
-    port_label BAND$k metal2 -1.0 [expr {$bus - 0.25}] -0.5 [expr {$bus + 0.25}] [expr {7 - $k}]
+for {set group 3} {$group >= 0} {incr group -1} {
+    set bus [expr {$bus_top - $group * $bus_pitch}]
+    port_label BAND$group metal2 -1.0 [expr {$bus - 0.3}] -0.5 [expr {$bus + 0.3}] [expr {7 - $group}]
 }
-port_label VSS metal1 -1.0 [expr {$bottom - 1.2}] -0.5 [expr {$bottom - 0.6}] 8
+port_label VSS metal2 -1.0 [expr {$vss_rail - 0.3}] -0.5 [expr {$vss_rail + 0.3}] 8
 
 # switch nets
 for {set node 1} {$node <= 3} {incr node} {
-    set left [expr {($node - 1) * $slice_width}]
-    for {set k 0} {$k < 4} {incr k} {
-        set x [expr {$left + ($k + 0.5) * $column_pitch + 0.8}]
-        box [um [expr {$x - 0.2}]] [um [expr {$bottom - 0.4}]] [um [expr {$x + 0.2}]] [um [expr {$bottom}]]
-        label S$node$k c metal3
+    for {set group 0} {$group < 4} {incr group} {
+        set units [expr {min(1 << $group, 4)}]
+        set x [expr {($node - 1) * $slice_width + [lindex $switch_x $group] + 1.3}]
+        set y [expr {$top - $units * $cap_pitch + 0.2}]
+        box [um [expr {$x - 0.2}]] [um [expr {$y - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$y + 0.2}]]
+        label S$node$group c metal3
     }
 }
 

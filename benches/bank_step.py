@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""Band bank bench: the ring's frequency in every band at the window's middle, and its least step."""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches.kit import NgspiceError, mmd_input_stage, print_views, run_ngspice, standard_cells  # noqa: E402
+from benches.osc import INPUT_LOADS, RAMP_DRIVE, band_lines  # noqa: E402
+from measure.band_steps import BandStepError, frequency_over_cycles, least_step, step_shares  # noqa: E402
+from measure.waveform import WaveformError, load_waveform  # noqa: E402
+
+BANDS = 16
+WORKERS = 2
+SKIP_CYCLES = 5
+CYCLES = 16
+STEP_PS = 20
+# Only a guard: every run ends at its last counted edge, which band 15 reaches near 60 ns at slow.
+STOP_NS = 400
+# Middle of the control window that the osc bench finds at each corner with the drawn bank.
+WINDOW_MIDDLE_V = {"tt": 1.345, "slow": 1.280, "fast": 1.395}
+
+DECK = """\
+* band bank bench, band {band}
+.include {header}
+.include {netlist}
+.include kit_cells.spice
+.include {root}/circuits/vco.spice
+.include {root}/circuits/div2.spice
+.include {root}/circuits/clock_buffer.spice
+Vdd vdd 0 {vdd}
+
+{drive}
+
+* bias_gen's pedestal output: an NMOS mirror sinking 5 uA from IPED
+Ireference vdd nbias 5u
+Xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsink iped nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* band code through kit inverters
+{bands}
+Xvco vctrl band3 band2 band1 band0 iped ckv vdd 0 vco
+
+{loads}
+Cwire_ckv ckv 0 10f
+
+* A zero on P1 moves the ring off its symmetric operating point, so it starts at once.
+.ic v(xvco.p1)=0
+.meas tran last_edge when v(ckv)={level} rise={edges}
+.options method=trap autostop
+.control
+set num_threads=1
+save v(ckv)
+tran {step}p {stop}n 0 {step}p
+print last_edge
+set wr_singlescale
+set wr_vecnames
+wrdata band{band:02d}.dat v(ckv)
+.endc
+.end
+"""
+
+
+class BenchError(RuntimeError):
+    """A run that cannot be judged."""
+
+
+def band_frequency(base, header, netlist, vdd, vctrl, band):
+    deck = DECK.format(
+        band=band, header=header, netlist=netlist, root=ROOT, vdd=vdd,
+        drive=RAMP_DRIVE.format(tune=f"{vctrl:.4f}"), bands=band_lines(band, vdd),
+        loads=INPUT_LOADS.format(input_stage=mmd_input_stage(ROOT)),
+        level=f"{vdd / 2:.4f}", edges=SKIP_CYCLES + CYCLES + 1, step=STEP_PS, stop=STOP_NS)
+    name = f"band{band:02d}"
+    try:
+        log, cpu = run_ngspice(base, name, deck)
+    except NgspiceError as error:
+        raise BenchError(str(error)) from error
+
+    # The edge count, not the guard time, must end the run.
+    if not any(line.strip().startswith("last_edge") and "=" in line for line in log.splitlines()):
+        raise BenchError(f"{name}: the ring did not reach {SKIP_CYCLES + CYCLES + 1} edges in {STOP_NS} ns")
+    t, ckv = load_waveform(base / f"{name}.dat", ["v(ckv)"])
+    try:
+        frequency = frequency_over_cycles(t, ckv, vdd / 2, SKIP_CYCLES, CYCLES, hysteresis=vdd / 5)
+    except (BandStepError, WaveformError) as error:
+        raise BenchError(f"{name}: {error}") from error
+    return frequency, cpu
+
+
+def main():
+    base = Path(os.environ.get("SIGNOFF_DIR", "."))
+    base.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    if corner not in WINDOW_MIDDLE_V:
+        raise BenchError(f"no window middle for corner {corner}")
+    vctrl = WINDOW_MIDDLE_V[corner]
+
+    print(f"run: bank_step bench, corner {corner}, {vdd} V, {temp:g} C, VCTRL {vctrl} V", flush=True)
+    print_views(netlist)
+    texts = [DECK, INPUT_LOADS, band_lines(0, vdd)]
+    texts += [(ROOT / "circuits" / name).read_text()
+              for name in ("vco.spice", "mmd.spice", "div2.spice", "clock_buffer.spice")]
+    (base / "kit_cells.spice").write_text(standard_cells(texts, Path(netlist).read_text()))
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(band_frequency, base, header, netlist, vdd, vctrl, band) for band in range(BANDS)]
+        results = [job.result() for job in jobs]
+    frequencies = [f for f, _ in results]
+
+    for band, f in enumerate(frequencies):
+        print(f"f_b{band:02d}_ghz = {f / 1e9:.4f}")
+    for band, share in enumerate(step_shares(frequencies)):
+        print(f"step_b{band:02d}_b{band + 1:02d}_pct = {100 * share:.1f}")
+    code, share = least_step(frequencies)
+    print(f"mean_step_mhz = {(frequencies[0] - frequencies[-1]) / (BANDS - 1) / 1e6:.2f}")
+    print(f"least_step_code = {code}")
+    print(f"least_step_pct = {100 * share:.1f}")
+    print(f"cpu_minutes = {sum(cpu for _, cpu in results) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, BandStepError) as error:
+        print(f"bank_step bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
