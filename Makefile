@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := $(wildcard logic/*.sv)
 
-.PHONY: all deps netlist logic layout loop osc divider divider_rail modulator duty duty-sweep test pytest signoff plots phase-noise clean blocks
+.PHONY: all deps netlist logic layout layout-plots loop osc divider divider_rail modulator duty duty-sweep test pytest signoff plots phase-noise clean blocks
 
 all: netlist logic layout
 
@@ -40,6 +40,13 @@ build/layout/%.mag: layout/%.tcl
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
 	@test -f $@ || { echo "layout/$*.tcl wrote no $@" >&2; tail -n 20 build/layout/$*.log; exit 1; }
+
+# pictures of the drawn cells, from the GDS that signoff extract writes beside the netlist
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout-plots: $(LAYOUT:%=doc/plots/layout_%.png)
+doc/plots/layout_%.png: build/layout/%.mag scripts/plot_layout.py
+	signoff extract signoff/fraction_tick_layout.toml $*
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/extracted/$*.gds $@
 
 # main job: typical-corner closed loop and its lock-transient plot
 # The bench's own log is followed while it runs. signoff sim fails on any unmet or

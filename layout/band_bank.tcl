@@ -86,7 +86,7 @@ load band_bank_parts
 
 # device defs
 foreach units {1 2 4} {
-    set unit_column($units) [device sky130_fd_pr__cap_mim_m3_1 [list w $unit l $unit nx 1 ny $units]]
+    set unit_column($units) [device sky130_fd_pr__cap_mim_m3_1 [list w $unit l $unit nx 1 ny $units bconnect 0]]
 }
 set switches {}
 foreach width $switch_widths {
@@ -110,10 +110,17 @@ for {set node 1} {$node <= 3} {incr node} {
             rect metal3 [expr {$x - $plate / 2.0}] [expr {$gap - 0.7}] [expr {$x + $plate / 2.0}] [expr {$gap + 0.7}]
         }
 
-        # top plates up to the bus
-        rect metal4 [expr {$x - 0.99}] [expr {$top - $cap_pitch / 2.0}] [expr {$x - 0.47}] [expr {$top + 0.9}]
+        # a lone unit reaches down to the node bus
+        if {$units == 1} {
+            rect metal4 [expr {$x - 0.99}] [expr {$top - $cap_pitch / 2.0}] [expr {$x - 0.47}] [expr {$top - $cap_pitch}]
+        }
     }
-    rect metal4 [expr {$left + [lindex $columns 0 2] - 0.99}] [expr {$top + 0.3}] [expr {$left + [lindex $columns end 2] - 0.47}] [expr {$top + 0.9}]
+
+    # The node bus crosses the columns between the first and second units, over the joined
+    # bottom plates, which shield it from the substrate. Every femtofarad from a ring node
+    # to VSS slows band 0.
+    set bus [expr {$top - $cap_pitch}]
+    rect metal4 [expr {$left + [lindex $columns 0 2] - 0.99}] [expr {$bus - 0.3}] [expr {$left + [lindex $columns end 2] - 0.47}] [expr {$bus + 0.3}]
 
     for {set group 0} {$group < 4} {incr group} {
         set units [expr {min(1 << $group, 4)}]
@@ -158,7 +165,7 @@ cellname delete band_bank_parts
 # ports in the schematic's order
 for {set node 1} {$node <= 3} {incr node} {
     set x [expr {($node - 1) * $slice_width + [lindex $columns 2 2]}]
-    port_label P$node metal4 [expr {$x - 0.5}] [expr {$top + 0.3}] [expr {$x + 0.5}] [expr {$top + 0.9}] $node
+    port_label P$node metal4 [expr {$x - 0.99}] [expr {$top - 0.5}] [expr {$x - 0.47}] $top $node
 }
 for {set group 3} {$group >= 0} {incr group -1} {
     set bus [expr {$bus_top - $group * $bus_pitch}]
