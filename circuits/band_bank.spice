@@ -2,7 +2,7 @@
 .subckt band_bank P1 P2 P3 BAND3 BAND2 BAND1 BAND0 VSS
 
 * node P1
-XC10 P1 S10 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=1 $ 9.5 fF unit, the MIM generator's least size, so band 1 stays near band 0
+XC10 P1 S10 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=1 $ 8 fF unit, the least size that the MIM generator draws
 XC11 P1 S11 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=2
 XC12 P1 S12 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=4
 XC13 P1 S13 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=8
