@@ -51,7 +51,9 @@ Cwire_ckv ckv 0 10f
 * A zero on P1 moves the ring off its symmetric operating point, so it starts at once.
 .ic v(xvco.p1)=0
 .meas tran last_edge when v(ckv)={level} rise={edges}
-.options method=trap autostop
+* A 1 Tohm shunt on every node gives a bottom plate that a broken bank leaves open a DC path,
+* so the run still finds its operating point.
+.options method=trap autostop rshunt=1e12
 .control
 set num_threads=1
 save v(ckv)
