@@ -9,7 +9,8 @@ set group_gap 1.2
 set slice_gap 1.5
 set cap_pitch 3.6
 set top 0.0
-set switch_widths {0.65 1.3 2.6 5.2}
+set switch_widths {0.42 0.42 0.84 1.68}
+set channel_offset 0.155
 
 # columns of one slice, left to right: group, units, centre
 set columns {}
@@ -129,6 +130,9 @@ for {set node 1} {$node <= 3} {incr node} {
         set plate_bottom [expr {$top - $units * $cap_pitch + 0.6}]
         set y [expr {$plate_bottom - 1.1 - 0.875 - $width / 2.0}]
         place [lindex $switches $group] $x $y
+
+        # The generator centres the cell with its gate contact, so the channel sits above the origin.
+        set y [expr {$y + $channel_offset}]
 
         # drain up to the bottom plate
         rect metal1 [expr {$x + 0.105}] [expr {$y - 0.1}] [expr {$x + 1.58}] [expr {$y + 0.1}]
