@@ -1,42 +1,36 @@
-# band_bank: three alike slices of binary MIM units with their switches to VSS
+# band_bank: three alike slices of binary MIM groups with their switches to VSS
 
 if {[catch {
 
 # geometry (um)
-set unit 2.0
-set plate 3.86
-set group_gap 1.2
+set group_gap 1.6
 set slice_gap 1.5
-set cap_pitch 3.6
+set margin 0.2
 set top 0.0
+set bus_y -1.2
 set switch_widths {0.42 0.42 0.84 1.68}
 set channel_offset 0.155
 
-# columns of one slice, left to right: group, units, centre
-set columns {}
-set x [expr {$plate / 2.0}]
-foreach {group units} {3 4 3 4 2 4 1 2 0 1} {
-    if {[llength $columns] > 0 && [lindex $columns end 0] != $group} {
-        set x [expr {$x + $group_gap}]
-    }
-    lappend columns [list $group $units $x]
-    set x [expr {$x + $plate}]
+# one MIM a group, W x L from group 0 to 3, placed left to right from group 3
+set cap_sizes {{2 2} {2 4} {4 4} {4 8}}
+
+# The generator centres its cell on the bottom plate including the contact strip on the
+# right, so the cap itself sits left of the cell origin by this much.
+set cap_shift 0.73
+
+# cap centres of one slice
+set cap_x {0 0 0 0}
+set x 0.0
+foreach group {3 2 1 0} {
+    lassign [lindex $cap_sizes $group] w l
+    lset cap_x $group [expr {$x + $margin + $w / 2.0}]
+    set x [expr {$x + $w + 2 * $margin + $group_gap}]
 }
-set slice_width [expr {$x - $plate / 2.0 + $slice_gap}]
+set slice_width [expr {$x - $group_gap + $slice_gap}]
 set right [expr {3 * $slice_width - $slice_gap}]
 
-# switch centres: group 3 under its column pair, the others under their column
-set switch_x {}
-foreach group {0 1 2 3} {
-    set centres {}
-    foreach column $columns {
-        if {[lindex $column 0] == $group} {
-            lappend centres [lindex $column 2]
-        }
-    }
-    lappend switch_x [expr {([lindex $centres 0] + [lindex $centres end]) / 2.0}]
-}
-set lowest [expr {$top - 4 * $cap_pitch - 0.5 - [lindex $switch_widths 3] - 1.75}]
+set deepest [expr {$top - 8 - 2 * $margin}]
+set lowest [expr {$deepest - 2.85 - [lindex $switch_widths 3]}]
 set vss_rail [expr {$lowest - 0.8}]
 set bus_top [expr {$vss_rail - 1.0}]
 set bus_pitch 1.0
@@ -86,49 +80,28 @@ proc port_label {name layer x1 y1 x2 y2 index} {
 load band_bank_parts
 
 # device defs
-foreach units {1 2 4} {
-    set unit_column($units) [device sky130_fd_pr__cap_mim_m3_1 [list w $unit l $unit nx 1 ny $units bconnect 0]]
+set caps {}
+foreach size $cap_sizes {
+    lassign $size w l
+    lappend caps [device sky130_fd_pr__cap_mim_m3_1 [list w $w l $l nx 1 ny 1 bconnect 0]]
 }
 set switches {}
 foreach width $switch_widths {
     lappend switches [device sky130_fd_pr__nfet_01v8 [list w $width l 0.15 topc 0]]
 }
 
-# slices for P1, P2, P3
+# caps hang from the top edge, each switch sits under its own cap
 for {set node 1} {$node <= 3} {incr node} {
     set left [expr {($node - 1) * $slice_width}]
-
-    # unit columns hang from the node bus
-    foreach column $columns {
-        lassign $column group units x
-        set x [expr {$left + $x}]
-        set y [expr {$top - $units * $cap_pitch / 2.0}]
-        place $unit_column($units) $x $y
-
-        # join the bottom plates of the column
-        for {set i 1} {$i < $units} {incr i} {
-            set gap [expr {$top - $i * $cap_pitch}]
-            rect metal3 [expr {$x - $plate / 2.0}] [expr {$gap - 0.7}] [expr {$x + $plate / 2.0}] [expr {$gap + 0.7}]
-        }
-
-        # a lone unit reaches down to the node bus
-        if {$units == 1} {
-            rect metal4 [expr {$x - 0.99}] [expr {$top - $cap_pitch / 2.0}] [expr {$x - 0.47}] [expr {$top - $cap_pitch}]
-        }
-    }
-
-    # The node bus crosses the columns between the first and second units, over the joined
-    # bottom plates, which shield it from the substrate. Every femtofarad from a ring node
-    # to VSS slows band 0.
-    set bus [expr {$top - $cap_pitch}]
-    rect metal4 [expr {$left + [lindex $columns 0 2] - 0.99}] [expr {$bus - 0.3}] [expr {$left + [lindex $columns end 2] - 0.47}] [expr {$bus + 0.3}]
-
     for {set group 0} {$group < 4} {incr group} {
-        set units [expr {min(1 << $group, 4)}]
+        lassign [lindex $cap_sizes $group] w l
+        set cx [expr {$left + [lindex $cap_x $group]}]
+        set plate_bottom [expr {$top - $l - 2 * $margin}]
+        place [lindex $caps $group] [expr {$cx + $cap_shift}] [expr {$top - $margin - $l / 2.0}]
+
         set width [lindex $switch_widths $group]
-        set x [expr {$left + [lindex $switch_x $group]}]
-        set plate_bottom [expr {$top - $units * $cap_pitch + 0.6}]
-        set y [expr {$plate_bottom - 1.1 - 0.875 - $width / 2.0}]
+        set x [expr {$cx - 0.6}]
+        set y [expr {$plate_bottom - 1.975 - $width / 2.0}]
         place [lindex $switches $group] $x $y
 
         # The generator centres the cell with its gate contact, so the channel sits above the origin.
@@ -166,10 +139,28 @@ flatten band_bank
 load band_bank
 cellname delete band_bank_parts
 
+# The generator's bottom-plate contact strip on the right of each cap is cut off with its
+# via3 and metal4, because in band 0 all of that floating plate loads the ring node. The
+# switch reaches the plate from below in metal3, and the node bus can then cross in metal4.
+for {set node 1} {$node <= 3} {incr node} {
+    set left [expr {($node - 1) * $slice_width}]
+    for {set group 0} {$group < 4} {incr group} {
+        lassign [lindex $cap_sizes $group] w l
+        set cx [expr {$left + [lindex $cap_x $group]}]
+        box [um [expr {$cx + $w / 2.0 + $margin}]] [um [expr {$top - $l - 2 * $margin}]] [um [expr {$cx + $w / 2.0 + 1.75}]] [um $top]
+        erase metal3
+        erase via3
+        erase metal4
+    }
+
+    # node bus across the top plates
+    rect metal4 [expr {$left + [lindex $cap_x 3] - 1.0}] [expr {$bus_y - 0.3}] [expr {$left + [lindex $cap_x 0] + 0.6}] [expr {$bus_y + 0.3}]
+}
+
 # ports in the schematic's order
 for {set node 1} {$node <= 3} {incr node} {
-    set x [expr {($node - 1) * $slice_width + [lindex $columns 2 2]}]
-    port_label P$node metal4 [expr {$x - 0.99}] [expr {$top - 0.5}] [expr {$x - 0.47}] $top $node
+    set x [expr {($node - 1) * $slice_width + [lindex $cap_x 2]}]
+    port_label P$node metal4 [expr {$x - 0.3}] [expr {$bus_y - 0.3}] [expr {$x + 0.3}] [expr {$bus_y + 0.3}] $node
 }
 for {set group 3} {$group >= 0} {incr group -1} {
     set bus [expr {$bus_top - $group * $bus_pitch}]
@@ -180,9 +171,9 @@ port_label VSS metal2 -1.0 [expr {$vss_rail - 0.3}] -0.5 [expr {$vss_rail + 0.3}
 # switch nets
 for {set node 1} {$node <= 3} {incr node} {
     for {set group 0} {$group < 4} {incr group} {
-        set units [expr {min(1 << $group, 4)}]
-        set x [expr {($node - 1) * $slice_width + [lindex $switch_x $group] + 1.3}]
-        set y [expr {$top - $units * $cap_pitch + 0.2}]
+        lassign [lindex $cap_sizes $group] w l
+        set x [expr {($node - 1) * $slice_width + [lindex $cap_x $group] + 0.7}]
+        set y [expr {$top - $l - 2 * $margin + 0.2}]
         box [um [expr {$x - 0.2}]] [um [expr {$y - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$y + 0.2}]]
         label S$node$group c metal3
     }
