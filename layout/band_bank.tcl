@@ -3,7 +3,7 @@
 if {[catch {
 
 # geometry (um)
-set group_gap 1.6
+set group_gap 1.2
 set slice_gap 1.5
 set margin 0.2
 set top 0.0
@@ -83,7 +83,19 @@ load band_bank_parts
 set caps {}
 foreach size $cap_sizes {
     lassign $size w l
-    lappend caps [device sky130_fd_pr__cap_mim_m3_1 [list w $w l $l nx 1 ny 1 bconnect 0]]
+    set def [device sky130_fd_pr__cap_mim_m3_1 [list w $w l $l nx 1 ny 1 bconnect 0]]
+    lappend caps $def
+
+    # The generator's bottom-plate contact strip on the right is cut off with its via3 and
+    # metal4, because in band 0 all of that floating plate loads the ring node. The switch
+    # reaches the plate from below in metal3, and the node bus can then cross in metal4.
+    load $def
+    set edge [expr {$w / 2.0 + $margin - $cap_shift}]
+    box [um $edge] [um [expr {-$l / 2.0 - 1.0}]] [um [expr {$edge + 3.0}]] [um [expr {$l / 2.0 + 1.0}]]
+    erase metal3
+    erase via3
+    erase metal4
+    load band_bank_parts
 }
 set switches {}
 foreach width $switch_widths {
@@ -139,21 +151,9 @@ flatten band_bank
 load band_bank
 cellname delete band_bank_parts
 
-# The generator's bottom-plate contact strip on the right of each cap is cut off with its
-# via3 and metal4, because in band 0 all of that floating plate loads the ring node. The
-# switch reaches the plate from below in metal3, and the node bus can then cross in metal4.
+# node bus across the top plates
 for {set node 1} {$node <= 3} {incr node} {
     set left [expr {($node - 1) * $slice_width}]
-    for {set group 0} {$group < 4} {incr group} {
-        lassign [lindex $cap_sizes $group] w l
-        set cx [expr {$left + [lindex $cap_x $group]}]
-        box [um [expr {$cx + $w / 2.0 + $margin}]] [um [expr {$top - $l - 2 * $margin}]] [um [expr {$cx + $w / 2.0 + 1.75}]] [um $top]
-        erase metal3
-        erase via3
-        erase metal4
-    }
-
-    # node bus across the top plates
     rect metal4 [expr {$left + [lindex $cap_x 3] - 1.0}] [expr {$bus_y - 0.3}] [expr {$left + [lindex $cap_x 0] + 0.6}] [expr {$bus_y + 0.3}]
 }
 
