@@ -22,7 +22,7 @@ STEP_PS = 20
 # Only a guard: every run ends two edges after its last counted one.
 STOP_NS = 400
 # Middle of the control window that the osc bench finds at each corner with the drawn bank.
-WINDOW_MIDDLE_V = {"tt": 1.345, "slow": 1.275, "fast": 1.390}
+WINDOW_MIDDLE_V = {"tt": 1.345, "slow": 1.275, "fast": 1.395}
 
 DECK = """\
 * band bank bench, band {band}
