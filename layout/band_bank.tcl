@@ -29,7 +29,7 @@ foreach group {3 2 1 0} {
 set slice_width [expr {$x - $group_gap + $slice_gap}]
 set right [expr {3 * $slice_width - $slice_gap}]
 
-set deepest [expr {$top - 8 - 2 * $margin}]
+set deepest [expr {$top - [lindex $cap_sizes 3 1] - 2 * $margin}]
 set lowest [expr {$deepest - 2.85 - [lindex $switch_widths 3]}]
 set vss_rail [expr {$lowest - 0.8}]
 set bus_top [expr {$vss_rail - 1.0}]
