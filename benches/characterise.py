@@ -89,7 +89,6 @@ class Decks:
         self.header = header
         self.netlist = netlist
         self.netlist_text = Path(netlist).read_text()
-        self.merge_fingers()
         self.levels = {name: (ROOT / f"circuits/{name}.spice") for name in ("vco", "mmd")}
         level_text = "".join(path.read_text() for path in self.levels.values())
         self.ports = {}
@@ -101,18 +100,6 @@ class Decks:
         self.scale_bits = bus_width(self.ports["charge_pump"], "OFFSET_SCALE")
         self.cal_bits = bus_width(self.ports["bias_gen"], "CAL_SEL")
         self.iped = any(p.upper() == "IPED" for p in self.ports["vco"])
-
-    def merge_fingers(self):
-        """Take the parallel fingers of an extracted cell as one instance each."""
-        from benches.loop import merged_netlist
-        try:
-            views = netlist_views(self.netlist_text)
-        except KitError:
-            return
-        if any(view == "extracted" for view in views.values()):
-            self.netlist_text = merged_netlist(self.netlist_text, views)
-            self.netlist = str(self.workdir / "cells_merged.spice")
-            Path(self.netlist).write_text(self.netlist_text)
 
     def write(self, name, lines, levels=()):
         text = "\n".join(lines) + "\n"

@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.kit import KitError, print_views, run_deck, standard_cells  # noqa: E402
+from benches.kit import KitError, print_views, run_deck, standard_cells, use_merged_netlist  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.lock import lock_report  # noqa: E402
 from measure.loop_runs import (commanded_ratios, detector_idle, lock_start,  # noqa: E402
@@ -61,9 +61,8 @@ SETTLE_BAND = 0.25e-9
 FIRST_SLAVED = 1
 SLAVED_EDGES = 3
 OPERATING_RATIO = N_INTEGER
-# Every ratio the modulator gives at 20.05 (19, 20 and 21) has come by the third cycle
-# after closing, and by the sixth C1 has moved 0.1 mV either way (tt).
-SHORT_CYCLES = 6
+# ten reference cycles on transistors after the loop closes
+SHORT_CYCLES = 10
 START_PHASE = 1e-9
 SHORT_TAIL = 1e-9
 SHORT_LIMIT = 400e-9
@@ -199,64 +198,6 @@ def renamed(line, mapping):
     for k in range(len(nodes)):
         words[1 + k] = mapping.get(nodes[k], nodes[k])
     return " ".join(words)
-
-
-def merge_parallel(lines):
-    """Devices of one model, size and nodes, in parallel, as one instance with their count as m.
-
-    Magic extracts every finger of a device drawn with m = 400 as a device of its own,
-    which would make each time step cost several times as much. Fingers with other
-    junction areas, or with drain and source the other way round, stay apart.
-    """
-    groups = {}
-    merged = []
-    for line in lines:
-        nodes, model = element(line)
-        if model is None:
-            merged.append(line)
-            continue
-        words = line.split()
-        params = words[len(nodes) + 2:]
-        count = 1.0
-        rest = []
-        for param in params:
-            key, _, value = param.partition("=")
-            if key.lower() == "m":
-                count = float(value)
-            else:
-                rest.append(param)
-        key = (model.lower(), tuple(nodes), tuple(sorted(rest)))
-        if key not in groups:
-            groups[key] = [words[0], nodes, model, rest, 0.0]
-            merged.append(key)
-        groups[key][4] += count
-    text = []
-    for item in merged:
-        if isinstance(item, str):
-            text.append(item)
-            continue
-        name, nodes, model, rest, count = groups[item]
-        multiplier = f" m={count:g}" if count != 1 else ""
-        text.append(" ".join([name, *nodes, model, *rest]) + multiplier)
-    return text
-
-
-def merged_netlist(text, views):
-    """The sign-off netlist with parallel fingers merged in every extracted cell."""
-    cells = read_subckts(text)
-    out = []
-    skip = False
-    for raw in text.splitlines():
-        words = raw.split()
-        if words and words[0].lower() == ".subckt" and views.get(words[1].lower()) == "extracted":
-            cell = cells[words[1].lower()]
-            out.append(cell.text(lines=merge_parallel(cell.lines)).rstrip("\n"))
-            skip = True
-        elif skip and words and words[0].lower() == ".ends":
-            skip = False
-        elif not skip:
-            out.append(raw)
-    return "\n".join(out) + "\n"
 
 
 def instances(subckt, model):
@@ -1145,10 +1086,7 @@ def main():
     (workdir / ".spiceinit").write_text("set ng_nomodcheck\n")
     drawn = ", ".join(f"{cell} {view}" for cell, view in views.items())
 
-    if any(view == "extracted" for view in views.values()):
-        merged = workdir / "cells_merged.spice"
-        merged.write_text(merged_netlist(Path(netlist).read_text(), views))
-        netlist = str(merged)
+    netlist = str(use_merged_netlist(workdir))
 
     pll_netlist = ROOT / "build/netlist/pll_core.spice"
     if not pll_netlist.is_file():

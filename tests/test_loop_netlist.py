@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from benches.loop import (BenchError, characterisation_subckts, control_nets, element,
-                          inner_nets, merge_parallel, merged_netlist, read_subckts, ring_segments,
+                          inner_nets, read_subckts, ring_segments,
                           ring_split, settling_subckts, tie_floating)
 
 RING = """
@@ -198,46 +198,3 @@ def test_ring_sweep_segments():
     assert segments[2] == pytest.approx((42e-9, 48e-9, 60e-9))
 
 
-FINGERS = """* ring_core, extracted by Magic
-.subckt ring_core VCTRL VRING VDD VSS
-X0 fdrain VCTRL VRING VRING sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.3
-X1 fdrain VCTRL VRING VRING sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.3
-X2 VRING VCTRL fdrain VRING sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.3
-X3 fdrain VCTRL VRING VRING sky130_fd_pr__nfet_01v8_lvt ad=1.45 pd=10.58 as=0.725 ps=5.29 w=5 l=0.3
-X4 fdrain VCTRL VRING VRING sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.3 m=2
-X5 VRING VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-X6 VRING VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-Cw0 VRING VSS 1e-15
-Cw1 VRING VSS 2e-15
-.ends ring_core
-.subckt band_bank P1 VSS
-X0 P1 S sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-X1 P1 S sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-.ends band_bank
-"""
-
-
-def test_parallel_fingers_merge_into_one_instance():
-    lines = read_subckts(FINGERS)["ring_core"].lines
-    merged = by_name(merge_parallel(lines))
-    assert sorted(merged) == ["Cw0", "Cw1", "X0", "X2", "X3", "X5"]
-    assert merged["X0"].endswith(" m=4") and merged["X0"].startswith("X0 fdrain VCTRL VRING VRING ")
-    # drain and source the other way round, or other junction areas, stay apart
-    assert not merged["X2"].endswith("m=2") and "ad=1.45" in merged["X3"]
-    assert merged["X5"] == "X5 VRING VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=2"
-    assert merged["Cw1"] == "Cw1 VRING VSS 2e-15"
-
-
-def test_merged_netlist_touches_only_extracted_cells():
-    text = merged_netlist(FINGERS, {"ring_core": "extracted", "band_bank": "schematic"})
-    cells = read_subckts(text)
-    assert len(cells["ring_core"].lines) == 6
-    assert len(cells["band_bank"].lines) == 2
-    assert text.startswith("* ring_core, extracted by Magic\n.subckt ring_core VCTRL VRING VDD VSS\n")
-
-
-def test_merging_twice_changes_nothing():
-    views = {"ring_core": "extracted", "band_bank": "extracted"}
-    once = merged_netlist(FINGERS, views)
-    assert merged_netlist(once, views) == once
-    assert "X0 P1 S sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2" in once

@@ -57,7 +57,7 @@ A settling run of the whole loop on transistors would take 200 to 330 CPU-minute
 
 - The characterisation runs `pll_core` with VCTRL held at five points around the lock voltage in turn, in one deck, with the ring cut at VRING so that its own current is measured, and times the mmd's CKV-to-DIV delay.
 - The settling run keeps everything but the ring and the dividers on transistors, including the follower, its drain limit and the decap. The ring is a fitted current drawn from VRING and a fitted frequency, and the divider turns the phase of f/N by the mmd's delay. With the pump code and offset set from time zero it settles at N = 20 from preset voltages, takes a quarter-cycle REF step (5 ns later) and settles again, then switches to 20.05. Lock is judged over its last microsecond on the residual lag, which is the lag less the displacement that the commanded N sequence predicts. The residual must stay within 1 ns of its mean and drift less than 10 ps a period, REF and DIV counts must agree and VCTRL must drift under 2 mV.
-- Two runs of the whole loop on transistors start from the settled operating point. Every filter node starts at its locked state 1 ns after a DIV edge, VRING and the ring nodes are preset, and the detector's and the mmd's ratio flip-flops are preset idle and at the integer word, so the mmd's first period is already N. REF comes from a small d_cosim module that answers each DIV edge from the first one at the settled lag, three times, and places the closing edge 1 ns later (lagging run) or earlier (leading run). The loop closes about 65 ns in, and REF then runs free for six reference cycles, by which time every ratio that the modulator gives at 20.05 (19, 20 and 21) has come. Only the lagging run at tt, which gives the power, carries the duty corrector, because the corrector never reaches the loop. A run counts as started in lock when its DIV period before closing, scaled by the commanded ratios, is within 0.2% of 20 ns and its first lag within 0.2 ns of the target. C1 must rise in the lagging run and fall in the leading one, and every DIV period must hold the commanded N.
+- Two runs of the whole loop on transistors start from the settled operating point. Every filter node starts at its locked state 1 ns after a DIV edge, VRING and the ring nodes are preset, and the detector's and the mmd's ratio flip-flops are preset idle and at the integer word, so the mmd's first period is already N. REF comes from a small d_cosim module that answers each DIV edge from the first one at the settled lag, three times, and places the closing edge 1 ns later (lagging run) or earlier (leading run). The loop closes about 65 ns in, and REF then runs free for ten reference cycles, in which every ratio that the modulator gives at 20.05 (19, 20 and 21) comes. Only the lagging run at tt, which gives the power, carries the duty corrector, because the corrector never reaches the loop. A run counts as started in lock when its DIV period before closing, scaled by the commanded ratios, is within 0.2% of 20 ns and its first lag within 0.2 ns of the target. C1 must rise in the lagging run and fall in the leading one, and every DIV period must hold the commanded N.
 
 `loop.locked` is 1 only when all of these hold. It holds at tt, slow and fast (see the table).
 
