@@ -1,60 +1,58 @@
 * ring_core: follower-fed three-stage ring with pedestal, drain limit and AC-coupled output buffer
 .subckt ring_core VCTRL P1 P2 P3 CKV VRING IPED VDD VSS
+* sizes, junction areas and perimeters (per finger) as drawn in layout/ring_core.tcl
 
 * pedestal and limit bias from IPED, gate filtered against VDD
 XPREF IPED IPED VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference diode for the 5 uA drawn from IPED
-XRFILT IPED PBIAS VSS sky130_fd_pr__res_xhigh_po W=0.35 L=175 $ about 1 Mohm, with XCFILT a pole near 30 kHz
-XCFILT PBIAS VDD sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF to VDD, so the gates follow supply ripple
+* about 1 Mohm in five 35 um segments, with XCFILT a pole near 30 kHz
+XRFILT1 IPED FILTER1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=35
+XRFILT2 FILTER1 FILTER2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=35
+XRFILT3 FILTER2 FILTER3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=35
+XRFILT4 FILTER3 FILTER4 VSS sky130_fd_pr__res_xhigh_po_0p35 L=35
+XRFILT5 FILTER4 PBIAS VSS sky130_fd_pr__res_xhigh_po_0p35 L=35
+XCFILT PBIAS VDD sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=3 $ 5 pF to VDD, so the gates follow supply ripple
 * The bypass conducts only while VCTRL is near ground (power-up, before the precharge),
 * so the bias line settles in nanoseconds rather than in the filter's 5 us.
 XBYPASS IPED VCTRL PBIAS VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off once VCTRL passes about 0.5 V
 
 * pedestal, 20 uA below the window
-XPED PSRC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 x IPED, about a tenth of the ring current at 0.8 GHz
+XPED PSRC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=4 ad=0.29 as=0.435 pd=2.29 ps=3.435 $ 4 x IPED, about a tenth of the ring current at 0.8 GHz
 * The cascode's gate is on VSS: it saturates below the window, where the pedestal alone
 * runs the ring, and is a plain switch once the follower takes over.
-XPCAS VRING VSS PSRC VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps VRING's swing off the pedestal
+XPCAS VRING VSS PSRC VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 m=4 ad=0.29 as=0.435 pd=2.29 ps=3.435 $ keeps VRING's swing off the pedestal
 
 * follower drain supply: current limit, decoupled node, cascode
-XLIMIT VFEED PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=200 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 mA, bounds band 0 with VCTRL at VDD
-XCFEED VFEED VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF, the limit's node; the cascode keeps its ripple off the follower
-XRCASG VDD VCASG VSS sky130_fd_pr__res_xhigh_po W=0.35 L=35 $ about 200 kohm, with 20 pF a pole near 40 kHz
-XCCASG VCASG VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 $ with XCCASG2, 20 pF against the cascode's 0.5 pF gate-drain coupling
-XCCASG2 VCASG VSS sky130_fd_pr__cap_mim_m3_2 W=70 L=70 $ stacked over XCCASG
+XLIMIT VFEED PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=200 ad=0.3016 as=0.3016 pd=2.3816 ps=2.3816 $ 1 mA, bounds band 0 with VCTRL at VDD
+XCFEED VFEED VSS sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=3 $ 5 pF, the limit's node; the cascode keeps its ripple off the follower
+XRCASG VDD VCASG VSS sky130_fd_pr__res_xhigh_po_0p35 L=35 $ about 200 kohm, with 20 pF a pole near 40 kHz
+XCCASG VCASG VSS sky130_fd_pr__cap_mim_m3_1 W=28.5 L=28.5 m=6 $ with XCCASG2, 20 pF against the cascode's 0.5 pF gate-drain coupling
+XCCASG2 VCASG VSS sky130_fd_pr__cap_mim_m3_1 W=28.5 L=28.5 m=6 $ beside XCCASG
 * The cascode holds the follower's drain at its filtered gate less one VGS, so supply ripple
 * never reaches the follower's gate-drain capacitance and from there VCTRL.
-XCASC VFEED VCASG FDRAIN FDRAIN sky130_fd_pr__nfet_01v8_lvt L=0.3 W=5 m=400 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ isolated p-well on its source; 0.3 um for its gain and its low VGS
-XCDRAIN FDRAIN VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF against the cascode's drain-source coupling at 10 to 50 MHz
+XCASC VFEED VCASG FDRAIN FDRAIN sky130_fd_pr__nfet_01v8_lvt L=0.3 W=5 m=400 ad=0.725 as=0.754 pd=5.29 ps=5.5016 $ isolated p-well on its source; 0.3 um for its gain and its low VGS
+XCDRAIN FDRAIN VSS sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=3 $ 5 pF against the cascode's drain-source coupling at 10 to 50 MHz
 
 
 * supply follower, body on VRING in its own p-well
-XFOLLOW FDRAIN VCTRL VRING VRING sky130_fd_pr__nfet_01v8_lvt L=0.3 W=5 m=400 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2000 um; 0.3 um gives the lowest VGS from 0.15 to 0.5 um and about 50 MHz/V of pushing
+XFOLLOW FDRAIN VCTRL VRING VRING sky130_fd_pr__nfet_01v8_lvt L=0.3 W=5 m=400 ad=0.725 as=0.754 pd=5.29 ps=5.5016 $ 2000 um; 0.3 um gives the lowest VGS from 0.15 to 0.5 um and about 50 MHz/V of pushing
 XDECAP VRING VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF against the ring's current pulses
 
 * ring
-* Each device is eight fingers in a row that share their diffusions, so a finger carries half
-* a drain and half a source.
-XN1 P2 P1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 m=8 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ minimum length, the slow corner needs the speed
-XP1 P2 P1 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 m=8 ad=0.29 as=0.29 pd=2.29 ps=2.29 $ LVT at its shortest bin, runs at ss -40 C
-XN2 P3 P2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 m=8 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ as stage 1
-XP2 P3 P2 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 m=8 ad=0.29 as=0.29 pd=2.29 ps=2.29 $ as stage 1
-XN3 P1 P3 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 m=8 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ as stage 1
-XP3 P1 P3 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 m=8 ad=0.29 as=0.29 pd=2.29 ps=2.29 $ as stage 1
+* Each device is eight fingers in a row that share their diffusions. The output takes the four
+* inner strips, so a finger carries half a drain, and the supply takes the other five.
+XN1 P2 P1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 m=8 ad=0.165 as=0.2013 pd=1.33 ps=1.6525 $ minimum length, the slow corner needs the speed
+XP1 P2 P1 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 m=8 ad=0.29 as=0.3625 pd=2.29 ps=2.8625 $ LVT at its shortest bin, runs at ss -40 C
+XN2 P3 P2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 m=8 ad=0.165 as=0.2013 pd=1.33 ps=1.6525 $ as stage 1
+XP2 P3 P2 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 m=8 ad=0.29 as=0.3625 pd=2.29 ps=2.8625 $ as stage 1
+XN3 P1 P3 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 m=8 ad=0.165 as=0.2013 pd=1.33 ps=1.6525 $ as stage 1
+XP3 P1 P3 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 m=8 ad=0.29 as=0.3625 pd=2.29 ps=2.8625 $ as stage 1
 
 * output buffer
 XCOUPLE P3 BIAS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ 8 fF, twice the buffer gate
-XFEEDBACK BIAS MID VSS sky130_fd_pr__res_xhigh_po W=0.35 L=20 $ 150 kohm, high-pass corner near 70 MHz
+XFEEDBACK BIAS MID VSS sky130_fd_pr__res_xhigh_po_0p35 L=20 $ 150 kohm, high-pass corner near 70 MHz
 XNB MID BIAS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ self-biased at its trip point
 XPB MID BIAS VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ self-biased at its trip point
 XNO CKV MID VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives mmd and div2 inputs
 XPO CKV MID VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives mmd and div2 inputs
 
-* wire estimates from the floorplan sketch: the three stages side by side (about 20 um),
-* each node's bank block (about 10 x 10 um) above its stage, met1/met2 at 0.12 fF/um
-CWIRE1 P1 VSS 5f $ 25 um to stage 1 and its bank, plus the 15 um return across the row
-CWIRE2 P2 VSS 3.5f $ 30 um
-CWIRE3 P3 VSS 4f $ 30 um and the tap to the buffer
-CWIREM MID VSS 2f $ buffer internals
-CWIREB BIAS VSS 1f $ buffer internals
-CWIRER VRING VSS 5f $ rail across the row and the follower
 .ends ring_core

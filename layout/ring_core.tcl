@@ -1,0 +1,423 @@
+# ring_core layout, run by make layout from build/layout
+
+# Devices come from the kit's own generators. Every terminal leaves its device on a metal2
+# line to the right and drops onto a vertical metal3 trunk of its net. The capacitors sit to
+# the right of the trunks, reached on metal4 and metal5. All sizes here are in um.
+
+proc nm {x} {return [expr {round($x * 200)}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    foreach v {x1 y1 x2 y2} {set $v [expr [set $v]]}
+    box values [nm [expr {min($x1, $x2)}]] [nm [expr {min($y1, $y2)}]] \
+        [nm [expr {max($x1, $x2)}]] [nm [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# contact centred on x y, at least the layer's minimum square
+proc via {layer x y {w 0} {h 0}} {
+    set least [dict get {mcon 0.23 via1 0.26 via2 0.28 via3 0.32 via4 1.18} $layer]
+    set w [nm [expr {max($w, $least)}]]
+    set h [nm [expr {max($h, $least)}]]
+    set x1 [expr {[nm $x] - $w / 2}]
+    set y1 [expr {[nm $y] - $h / 2}]
+    box values $x1 $y1 [expr {$x1 + $w}] [expr {$y1 + $h}]
+    paint $layer
+}
+
+# generated device placed with its lower left corner near x y; returns its bounding box
+proc place {device x y args} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$args]
+    load ring_core_build
+    select top cell
+    box position [nm $x] [nm $y]
+    set instance [getcell $cell]
+
+    # getcell puts the origin, not the corner, at the box; place it again corrected
+    lassign [box values] x1 y1
+    select cell $instance
+    delete
+    box position [expr {2 * [nm $x] - $x1}] [expr {2 * [nm $y] - $y1}]
+    getcell $cell
+    return [lmap v [box values] {expr {$v / 200.0}}]
+}
+
+# Trunks
+
+set trunk_order {CKV 1 MID 1 BIAS 1 IPED 1 VCTRL 1 PSRC 1 PBIAS 1 VCASG 1
+                 VFEED 3 FDRAIN 3 VRING 3 VDD 3 VSS 3}
+set trunk_left 37.0
+set x $trunk_left
+foreach {net width} $trunk_order {
+    set trunk($net) [list [expr {$x + $width / 2.0}] $width]
+    set reach($net) {}
+    set x [expr {$x + $width + 0.8}]
+}
+set trunk_right [expr {$x - 0.8}]
+
+proc trunk_x {net} {global trunk; return [lindex $trunk($net) 0]}
+
+# metal2 line from x1 to the net's trunk, y1 to y2 high
+proc hook {net x1 y1 y2} {
+    global trunk reach
+    lassign $trunk($net) xc width
+    rect metal2 $x1 $y1 [expr {$xc + $width / 2.0}] $y2
+    via via2 $xc [expr {($y1 + $y2) / 2.0}] [expr {$width - 0.1}] [expr {$y2 - $y1 - 0.04}]
+    lappend reach($net) $y1 $y2
+}
+
+# MOS terminals
+
+# Places a multi-finger device and straps it. Returns the metal2 lines that leave it:
+# a dict of name {x y1 y2}, where x is the line's left end.
+proc mos {device x y w l nf args} {
+    set b [place $device $x $y w $w l $l nf $nf guard 1 viagt 100 viagb 100 {*}$args]
+    lassign $b x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set pitch [expr {($nf > 1 ? max($l, 0.185) : $l) + 0.29}]
+    set pad [expr {[string match n* $device] ? 0.275 : 0.32}]
+    set alternate [expr {$nf > 1 && $l < 0.26}]
+    set lines {}
+
+    # gate bars over the poly contacts
+    foreach side {top bottom} sign {1 -1} {
+        set fingers {}
+        for {set f 0} {$f < $nf} {incr f} {
+            if {!$alternate || ($f % 2 == 1) == ($side eq "top")} {lappend fingers $f}
+        }
+        set gy [expr {$cy + $sign * ($w / 2.0 + $pad)}]
+        set first [expr {$cx + ([lindex $fingers 0] + 0.5 - $nf / 2.0) * $pitch}]
+        set last [expr {$cx + ([lindex $fingers end] + 0.5 - $nf / 2.0) * $pitch}]
+        rect metal1 [expr {$first - 0.2}] [expr {$gy - 0.115}] [expr {$last + 0.2}] [expr {$gy + 0.115}]
+
+        # one bar takes the line out, the other only ties its pads
+        if {!$alternate && ($side eq "bottom") == ($w >= 0.9)} continue
+        rect metal1 [expr {$last - 0.2}] [expr {$gy - 0.13}] [expr {$last + 0.2}] [expr {$gy + 0.13}]
+        via via1 $last $gy
+        dict set lines gate_$side [list [expr {$last - 0.18}] [expr {$gy - 0.15}] [expr {$gy + 0.15}]]
+    }
+
+    # source on the even strips below the middle, drain on the odd strips above it
+    set left [expr {$cx - $nf / 2.0 * $pitch - 0.2}]
+    set right [expr {$cx + $nf / 2.0 * $pitch + 0.2}]
+    if {$w >= 0.9} {
+        set top [expr {$cy + $w / 2.0 - 0.02}]
+        set bottom [expr {$cy - $w / 2.0 + 0.02}]
+        for {set s 0} {$s <= $nf} {incr s} {
+            set sx [expr {$cx + ($s - $nf / 2.0) * $pitch}]
+            if {$s % 2} {
+                set span [list [expr {$cy + 0.1}] [expr {$top - 0.03}]]
+            } else {
+                set span [list [expr {$bottom + 0.03}] [expr {$cy - 0.1}]]
+            }
+            lassign $span v1 v2
+            rect metal1 [expr {$sx - 0.13}] [expr {$v1 - 0.03}] [expr {$sx + 0.13}] [expr {$v2 + 0.03}]
+            rect via1 [expr {$sx - 0.13}] $v1 [expr {$sx + 0.13}] $v2
+        }
+        rect metal2 $left [expr {$cy + 0.07}] $right $top
+        rect metal2 $left $bottom $right [expr {$cy - 0.07}]
+        dict set lines drain [list $left [expr {$cy + 0.07}] $top]
+        dict set lines source [list $left $bottom [expr {$cy - 0.07}]]
+    } else {
+        # narrow single finger: the drain climbs to the guard ring's height, and the
+        # body tap moves to the bottom side
+        set d [expr {$cx - $pitch / 2.0}]
+        set s [expr {$cx + $pitch / 2.0}]
+        foreach strip [list $d $s] {
+            rect metal1 [expr {$strip - 0.13}] [expr {$cy - 0.16}] [expr {$strip + 0.13}] [expr {$cy + 0.16}]
+            via via1 $strip $cy
+        }
+        rect metal2 [expr {$d - 0.13}] [expr {$cy - 0.16}] [expr {$d + 0.13}] [expr {$y2 - 0.115}]
+        dict set lines drain [list [expr {$d - 0.13}] [expr {$y2 - 0.415}] [expr {$y2 - 0.115}]]
+        dict set lines source [list [expr {$s - 0.18}] [expr {$cy - 0.15}] [expr {$cy + 0.15}]]
+    }
+
+    # body tap on the guard ring, top side (bottom side for a narrow device)
+    set tap_y [expr {$w >= 0.9 ? $y2 - 0.265 : $y1 + 0.265}]
+    set tap_x [expr {$x2 - 0.765}]
+    rect metal1 [expr {$tap_x - 0.2}] [expr {$tap_y - 0.13}] [expr {$tap_x + 0.2}] [expr {$tap_y + 0.13}]
+    via via1 $tap_x $tap_y
+    dict set lines body [list [expr {$tap_x - 0.18}] [expr {$tap_y - 0.15}] [expr {$tap_y + 0.15}]]
+    dict set lines box $b
+    return $lines
+}
+
+# device whose every terminal goes to a trunk; nets in the order drain gate source body
+proc mos_hooked {device x y w l nf nets args} {
+    set lines [mos $device $x $y $w $l $nf {*}$args]
+    lassign $nets drain gate source body
+    foreach {name net} [list drain $drain gate_top $gate gate_bottom $gate source $source body $body] {
+        if {[dict exists $lines $name]} {
+            lassign [dict get $lines $name] x1 y1 y2
+            hook $net $x1 $y1 $y2
+        }
+    }
+    return [dict get $lines box]
+}
+
+# metal4 line from the net's trunk to x2, y1 to y2 high
+proc hook4 {net x2 y1 y2} {
+    global trunk reach
+    lassign $trunk($net) xc width
+    rect metal4 [expr {$xc - $width / 2.0}] $y1 $x2 $y2
+    via via3 $xc [expr {($y1 + $y2) / 2.0}] [expr {$width - 0.1}] [expr {$y2 - $y1 - 0.1}]
+    lappend reach($net) $y1 $y2
+}
+
+# metal5 line from the net's trunk to x2, 2 um high around y
+proc hook5 {net x2 y} {
+    global trunk reach
+    set xc [trunk_x $net]
+    rect metal5 [expr {$xc - 1.0}] [expr {$y - 1.0}] $x2 [expr {$y + 1.0}]
+    rect metal4 [expr {$xc - 0.8}] [expr {$y - 0.8}] [expr {$xc + 2.4}] [expr {$y + 0.8}]
+    via via3 $xc $y 0.32 1.2
+    via via4 [expr {$xc + 1.6}] $y
+    lappend reach($net) [expr {$y - 1.0}] [expr {$y + 1.0}]
+}
+
+proc resistor {x y l} {
+    return [place res_xhigh_po_0p35 $x $y w 0.35 l $l]
+}
+
+# terminal of a resistor at the given height: end is bottom or top
+proc res_end {b end offset} {
+    lassign $b x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set y [expr {$end eq "bottom" ? $y1 + $offset : $y2 - $offset}]
+    rect metal1 [expr {$cx - 0.13}] [expr {$y - 0.18}] [expr {$cx + 0.13}] [expr {$y + 0.18}]
+    via via1 $cx $y 0.26 0.3
+    return [list $cx $y]
+}
+
+proc res_hook {net b end offset} {
+    lassign [res_end $b $end $offset] cx y
+    hook $net [expr {$cx - 0.18}] [expr {$y - 0.15}] [expr {$y + 0.15}]
+}
+
+proc mim {x y size} {
+    return [place cap_mim_m3_1 $x $y w $size l $size]
+}
+
+if {[catch {
+
+load ring_core_build -silent
+select top cell
+snap internal
+
+# Ring
+
+# P3 is the lowest track because it runs on to the output buffer's coupling cap.
+set tracks {P3 0.5 P2 1.9 P1 3.3}
+set stage_pitch 6.79
+set ring_right [expr {3 * $stage_pitch + 0.5}]
+foreach {node y} $tracks {
+    rect metal4 0 $y $ring_right [expr {$y + 0.8}]
+    set track($node) [expr {$y + 0.4}]
+}
+foreach k {1 2 3} {
+    set x [expr {($k - 1) * $stage_pitch}]
+    set n [mos nfet_01v8_lvt [expr {$x + 0.655}] 5.0 1 0.15 8]
+    set p [mos pfet_01v8_lvt $x 9.3 2 0.35 8]
+    lassign [dict get $p box] x1 - x2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set input P$k
+    set output P[expr {$k % 3 + 1}]
+
+    # gate stub on the right, drain stub in the middle
+    set gate_x [expr {$cx + 2.9}]
+    set top 0
+    foreach line [list [dict get $n gate_top] [dict get $n gate_bottom] [dict get $p gate_top]] {
+        lassign $line lx y1 y2
+        rect metal2 $lx $y1 [expr {$gate_x + 0.2}] $y2
+        via via2 $gate_x [expr {($y1 + $y2) / 2.0}]
+        set top [expr {max($top, $y2)}]
+    }
+    rect metal3 [expr {$gate_x - 0.2}] [expr {$track($input) - 0.2}] [expr {$gate_x + 0.2}] [expr {$top + 0.05}]
+    via via3 $gate_x $track($input)
+    foreach line [list [dict get $n drain] [dict get $p drain]] {
+        lassign $line - y1 y2
+        via via2 $cx [expr {($y1 + $y2) / 2.0}] 0.3 [expr {$y2 - $y1 - 0.04}]
+        set top $y2
+    }
+    rect metal3 [expr {$cx - 0.2}] [expr {$track($output) - 0.2}] [expr {$cx + 0.2}] [expr {$top + 0.05}]
+    via via3 $cx $track($output)
+    lappend stages [list $n $p]
+}
+
+# supplies of the three stages on common lines
+lassign [lindex $stages 0] n p
+foreach {name net} {source VSS body VSS} {
+    lassign [dict get $n $name] x y1 y2
+    hook $net $x $y1 $y2
+}
+foreach {name net} {source VRING body VRING} {
+    lassign [dict get $p $name] x y1 y2
+    hook $net $x $y1 $y2
+}
+set y [lindex [dict get $p box] 3]
+
+# Output buffer
+
+set couple [mim [expr {[trunk_x BIAS] - 1.2}] 0 2]
+rect metal4 $ring_right $track(P3)-0.4 [expr {[lindex $couple 0] + 1.0}] $track(P3)+0.4
+lappend reach(BIAS) 0 2
+
+set y [expr {$y + 2.0}]
+set b [mos_hooked nfet_01v8 0.5 $y 2 0.15 1 {CKV MID VSS VSS}]
+set b [mos_hooked nfet_01v8 0.5 [expr {[lindex $b 3] + 0.3}] 1 0.15 1 {MID BIAS VSS VSS}]
+set pfets_bottom [expr {[lindex $b 3] + 1.5}]
+set b [mos_hooked pfet_01v8 0.5 $pfets_bottom 2 0.15 1 {MID BIAS VDD VDD}]
+set b [mos_hooked pfet_01v8 0.5 [lindex $b 3] 4 0.15 1 {CKV MID VDD VDD}]
+rect nwell 0.5 $pfets_bottom [lindex $b 2] [lindex $b 3]
+set y [expr {[lindex $b 3] + 2.0}]
+
+# Resistors
+
+set feedback [resistor 0.5 $y 20]
+res_hook BIAS $feedback bottom 1.2
+res_hook MID $feedback top 1.2
+set cascode_gate [resistor 3.0 $y 35]
+res_hook VDD $cascode_gate bottom 1.7
+res_hook VCASG $cascode_gate top 1.2
+
+# Five segments in series, linked on metal1 at alternate ends.
+set x 5.5
+for {set i 0} {$i < 5} {incr i} {
+    lappend segments [resistor $x $y 35]
+    set x [expr {$x + 2.5}]
+}
+for {set i 0} {$i < 4} {incr i} {
+    set end [expr {$i % 2 ? "bottom" : "top"}]
+    set a [lindex $segments $i]
+    set b [lindex $segments [expr {$i + 1}]]
+    set y1 [expr {$end eq "bottom" ? [lindex $a 1] + 1.0 : [lindex $a 3] - 1.6}]
+    rect metal1 [expr {([lindex $a 0] + [lindex $a 2]) / 2.0 - 0.125}] $y1 \
+        [expr {([lindex $b 0] + [lindex $b 2]) / 2.0 + 0.125}] [expr {$y1 + 0.6}]
+}
+res_hook IPED [lindex $segments 0] bottom 2.2
+res_hook PBIAS [lindex $segments 4] top 1.7
+set y [expr {[lindex $segments 4 3] + 2.0}]
+
+# Bias, bypass and pedestal
+
+set pedestal_bottom $y
+set b [mos_hooked pfet_01v8 0.5 $y 2 1 1 {IPED IPED VDD VDD}]
+set b [mos_hooked pfet_01v8 0.5 [lindex $b 3] 0.42 1 1 {IPED VCTRL PBIAS VDD}]
+set b [mos_hooked pfet_01v8 0.5 [lindex $b 3] 2 1 4 {PSRC PBIAS VDD VDD}]
+set b [mos_hooked pfet_01v8 0.5 [lindex $b 3] 2 0.5 4 {VRING VSS PSRC VDD}]
+rect nwell 0.5 $pedestal_bottom 8.0 [lindex $b 3]
+set y [expr {[lindex $b 3] + 6.0}]
+
+# Follower and cascode, each in its own p-well over deep n-well
+
+foreach {nets rows} {{FDRAIN VCTRL VRING VRING} 8 {VFEED VCASG FDRAIN FDRAIN} 8} {
+    set bottom $y
+    for {set r 0} {$r < $rows} {incr r} {
+        set b [mos_hooked nfet_01v8_lvt 2.0 $y 5 0.3 50 $nets]
+        set y [expr {[lindex $b 3] - 0.53}]
+    }
+    set right [lindex $b 2]
+    set y [lindex $b 3]
+    box values [nm 0.5] [nm [expr {$bottom - 1.5}]] [nm [expr {$right + 1.5}]] [nm [expr {$y + 1.5}]]
+    sky130::deep_nwell_draw
+    set ring_x [expr {$right + 1.53}]
+    set tap_y [expr {$bottom - 1.0}]
+    via mcon $ring_x $tap_y
+    rect metal1 [expr {$ring_x - 0.2}] [expr {$tap_y - 0.145}] [expr {$ring_x + 0.65}] [expr {$tap_y + 0.145}]
+    via via1 [expr {$ring_x + 0.45}] $tap_y
+    hook VDD [expr {$ring_x + 0.2}] [expr {$tap_y - 0.15}] [expr {$tap_y + 0.15}]
+    set y [expr {$y + 10.0}]
+}
+
+# Drain current limit
+
+set limit_bottom $y
+for {set r 0} {$r < 8} {incr r} {
+    set b [mos_hooked pfet_01v8 0.5 $y 2 1 25 {VFEED PBIAS VDD VDD}]
+    set y [expr {[lindex $b 3] - 0.53}]
+}
+
+# Capacitors
+
+# Column A takes the follower's nodes and VRING's decap, B and C the cascode gate's
+# filter and C ends with the bias filter, whose bottom plate is on VDD.
+set column_a [expr {$trunk_right}]
+set column_b [expr {$column_a + 30.86}]
+set column_c [expr {$column_b + 30.36}]
+set y 20.0
+foreach {net count size} {FDRAIN 3 29 VRING 1 22 VFEED 3 29} {
+    set first $y
+    for {set i 0} {$i < $count} {incr i} {
+        set c [mim $column_a $y $size]
+        set y [expr {[lindex $c 3] + 0.44}]
+    }
+    rect metal4 [expr {$column_a + 2.0}] [expr {$first + 1.0}] [expr {$column_a + 6.0}] [expr {$y - 1.0}]
+    hook4 $net [expr {$column_a + 3.0}] [expr {$first + 3.0}] [expr {$first + 5.0}]
+}
+rect metal3 $column_a 20.0 [expr {$column_a + 30.86}] [expr {$y - 0.44}]
+lappend reach(VSS) 20.0 [expr {$y - 0.44}]
+foreach column [list $column_b $column_c] {
+    set y 20.0
+    for {set i 0} {$i < 6} {incr i} {
+        set c [mim $column $y 28.5]
+        set y [expr {[lindex $c 3] + 0.44}]
+    }
+    rect metal4 [expr {$column + 2.0}] 16.0 [expr {$column + 6.0}] [expr {$y - 1.0}]
+    rect metal3 $column 20.0 [expr {$column + 30.36}] [expr {$y - 0.44}]
+}
+
+# Paint over a contact replaces it, so each metal5 line goes in before its vias. The
+# vias sit on plain metal4 outside the plates, because Magic stacks none on a MIM contact.
+hook5 VCASG [expr {$column_c + 6.0}] 17.5
+via via4 [expr {$column_b + 4.0}] 17.5
+via via4 [expr {$column_c + 4.0}] 17.5
+
+# the bias filter's bottom plate keeps clear of the VSS plates below
+set y [expr {$y + 1.5}]
+set first $y
+for {set i 0} {$i < 3} {incr i} {
+    set c [mim $column_c $y 29]
+    set y [expr {[lindex $c 3] + 0.44}]
+}
+rect metal3 $column_c $first [expr {$column_c + 30.86}] [expr {$y - 0.44}]
+rect metal4 [expr {$column_c + 2.0}] [expr {$first + 1.0}] [expr {$column_c + 6.0}] [expr {$y + 3.0}]
+hook5 PBIAS [expr {$column_c + 6.0}] [expr {$y + 1.6}]
+via via4 [expr {$column_c + 4.0}] [expr {$y + 1.6}]
+set strip [expr {$column_c + 30.36}]
+rect metal4 $strip [expr {$first + 0.1}] [expr {$strip + 3.0}] [expr {$y - 0.5}]
+hook5 VDD [expr {$strip + 3.0}] [expr {$first + 10.0}]
+via via4 [expr {$strip + 1.5}] [expr {$first + 10.0}]
+
+# Trunks and labels
+
+set ports {VCTRL P1 P2 P3 CKV VRING IPED VDD VSS}
+foreach {net width} $trunk_order {
+    set ys [lsort -real $reach($net)]
+    set xc [trunk_x $net]
+    rect metal3 [expr {$xc - $width / 2.0}] [lindex $ys 0]-0.2 [expr {$xc + $width / 2.0}] [lindex $ys end]+0.2
+    box values [nm [expr {$xc - 0.1}]] [nm [lindex $ys 0]] [nm [expr {$xc + 0.1}]] [nm [expr {[lindex $ys 0] + 0.2}]]
+    label $net c metal3
+}
+foreach {node y} $tracks {
+    box values 0 [nm $y] [nm 0.2] [nm [expr {$y + 0.8}]]
+    label $node c metal4
+}
+set index 1
+foreach net $ports {
+    select clear
+    box values 0 0 0 0
+    findlabel $net
+    port make $index
+    incr index
+}
+
+select top cell
+flatten ring_core
+load ring_core
+save ring_core
+
+} message]} {
+    puts stderr $message
+    exit 1
+}
+quit -noprompt
