@@ -22,19 +22,19 @@ XPED PSRC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=4 ad=0.29 as=0.435 pd=
 XPCAS VRING VSS PSRC VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 m=4 ad=0.29 as=0.435 pd=2.29 ps=3.435 $ keeps VRING's swing off the pedestal
 
 * follower drain supply: current limit, decoupled node, cascode
-XLIMIT VFEED PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=200 ad=0.3016 as=0.3016 pd=2.3816 ps=2.3816 $ 1 mA, bounds band 0 with VCTRL at VDD
+XLIMIT VFEED PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 m=20 ad=2.9 as=3.19 pd=20.29 ps=22.319 $ 1 mA, bounds band 0 with VCTRL at VDD
 XCFEED VFEED VSS sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=3 $ 5 pF, the limit's node; the cascode keeps its ripple off the follower
 XRCASG VDD VCASG VSS sky130_fd_pr__res_xhigh_po_0p35 L=35 $ about 200 kohm, with 20 pF a pole near 40 kHz
 XCCASG VCASG VSS sky130_fd_pr__cap_mim_m3_1 W=28.5 L=28.5 m=6 $ with XCCASG2, 20 pF against the cascode's 0.5 pF gate-drain coupling
 XCCASG2 VCASG VSS sky130_fd_pr__cap_mim_m3_1 W=28.5 L=28.5 m=6 $ beside XCCASG
 * The cascode holds the follower's drain at its filtered gate less one VGS, so supply ripple
 * never reaches the follower's gate-drain capacitance and from there VCTRL.
-XCASC VFEED VCASG FDRAIN FDRAIN sky130_fd_pr__nfet_01v8_lvt L=0.3 W=5 m=400 ad=0.725 as=0.754 pd=5.29 ps=5.5016 $ isolated p-well on its source; 0.3 um for its gain and its low VGS
+XCASC VFEED VCASG FDRAIN FDRAIN sky130_fd_pr__nfet_01v8_lvt L=0.3 W=50 m=40 ad=7.25 as=7.6125 pd=50.29 ps=52.8045 $ isolated p-well on its source; 0.3 um for its gain and its low VGS
 XCDRAIN FDRAIN VSS sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=3 $ 5 pF against the cascode's drain-source coupling at 10 to 50 MHz
 
 
 * supply follower, body on VRING in its own p-well
-XFOLLOW FDRAIN VCTRL VRING VRING sky130_fd_pr__nfet_01v8_lvt L=0.3 W=5 m=400 ad=0.725 as=0.754 pd=5.29 ps=5.5016 $ 2000 um; 0.3 um gives the lowest VGS from 0.15 to 0.5 um and about 50 MHz/V of pushing
+XFOLLOW FDRAIN VCTRL VRING VRING sky130_fd_pr__nfet_01v8_lvt L=0.3 W=50 m=40 ad=7.25 as=7.6125 pd=50.29 ps=52.8045 $ 2000 um; 0.3 um gives the lowest VGS from 0.15 to 0.5 um and about 50 MHz/V of pushing
 XDECAP VRING VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF against the ring's current pulses
 
 * ring

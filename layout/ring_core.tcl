@@ -43,7 +43,7 @@ proc place {device x y args} {
 
 # Trunks
 
-set trunk_order {CKV 1 MID 1 BIAS 1 IPED 1 VCTRL 1 PSRC 1 PBIAS 1 VCASG 1
+set trunk_order {IPED 0.5 VCTRL 0.5 PSRC 0.5 PBIAS 0.5 VCASG 0.5
                  VFEED 3 FDRAIN 3 VRING 3 VDD 3 VSS 3}
 set trunk_left 37.0
 set x $trunk_left
@@ -53,6 +53,14 @@ foreach {net width} $trunk_order {
     set x [expr {$x + $width + 0.8}]
 }
 set trunk_right [expr {$x - 0.8}]
+
+# The output buffer's own nodes stay on short local trunks beside it, because a long
+# line would load BIAS, which sees the ring only through an 8 fF coupling cap.
+foreach {net xc} {BIAS 5.8 MID 9.0 CKV 9.7} {
+    set trunk($net) [list $xc 0.4]
+    set reach($net) {}
+    lappend trunk_order $net 0.4
+}
 
 proc trunk_x {net} {global trunk; return [lindex $trunk($net) 0]}
 
@@ -68,12 +76,14 @@ proc hook {net x1 y1 y2} {
 # MOS terminals
 
 # Places a multi-finger device and straps it. Returns the metal2 lines that leave it:
-# a dict of name {x y1 y2}, where x is the line's left end.
-proc mos {device x y w l nf args} {
+# a dict of name {x y1 y2}, where x is the line's left end. Narrow buses keep drain and
+# source lines apart, for the ring's own nodes.
+proc mos {device x y w l nf {buses wide} args} {
     set b [place $device $x $y w $w l $l nf $nf guard 1 viagt 100 viagb 100 {*}$args]
     lassign $b x1 y1 x2 y2
+    set topc [expr {[dict exists $args topc] ? [dict get $args topc] : 1}]
     set cx [expr {($x1 + $x2) / 2.0}]
-    set cy [expr {($y1 + $y2) / 2.0}]
+    set cy [expr {$topc ? ($y1 + $y2) / 2.0 : $y1 + 1.095 + $w / 2.0}]
     set pitch [expr {($nf > 1 ? max($l, 0.185) : $l) + 0.29}]
     set pad [expr {[string match n* $device] ? 0.275 : 0.32}]
     set alternate [expr {$nf > 1 && $l < 0.26}]
@@ -85,13 +95,14 @@ proc mos {device x y w l nf args} {
         for {set f 0} {$f < $nf} {incr f} {
             if {!$alternate || ($f % 2 == 1) == ($side eq "top")} {lappend fingers $f}
         }
+        if {!$topc && $side eq "top"} continue
         set gy [expr {$cy + $sign * ($w / 2.0 + $pad)}]
         set first [expr {$cx + ([lindex $fingers 0] + 0.5 - $nf / 2.0) * $pitch}]
         set last [expr {$cx + ([lindex $fingers end] + 0.5 - $nf / 2.0) * $pitch}]
         rect metal1 [expr {$first - 0.2}] [expr {$gy - 0.115}] [expr {$last + 0.2}] [expr {$gy + 0.115}]
 
         # one bar takes the line out, the other only ties its pads
-        if {!$alternate && ($side eq "bottom") == ($w >= 0.9)} continue
+        if {!$alternate && ($side eq "bottom") == ($w >= 0.9 && $topc)} continue
         rect metal1 [expr {$last - 0.2}] [expr {$gy - 0.13}] [expr {$last + 0.2}] [expr {$gy + 0.13}]
         via via1 $last $gy
         dict set lines gate_$side [list [expr {$last - 0.18}] [expr {$gy - 0.15}] [expr {$gy + 0.15}]]
@@ -101,23 +112,26 @@ proc mos {device x y w l nf args} {
     set left [expr {$cx - $nf / 2.0 * $pitch - 0.2}]
     set right [expr {$cx + $nf / 2.0 * $pitch + 0.2}]
     if {$w >= 0.9} {
-        set top [expr {$cy + $w / 2.0 - 0.02}]
-        set bottom [expr {$cy - $w / 2.0 + 0.02}]
+        # metal2 wider than 3 um needs 0.28 um to its neighbours
+        set inset [expr {$w > 6 ? 0.2 : 0.02}]
+        set top [expr {$cy + $w / 2.0 - $inset}]
+        set bottom [expr {$cy - $w / 2.0 + $inset}]
+        set middle [expr {$buses eq "narrow" ? $w / 2.0 - 0.34 : $w > 6 ? 0.15 : 0.07}]
         for {set s 0} {$s <= $nf} {incr s} {
             set sx [expr {$cx + ($s - $nf / 2.0) * $pitch}]
             if {$s % 2} {
-                set span [list [expr {$cy + 0.1}] [expr {$top - 0.03}]]
+                set span [list [expr {$cy + $middle + 0.03}] [expr {$top - 0.03}]]
             } else {
-                set span [list [expr {$bottom + 0.03}] [expr {$cy - 0.1}]]
+                set span [list [expr {$bottom + 0.03}] [expr {$cy - $middle - 0.03}]]
             }
             lassign $span v1 v2
             rect metal1 [expr {$sx - 0.13}] [expr {$v1 - 0.03}] [expr {$sx + 0.13}] [expr {$v2 + 0.03}]
             rect via1 [expr {$sx - 0.13}] $v1 [expr {$sx + 0.13}] $v2
         }
-        rect metal2 $left [expr {$cy + 0.07}] $right $top
-        rect metal2 $left $bottom $right [expr {$cy - 0.07}]
-        dict set lines drain [list $left [expr {$cy + 0.07}] $top]
-        dict set lines source [list $left $bottom [expr {$cy - 0.07}]]
+        rect metal2 $left [expr {$cy + $middle}] $right $top
+        rect metal2 $left $bottom $right [expr {$cy - $middle}]
+        dict set lines drain [list $left [expr {$cy + $middle}] $top]
+        dict set lines source [list $left $bottom [expr {$cy - $middle}]]
     } else {
         # narrow single finger: the drain climbs to the guard ring's height, and the
         # body tap moves to the bottom side
@@ -144,7 +158,7 @@ proc mos {device x y w l nf args} {
 
 # device whose every terminal goes to a trunk; nets in the order drain gate source body
 proc mos_hooked {device x y w l nf nets args} {
-    set lines [mos $device $x $y $w $l $nf {*}$args]
+    set lines [mos $device $x $y $w $l $nf wide {*}$args]
     lassign $nets drain gate source body
     foreach {name net} [list drain $drain gate_top $gate gate_bottom $gate source $source body $body] {
         if {[dict exists $lines $name]} {
@@ -206,18 +220,18 @@ snap internal
 
 # Ring
 
-# P3 is the lowest track because it runs on to the output buffer's coupling cap.
-set tracks {P3 0.5 P2 1.9 P1 3.3}
+# P3 is the top track because it climbs on metal4 to the output buffer's coupling cap.
+set tracks {P1 0.5 P2 2.5 P3 4.5}
 set stage_pitch 6.79
 set ring_right [expr {3 * $stage_pitch + 0.5}]
 foreach {node y} $tracks {
-    rect metal4 0 $y $ring_right [expr {$y + 0.8}]
-    set track($node) [expr {$y + 0.4}]
+    rect metal4 0 $y $ring_right [expr {$y + 0.4}]
+    set track($node) [expr {$y + 0.2}]
 }
 foreach k {1 2 3} {
     set x [expr {($k - 1) * $stage_pitch}]
-    set n [mos nfet_01v8_lvt [expr {$x + 0.655}] 5.0 1 0.15 8]
-    set p [mos pfet_01v8_lvt $x 9.3 2 0.35 8]
+    set n [mos nfet_01v8_lvt [expr {$x + 0.655}] 6.0 1 0.15 8 narrow]
+    set p [mos pfet_01v8_lvt $x 10.3 2 0.35 8 narrow topc 0]
     lassign [dict get $p box] x1 - x2
     set cx [expr {($x1 + $x2) / 2.0}]
     set input P$k
@@ -226,7 +240,7 @@ foreach k {1 2 3} {
     # gate stub on the right, drain stub in the middle
     set gate_x [expr {$cx + 2.9}]
     set top 0
-    foreach line [list [dict get $n gate_top] [dict get $n gate_bottom] [dict get $p gate_top]] {
+    foreach line [list [dict get $n gate_top] [dict get $n gate_bottom] [dict get $p gate_bottom]] {
         lassign $line lx y1 y2
         rect metal2 $lx $y1 [expr {$gate_x + 0.2}] $y2
         via via2 $gate_x [expr {($y1 + $y2) / 2.0}]
@@ -258,24 +272,25 @@ set y [lindex [dict get $p box] 3]
 
 # Output buffer
 
-set couple [mim [expr {[trunk_x BIAS] - 1.2}] 0 2]
-rect metal4 $ring_right $track(P3)-0.4 [expr {[lindex $couple 0] + 1.0}] $track(P3)+0.4
-lappend reach(BIAS) 0 2
-
-set y [expr {$y + 2.0}]
+# The feedback resistor stands beside the inverters, its ends just below and above them,
+# so BIAS and MID stay short.
+set y [expr {$y + 5.0}]
+set couple [mim 5.6 [expr {$y - 3.6}] 2]
+rect metal4 6.4 $track(P3)-0.2 6.8 [expr {[lindex $couple 1] + 1.2}]
+lappend reach(BIAS) [expr {[lindex $couple 1] + 0.2}] [expr {[lindex $couple 1] + 2.0}]
+set feedback [resistor 3.0 [expr {$y - 3.0}] 20]
+res_hook BIAS $feedback bottom 2.6
+res_hook MID $feedback top 1.2
 set b [mos_hooked nfet_01v8 0.5 $y 2 0.15 1 {CKV MID VSS VSS}]
 set b [mos_hooked nfet_01v8 0.5 [expr {[lindex $b 3] + 0.3}] 1 0.15 1 {MID BIAS VSS VSS}]
 set pfets_bottom [expr {[lindex $b 3] + 1.5}]
 set b [mos_hooked pfet_01v8 0.5 $pfets_bottom 2 0.15 1 {MID BIAS VDD VDD}]
 set b [mos_hooked pfet_01v8 0.5 [lindex $b 3] 4 0.15 1 {CKV MID VDD VDD}]
 rect nwell 0.5 $pfets_bottom [lindex $b 2] [lindex $b 3]
-set y [expr {[lindex $b 3] + 2.0}]
+set y [expr {max([lindex $b 3], [lindex $feedback 3]) + 2.0}]
 
 # Resistors
 
-set feedback [resistor 0.5 $y 20]
-res_hook BIAS $feedback bottom 1.2
-res_hook MID $feedback top 1.2
 set cascode_gate [resistor 3.0 $y 35]
 res_hook VDD $cascode_gate bottom 1.7
 res_hook VCASG $cascode_gate top 1.2
@@ -310,12 +325,9 @@ set y [expr {[lindex $b 3] + 6.0}]
 
 # Follower and cascode, each in its own p-well over deep n-well
 
-foreach {nets rows} {{FDRAIN VCTRL VRING VRING} 8 {VFEED VCASG FDRAIN FDRAIN} 8} {
+foreach nets {{FDRAIN VCTRL VRING VRING} {VFEED VCASG FDRAIN FDRAIN}} {
     set bottom $y
-    for {set r 0} {$r < $rows} {incr r} {
-        set b [mos_hooked nfet_01v8_lvt 2.0 $y 5 0.3 50 $nets]
-        set y [expr {[lindex $b 3] - 0.53}]
-    }
+    set b [mos_hooked nfet_01v8_lvt 2.0 $y 50 0.3 40 $nets]
     set right [lindex $b 2]
     set y [lindex $b 3]
     box values [nm 0.5] [nm [expr {$bottom - 1.5}]] [nm [expr {$right + 1.5}]] [nm [expr {$y + 1.5}]]
@@ -331,11 +343,7 @@ foreach {nets rows} {{FDRAIN VCTRL VRING VRING} 8 {VFEED VCASG FDRAIN FDRAIN} 8}
 
 # Drain current limit
 
-set limit_bottom $y
-for {set r 0} {$r < 8} {incr r} {
-    set b [mos_hooked pfet_01v8 0.5 $y 2 1 25 {VFEED PBIAS VDD VDD}]
-    set y [expr {[lindex $b 3] - 0.53}]
-}
+set b [mos_hooked pfet_01v8 0.5 $y 20 1 20 {VFEED PBIAS VDD VDD}]
 
 # Capacitors
 
