@@ -15,7 +15,7 @@ from measure.divider import (  # noqa: E402
     DividerError, bits_at, check_periods, residual_delay, unwrap_delay)
 from measure.edges import crossings  # noqa: E402
 from measure.waveform import WaveformError, load_waveform  # noqa: E402
-from benches.kit import KitError, NgspiceError, run_ngspice, standard_cells  # noqa: E402
+from benches.kit import KitError, NgspiceError, print_views, run_ngspice, standard_cells, views_label  # noqa: E402
 
 WARMUP = [16, 16]
 # Each kind of step once: 15 and 16 both ways (every N bit and the mode change), a repeated
@@ -233,11 +233,12 @@ def sequence_runs(base, vdd):
 
 def rail_run(base, vdd):
     """The test sequence with CKV from the ring at its rail, after a short run that finds that frequency."""
+    view = views_label(print_views(os.environ["SIGNOFF_NETLIST"]))
     rail_ghz, ring_cpu = rail_frequency(base / "ring_rail", vdd)
     folder = base / "divider_rail"
     path, rail_cpu = run_one(folder, write_run(folder, rail_ghz, vdd, ring=True))
     errors, checked, high, _ = judge(path, vdd)
-    print(f"run: divider bench, rail run, mmd and ring schematics, corner {os.environ['SIGNOFF_CORNER']}, {vdd} V")
+    print(f"run: divider bench, rail run, mmd schematic, vco {view}, corner {os.environ['SIGNOFF_CORNER']}, {vdd} V")
     print(f"ring at its rail (band 0, VCTRL at VDD), {rail_ghz:.3f} GHz: {errors} wrong of {checked} periods, "
           f"least DIV high time {high * 1e9:.3f} ns")
     print(f"rail_ghz = {rail_ghz:.4f}")

@@ -98,3 +98,69 @@ def print_views(path, cells=DRAWN):
     print("netlist: " + ", ".join(f"{cell} {view}" for cell, view in views.items()))
     print(f"extracted_cells = {sum(view == 'extracted' for view in views.values())}")
     return views
+
+
+def subcircuits(text):
+    """Ports and element lines (as tokens) of every subcircuit in a netlist, by lower-case name."""
+    text = re.sub(r"\n\+", " ", text)
+    library = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)[ \t]*([^\n]*)\n(.*?)^\.ends", text):
+        ports = [port for port in match.group(2).split() if "=" not in port]
+        elements = []
+        for line in match.group(3).splitlines():
+            tokens = line.split("$")[0].split()
+            if tokens and not tokens[0].startswith("*"):
+                elements.append(tokens)
+        library[match.group(1).lower()] = (ports, elements)
+    return library
+
+
+def find_mosfets(text, cell, model, gate, drain=None, source=None):
+    """Kit MOSFETs of one cell, found by model and terminal nets, as (instance, sign) pairs.
+
+    The schematic has one instance with m, the extraction one device a finger or group under
+    Magic's numbering, so devices are found by what they connect. Extraction may give a device
+    with drain and source exchanged, so the nets are matched either way round, and sign is -1
+    where they are exchanged, so that the drain currents add with one orientation.
+    """
+    if drain is None and source is None:
+        raise ValueError("a drain or a source net is needed to orient the devices")
+    library = subcircuits(text)
+    if cell.lower() not in library:
+        raise KitError(f"no subcircuit {cell} in the netlist")
+    wanted = [None if net is None else net.lower() for net in (drain, gate, source)]
+    found = []
+    for tokens in library[cell.lower()][1]:
+        positional = [token.lower() for token in tokens if "=" not in token]
+        if len(positional) != 6 or positional[-1] != model.lower() or positional[2] != wanted[1]:
+            continue
+        d, s = positional[1], positional[3]
+        if wanted[0] in (None, d) and wanted[2] in (None, s):
+            found.append((positional[0], 1))
+        elif wanted[0] in (None, s) and wanted[2] in (None, d):
+            found.append((positional[0], -1))
+    if not found:
+        nets = ", ".join(f"{role} {net}" for role, net in zip(("drain", "gate", "source"), (drain, gate, source))
+                         if net is not None)
+        raise KitError(f"no {model} with {nets} in {cell}")
+    return found
+
+
+def current_vector(name, path, model, devices):
+    """ngspice save and let lines that sum the drain currents of devices into the vector name.
+
+    path is the cell's instance path in the deck (for example xvco.xring), devices come from
+    find_mosfets. The kit's MOSFETs are subcircuits around one device named m<model>.
+    """
+    terms = [(f"@m.{path}.{instance}.m{model}[id]".lower(), sign) for instance, sign in devices]
+    saves = [term for term, _ in terms]
+    lets = [f"let {name} = 0"]
+    lets += [f"let {name} = {name} {'+' if sign > 0 else '-'} {term}" for term, sign in terms]
+    return saves, lets
+
+
+def views_label(views):
+    """A run line's words for the drawn cells' views, 'schematic' while none is extracted."""
+    if not any(view == "extracted" for view in views.values()):
+        return "schematic"
+    return ", ".join(f"{cell} {view}" for cell, view in views.items()) + ", other blocks schematic"

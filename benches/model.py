@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.characterise import CharacterisationError, characterise  # noqa: E402
+from benches.kit import KitError, print_views, views_label  # noqa: E402
 from benches.logic import cocotb_cases  # noqa: E402
 from model.blocks import BlocksError  # noqa: E402
 from model.linear import margins  # noqa: E402
@@ -156,6 +157,7 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     workdir = Path(os.environ["SIGNOFF_DIR"])
     workers = int(os.environ.get("MODEL_WORKERS", "4"))
+    view = views_label(print_views(os.environ["SIGNOFF_NETLIST"]))
 
     # Blocks
     blocks = characterise(workdir / "blocks", corner, float(os.environ["SIGNOFF_VDD"]),
@@ -163,7 +165,7 @@ def main():
     blocks.save(workdir / "blocks.json")
     print(f"blocks: {workdir / 'blocks.json'}")
     deck_cpu = blocks.sources["cpu_s"]
-    print(f"run: block characterisation at {corner}, schematic netlists through the sign-off header, "
+    print(f"run: block characterisation at {corner}, {view} netlists through the sign-off header, "
           f"{workers} parallel runs, {sum(deck_cpu.values()) / 60:.2f} CPU-minutes of ngspice ("
           + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in sorted(deck_cpu.items())) + ")")
     print(f"r1_kohm = {blocks.r1 / 1e3:.3f}")
@@ -248,6 +250,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, CharacterisationError, BlocksError, ModelError) as error:
+    except (BenchError, CharacterisationError, BlocksError, KitError, ModelError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

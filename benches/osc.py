@@ -14,7 +14,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.kit import KitError, NgspiceError, mmd_input_stage, run_ngspice, standard_cells  # noqa: E402
+from benches.kit import (  # noqa: E402
+    KitError, NgspiceError, current_vector, find_mosfets, mmd_input_stage, print_views, run_ngspice,
+    standard_cells)
 from measure.oscillator import (  # noqa: E402
     OscillatorError, band_overlaps, curve_at, cycle_frequencies, gain_ratio, live_bottom,
     segment_slopes, step_pushing, tone_deviations, worst)
@@ -49,8 +51,11 @@ STEPS_PER_NS = 50
 # ratio at fast read 1.5% under its figure at 20 ps, and at 30 ps 0.5% under it.
 RAMP_STEP_MAX_PS = 30
 LOAD_MATCH = 0.01
-FOLLOWER = "@m.xvco.xring.xfollow.msky130_fd_pr__nfet_01v8_lvt[id]"
-PEDESTAL = "@m.xvco.xring.xpcas.msky130_fd_pr__pfet_01v8[id]"
+# Follower and pedestal cascode by model and terminal nets, so that the schematic's one device
+# and the extraction's fingers are found alike
+RING_PATH = "xvco.xring"
+FOLLOWER = ("sky130_fd_pr__nfet_01v8_lvt", {"gate": "VCTRL", "source": "VRING"})
+PEDESTAL = ("sky130_fd_pr__pfet_01v8", {"gate": "VSS", "drain": "VRING"})
 
 DECK = """\
 * oscillator bench run {name}
@@ -85,11 +90,12 @@ Cwire_ckv ckv 0 10f
 .options method=trap
 .control
 set num_threads=1
-save v(ckv) v(xvco.p1) v(vctrl) v(xvco.vring) {follower} {pedestal}
+save v(ckv) v(xvco.p1) v(vctrl) v(xvco.vring) {saves}
 tran {step_ps}p {stop_ns}n 0 {step_ps}p
+{lets}
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.dat v(ckv) v(xvco.p1) v(vctrl) v(xvco.vring) {follower} {pedestal}
+wrdata {name}.dat v(ckv) v(xvco.p1) v(vctrl) v(xvco.vring) follower_id pedestal_id
 .endc
 .end
 """
@@ -188,7 +194,16 @@ class Runner:
         base.mkdir(parents=True, exist_ok=True)
         texts = [DECK, FULL_LOADS, GATE_DECK, band_lines(0, vdd)]
         texts += [(ROOT / "circuits" / name).read_text() for name in ("vco.spice", "mmd.spice")]
-        (base / "kit_cells.spice").write_text(standard_cells(texts, Path(self.netlist).read_text()))
+        netlist_text = Path(self.netlist).read_text()
+        (base / "kit_cells.spice").write_text(standard_cells(texts, netlist_text))
+        self.saves, self.lets = [], []
+        for vector, (model, nets) in (("follower_id", FOLLOWER), ("pedestal_id", PEDESTAL)):
+            devices = find_mosfets(netlist_text, "ring_core", model, **nets)
+            print(f"{vector[:-3]}: {len(devices)} device(s) in ring_core, "
+                  f"{', '.join(instance for instance, _ in devices[:8])}{' ...' if len(devices) > 8 else ''}")
+            saves, lets = current_vector(vector, RING_PATH, model, devices)
+            self.saves += saves
+            self.lets += lets
 
     def transient(self, name, band, tune, stop_ns, supply=None, tones=False, whole_mmd=False, filter_drive=False,
                   step_ps=1000 / STEPS_PER_NS):
@@ -201,11 +216,12 @@ class Runner:
             name=name, header=self.header, netlist=self.netlist, root=ROOT, loads=loads, mmd=mmd, drive=drive,
             vdd=self.vdd if supply is None else supply, vdd_nominal=self.vdd,
             tone=TONE_V if tones else 0, tone1=TONES_HZ[0], tone2=TONES_HZ[1], tone3=TONES_HZ[2],
-            bands=band_lines(band, self.vdd), follower=FOLLOWER, pedestal=PEDESTAL,
+            bands=band_lines(band, self.vdd), saves=" ".join(self.saves), lets="\n".join(self.lets),
             step_ps=f"{step_ps:.2f}", stop_ns=f"{stop_ns:.1f}")
         self._run(name, deck)
         t, ckv, node, vctrl, vring, follower, pedestal = load_waveform(
-            self.base / f"{name}.dat", ["v(ckv)", "v(xvco.p1)", "v(vctrl)", "v(xvco.vring)", FOLLOWER, PEDESTAL])
+            self.base / f"{name}.dat", ["v(ckv)", "v(xvco.p1)", "v(vctrl)", "v(xvco.vring)", "follower_id",
+                                        "pedestal_id"])
         middles, frequencies = cycle_frequencies(t, ckv, self.vdd / 2, self.vdd / 5, start=HOLD_NS * 1e-9)
         # the ring's own node, ahead of the output buffer, at its swing's middle
         ring_level = (np.max(node) + np.min(node)) / 2
@@ -403,8 +419,11 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     temp = float(os.environ["SIGNOFF_TEMP"])
     crossing = at_crossing(corner, vdd, temp)
+    views = print_views(os.environ["SIGNOFF_NETLIST"])
+    view = "extracted" if views["ring_core"] == "extracted" else "schematic with estimated wire loads"
+    print(f"run: osc bench, ring_core {view}, band_bank {views['band_bank']}, corner {corner}, {vdd} V, {temp:g} C",
+          flush=True)
     runner = Runner(base, vdd)
-    print(f"run: osc bench, schematic with estimated wire loads, corner {corner}, {vdd} V, {temp:g} C", flush=True)
     if crossing:
         print(f"crossing run: bands {', '.join(str(b) for b in CROSSING_BANDS)} only, no lock-point figures")
         coverage(runner, vdd, CROSSING_BANDS)

@@ -15,7 +15,8 @@ from measure.edges import crossings, frequency  # noqa: E402
 from measure.power import window_mean  # noqa: E402
 from measure.spur import fm_spur_dbc, lock_point, nearest_band, zero_drift_lag  # noqa: E402
 from measure.waveform import WaveformError, load_waveform  # noqa: E402
-from benches.kit import KitError, NgspiceError, mmd_input_stage, run_ngspice, standard_cells  # noqa: E402
+from benches.kit import (  # noqa: E402
+    KitError, NgspiceError, mmd_input_stage, print_views, run_ngspice, standard_cells, views_label)
 
 FREF = 50e6
 PERIOD = 1 / FREF
@@ -284,6 +285,7 @@ def main():
     if corner not in WINDOW_BOTTOM:
         raise BenchError(f"no control window known for corner {corner}")
     bottom, top = WINDOW_BOTTOM[corner], vdd - 0.25
+    view = views_label(print_views(os.environ["SIGNOFF_NETLIST"]))
     runner = Runner(base, vdd)
 
     # band nearest 1.0 GHz at the window's middle, then its curve across the window
@@ -311,7 +313,7 @@ def main():
     spur, drift, vmean, ring = spur_run(runner, band, code, vlock, lag, kvco)
     drift_mv_per_us = drift * 1e3 * 1e-6
 
-    print(f"run: pump bench, schematic, {corner}; oscillator runs with the mmd's input stage, "
+    print(f"run: pump bench, {view}, {corner}; oscillator runs with the mmd's input stage, "
           "div2 and the clock buffer on CKV")
     for number, value in sorted(freqs.items()):
         print(f"band {number}: {value / 1e9:.4f} GHz at VCTRL {middle:.3f} V")
@@ -321,13 +323,13 @@ def main():
     print(f"vctrl_lock_v = {vlock:.4f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"pump_code = {code}")
-    print(f"run: detector and pump into held outputs, {LAG_CYCLES} cycles a lag, schematic, {corner}")
+    print(f"run: detector and pump into held outputs, {LAG_CYCLES} cycles a lag, {view}, {corner}")
     for value, current in zip(LAGS_NS, means):
         print(f"lag {value:.1f} ns: mean pump current {current * 1e6:.4f} uA")
     print(f"lag_zero_drift_ns = {lag * 1e9:.4f}")
     print(f"dump_error_top_code_mv = {dump_error * 1e3:.2f}")
     print(f"run: spur run, detector, pump, filter and vco on transistors, {SPUR_NS} ns, "
-          f"judged over the last {SPUR_NS - SPUR_FROM_NS} ns, schematic, {corner}")
+          f"judged over the last {SPUR_NS - SPUR_FROM_NS} ns, {view}, {corner}")
     print(f"ring_ghz = {ring / 1e9:.4f}")
     print(f"vctrl_v = {vmean:.4f}")
     print(f"drift_mv_per_us = {drift_mv_per_us:.4f}")

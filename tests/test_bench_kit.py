@@ -1,11 +1,12 @@
+import re
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
 from benches import pump
-from pathlib import Path
-
-from benches.kit import KitError, NgspiceError, netlist_views, print_views, run_ngspice
+from benches.kit import (
+    KitError, NgspiceError, current_vector, find_mosfets, netlist_views, print_views, run_ngspice)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -98,3 +99,78 @@ def test_print_views_counts_extracted(tmp_path, capsys):
 def test_print_views_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         print_views(tmp_path / "absent.spice")
+
+
+def test_follower_fingers_found_in_an_extraction():
+    text = (ROOT / "tests/cases/extracted_ring.spice").read_text()
+    found = find_mosfets(text, "ring_core", "sky130_fd_pr__nfet_01v8_lvt", gate="VCTRL", source="VRING")
+    # X1 has drain and source exchanged, so its current counts with the other sign; the
+    # cascode (X3, same model, gate VCASG) and the ring device (X8) are not the follower.
+    assert found == [("x0", 1), ("x1", -1), ("x2", 1)]
+
+
+def test_pedestal_cascode_found_by_its_drain():
+    text = (ROOT / "tests/cases/extracted_ring.spice").read_text()
+    found = find_mosfets(text, "ring_core", "sky130_fd_pr__pfet_01v8", gate="VSS", drain="VRING")
+    assert found == [("x4", 1), ("x5", -1)]
+
+
+def test_follower_and_pedestal_found_in_the_schematic():
+    text = (ROOT / "circuits/ring_core.spice").read_text()
+    assert find_mosfets(text, "ring_core", "sky130_fd_pr__nfet_01v8_lvt", gate="VCTRL", source="VRING") == [
+        ("xfollow", 1)]
+    assert find_mosfets(text, "ring_core", "sky130_fd_pr__pfet_01v8", gate="VSS", drain="VRING") == [("xpcas", 1)]
+
+
+def test_no_matching_device_fails():
+    text = (ROOT / "tests/cases/extracted_ring.spice").read_text()
+    with pytest.raises(KitError, match="no sky130_fd_pr__nfet_01v8_lvt"):
+        find_mosfets(text, "ring_core", "sky130_fd_pr__nfet_01v8_lvt", gate="VBIAS", source="VRING")
+    with pytest.raises(KitError, match="no subcircuit"):
+        find_mosfets(text, "band_bank", "sky130_fd_pr__nfet_01v8_lvt", gate="VCTRL", source="VRING")
+
+
+def test_summed_current_vector_keeps_each_sign():
+    saves, lets = current_vector("follower_id", "xvco.xring", "sky130_fd_pr__nfet_01v8_lvt", [("x0", 1), ("x1", -1)])
+    assert saves == ["@m.xvco.xring.x0.msky130_fd_pr__nfet_01v8_lvt[id]",
+                     "@m.xvco.xring.x1.msky130_fd_pr__nfet_01v8_lvt[id]"]
+    assert lets == ["let follower_id = 0",
+                    "let follower_id = follower_id + @m.xvco.xring.x0.msky130_fd_pr__nfet_01v8_lvt[id]",
+                    "let follower_id = follower_id - @m.xvco.xring.x1.msky130_fd_pr__nfet_01v8_lvt[id]"]
+
+
+SUMMED_DECK = """\
+finger sum
+.model nm nmos level=1 vto=0.5 kp=100u
+.subckt nfet d g s b
+mnfet d g s b nm w=1u l=1u
+.ends
+.subckt cell top gate bottom
+x0 top gate bottom bottom nfet
+x1 bottom gate top bottom nfet
+x2 top gate bottom bottom nfet
+.ends
+vtop top 0 1
+vgate gate 0 1.2
+xc top gate 0 cell
+.control
+{saves}
+op
+{lets}
+print total i(vtop)
+.endc
+.end
+"""
+
+
+def test_summed_current_matches_the_supply_in_ngspice(tmp_path):
+    # Three equal fingers, one with its drain and source exchanged, must give the supply's current.
+    cell = ".subckt cell top gate bottom\nx0 top gate bottom bottom nfet\nx1 bottom gate top bottom nfet\n" \
+           "x2 top gate bottom bottom nfet\n.ends\n"
+    devices = find_mosfets(cell, "cell", "nfet", gate="gate", drain="top")
+    saves, lets = current_vector("total", "xc", "nfet", devices)
+    log, _ = run_ngspice(tmp_path, "sum", SUMMED_DECK.format(saves="save " + " ".join(saves) + " i(vtop)",
+                                                              lets="\n".join(lets)))
+    values = dict(re.findall(r"(?m)^(total|i\(vtop\))\s*=\s*(\S+)", log))
+    assert float(values["total"]) == pytest.approx(-float(values["i(vtop)"]), rel=1e-6)
+    assert float(values["total"]) > 0
