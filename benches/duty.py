@@ -8,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, os.getcwd())
 
+from benches import kit
 from benches.kit import standard_cells
 from measure.duty import DutyError, duty_cycle, ramp_offset, trim_run_figures, worst_case
 from measure.waveform import WaveformError, load_waveform
@@ -58,20 +59,15 @@ def run_deck(folder, text):
     """Run one deck; return its CPU seconds and the co-simulator's time reversals."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
-    started = os.times()
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    finished = os.times()
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
+    returncode, log, seconds = kit.run_deck(folder / "run.sp")
 
     # A rejected analog step after a trim event rolls the time back by a few ps, which the Icarus shim
     # reports as an error. The trim sequence check in the measurement catches any step taken twice.
     reversals = len(REVERSAL.findall(log))
-    failed = result.returncode != 0 or re.search(r"(?m)^(Error|.*\berror\b|.*mismatched XSPICE/co-simulator|.*Unable to open)",
+    failed = returncode != 0 or re.search(r"(?m)^(Error|.*\berror\b|.*mismatched XSPICE/co-simulator|.*Unable to open)",
                                                    REVERSAL.sub("", log), re.IGNORECASE)
     if failed:
-        raise SimulationError(f"ngspice failed (exit {result.returncode}), see {folder}/run.log")
-    seconds = (finished.children_user - started.children_user) + (finished.children_system - started.children_system)
+        raise SimulationError(f"ngspice failed (exit {returncode}), see {folder}/run.log")
     return seconds, reversals
 
 

@@ -4,11 +4,11 @@ import concurrent.futures
 import math
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.getcwd())
 
+from benches.kit import run_deck as run_ngspice  # noqa: E402
 from measure.duty import duty_from_edges  # noqa: E402
 
 ROOT = os.getcwd()
@@ -35,17 +35,14 @@ def run_deck(name, text, keys):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "run.sp"), "w") as deck:
         deck.write(text)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        log.write(result.stdout + result.stderr)
+    returncode, log, _ = run_ngspice(os.path.join(folder, "run.sp"))
     values = {}
-    for key, number in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M):
+    for key, number in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M):
         values[key.lower()] = float(number)
     missing = [key for key in keys if key not in values]
     # a failed measure prints no value, so any missing key fails the run
-    if result.returncode != 0 or missing:
-        raise SimulationError(f"{name}: missing {missing} (exit {result.returncode}), see {folder}/run.log")
+    if returncode != 0 or missing:
+        raise SimulationError(f"{name}: missing {missing} (exit {returncode}), see {folder}/run.log")
     return values
 
 

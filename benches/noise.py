@@ -5,7 +5,6 @@ import json
 import os
 import re
 import resource
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -15,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.kit import standard_cells  # noqa: E402
+from benches.kit import KitError, find_mosfets, run_deck, standard_cells, subcircuits  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.waveform import load_waveform  # noqa: E402
 from model import noise  # noqa: E402
@@ -48,8 +47,8 @@ FIT_BAND = (1e3, 1e8)
 # Nets inside the vco subcircuit
 RING_NODES = ("p1", "p2", "p3")
 RING_SUPPLY = "vring"
-RING_STAGE = re.compile(r"\.x[np][123]\.")
-PEDESTAL = re.compile(r"x(ped|pcas|pref|rfilt|cfilt|bypass)")
+RING_PATH = "xvco.xring"
+PEDESTAL_CASCODE = ("sky130_fd_pr__pfet_01v8", {"gate": "VSS", "drain": "VRING"})
 
 # Assumed floor of the reference buffer, and of the detector with the mmd, at REF
 REFERENCE_FLOOR_DBC = -150.0
@@ -105,17 +104,11 @@ def write_deck(path, lines, kit, levels=()):
 
 
 def run_ngspice(path, kit, step):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = path.with_suffix(".log")
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", path.name], stdout=stream,
-                                stderr=subprocess.STDOUT, cwd=path.parent)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    kit.charge(step, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime))
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"(?m)^\s*Error|Simulation interrupted|doAnalyses", text):
+    returncode, text, seconds = run_deck(path)
+    kit.charge(step, seconds)
+    if returncode != 0 or re.search(r"(?m)^\s*Error|Simulation interrupted|doAnalyses", text):
         tail = "\n".join(text.splitlines()[-15:])
-        raise BenchError(f"ngspice failed on {path.name} (rc {result.returncode}):\n{tail}")
+        raise BenchError(f"ngspice failed on {path.name} (rc {returncode}):\n{tail}")
     return text
 
 
@@ -392,25 +385,25 @@ def noise_check(kit, workdir, band, vctrl, frequency, sensitivity_coefficients, 
 
 # Silent kit resistors inside the blocks
 
-def subckt_library():
-    """Ports and element lines of every project subcircuit, by lower-case name."""
-    library = {}
-    for path in sorted((ROOT / "circuits").glob("*.spice")):
-        text = re.sub(r"\n\+", " ", path.read_text())
-        for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends", text):
-            ports = [p for p in match.group(2).split() if "=" not in p]
-            lines = [line.split("$")[0].split() for line in match.group(3).splitlines()]
-            library[match.group(1).lower()] = (ports, [t for t in lines if t and t[0][0] in "xX"])
-    return library
+def subckt_library(netlist):
+    """Ports and element lines of every subcircuit that the noise decks place, by lower-case name.
+
+    The blocks are read from the sign-off netlist, the one simulated, so that a drawn cell is
+    walked as extracted. Only the vco level above them comes from circuits/.
+    """
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"sign-off netlist not readable: {error}") from None
+    return subcircuits(text + "\n" + (ROOT / "circuits/vco.spice").read_text())
 
 
-def resistor_instances(top, models, library=None):
+def resistor_instances(top, models, library):
     """Every instance of the given resistor models under the top-level instances.
 
     top: (instance name, nets, subcircuit) as placed in the deck. Returns
     (path, net a, net b, model, parameters) with nets in ngspice's flattened names.
     """
-    library = library or subckt_library()
     found = []
 
     def walk(path, subckt, connection):
@@ -536,7 +529,7 @@ def frozen_noise(kit, workdir, band, vctrl, frozen, silent_models=()):
                     .replace("write ring_", "write supply_") for line in supply_lines]
 
     # Silent kit resistors: their 4kT/R through an AC run each, at the last point
-    library = subckt_library()
+    library = subckt_library(kit.netlist)
     silent = resistor_instances(top_instances(supply_lines, library), silent_models, library)
     values = resistor_values(kit, workdir, silent)
     netlist, control = silent_lines(silent, "vctrl", f"v(xvco.{RING_SUPPLY})", "supply_silent")
@@ -586,13 +579,51 @@ def split_points(f, densities):
     return np.array([p[0] for p in pairs]), np.array([p[1] for p in pairs])
 
 
-def supply_group(device):
-    parts = device.split(".")
-    if parts[0] == "xbias":
+def ring_parts(netlist_text):
+    """ring_core's instances that the supply run groups apart: ring stages and the pedestal.
+
+    Found by the nets they touch, so that the schematic's names and the extraction's numbers
+    serve alike. A stage transistor touches a ring node. The pedestal part touches IPED or the
+    pedestal's cascode source, which covers its mirror, reference diode, bypass and gate filter
+    but not the drain limit, whose gate shares the bias line.
+    """
+    library = subcircuits(netlist_text)
+    if "ring_core" not in library:
+        raise BenchError("no subcircuit ring_core in the sign-off netlist")
+    model, nets = PEDESTAL_CASCODE
+    try:
+        cascodes = {instance for instance, _ in find_mosfets(netlist_text, "ring_core", model, **nets)}
+    except KitError as error:
+        raise BenchError(str(error)) from None
+    elements = {tokens[0].lower(): [t.lower() for t in tokens[1:] if "=" not in t] for tokens in library["ring_core"][1]}
+    pedestal_nets = {"iped"}
+    for instance in cascodes:
+        pedestal_nets |= {elements[instance][0], elements[instance][2]} - {RING_SUPPLY}
+    parts = {}
+    for instance, positional in elements.items():
+        nets = set(positional[:-1])
+        if "fet" in positional[-1] and nets & set(RING_NODES):
+            parts[instance] = "stage"
+        elif nets & pedestal_nets:
+            parts[instance] = "pedestal"
+    return parts
+
+
+def supply_group(device, parts):
+    """Group of a device in the supply run; parts comes from ring_parts."""
+    names = device.split(".")
+    if names[0] == "xbias":
         return "pedestal_bias"
-    if any(PEDESTAL.match(part) for part in parts[1:]):
+    ring = RING_PATH.split(".")
+    if names[:len(ring)] == ring and len(names) > len(ring) and parts.get(names[len(ring)]) == "pedestal":
         return "pedestal"
     return "follower"
+
+
+def ring_stage(device, parts):
+    names = device.split(".")
+    ring = RING_PATH.split(".")
+    return names[:len(ring)] == ring and len(names) > len(ring) and parts.get(names[len(ring)]) == "stage"
 
 
 # Charge pump at its lock state
@@ -620,7 +651,7 @@ def pump_noise(kit, workdir, code, vctrl, silent_models=()):
     Silent kit resistors get their 4kT/R by hand in each state, through an AC run.
     """
     results = {}
-    library = subckt_library()
+    library = subckt_library(kit.netlist)
     for state in ("on", "off"):
         extra = []
         if "IPED" in [p.upper() for p in subckt_ports(ROOT / "circuits/bias_gen.spice", "bias_gen")]:
@@ -671,24 +702,26 @@ def pump_group(device):
 
 # Kit resistors: .noise against 4kTR on one resistor of each kind
 
-RESISTOR = re.compile(r"(?im)^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__res_\w+)\s*(.*)$")
-
-
-def resistor_kinds(paths):
-    """First instance of each kit resistor model in the given subcircuit files."""
+def resistor_kinds(netlist_text, cells):
+    """First instance of each kit resistor model in the given cells of a netlist."""
+    library = subcircuits(netlist_text)
     kinds = {}
-    for path in paths:
-        for match in RESISTOR.finditer(Path(path).read_text()):
-            model = match.group(5)
-            params = match.group(6).split("$")[0].strip()
-            kinds.setdefault(model, (Path(path).stem, match.group(1), params))
+    for cell in cells:
+        if cell.lower() not in library:
+            raise BenchError(f"no subcircuit {cell} in the netlist")
+        for tokens in library[cell.lower()][1]:
+            positional = [t for t in tokens if "=" not in t]
+            if len(positional) == 5 and positional[-1].lower().startswith("sky130_fd_pr__res_"):
+                params = " ".join(t for t in tokens if "=" in t)
+                kinds.setdefault(positional[-1].lower(), (cell, tokens[0], params))
     return kinds
 
 
-def resistor_check(kit, workdir, paths):
+def resistor_check(kit, workdir, netlist_text, cells):
     """ngspice's noise of one resistor of each kind against 4kTR at its own resistance."""
     results = {}
-    for index, (model, (block, instance, params)) in enumerate(sorted(resistor_kinds(paths).items())):
+    kinds = resistor_kinds(netlist_text, cells)
+    for index, (model, (block, instance, params)) in enumerate(sorted(kinds.items())):
         lines = [
             f"* single {model} as in {block} {instance}",
             f".include {kit.header}",
@@ -824,9 +857,9 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
     residual = kicks["sensitivity"] - noise.fourier_eval(coefficients, kicks["kick_phases"])
 
     # Kit resistors against 4kTR; the silent kinds get theirs by hand
-    resistors = resistor_check(kit, workdir, [ROOT / f"circuits/{name}.spice" for name in
-                                              ("loop_filter", "bias_gen", "ring_core", "band_bank",
-                                               "charge_pump")])
+    netlist_text = Path(kit.netlist).read_text()
+    resistors = resistor_check(kit, workdir, netlist_text,
+                               ("loop_filter", "bias_gen", "ring_core", "band_bank", "charge_pump"))
     silent_models = {model for model, check in resistors.items() if check["silent"]}
 
     # Device noise at the frozen points, combined device by device
@@ -842,16 +875,17 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
         ring_timing["flicker"] += fl
 
     referred = {}
+    parts = ring_parts(netlist_text)
     gains = [np.sqrt(point["output"] / np.maximum(point["input"], 1e-300)) for point in supply]
     for device in supply[0]["devices"]:
-        if RING_STAGE.search("." + device):
+        if ring_stage(device, parts):
             continue
         densities = [point["devices"][device] / gain ** 2 for point, gain in zip(supply, gains)]
         white, flicker = split_points(f_points, densities)
-        add_to_group(referred, supply_group(device), f_points,
+        add_to_group(referred, supply_group(device, parts), f_points,
                      *noise.cyclostationary(uniform, np.ones_like(uniform), white, flicker))
     for device, density in supply_silent.items():
-        add_to_group(referred, supply_group(device), f_points, shaped=density / gains[-1] ** 2)
+        add_to_group(referred, supply_group(device, parts), f_points, shaped=density / gains[-1] ** 2)
 
     # Pump with its bias at the lock code, UP on for the duty and off for the rest
     pump_code = code if code is not None else round(PLAN_LOOP_GAIN / kvco / 0.5e-6)

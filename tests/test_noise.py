@@ -9,6 +9,12 @@ from benches import noise as bench
 from model import noise
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parents[1]
+BANK_CELL = """\
+.subckt band_bank P1 P2 P3 BAND3 BAND2 BAND1 BAND0 VSS
+X0 a_10_10# BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends band_bank
+"""
 KT = 4 * noise.BOLTZMANN * (27 + noise.KELVIN)
 
 
@@ -111,9 +117,8 @@ def test_single_kit_resistor_against_4ktr(tmp_path, model, params, silent):
     header = tmp_path / "header.spice"
     header.write_text(kit_header() + "\n")
     kit = bench.Kit(str(header), "", "tt", 1.8, 27.0)
-    source = tmp_path / "filter.spice"
-    source.write_text(f"XR1 a b 0 {model} {params}\n")
-    result = bench.resistor_check(kit, tmp_path, [source])[model]
+    netlist = f".subckt filter a b vss\nXR1 a b vss {model} {params}\n.ends filter\n"
+    result = bench.resistor_check(kit, tmp_path, netlist, ["filter"])[model]
     assert result["expected"] == pytest.approx(KT * result["resistance"], rel=1e-9)
     assert result["silent"] is silent
     if not silent:
@@ -386,15 +391,66 @@ def test_silent_density_is_4ktr_through_the_transfer(tmp_path):
     np.testing.assert_allclose(out["xa.xr"], KT / 1e6 * 5000.0 ** 2, rtol=1e-12)
 
 
-def test_device_groups():
-    assert bench.supply_group("xvco.xring.xfollow.msky130_fd_pr__nfet_01v8_lvt") == "follower"
-    assert bench.supply_group("xvco.xring.xped.msky130_fd_pr__pfet_01v8") == "pedestal"
-    assert bench.supply_group("xvco.xring.xrfilt") == "pedestal"
-    assert bench.supply_group("xbias.xncore.msky130_fd_pr__nfet_01v8_lvt") == "pedestal_bias"
+def test_device_groups_in_the_schematic():
+    parts = bench.ring_parts((ROOT / "circuits/ring_core.spice").read_text())
+    assert {name for name, part in parts.items() if part == "pedestal"} == {
+        "xpref", "xrfilt", "xbypass", "xped", "xpcas"}
+    assert {name for name, part in parts.items() if part == "stage"} == {"xn1", "xn2", "xn3", "xp1", "xp2", "xp3"}
+    assert bench.supply_group("xvco.xring.xfollow.msky130_fd_pr__nfet_01v8_lvt", parts) == "follower"
+    assert bench.supply_group("xvco.xring.xlimit.msky130_fd_pr__pfet_01v8", parts) == "follower"
+    assert bench.supply_group("xvco.xring.xped.msky130_fd_pr__pfet_01v8", parts) == "pedestal"
+    assert bench.supply_group("xvco.xring.xrfilt", parts) == "pedestal"
+    assert bench.supply_group("xbias.xncore.msky130_fd_pr__nfet_01v8_lvt", parts) == "pedestal_bias"
     assert bench.pump_group("xbias.xrbias0.rbody") == "pump_bias"
     assert bench.pump_group("xpump.xnofs0.msky130_fd_pr__nfet_01v8") == "pump"
-    assert bench.RING_STAGE.search(".xvco.xring.xn2.msky130_fd_pr__nfet_01v8_lvt")
-    assert not bench.RING_STAGE.search(".xvco.xring.xnb.msky130_fd_pr__nfet_01v8")
+    assert bench.ring_stage("xvco.xring.xn2.msky130_fd_pr__nfet_01v8_lvt", parts)
+    assert not bench.ring_stage("xvco.xring.xnb.msky130_fd_pr__nfet_01v8", parts)
+    # a ring_core name at another level is not the ring's
+    assert bench.supply_group("xbias.xped.msky130_fd_pr__pfet_01v8", parts) == "pedestal_bias"
+    assert not bench.ring_stage("xvco.xbank.xn1.msky130_fd_pr__nfet_01v8", parts)
+
+
+def test_device_groups_in_an_extraction():
+    # Numbered devices and an unlabelled pedestal source (a_40_310#), found by their nets
+    parts = bench.ring_parts((CASES / "extracted_ring.spice").read_text())
+    assert parts == {"x4": "pedestal", "x5": "pedestal", "x6": "pedestal", "x8": "stage", "x9": "stage",
+                     "x10": "pedestal", "cw3": "pedestal"}
+    assert bench.supply_group("xvco.xring.x6.msky130_fd_pr__pfet_01v8", parts) == "pedestal"
+    assert bench.supply_group("xvco.xring.x10", parts) == "pedestal"
+    assert bench.supply_group("xvco.xring.x0.msky130_fd_pr__nfet_01v8_lvt", parts) == "follower"
+    assert bench.supply_group("xvco.xring.x7.msky130_fd_pr__pfet_01v8", parts) == "follower"
+    assert bench.ring_stage("xvco.xring.x8.msky130_fd_pr__nfet_01v8_lvt", parts)
+    assert not bench.ring_stage("xvco.xring.x0.msky130_fd_pr__nfet_01v8_lvt", parts)
+
+
+def test_device_groups_need_the_pedestal_cascode():
+    text = (CASES / "extracted_ring.spice").read_text()
+    text = "\n".join(line for line in text.splitlines() if not line.startswith(("X4 ", "X5 ")))
+    with pytest.raises(bench.BenchError, match="sky130_fd_pr__pfet_01v8"):
+        bench.ring_parts(text)
+    with pytest.raises(bench.BenchError, match="ring_core"):
+        bench.ring_parts(".subckt other a b\n.ends\n")
+
+
+def test_silent_resistors_found_in_the_extraction_that_is_simulated(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text((CASES / "extracted_ring.spice").read_text() + BANK_CELL)
+    library = bench.subckt_library(netlist)
+    top = bench.top_instances(["Xvco vctrl b3 b2 b1 b0 iped ckv vdd 0 vco"], library)
+    found = bench.resistor_instances(top, {"sky130_fd_pr__res_xhigh_po_0p35"}, library)
+    assert [(path, a, b) for path, a, b, *_ in found] == [
+        ("xvco.xring.x10", "iped", "xvco.xring.pbias"), ("xvco.xring.x11", "vdd", "xvco.xring.vcasg"),
+        ("xvco.xring.x12", "xvco.xring.bias", "xvco.xring.mid")]
+    assert found[0][4] == "l=175"
+    kinds = bench.resistor_kinds(netlist.read_text(), ["ring_core", "band_bank"])
+    assert kinds == {"sky130_fd_pr__res_xhigh_po_0p35": ("ring_core", "X10", "l=175")}
+
+
+def test_silent_resistor_walk_needs_a_readable_netlist(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.subckt_library(tmp_path / "absent.spice")
+    with pytest.raises(bench.BenchError, match="charge_pump"):
+        bench.resistor_kinds((CASES / "extracted_ring.spice").read_text(), ["ring_core", "charge_pump"])
 
 
 def test_edge_model_quantisation_agrees_with_the_linear_loop():
