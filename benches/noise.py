@@ -584,8 +584,9 @@ def ring_parts(netlist_text):
 
     Found by the nets they touch, so that the schematic's names and the extraction's numbers
     serve alike. A stage transistor touches a ring node. The pedestal part touches IPED or the
-    pedestal's cascode source, which covers its mirror, reference diode, bypass and gate filter
-    but not the drain limit, whose gate shares the bias line.
+    pedestal cascode's source, or a node inside a resistor chain from those (the bias filter
+    drawn in segments). That covers the mirror, reference diode, bypass and gate filter but
+    not the drain limit, whose gate shares the bias line.
     """
     library = subcircuits(netlist_text)
     if "ring_core" not in library:
@@ -595,16 +596,38 @@ def ring_parts(netlist_text):
         cascodes = {instance for instance, _ in find_mosfets(netlist_text, "ring_core", model, **nets)}
     except KitError as error:
         raise BenchError(str(error)) from None
-    elements = {tokens[0].lower(): [t.lower() for t in tokens[1:] if "=" not in t] for tokens in library["ring_core"][1]}
+    elements = {tokens[0].lower(): [t.lower() for t in tokens[1:] if "=" not in t]
+                for tokens in library["ring_core"][1]}
     pedestal_nets = {"iped"}
     for instance in cascodes:
         pedestal_nets |= {elements[instance][0], elements[instance][2]} - {RING_SUPPLY}
+
+    # Nodes inside a resistor chain: two resistor ends and nothing but capacitors besides
+    resistors = {instance: positional[:2] for instance, positional in elements.items()
+                 if "__res_" in positional[-1]}
+    ends, others = {}, set()
+    for instance, positional in elements.items():
+        if instance in resistors:
+            for net in positional[:2]:
+                ends[net] = ends.get(net, 0) + 1
+        elif not (instance.startswith("c") or "__cap_" in positional[-1]):
+            others |= set(positional[:-1])
+    chain = {net for net, count in ends.items() if count == 2 and net not in others}
+    grown = True
+    while grown:
+        grown = False
+        for a, b in resistors.values():
+            for near, far in ((a, b), (b, a)):
+                if near in pedestal_nets and far in chain and far not in pedestal_nets:
+                    pedestal_nets.add(far)
+                    grown = True
+
     parts = {}
     for instance, positional in elements.items():
-        nets = set(positional[:-1])
-        if "fet" in positional[-1] and nets & set(RING_NODES):
+        touched = set(positional[:-1])
+        if "fet" in positional[-1] and touched & set(RING_NODES):
             parts[instance] = "stage"
-        elif nets & pedestal_nets:
+        elif touched & pedestal_nets:
             parts[instance] = "pedestal"
     return parts
 

@@ -72,13 +72,17 @@ class FilterPropagator:
         self.vectors = vectors.real
         self.inverse = np.linalg.inv(self.vectors)
         self.b = b
+        self._rates = self.eigenvalues[:, None]
+        self._zero = self.eigenvalues == 0
+        self._divisors = np.where(self._zero, 1.0, self.eigenvalues)[:, None]
 
     def _modal(self, times):
         t = np.asarray(times, dtype=float)
-        lam = self.eigenvalues[:, None]
-        decay = np.exp(lam * t)
-        with np.errstate(divide="ignore", invalid="ignore"):
-            forced = np.where(lam == 0, t, np.expm1(lam * t) / np.where(lam == 0, 1, lam))
+        product = self._rates * t
+        decay = np.exp(product)
+        forced = np.expm1(product) / self._divisors
+        if self._zero.any():
+            forced[self._zero] = t
         return decay, forced
 
     def states(self, x0, u, times):
@@ -106,19 +110,35 @@ class Oscillator:
                        for band, hz in blocks.tuning_hz.items()}
         self.slopes = {band: curve.derivative() for band, curve in self.curves.items()}
         self.scale = 1.0
+        # Each edge of the loop model evaluates the curve a few hundred times in small arrays,
+        # where scipy's call overhead outweighs the sum, so the pieces are summed here in
+        # scipy's own order and give the same values to the last bit.
+        self._pieces = {band: np.ascontiguousarray(curve.c) for band, curve in self.curves.items()}
+        self._last_piece = self.grid.size - 2
+
+    def _curve(self, band, v):
+        """The measured curve inside the grid, as PchipInterpolator evaluates it."""
+        pieces = self._pieces[band]
+        index = np.minimum(np.maximum(np.searchsorted(self.grid, v, side="right") - 1, 0), self._last_piece)
+        s = v - self.grid[index]
+        power = s
+        total = pieces[3, index] + pieces[2, index] * power
+        power = power * s
+        total = total + pieces[1, index] * power
+        power = power * s
+        return total + pieces[0, index] * power
 
     def frequency(self, band, vctrl):
         """Frequency in Hz; outside the measured grid the end slope continues, never below 1 MHz."""
         curve = self.curves[band]
         v = np.asarray(vctrl, dtype=float)
         low, high = self.grid[0], self.grid[-1]
-        inside = np.clip(v, low, high)
-        f = curve(inside)
-        below, above = v < low, v > high
-        if np.any(below):
-            f = np.where(below, curve(low) + self.slopes[band](low) * (v - low), f)
-        if np.any(above):
-            f = np.where(above, curve(high) + self.slopes[band](high) * (v - high), f)
+        inside = np.minimum(np.maximum(v, low), high)
+        f = self._curve(band, inside)
+        if v.min() < low:
+            f = np.where(v < low, curve(low) + self.slopes[band](low) * (v - low), f)
+        if v.max() > high:
+            f = np.where(v > high, curve(high) + self.slopes[band](high) * (v - high), f)
         return np.maximum(f, 1e6) * self.scale
 
     def gain(self, band, vctrl):
@@ -455,7 +475,9 @@ class LoopModel:
                       controls.precharge_v if controls.precharge_v is not None else 0.0])
         propagator = self._propagator(controls)
         steps = max(2, int(math.ceil(span / QUADRATURE_STEP)))
-        times = np.linspace(0.0, span, steps + 1)
+        # np.linspace's own arithmetic without its call overhead
+        times = np.arange(steps + 1) * (span / steps)
+        times[-1] = span
         vctrl, x_end = propagator.node_and_end(state.x, u, times, VCTRL)
         f = self.oscillator.frequency(controls.band, vctrl)
         phase = np.concatenate(([0.0], np.cumsum((f[1:] + f[:-1]) / 2 * np.diff(times))))

@@ -333,3 +333,30 @@ def test_follower_outside_c4_fails():
     data = blocks.to_json().replace('"follower_gate": 1.2e-12', '"follower_gate": 2e-12')
     with pytest.raises(BlocksError):
         Blocks.from_json(data)
+
+
+def test_curve_sums_match_scipy_to_the_last_bit():
+    blocks = Blocks.load(Path(__file__).parent / "cases" / "blocks_tt.json")
+    oscillator = Oscillator(blocks)
+    grid = oscillator.grid
+    rng = np.random.default_rng(3)
+    points = np.concatenate((grid, rng.uniform(grid[0], grid[-1], 500)))
+    for band, curve in oscillator.curves.items():
+        assert np.array_equal(oscillator._curve(band, points), curve(points))
+        assert oscillator._curve(band, grid[-1]) == curve(grid[-1])
+
+
+def test_filter_modes_with_a_floating_node_match_the_matrix_exponential():
+    blocks = Blocks.load(Path(__file__).parent / "cases" / "blocks_tt.json")
+    a, b = filter_matrices(blocks)
+    propagator = FilterPropagator(a, b)
+    assert np.any(propagator.eigenvalues == 0)
+    x0 = np.array([1.2, 1.25, 1.3, 1.3, 1.0])
+    u = np.array([10e-6, 0.0])
+    t = 40e-9
+    # the forced term of the zero mode grows linearly, so the exponential of the augmented matrix checks it
+    augmented = np.zeros((7, 7))
+    augmented[:5, :5] = a
+    augmented[:5, 5:] = b
+    expected = (expm(augmented * t) @ np.concatenate((x0, u)))[:5]
+    np.testing.assert_allclose(propagator.states(x0, u, [t])[0], expected, rtol=1e-9, atol=1e-12)

@@ -1,11 +1,13 @@
 import json
 import os
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches import noise as bench
+from benches.kit import subcircuits
 from model import noise
 
 CASES = Path(__file__).parent / "cases"
@@ -392,9 +394,12 @@ def test_silent_density_is_4ktr_through_the_transfer(tmp_path):
 
 
 def test_device_groups_in_the_schematic():
-    parts = bench.ring_parts((ROOT / "circuits/ring_core.spice").read_text())
+    # By nets, the groups must be the ones that the schematic's names tell
+    text = (ROOT / "circuits/ring_core.spice").read_text()
+    parts = bench.ring_parts(text)
+    names = {tokens[0].lower() for tokens in subcircuits(text)["ring_core"][1]}
     assert {name for name, part in parts.items() if part == "pedestal"} == {
-        "xpref", "xrfilt", "xbypass", "xped", "xpcas"}
+        name for name in names if re.fullmatch(r"x(pref|rfilt\d*|bypass|ped|pcas)", name)}
     assert {name for name, part in parts.items() if part == "stage"} == {"xn1", "xn2", "xn3", "xp1", "xp2", "xp3"}
     assert bench.supply_group("xvco.xring.xfollow.msky130_fd_pr__nfet_01v8_lvt", parts) == "follower"
     assert bench.supply_group("xvco.xring.xlimit.msky130_fd_pr__pfet_01v8", parts) == "follower"
@@ -413,8 +418,9 @@ def test_device_groups_in_the_schematic():
 def test_device_groups_in_an_extraction():
     # Numbered devices and an unlabelled pedestal source (a_40_310#), found by their nets
     parts = bench.ring_parts((CASES / "extracted_ring.spice").read_text())
+    # X10 and X13 are the bias filter in two segments; X7, the drain limit, shares only PBIAS
     assert parts == {"x4": "pedestal", "x5": "pedestal", "x6": "pedestal", "x8": "stage", "x9": "stage",
-                     "x10": "pedestal", "cw3": "pedestal"}
+                     "x10": "pedestal", "x13": "pedestal", "cw3": "pedestal", "cw4": "pedestal"}
     assert bench.supply_group("xvco.xring.x6.msky130_fd_pr__pfet_01v8", parts) == "pedestal"
     assert bench.supply_group("xvco.xring.x10", parts) == "pedestal"
     assert bench.supply_group("xvco.xring.x0.msky130_fd_pr__nfet_01v8_lvt", parts) == "follower"
@@ -439,11 +445,12 @@ def test_silent_resistors_found_in_the_extraction_that_is_simulated(tmp_path):
     top = bench.top_instances(["Xvco vctrl b3 b2 b1 b0 iped ckv vdd 0 vco"], library)
     found = bench.resistor_instances(top, {"sky130_fd_pr__res_xhigh_po_0p35"}, library)
     assert [(path, a, b) for path, a, b, *_ in found] == [
-        ("xvco.xring.x10", "iped", "xvco.xring.pbias"), ("xvco.xring.x11", "vdd", "xvco.xring.vcasg"),
-        ("xvco.xring.x12", "xvco.xring.bias", "xvco.xring.mid")]
-    assert found[0][4] == "l=175"
+        ("xvco.xring.x10", "iped", "xvco.xring.a_60_12#"), ("xvco.xring.x13", "xvco.xring.a_60_12#",
+                                                             "xvco.xring.pbias"),
+        ("xvco.xring.x11", "vdd", "xvco.xring.vcasg"), ("xvco.xring.x12", "xvco.xring.bias", "xvco.xring.mid")]
+    assert found[0][4] == "l=87.5"
     kinds = bench.resistor_kinds(netlist.read_text(), ["ring_core", "band_bank"])
-    assert kinds == {"sky130_fd_pr__res_xhigh_po_0p35": ("ring_core", "X10", "l=175")}
+    assert kinds == {"sky130_fd_pr__res_xhigh_po_0p35": ("ring_core", "X10", "l=87.5")}
 
 
 def test_silent_resistor_walk_needs_a_readable_netlist(tmp_path):

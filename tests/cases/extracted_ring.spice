@@ -11,11 +11,13 @@ X6 a_40_310# PBIAS VDD VDD sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.
 X7 a_120_88# PBIAS VDD VDD sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1
 X8 P2 P1 VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.15
 X9 P2 P1 VRING VRING sky130_fd_pr__pfet_01v8_lvt ad=0.29 pd=2.29 as=0.29 ps=2.29 w=2 l=0.35
-X10 IPED PBIAS VSS sky130_fd_pr__res_xhigh_po_0p35 l=175
+X10 IPED a_60_12# VSS sky130_fd_pr__res_xhigh_po_0p35 l=87.5
+X13 a_60_12# PBIAS VSS sky130_fd_pr__res_xhigh_po_0p35 l=87.5
 X11 VDD VCASG VSS sky130_fd_pr__res_xhigh_po_0p35 l=35
 X12 BIAS MID VSS sky130_fd_pr__res_xhigh_po_0p35 l=20
 Cw0 P1 VSS 1.21e-15
 Cw1 VRING VSS 3.4e-15
 Cw2 FDRAIN VSS 2.2e-15
 Cw3 a_40_310# VSS 0.4e-15
+Cw4 a_60_12# VSS 0.3e-15
 .ends ring_core
