@@ -37,6 +37,9 @@ FIRST_DECISION = 20.3e-9
 MOST_STEPS = 16
 CALIBRATION_CYCLES = 6
 BRIDGE_DELAY = "10p"
+# The run ends this long after the trim step that follows the first decision after settled,
+# when the trim buffers hold the next code.
+LATE_DELAY = "2n"
 OFFSET_SPAN = 0.012
 OFFSET_STOP = 3e-6
 TRACES = ["v(ckb)", "v(clk_out)", "v(cmp_clk)", "v(settled)", "v(duty_hi)",
@@ -130,6 +133,13 @@ def loop_deck(period, duty, case_average):
         "[trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d settled_d] counter_model",
         "Adac [trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d settled_d] "
         "[trim6_a trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a settled] to_analog",
+        "* settled held back to the trim step after the next decision, so the run sees the dither go on",
+        "Aclock_n clk_d clk_nd invert_model",
+        "Alate settled_d clk_nd null null late_d late_nd late_model",
+        "Alate_a [late_d] [late] to_analog",
+        ".model invert_model d_inverter(rise_delay=10p fall_delay=10p)",
+        f".model late_model d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay={LATE_DELAY} "
+        "fall_delay=10p)",
         *[f"Xtrim{bit} trim{bit}_a 0 0 vdd vdd trim{bit} sky130_fd_sc_hd__buf_2" for bit in range(7)],
         f".model to_digital adc_bridge(in_low={VDD / 2} in_high={VDD / 2} rise_delay={BRIDGE_DELAY} "
         f"fall_delay={BRIDGE_DELAY})",
@@ -149,8 +159,9 @@ def loop_deck(period, duty, case_average):
         # The bridges and the counter would drop trtol to 1 for the whole circuit. At 200 steps a cycle the
         # default of 7 gives the same settled duty within 0.002%, and at 100 steps it saves a fifth of the CPU.
         "set xtrtol=7",
-        # both codes of the dither come before settled, so the run ends there
-        f"stop when v(settled) > {VDD / 2}",
+        # The dither's two codes come before settled. The run goes on through one more decision,
+        # at the first code again, so a sensor that drifts away from the pair is seen.
+        f"stop when v(late) > {VDD / 2}",
         f"tran {period / STEPS_PER_CYCLE:.4e} {stop:.6e}",
         "wrdata loop.txt " + " ".join(TRACES),
         ".endc", ".end", ""]

@@ -164,3 +164,79 @@ def views_label(views):
     if not any(view == "extracted" for view in views.values()):
         return "schematic"
     return ", ".join(f"{cell} {view}" for cell, view in views.items()) + ", other blocks schematic"
+
+
+JUNCTION = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+
+
+def merge_fingers(text, cells=DRAWN):
+    """The netlist with each extracted cell's parallel MOSFET fingers merged into one device with m.
+
+    Magic writes one device a finger, so the follower alone becomes 400 BSIM4 instances and a
+    ring transient runs about twenty times longer. Fingers with the same model, W, L and nets
+    (either way round, the kit's devices being symmetric) are one device with m, and their
+    junction areas and perimeters are averaged, which keeps the sums that the junction model
+    is linear in. Resistors, capacitors and the schematic's cells are left as they are.
+    """
+    views = netlist_views(text, cells)
+    for cell, view in views.items():
+        if view != "extracted":
+            continue
+        match = re.search(rf"(?ims)^(\.subckt\s+{cell}\b[^\n]*\n)(.*?)(^\.ends\b)", text)
+        body = re.sub(r"\n\+", " ", match.group(2))
+        groups, lines = {}, []
+        for line in body.splitlines():
+            tokens = line.split()
+            positional = [token for token in tokens if "=" not in token]
+            if not tokens or tokens[0][0] not in "xX" or len(positional) != 6 or "fet" not in positional[5].lower():
+                lines.append(line)
+                continue
+            name, drain, gate, source, body_net, model = positional
+            parameters = {}
+            for token in tokens:
+                if "=" in token:
+                    key, value = token.split("=", 1)
+                    parameters[key.lower()] = value
+            count = float(parameters.pop("m", "1"))
+            if drain.lower() > source.lower():
+                drain, source = source, drain
+                parameters = {JUNCTION.get(key, key): value for key, value in parameters.items()}
+            junction = {key: float(parameters.pop(key)) for key in list(parameters) if key in JUNCTION}
+            key = (drain.lower(), gate.lower(), source.lower(), body_net.lower(), model.lower(),
+                   tuple(sorted(parameters.items())))
+            if key not in groups:
+                groups[key] = {"name": name, "nets": (drain, gate, source, body_net, model),
+                               "parameters": parameters, "count": 0.0, "sums": {}}
+                lines.append(key)
+            group = groups[key]
+            group["count"] += count
+            for parameter, value in junction.items():
+                group["sums"][parameter] = group["sums"].get(parameter, 0.0) + value * count
+        merged = []
+        for line in lines:
+            if isinstance(line, str):
+                merged.append(line)
+                continue
+            group = groups[line]
+            words = [group["name"], *group["nets"]]
+            words += [f"{parameter}={total / group['count']:.12g}" for parameter, total in sorted(group["sums"].items())]
+            words += [f"{parameter}={value}" for parameter, value in group["parameters"].items()]
+            words.append(f"m={group['count']:.12g}")
+            merged.append(" ".join(words))
+        text = text[:match.start(2)] + "\n".join(merged) + "\n" + text[match.end(2):]
+    return text
+
+
+def merged_netlist(path, folder, cells=DRAWN):
+    """Write merge_fingers of the netlist at path into folder; return the new path and the device counts."""
+    original = Path(path).read_text()
+    merged = merge_fingers(original, cells)
+    counts = {}
+    for cell in cells:
+        before, after = (len([tokens for tokens in subcircuits(text)[cell.lower()][1] if tokens[0][0] in "xX"])
+                         for text in (original, merged))
+        counts[cell] = (before, after)
+    target = Path(folder) / "netlist_merged.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(merged)
+    return target, counts

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.characterise import CharacterisationError, characterise  # noqa: E402
-from benches.kit import KitError, print_views, views_label  # noqa: E402
+from benches.kit import KitError, merged_netlist, print_views, views_label  # noqa: E402
 from benches.logic import cocotb_cases  # noqa: E402
 from model.blocks import BlocksError  # noqa: E402
 from model.linear import margins  # noqa: E402
@@ -158,6 +158,12 @@ def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     workers = int(os.environ.get("MODEL_WORKERS", "4"))
     view = views_label(print_views(os.environ["SIGNOFF_NETLIST"]))
+    netlist, counts = merged_netlist(os.environ["SIGNOFF_NETLIST"], workdir)
+    for cell, (before, after) in counts.items():
+        if before != after:
+            print(f"netlist: {cell} {before} devices as extracted, {after} with parallel fingers merged")
+    # The noise budget's runs take the netlist from the environment, so they get the merged one too.
+    os.environ["SIGNOFF_NETLIST"] = str(netlist)
 
     # Blocks
     blocks = characterise(workdir / "blocks", corner, float(os.environ["SIGNOFF_VDD"]),

@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.kit import (  # noqa: E402
-    KitError, NgspiceError, current_vector, find_mosfets, mmd_input_stage, print_views, run_ngspice,
-    standard_cells)
+    KitError, NgspiceError, current_vector, find_mosfets, merged_netlist, mmd_input_stage, print_views,
+    run_ngspice, standard_cells)
 from measure.oscillator import (  # noqa: E402
     OscillatorError, band_overlaps, curve_at, cycle_frequencies, gain_ratio, live_bottom,
     segment_slopes, step_pushing, tone_deviations, worst)
@@ -189,9 +189,12 @@ class Runner:
         self.base = base
         self.vdd = vdd
         self.header = os.environ["SIGNOFF_HEADER"]
-        self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.cpu = {}
         base.mkdir(parents=True, exist_ok=True)
+        self.netlist, counts = merged_netlist(os.environ["SIGNOFF_NETLIST"], base)
+        for cell, (before, after) in counts.items():
+            if before != after:
+                print(f"netlist: {cell} {before} devices as extracted, {after} with parallel fingers merged")
         texts = [DECK, FULL_LOADS, GATE_DECK, band_lines(0, vdd)]
         texts += [(ROOT / "circuits" / name).read_text() for name in ("vco.spice", "mmd.spice")]
         netlist_text = Path(self.netlist).read_text()

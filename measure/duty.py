@@ -60,13 +60,15 @@ def code_at(traces, level, when):
     return code
 
 
-def trim_run_figures(path, vdd, period, guard=5e-9):
+def trim_run_figures(path, vdd, period, guard=5e-9, settle=1.5e-9):
     """Figures of one closed-loop trim run from its wrdata file.
 
     The trim steps on CMP_CLK's falling edges. Settled rises on the step that
     undoes the single-code step before it, so the two intervals before that step
-    hold both codes of the dither, and the run may stop there. The error is the
-    larger |duty - 50%| of those two intervals.
+    hold both codes of the dither. The run goes on through the next interval and
+    the step that ends it, which must keep the trim on the same two codes: a
+    sensor that drifts moves the trim off the pair there. The error is the
+    largest |duty - 50%| of the three intervals.
     """
     names = ["v(clk_out)", "v(cmp_clk)", "v(settled)", "v(duty_hi)"]
     names += [f"v(trim{bit})" for bit in range(7)]
@@ -87,11 +89,13 @@ def trim_run_figures(path, vdd, period, guard=5e-9):
         if change != expected and not (every_code[k] in (0, 127) and change < expected):
             raise DutyError(f"{path}: step {k} moved the trim by {change} codes, not {expected}")
 
-    # the two intervals before the settling step
+    # the two intervals before the settling step and the one after it
     first = int(np.searchsorted(steps, settled_at[0] - guard))
     if first < 6 or first >= steps.size:
         raise DutyError(f"{path}: settled at step {first + 1}, earlier than the search allows")
-    intervals = [(steps[k] + guard, steps[k + 1]) for k in (first - 2, first - 1)]
+    if first + 1 >= steps.size or t[-1] < steps[first + 1] + settle:
+        raise DutyError(f"{path}: the run ends before the trim step after settling")
+    intervals = [(steps[k] + guard, steps[k + 1]) for k in (first - 2, first - 1, first)]
     trace = (t, *bits)
     codes, duties, wrong = [], [], 0
     for start, end in intervals:
@@ -101,6 +105,10 @@ def trim_run_figures(path, vdd, period, guard=5e-9):
         for moment in inside:
             said_high = np.interp(moment + 2e-9, t, duty_hi) > level
             wrong += int(said_high != (duties[-1] > 50.0))
+    following = code_at(trace, level, steps[first + 1] + settle)
+    spread = max(codes + [following]) - min(codes + [following])
+    if spread > 1:
+        raise DutyError(f"{path}: the trim left its pair after settling (codes {codes + [following]})")
     errors = [abs(duty - 50.0) for duty in duties]
     worst = int(np.argmax(errors))
     figures = {
@@ -109,7 +117,7 @@ def trim_run_figures(path, vdd, period, guard=5e-9):
         "worst_code": codes[worst],
         "settling_steps": first + 1,
         "final_step_ps": (max(duties) - min(duties)) / 100.0 * period * 1e12,
-        "code_spread": max(codes) - min(codes),
+        "code_spread": spread,
         "wrong_decisions": wrong,
     }
     return figures

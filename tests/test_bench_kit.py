@@ -6,7 +6,8 @@ import pytest
 
 from benches import pump
 from benches.kit import (
-    KitError, NgspiceError, current_vector, find_mosfets, netlist_views, print_views, run_ngspice)
+    KitError, NgspiceError, current_vector, find_mosfets, merge_fingers, merged_netlist, netlist_views, print_views,
+    run_ngspice, subcircuits)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -174,3 +175,53 @@ def test_summed_current_matches_the_supply_in_ngspice(tmp_path):
     values = dict(re.findall(r"(?m)^(total|i\(vtop\))\s*=\s*(\S+)", log))
     assert float(values["total"]) == pytest.approx(-float(values["i(vtop)"]), rel=1e-6)
     assert float(values["total"]) > 0
+
+
+def test_parallel_fingers_merge_into_one_device_each_way_round():
+    text = (ROOT / "tests/cases/extracted_ring.spice").read_text()
+    merged = merge_fingers(text, ("ring_core",))
+    library = subcircuits(merged)
+    devices = [tokens for tokens in library["ring_core"][1] if tokens[0][0] in "xX"]
+    follower = [tokens for tokens in devices if tokens[2] == "VCTRL"]
+    assert follower == [["X0", "FDRAIN", "VCTRL", "VRING", "VRING", "sky130_fd_pr__nfet_01v8_lvt", "ad=1.45",
+                         "as=1.45", "pd=10.58", "ps=10.58", "w=5", "l=0.3", "m=3"]]
+    cascode = [tokens for tokens in devices if tokens[2] == "VSS" and "pfet" in tokens[5]]
+    assert len(cascode) == 1 and cascode[0][-1] == "m=2"
+    # resistors, capacitors and the devices without a twin stay as they were
+    assert len(devices) == 14 - 3
+    assert "Cw1 VRING VSS 3.4e-15" in merged
+    assert find_mosfets(merged, "ring_core", "sky130_fd_pr__nfet_01v8_lvt", gate="VCTRL", source="VRING") == [
+        ("x0", 1)]
+
+
+def test_merged_fingers_keep_junction_sums():
+    text = ("* cell, extracted by Magic\n.subckt cell a b vss\n"
+            "X0 a b vss vss nmodel_fet ad=0.2 as=0.4 pd=1 ps=2 w=1 l=0.15\n"
+            "X1 vss b a vss nmodel_fet ad=0.6 as=0.3 pd=3 ps=1.5 w=1 l=0.15 m=2\n"
+            "X2 a b vss vss nmodel_fet ad=0.2 as=0.4 pd=1 ps=2 w=2 l=0.15\n.ends cell\n")
+    merged = subcircuits(merge_fingers(text, ("cell",)))["cell"][1]
+    assert len(merged) == 2
+    values = dict(token.split("=") for token in merged[0][6:])
+    # drain a: 0.2 from X0 and 0.3 twice from X1 (its source side), over m = 3
+    assert float(values["m"]) == 3
+    assert float(values["ad"]) * 3 == pytest.approx(0.2 + 2 * 0.3)
+    assert float(values["as"]) * 3 == pytest.approx(0.4 + 2 * 0.6)
+    assert float(values["pd"]) * 3 == pytest.approx(1 + 2 * 1.5)
+    assert merged[1][-1] == "m=1"
+
+
+def test_schematic_cells_are_not_merged():
+    text = (ROOT / "tests/cases/netlist_views.spice").read_text()
+    bank = text[text.index("* band_bank"):]
+    assert merge_fingers(text).endswith(bank)
+    text = (ROOT / "tests/cases/extracted_ring.spice").read_text()
+    assert merge_fingers(merge_fingers(text, ("ring_core",)), ("ring_core",)) == merge_fingers(text, ("ring_core",))
+
+
+def test_merged_netlist_counts_devices(tmp_path):
+    source = tmp_path / "netlist.spice"
+    source.write_text((ROOT / "tests/cases/extracted_ring.spice").read_text()
+                      + ".subckt band_bank P1 VSS\nX0 P1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    path, counts = merged_netlist(source, tmp_path / "run")
+    assert path.is_file()
+    assert counts == {"ring_core": (14, 11), "band_bank": (1, 1)}

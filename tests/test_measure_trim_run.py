@@ -78,7 +78,7 @@ def run_file(tmp_path_factory):
 
 def test_known_answer(run_file):
     figures = trim_run_figures(run_file, VDD, PERIOD)
-    # the two intervals before the settling step hold codes 90 and 91 at 49.7% and 50.2%
+    # the intervals around the settling step hold codes 90, 91 and 90 at 49.7%, 50.2% and 49.7%
     assert figures["error_pct"] == pytest.approx(0.3, abs=1e-6)
     assert figures["worst_duty_pct"] == pytest.approx(49.7, abs=1e-6)
     assert figures["worst_code"] == 90
@@ -89,8 +89,9 @@ def test_known_answer(run_file):
 
 
 def test_flipped_decision_is_counted(tmp_path):
+    # one decision in each of the three intervals, the one after settling included
     figures = trim_run_figures(write_run(tmp_path / "loop.txt", invert_decision=True), VDD, PERIOD)
-    assert figures["wrong_decisions"] == 2
+    assert figures["wrong_decisions"] == 3
 
 
 def test_never_settled_fails(tmp_path):
@@ -103,13 +104,17 @@ def test_settled_during_halving_fails(tmp_path):
         trim_run_figures(write_run(tmp_path / "loop.txt", settled_step=4), VDD, PERIOD)
 
 
-def test_intervals_after_settling_are_not_measured(tmp_path):
-    # codes 89 and 88 after the settling step would give a 1.2% error
+def test_trim_leaving_its_pair_after_settling_fails(tmp_path):
+    # a sensor that drifts after the search sends the trim on past the pair (89 after 90, 91, 90)
     DUTY.update({89: 49.2, 88: 48.8})
     codes = [64, 96, 80, 88, 92, 90, 91, 90, 89, 88]
-    figures = trim_run_figures(write_run(tmp_path / "loop.txt", codes=codes), VDD, PERIOD)
-    assert figures["error_pct"] == pytest.approx(0.3, abs=1e-6)
-    assert figures["worst_code"] == 90
+    with pytest.raises(DutyError, match="left its pair"):
+        trim_run_figures(write_run(tmp_path / "loop.txt", codes=codes), VDD, PERIOD)
+
+
+def test_run_that_stops_at_settled_fails(tmp_path):
+    with pytest.raises(DutyError, match="ends before"):
+        trim_run_figures(write_run(tmp_path / "loop.txt", codes=CODES[:SETTLED_STEP + 1]), VDD, PERIOD)
 
 
 def test_missing_file_fails(tmp_path):
