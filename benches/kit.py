@@ -121,7 +121,7 @@ def find_mosfets(text, cell, model, gate, drain=None, source=None):
     The schematic has one instance with m, the extraction one device a finger or group under
     Magic's numbering, so devices are found by what they connect. Extraction may give a device
     with drain and source exchanged, so the nets are matched either way round, and sign is -1
-    where they are exchanged, so that the drain currents add with one orientation.
+    where they are exchanged.
     """
     if drain is None and source is None:
         raise ValueError("a drain or a source net is needed to orient the devices")
@@ -147,15 +147,15 @@ def find_mosfets(text, cell, model, gate, drain=None, source=None):
 
 
 def current_vector(name, path, model, devices):
-    """ngspice save and let lines that sum the drain currents of devices into the vector name.
+    """ngspice save and let lines that sum the channel currents of devices into the vector name.
 
     path is the cell's instance path in the deck (for example xvco.xring), devices come from
-    find_mosfets. The kit's MOSFETs are subcircuits around one device named m<model>.
+    find_mosfets. The kit's MOSFETs are subcircuits around one BSIM4 device named m<model>.
+    BSIM4's id is the channel current in the direction it flows, whichever terminal the
+    netlist calls the drain, so fingers found either way round add with the same sign.
     """
-    terms = [(f"@m.{path}.{instance}.m{model}[id]".lower(), sign) for instance, sign in devices]
-    saves = [term for term, _ in terms]
-    lets = [f"let {name} = 0"]
-    lets += [f"let {name} = {name} {'+' if sign > 0 else '-'} {term}" for term, sign in terms]
+    saves = [f"@m.{path}.{instance}.m{model}[id]".lower() for instance, _ in devices]
+    lets = [f"let {name} = 0"] + [f"let {name} = {name} + {term}" for term in saves]
     return saves, lets
 
 

@@ -131,18 +131,18 @@ def test_no_matching_device_fails():
         find_mosfets(text, "band_bank", "sky130_fd_pr__nfet_01v8_lvt", gate="VCTRL", source="VRING")
 
 
-def test_summed_current_vector_keeps_each_sign():
+def test_summed_current_vector_adds_every_finger():
     saves, lets = current_vector("follower_id", "xvco.xring", "sky130_fd_pr__nfet_01v8_lvt", [("x0", 1), ("x1", -1)])
     assert saves == ["@m.xvco.xring.x0.msky130_fd_pr__nfet_01v8_lvt[id]",
                      "@m.xvco.xring.x1.msky130_fd_pr__nfet_01v8_lvt[id]"]
     assert lets == ["let follower_id = 0",
                     "let follower_id = follower_id + @m.xvco.xring.x0.msky130_fd_pr__nfet_01v8_lvt[id]",
-                    "let follower_id = follower_id - @m.xvco.xring.x1.msky130_fd_pr__nfet_01v8_lvt[id]"]
+                    "let follower_id = follower_id + @m.xvco.xring.x1.msky130_fd_pr__nfet_01v8_lvt[id]"]
 
 
 SUMMED_DECK = """\
 finger sum
-.model nm nmos level=1 vto=0.5 kp=100u
+.model nm nmos level=54 version=4.5
 .subckt nfet d g s b
 mnfet d g s b nm w=1u l=1u
 .ends
@@ -165,7 +165,8 @@ print total i(vtop)
 
 
 def test_summed_current_matches_the_supply_in_ngspice(tmp_path):
-    # Three equal fingers, one with its drain and source exchanged, must give the supply's current.
+    # Three equal BSIM4 fingers, one with its drain and source exchanged, must give the supply's
+    # current. With a sign for the exchanged finger the sum would be a third of it.
     cell = ".subckt cell top gate bottom\nx0 top gate bottom bottom nfet\nx1 bottom gate top bottom nfet\n" \
            "x2 top gate bottom bottom nfet\n.ends\n"
     devices = find_mosfets(cell, "cell", "nfet", gate="gate", drain="top")
