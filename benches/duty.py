@@ -37,9 +37,10 @@ FIRST_DECISION = 20.3e-9
 MOST_STEPS = 16
 CALIBRATION_CYCLES = 6
 BRIDGE_DELAY = "10p"
-# The run ends this long after the trim step that follows the first decision after settled,
-# when the trim buffers hold the next code.
-LATE_DELAY = "2n"
+# The run ends 2 ns after the trim step that follows the first decision after settled, when the
+# trim buffers hold the next code. The hold samples settled on that decision's rising edge,
+# because on the falling edge it would race the counter's own step.
+LATE_DELAY = f"{(COMPARE_HIGH + 2e-9) * 1e9:.1f}n"
 OFFSET_SPAN = 0.012
 OFFSET_STOP = 3e-6
 TRACES = ["v(ckb)", "v(clk_out)", "v(cmp_clk)", "v(settled)", "v(duty_hi)",
@@ -134,10 +135,8 @@ def loop_deck(period, duty, case_average):
         "Adac [trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d settled_d] "
         "[trim6_a trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a settled] to_analog",
         "* settled held back to the trim step after the next decision, so the run sees the dither go on",
-        "Aclock_n clk_d clk_nd invert_model",
-        "Alate settled_d clk_nd null null late_d late_nd late_model",
+        "Alate settled_d clk_d null null late_d late_nd late_model",
         "Alate_a [late_d] [late] to_analog",
-        ".model invert_model d_inverter(rise_delay=10p fall_delay=10p)",
         f".model late_model d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay={LATE_DELAY} "
         "fall_delay=10p)",
         *[f"Xtrim{bit} trim{bit}_a 0 0 vdd vdd trim{bit} sky130_fd_sc_hd__buf_2" for bit in range(7)],

@@ -230,7 +230,9 @@ class Runner:
         ring_level = (np.max(node) + np.min(node)) / 2
         ring_middles, ring_frequencies = cycle_frequencies(t, node, ring_level, (np.max(node) - np.min(node)) / 4,
                                                            start=HOLD_NS * 1e-9)
+        tail = t > t[-1] - 20e-9
         return {
+            "ckv_tail": (float(np.min(ckv[tail])), float(np.max(ckv[tail]))),
             "ring_t": ring_middles, "ring_f": ring_frequencies / 1e9,
             "wave_t": t, "wave_vctrl": vctrl,
             "t": middles, "f": frequencies / 1e9,
@@ -303,14 +305,28 @@ def coverage(runner, vdd, bands):
                                   HOLD_NS + ramp_ns(band), step_ps=ramp_step_ps(band)) for band in bands}
         rail_job = pool.submit(runner.transient, "rail_b00", 0, f"{vdd}", settle_ns + 10)
         curves = {band: job.result() for band, job in jobs.items()}
-        rail = rail_job.result()
+        # No row reads the rail case here (divider_rail judges it with the whole mmd), so a CKV
+        # that stops swinging there is reported and the other figures still come out.
+        try:
+            rail = rail_job.result()
+        except OscillatorError as error:
+            rail = None
+            print(f"rail run (band 0, VCTRL at VDD): no CKV frequency, {error}")
 
     lowest = curves[BANDS - 1]
     share = lowest["follower"] / (lowest["follower"] + lowest["pedestal"])
     low = math.ceil(live_bottom(lowest["vctrl"], share, LIVE_SHARE) * 100) / 100
     high = round(vdd - TOP_MARGIN_V, 3)
-    lows = np.array([curve_at(c["vctrl"], c["f"], [low], FIT_WIDTH_V)[0] for c in curves.values()])
-    highs = np.array([curve_at(c["vctrl"], c["f"], [high], FIT_WIDTH_V)[0] for c in curves.values()])
+    lows, highs = [], []
+    for band, curve in curves.items():
+        try:
+            lows.append(curve_at(curve["vctrl"], curve["f"], [low], FIT_WIDTH_V)[0])
+            highs.append(curve_at(curve["vctrl"], curve["f"], [high], FIT_WIDTH_V)[0])
+        except OscillatorError as error:
+            swing = curve["ckv_tail"]
+            raise BenchError(f"band {band}: {error}; CKV's last cycle counted at VCTRL {curve['vctrl'][-1]:.3f} V, "
+                             f"CKV between {swing[0]:.2f} and {swing[1]:.2f} V over the ramp's last 20 ns") from None
+    lows, highs = np.array(lows), np.array(highs)
     ratios = [gain_ratio(segment_slopes(c["vctrl"], c["f"], low, high, SLOPE_STEP_V, FIT_WIDTH_V))
               for c in curves.values()]
     every_band = list(bands) == list(range(BANDS))
@@ -334,7 +350,8 @@ def coverage(runner, vdd, bands):
         print(f"kvco_ratio_worst_band = {worst_band}")
     print(f"vring_band00_low_v = {curve_at(curves[0]['vctrl'], curves[0]['vring'], [low], FIT_WIDTH_V)[0]:.4f}")
     print(f"vring_band00_high_v = {curve_at(curves[0]['vctrl'], curves[0]['vring'], [high], FIT_WIDTH_V)[0]:.4f}")
-    print(f"f_band0_rail_ghz = {np.mean(rail['f'][rail['t'] > settle_ns * 1e-9]):.4f}")
+    if rail is not None:
+        print(f"f_band0_rail_ghz = {np.mean(rail['f'][rail['t'] > settle_ns * 1e-9]):.4f}")
     print(f"follower_gate_pf_min = {min(gates) * 1e12:.3f}")
     print(f"follower_gate_pf_max = {max(gates) * 1e12:.3f}")
     print(f"pedestal_ua = {np.median(lowest['pedestal']) * 1e6:.2f}")
