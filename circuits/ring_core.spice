@@ -30,7 +30,7 @@ XCCASG2 VCASG VSS sky130_fd_pr__cap_mim_m3_1 W=28.5 L=28.5 m=6 $ beside XCCASG
 * The cascode holds the follower's drain at its filtered gate less one VGS, so supply ripple
 * never reaches the follower's gate-drain capacitance and from there VCTRL.
 XCASC VFEED VCASG FDRAIN FDRAIN sky130_fd_pr__nfet_01v8_lvt L=0.3 W=50 m=40 ad=7.25 as=7.6125 pd=50.29 ps=52.8045 $ isolated p-well on its source; 0.3 um for its gain and its low VGS
-XCDRAIN FDRAIN VSS sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=3 $ 5 pF against the cascode's drain-source coupling at 10 to 50 MHz
+XCDRAIN FDRAIN VSS sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=6 $ 10 pF against the cascode's drain-source coupling at 10 to 50 MHz, about 0.4 pF in its drawn fingers
 
 
 * supply follower, body on VRING in its own p-well

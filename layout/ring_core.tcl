@@ -325,6 +325,10 @@ set y [expr {[lindex $b 3] + 6.0}]
 
 # Follower and cascode, each in its own p-well over deep n-well
 
+# The n-well rings take VCASG, the filtered supply, rather than VDD: each p-well's junction
+# to its deep n-well is near 0.19 pF, which on VDD put three times the schematic's supply
+# pushing onto VRING and FDRAIN.
+
 foreach nets {{FDRAIN VCTRL VRING VRING} {VFEED VCASG FDRAIN FDRAIN}} {
     set bottom $y
     set b [mos_hooked nfet_01v8_lvt 2.0 $y 50 0.3 40 $nets]
@@ -337,7 +341,7 @@ foreach nets {{FDRAIN VCTRL VRING VRING} {VFEED VCASG FDRAIN FDRAIN}} {
     via mcon $ring_x $tap_y
     rect metal1 [expr {$ring_x - 0.2}] [expr {$tap_y - 0.145}] [expr {$ring_x + 0.65}] [expr {$tap_y + 0.145}]
     via via1 [expr {$ring_x + 0.45}] $tap_y
-    hook VDD [expr {$ring_x + 0.2}] [expr {$tap_y - 0.15}] [expr {$tap_y + 0.15}]
+    hook VCASG [expr {$ring_x + 0.2}] [expr {$tap_y - 0.15}] [expr {$tap_y + 0.15}]
     set y [expr {$y + 10.0}]
 }
 
@@ -353,7 +357,7 @@ set column_a [expr {$trunk_right}]
 set column_b [expr {$column_a + 30.86}]
 set column_c [expr {$column_b + 30.36}]
 set y 20.0
-foreach {net count size} {FDRAIN 3 29 VRING 1 22 VFEED 3 29} {
+foreach {net count size} {FDRAIN 6 29 VRING 1 22 VFEED 3 29} {
     set first $y
     for {set i 0} {$i < $count} {incr i} {
         set c [mim $column_a $y $size]
