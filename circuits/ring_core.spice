@@ -5,7 +5,7 @@
 * pedestal and limit bias from IPED, gate filtered against VDD
 XPREF IPED IPED VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference diode for the 5 uA drawn from IPED
 * about 1 Mohm in five 35 um segments, with XCFILT a pole near 30 kHz
-XRFILT1 IPED FILTER1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=35
+XRFILT IPED FILTER1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=35
 XRFILT2 FILTER1 FILTER2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=35
 XRFILT3 FILTER2 FILTER3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=35
 XRFILT4 FILTER3 FILTER4 VSS sky130_fd_pr__res_xhigh_po_0p35 L=35

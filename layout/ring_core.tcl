@@ -1,8 +1,4 @@
-# ring_core layout, run by make layout from build/layout
-
-# Devices come from the kit's own generators. Every terminal leaves its device on a metal2
-# line to the right and drops onto a vertical metal3 trunk of its net. The capacitors sit to
-# the right of the trunks, reached on metal4 and metal5. All sizes here are in um.
+# ring_core layout in um, run by make layout from build/layout
 
 proc nm {x} {return [expr {round($x * 200)}]}
 
@@ -42,6 +38,10 @@ proc place {device x y args} {
 }
 
 # Trunks
+
+# Every terminal leaves its device on a metal2 line to the right and drops onto a vertical
+# metal3 trunk of its net. The capacitors sit right of the trunks, reached on metal4 and
+# metal5.
 
 set trunk_order {IPED 0.5 VCTRL 0.5 PSRC 0.5 PBIAS 0.5 VCASG 0.5
                  VFEED 3 FDRAIN 3 VRING 3 VDD 3 VSS 3}
