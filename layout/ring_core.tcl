@@ -20,7 +20,7 @@ proc via {layer x y {w 0} {h 0}} {
     paint $layer
 }
 
-# generated device placed with its lower left corner near x y; returns its bounding box
+# generated device with its lower left corner at x y; returns its bounding box
 proc place {device x y args} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$args]
     load ring_core_build
@@ -82,6 +82,9 @@ proc mos {device x y w l nf {buses wide} args} {
     set b [place $device $x $y w $w l $l nf $nf guard 1 viagt 100 viagb 100 {*}$args]
     lassign $b x1 y1 x2 y2
     set topc [expr {[dict exists $args topc] ? [dict get $args topc] : 1}]
+
+    # The generator's own geometry: finger pitch, gate pads' offset from the diffusion, and
+    # a diffusion centred in the box except where the top gate contacts are left out.
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {$topc ? ($y1 + $y2) / 2.0 : $y1 + 1.095 + $w / 2.0}]
     set pitch [expr {($nf > 1 ? max($l, 0.185) : $l) + 0.29}]
@@ -193,18 +196,13 @@ proc resistor {x y l} {
     return [place res_xhigh_po_0p35 $x $y w 0.35 l $l]
 }
 
-# terminal of a resistor at the given height: end is bottom or top
-proc res_end {b end offset} {
+# resistor terminal to a trunk, offset um in from the bottom or top end
+proc res_hook {net b end offset} {
     lassign $b x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
     set y [expr {$end eq "bottom" ? $y1 + $offset : $y2 - $offset}]
     rect metal1 [expr {$cx - 0.13}] [expr {$y - 0.18}] [expr {$cx + 0.13}] [expr {$y + 0.18}]
     via via1 $cx $y 0.26 0.3
-    return [list $cx $y]
-}
-
-proc res_hook {net b end offset} {
-    lassign [res_end $b $end $offset] cx y
     hook $net [expr {$cx - 0.18}] [expr {$y - 0.15}] [expr {$y + 0.15}]
 }
 
@@ -216,6 +214,9 @@ if {[catch {
 
 load ring_core_build -silent
 select top cell
+
+# The generators restore the snap setting after each device, and that also resets the box
+# units, so internal units are set before anything is painted.
 snap internal
 
 # Ring
@@ -411,7 +412,7 @@ foreach {net width} $trunk_order {
     label $net c metal3
 }
 foreach {node y} $tracks {
-    box values 0 [nm $y] [nm 0.2] [nm [expr {$y + 0.8}]]
+    box values 0 [nm $y] [nm 0.2] [nm [expr {$y + 0.4}]]
     label $node c metal4
 }
 set index 1
