@@ -37,6 +37,20 @@ proc place {device x y args} {
     return [lmap v [box values] {expr {$v / 200.0}}]
 }
 
+# Sizes
+
+# finger widths of the ring's NMOS and PMOS, eight fingers each
+set ring_n_width 1
+set ring_p_width 2
+
+# fingers of the follower and cascode (50 um each) and of the limit (20 um each)
+set follower_fingers 40
+set limit_fingers 20
+
+# 29 um MIM units on FDRAIN in columns A and B, 28.5 um units on VCASG in columns C to E
+set drain_units {6 0}
+set cascode_gate_units {6 6 0}
+
 # Trunks
 
 # Every terminal leaves its device on a metal2 line to the right and drops onto a vertical
@@ -45,7 +59,8 @@ proc place {device x y args} {
 
 set trunk_order {IPED 0.5 VCTRL 0.5 PSRC 0.5 PBIAS 0.5 VCASG 0.5
                  VFEED 3 FDRAIN 3 VRING 3 VDD 3 VSS 3}
-set trunk_left 37.0
+# The trunks stand right of the widest device row (follower, cascode or limit).
+set trunk_left [expr {37.0 + max(0.0, 0.59 * ($follower_fingers - 40), 1.29 * ($limit_fingers - 20))}]
 set x $trunk_left
 foreach {net width} $trunk_order {
     set trunk($net) [list [expr {$x + $width / 2.0}] $width]
@@ -226,13 +241,13 @@ set tracks {P1 0.5 P2 2.5 P3 4.5}
 set stage_pitch 6.79
 set ring_right [expr {3 * $stage_pitch + 0.5}]
 foreach {node y} $tracks {
-    rect metal4 0 $y $ring_right [expr {$y + 0.4}]
     set track($node) [expr {$y + 0.2}]
+    set span($node) {}
 }
 foreach k {1 2 3} {
     set x [expr {($k - 1) * $stage_pitch}]
-    set n [mos nfet_01v8_lvt [expr {$x + 0.655}] 6.0 1 0.15 8 narrow]
-    set p [mos pfet_01v8_lvt $x 10.3 2 0.35 8 narrow topc 0]
+    set n [mos nfet_01v8_lvt [expr {$x + 0.655}] 6.0 $ring_n_width 0.15 8 narrow]
+    set p [mos pfet_01v8_lvt $x [expr {[lindex [dict get $n box] 3] + 1.2}] $ring_p_width 0.35 8 narrow topc 0]
     lassign [dict get $p box] x1 - x2
     set cx [expr {($x1 + $x2) / 2.0}]
     set input P$k
@@ -249,6 +264,7 @@ foreach k {1 2 3} {
     }
     rect metal3 [expr {$gate_x - 0.2}] [expr {$track($input) - 0.2}] [expr {$gate_x + 0.2}] [expr {$top + 0.05}]
     via via3 $gate_x $track($input)
+    lappend span($input) $gate_x
     foreach line [list [dict get $n drain] [dict get $p drain]] {
         lassign $line - y1 y2
         via via2 $cx [expr {($y1 + $y2) / 2.0}] 0.3 [expr {$y2 - $y1 - 0.04}]
@@ -256,7 +272,15 @@ foreach k {1 2 3} {
     }
     rect metal3 [expr {$cx - 0.2}] [expr {$track($output) - 0.2}] [expr {$cx + 0.2}] [expr {$top + 0.05}]
     via via3 $cx $track($output)
+    lappend span($output) $cx
     lappend stages [list $n $p]
+}
+lappend span(P3) 6.6
+foreach {node y} $tracks {
+    set xs [lsort -real $span($node)]
+    set left($node) [expr {[lindex $xs 0] - 0.25}]
+    rect metal4 $left($node) $y [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.4}]
+    puts "track $node [lindex $xs 0] [lindex $xs end]"
 }
 
 # supplies of the three stages on common lines
@@ -332,7 +356,7 @@ set y [expr {[lindex $b 3] + 6.0}]
 
 foreach nets {{FDRAIN VCTRL VRING VRING} {VFEED VCASG FDRAIN FDRAIN}} {
     set bottom $y
-    set b [mos_hooked nfet_01v8_lvt 2.0 $y 50 0.3 40 $nets]
+    set b [mos_hooked nfet_01v8_lvt 2.0 $y 50 0.3 $follower_fingers $nets]
     set right [lindex $b 2]
     set y [lindex $b 3]
     box values [nm 0.5] [nm [expr {$bottom - 1.5}]] [nm [expr {$right + 1.5}]] [nm [expr {$y + 1.5}]]
@@ -348,17 +372,16 @@ foreach nets {{FDRAIN VCTRL VRING VRING} {VFEED VCASG FDRAIN FDRAIN}} {
 
 # Drain current limit
 
-set b [mos_hooked pfet_01v8 0.5 $y 20 1 20 {VFEED PBIAS VDD VDD}]
+set b [mos_hooked pfet_01v8 0.5 $y 20 1 $limit_fingers {VFEED PBIAS VDD VDD}]
 
 # Capacitors
 
-# Column A takes the follower's nodes and VRING's decap, B and C the cascode gate's
-# filter and C ends with the bias filter, whose bottom plate is on VDD.
+# Column A takes the follower's nodes and VRING's decap, the next columns the rest of
+# FDRAIN's decap and then the cascode gate's filter. The last column ends with the bias
+# filter, whose bottom plate is on VDD.
 set column_a [expr {$trunk_right}]
-set column_b [expr {$column_a + 30.86}]
-set column_c [expr {$column_b + 30.36}]
 set y 20.0
-foreach {net count size} {FDRAIN 6 29 VRING 1 22 VFEED 3 29} {
+foreach {net count size} [list FDRAIN [lindex $drain_units 0] 29 VRING 1 22 VFEED 3 29] {
     set first $y
     for {set i 0} {$i < $count} {incr i} {
         set c [mim $column_a $y $size]
@@ -369,21 +392,38 @@ foreach {net count size} {FDRAIN 6 29 VRING 1 22 VFEED 3 29} {
 }
 rect metal3 $column_a 20.0 [expr {$column_a + 30.86}] [expr {$y - 0.44}]
 lappend reach(VSS) 20.0 [expr {$y - 0.44}]
-foreach column [list $column_b $column_c] {
-    set y 20.0
-    for {set i 0} {$i < 6} {incr i} {
-        set c [mim $column $y 28.5]
-        set y [expr {[lindex $c 3] + 0.44}]
+
+# remote columns, each joined to its trunk by a metal5 line below the plates
+set column [expr {$column_a + 30.86}]
+set remote {}
+foreach {net counts size line_y} [list FDRAIN [lrange $drain_units 1 end] 29 14.5 VCASG $cascode_gate_units 28.5 17.5] {
+    foreach count $counts {
+        if {$count == 0} continue
+        set y 20.0
+        for {set i 0} {$i < $count} {incr i} {
+            set c [mim $column $y $size]
+            set y [expr {[lindex $c 3] + 0.44}]
+        }
+        set width [expr {$size + 1.86}]
+        rect metal4 [expr {$column + 2.0}] [expr {$line_y - 1.5}] [expr {$column + 6.0}] [expr {$y - 1.0}]
+        rect metal3 $column 20.0 [expr {$column + $width}] [expr {$y - 0.44}]
+        lappend remote $net $column $line_y
+        set column_c $column
+        set column [expr {$column + $width}]
     }
-    rect metal4 [expr {$column + 2.0}] 16.0 [expr {$column + 6.0}] [expr {$y - 1.0}]
-    rect metal3 $column 20.0 [expr {$column + 30.36}] [expr {$y - 0.44}]
 }
 
 # Paint over a contact replaces it, so each metal5 line goes in before its vias. The
 # vias sit on plain metal4 outside the plates, because Magic stacks none on a MIM contact.
-hook5 VCASG [expr {$column_c + 6.0}] 17.5
-via via4 [expr {$column_b + 4.0}] 17.5
-via via4 [expr {$column_c + 4.0}] 17.5
+foreach {net column line_y} $remote {
+    set far($net) [list [expr {$column + 6.0}] $line_y]
+}
+foreach net [array names far] {
+    hook5 $net {*}$far($net)
+}
+foreach {net column line_y} $remote {
+    via via4 [expr {$column + 4.0}] $line_y
+}
 
 # the bias filter's bottom plate keeps clear of the VSS plates below
 set y [expr {$y + 1.5}]
@@ -412,7 +452,7 @@ foreach {net width} $trunk_order {
     label $net c metal3
 }
 foreach {node y} $tracks {
-    box values 0 [nm $y] [nm 0.2] [nm [expr {$y + 0.4}]]
+    box values [nm $left($node)] [nm $y] [nm [expr {$left($node) + 0.2}]] [nm [expr {$y + 0.4}]]
     label $node c metal4
 }
 set index 1
