@@ -346,3 +346,81 @@ Pump lag run at 100 ps
 
 Offset fault reran the whole pump_dc deck
    The planted offset fault reran pump_dc at three corners although only its offset staircases give the row. They now form the ``pump_offset`` bench, and pump_dc reads its detector over the third REF period, where the supply current moves by less than 25 ppm a period (the second period moved power by 305 ppm at slow).
+
+Failures met while drawing the ring and its band bank
+=====================================================
+
+Ring core layout
+----------------
+
+Tracks drawn at twice their size
+   The node tracks, painted before the first device, came out at twice their coordinates, so P1's via missed its track and LVS found a floating gate net. Magic's generators restore the snap setting after each device, which also switches the box units from lambda to internal units. The script now sets ``snap internal`` first.
+
+Generated devices placed off their corner
+   ``getcell`` puts a cell's origin, not its lower-left corner, at the box, so stacked rows overlapped by 0.265 um and their guard rings broke the local interconnect, contact and diffusion spacing rules. Each device is placed, its box read, and placed again at the corrected position.
+
+Paint replacing vias
+   Painting metal5 over a via4, and painting over a MIM contact, left no via, so the cascode gate's caps floated (LVS counted seven MIMs against six). Each line now goes in before its vias, and the via4s sit on plain metal4 straps outside the plates, because Magic stacks no via on a MIM contact.
+
+Vias wider than the generator's strips
+   The generators draw 0.23 um metal1 on source and drain strips and gate pads, under a 0.26 um via1, which gave 9,416 "Metal1 overlap of Via1" errors. Each via now gets its own 0.26 um metal1 patch.
+
+Isolated gate pads below minimum area
+   With only the top gate bar tied, every bottom pad of the 5 um fingers was a lone 0.067 um2 metal1 piece (2,484 minimum-area errors). Both bars are drawn now, and only one takes a line out.
+
+Single fingers on the wrong pitch
+   The generator stretches the finger pitch only for multi-finger devices, so the buffer's single fingers got vias off their strips and LVS found VDD and VSS two source and drain connections short. The pitch now uses the drawn length for a single finger.
+
+MIM plates too close
+   Stacked MIM units 0.44 um apart broke the 1.2 um plate spacing (capm.2b) and the 1.34 um spacing to unrelated metal3 (capm.11). The VSS bottom plates of each column are merged with metal3, and the bias filter's VDD plates sit 1.5 um above them.
+
+Extraction 25 times slower than the schematic
+   The first drawing held every 5 um finger of the follower, cascode and drain limit as a device of its own (1,092 in all), and a ring-only transient at slow took 400 CPU-seconds against 15 for the schematic. The follower and cascode are now 40 fingers of 50 um and the limit 20 fingers of 20 um, the same widths, and the benches merge identical parallel fingers into one device with m (junction areas averaged, which keeps the sums the junction model is linear in).
+
+Supply coupled into VRING through the deep n-well
+   With the deep n-well rings on VDD, each isolated p-well's junction to its deep n-well (about 0.19 pF) coupled the supply into VRING and FDRAIN, and the extracted pushing at tt was 174 MHz/V. The rings are tied to VCASG, which is VDD through 200 kohm and 20 pF and always sits above both p-wells, and XCDRAIN is doubled to 10 pF against the 0.38 pF that the cascode's drawn fingers couple into FDRAIN.
+
+Output buffer starved by its own wiring
+   In the first drawing the buffer's BIAS node carried about 31 fF of wiring against its 8 fF coupling cap, so CKV swung only 0.15 to 1.11 V and the loop bench's characterisation found no clock. The buffer's nodes are now short local wires beside it.
+
+Band bank layout
+----------------
+
+MIM unit below the generator's least size
+   The schematic's 1.6 um unit is below the 2 um that the MIM generator draws. The unit is 2 um now (8 fF in the kit model).
+
+Lone unit left off the node bus
+   A generated column of one unit has no top-plate strip, so the node's extension started above its plate contact and LVS found each node one top plate short. The extension now starts at the unit's centre.
+
+Drain straps against the gate contact
+   At the least switch width the generator's gate contact comes within 0.115 um of the drain strap, because the generator centres the cell on its gate contact and the channel sits 0.155 um above the cell's origin (li.3 and met1.2 marks). The straps are drawn on the channel's centre.
+
+MIM spacing to the next group's plate
+   capm.11 needs 1.34 um from a cap to an unrelated metal3, and 0.6 um between groups gave 462 marks. The groups are 1.2 um apart, which needed the generator's bottom-plate contact strip cut from each MIM before it is placed.
+
+Drawn bank slowed band 0 by 13 to 18%
+   In band 0 every switch is off and each group's floating bottom plate, with its off switch's drain and straps, loads the ring node in series with the group's MIM. The first drawing of 2 um units with 1.55 times wider switches put band 0 at the window's top at slow at 1.138 GHz against 1.311 in its schematic. Switches of 0.42, 0.42, 0.84 and 1.68 um and one MIM a group (no unit plates and their overhang) brought it to 1.278 GHz with the ring's schematic. All four switches at 0.42 um gave 1.272 GHz but a Kvco ratio of 4.96 and band tops out of order, and was not kept.
+
+Band bench counted one edge short
+   Stopping each run on the measure of its last counted rise left that edge at the record's last point, where the hysteresis counter did not see it. The run now stops two rises later.
+
+Floating plates without an operating point
+   The planted fault leaves bottom plates open, and ngspice found no operating point. Every node of the band runs has a 1 Tohm shunt, which leaves the clean figures unchanged to the printed digit.
+
+Benches on extracted netlists
+-----------------------------
+
+Exchanged fingers cancelled the follower's current
+   The first device lookup gave each finger found with drain and source exchanged a sign of -1. Half of the drawn follower's fingers are exchanged, and the summed current read 1e-20 A. BSIM4's id is the channel current in the direction it flows, whichever terminal is called drain, so the fingers now add without a sign, and the known-answer test runs a BSIM4 model.
+
+Ring split swallowed the supply side
+   The loop bench cuts ring_core at VRING by growing the ring side through its devices. On the extraction, wire capacitors from CKV and the buffer's nodes to the bias filter's nets pulled the follower, limit and cascode onto the ring side (11 of 1181 lines stayed on the supply side). The split no longer grows through wire capacitors, and one that joins the two sides stays on the ring side with its far end on VSS.
+
+osc stopped by the rail case
+   On the first extraction the rail run's CKV never crossed its thresholds, and the whole osc bench ended there, though only the divider_rail bench judges the rail. The rail case is now reported and skipped in the osc bench.
+
+Duty stop raced the counter
+   Carrying the duty trim run through the step after ``settled`` (so that a drifting sensor is seen) first sampled ``settled`` on the edge where the counter raises it, and every run stopped 2 ns after it. The stop is taken on the decision's rising edge, 60 ns later. With this rule sample 4 of the mismatch run settles on codes 32/33 and then steps back to 31, 1.87% off, which the old stop had reported as 0.449%.
+
+Slow step not settled within 100 cycles of its pre-step lag
+   Judging the settling run's step against the lag held before it (one definition for the printed and the compared figure) left the slow corner 0.25 to 0.33 ns out after 100 cycles, R1 C1 being the loop's slowest mode. The record after the step runs 130 cycles.
