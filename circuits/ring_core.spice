@@ -15,37 +15,37 @@ XCFILT PBIAS VDD sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=3 $ 5 pF to VDD, so the 
 * so the bias line settles in nanoseconds rather than in the filter's 5 us.
 XBYPASS IPED VCTRL PBIAS VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off once VCTRL passes about 0.5 V
 
-* pedestal, 20 uA below the window
-XPED PSRC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=4 ad=0.29 as=0.435 pd=2.29 ps=3.435 $ 4 x IPED, about a tenth of the ring current at 0.8 GHz
+* pedestal, 50 uA below the window
+XPED PSRC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=10 ad=0.29 as=0.348 pd=2.29 ps=2.748 $ 10 x IPED, about a tenth of the ring current at 0.8 GHz
 * The cascode's gate is on VSS: it saturates below the window, where the pedestal alone
 * runs the ring, and is a plain switch once the follower takes over.
-XPCAS VRING VSS PSRC VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 m=4 ad=0.29 as=0.435 pd=2.29 ps=3.435 $ keeps VRING's swing off the pedestal
+XPCAS VRING VSS PSRC VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 m=10 ad=0.29 as=0.348 pd=2.29 ps=2.748 $ keeps VRING's swing off the pedestal
 
 * follower drain supply: current limit, decoupled node, cascode
-XLIMIT VFEED PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 m=20 ad=2.9 as=3.19 pd=20.29 ps=22.319 $ 1 mA, bounds band 0 with VCTRL at VDD
+XLIMIT VFEED PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 m=50 ad=3.016 as=3.132 pd=21.1016 ps=21.9132 $ 2.5 mA, bounds band 0 with VCTRL at VDD
 XCFEED VFEED VSS sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=3 $ 5 pF, the limit's node; the cascode keeps its ripple off the follower
-XRCASG VDD VCASG VSS sky130_fd_pr__res_xhigh_po_0p35 L=35 $ about 200 kohm, with 20 pF a pole near 40 kHz
-XCCASG VCASG VSS sky130_fd_pr__cap_mim_m3_1 W=28.5 L=28.5 m=6 $ with XCCASG2, 20 pF against the cascode's 0.5 pF gate-drain coupling
-XCCASG2 VCASG VSS sky130_fd_pr__cap_mim_m3_1 W=28.5 L=28.5 m=6 $ beside XCCASG
+XRCASG VDD VCASG VSS sky130_fd_pr__res_xhigh_po_0p35 L=35 $ about 200 kohm, with 50 pF a pole near 16 kHz
+XCCASG VCASG VSS sky130_fd_pr__cap_mim_m3_1 W=28.5 L=28.5 m=15 $ with XCCASG2, 50 pF against the cascode's 1.2 pF gate-drain coupling
+XCCASG2 VCASG VSS sky130_fd_pr__cap_mim_m3_1 W=28.5 L=28.5 m=15 $ beside XCCASG
 * The cascode holds the follower's drain at its filtered gate less one VGS, so supply ripple
 * never reaches the follower's gate-drain capacitance and from there VCTRL.
-XCASC VFEED VCASG FDRAIN FDRAIN sky130_fd_pr__nfet_01v8_lvt L=0.3 W=50 m=40 ad=7.25 as=7.6125 pd=50.29 ps=52.8045 $ isolated p-well on its source; 0.3 um for its gain and its low VGS
-XCDRAIN FDRAIN VSS sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=6 $ 10 pF against the cascode's drain-source coupling at 10 to 50 MHz, about 0.4 pF in its drawn fingers
+XCASC VFEED VCASG FDRAIN FDRAIN sky130_fd_pr__nfet_01v8_lvt L=0.3 W=50 m=100 ad=7.395 as=7.54 pd=51.2958 ps=52.3016 $ isolated p-well on its source; 0.3 um for its gain and its low VGS
+XCDRAIN FDRAIN VSS sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=27 $ 45 pF against the cascode's drain-source coupling at 10 to 50 MHz, about 0.7 pF in its drawn fingers
 
 
 * supply follower, body on VRING in its own p-well
-XFOLLOW FDRAIN VCTRL VRING VRING sky130_fd_pr__nfet_01v8_lvt L=0.3 W=50 m=40 ad=7.25 as=7.6125 pd=50.29 ps=52.8045 $ 2000 um; 0.3 um gives the lowest VGS from 0.15 to 0.5 um and about 50 MHz/V of pushing
+XFOLLOW FDRAIN VCTRL VRING VRING sky130_fd_pr__nfet_01v8_lvt L=0.3 W=50 m=100 ad=7.395 as=7.54 pd=51.2958 ps=52.3016 $ 2000 um; 0.3 um gives the lowest VGS from 0.15 to 0.5 um and about 50 MHz/V of pushing
 XDECAP VRING VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF against the ring's current pulses
 
 * ring
 * Each device is eight fingers in a row that share their diffusions. The output takes the four
 * inner strips, so a finger carries half a drain, and the supply takes the other five.
-XN1 P2 P1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 m=8 ad=0.165 as=0.2013 pd=1.33 ps=1.6525 $ minimum length, the slow corner needs the speed
-XP1 P2 P1 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 m=8 ad=0.29 as=0.3625 pd=2.29 ps=2.8625 $ LVT at its shortest bin, runs at ss -40 C
-XN2 P3 P2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 m=8 ad=0.165 as=0.2013 pd=1.33 ps=1.6525 $ as stage 1
-XP2 P3 P2 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 m=8 ad=0.29 as=0.3625 pd=2.29 ps=2.8625 $ as stage 1
-XN3 P1 P3 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 m=8 ad=0.165 as=0.2013 pd=1.33 ps=1.6525 $ as stage 1
-XP3 P1 P3 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 m=8 ad=0.29 as=0.3625 pd=2.29 ps=2.8625 $ as stage 1
+XN1 P2 P1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 m=8 ad=0.4125 as=0.5031 pd=2.83 ps=3.5275 $ minimum length, the slow corner needs the speed
+XP1 P2 P1 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 m=8 ad=0.725 as=0.9062 pd=5.29 ps=6.6125 $ LVT at its shortest bin, runs at ss -40 C
+XN2 P3 P2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 m=8 ad=0.4125 as=0.5031 pd=2.83 ps=3.5275 $ as stage 1
+XP2 P3 P2 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 m=8 ad=0.725 as=0.9062 pd=5.29 ps=6.6125 $ as stage 1
+XN3 P1 P3 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 m=8 ad=0.4125 as=0.5031 pd=2.83 ps=3.5275 $ as stage 1
+XP3 P1 P3 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 m=8 ad=0.725 as=0.9062 pd=5.29 ps=6.6125 $ as stage 1
 
 * output buffer
 XCOUPLE P3 BIAS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ 8 fF, twice the buffer gate

@@ -40,16 +40,19 @@ proc place {device x y args} {
 # Sizes
 
 # finger widths of the ring's NMOS and PMOS, eight fingers each
-set ring_n_width 1
-set ring_p_width 2
+set ring_n_width 2.5
+set ring_p_width 5
+
+# fingers of the pedestal source and its cascode (2 um each)
+set pedestal_fingers 10
 
 # fingers of the follower and cascode (50 um each) and of the limit (20 um each)
-set follower_fingers 40
-set limit_fingers 20
+set follower_fingers 100
+set limit_fingers 50
 
 # 29 um MIM units on FDRAIN in columns A and B, 28.5 um units on VCASG in columns C to E
-set drain_units {6 0}
-set cascode_gate_units {6 6 0}
+set drain_units {6 11 10}
+set cascode_gate_units {10 10 10}
 
 # Trunks
 
@@ -59,8 +62,7 @@ set cascode_gate_units {6 6 0}
 
 set trunk_order {IPED 0.5 VCTRL 0.5 PSRC 0.5 PBIAS 0.5 VCASG 0.5
                  VFEED 3 FDRAIN 3 VRING 3 VDD 3 VSS 3}
-# The trunks stand right of the widest device row (follower, cascode or limit).
-set trunk_left [expr {37.0 + max(0.0, 0.59 * ($follower_fingers - 40), 1.29 * ($limit_fingers - 20))}]
+set trunk_left 37.0
 set x $trunk_left
 foreach {net width} $trunk_order {
     set trunk($net) [list [expr {$x + $width / 2.0}] $width]
@@ -91,8 +93,8 @@ proc hook {net x1 y1 y2} {
 # MOS terminals
 
 # Places a multi-finger device and straps it. Returns the metal2 lines that leave it:
-# a dict of name {x y1 y2}, where x is the line's left end. Narrow buses keep drain and
-# source lines apart, for the ring's own nodes.
+# a dict of name {x y1 y2}, where x is the line's left end. Buses given as a height (or
+# narrow, 0.32 um) keep drain and source lines apart at the device's edges.
 proc mos {device x y w l nf {buses wide} args} {
     set b [place $device $x $y w $w l $l nf $nf guard 1 viagt 100 viagb 100 {*}$args]
     lassign $b x1 y1 x2 y2
@@ -131,10 +133,11 @@ proc mos {device x y w l nf {buses wide} args} {
     set right [expr {$cx + $nf / 2.0 * $pitch + 0.2}]
     if {$w >= 0.9} {
         # metal2 wider than 3 um needs 0.28 um to its neighbours
-        set inset [expr {$w > 6 ? 0.2 : 0.02}]
+        if {$buses eq "narrow"} {set buses 0.32}
+        set inset [expr {$w > 6 && $buses eq "wide" ? 0.2 : 0.02}]
         set top [expr {$cy + $w / 2.0 - $inset}]
         set bottom [expr {$cy - $w / 2.0 + $inset}]
-        set middle [expr {$buses eq "narrow" ? $w / 2.0 - 0.34 : $w > 6 ? 0.15 : 0.07}]
+        set middle [expr {$buses ne "wide" ? $w / 2.0 - $inset - $buses : $w > 6 ? 0.15 : 0.07}]
         for {set s 0} {$s <= $nf} {incr s} {
             set sx [expr {$cx + ($s - $nf / 2.0) * $pitch}]
             if {$s % 2} {
@@ -175,8 +178,8 @@ proc mos {device x y w l nf {buses wide} args} {
 }
 
 # device whose every terminal goes to a trunk; nets in the order drain gate source body
-proc mos_hooked {device x y w l nf nets args} {
-    set lines [mos $device $x $y $w $l $nf wide {*}$args]
+proc mos_hooked {device x y w l nf nets {buses wide} args} {
+    set lines [mos $device $x $y $w $l $nf $buses {*}$args]
     lassign $nets drain gate source body
     foreach {name net} [list drain $drain gate_top $gate gate_bottom $gate source $source body $body] {
         if {[dict exists $lines $name]} {
@@ -219,6 +222,17 @@ proc res_hook {net b end offset} {
     rect metal1 [expr {$cx - 0.13}] [expr {$y - 0.18}] [expr {$cx + 0.13}] [expr {$y + 0.18}]
     via via1 $cx $y 0.26 0.3
     hook $net [expr {$cx - 0.18}] [expr {$y - 0.15}] [expr {$y + 0.15}]
+}
+
+# Splits a wide device into rows of at most most fingers. The latch-up rules want every
+# diffusion within 15 um of its well's tap, and the taps are the guard rings.
+proc rows {fingers most} {
+    set count [expr {($fingers + $most - 1) / $most}]
+    set rows {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend rows [expr {($fingers + $i) / $count}]
+    }
+    return $rows
 }
 
 proc mim {x y size} {
@@ -343,9 +357,10 @@ set y [expr {[lindex $segments 4 3] + 2.0}]
 set pedestal_bottom $y
 set b [mos_hooked pfet_01v8 0.5 $y 2 1 1 {IPED IPED VDD VDD}]
 set b [mos_hooked pfet_01v8 0.5 [lindex $b 3] 0.42 1 1 {IPED VCTRL PBIAS VDD}]
-set b [mos_hooked pfet_01v8 0.5 [lindex $b 3] 2 1 4 {PSRC PBIAS VDD VDD}]
-set b [mos_hooked pfet_01v8 0.5 [lindex $b 3] 2 0.5 4 {VRING VSS PSRC VDD}]
-rect nwell 0.5 $pedestal_bottom 8.0 [lindex $b 3]
+set b [mos_hooked pfet_01v8 0.5 [lindex $b 3] 2 1 $pedestal_fingers {PSRC PBIAS VDD VDD}]
+set right [lindex $b 2]
+set b [mos_hooked pfet_01v8 0.5 [lindex $b 3] 2 0.5 $pedestal_fingers {VRING VSS PSRC VDD}]
+rect nwell 0.5 $pedestal_bottom [expr {max(8.0, $right)}] [lindex $b 3]
 set y [expr {[lindex $b 3] + 6.0}]
 
 # Follower and cascode, each in its own p-well over deep n-well
@@ -356,9 +371,12 @@ set y [expr {[lindex $b 3] + 6.0}]
 
 foreach nets {{FDRAIN VCTRL VRING VRING} {VFEED VCASG FDRAIN FDRAIN}} {
     set bottom $y
-    set b [mos_hooked nfet_01v8_lvt 2.0 $y 50 0.3 $follower_fingers $nets]
-    set right [lindex $b 2]
-    set y [lindex $b 3]
+    set right 0
+    foreach count [rows $follower_fingers 40] {
+        set b [mos_hooked nfet_01v8_lvt 2.0 $y 50 0.3 $count $nets 2.0]
+        set right [expr {max($right, [lindex $b 2])}]
+        set y [lindex $b 3]
+    }
     box values [nm 0.5] [nm [expr {$bottom - 1.5}]] [nm [expr {$right + 1.5}]] [nm [expr {$y + 1.5}]]
     sky130::deep_nwell_draw
     set ring_x [expr {$right + 1.53}]
@@ -372,7 +390,10 @@ foreach nets {{FDRAIN VCTRL VRING VRING} {VFEED VCASG FDRAIN FDRAIN}} {
 
 # Drain current limit
 
-set b [mos_hooked pfet_01v8 0.5 $y 20 1 $limit_fingers {VFEED PBIAS VDD VDD}]
+foreach count [rows $limit_fingers 20] {
+    set b [mos_hooked pfet_01v8 0.5 $y 20 1 $count {VFEED PBIAS VDD VDD}]
+    set y [lindex $b 3]
+}
 
 # Capacitors
 
@@ -396,7 +417,7 @@ lappend reach(VSS) 20.0 [expr {$y - 0.44}]
 # remote columns, each joined to its trunk by a metal5 line below the plates
 set column [expr {$column_a + 30.86}]
 set remote {}
-foreach {net counts size line_y} [list FDRAIN [lrange $drain_units 1 end] 29 14.5 VCASG $cascode_gate_units 28.5 17.5] {
+foreach {net counts size line_y} [list FDRAIN [lrange $drain_units 1 end] 29 13.0 VCASG $cascode_gate_units 28.5 17.5] {
     foreach count $counts {
         if {$count == 0} continue
         set y 20.0
