@@ -34,13 +34,13 @@ XCDRAIN FDRAIN VSS sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=27 $ 45 pF against the
 
 
 * supply follower, body on VRING in its own p-well
-XFOLLOW FDRAIN VCTRL VRING VRING sky130_fd_pr__nfet_01v8_lvt L=0.3 W=50 m=100 ad=7.395 as=7.54 pd=51.2958 ps=52.3016 $ 2000 um; 0.3 um gives the lowest VGS from 0.15 to 0.5 um and about 50 MHz/V of pushing
+XFOLLOW FDRAIN VCTRL VRING VRING sky130_fd_pr__nfet_01v8_lvt L=0.3 W=50 m=100 ad=7.395 as=7.54 pd=51.2958 ps=52.3016 $ 5000 um, scaled with the ring's current; 0.3 um gives the lowest VGS from 0.15 to 0.5 um
 XDECAP VRING VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF against the ring's current pulses
 
 * ring
 * Each device is eight fingers in a row that share their diffusions. The output takes the four
 * inner strips, so a finger carries half a drain, and the supply takes the other five.
-XN1 P2 P1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 m=8 ad=0.4125 as=0.5031 pd=2.83 ps=3.5275 $ minimum length, the slow corner needs the speed
+XN1 P2 P1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 m=8 ad=0.4125 as=0.5031 pd=2.83 ps=3.5275 $ minimum length and 2.5 um fingers, so the devices outweigh the drawn wiring and the bank's fixed load at slow
 XP1 P2 P1 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 m=8 ad=0.725 as=0.9062 pd=5.29 ps=6.6125 $ LVT at its shortest bin, runs at ss -40 C
 XN2 P3 P2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 m=8 ad=0.4125 as=0.5031 pd=2.83 ps=3.5275 $ as stage 1
 XP2 P3 P2 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 m=8 ad=0.725 as=0.9062 pd=5.29 ps=6.6125 $ as stage 1

@@ -366,9 +366,12 @@ set y [expr {[lindex $b 3] + 6.0}]
 # Follower and cascode, each in its own p-well over deep n-well
 
 # The n-well rings take VCASG, the filtered supply, rather than VDD: each p-well's junction
-# to its deep n-well is near 0.19 pF, which on VDD put three times the schematic's supply
-# pushing onto VRING and FDRAIN.
+# to its deep n-well is near 0.45 pF, which on VDD would put the supply's ripple onto VRING
+# and FDRAIN.
 
+# Their buses are 2 um strips at the rows' edges rather than halves of the device, because a
+# bus over the other terminal's strips couples FDRAIN to VFEED and VRING, and FDRAIN's ripple
+# reaches VCTRL through the follower's gate.
 foreach nets {{FDRAIN VCTRL VRING VRING} {VFEED VCASG FDRAIN FDRAIN}} {
     set bottom $y
     set right 0
