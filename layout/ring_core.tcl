@@ -48,7 +48,7 @@ set pedestal_fingers 10
 
 # fingers of the follower and cascode (50 um each) and of the limit (20 um each)
 set follower_fingers 100
-set limit_fingers 50
+set limit_fingers 40
 
 # 29 um MIM units on FDRAIN in columns A and B, 28.5 um units on VCASG in columns C to E
 set drain_units {6 11 10}
