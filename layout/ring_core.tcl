@@ -50,7 +50,8 @@ set pedestal_fingers 10
 set follower_fingers 100
 set limit_fingers 40
 
-# 29 um MIM units on FDRAIN in columns A and B, 28.5 um units on VCASG in columns C to E
+# MIM units a column: 29 um on FDRAIN (the first column also holds VRING's and VFEED's
+# caps), then 28.5 um on VCASG
 set drain_units {6 11 10}
 set cascode_gate_units {10 10 10}
 
@@ -224,10 +225,10 @@ proc res_hook {net b end offset} {
     hook $net [expr {$cx - 0.18}] [expr {$y - 0.15}] [expr {$y + 0.15}]
 }
 
-# Splits a wide device into rows of at most most fingers. The latch-up rules want every
-# diffusion within 15 um of its well's tap, and the taps are the guard rings.
-proc rows {fingers most} {
-    set count [expr {($fingers + $most - 1) / $most}]
+# Splits a wide device into rows of no more than per_row fingers. The latch-up rules want
+# every diffusion within 15 um of its well's tap, and the taps are the guard rings.
+proc rows {fingers per_row} {
+    set count [expr {($fingers + $per_row - 1) / $per_row}]
     set rows {}
     for {set i 0} {$i < $count} {incr i} {
         lappend rows [expr {($fingers + $i) / $count}]
@@ -294,7 +295,6 @@ foreach {node y} $tracks {
     set xs [lsort -real $span($node)]
     set left($node) [expr {[lindex $xs 0] - 0.25}]
     rect metal4 $left($node) $y [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.4}]
-    puts "track $node [lindex $xs 0] [lindex $xs end]"
 }
 
 # supplies of the three stages on common lines
