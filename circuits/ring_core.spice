@@ -16,36 +16,36 @@ XCFILT PBIAS VDD sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=3 $ 5 pF to VDD, so the 
 XBYPASS IPED VCTRL PBIAS VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off once VCTRL passes about 0.5 V
 
 * pedestal, 50 uA below the window
-XPED PSRC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=10 ad=0.29 as=0.348 pd=2.29 ps=2.748 $ 10 x IPED, about a tenth of the ring current at 0.8 GHz
+XPED PSRC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=6 ad=0.29 as=0.348 pd=2.29 ps=2.748 $ 6 x IPED, about a tenth of the ring current at 0.8 GHz
 * The cascode's gate is on VSS: it saturates below the window, where the pedestal alone
 * runs the ring, and is a plain switch once the follower takes over.
-XPCAS VRING VSS PSRC VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 m=10 ad=0.29 as=0.348 pd=2.29 ps=2.748 $ keeps VRING's swing off the pedestal
+XPCAS VRING VSS PSRC VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 m=6 ad=0.29 as=0.348 pd=2.29 ps=2.748 $ keeps VRING's swing off the pedestal
 
 * follower drain supply: current limit, decoupled node, cascode
-XLIMIT VFEED PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 m=40 ad=2.9 as=3.19 pd=20.29 ps=22.319 $ 2 mA, bounds band 0 with VCTRL at VDD below what the mmd divides
+XLIMIT VFEED PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 m=32 ad=2.9 as=3.19 pd=20.29 ps=22.319 $ 1.6 mA, the ring's current at the window's top at fast with a little to spare; bounds band 0 with VCTRL at VDD below what the mmd divides
 XCFEED VFEED VSS sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=3 $ 5 pF, the limit's node; the cascode keeps its ripple off the follower
 XRCASG VDD VCASG VSS sky130_fd_pr__res_xhigh_po_0p35 L=35 $ about 200 kohm, with 50 pF a pole near 16 kHz
 XCCASG VCASG VSS sky130_fd_pr__cap_mim_m3_1 W=28.5 L=28.5 m=15 $ with XCCASG2, 50 pF against the cascode's 1.2 pF gate-drain coupling
 XCCASG2 VCASG VSS sky130_fd_pr__cap_mim_m3_1 W=28.5 L=28.5 m=15 $ beside XCCASG
 * The cascode holds the follower's drain at its filtered gate less one VGS, so supply ripple
 * never reaches the follower's gate-drain capacitance and from there VCTRL.
-XCASC VFEED VCASG FDRAIN FDRAIN sky130_fd_pr__nfet_01v8_lvt L=0.3 W=50 m=100 ad=7.395 as=7.54 pd=51.2958 ps=52.3016 $ isolated p-well on its source; 0.3 um for its gain and its low VGS
+XCASC VFEED VCASG FDRAIN FDRAIN sky130_fd_pr__nfet_01v8_lvt L=0.3 W=50 m=64 ad=7.395 as=7.54 pd=51.2958 ps=52.3016 $ isolated p-well on its source; 0.3 um for its gain and its low VGS
 XCDRAIN FDRAIN VSS sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=27 $ 45 pF against the cascode's drain-source coupling at 10 to 50 MHz, about 0.7 pF in its drawn fingers
 
 
 * supply follower, body on VRING in its own p-well
-XFOLLOW FDRAIN VCTRL VRING VRING sky130_fd_pr__nfet_01v8_lvt L=0.3 W=50 m=100 ad=7.395 as=7.54 pd=51.2958 ps=52.3016 $ 5000 um, scaled with the ring's current; 0.3 um gives the lowest VGS from 0.15 to 0.5 um
+XFOLLOW FDRAIN VCTRL VRING VRING sky130_fd_pr__nfet_01v8_lvt L=0.3 W=50 m=64 ad=7.395 as=7.54 pd=51.2958 ps=52.3016 $ 3200 um, scaled with the ring's current; 0.3 um gives the lowest VGS from 0.15 to 0.5 um
 XDECAP VRING VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF against the ring's current pulses
 
 * ring
 * Each device is eight fingers in a row that share their diffusions. The output takes the four
 * inner strips, so a finger carries half a drain, and the supply takes the other five.
-XN1 P2 P1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 m=8 ad=0.4125 as=0.5031 pd=2.83 ps=3.5275 $ minimum length and 2.5 um fingers, so the devices outweigh the drawn wiring and the bank's fixed load at slow
-XP1 P2 P1 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 m=8 ad=0.725 as=0.9062 pd=5.29 ps=6.6125 $ LVT at its shortest bin, runs at ss -40 C
-XN2 P3 P2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 m=8 ad=0.4125 as=0.5031 pd=2.83 ps=3.5275 $ as stage 1
-XP2 P3 P2 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 m=8 ad=0.725 as=0.9062 pd=5.29 ps=6.6125 $ as stage 1
-XN3 P1 P3 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 m=8 ad=0.4125 as=0.5031 pd=2.83 ps=3.5275 $ as stage 1
-XP3 P1 P3 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 m=8 ad=0.725 as=0.9062 pd=5.29 ps=6.6125 $ as stage 1
+XN1 P2 P1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.6 m=8 ad=0.264 as=0.322 pd=1.93 ps=2.45 $ minimum length and 1.6 um fingers, so the devices outweigh the drawn wiring and the bank's fixed load at slow while the limit still bounds the rail
+XP1 P2 P1 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.2 m=8 ad=0.464 as=0.58 pd=3.49 ps=4.36 $ LVT at its shortest bin, runs at ss -40 C
+XN2 P3 P2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.6 m=8 ad=0.264 as=0.322 pd=1.93 ps=2.45 $ as stage 1
+XP2 P3 P2 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.2 m=8 ad=0.464 as=0.58 pd=3.49 ps=4.36 $ as stage 1
+XN3 P1 P3 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.6 m=8 ad=0.264 as=0.322 pd=1.93 ps=2.45 $ as stage 1
+XP3 P1 P3 VRING VRING sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.2 m=8 ad=0.464 as=0.58 pd=3.49 ps=4.36 $ as stage 1
 
 * output buffer
 XCOUPLE P3 BIAS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ 8 fF, twice the buffer gate

@@ -40,15 +40,15 @@ proc place {device x y args} {
 # Sizes
 
 # finger widths of the ring's NMOS and PMOS, eight fingers each
-set ring_n_width 2.5
-set ring_p_width 5
+set ring_n_width 1.6
+set ring_p_width 3.2
 
 # fingers of the pedestal source and its cascode (2 um each)
-set pedestal_fingers 10
+set pedestal_fingers 6
 
 # fingers of the follower and cascode (50 um each) and of the limit (20 um each)
-set follower_fingers 100
-set limit_fingers 40
+set follower_fingers 64
+set limit_fingers 32
 
 # MIM units a column: 29 um on FDRAIN (the first column also holds VRING's and VFEED's
 # caps), then 28.5 um on VCASG
