@@ -22,10 +22,10 @@ XR3D R3N3 MID VSS sky130_fd_pr__res_high_po W=1.41 L=6.8
 XC3 MID VSS sky130_fd_pr__cap_mim_m3_1 W=24.35 L=24.35
 
 * R4 C4 section
-* The follower's gate, 1.3 to 2.3 pF with its gain, is most of C4. R4 of 3.7 kohm
-* puts the pole near 17 MHz with the largest gate and this 0.2 pF.
-XR4A MID R4N1 VSS sky130_fd_pr__res_high_po W=1.41 L=6.8
-XR4B R4N1 OUT VSS sky130_fd_pr__res_high_po W=1.41 L=6.8
+* The follower's gate, 2.5 to 4 pF with its gain, is most of C4. R4 of 0.62 kohm
+* puts the pole near 60 MHz with the largest gate and this 0.2 pF, far enough above the
+* bandwidth to keep the phase margin that the larger follower took.
+XR4 MID OUT VSS sky130_fd_pr__res_high_po W=1.41 L=6.8 m=3
 XC4 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * wire estimates
