@@ -220,12 +220,12 @@ The modulator's swing was worked on three times. A nearest-integer split with a 
      - At slow, 1.2 GHz (extracted) is reached only by band 0, near the window's top.
      - breaks the two-band rule and the pump's accuracy
      - Aim at band 1 reaching 1.5 GHz in the schematic at the window's top.
-     - Row ``osc_band1_top``: 1.77 GHz at tt and 2.63 at fast, but 1.26 GHz at slow after three recorded attempts (LVT pull-ups with single-finger junctions 1.19 GHz, LVT and regular pull-ups in parallel about 1.44 GHz before junction areas, the committed shared-diffusion ring 1.26 GHz), so it is pending. The parallel pull-ups cost the cold crossing a third of its top (1.0 to 0.70 GHz).
+     - Row ``osc_band1_top``: 1.77 GHz at tt and 2.63 at fast, but 1.26 GHz at slow after three recorded attempts (LVT pull-ups with single-finger junctions 1.19 GHz, LVT and regular pull-ups in parallel about 1.44 GHz before junction areas, the committed shared-diffusion ring 1.26 GHz), so it is pending. The parallel pull-ups cost the cold crossing a third of its top (1.0 to 0.70 GHz). On the drawn cells (both extracted, the ring 1.6 times larger) ``osc_f_high`` is met at 1.26 GHz at slow, and band 1 reaches 1.63 GHz at tt, 2.38 at fast and 1.19 at slow, still pending. The drawing adds a fixed load of the order of the ring's own to each node, and a larger ring is bounded by the drain limit (see the pending rows of the loop at fast).
    * - W2
      - The ring runs at low overdrive, so hot is its fast side, and ss at 1.71 V and -40 C is its slowest case.
      - blocks osc_f_high over the temperature range
      - The crossing is run by the ``osc`` bench from the start and kept as rows ``osc_top_cold`` (ss, 1.71 V, -40 C) and ``osc_bottom_hot`` (ff, 1.71 V, 125 C).
-     - ``osc_bottom_hot`` is met (0.28 GHz). ``osc_top_cold`` reaches 0.92 GHz after three recorded attempts (regular pull-ups 0.47 GHz, LVT pull-ups about 1.0 GHz before junction areas, the present ring 0.92 GHz) and is pending. The LVT follower needs 0.53 V of gate-source voltage there, so VRING stops near 0.94 V, and even without the band bank and wires the ring gave only 1.14 GHz. Only a higher window top or a follower of lower threshold reaches 1.2 GHz.
+     - ``osc_bottom_hot`` is met (0.28 GHz). ``osc_top_cold`` reaches 0.92 GHz after three recorded attempts (regular pull-ups 0.47 GHz, LVT pull-ups about 1.0 GHz before junction areas, the present ring 0.92 GHz) and is pending. The LVT follower needs 0.53 V of gate-source voltage there, so VRING stops near 0.94 V, and even without the band bank and wires the ring gave only 1.14 GHz. Only a higher window top or a follower of lower threshold reaches 1.2 GHz. On the drawn cells it reads 0.835 GHz.
    * - W3
      - Secant error, count quantisation, code rounding and the pump's own error stack to 0.737 of the nominal gain (0.59 MHz).
      - blocks loop_bw_min
@@ -234,7 +234,7 @@ The modulator's swing was worked on three times. A nearest-integer split with a 
    * - W4
      - The follower's gate-drain capacitance couples 0.35 to 0.5 of VDD's ripple into VCTRL above the loop bandwidth.
      - costs phase margin and spur
-     - A cascode with a 20 pF gate filter between the follower's drain and the MIM-decoupled limit node. VCTRL keeps 1.3 to 3% of a 10 to 50 MHz tone. R4 is sized for the largest gate.
+     - A cascode with a filtered gate (50 pF in the drawn ring) between the follower's drain and the MIM-decoupled limit node, and deep n-wells tied to that gate rather than to VDD. VCTRL keeps 1.3 to 3% of a 10 to 50 MHz tone. R4 is sized for the largest gate (a third of its first value since the follower grew).
      - ``osc`` bench tone runs through the real ``loop_filter`` (row ``osc_pushing``). At CKV the tones read 118 to 169 MHz/V because the output buffer's delay moves with VDD, which is printed as the stretch row ``osc_pushing_ckv``.
    * - W5
      - The 5 ns lag less 3.3 ring periods leaves DIV only 0.875 ns from REF at N = 16.

@@ -73,6 +73,37 @@ The logic bench's case outside every band needs a request that no band can reach
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
+## Drawn cells
+
+The ring core and its band bank are the two cells drawn in Magic. Each is written by one Tcl script (`layout/ring_core.tcl`, `layout/band_bank.tcl`) that places the kit's own device generators, paints the wires, vias and labels, and flattens the result into `build/layout/CELL.mag` (`make layout`). Every port and the main inner nets are labelled on metal, and VSS is the one ground that taps the substrate. `signoff/fraction_tick_layout.toml` (kind analog) checks both cells: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match with netgen, and a capacitance-only extraction, which `signoff/fraction_tick.toml` then simulates in the `osc`, `divider_rail`, `pump`, `model` and `loop` benches. Each of those benches prints which view it ran, and the rows `osc_extracted`, `pump_extracted`, `model_extracted` and `loop_extracted` fail unless both cells were extracted.
+
+The ring is a row of three inverters with their node tracks under them, the output buffer beside it, then the bias resistors, the pedestal group, the follower and its cascode, each in its own isolated p-well, the drain limit, and three columns of MIM decoupling. The deep n-wells around the two isolated p-wells are tied to VCASG (VDD through 200 kohm and 50 pF), not to VDD. On VDD their junctions (about 0.19 pF each) carried the supply into VRING and FDRAIN, and the drawn ring's pushing read 174 MHz/V at tt against 100.
+
+The band bank is three identical slices, one a ring node, side by side. Each binary group is one MIM (2 x 2, 2 x 4, 4 x 4 and 4 x 8 um, top plate on the node) with its switch directly below it. In band 0 every switch is off and each group's bottom plate floats, so what loads the node then is the plate's and the switch's own capacitance in series with the MIM. One plate a group, with the generator's contact strip cut off and switches of 0.42 to 1.68 um, keeps that load small (band 0 at slow rose from 1.14 to 1.28 GHz with the ring's schematic).
+
+Drawing the ring put 17 to 26 fF of wiring and the bank's floating plates on each ring node, against 3.5 to 5 fF estimated before. The ring's inverters, the follower, its cascode, the drain limit and the pedestal were therefore made 1.6 times larger, so that band 0 clears 1.2 GHz at slow, and R4 was cut to a third for the larger follower's gate. The limit stays at 1.6 mA, because a larger one lets band 0 run faster than the mmd divides at slow with VCTRL at VDD. At fast it then holds the ring's current from about 1.55 V, below the window's top, which is why the loop rows at fast are pending.
+
+| cell | size | area | pins |
+|---|---|---|---|
+| `ring_core` | 248.4 x 406.9 um | 101,060 um2 (`ring_core.area_um2`) | VCTRL, P1, P2, P3, CKV, VRING, IPED, VDD, VSS |
+| `band_bank` | 73.7 x 26.9 um bounding box | 1,020.5 um2 (`band_bank.area_um2`) | P1, P2, P3, BAND3 to BAND0, VSS |
+
+| pin | cell | function |
+|---|---|---|
+| VCTRL | ring_core | follower gate, from the loop filter |
+| P1, P2, P3 | both | ring nodes, joined to the bank's nodes in `vco` |
+| CKV | ring_core | buffered oscillator output to the mmd and div2 |
+| VRING | ring_core | the ring's supply, the follower's source (probe only) |
+| IPED | ring_core | 5 uA reference for the pedestal and the drain limit |
+| BAND3 to BAND0 | band_bank | band code, high switches a group onto its node |
+| VDD, VSS | both | 1.8 V supply and the one ground |
+
+The layout configuration has one row on the drawn cells alone, `bank_step_share`: the least frequency step between adjacent band codes at the window's middle as a share of the mean step, at least 20%, from both cells extracted with the osc bench's loads on CKV (`bank_step` bench). A bank whose frequency falls as 1/C has its least step at the last code, about 38% here, and a missing unit, an open switch or swapped codes take a step below 20%. The planted fault `tests/faults/bank_strap_short.patch` leaves every switch's drain strap 0.4 um short of its plate, and this row fails it.
+
+EXTRACTED_RATIO_TABLE
+
+![ring_core](doc/plots/layout_ring_core.png) ![band_bank](doc/plots/layout_band_bank.png)
+
 ## Using it
 
 Two commands do all set-up and work on a fresh machine of this kind (Debian with the kit in `$PDK_ROOT`, ngspice, xschem, Icarus Verilog, Yosys and `signoff` on the path):
@@ -82,7 +113,7 @@ Two commands do all set-up and work on a fresh machine of this kind (Debian with
 | `make loop` | installs the Python requirements, netlists `pll_core` from its xschem schematic, runs the loop bench at the typical corner with its progress (run, elapsed and projected time), prints every figure with its run and writes `doc/plots/lock_transient_tt.png`, whether or not a row is met |
 | `make test` | installs the Python requirements, builds netlists and logic, runs pytest, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
-`.ci/run` installs the Debian and Python packages that the project uses, calls `make test` and prints its own wall and CPU time. Single benches run at one corner while designing, for example `make osc CORNER=slow`, `make divider CORNER=fast`, `make duty CORNER=slow` or `make modulator`. `make blocks` runs the model bench at the typical corner and rewrites `tests/cases/blocks_tt.json`, the block figures that the logic bench closes its loops around, so it must be run again whenever a circuit of the loop changes. `make phase-noise` redraws `doc/plots/phase_noise_tt.png` from the model bench's noise budget.
+`.ci/run` installs the Debian and Python packages that the project uses, calls `make test` and prints its own wall and CPU time. Single benches run at one corner while designing, for example `make osc CORNER=slow`, `make divider CORNER=fast`, `make duty CORNER=slow` or `make modulator`. `make blocks` runs the model bench at the typical corner and rewrites `tests/cases/blocks_tt.json`, the block figures that the logic bench closes its loops around, so it must be run again whenever a circuit of the loop changes. `make phase-noise` redraws `doc/plots/phase_noise_tt.png` from the model bench's noise budget. `make layout` draws both cells, `make layout-plots` redraws their PNGs, and `make osc-views` runs the osc bench on the extracted and the schematic view at tt, slow and fast, prints the table of their frequency ratios and redraws `doc/plots/tuning_tt.png`.
 
 The project needs the `signoff` command, which judges every bench against the locked limits in `signoff/fraction_tick.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -110,11 +141,12 @@ The last check before these two took 53.4 minutes and 337 CPU-minutes. Most of t
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, xschem symbols, and the `pll_core` assembly schematic |
-| `benches/` | bench scripts and decks (`osc`, `divider` and `divider_rail`, `pump`, `pump_dc`, `pump_offset`, `duty`, `modulator`, `logic`, `model`, `loop`), the block characterisation and the noise budget's runs |
+| `layout/` | the Magic scripts that draw `ring_core` and `band_bank` |
+| `benches/` | bench scripts and decks (`osc`, `divider` and `divider_rail`, `pump`, `pump_dc`, `pump_offset`, `duty`, `modulator`, `logic`, `model`, `loop`, and `bank_step` of the layout configuration), the block characterisation and the noise budget's runs |
 | `logic/` | synthesisable SystemVerilog: `synth_control` (registers, start-up sequencer, band search, pump gain, lock detector, word handshake, DIV edge counter, DIV-side ratio control with the modulator, duty-trim counter) |
 | `model/` | the edge-by-edge loop model, its linear margins, the noise budget and the modulator's z-domain reference |
 | `measure/` | measurement code that turns waveforms into figures, each with known-answer tests |
-| `scripts/` | plot generators |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `scripts/` | plot generators and the extracted-to-schematic frequency table |
+| `signoff/` | the sign-off configurations (models, and the drawn cells' analog one), the locked limits and the pending list |
 | `doc/` | design review, design failures and plots |
 | `tests/` | pytest cases, self-made inputs (`cases/`), outside files (`fixtures/`) and planted faults (`faults/`) |
