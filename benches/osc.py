@@ -437,8 +437,7 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     crossing = at_crossing(corner, vdd, temp)
     views = print_views(os.environ["SIGNOFF_NETLIST"])
-    view = "extracted" if views["ring_core"] == "extracted" else "schematic with estimated wire loads"
-    print(f"run: osc bench, ring_core {view}, band_bank {views['band_bank']}, corner {corner}, {vdd} V, {temp:g} C",
+    print(f"run: osc bench, ring_core {views['ring_core']}, band_bank {views['band_bank']}, corner {corner}, {vdd} V, {temp:g} C",
           flush=True)
     runner = Runner(base, vdd)
     if crossing:

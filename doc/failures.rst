@@ -383,6 +383,21 @@ Supply coupled into VRING through the deep n-well
 Output buffer starved by its own wiring
    In the first drawing the buffer's BIAS node carried about 31 fF of wiring against its 8 fF coupling cap, so CKV swung only 0.15 to 1.11 V and the loop bench's characterisation found no clock. The buffer's nodes are now short local wires beside it.
 
+Drawn ring short of 1.2 GHz at slow
+   The first drawn ring put 17.7 to 19.2 fF of wiring on each node (3.5 to 5 fF estimated), and band 0 reached 1.112 GHz at the window's top at slow. Both cells extracted gave 1.073 GHz even with the lighter bank. Shorter node tracks gave 1.133 GHz. The extraction adds a fixed load of the order of the ring's own, so the ring was made larger: 2.5 and 5 um fingers (1.455 GHz), then 1.6 and 3.2 um (1.265 GHz, committed) with the follower, cascode, pedestal and limit in step.
+
+Drain limit flattened the tuning curves
+   With the ring 2.5 times larger and the drain limit only twice, the ring's current met the limit below the window's top (from 1.52 V at tt and 1.46 V at fast in the model's static characterisation), so the gain count met a Kvco of 0.2 GHz/V and the model gave 0.14 MHz and 29.5 deg at tt and 6.2 deg at fast. A limit of 50 fingers moved the flat top out of the window but let band 0 run at VCTRL = VDD faster than the mmd divides at slow (3 of 9 DIV periods wrong). The ring at 1.6 times with the limit at 32 fingers meets tt and slow, and at fast the curves still flatten from about 1.55 V. The limit is a mirror of IPED, nearly the same current at every corner, while the ring needs about a quarter more at fast, so the loop rows at fast are pending.
+
+Ramps read past the limit
+   The osc bench's ramps read band 0 at the window's top at fast as 2.49 GHz while the static characterisation flattens at 2.0 GHz, because XCFEED's 5 pF carries the ring's extra current through a ramp. The model's static curves are the ones the loop is designed from.
+
+R4's pole with the larger follower
+   The larger follower's gate (about 5 pF at tt against 1.9 before) moved the R4 C4 pole to about 8 MHz and cost the loop 8 to 12 degrees of margin. R4 is a third of its first value.
+
+Model and settling run on different lobes
+   With the drawn cells the model's step settles in 1.78 us at slow and the settling run in 1.01 us, with the same peak error and 0.67 ns of undershoot: the two leave the settling band on different lobes of the same ringing. ``model_settling`` at slow and fast is pending.
+
 Band bank layout
 ----------------
 
