@@ -393,7 +393,7 @@ Ramps read past the limit
    The osc bench's ramps read band 0 at the window's top at fast as 2.49 GHz while the static characterisation flattens at 2.0 GHz, because XCFEED's 5 pF carries the ring's extra current through a ramp. The model's static curves are the ones the loop is designed from.
 
 R4's pole with the larger follower
-   The larger follower's gate (about 5 pF at tt against 1.9 before) moved the R4 C4 pole to about 8 MHz and cost the loop 8 to 12 degrees of margin. R4 is a third of its first value.
+   The larger follower's gate (about 5 pF at tt against 1.9 before) moved the R4 C4 pole to about 8 MHz and cost the loop about 9 degrees of margin at tt and slow. R4 is a third of its first value.
 
 Model and settling run on different lobes
    With the drawn cells the model's step settles in 1.78 us at slow and the settling run in 1.01 us, with the same peak error and 0.67 ns of undershoot: the two leave the settling band on different lobes of the same ringing. ``model_settling`` at slow and fast is pending.
