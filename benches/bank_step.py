@@ -19,8 +19,11 @@ WORKERS = 2
 SKIP_CYCLES = 5
 CYCLES = 16
 STEP_PS = 20
-# Only a guard: every run ends two edges after its last counted one.
+# Only a guard: the edge count ends every run.
 STOP_NS = 400
+# The run stops on a plain crossing count, which start-up crossings too small for the
+# hysteresis counter can run ahead of, so it goes on well past the last counted edge.
+STOP_EDGES = SKIP_CYCLES + CYCLES + 8
 # Middle of the control window that the osc bench finds at each corner with the drawn bank.
 WINDOW_MIDDLE_V = {"tt": 1.345, "slow": 1.275, "fast": 1.395}
 
@@ -76,7 +79,7 @@ def band_frequency(base, header, netlist, vdd, vctrl, band):
         band=band, header=header, netlist=netlist, root=ROOT, vdd=vdd,
         drive=RAMP_DRIVE.format(tune=f"{vctrl:.4f}"), bands=band_lines(band, vdd),
         loads=INPUT_LOADS.format(input_stage=mmd_input_stage(ROOT)),
-        level=f"{vdd / 2:.4f}", edges=SKIP_CYCLES + CYCLES + 3, step=STEP_PS, stop=STOP_NS)
+        level=f"{vdd / 2:.4f}", edges=STOP_EDGES, step=STEP_PS, stop=STOP_NS)
     name = f"band{band:02d}"
     try:
         log, cpu = run_ngspice(base, name, deck)
@@ -85,7 +88,7 @@ def band_frequency(base, header, netlist, vdd, vctrl, band):
 
     # The edge count, not the guard time, must end the run.
     if not any(line.strip().startswith("last_edge") and "=" in line for line in log.splitlines()):
-        raise BenchError(f"{name}: the ring did not reach {SKIP_CYCLES + CYCLES + 3} edges in {STOP_NS} ns")
+        raise BenchError(f"{name}: the ring did not reach {STOP_EDGES} edges in {STOP_NS} ns")
     t, ckv = load_waveform(base / f"{name}.dat", ["v(ckv)"])
     try:
         frequency = frequency_over_cycles(t, ckv, vdd / 2, SKIP_CYCLES, CYCLES, hysteresis=vdd / 5)
