@@ -419,6 +419,9 @@ Drawn bank slowed band 0 by 13 to 18%
 Band bench counted one edge short
    Stopping each run on the measure of its last counted rise left that edge at the record's last point, where the hysteresis counter did not see it. The run now stops two rises later.
 
+Band runs stopped before their last counted edge
+   In the first CI check with the drawn cells the band-step run of band 2 at fast ended with 21 rising edges for the 22 that the frequency needs: the run stops on a plain crossing count, and start-up crossings too small for the hysteresis counter had run ahead of it. The runs now go on eight edges past the counted ones.
+
 Floating plates without an operating point
    The planted fault leaves bottom plates open, and ngspice found no operating point. Every node of the band runs has a 1 Tohm shunt, which leaves the clean figures unchanged to the printed digit.
 

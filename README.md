@@ -18,40 +18,41 @@ fraction-tick is a fractional-N clock synthesiser IP on SKY130 that clocks a low
 
 ## Results
 
-Every figure below comes from the two clean-clone CI checks described under "CI time", which gave the same figures (`signoff run signoff/fraction_tick.toml`), unless its row names another run. "Schematic" means the block netlists with junction areas and estimated wire loads. Nothing is extracted from layout yet. "Model" means the edge-by-edge model of `model/`, fed in the same run by that corner's own block measurements. The limits are the specification's, and `signoff/pending` gives the reason and the best figure for every row that is not met.
+Every figure below comes from the clean-clone CI check described under "CI time" (`signoff run` on both configurations at commit 52c5acb), unless its row names another run. "Extracted" means that `ring_core` and `band_bank` were simulated from Magic's capacitance-only extraction of the drawn cells, with every other block as its schematic (junction areas and estimated wire loads). The `*_extracted` rows show that each of those benches was handed the extracted cells. signoff's own table calls every row of the models configuration "met on the schematic", because the other blocks are schematics. "Model" means the edge-by-edge model of `model/`, fed in the same run by that corner's own block measurements on the extracted cells. The limits are the specification's, and `signoff/pending` gives the reason and the best figure for every row that is not met.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| osc_f_low (lowest band, bottom of window) | at most 0.80 GHz | 0.221 | 0.191 | 0.290 | `osc` bench, schematic | met |
-| osc_f_high (band 0, top of window) | at least 1.20 GHz | 1.907 | 1.363 | 2.790 | `osc` bench, schematic | met |
-| osc_overlap (adjacent bands) | at least 20% | 96.4 | 94.1 | 97.8 | `osc` bench, schematic | met |
-| osc_kvco_ratio, osc_pushing, osc_window (project rows) | at most 2.5, at most 100 MHz/V, at least 0.3 V | 1.52, 88.0, 0.42 | 1.45, 99.5, 0.37 | 1.56, 66.2, 0.49 | `osc` bench, schematic; pushing on the ring's own node | met (pushing with 0.5% to spare at slow) |
-| osc_band1_top (project row) | at least 1.5 GHz | 1.77 | 1.26 | 2.63 | `osc` bench, schematic | pending at slow |
-| osc_top_cold, osc_bottom_hot (crossings) | at least 1.2, at most 0.8 GHz | | 0.924 (ss, 1.71 V, -40 C) | 0.282 (ff, 1.71 V, 125 C) | `osc` bench, schematic | cold pending, hot met |
-| divider_sequence, divider_rail (project rows) | 0 wrong periods | | 0 | 0 | `divider` bench, mmd schematic, and `divider_rail` bench with CKV from the ring at band 0 and VCTRL at VDD | met |
-| ref_spur (integer mode, offset on) | at most -35 dBc | | -49.8 | | `pump` bench, schematic, this corner's ring (2.46 GHz/V) at the lag of zero drift | met |
-| pump_source_error, pump_sink_error, pump_dump_hold (project rows) | 10%, 10%, 100 mV | 3.2, 1.1 | 3.1, 1.5, 58.7 mV | 2.8, 1.0 | `pump_dc` and `pump` benches, schematic | met |
+| osc_f_low (lowest band, bottom of window) | at most 0.80 GHz | 0.229 | 0.202 | 0.257 | `osc` bench, extracted | met |
+| osc_f_high (band 0, top of window) | at least 1.20 GHz | 1.724 | 1.265 | 2.494 | `osc` bench, extracted | met |
+| osc_overlap (adjacent bands) | at least 20% | 97.2 | 95.8 | 98.4 | `osc` bench, extracted | met |
+| osc_kvco_ratio, osc_pushing, osc_window (project rows) | at most 2.5, at most 100 MHz/V, at least 0.3 V | 1.62, 59.0, 0.42 | 1.59, 51.7, 0.39 | 1.73, 52.5, 0.50 | `osc` bench, extracted; pushing on the ring's own node | met |
+| osc_band1_top (project row) | at least 1.5 GHz | 1.633 | 1.194 | 2.382 | `osc` bench, extracted | pending at slow |
+| osc_top_cold, osc_bottom_hot (crossings) | at least 1.2, at most 0.8 GHz | | 0.835 (ss, 1.71 V, -40 C) | 0.273 (ff, 1.71 V, 125 C) | `osc` bench, extracted | cold pending, hot met |
+| bank_step_share (layout configuration) | at least 20% | 53.1 | 53.4 | 52.9 | `bank_step` bench, extracted, both cells, band codes at the window's middle | met |
+| divider_sequence, divider_rail (project rows) | 0 wrong periods | | 0, 0 | 0, 0 | `divider` bench, mmd schematic, and `divider_rail` bench with CKV from the extracted ring at band 0 and VCTRL at VDD | met |
+| ref_spur (integer mode, offset on) | at most -35 dBc | | -49.6 | | `pump` bench, schematic pump and filter, extracted ring's gain | met |
+| pump_source_error, pump_sink_error, pump_dump_hold (project rows) | 10%, 10%, 100 mV | 3.2, 1.1 | 3.1, 1.5, 58.6 mV | 2.8, 1.0 | `pump_dc` and `pump` benches, schematic | met |
 | pump_offset_error (project row) | 10% | 3.0 | 2.6 | 4.1 | `pump_offset` bench, schematic, offset at every OFFSET_SCALE against (8 + S)/32 of the code's current | met |
 | lock_time | at most 25 us | 18.7 | 18.0 | 18.0 | `model` bench: synth_control RTL under cocotb driving the model | met |
-| loop_bw_min, loop_bw_max | 0.6 to 1.8 MHz | 0.776 to 0.961 | 0.783 to 0.964 | 0.803 to 0.984 | `model` bench, model at every band and N = 16, 20, 24 | met |
-| phase_margin | at least 45 deg | 53.2 | 52.5 | 54.2 | `model` bench, model | met |
-| up_only_width (project row) | at least 1 ns | 2.29 | 2.29 | 2.29 | `model` bench, model over mean N 16 to 24 | met |
-| jitter_integer, jitter_fractional | 15 and 70 ps rms | 11.9, 32.6 | | | `model` bench noise budget, an estimate from simulated sensitivities and device noise | met |
-| frac_spur (stretch) | at most -40 dBc | -50.1 | | | `model` bench, largest bin through the linear loop, an upper bound | met |
+| loop_bw_min, loop_bw_max | 0.6 to 1.8 MHz | 0.670 to 1.160 | 0.635 to 1.301 | 0.267 to 2.674 | `model` bench, model at every band and N = 16, 20, 24 and the window's ends | pending at fast |
+| phase_margin | at least 45 deg | 54.4 | 49.5 | 35.1 | `model` bench, model | pending at fast |
+| up_only_width (project row) | at least 1 ns | 2.29 | 2.30 | 2.29 | `model` bench, model over mean N 16 to 24 | met |
+| jitter_integer, jitter_fractional | 15 and 70 ps rms | 11.4, 38.8 | | | `model` bench noise budget, an estimate from simulated sensitivities and device noise | met |
+| frac_spur (stretch) | at most -40 dBc | -48.4 | | | `model` bench, largest bin through the linear loop, an upper bound | met |
 | duty | at most 1.0% | 0.42 | 0.71 | 0.60 | `duty` bench, corrector schematic closed through the trim counter | met |
-| duty_mismatch | at most 1.0% in each of 10 samples | 0.17 to 1.08, none in sample 4 | | | `duty` bench, 10 fixed seeds at 600 MHz from 58%; sample 4 leaves its dither pair for a code 1.87% off after settling | pending (samples 2 and 4) |
+| duty_mismatch | at most 1.0% in each of 10 samples | 0.17 to 1.08, sample 4 leaves its pair | | | `duty` bench, 10 fixed seeds at 600 MHz from 58% | pending (samples 2 and 4) |
 | duty_tight (stretch) | at most 0.5% | 0.42 | 0.71 | 0.60 | `duty` bench | missed at slow and fast |
-| lock_transistor_tt, lock_transistor | 1 | 1 | 1 | 1 | `loop` bench, two-run form (below); start within 0.04% of 20 ns at every corner | met |
-| power (fractional mode) | at most 12 mW | 2.53 | | | `loop` bench, the lagging whole-transistor run at 20.05, the one that carries the duty corrector | met |
-| model_peak_error | at most 20% | 0.17 | 0.34 | 0.02 | `loop` bench, model against the settling run's 5 ns REF step, both judged against the lag held before the step | met |
-| model_settling | at most 20% | 5.0 | 16.2 | 4.6 | the same | met |
+| lock_transistor_tt, lock_transistor | 1 | 1 | 1 | 1 | `loop` bench, two-run form (below), extracted | met |
+| power (fractional mode) | at most 12 mW | 2.96 | | | `loop` bench, whole-transistor lagging run at 20.05, extracted | met |
+| model_peak_error | at most 20% | 0.21 | 0.53 | 0.20 | `loop` bench, model against the settling run's 5 ns REF step, both judged against the lag held before the step | met |
+| model_settling | at most 20% | 5.6 | 75.5 | 23.6 | the same | pending at slow and fast |
 | modulator_exact, _low, _high | 0, 18, 22 | 0, 18, 22 | | | `modulator` bench, RTL against the Python reference over 2.8 million edges | met |
 | modulator_swing | at most 4 | 5 | | | `modulator` bench, 65536 edges a mean | pending |
 | modulator_range_cases, modulator_clear (project rows) | 0, 0 | 0, 0 | | | `modulator` bench | met |
-| logic_bench, logic_out_of_band, logic_reset | 0, 1, 0 | 0, 1, 0 | | | `logic` bench, cocotb around the model at the typical corner's block figures, and the Icarus reset test | met |
+| logic_bench, logic_out_of_band, logic_reset | 0, 1, 0 | 0, 1, 0 | | | `logic` bench, cocotb around the model at the typical corner's block figures (extracted), and the Icarus reset test | met |
 | logic_setup_slack, logic_hold_slack, logic_route | | | | | OpenROAD flow | not built |
 
-The oscillator's follower carries the whole ring current, so the control window is the follower's live region at each corner (1.13 to 1.55 V at tt, 1.09 to 1.46 V at slow, 1.15 to 1.64 V at fast). A cascode with a filtered gate and a 1 mA PMOS limit sit above the follower. They bound band 0 with VCTRL at VDD to 1.95 GHz at slow, where the mmd still divides, and keep supply tones off the follower's gate. The ring's weak case is ss at 1.71 V and -40 C, where band 0 reaches only 0.92 GHz at the window's top. The design review (W1, W2) explains why, and both oscillator rows that miss are pending.
+The oscillator's follower carries the whole ring current, so the control window is the follower's live region at each corner (1.13 to 1.55 V at tt, 1.07 to 1.46 V at slow, 1.14 to 1.64 V at fast, extracted). A cascode with a filtered gate and a 1.6 mA PMOS limit sit above the follower. They bound band 0 with VCTRL at VDD to 1.70 GHz at slow and 2.23 GHz at fast, where the mmd still divides, and keep supply tones off the follower's gate. The limit is a mirror of IPED and nearly the same current at every corner, and at fast the ring reaches it from about 1.55 V, so the model's static tuning curves flatten in the top 0.1 V of the window there and the loop rows at fast are pending. The ring's weak case is ss at 1.71 V and -40 C, where band 0 reaches only 0.835 GHz at the window's top. The design review (W1, W2) explains why, and the oscillator rows that miss are pending.
 
 A settling run of the whole loop on transistors would take 200 to 330 CPU-minutes a corner (the bench projects it from its first transistor run and prints it), so the `loop` bench uses the specification's two-run form at every corner and names each run in its output:
 
@@ -138,22 +139,20 @@ The project needs the `signoff` command, which judges every bench against the lo
 
 ## CI time
 
-Two clean-clone CI checks were run on 2026-12-21 (`.ci/run` on a fresh clone of main with an empty HOME, on this 8-core machine, with no other simulation running). Between the two only README text, the pending list's project items and the two plots (redrawn from the first check's runs) changed. Both passed with SIGNOFF OPEN and gave the same table of figures: every failing row is on the pending list, all four planted faults were caught and 428 pytest cases passed. They took 21.8 and 27.9 minutes of wall time and 128.1 and 152.9 CPU-minutes (user plus sys, printed by `.ci/run`), against the project's budget of 45 minutes on 8 cores and 170 CPU-minutes. A third check ran on the commit after two bench refactors that change no simulation (the loop bench's model comparison takes the settling step's lags from the settling analysis instead of reading the waveform again, and the kit, loop and characterisation runners share one ngspice runner). It passed with SIGNOFF OPEN and the same figures, but took 44.0 minutes and 236.3 CPU-minutes, over the CPU budget: every bench, changed or not, took 1.7 to 1.8 times its CPU of the first check (the pump bench 6.5 against 3.6 CPU-minutes for the same deck), so this machine ran slower, and the budget is not met with margin. It stays in `signoff/pending` as `ci_time`. Only this paragraph and the pending list changed after the third check. The same runs cost up to 1.7 times more CPU in the second check (the loop bench's transistor runs at fast took 7.0 CPU-minutes against 4.2, for the same 266 ns) (see the third check below). On a 2-core machine the work of the second check would take about 77 minutes of wall time if both cores were kept busy, inside the 120-minute limit.
+Two clean-clone CI checks were run on 2026-12-21 with the drawn cells (`.ci/run` on a fresh clone of main with an empty HOME, on this 8-core machine, with no other simulation running). The first, at 2072256, took 26.1 minutes of wall time and 163.9 CPU-minutes and failed: the models configuration ended SIGNOFF OPEN, but the layout configuration's `bank_step` bench stopped at fast (its runs ended on a crossing count that start-up crossings had run ahead of), and its fault could then catch nothing. The runs now go on eight edges past the counted ones. The second, at 52c5acb, passed: SIGNOFF OPEN for `signoff/fraction_tick.toml` (every failing row on the pending list, 4 of 4 planted faults caught), SIGNOFF PASS for `signoff/fraction_tick_layout.toml` (DRC, LVS, extraction, `bank_step_share` and the layout fault), and 479 pytest cases, in 23.7 minutes of wall time and 145.2 CPU-minutes (user plus sys, printed by `.ci/run`). That is inside the project's budget of 45 minutes on 8 cores and 170 CPU-minutes, but the three checks of the last round showed the same runs taking up to 1.8 times more CPU on a slower day, so `ci_time` stays in `signoff/pending`. On a 2-core machine the second check's work would take about 73 minutes of wall time if both cores were kept busy, inside the 120-minute limit. After the second check only README text, the pending list's `ci_time` item and the plots changed: the lock transient and the phase noise were redrawn from its runs, and the tuning plot's schematic panel from one osc run at tt that carries the bench's present run line.
 
-The table gives the first check's CPU time by bench.
+The table gives the second check's CPU time by bench, from each bench's own print.
 
 | bench | CPU-minutes (tt, slow, fast) | total |
 |---|---|---|
-| `loop` | 16.2, 14.5, 17.8 | 48.5 |
-| `duty`, four cases a corner | 6.4, 5.9, 6.9 | 19.1 |
-| `duty`, 10 mismatch samples at tt | 1.5 to 2.0 each | 17.6 |
-| `model` | 6.2, 3.0, 3.6 | 12.8 |
-| `osc`, with its two crossings | 2.1, 1.9, 2.4, 0.3, 0.3 | 7.1 |
-| `divider`, `divider_rail` | slow 1.4 and 0.8, fast 2.0 and 0.9 | 5.2 |
-| `pump` | slow 3.6 | 3.6 |
-| `pump_dc`, `pump_offset`, `logic`, `modulator`, the four faults' reruns, pytest and the builds | | about 14 |
-
-The last check before these two took 53.4 minutes and 337 CPU-minutes. Most of the saving came from keeping ngspice's default trtol of 7 in the benches with XSPICE devices (`set xtrtol=7`), from transistor runs that close after about 65 ns, from runs that stop by count, and from faults that rerun only short benches.
+| `loop` | 14.0, 12.1, 14.3 | 40.4 |
+| `duty`, four cases a corner | 7.6, 7.3, 9.0 | 23.8 |
+| `duty`, 10 mismatch samples at tt | 1.8 to 2.6 each | about 21 |
+| `osc`, with its two crossings | 2.5, 2.3, 2.7, 0.4, 0.5 | 8.4 |
+| `bank_step` (layout configuration) | 1.6, 2.1, 1.9 | 5.6 |
+| `divider`, `divider_rail` | slow 1.7 and 1.2, fast 2.5 and 1.5 | 6.9 |
+| `pump` | slow 3.5 | 3.5 |
+| `model`, `pump_dc`, `pump_offset`, `logic`, `modulator`, the five faults' reruns, DRC, LVS, extraction, pytest and the builds | | about 36 |
 
 ## Layout
 
