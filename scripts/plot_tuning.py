@@ -2,7 +2,6 @@
 """Tuning curves of every band from osc bench run folders (one view, or two side by side), with each control window shaded."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -17,18 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.oscillator import cycle_frequencies  # noqa: E402
 from measure.waveform import load_waveform  # noqa: E402
-
-BANDS = 16
-
-
-def figures(log):
-    """name = value lines of the bench's output."""
-    values = {}
-    for line in Path(log).read_text().splitlines():
-        match = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
+from osc_views import BANDS, figures  # noqa: E402
 
 
 def run_title(run):
