@@ -139,7 +139,7 @@ The project needs the `signoff` command, which judges every bench against the lo
 
 ## CI time
 
-Two clean-clone CI checks were run on 2026-12-21 with the drawn cells (`.ci/run` on a fresh clone of main with an empty HOME, on this 8-core machine, with no other simulation running). The first, at 2072256, took 26.1 minutes of wall time and 163.9 CPU-minutes and failed: the models configuration ended SIGNOFF OPEN, but the layout configuration's `bank_step` bench stopped at fast (its runs ended on a crossing count that start-up crossings had run ahead of), and its fault could then catch nothing. The runs now go on eight edges past the counted ones. The second, at 52c5acb, passed: SIGNOFF OPEN for `signoff/fraction_tick.toml` (every failing row on the pending list, 4 of 4 planted faults caught), SIGNOFF PASS for `signoff/fraction_tick_layout.toml` (DRC, LVS, extraction, `bank_step_share` and the layout fault), and 479 pytest cases, in 23.7 minutes of wall time and 145.2 CPU-minutes (user plus sys, printed by `.ci/run`). That is inside the project's budget of 45 minutes on 8 cores and 170 CPU-minutes, but the three checks of the last round showed the same runs taking up to 1.8 times more CPU on a slower day, so `ci_time` stays in `signoff/pending`. On a 2-core machine the second check's work would take about 73 minutes of wall time if both cores were kept busy, inside the 120-minute limit. After the second check only README text, the pending list's `ci_time` item and the plots changed: the lock transient and the phase noise were redrawn from its runs, and the tuning plot's schematic panel from one osc run at tt that carries the bench's present run line.
+Two clean-clone CI checks were run on 2026-12-21 with the drawn cells (`.ci/run` on a fresh clone of main with an empty HOME, on this 8-core machine, with no other simulation running). The first, at 2072256, took 26.1 minutes of wall time and 163.9 CPU-minutes and failed: the models configuration ended SIGNOFF OPEN, but the layout configuration's `bank_step` bench stopped at fast (its runs ended on a crossing count that start-up crossings had run ahead of), and its fault could then catch nothing. The runs now go on eight edges past the counted ones. The second, at 52c5acb, passed: SIGNOFF OPEN for `signoff/fraction_tick.toml` (every failing row on the pending list, 4 of 4 planted faults caught), SIGNOFF PASS for `signoff/fraction_tick_layout.toml` (DRC, LVS, extraction, `bank_step_share` and the layout fault), and 479 pytest cases, in 23.7 minutes of wall time and 145.2 CPU-minutes (user plus sys, printed by `.ci/run`). That is inside the project's budget of 45 minutes on 8 cores and 170 CPU-minutes, but the three checks of the last round showed the same runs taking up to 1.8 times more CPU on a slower day, so `ci_time` stays in `signoff/pending`. On a 2-core machine the second check's work would take about 73 minutes of wall time if both cores were kept busy, inside the 120-minute limit. A third check, at 569d3bc (after README text, the pending list's `ci_time` item, the plots and the tuning plot script's figure parser, now taken from `scripts/osc_views.py`), passed the same way in 23.0 minutes and 139.0 CPU-minutes. Between the second and the third only README text, the pending list's `ci_time` item, the plots and that script changed: the lock transient and the phase noise were redrawn from its runs, and the tuning plot's schematic panel from one osc run at tt that carries the bench's present run line.
 
 The table gives the second check's CPU time by bench, from each bench's own print.
 
