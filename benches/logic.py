@@ -103,7 +103,8 @@ def main():
     recorded = {case["case"] for case in cases}
     expected = {"power_up_0.8_GHz", "power_up_1.0_GHz", "power_up_1.2_GHz", "power_up_20.05", "retune_16_24_16",
                 "new_fraction_20.05_20.30", "reset_in_search", "loss_of_lock_frequency_step", "out_of_band",
-                "offset_on_16.05_ref_duty_25", "offset_off_20.37"}
+                "offset_on_16.05_ref_duty_25", "offset_off_20.37", "forced_band_gain_count",
+                "forced_band_gain_count_path"}
     for name in sorted(expected - recorded):
         failures += 1
         misses.append(f"{name}: case did not record its checks")

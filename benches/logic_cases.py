@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.div_follow import div_follow  # noqa: E402
 from model.blocks import Blocks  # noqa: E402
+from model.control import GAIN_RATIO, count_differences, forced_gain_taps, pump_code  # noqa: E402
 from model.loop import LoopModel, ModelError  # noqa: E402
 from model.modulator_reference import WORD_BITS, word_for_mean  # noqa: E402
 
@@ -98,6 +99,7 @@ class Bench:
         self.n_faults = 0
         self.reset_release = 0.0
         self.trace = []
+        self.gain_steps = set()
 
         dut.ref_clk.value = 0
         dut.div_clk.value = 0
@@ -155,6 +157,8 @@ class Bench:
         if cal_en and not self.last_cal_en:
             self.searches += 1
         self.last_cal_en = cal_en
+        if cal_en and int(self.dut.n.value) == GAIN_RATIO:
+            self.gain_steps.add((controls[0], int(self.dut.cal_sel.value)))
 
         if controls != self.controls:
             self.controls = controls
@@ -509,10 +513,72 @@ async def band_override(dut):
                     and bench.fail_rise - bench.reset_release <= TIME_OUT + 1e-6)
         bench.check("never locked", not bench.lock_rises)
         bench.check("band held at the override", int(dut.band.value) == wrong)
+        pairs = forced_gain_taps(bench.model.oscillator, wrong, float(mean), blocks.vcal_taps, blocks.fref)
+        counted = sorted({tap for _, tap in bench.gain_steps})
+        bench.check("gain count in the forced band at the pair its counts give",
+                    len(counted) == 2 and {band for band, _ in bench.gain_steps} == {wrong}
+                    and (blocks.vcal_taps[f"tap{counted[0]}"], blocks.vcal_taps[f"tap{counted[1]}"]) in pairs,
+                    f"{sorted(bench.gain_steps)}")
         bench.notes["model vctrl_v at the end"] = round(bench.model.vctrl, 3)
     except (ModelError, ValueError, ArithmeticError, TypeError, KeyError) as error:
         bench.check("case ran to its end", False, str(error))
     bench.finish()
+
+
+# Gain count in a forced band
+
+def forced_gain_case(blocks):
+    """The band forced at 20 whose lock voltage lies lowest among the VCAL taps, far from the band
+    that the search picks, with the tap pairs and codes that its own gain count can give."""
+    model = LoopModel(blocks)
+    mean = Fraction(20)
+    hz = float(mean) * blocks.fref
+    taps = blocks.vcal_taps
+    lowest = min(taps.values())
+    highest = max(taps.values())
+    for band in sorted(blocks.bands):
+        voltage = model.oscillator.voltage_for(band, hz)
+        if voltage is None or not band_reaches(blocks, model, band, hz) or not lowest <= voltage <= highest:
+            continue
+        pairs = forced_gain_taps(model.oscillator, band, float(mean), taps, blocks.fref)
+        codes = {pair: sorted({pump_code(float(mean), difference)
+                               for difference in count_differences(model.oscillator, band, *pair, blocks.fref)})
+                 for pair in pairs}
+        return mean, band, codes
+    return None
+
+
+@cocotb.test()
+async def forced_band_gain_count(dut):
+    blocks = load_blocks()
+    chosen = forced_gain_case(blocks)
+    if chosen is None:
+        bench = Bench(dut, blocks, "forced_band_gain_count")
+        bench.check("a band that locks 20 between the VCAL taps", False)
+        bench.finish()
+        return
+    mean, band, codes = chosen
+    name = "forced_band_gain_count"
+    bench = await power_up(dut, name, mean, control=control_word(override=band))
+
+    # The gain count holds N at 8 with VCAL at a pair k, k + 2.
+    taps = blocks.vcal_taps
+    steps = sorted(bench.gain_steps)
+    counted = sorted({tap for _, tap in steps})
+    pair = (taps[f"tap{counted[0]}"], taps[f"tap{counted[-1]}"]) if counted else None
+    code = int(dut.code.value)
+    checks = [
+        ["gain count ran", bool(steps), ""],
+        [f"gain count only in band {band}", all(step_band == band for step_band, _ in steps), f"{steps}"],
+        ["gain count at the pair band_search places from the middle and end counts",
+         len(counted) == 2 and pair in codes,
+         f"taps {counted}, expected first taps "
+         f"{sorted(k for k in range(len(taps)) if any(taps[f'tap{k}'] == p[0] for p in codes))}"],
+        ["locked code from this band's gain count", pair in codes and code in codes[pair],
+         f"code {code}, expected {codes.get(pair)}"],
+    ]
+    record({"case": f"{name}_path", "checks": checks,
+            "notes": {"band, mean": [band, str(mean)], "gain count (band, tap)": steps, "code": code}})
 
 
 # Reset in the middle of the search

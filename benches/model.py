@@ -16,7 +16,7 @@ from benches.characterise import CharacterisationError, characterise  # noqa: E4
 from benches.kit import KitError, print_views, use_merged_netlist, views_label  # noqa: E402
 from benches.logic import cocotb_cases  # noqa: E402
 from model.blocks import BlocksError  # noqa: E402
-from model.linear import margins  # noqa: E402
+from model.linear import forced_band_margins, margins  # noqa: E402
 from model.loop import LoopModel, ModelError  # noqa: E402
 from model.modulator_reference import word_for_mean  # noqa: E402
 from model.control import (count_differences, gain_taps, offset_scale, pump_code,  # noqa: E402
@@ -67,6 +67,26 @@ def loop_margins(blocks, model):
     if not results:
         raise BenchError("no band locks inside the window between 0.8 and 1.2 GHz")
     return results
+
+
+def override_margins(blocks, model):
+    """The same lock points with each band forced by the override, whose gain count places its tap
+    pair from that band's own middle and end counts; prints the mode's worst and returns its rows."""
+    rows = forced_band_margins(blocks, model, lock_points(blocks, model))
+    if not rows:
+        raise BenchError("no forced band locks inside the window between 0.8 and 1.2 GHz")
+    points = len({(row[2], row[3]) for row in rows})
+    print(f"run: loop gain under a band override at {points} lock points (each band forced at N = 16, 20, 24 "
+          "and at its window ends within 0.8 to 1.2 GHz), tap pair as band_search places it from the forced "
+          "band's middle and end counts (taps 3 and 5 where the band cannot say), each count one either way; "
+          "model. The bandwidth and margin figures below are the worst of this mode and the search's")
+    for label, row in (("least bandwidth", min(rows, key=lambda r: r[0])),
+                       ("greatest bandwidth", max(rows, key=lambda r: r[0])),
+                       ("least margin", min(rows, key=lambda r: r[1]))):
+        ugf, pm, band, mean, code, kvco, icp = row
+        print(f"  override, {label}: band {band}, N {mean:.2f}, code {code}, Icp {icp * 1e6:.2f} uA, "
+              f"Kvco {kvco / 1e9:.3f} GHz/V, {ugf / 1e6:.3f} MHz, {pm:.1f} deg")
+    return rows
 
 
 def sweep_band(blocks, model, mean):
@@ -191,7 +211,7 @@ def main():
         print(f"band{band}_ghz_at_window_ends = {f_low:.4f} {f_high:.4f}")
 
     # Margins
-    rows = loop_margins(blocks, model)
+    rows = loop_margins(blocks, model) + override_margins(blocks, model)
     ugf_min = min(rows, key=lambda r: r[0])
     ugf_max = max(rows, key=lambda r: r[0])
     pm_min = min(rows, key=lambda r: r[1])

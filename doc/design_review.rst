@@ -241,3 +241,23 @@ The modulator's swing was worked on three times. A nearest-integer split with a 
      - costs margin on the lock detector and the UP-only rule
      - Offset of (8 + S)/32 Icp, with S = 1 (0.281 Icp) for N of 17 or less.
      - ``pump_dc`` ``offset_scale1_error_pct``; ``model`` row ``up_only_width``; the ``logic`` bench prints at least 3.35 ns between DIV and the edge where the lock count is read.
+
+Review of the drawn loop
+------------------------
+
+The loop with its drawn ring and band bank was read again as a whole: netlists, benches, logic and the model, a clean-clone CI run, and an independent calculation of the open-loop gain from the model bench's printed figures. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V5
+     - Under a band override the sequencer went from the code load straight to closing the loop, so the pump code came from a band table scaled by N. At slow that code is about half the gain count's (band 1 at N = 20: 17 against 35), and the bandwidth fell to 0.404 MHz at 9 of 16 lock points (0.566 MHz at one point at tt).
+     - breaks loop_bw_min under a band override
+     - The override skips the binary search only. ``band_search`` counts the forced band at the middle tap and at the window end towards the target, and places the gain count's tap pair from those counts as the search does, or at taps 3 and 5 where the band does not reach the target between them. The gain count and the code trim then run as after a search. The band table now only biases the pump's legs before the gain count.
+     - The ``model`` bench's ``loop_bw_min``, ``loop_bw_max`` and ``phase_margin`` take the override's lock points too, each band forced at N = 16, 20 and 24 and at its window ends with the tap pair from its own counts: 0.717 to 1.248 MHz and 50.6 deg at slow, 0.684 to 1.078 MHz and 55.6 deg at tt, 0.468 to 2.674 MHz and 35.1 deg at fast (the last within the search's own open figures there). The ``logic`` case ``forced_band_gain_count`` forces band 0 at 20 on the typical corner's blocks and checks that the gain count ran in band 0 at the taps its counts give (2 and 4) and that the loop locked with code 23, which those counts allow, where the table gave 16. The wrong-band override case checks its gain count at taps 3 and 5.

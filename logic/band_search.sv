@@ -6,11 +6,14 @@
 // chosen band is then checked at the window end towards the target, and its neighbour
 // when the target lies beyond that end; only a target outside both is rejected. The counts
 // at the middle and the end place the lock voltage, and the gain-count tap pair is centred
-// on it.
+// on it. Under a band override only the forced band is counted, at the middle and the end,
+// and a target beyond that end leaves the pair at taps 3 and 5 instead of a rejection.
 module band_search (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
+    input  logic       override_enable,
+    input  logic [3:0] override_band,
     input  logic [9:0] div_edges,
     output logic [3:0] band,
     output logic [2:0] tap,
@@ -43,6 +46,7 @@ module band_search (
     logic [7:0] measured, middle_count;
     logic [3:0] result;
     logic [1:0] bit_index;
+    logic       forced;
 
     logic [9:0] difference;
     logic [7:0] window_count;
@@ -79,6 +83,7 @@ module band_search (
             middle_count <= '0;
             result       <= '0;
             bit_index    <= '0;
+            forced       <= 1'b0;
             band         <= 4'd8;
             tap          <= MIDDLE_TAP;
             gain_tap     <= 3'd3;
@@ -86,11 +91,12 @@ module band_search (
             found        <= 1'b0;
         end else if (start) begin
             state     <= SETTLE;
-            purpose   <= FOR_TRIAL;
+            purpose   <= purpose_t'(override_enable ? FOR_MIDDLE : FOR_TRIAL);
             timer     <= BAND_SETTLE;
             result    <= '0;
             bit_index <= 2'd3;
-            band      <= 4'd8;
+            forced    <= override_enable;
+            band      <= override_enable ? override_band : 4'd8;
             tap       <= MIDDLE_TAP;
             done      <= 1'b0;
             found     <= 1'b0;
@@ -167,6 +173,10 @@ module band_search (
                         state    <= FINISH;
                     end else if (tap == TOP_TAP && measured >= TARGET) begin
                         gain_tap <= (thirds_up >= 3'd2) ? 3'd5 : 3'd3 + thirds_up;
+                        found    <= 1'b1;
+                        state    <= FINISH;
+                    end else if (forced) begin
+                        gain_tap <= 3'd3;
                         found    <= 1'b1;
                         state    <= FINISH;
                     end else if ((tap == BOTTOM_TAP && band == 4'd15) || (tap == TOP_TAP && band == 4'd0)) begin

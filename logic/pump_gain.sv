@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 // Sets the 7-bit pump code (0.5 uA a step). Before the gain count the code comes from a band
-// table scaled by N, which is also the code under a band override. After the gain count it
+// table scaled by N, so that the legs are biased early. After the gain count it
 // is trimmed to hold Icp Kvco / N: the count difference between the two VCAL taps at N = 8
 // is proportional to Kvco, so the code is GAIN_SCALE N / difference, worked out by a
 // restoring division over 16 REF cycles. The offset scale rises one step at N of 17 or less.

@@ -3,9 +3,11 @@
 // Runs the loop from power-up to lock on REF: bias start, precharge of VCTRL and C1 from
 // VCAL with the modulator clear, band search, pump code from the band table, gain count
 // with the modulator clear and N = 8, code trim, then the loop closes and the lock
-// detector takes over. A write of the integer part, a change of the band override or a
-// loss of lock lasting two windows starts again from the precharge. No band in range, or
-// no lock within 40 us of the start, ends in the failure state with cal_fail asserted.
+// detector takes over. A band override skips only the binary search, so the gain count
+// still runs in the forced band. A write of the integer part, a change of the band
+// override or a loss of lock lasting two windows starts again from the precharge. No band
+// in range, or no lock within 40 us of the start, ends in the failure state with cal_fail
+// asserted.
 module startup_sequencer (
     input  logic       clk,
     input  logic       rst_n,
@@ -77,9 +79,8 @@ module startup_sequencer (
     assign timed_out      = elapsed == LOCK_LIMIT;
 
     // Pulses to the other modules, on the edge that changes state
-    assign search_start = precharge_done && !override_enable;
-    assign load_table   = (state == SEARCH && search_done && search_found)
-                          || (precharge_done && override_enable);
+    assign search_start = precharge_done;
+    assign load_table   = state == SEARCH && search_done && search_found;
     assign trim_start   = state == TRIM && trim_wait;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -112,9 +113,7 @@ module startup_sequencer (
                         end
 
                     PRECHARGE:
-                        if (precharge_done && override_enable)
-                            state <= LOAD;
-                        else if (precharge_done)
+                        if (precharge_done)
                             state <= SEARCH;
 
                     SEARCH:
@@ -124,10 +123,7 @@ module startup_sequencer (
                             state <= FAILED;
 
                     LOAD: begin
-                        if (override_enable)
-                            state <= CLOSE;
-                        else
-                            state <= GAIN_SETTLE_LOW;
+                        state <= GAIN_SETTLE_LOW;
                         timer <= GAIN_SETTLE;
                     end
 
@@ -216,7 +212,7 @@ module startup_sequencer (
             end
             LOAD: begin
                 cal_en  = 1'b1;
-                cal_sel = override_enable ? MIDDLE_TAP : gain_tap;
+                cal_sel = gain_tap;
             end
             GAIN_SETTLE_LOW, GAIN_COUNT_LOW: begin
                 cal_en             = 1'b1;

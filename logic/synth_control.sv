@@ -113,6 +113,8 @@ module synth_control (
         .clk(ref_clk),
         .rst_n(ref_rst_n),
         .start(search_start),
+        .override_enable(override_enable),
+        .override_band(override_band),
         .div_edges(div_edges),
         .band(search_band),
         .tap(search_tap),

@@ -53,3 +53,43 @@ def count_differences(oscillator, band, low, high, fref):
     return sorted({second - first
                    for first in (math.floor(exact[0]), math.ceil(exact[0]))
                    for second in (math.floor(exact[1]), math.ceil(exact[1]))})
+
+
+# band_search: DIV edges over 32 REF cycles against 32, at the middle tap and the window end
+SEARCH_TARGET = 32
+MIDDLE_TAP, BOTTOM_TAP, TOP_TAP = 4, 0, 7
+FORCED_DEFAULT_TAP = 3
+
+
+def search_counts(oscillator, band, voltage, mean, fref):
+    """DIV counts the search can read at a tap, one either way of the exact value."""
+    exact = float(oscillator.frequency(band, voltage)) * SEARCH_TARGET / (mean * fref)
+    return sorted({math.floor(exact), math.ceil(exact)})
+
+
+def forced_gain_tap(middle, end):
+    """First tap of the gain count's pair in a forced band, as band_search places it from
+    the middle count and the count at the window end towards the target."""
+    if middle == SEARCH_TARGET:
+        return FORCED_DEFAULT_TAP
+    if middle > SEARCH_TARGET:
+        if end > SEARCH_TARGET:
+            return FORCED_DEFAULT_TAP
+        above, span = middle - SEARCH_TARGET, middle - end
+        quarters = sum(above * 8 > span * (2 * j + 1) for j in range(4))
+        return 0 if quarters >= 3 else 3 - quarters
+    if end < SEARCH_TARGET:
+        return FORCED_DEFAULT_TAP
+    above, span = SEARCH_TARGET - middle, end - middle
+    thirds = sum(above * 6 > span * (2 * j + 1) for j in range(3))
+    return 5 if thirds >= 2 else 3 + thirds
+
+
+def forced_gain_taps(oscillator, band, mean, taps, fref):
+    """Every tap pair k, k + 2 that the gain count can take under a band override."""
+    firsts = set()
+    for middle in search_counts(oscillator, band, taps[f"tap{MIDDLE_TAP}"], mean, fref):
+        end_tap = BOTTOM_TAP if middle > SEARCH_TARGET else TOP_TAP
+        for end in search_counts(oscillator, band, taps[f"tap{end_tap}"], mean, fref):
+            firsts.add(forced_gain_tap(middle, end))
+    return [(taps[f"tap{k}"], taps[f"tap{k + GAIN_TAP_STEP}"]) for k in sorted(firsts)]

@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 
+from model.control import count_differences, forced_gain_taps, pump_code
 from model.loop import C1TOP, MIDDLE, PUMP, VCTRL
 
 
@@ -52,3 +53,18 @@ def margins(blocks, icp, kvco, n):
     ugf = math.sqrt(low * high)
     margin = math.degrees(np.angle(-open_loop_gain(blocks, icp, kvco, n, ugf)))
     return ugf, margin
+
+
+def forced_band_margins(blocks, model, points):
+    """(bandwidth, margin, band, mean N, code, Kvco, Icp) at each lock point (band, VCTRL, mean N) with
+    that band forced, over every tap pair and count difference its gain count can take."""
+    rows = []
+    for band, v, mean in points:
+        kvco = model.oscillator.gain(band, v)
+        for tap_low, tap_high in forced_gain_taps(model.oscillator, band, mean, blocks.vcal_taps, blocks.fref):
+            for difference in count_differences(model.oscillator, band, tap_low, tap_high, blocks.fref):
+                code = pump_code(mean, difference)
+                icp = model.pump.current("up", code, v)
+                ugf, pm = margins(blocks, icp, kvco, mean)
+                rows.append((ugf, pm, band, mean, code, kvco, icp))
+    return rows

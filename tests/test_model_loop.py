@@ -12,8 +12,8 @@ from model.blocks import Blocks, BlocksError
 from model.linear import margins
 from model.loop import (PUMP, VCTRL, FilterPropagator, LoopModel, ModelError, filter_matrices,
                         step_response)
-from model.control import (GAIN_SCALE, OFFSET_SCALE_UP_TO, count_differences, gain_taps,
-                           offset_scale, pump_code)
+from model.control import (GAIN_SCALE, OFFSET_SCALE_UP_TO, count_differences, forced_gain_tap,
+                           forced_gain_taps, gain_taps, offset_scale, pump_code)
 from model.loop import Oscillator
 from tests.model_blocks import ICP, ideal_blocks
 
@@ -296,6 +296,30 @@ def test_gain_taps_are_centred_on_the_lock_voltage():
     assert gain_taps(taps, 1.60) == pytest.approx((1.40, 1.48))
     assert gain_taps(taps, 1.32, spread=1) == [pytest.approx(p) for p in ((1.24, 1.32), (1.28, 1.36), (1.32, 1.40))]
     assert len(gain_taps(taps, 1.21, spread=1)) == 2
+
+
+@pytest.mark.parametrize("middle, end, first", [
+    (32, 0, 3),
+    (40, 24, 1),
+    (33, 32, 0),
+    (40, 34, 3),
+    (26, 38, 4),
+    (26, 32, 5),
+    (26, 30, 3),
+])
+def test_forced_gain_tap_follows_band_search(middle, end, first):
+    assert forced_gain_tap(middle, end) == first
+
+
+def test_forced_gain_taps_of_a_linear_band():
+    # Band 0 runs 1.0 GHz at 1.35 V with 2.5 GHz/V, so 18, 20 and 24 lock at 1.31, 1.35 and 1.43 V,
+    # and 28 lies beyond the top tap, where the band cannot say.
+    oscillator = Oscillator(ideal_blocks())
+    taps = {f"tap{k}": 1.2 + 0.04 * k for k in range(8)}
+    assert forced_gain_taps(oscillator, 0, 18, taps, 50e6) == [pytest.approx((1.28, 1.36))]
+    assert forced_gain_taps(oscillator, 0, 20, taps, 50e6) == [pytest.approx((1.32, 1.40))]
+    assert forced_gain_taps(oscillator, 0, 24, taps, 50e6) == [pytest.approx(p) for p in ((1.36, 1.44), (1.40, 1.48))]
+    assert forced_gain_taps(oscillator, 0, 28, taps, 50e6) == [pytest.approx((1.32, 1.40))]
 
 
 def test_count_difference_of_a_known_gain():
