@@ -29,6 +29,8 @@ CONTROL_DELAY = 0.1e-9
 # The mmd's DIV pulse is a few ring cycles wide; N is read on its falling edge.
 DIV_HIGH = 2e-9
 VERIFY_TIME = 4e-6
+# Each case's model starts at its own time zero, this long before the case begins.
+CASE_LEAD = 5e-9
 MMD_RANGE = range(8, 32)
 
 FRACTION_ADDRESS, INTEGER_ADDRESS, CONTROL_ADDRESS = 0, 1, 2
@@ -68,9 +70,14 @@ class Bench:
     Events run in time order: REF edges from the model's REF, the RTL's controls read just
     after each REF rising edge and handed to the model, DIV edges at the model's pending
     time, register writes on REF's falling edge, and scheduled actions.
+
+    Times are the case's own, counted from a zero just before it begins, so that a new
+    model never integrates the simulator's time spent on the cases before it, and the reset's
+    release falls between REF edges.
     """
 
     def __init__(self, dut, blocks, name, ref_duty=0.5):
+        self.origin = int(round(get_sim_time(unit="ps"))) - int(round(CASE_LEAD / PICO))
         self.dut = dut
         self.blocks = blocks
         self.name = name
@@ -123,7 +130,7 @@ class Bench:
     # Stimulus
 
     def now(self):
-        return get_sim_time(unit="ps") * PICO
+        return (get_sim_time(unit="ps") - self.origin) * PICO
 
     def write(self, address, data, at=None):
         self.writes.append((self.now() if at is None else at, address, data))
@@ -223,7 +230,7 @@ class Bench:
                 self.ref_edge()
 
     async def wait_until(self, t):
-        steps = int(round(t / PICO)) - get_sim_time(unit="ps")
+        steps = int(round(t / PICO)) + self.origin - get_sim_time(unit="ps")
         if steps > 0:
             await Timer(steps, unit="ps")
 
