@@ -7,6 +7,9 @@
 // integrator, K2 = 1/2 into the second and unit weight into the last two, which makes
 // the noise transfer D^4/V and the signal transfer a pure delay. From a clear until the
 // pipeline has filled, N is the integer word, so the mmd never sees a ratio outside 8 to 31.
+// Each register's next value is one sum of registers, so no adder waits for another's carry
+// within a DIV period, and N is picked by the offset from registers that hold the integer
+// word's eight neighbours.
 module modulator (
     input  logic        clk,
     input  logic        clear_n,
@@ -23,6 +26,7 @@ module modulator (
 
     logic [19:0]       word, word_1, word_2;
     logic [4:0]        integer_word, integer_delayed;
+    sample_t           scaled_high, scaled_low, scaled;
     sample_t           compensated;
     sample_t           stage_1, stage_2, stage_3, stage_4;
     logic signed [2:0] offset;
@@ -30,26 +34,56 @@ module modulator (
     logic [4:0]        n_register;
 
     sample_t compensated_next;
-    sample_t feedback, feedback_k1, feedback_k2, feedback_unit;
-    sample_t stage_1_next, stage_2_next, stage_3_next, stage_4_next;
+    sample_t feedback, feedback_k1, feedback_k1_k2, feedback_unit;
+    sample_t stage_1_next, stage_2_next, stage_3_next, stage_4_sum, stage_4_next;
     logic signed [2:0] offset_next;
+    logic [4:0]        neighbours [8];
+    logic [4:0]        by_sum [8];
 
-    // Input FIR V(z) = 1 - 2z^-1 + 27/16 z^-2 - 1/2 z^-3
-    assign compensated_next = (sample_t'(frac) <<< 4) - (sample_t'(word) <<< 5)
-                            + sample_t'(27) * sample_t'(word_1) - (sample_t'(word_2) <<< 3);
+    // Carry-save sums: three or four terms fold into two, and one adder propagates the carry.
+    // A subtracted term comes in inverted, and its +1 rides in a carry vector's empty LSB.
+    function automatic sample_t sum3(sample_t a, sample_t b, sample_t c, logic carry_in);
+        sample_t bits, carries;
+        bits       = a ^ b ^ c;
+        carries    = ((a & b) | (a & c) | (b & c)) << 1;
+        carries[0] = carry_in;
+        return bits + carries;
+    endfunction
 
-    // Offset feedback
-    assign feedback      = sample_t'(offset);
-    assign feedback_k1   = sample_t'(3) * (feedback <<< (FRACTION_BITS - 4));
-    assign feedback_k2   = feedback <<< (FRACTION_BITS - 1);
-    assign feedback_unit = feedback <<< FRACTION_BITS;
+    function automatic sample_t sum4(sample_t a, sample_t b, sample_t c, sample_t d, logic [1:0] carry_in);
+        sample_t bits, carries;
+        bits       = a ^ b ^ c;
+        carries    = ((a & b) | (a & c) | (b & c)) << 1;
+        carries[0] = carry_in[0];
+        return sum3(bits, carries, d, carry_in[1]);
+    endfunction
 
-    // Integrator chain
-    assign stage_1_next = stage_1 + compensated - feedback_k1;
-    assign stage_2_next = stage_2 + stage_1_next - feedback_k2;
-    assign stage_3_next = stage_3 + stage_2 - feedback_unit;
-    assign stage_4_next = stage_4 + stage_3_next - feedback_unit;
+    // Input FIR V(z) = 1 - 2z^-1 + 27/16 z^-2 - 1/2 z^-3. The register scaled holds 27 word_1,
+    // summed from 24 word and 3 word, which scaled_high and scaled_low took from the fraction.
+    assign compensated_next = sum4(sample_t'(frac) <<< 4, ~(sample_t'(word) <<< 5), scaled,
+                                   ~(sample_t'(word_2) <<< 3), 2'b11);
+
+    // Offset feedback: K1 + K2 = 11/16 into the second integrator, 2 into the last
+    assign feedback       = sample_t'(offset);
+    assign feedback_k1    = sample_t'(3) * (feedback <<< (FRACTION_BITS - 4));
+    assign feedback_k1_k2 = sample_t'(11) * (feedback <<< (FRACTION_BITS - 4));
+    assign feedback_unit  = feedback <<< FRACTION_BITS;
+
+    // Integrator chain, each stage from the registers of the stages before it
+    assign stage_1_next = sum3(stage_1, compensated, ~feedback_k1, 1'b1);
+    assign stage_2_next = sum4(stage_2, stage_1, compensated, ~feedback_k1_k2, 2'b01);
+    assign stage_3_next = sum3(stage_3, stage_2, ~feedback_unit, 1'b1);
+    // The last integrator's feedback of 2 touches only its top three bits, so it is taken
+    // there after the sum, on the way to the offset.
+    assign stage_4_sum  = sum3(stage_4, stage_3, stage_2, 1'b0);
+    assign stage_4_next = {stage_4_sum[WIDTH-1:FRACTION_BITS+1] - 3'(offset), stage_4_sum[FRACTION_BITS:0]};
     assign offset_next  = stage_4_next[FRACTION_BITS+2:FRACTION_BITS];
+
+    // N for each value of the sum's three offset bits, picked from the neighbours by this
+    // edge's offset while the sum still settles
+    for (genvar x = 0; x < 8; x++) begin : by_sum_entry
+        assign by_sum[x] = neighbours[{2'(x >> 1) - offset[1:0], 1'(x)} ^ 3'b100];
+    end
 
     // Core registers
     always_ff @(posedge clk or negedge clear_n) begin
@@ -57,6 +91,9 @@ module modulator (
             word        <= '0;
             word_1      <= '0;
             word_2      <= '0;
+            scaled_high <= '0;
+            scaled_low  <= '0;
+            scaled      <= '0;
             compensated <= '0;
             stage_1     <= '0;
             stage_2     <= '0;
@@ -65,7 +102,9 @@ module modulator (
             offset      <= '0;
             fill        <= '0;
         end else begin
-            word <= frac;
+            word        <= frac;
+            scaled_high <= (sample_t'(frac) <<< 4) + (sample_t'(frac) <<< 3);
+            scaled_low  <= (sample_t'(frac) <<< 1) + sample_t'(frac);
             if (fill != 2'd2)
                 fill <= fill + 2'd1;
 
@@ -73,6 +112,7 @@ module modulator (
             if (frac == '0) begin
                 word_1      <= '0;
                 word_2      <= '0;
+                scaled      <= '0;
                 compensated <= '0;
                 stage_1     <= '0;
                 stage_2     <= '0;
@@ -82,6 +122,7 @@ module modulator (
             end else begin
                 word_1      <= word;
                 word_2      <= word_1;
+                scaled      <= scaled_high + scaled_low;
                 compensated <= compensated_next;
                 stage_1     <= stage_1_next;
                 stage_2     <= stage_2_next;
@@ -98,12 +139,14 @@ module modulator (
     always_ff @(posedge clk) begin
         integer_word    <= integer_part;
         integer_delayed <= integer_word;
+        for (int k = 0; k < 8; k++)
+            neighbours[k] <= integer_word + 5'(k) - 5'd4;
         if (fill != 2'd2)
             n_register <= integer_part;
         else if (frac == '0)
             n_register <= integer_delayed;
         else
-            n_register <= integer_delayed + 5'(offset_next);
+            n_register <= by_sum[stage_4_sum[FRACTION_BITS+2:FRACTION_BITS]];
     end
 
     assign n_out = (fill == 2'd0) ? integer_part : n_register;
