@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := $(wildcard logic/*.sv)
 
-.PHONY: all deps netlist logic layout layout-plots osc-views loop osc divider divider_rail modulator duty duty-sweep test pytest signoff plots phase-noise clean blocks
+.PHONY: all deps netlist logic layout layout-plots osc-views loop osc divider divider_rail modulator duty duty-sweep flow test pytest signoff plots phase-noise clean blocks
 
 all: netlist logic layout
 
@@ -64,6 +64,10 @@ loop: deps all
 
 osc divider divider_rail modulator duty: deps all
 	signoff sim signoff/fraction_tick.toml $@ --corner $(or $(CORNER),tt)
+
+# synth_control through the stock OpenROAD flow, run in build/
+flow: deps all
+	signoff sim signoff/fraction_tick.toml flow --corner tt
 
 # open-loop trim sweep of the corrector, outside CI
 duty-sweep: deps all
