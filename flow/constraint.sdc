@@ -4,9 +4,10 @@ current_design synth_control
 
 set ref_period 20.0
 set div_period 6.667
-# DIV's least high time, from the divider bench at 1.2 GHz (slow and fast): N is launched on
-# DIV's rising edge and taken by the mmd's retiming flip-flops on its falling edge.
-set div_high 3.28
+# DIV's least high time, from the divider bench at 1.2 GHz (3.276 ns at fast, 3.280 at slow):
+# N is launched on DIV's rising edge and taken by the mmd's retiming flip-flops on its falling
+# edge. The rail case's shorter high time lies outside the range where N must be exact.
+set div_high 3.27
 # Setup of the mmd's kit retiming flip-flop at the slow Liberty corner, with its wire
 set mmd_setup 0.5
 
