@@ -9,8 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.kit import NgspiceError, mmd_input_stage, print_views, run_ngspice, standard_cells  # noqa: E402
-from benches.osc import INPUT_LOADS, RAMP_DRIVE, band_lines  # noqa: E402
+from benches.kit import (  # noqa: E402
+    NgspiceError, mmd_input_stage, print_views, run_ngspice, standard_cells, use_merged_netlist)
+from benches.osc import INPUT_LOADS, MIRROR, RAMP_DRIVE, band_lines, vco_fixture  # noqa: E402
 from measure.band_steps import BandStepError, frequency_over_cycles, least_step, step_shares  # noqa: E402
 from measure.waveform import WaveformError, load_waveform  # noqa: E402
 
@@ -39,20 +40,7 @@ Vdd vdd 0 {vdd}
 
 {drive}
 
-* bias_gen's pedestal output: an NMOS mirror sinking 5 uA from IPED
-Ireference vdd nbias 5u
-Xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsink iped nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* band code through kit inverters
-{bands}
-Xvco vctrl band3 band2 band1 band0 iped ckv vdd 0 vco
-
-{loads}
-Cwire_ckv ckv 0 10f
-
-* A zero on P1 moves the ring off its symmetric operating point, so it starts at once.
-.ic v(xvco.p1)=0
+{fixture}
 .meas tran last_edge when v(ckv)={level} rise={edges}
 * A 1 Tohm shunt on every node gives a bottom plate that a broken bank leaves open a DC path,
 * so the run still finds its operating point.
@@ -77,8 +65,8 @@ class BenchError(RuntimeError):
 def band_frequency(base, header, netlist, vdd, vctrl, band):
     deck = DECK.format(
         band=band, header=header, netlist=netlist, root=ROOT, vdd=vdd,
-        drive=RAMP_DRIVE.format(tune=f"{vctrl:.4f}"), bands=band_lines(band, vdd),
-        loads=INPUT_LOADS.format(input_stage=mmd_input_stage(ROOT)),
+        drive=RAMP_DRIVE.format(tune=f"{vctrl:.4f}"),
+        fixture=vco_fixture(band, vdd, INPUT_LOADS.format(input_stage=mmd_input_stage(ROOT))),
         level=f"{vdd / 2:.4f}", edges=STOP_EDGES, step=STEP_PS, stop=STOP_NS)
     name = f"band{band:02d}"
     try:
@@ -104,14 +92,14 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     temp = float(os.environ["SIGNOFF_TEMP"])
     header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
     if corner not in WINDOW_MIDDLE_V:
         raise BenchError(f"no window middle for corner {corner}")
     vctrl = WINDOW_MIDDLE_V[corner]
 
     print(f"run: bank_step bench, corner {corner}, {vdd} V, {temp:g} C, VCTRL {vctrl} V", flush=True)
-    print_views(netlist)
-    texts = [DECK, INPUT_LOADS, band_lines(0, vdd)]
+    print_views(os.environ["SIGNOFF_NETLIST"])
+    netlist = str(use_merged_netlist(base))
+    texts = [DECK, INPUT_LOADS, MIRROR, band_lines(0, vdd)]
     texts += [(ROOT / "circuits" / name).read_text()
               for name in ("vco.spice", "mmd.spice", "div2.spice", "clock_buffer.spice")]
     (base / "kit_cells.spice").write_text(standard_cells(texts, Path(netlist).read_text()))

@@ -72,21 +72,7 @@ Vtone3 tone3 0 sin(0 {tone} {tone3})
 
 {drive}
 
-* bias_gen's pedestal output: an NMOS mirror sinking 5 uA from IPED
-Vbench bench 0 {vdd_nominal}
-Ireference bench nbias 5u
-Xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsink iped nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* band code through kit inverters
-{bands}
-Xvco vctrl band3 band2 band1 band0 iped ckv vdd 0 vco
-
-{loads}
-Cwire_ckv ckv 0 10f
-
-* A zero on P1 moves the ring off its symmetric operating point, so it starts at once.
-.ic v(xvco.p1)=0
+{fixture}
 .options method=trap
 .control
 set num_threads=1
@@ -98,6 +84,28 @@ set wr_vecnames
 wrdata {name}.dat v(ckv) v(xvco.p1) v(vctrl) v(xvco.vring) follower_id pedestal_id
 .endc
 .end
+"""
+
+# The vco as every ring bench drives it, its bench supply held at the nominal VDD
+MIRROR = """\
+* bias_gen's pedestal output: an NMOS mirror sinking 5 uA from IPED
+Vbench bench 0 {vdd}
+Ireference bench nbias 5u
+Xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsink iped nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+"""
+
+FIXTURE = """\
+{mirror}
+* band code through kit inverters
+{bands}
+Xvco vctrl band3 band2 band1 band0 iped ckv vdd 0 vco
+
+{loads}
+Cwire_ckv ckv 0 10f
+
+* A zero on P1 moves the ring off its symmetric operating point, so it starts at once.
+.ic v(xvco.p1)=0
 """
 
 FILTER_DRIVE = """\
@@ -150,10 +158,7 @@ GATE_DECK = """\
 .include {root}/circuits/vco.spice
 Vdd vdd 0 {vdd}
 Vtune vctrl 0 dc {tune} ac 1
-Vbench bench 0 {vdd}
-Ireference bench nbias 5u
-Xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsink iped nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+{mirror}
 {bands}
 Xvco vctrl band3 band2 band1 band0 iped ckv vdd 0 vco
 Cckv ckv 0 30f
@@ -175,6 +180,11 @@ class NoLockPoint(BenchError):
     """No band holds the lock frequency inside the window."""
 
 
+def vco_fixture(band, vdd, loads):
+    """Pedestal mirror, band drive, vco and CKV loads, with the ring kicked off its symmetric point."""
+    return FIXTURE.format(mirror=MIRROR.format(vdd=vdd), bands=band_lines(band, vdd), loads=loads)
+
+
 def band_lines(band, vdd):
     lines = []
     for bit in range(3, -1, -1):
@@ -192,7 +202,7 @@ class Runner:
         self.cpu = {}
         base.mkdir(parents=True, exist_ok=True)
         self.netlist = str(use_merged_netlist(base))
-        texts = [DECK, FULL_LOADS, GATE_DECK, band_lines(0, vdd)]
+        texts = [DECK, FULL_LOADS, GATE_DECK, MIRROR, band_lines(0, vdd)]
         texts += [(ROOT / "circuits" / name).read_text() for name in ("vco.spice", "mmd.spice")]
         netlist_text = Path(self.netlist).read_text()
         (base / "kit_cells.spice").write_text(standard_cells(texts, netlist_text))
@@ -213,10 +223,10 @@ class Runner:
             loads, mmd = INPUT_LOADS.format(input_stage=mmd_input_stage(ROOT)), ""
         drive = (FILTER_DRIVE if filter_drive else RAMP_DRIVE).format(tune=tune)
         deck = DECK.format(
-            name=name, header=self.header, netlist=self.netlist, root=ROOT, loads=loads, mmd=mmd, drive=drive,
-            vdd=self.vdd if supply is None else supply, vdd_nominal=self.vdd,
+            name=name, header=self.header, netlist=self.netlist, root=ROOT, mmd=mmd, drive=drive,
+            vdd=self.vdd if supply is None else supply, fixture=vco_fixture(band, self.vdd, loads),
             tone=TONE_V if tones else 0, tone1=TONES_HZ[0], tone2=TONES_HZ[1], tone3=TONES_HZ[2],
-            bands=band_lines(band, self.vdd), saves=" ".join(self.saves), lets="\n".join(self.lets),
+            saves=" ".join(self.saves), lets="\n".join(self.lets),
             step_ps=f"{step_ps:.2f}", stop_ns=f"{stop_ns:.1f}")
         self._run(name, deck)
         t, ckv, node, vctrl, vring, follower, pedestal = load_waveform(
@@ -239,7 +249,8 @@ class Runner:
 
     def gate_capacitance(self, name, band, tune):
         deck = GATE_DECK.format(name=name, header=self.header, netlist=self.netlist, root=ROOT,
-                                vdd=self.vdd, tune=tune, bands=band_lines(band, self.vdd))
+                                vdd=self.vdd, tune=tune, mirror=MIRROR.format(vdd=self.vdd),
+                                bands=band_lines(band, self.vdd))
         log = self._run(name, deck)
         for line in log.splitlines():
             if line.strip().startswith("capacitance") and "=" in line:
