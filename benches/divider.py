@@ -65,7 +65,9 @@ Xn2 n2_source 0 0 vdd vdd n2 sky130_fd_sc_hd__buf_1
 Xn1 n1_source 0 0 vdd vdd n1 sky130_fd_sc_hd__buf_1
 Xn0 n0_source 0 0 vdd vdd n0 sky130_fd_sc_hd__buf_1
 
-.options method=trap
+* Bypass skips a device whose terminal voltages have not moved since its last evaluation. Most
+* of the mmd's flip-flops sit still in any one cycle, which saves about a tenth of the CPU time.
+.options method=trap bypass=1
 .control
 set num_threads=1
 * The XSPICE devices would otherwise force trtol to 1 for the whole circuit.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Modulator RTL against its z-domain reference."""
 
+import itertools
 import os
 import random
 import subprocess
@@ -94,17 +95,19 @@ def build_cases():
 
 
 def write_stimulus(path, cases):
+    """One line a run of equal records, since reading a line costs the testbench more than an edge."""
     with open(path, "w") as stimulus:
         for records in cases.values():
-            stimulus.write("1 0 0\n")
-            for record in records:
+            stimulus.write("1 0 0 1\n")
+            for record, run in itertools.groupby(records):
+                count = sum(1 for _ in run)
                 if record == CLEAR:
-                    stimulus.write("1 0 0\n")
+                    stimulus.write("1 0 0 1\n" * count)
                 elif record[0] == HELD:
-                    stimulus.write(f"2 0 {record[1]}\n")
+                    stimulus.write(f"2 0 {record[1]} {count}\n")
                 else:
                     fraction, integer = record
-                    stimulus.write(f"0 {fraction} {integer}\n")
+                    stimulus.write(f"0 {fraction} {integer} {count}\n")
 
 
 def start_rtl(folder, cases):

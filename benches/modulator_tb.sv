@@ -1,8 +1,8 @@
 `timescale 1ns/1ps
 
-// Stimulus records: "0 fraction integer" clocks one DIV edge, "1 0 0" pulses the clear with the
-// clock stopped, "2 fraction integer" clocks one edge with the clear held. N goes out as one
-// character a sample ("@" + N). A clear pulse writes "+" when N equals the integer word
+// Stimulus records: "0 fraction integer count" clocks count DIV edges, "1 0 0 1" pulses the clear
+// with the clock stopped, "2 fraction integer count" clocks count edges with the clear held. N goes
+// out as one character a sample ("@" + N). A clear pulse writes "+" when N equals the integer word
 // during the pulse and after it, before any edge, and "!" otherwise.
 module modulator_tb;
 
@@ -15,7 +15,7 @@ module modulator_tb;
     modulator dut (.clk, .clear_n, .frac, .integer_part, .n_out);
 
     string  stimulus_path, results_path;
-    integer stimulus, results, status, kind, fraction_value, integer_value;
+    integer stimulus, results, status, kind, fraction_value, integer_value, count;
     logic   held_ok;
 
     initial begin
@@ -31,8 +31,8 @@ module modulator_tb;
         #3 clear_n = 1'b1;
 
         while (!$feof(stimulus)) begin
-            status = $fscanf(stimulus, "%d %d %d\n", kind, fraction_value, integer_value);
-            if (status != 3)
+            status = $fscanf(stimulus, "%d %d %d %d\n", kind, fraction_value, integer_value, count);
+            if (status != 4 || count < 1)
                 $fatal(1, "unreadable stimulus record");
 
             if (kind == 1) begin
@@ -43,16 +43,18 @@ module modulator_tb;
                 $fwrite(results, "%s", held_ok ? "+" : "!");
                 #5;
             end else begin
-                frac = fraction_value[19:0];
-                integer_part = integer_value[4:0];
-                clear_n = (kind != 2);
-                #10 clk = 1'b1;
-                #5;
-                if ($isunknown(n_out))
-                    $fatal(1, "unknown n_out");
-                $fwrite(results, "%c", 8'd64 + 8'(n_out));
-                #5 clk = 1'b0;
-                clear_n = 1'b1;
+                repeat (count) begin
+                    frac = fraction_value[19:0];
+                    integer_part = integer_value[4:0];
+                    clear_n = (kind != 2);
+                    #10 clk = 1'b1;
+                    #5;
+                    if ($isunknown(n_out))
+                        $fatal(1, "unknown n_out");
+                    $fwrite(results, "%c", 8'd64 + 8'(n_out));
+                    #5 clk = 1'b0;
+                    clear_n = 1'b1;
+                end
             end
         end
 
