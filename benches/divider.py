@@ -53,9 +53,9 @@ Xdiv_load1 div 0 0 vdd vdd div_load1 sky130_fd_sc_hd__inv_2
 Xdiv_load2 div 0 0 vdd vdd div_load2 sky130_fd_sc_hd__inv_2
 
 * sequencer in Icarus, N through kit buffers
-Adiv_bridge [div] [div_digital] div_adc
+Adiv_bridge [div ckv] [div_digital ckv_digital] div_adc
 .model div_adc adc_bridge in_low={half_vdd} in_high={half_vdd} rise_delay=1p fall_delay=1p
-Asequencer [div_digital] [n4_digital n3_digital n2_digital n1_digital n0_digital done_digital] sequencer
+Asequencer [div_digital ckv_digital] [n4_digital n3_digital n2_digital n1_digital n0_digital done_digital] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["divider_sequencer"] delay=1p
 Abits [n4_digital n3_digital n2_digital n1_digital n0_digital done_digital] [n4_source n3_source n2_source n1_source n0_source done] bits_dac
 .model bits_dac dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
@@ -65,14 +65,13 @@ Xn2 n2_source 0 0 vdd vdd n2 sky130_fd_sc_hd__buf_1
 Xn1 n1_source 0 0 vdd vdd n1 sky130_fd_sc_hd__buf_1
 Xn0 n0_source 0 0 vdd vdd n0 sky130_fd_sc_hd__buf_1
 
-* Bypass skips a device whose terminal voltages have not moved since its last evaluation. Most
-* of the mmd's flip-flops sit still in any one cycle, which saves about a tenth of the CPU time.
-.options method=trap bypass=1
+.options method=trap
 .control
 set num_threads=1
 * The XSPICE devices would otherwise force trtol to 1 for the whole circuit.
 set xtrtol=7
-* The sequencer marks the DIV rise that ends the last period, and the run stops there.
+* The sequencer marks the DIV rise that ends the last period, or a checked period of the wrong
+* length, and the run stops there.
 stop when v(done) > {half_vdd}
 tran {step_ps}p {stop_ns}n 0 {step_ps}p
 set wr_singlescale
@@ -141,6 +140,7 @@ def write_run(folder, ghz, vdd, ring=False):
     delay = RAIL_SEQUENCER_DELAY_NS if ring else SEQUENCER_DELAY_NS
     subprocess.run(
         ["iverilog", "-g2012", f"-Pdivider_sequencer.DELAY_NS={delay}",
+         f"-Pdivider_sequencer.CHECK_FROM={len(WARMUP) + 1}",
          "-o", str(folder / "divider_sequencer"), str(ROOT / "benches" / "divider_sequencer.sv")],
         check=True)
     period_ns = 1.0 / ghz
@@ -206,6 +206,14 @@ def judge(path, vdd):
     return errors, checked, min(highs), residual_delay(ckv_rises, checked_rises)
 
 
+def wrong_of(errors, checked):
+    """Words for a run's wrong periods, naming those left unfinished by a run stopped early."""
+    unfinished = len(SEQUENCE) - checked
+    if unfinished:
+        return f"{errors} wrong of {len(SEQUENCE)} periods, {unfinished} of them unfinished when the run stopped"
+    return f"{errors} wrong of {checked} periods"
+
+
 def sequence_runs(base, vdd):
     """The test sequence with CKV from a sine at each frequency, two runs at once."""
     cases = [(ghz, base / f"divider_{ghz:.1f}ghz".replace(".", "p")) for ghz in FREQUENCIES_GHZ]
@@ -220,7 +228,7 @@ def sequence_runs(base, vdd):
     print(f"run: divider bench, sequence runs, mmd schematic, corner {os.environ['SIGNOFF_CORNER']}, {vdd} V")
     for (ghz, _), (path, _) in zip(cases, results):
         errors, checked, high, residual = judge(path, vdd)
-        print(f"{ghz} GHz: {errors} wrong of {checked} periods, least DIV high time {high * 1e9:.3f} ns")
+        print(f"{ghz} GHz: {wrong_of(errors, checked)}, least DIV high time {high * 1e9:.3f} ns")
         total_errors += errors
         total_checked += checked
         least_high.append(high)
@@ -243,7 +251,7 @@ def rail_run(base, vdd):
     path, rail_cpu = run_one(folder, write_run(folder, rail_ghz, vdd, ring=True))
     errors, checked, high, _ = judge(path, vdd)
     print(f"run: divider bench, rail run, mmd schematic, vco {view}, corner {os.environ['SIGNOFF_CORNER']}, {vdd} V")
-    print(f"ring at its rail (band 0, VCTRL at VDD), {rail_ghz:.3f} GHz: {errors} wrong of {checked} periods, "
+    print(f"ring at its rail (band 0, VCTRL at VDD), {rail_ghz:.3f} GHz: {wrong_of(errors, checked)}, "
           f"least DIV high time {high * 1e9:.3f} ns")
     print(f"rail_ghz = {rail_ghz:.4f}")
     print(f"rail_period_errors = {errors}")

@@ -3,9 +3,12 @@
 
 module divider_sequencer #(
     parameter real DELAY_NS = 1.5,
-    parameter int LENGTH = 256
+    parameter int LENGTH = 256,
+    // first rise whose period is counted in CKV rises against the ratio on the pins, 0 for none
+    parameter int CHECK_FROM = 0
 ) (
     input  logic div,
+    input  logic ckv,
     output logic n4,
     output logic n3,
     output logic n2,
@@ -16,9 +19,11 @@ module divider_sequencer #(
 
     logic [4:0] ratios [LENGTH];
     logic [4:0] ratio;
+    logic [4:0] applied;
     int index;
     int entries;
     int rises;
+    int cycles;
 
     // The list ends at the first zero entry, after which the last ratio is held.
     initial begin
@@ -29,13 +34,20 @@ module divider_sequencer #(
         while (entries < LENGTH && ratios[entries] != 5'd0) entries = entries + 1;
         index = 0;
         rises = 0;
+        cycles = 0;
         ratio = ratios[0];
         {n4, n3, n2, n1, n0} = ratio;
         done = 1'b0;
     end
 
-    // The rise after the last entry ends that entry's period, and the run can stop there.
+    always @(posedge ckv) cycles = cycles + 1;
+
+    // The rise after the last entry ends that entry's period, and the run can stop there. A
+    // counted period of the wrong length ends it at once, because the row fails whatever follows.
     always @(posedge div) begin
+        if (CHECK_FROM > 0 && rises >= CHECK_FROM && cycles != applied) done = 1'b1;
+        applied = {n4, n3, n2, n1, n0};
+        cycles = 0;
         rises = rises + 1;
         if (index + 1 < LENGTH && ratios[index + 1] != 5'd0) index = index + 1;
         ratio = ratios[index];
