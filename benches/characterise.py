@@ -36,6 +36,9 @@ PROBE_STEP = 0.01
 # only the edges of the run's second half count.
 DIVIDER_PERIOD = 1.6e-9
 DIVIDER_STOP = 85e-9
+# 80 steps a clock period. Against 10 ps the delay moved by 3.7 ps at tt (0.862 to 0.866 ns)
+# and the run took 0.6 of the CPU.
+DIVIDER_STEP = 20e-12
 
 
 class CharacterisationError(RuntimeError):
@@ -280,7 +283,7 @@ def pump_grid(corner, vdd):
     return np.round(np.arange(low - 0.2, vdd - 0.1 + 1e-9, PUMP_SWEEP_STEP), 4)
 
 
-def pump_deck(decks, name, codes, grid):
+def pump_deck(decks, name, codes, grid, scales=True):
     """Pump currents along a slow triangle on the output, one run per code and state.
 
     A DC sweep needs gmin stepping at every point here and costs five times as much. Going
@@ -303,7 +306,8 @@ def pump_deck(decks, name, codes, grid):
     states = {"up": {"up": 1, "dnb": 1}, "down": {"upb": 1, "dn": 1},
               "offset": {"upb": 1, "dnb": 1, "offset_en": 1}}
     cases = [(code, state, 0) for code in codes for state in states]
-    cases += [(26, "offset", s) for s in range(1, 1 << decks.scale_bits)]
+    if scales:
+        cases += [(26, "offset", s) for s in range(1, 1 << decks.scale_bits)]
     for code, state, scale in cases:
         levels = {net: 0 for net in nets.values() if net.startswith("ctl_")}
         for k, bit in enumerate(bits(code, decks.code_bits)):
@@ -350,11 +354,11 @@ def pump_figures(decks, name, cases, grid):
             tables[state][code] = list(sign * current)
         else:
             scales[scale] = sign * current
-    reference = np.asarray(tables["offset"][26])
     ratios = {0: 1.0}
     low, high = WINDOWS[decks.corner]
     inside = (grid >= low) & (grid <= high)
     for scale, current in scales.items():
+        reference = np.asarray(tables["offset"][26])
         ratios[scale] = float(np.mean(current[inside] / reference[inside]))
     return tables, ratios
 
@@ -491,7 +495,8 @@ def mmd_deck(decks, name, period=DIVIDER_PERIOD, ratio=8):
                       {"CKV": "ckv", **{f"N{k}": f"n{k}" for k in range(5)}, "DIV": "div",
                        "VDD": "vdd", "VSS": "0"}),
              "Xload_div2 ckv 0 0 vdd vdd load_div2 sky130_fd_sc_hd__inv_2", "Cwire ckv 0 10f"]
-    body = ["set wr_singlescale", "set wr_vecnames", f"tran 10p {DIVIDER_STOP:.3e} 0 10p", "linearize v(ckv) v(div)",
+    body = ["set wr_singlescale", "set wr_vecnames", f"tran {DIVIDER_STEP:.3e} {DIVIDER_STOP:.3e} 0 {DIVIDER_STEP:.3e}",
+            "linearize v(ckv) v(div)",
             f"wrdata {decks.workdir}/{name}.txt v(ckv) v(div)"]
     return decks.write(name, lines + control(body), levels=("mmd",))
 
@@ -570,11 +575,21 @@ def vcal_figures(log, name, cal_bits):
 
 # Whole corner
 
-def characterise(workdir, corner, vdd, header, netlist, workers=4, bands=range(16), divider_delay=None):
+def codes_around(code, codes=PUMP_CODES):
+    """The measured pump codes between which the model interpolates at code."""
+    below = [c for c in codes if c <= code]
+    above = [c for c in codes if c >= code]
+    return sorted({*below[-1:], *above[:1]})
+
+
+def characterise(workdir, corner, vdd, header, netlist, workers=4, bands=range(16), divider_delay=None,
+                 pump_codes=None, calibration=True):
     """Every block's figures at one corner, as the model reads them.
 
-    A caller that needs fewer bands, or that has measured the mmd's delay in its own
-    set-up, passes them, and those runs are left out.
+    A caller that needs fewer bands or pump codes, or that has measured the mmd's delay
+    in its own set-up, passes them, and those runs are left out. Without calibration
+    the VCAL taps and the offset scales other than 0 are not measured, which serves a
+    model that starts locked.
     """
     bands = sorted(set(bands))
     if not bands or not all(0 <= band < 16 for band in bands):
@@ -588,14 +603,20 @@ def characterise(workdir, corner, vdd, header, netlist, workers=4, bands=range(1
     tuning_names = [f"tuning_{k}" for k in range(len(band_groups))]
     paths = [tuning_deck(decks, name, bands, grid) for name, bands in zip(tuning_names, band_groups)]
     codes = [c for c in PUMP_CODES if c < 1 << decks.code_bits] or [(1 << decks.code_bits) - 1]
+    if pump_codes is not None:
+        codes = sorted(set(pump_codes))
+        if not codes or not all(0 < code < 1 << decks.code_bits for code in codes):
+            raise CharacterisationError(f"no such pump codes: {codes}")
     sweep = pump_grid(corner, vdd)
-    pump_path, cases = pump_deck(decks, "pump", codes, sweep)
+    pump_path, cases = pump_deck(decks, "pump", codes, sweep, scales=calibration)
     low, high = WINDOWS[corner]
     follower_points = [low, (low + high) / 2, high]
     paths += [pump_path,
               filter_deck(decks, "filter_bare", [(low + high) / 2], False),
               filter_deck(decks, "filter_follower", follower_points, True),
-              pfd_deck(decks, "detector"), vcal_deck(decks, "vcal")]
+              pfd_deck(decks, "detector")]
+    if calibration:
+        paths.append(vcal_deck(decks, "vcal"))
     if divider_delay is None:
         paths.append(mmd_deck(decks, "divider"))
     logs, cpu = run_all(paths, workers)
@@ -604,7 +625,7 @@ def characterise(workdir, corner, vdd, header, netlist, workers=4, bands=range(1
     pump, scales = pump_figures(decks, "pump", cases, sweep)
     bare = fit_filter(workdir / "filter_bare_0.txt")
     gate = max(follower_gate(workdir / f"filter_follower_{k}.txt", bare) for k in range(len(follower_points)))
-    taps, resistances = vcal_figures(logs["vcal"], "vcal", decks.cal_bits)
+    taps, resistances = vcal_figures(logs["vcal"], "vcal", decks.cal_bits) if calibration else ({}, {})
     try:
         views = netlist_views(decks.netlist_text)
         drawn = ", ".join(f"{cell} {view}" for cell, view in views.items())
@@ -613,6 +634,10 @@ def characterise(workdir, corner, vdd, header, netlist, workers=4, bands=range(1
     run = f"characterisation at {corner}, {drawn}"
     if len(bands) < 16:
         run += f", bands {', '.join(map(str, bands))} only"
+    if pump_codes is not None:
+        run += f", pump codes {', '.join(map(str, codes))} only"
+    if not calibration:
+        run += ", no VCAL taps or offset scales"
     if divider_delay is not None:
         run += ", the caller's mmd delay"
     blocks = Blocks(

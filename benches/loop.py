@@ -84,9 +84,11 @@ VCTRL_STEP_TIME = 100e-12
 FOLLOWER_DROP = 0.45
 DIVIDER_PERIODS = (1.0e-9, 0.9e-9)
 DIVIDER_RUN = 50e-9
-# The whole loop with the corrector costs about three times the characterisation deck
-# per simulated ns (measured at tt); only the progress line uses it.
-WHOLE_LOOP_COST = 3.0
+# CPU per simulated ns of a transistor run against the characterisation's ring deck, as
+# measured at tt (ring deck 1.66 s/ns, leading run 1.47, lagging run with the corrector
+# 1.93); only the progress line uses them.
+WHOLE_LOOP_COST = 0.9
+CORRECTOR_COST = 1.3
 
 # Presets as calibration leaves them at N = 20 (1.0 GHz): band and a VCTRL guess. The
 # pump code follows N / Kvco from this corner's ring, 26 units at 2.5 GHz/V and N = 20.
@@ -658,6 +660,7 @@ def characterise(context, vdd, preset):
     rows = []
     t, ckv, supply, current, div = load_waveform(
         workdir / "ring.txt", ["v(ckv)", "v(ring_feed)", "i(vring_meter)", "v(div)"])
+    ring_span = float(t[-1] - t[0])
     rises = crossings(t, ckv, vdd / 2, rising=True)
     for point, (_, start, end) in zip(points, ring_segments(points)):
         try:
@@ -690,7 +693,7 @@ def characterise(context, vdd, preset):
         "frequency_fit": frequency_fit, "current_fit": current_fit, "follower_fit": follower_fit,
         "divider_delay": delay, "cpu": cpu,
         "first_div": float(div_rises[0]) if div_rises.size else math.nan,
-        "ring_cpu_per_ns": float(cpu[0] / (t[-1] * 1e9)),
+        "ring_cpu_per_ns": float(cpu[0] / (ring_span * 1e9)),
     }
 
 
@@ -1026,7 +1029,7 @@ def analyse_short(workdir, name, vdd, inner, target_lag, tail):
 def model_comparison(context, preset, settled, ring):
     corner, vdd, header, netlist, workdir = context[:5]
     try:
-        from benches.characterise import characterise as characterise_blocks
+        from benches.characterise import characterise as characterise_blocks, codes_around
         from model.loop import step_response as model_step_response
     except ImportError as error:
         print(f"run: model comparison not run, the edge-by-edge model is missing ({error})")
@@ -1037,10 +1040,13 @@ def model_comparison(context, preset, settled, ring):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     # The loop's own figures stand when the model fails, so its error is reported here.
     try:
-        # Only the preset band's curve enters the step, and the settling run's divider
-        # turns by the delay measured here in pll_core, so the model takes the same.
+        # Only the preset band's curve and the pump rows either side of the preset code
+        # enter the step, and the settling run's divider turns by the delay measured here
+        # in pll_core, so the model takes the same. The model starts locked, so it needs
+        # no VCAL taps and runs the offset at scale 0.
         blocks = characterise_blocks(blocks_dir, corner, vdd, header, netlist, workers=WORKERS,
-                                     bands=[preset["band"]], divider_delay=ring["divider_delay"])
+                                     bands=[preset["band"]], divider_delay=ring["divider_delay"],
+                                     pump_codes=codes_around(preset["code"]), calibration=False)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
         measured = settled["step"]
@@ -1112,7 +1118,8 @@ def main():
         ring = characterise(context, vdd, preset)
         total_cpu += sum(ring["cpu"])
     print(f"run: characterisation, pll_core at {corner} ({drawn}) with VCTRL forced "
-          f"({sum(ring['cpu']) / 60:.2f} CPU-minutes)")
+          f"({sum(ring['cpu']) / 60:.2f} CPU-minutes, ring sweep {ring['cpu'][0] / 60:.2f}, "
+          f"divider {ring['cpu'][1] / 60:.2f})")
     print(f"ring_fit_residual_mhz = {ring['frequency_fit'].worst_residual * 1e3:.3f}")
     print(f"ring_fit_low_v = {ring['vctrl'].min():.3f}")
     print(f"ring_fit_high_v = {ring['vctrl'].max():.3f}")
@@ -1172,8 +1179,10 @@ def main():
                                 corrector=measures_power(corner, name)))
     expected = ring["first_div"] + (FIRST_SLAVED + SLAVED_EDGES + SHORT_CYCLES) * TREF
     estimate = WHOLE_LOOP_COST * ring["ring_cpu_per_ns"] * expected * 1e9 / 60
+    carried = (f", {CORRECTOR_COST * estimate:.1f} for the {POWER_RUN} run with the duty corrector"
+               if corner in POWER_CORNERS else "")
     progress(f"lagging and leading runs, whole loop on transistors, about {expected * 1e9:.0f} ns "
-             f"each, {WORKERS} at a time; projected {estimate:.0f} CPU-minutes each")
+             f"each, {WORKERS} at a time; projected {estimate:.1f} CPU-minutes each{carried}")
     cpus = run_parallel(paths)
     total_cpu += sum(cpus)
     print(f"run: lagging and leading, whole loop on transistors ({drawn}) at 20.05, REF slaved "

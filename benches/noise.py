@@ -77,6 +77,7 @@ class Kit:
     vdd: float
     temperature: float
     cpu: dict = field(default_factory=dict)
+    pedestal: dict = field(default_factory=dict)
 
     @classmethod
     def from_environment(cls):
@@ -197,15 +198,21 @@ def bias_nets(iped, iref):
                                                         else f"bias_{port.lower()}"))
 
 
-def vco_instance(kit, band):
-    """The vco with its control pins driven and two kit inverters loading CKV."""
+def vco_instance(kit, band, pedestal=None, pedestal_net="iped"):
+    """The vco with its control pins driven and two kit inverters loading CKV.
+
+    With pedestal (A), IPED sinks that current from an ideal source in place of the bias
+    generator, whose output it is at the operating point.
+    """
     check_vco_nets()
     band_bits = {f"BAND{k}": (band >> k) & 1 for k in range(4)}
     fixed = {"VCTRL": "vctrl", "CKV": "ckv", "VDD": "vdd", "VSS": "0", "IPED": "iped"}
     nets = port_nets("vco", lambda port: f"b{port[-1]}" if port in band_bits else fixed.get(port))
     lines = [f"V{name.lower()} b{name[-1]} 0 {kit.vdd * bit}" for name, bit in band_bits.items()]
-    if "iped" in nets:
-        lines += pedestal_bias()
+    if "iped" in nets and pedestal is not None:
+        lines.append(f"Ipedestal iped 0 DC {pedestal:.6e}")
+    elif "iped" in nets:
+        lines += pedestal_bias(pedestal_net)
     # The mmd would change CKV's load every DIV cycle and break the constant period
     # that the kick fit relies on, so its first cell and div2 are stood in by gates.
     lines += [f"Vdd vdd 0 {kit.vdd}",
@@ -216,11 +223,43 @@ def vco_instance(kit, band):
     return lines
 
 
-def pedestal_bias():
+def pedestal_bias(iped="iped"):
     """The bias generator's pedestal output, with its own noise, on the vco's IPED pin."""
     # IREF normally feeds the pump's reference diode; a diode-connected kit PMOS stands in.
-    return [f"Xbias {' '.join(bias_nets('iped', 'iref_bias'))} bias_gen",
+    return [f"Xbias {' '.join(bias_nets(iped, 'iref_bias'))} bias_gen",
             "Xirefload iref_bias iref_bias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 m=20"]
+
+
+def pedestal_current(kit, workdir, band, vctrl):
+    """Current that the bias generator sinks from IPED at the vco's operating point (A).
+
+    The bias generator holds about half the devices of an oscillator deck and nothing of
+    the ring's timing, so the transients take this current from an ideal source. At tt the
+    ring's frequency came out the same to 1e-8 either way.
+    """
+    key = (band, round(vctrl, 5))
+    if key not in kit.pedestal:
+        lines = [
+            f"* pedestal current at {kit.corner}, band {band}",
+            f".include {kit.header}",
+            f".include {kit.netlist}",
+            f".include {ROOT / 'circuits/vco.spice'}",
+            f"Vctrl vctrl 0 {vctrl:.5f}",
+            *vco_instance(kit, band, pedestal_net="iped_bias"),
+            "Vpedestal iped_bias iped 0",
+            ".control", "set num_threads=1", "op", "print i(vpedestal)", ".endc", ".end",
+        ]
+        path = write_deck(workdir / f"pedestal_{len(kit.pedestal)}.cir", lines, kit,
+                          [ROOT / "circuits/vco.spice"])
+        log = run_ngspice(path, kit, "pedestal current")
+        found = re.search(r"i\(vpedestal\)\s*=\s*(\S+)", log)
+        if not found:
+            raise BenchError(f"{path.name}: no pedestal current printed")
+        sink = -float(found.group(1))
+        if not 0 < sink < 1e-3:
+            raise BenchError(f"{path.name}: pedestal current of {sink:.3e} A")
+        kit.pedestal[key] = sink
+    return kit.pedestal[key]
 
 
 def oscillator_deck(kit, path, band, vctrl, stop, extra=(), saves=("ckv",)):
@@ -231,7 +270,7 @@ def oscillator_deck(kit, path, band, vctrl, stop, extra=(), saves=("ckv",)):
         f".include {kit.netlist}",
         *[f".include {level}" for level in levels],
         f"Vctrl vctrl 0 {vctrl:.5f}",
-        *vco_instance(kit, band),
+        *vco_instance(kit, band, pedestal_current(kit, path.parent, band, vctrl)),
         *extra,
         f".ic v(xvco.{RING_NODES[0]})=0",
         ".control",
@@ -879,6 +918,9 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
         kit, workdir, band, guess_vctrl if vctrl is None else vctrl, loop.kvco if loop is not None else None)
     sensitivity = noise.fourier_eval(coefficients, kicks["frozen_phases"])
     residual = kicks["sensitivity"] - noise.fourier_eval(coefficients, kicks["kick_phases"])
+    notes.append(f"lock search and charge kicks with IPED sinking the bias generator's "
+                 f"{kit.pedestal[(band, round(lock_vctrl, 5))] * 1e6:.3f} uA from an ideal source; "
+                 ".noise with the bias generator itself")
 
     # Kit resistors against 4kTR; the silent kinds get theirs by hand
     netlist_text = Path(kit.netlist).read_text()
