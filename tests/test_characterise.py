@@ -254,3 +254,53 @@ def test_vcal_tap_missing_fails():
 def test_characterise_refuses_bands_that_do_not_exist(tmp_path, bands):
     with pytest.raises(CharacterisationError):
         ch.characterise(tmp_path, "tt", 1.8, "missing_header.spice", "missing_netlist.spice", bands=bands)
+
+
+# Runs that a caller leaves out
+
+@pytest.mark.parametrize("code, around", [(24, [16, 26]), (26, [26]), (5, [8]), (127, [127]), (200, [127])])
+def test_pump_codes_either_side(code, around):
+    assert ch.codes_around(code) == around
+
+
+def test_model_pump_current_from_the_codes_either_side_alone():
+    from pathlib import Path
+
+    from model.blocks import Blocks
+    from model.loop import Pump
+
+    path = Path(__file__).parent / "cases" / "blocks_tt.json"
+    full = Pump(Blocks.load(path))
+    for code in (5, 20, 24, 26, 50):
+        blocks = Blocks.load(path)
+        kept = ch.codes_around(code, blocks.codes)
+        for name in ("pump_up", "pump_down", "pump_offset"):
+            setattr(blocks, name, {c: row for c, row in getattr(blocks, name).items() if c in kept})
+        trimmed = Pump(blocks)
+        for state in ("up", "down", "offset"):
+            for v in (1.1, 1.3, 1.5):
+                assert trimmed.current(state, code, v) == full.current(state, code, v)
+
+
+def test_pump_figures_without_offset_scales(tmp_path):
+    grid = np.array([1.2, 1.3, 1.4])
+    cases = [(16, "up", 0), (16, "down", 0), (16, "offset", 0)]
+    write_sweep(tmp_path / "pump_up_16_0.txt", grid, [8e-6] * 3)
+    write_sweep(tmp_path / "pump_down_16_0.txt", grid, [-8.3e-6] * 3)
+    write_sweep(tmp_path / "pump_offset_16_0.txt", grid, [-2e-6] * 3)
+    tables, ratios = ch.pump_figures(FakeDecks(tmp_path), "pump", cases, grid)
+    assert sorted(tables["offset"]) == [16]
+    assert ratios == {0: 1.0}
+
+
+def test_characterise_refuses_pump_codes_that_do_not_exist(tmp_path, monkeypatch):
+    class Ports:
+        def __init__(self, *args):
+            self.code_bits = 7
+
+    monkeypatch.setattr(ch, "Decks", Ports)
+    monkeypatch.setattr(ch, "tuning_deck", lambda *args: tmp_path / "tuning.cir")
+    with pytest.raises(CharacterisationError):
+        ch.characterise(tmp_path, "tt", 1.8, "header.spice", "netlist.spice", bands=[3], pump_codes=[0])
+    with pytest.raises(CharacterisationError):
+        ch.characterise(tmp_path, "tt", 1.8, "header.spice", "netlist.spice", bands=[3], pump_codes=[128])

@@ -528,3 +528,41 @@ def test_wander_rate_of_a_random_walk_with_jitter_on_top():
     assert noise.wander_rate(2 * wander, period) == pytest.approx(4 * (20e-15) ** 2 / period, rel=0.1)
     with pytest.raises(noise.NoiseError):
         noise.wander_rate(wander[:10], period)
+
+
+# Pedestal stand-in of the oscillator transients
+
+def test_vco_with_the_bias_generator_or_its_current():
+    kit = bench.Kit("header.spice", "netlist.spice", "tt", 1.8, 27.0)
+    with_bias = "\n".join(bench.vco_instance(kit, 3))
+    assert re.search(r"(?m)^Xbias .* bias_gen$", with_bias)
+    stand_in = bench.vco_instance(kit, 3, pedestal=4.93e-6)
+    assert "Ipedestal iped 0 DC 4.930000e-06" in stand_in
+    assert not any("bias_gen" in line for line in stand_in)
+
+
+def test_pedestal_current_from_its_meter(tmp_path, monkeypatch):
+    kit = bench.Kit("header.spice", "netlist.spice", "tt", 1.8, 27.0)
+    (tmp_path / "netlist.spice").write_text("")
+    kit.netlist = str(tmp_path / "netlist.spice")
+    decks = []
+
+    def fake_run(path, kit_, step):
+        decks.append(path.read_text())
+        return "i(vpedestal) = -4.93486e-06\n"
+
+    monkeypatch.setattr(bench, "run_ngspice", fake_run)
+    assert bench.pedestal_current(kit, tmp_path, 2, 1.35869) == pytest.approx(4.93486e-6)
+    assert bench.pedestal_current(kit, tmp_path, 2, 1.358691) == pytest.approx(4.93486e-6)
+    assert len(decks) == 1
+    assert re.search(r"(?m)^Xbias .* iped_bias .* bias_gen$", decks[0])
+    assert "Vpedestal iped_bias iped 0" in decks[0]
+
+
+@pytest.mark.parametrize("log", ["", "i(vpedestal) = 4.9e-06\n", "i(vpedestal) = -2e-3\n"])
+def test_pedestal_current_missing_or_out_of_sense_fails(tmp_path, monkeypatch, log):
+    kit = bench.Kit("header.spice", str(tmp_path / "netlist.spice"), "tt", 1.8, 27.0)
+    (tmp_path / "netlist.spice").write_text("")
+    monkeypatch.setattr(bench, "run_ngspice", lambda path, kit_, step: log)
+    with pytest.raises(bench.BenchError):
+        bench.pedestal_current(kit, tmp_path, 2, 1.35)
