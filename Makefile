@@ -67,7 +67,7 @@ osc divider divider_rail modulator duty: deps all
 
 # synth_control through the stock OpenROAD flow, run in build/
 flow: deps all
-	signoff sim signoff/fraction_tick.toml flow --corner tt
+	$(PYTHON) benches/flow.py
 
 # open-loop trim sweep of the corrector, outside CI
 duty-sweep: deps all
