@@ -442,3 +442,15 @@ Duty stop raced the counter
 
 Slow step not settled within 100 cycles of its pre-step lag
    Judging the settling run's step against the lag held before it (one definition for the printed and the compared figure) left the slow corner 0.25 to 0.33 ns out after 100 cycles, R1 C1 being the loop's slowest mode. The record after the step runs 130 cycles.
+
+Logic through the stock flow
+----------------------------
+
+Modulator too slow for DIV at 150 MHz
+   With the flow's own adders the modulator's chained integrators missed DIV's 6.667 ns by 9.4 ns at the slow Liberty corner, and by 6.7 ns with adders left to abc. Each register's next value is now one carry-save sum of registers, with Kogge-Stone adders kept as modules of their own and N picked from registered neighbours of the integer word, which leaves -0.88 ns on the routed layout. The setup rows stay open.
+
+Timing repair after global routing made the slack worse
+   Repair after global routing took the slow corner from -0.95 ns after the clock tree to -1.35 ns and cost 13 CPU-minutes. The flow now skips it, and the routed layout reads -0.88 ns.
+
+Flow too costly for CI
+   One whole run takes 54 CPU-minutes, 38 of them in detailed routing, against a CI budget of 120 for everything. The flow is run by ``make flow`` and its rows stay open until a run fits.

@@ -31,3 +31,9 @@ export PLACE_DENSITY = 0.50
 export TNS_END_PERCENT = 100
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1
+
+# Timing repair after global routing is skipped, and so is its last gasp. With it the slack
+# after global routing read -1.35 ns at slow and its pin access and repair took 13 CPU-minutes;
+# without it the routed layout reads -0.88 ns.
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_LAST_GASP = 1
