@@ -15,14 +15,14 @@ module logic_reset_tb;
 
     logic [4:0] n;
     logic [6:0] code, trim;
-    logic       offset_en, bias_en, cal_en, cmp_clk, dc_en, locked, cal_fail;
+    logic       offset_en, bias_en, cal_en, cmp_clk, dc_en, duty_settled, locked, cal_fail;
     logic [1:0] offset_scale, precharge;
     logic [2:0] cal_sel;
     logic [3:0] band;
 
     synth_control dut (.*);
 
-    localparam int OUTPUTS = 15;
+    localparam int OUTPUTS = 16;
     logic [OUTPUTS-1:0] unknown_seen = '0;
     integer n_faults = 0;
     integer checks = 0;
@@ -34,7 +34,7 @@ module logic_reset_tb;
         unknown = {$isunknown(n), $isunknown(code), $isunknown(offset_en), $isunknown(offset_scale),
                    $isunknown(precharge), $isunknown(bias_en), $isunknown(cal_en), $isunknown(cal_sel),
                    $isunknown(band), $isunknown(trim), $isunknown(cmp_clk), $isunknown(dc_en),
-                   $isunknown(locked), $isunknown(cal_fail), 1'b0};
+                   $isunknown(duty_settled), $isunknown(locked), $isunknown(cal_fail), 1'b0};
         unknown_seen = unknown_seen | unknown;
         if ($isunknown(n) || n < 5'd8)
             n_faults = n_faults + 1;

@@ -1,10 +1,15 @@
 `timescale 1ns / 1ps
 
-// Trim search for the duty corrector. From mid-scale the trim moves against the comparator's decision
-// by 32, 16, 8, 4 and 2 codes, then by single codes for as long as it is enabled, and settled rises
-// once a single-code step is undone by the next. The comparator decides on the rising edge of clk, so
-// the trim steps on the falling edge and the sensor has the rest of the period to follow it.
-module duty_trim_counter (
+// Trim search for the duty corrector. The coarse code (trim[6:4]) is found first by successive
+// approximation with the fine code at 0, then the fine code (trim[3:0]) moves against the comparator
+// by 4 and 2 codes and by single codes after that; a fine code that saturates steps the coarse code
+// and starts again from the fine code's middle. Once a single step is undone the trim freezes, and it
+// is re-armed only when REARM_DECISIONS decisions in a row contradict the one seen at the frozen code.
+// The comparator decides on the rising edge of clk, so the trim steps on the falling edge and the
+// sensor has the rest of the period to follow it.
+module duty_trim_counter #(
+    parameter int REARM_DECISIONS = 4
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       enable,
@@ -13,46 +18,127 @@ module duty_trim_counter (
     output logic       settled
 );
 
-    localparam logic [6:0] MID_SCALE = 7'd64;
-    localparam logic [2:0] FIRST_LEVEL = 3'd5;
+    localparam logic [2:0] COARSE_MIDDLE = 3'd4;
+    localparam logic [3:0] FINE_MIDDLE = 4'd8;
 
-    logic [2:0] level;
-    logic       single_seen;
-    logic       last_hi;
-    logic [6:0] step;
-    logic [7:0] raised;
-    logic [6:0] lowered;
-    logic [6:0] next_trim;
+    typedef enum logic [1:0] {COARSE, FINE, FROZEN} phase_t;
 
-    // step of 2^level codes, clamped at both ends of the range
-    assign step = 7'd1 << level;
-    assign raised = {1'b0, trim} + {1'b0, step};
-    assign lowered = (trim > step) ? trim - step : 7'd0;
-    assign next_trim = duty_hi ? lowered : (raised[7] ? 7'd127 : raised[6:0]);
+    phase_t     phase;
+    logic [2:0] coarse, coarse_bit, next_coarse;
+    logic [3:0] fine, next_fine, fine_step;
+    logic [1:0] level;
+    logic       single_seen, last_hi, frozen_hi, wrapped;
+    logic [2:0] contrary;
+
+    assign trim = {coarse, fine};
+
+    // fine step of 4, 2 or 1 codes against the decision; a single step past either end of the fine
+    // range moves the coarse code instead and restarts the fine code from its middle
+    assign fine_step = 4'd1 << level;
+
+    always_comb begin
+        next_coarse = coarse;
+        next_fine = fine;
+        wrapped = 1'b0;
+        if (duty_hi) begin
+            if (fine >= fine_step) begin
+                next_fine = fine - fine_step;
+            end else if (level != 2'd0) begin
+                next_fine = 4'd0;
+            end else begin
+                wrapped = 1'b1;
+                if (coarse != 3'd0) begin
+                    next_coarse = coarse - 3'd1;
+                    next_fine = FINE_MIDDLE;
+                end
+            end
+        end else begin
+            if ({1'b0, fine} + {1'b0, fine_step} <= 5'd15) begin
+                next_fine = fine + fine_step;
+            end else if (level != 2'd0) begin
+                next_fine = 4'd15;
+            end else begin
+                wrapped = 1'b1;
+                if (coarse != 3'd7) begin
+                    next_coarse = coarse + 3'd1;
+                    next_fine = FINE_MIDDLE;
+                end
+            end
+        end
+    end
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            trim <= MID_SCALE;
-            level <= FIRST_LEVEL;
+            phase <= COARSE;
+            coarse <= COARSE_MIDDLE;
+            coarse_bit <= COARSE_MIDDLE;
+            fine <= '0;
+            level <= 2'd2;
             single_seen <= 1'b0;
             last_hi <= 1'b0;
+            frozen_hi <= 1'b0;
+            contrary <= '0;
             settled <= 1'b0;
         end else if (!enable) begin
-            trim <= MID_SCALE;
-            level <= FIRST_LEVEL;
+            phase <= COARSE;
+            coarse <= COARSE_MIDDLE;
+            coarse_bit <= COARSE_MIDDLE;
+            fine <= '0;
+            level <= 2'd2;
             single_seen <= 1'b0;
             last_hi <= 1'b0;
+            frozen_hi <= 1'b0;
+            contrary <= '0;
             settled <= 1'b0;
         end else begin
-            trim <= next_trim;
             last_hi <= duty_hi;
-            if (level != 3'd0) begin
-                level <= level - 3'd1;
-            end else begin
-                single_seen <= 1'b1;
-                if (single_seen && duty_hi != last_hi)
-                    settled <= 1'b1;
-            end
+            case (phase)
+                // successive approximation: drop the trial bit if the duty is high, then try the next
+                COARSE: begin
+                    if (coarse_bit == 3'd1) begin
+                        coarse <= duty_hi ? coarse & ~coarse_bit : coarse;
+                        fine <= FINE_MIDDLE;
+                        phase <= FINE;
+                    end else begin
+                        coarse <= (duty_hi ? coarse & ~coarse_bit : coarse) | (coarse_bit >> 1);
+                        coarse_bit <= coarse_bit >> 1;
+                    end
+                end
+
+                // a decision that turns after a single step freezes the trim where it is
+                FINE: begin
+                    if (level == 2'd0 && single_seen && duty_hi != last_hi) begin
+                        phase <= FROZEN;
+                        frozen_hi <= duty_hi;
+                        contrary <= '0;
+                        settled <= 1'b1;
+                    end else begin
+                        coarse <= next_coarse;
+                        fine <= next_fine;
+                        if (level != 2'd0)
+                            level <= level - 2'd1;
+                        single_seen <= level == 2'd0 && !wrapped;
+                    end
+                end
+
+                // hold the code until REARM_DECISIONS decisions in a row say the other way, then step
+                FROZEN: begin
+                    if (duty_hi == frozen_hi) begin
+                        contrary <= '0;
+                    end else if (contrary == 3'(REARM_DECISIONS - 1)) begin
+                        phase <= FINE;
+                        coarse <= next_coarse;
+                        fine <= next_fine;
+                        single_seen <= 1'b0;
+                        settled <= 1'b0;
+                        contrary <= '0;
+                    end else begin
+                        contrary <= contrary + 3'd1;
+                    end
+                end
+
+                default: phase <= COARSE;
+            endcase
         end
     end
 

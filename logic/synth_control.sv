@@ -24,6 +24,7 @@ module synth_control (
     output logic [6:0]  trim,
     output logic        cmp_clk,
     output logic        dc_en,
+    output logic        duty_settled,
     output logic        locked,
     output logic        cal_fail
 );
@@ -195,7 +196,7 @@ module synth_control (
         .enable(dc_en),
         .duty_hi(duty_hi),
         .trim(trim),
-        .settled()
+        .settled(duty_settled)
     );
 
     assign offset_en = offset_enable;

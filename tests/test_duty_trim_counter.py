@@ -1,29 +1,41 @@
+import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+COARSE_STEP = 12
+REARM = int(re.search(r"REARM_DECISIONS = (\d+)", (ROOT / "logic/duty_trim_counter.sv").read_text()).group(1))
 
+# The duty rises by COARSE_STEP fine steps a coarse code, so the 16 fine codes overlap the next
+# coarse code as the corrector's do. The threshold can move, and the decision can be forced the
+# other way for a few decisions, from plusargs.
 BENCH = """
 `timescale 1ns / 1ps
 module bench;
     logic clk = 0, rst_n = 1, enable = 0, duty_hi;
     logic [6:0] trim;
-    logic settled;
-    integer threshold, k;
+    logic settled, forced;
+    integer threshold, shift = 0, shift_at = 1000, glitch = 0, glitch_at = 1000, decisions = 30, k;
 
     duty_trim_counter dut (.clk, .rst_n, .enable, .duty_hi, .trim, .settled);
 
-    // a clock whose duty passes 50% between codes threshold - 1 and threshold
-    assign duty_hi = trim >= threshold;
+    assign forced = k >= glitch_at && k < glitch_at + glitch;
+    assign duty_hi = forced ^ ((COARSE_STEP * trim[6:4] + trim[3:0]) >= threshold + (k >= shift_at ? shift : 0));
 
     initial begin
         if (!$value$plusargs("threshold=%d", threshold)) $fatal(1, "no threshold");
+        void'($value$plusargs("shift=%d", shift));
+        void'($value$plusargs("shift_at=%d", shift_at));
+        void'($value$plusargs("glitch=%d", glitch));
+        void'($value$plusargs("glitch_at=%d", glitch_at));
+        void'($value$plusargs("decisions=%d", decisions));
+        k = 0;
         #1 rst_n = 0;
         #4 rst_n = 1;
         #5 enable = 1;
-        for (k = 0; k < 14; k = k + 1) begin
+        for (k = 0; k < decisions; k = k + 1) begin
             #20 clk = 1;
             #20 clk = 0;
             #1 $display("%0d %0d %0d", k + 1, trim, settled);
@@ -35,7 +47,7 @@ module bench;
         $finish;
     end
 endmodule
-"""
+""".replace("COARSE_STEP", str(COARSE_STEP))
 
 
 @pytest.fixture(scope="module")
@@ -48,9 +60,10 @@ def counter(tmp_path_factory):
     return binary
 
 
-def run(binary, threshold):
-    result = subprocess.run(["vvp", "-n", str(binary), f"+threshold={threshold}"], capture_output=True,
-                            text=True, check=True)
+def run(binary, threshold, **options):
+    arguments = [f"+{key}={value}" for key, value in options.items()]
+    result = subprocess.run(["vvp", "-n", str(binary), f"+threshold={threshold}", *arguments],
+                            capture_output=True, text=True, check=True)
     lines = [line.split() for line in result.stdout.splitlines()]
     lines = [line for line in lines if line and (line[0].isdigit() or line[0] == "off")]
     steps = [(int(trim), int(settled)) for _, trim, settled in (line for line in lines if line[0] != "off")]
@@ -58,31 +71,88 @@ def run(binary, threshold):
     return steps, (int(off[1]), int(off[2]))
 
 
+def value(code):
+    return COARSE_STEP * (code >> 4) + (code & 15)
+
+
+def first_settled(steps):
+    return next(k for k, (_, settled) in enumerate(steps) if settled)
+
+
 def test_known_sequence(counter):
-    steps, _ = run(counter, 91)
+    steps, _ = run(counter, 70)
     codes = [trim for trim, _ in steps]
-    # 32, 16, 8, 4 and 2 codes against the decision, then single codes
-    assert codes[:7] == [96, 80, 88, 92, 90, 91, 90]
+    # coarse bits by successive approximation at fine 0, then fine steps of 4, 2 and 1
+    assert codes[:7] == [96, 80, 88, 92, 90, 89, 89]
     assert [settled for _, settled in steps[:7]] == [0, 0, 0, 0, 0, 0, 1]
-    assert set(codes[6:]) == {90, 91}
+    assert set(codes[6:]) == {89}
 
 
-@pytest.mark.parametrize("threshold", [1, 2, 37, 64, 65, 100, 126, 127])
-def test_ends_beside_threshold(counter, threshold):
+@pytest.mark.parametrize("threshold", [1, 2, 13, 37, 48, 49, 60, 61, 64, 83, 97, 99])
+def test_settles_beside_threshold_and_freezes(counter, threshold):
     steps, _ = run(counter, threshold)
-    final = {trim for trim, _ in steps[-4:]}
-    assert final == {threshold - 1, threshold}
+    first = first_settled(steps)
+    assert first <= 8
+    frozen = steps[first][0]
+    assert value(frozen) in (threshold - 1, threshold)
+    # frozen: the code and settled hold for every later decision
+    assert steps[first:] == [(frozen, 1)] * (len(steps) - first)
+
+
+def test_never_dithers_across_a_coarse_code(counter):
+    for threshold in range(1, 100):
+        steps, _ = run(counter, threshold, decisions=12)
+        first = first_settled(steps)
+        coarse = {trim >> 4 for trim, _ in steps[3:first + 1]}
+        assert len(coarse) <= 2, threshold
+        assert value(steps[-1][0]) in (threshold - 1, threshold), threshold
+
+
+def test_rearms_on_lasting_error(counter):
+    steps, _ = run(counter, 70, shift=-3, shift_at=10, decisions=30)
+    frozen = steps[9][0]
+    assert steps[9] == (89, 1)
+    # the frozen code now reads high on every decision; the trim holds for REARM - 1 of them
+    assert steps[10:10 + REARM - 1] == [(89, 1)] * (REARM - 1)
+    assert steps[10 + REARM - 1] == (88, 0)
+    first = 10 + REARM - 1 + first_settled(steps[10 + REARM - 1:])
+    assert value(steps[first][0]) in (66, 67)
+    assert all(trim == steps[first][0] and settled for trim, settled in steps[first:])
+    assert frozen != steps[first][0]
+
+
+def test_short_error_does_not_rearm(counter):
+    steps, _ = run(counter, 70, glitch=REARM - 1, glitch_at=10, decisions=30)
+    assert steps[9:] == [(89, 1)] * (len(steps) - 9)
+
+
+def test_error_of_rearm_length_rearms(counter):
+    steps, _ = run(counter, 70, glitch=REARM, glitch_at=10, decisions=30)
+    assert steps[10 + REARM - 1][0] != 89
+    assert value(steps[-1][0]) in (69, 70)
     assert steps[-1][1] == 1
+
+
+def test_drift_past_the_fine_range_steps_the_coarse_code(counter):
+    steps, _ = run(counter, 70, shift=-14, shift_at=10, decisions=40)
+    assert steps[-1][0] >> 4 == 4
+    assert value(steps[-1][0]) in (55, 56)
+    assert steps[-1][1] == 1
+
+
+def test_drift_toward_the_frozen_decision_holds_the_code(counter):
+    # the frozen code read low, and a duty that falls further reads low too
+    steps, _ = run(counter, 70, shift=5, shift_at=10, decisions=30)
+    assert steps[9:] == [(89, 1)] * (len(steps) - 9)
 
 
 def test_clamps_at_both_ends(counter):
     low, _ = run(counter, 0)
-    assert min(trim for trim, _ in low) == 0
     assert low[-1] == (0, 0)
     high, _ = run(counter, 200)
     assert high[-1] == (127, 0)
 
 
 def test_disable_returns_to_mid_scale(counter):
-    _, off = run(counter, 91)
+    _, off = run(counter, 70)
     assert off == (64, 0)
