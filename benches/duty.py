@@ -34,12 +34,14 @@ COMPARE_HIGH = 20e-9
 # the two sources' breakpoints femtoseconds apart, and one mismatch sample's trapezoidal steps diverged
 # there. The decision clock runs 0.3 ns after the clock source's edges.
 FIRST_DECISION = 20.3e-9
-MOST_STEPS = 16
+MOST_STEPS = 20
 CALIBRATION_CYCLES = 6
 BRIDGE_DELAY = "10p"
-# The run ends 2 ns after the trim step that follows the first decision after settled, when the
-# trim buffers hold the next code. The hold samples settled on that decision's rising edge,
-# because on the falling edge it would race the counter's own step.
+# The run goes on through three decisions after settled, so a trim that keeps stepping moves CLK_OUT's
+# edge inside the run, and ends 2 ns after the last of them steps, when the trim buffers hold its code.
+# The chain samples settled on the decisions' rising edges, because on the falling edge it would race
+# the counter's own step.
+STRETCH = 3
 LATE_DELAY = f"{(COMPARE_HIGH + 2e-9) * 1e9:.1f}n"
 OFFSET_SPAN = 0.012
 OFFSET_STOP = 3e-6
@@ -114,7 +116,7 @@ def calibration_deck(period, duty):
 
 
 def loop_deck(period, duty, case_average):
-    stop = FIRST_DECISION + MOST_STEPS * COMPARE_PERIOD
+    stop = FIRST_DECISION + (MOST_STEPS + STRETCH) * COMPARE_PERIOD
     low_time = COMPARE_PERIOD - COMPARE_HIGH
     sensor = "xcorrector.xsensor"
     lines = deck_head("duty bench closed-loop run",
@@ -134,9 +136,11 @@ def loop_deck(period, duty, case_average):
         "[trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d settled_d] counter_model",
         "Adac [trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d settled_d] "
         "[trim6_a trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a settled] to_analog",
-        "* settled held back to the trim step after the next decision, so the run sees the dither go on",
-        "Alate settled_d clk_d null null late_d late_nd late_model",
-        "Alate_a [late_d] [late] to_analog",
+        f"* settled held back through {STRETCH} decisions and the step after the last",
+        *[f"Alate{k} {'settled_d' if k == 0 else f'late{k - 1}_d'} clk_d null null late{k}_d late{k}_nd "
+          f"{'late_model' if k == STRETCH - 1 else 'hold_model'}" for k in range(STRETCH)],
+        f"Alate_a [late{STRETCH - 1}_d] [late] to_analog",
+        ".model hold_model d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)",
         f".model late_model d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay={LATE_DELAY} "
         "fall_delay=10p)",
         *[f"Xtrim{bit} trim{bit}_a 0 0 vdd vdd trim{bit} sky130_fd_sc_hd__buf_2" for bit in range(7)],
@@ -158,8 +162,6 @@ def loop_deck(period, duty, case_average):
         # The bridges and the counter would drop trtol to 1 for the whole circuit. At 200 steps a cycle the
         # default of 7 gives the same settled duty within 0.002%, and at 100 steps it saves a fifth of the CPU.
         "set xtrtol=7",
-        # The dither's two codes come before settled. The run goes on through one more decision,
-        # at the first code again, so a sensor that drifts away from the pair is seen.
         f"stop when v(late) > {VDD / 2}",
         f"tran {period / STEPS_PER_CYCLE:.4e} {stop:.6e}",
         "wrdata loop.txt " + " ".join(TRACES),
@@ -219,7 +221,7 @@ def run_case(frequency, target):
     source, measured, uncorrected, seconds = calibrate(folder, period, target)
     loop_seconds, reversals = run_deck(folder / "loop", loop_deck(period, source, VDD * uncorrected / 100))
     seconds += loop_seconds
-    figures = trim_run_figures(folder / "loop" / "loop.txt", VDD, period)
+    figures = trim_run_figures(folder / "loop" / "loop.txt", VDD, period, STRETCH)
     figures["cosim_reversals"] = reversals
     figures["input_pct"] = measured
     figures["uncorrected_pct"] = uncorrected
@@ -255,6 +257,9 @@ def main():
     name, error = worst_case({key: value["error_pct"] for key, value in results.items()})
     print(f"worst case: {name}")
     print(f"duty_error_pct = {error:.4g}")
+    name, movement = worst_case({key: value["edge_movement_ps"] for key, value in results.items()})
+    print(f"largest edge movement after settling, {STRETCH} decisions: {name}")
+    print(f"edge_movement_ps = {movement:.4g}")
     print(f"cpu_min = {total / 60:.2f}")
     return 0
 

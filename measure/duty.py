@@ -60,69 +60,139 @@ def code_at(traces, level, when):
     return code
 
 
-def trim_run_figures(path, vdd, period, guard=5e-9, settle=1.5e-9):
+def trim_codes(decisions, rearm=4):
+    """Codes that duty_trim_counter takes from mid-scale after each decision, and where it settled.
+
+    A reference of the counter's search: successive approximation of the coarse code with the fine
+    code at 0, fine steps of 4, 2 and 1 against the decision, a fine code that wraps into the next
+    coarse code from the fine middle, and a freeze when a decision turns after a single step, held
+    until rearm decisions in a row contradict the frozen one. Returns the codes and the index of the
+    decision on which the trim froze (None if it never did).
+    """
+    coarse, trial, fine, level = 4, 4, 0, 2
+    phase, single_seen, last_hi, frozen_hi, contrary, settled = "coarse", False, False, False, 0, None
+    codes = []
+
+    def tracked(high):
+        step = 1 << level
+        if high:
+            if fine >= step:
+                return coarse, fine - step, False
+            if level:
+                return coarse, 0, False
+            return (coarse - 1, 8, True) if coarse else (coarse, fine, True)
+        if fine + step <= 15:
+            return coarse, fine + step, False
+        if level:
+            return coarse, 15, False
+        return (coarse + 1, 8, True) if coarse < 7 else (coarse, fine, True)
+
+    for k, high in enumerate(bool(decision) for decision in decisions):
+        if phase == "coarse":
+            kept = coarse & ~trial if high else coarse
+            if trial == 1:
+                coarse, fine, phase = kept, 8, "fine"
+            else:
+                coarse, trial = kept | trial >> 1, trial >> 1
+        elif phase == "fine":
+            if level == 0 and single_seen and high != last_hi:
+                phase, frozen_hi, contrary = "frozen", high, 0
+                if settled is None:
+                    settled = k
+            else:
+                coarse, fine, wrapped = tracked(high)
+                single_seen = level == 0 and not wrapped
+                level = max(level - 1, 0)
+        elif high == frozen_hi:
+            contrary = 0
+        elif contrary == rearm - 1:
+            coarse, fine, _ = tracked(high)
+            phase, single_seen, contrary = "fine", False, 0
+        else:
+            contrary += 1
+        last_hi = high
+        codes.append(16 * coarse + fine)
+    return codes, settled
+
+
+def edge_movement(rises, period):
+    """Peak-to-peak movement of rising edges against a grid of the clock's own period."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.size < 2:
+        raise DutyError("edge_movement: fewer than two rising edges")
+    cycles = np.round((rises - rises[0]) / period)
+    if np.any(np.diff(cycles) != 1):
+        raise DutyError("edge_movement: a rising edge is missing or doubled")
+    residual = rises - rises[0] - cycles * period
+    return float(residual.max() - residual.min())
+
+
+def trim_run_figures(path, vdd, period, stretch, guard=5e-9, settle=1.5e-9):
     """Figures of one closed-loop trim run from its wrdata file.
 
-    The trim steps on CMP_CLK's falling edges. Settled rises on the step that
-    undoes the single-code step before it, so the two intervals before that step
-    hold both codes of the dither. The run goes on through the next interval and
-    the step that ends it, which must keep the trim on the same two codes: a
-    sensor that drifts moves the trim off the pair there. The error is the
-    largest |duty - 50%| of the three intervals.
+    The trim steps on CMP_CLK's falling edges, and every step must give the code that the counter's
+    reference gives for the decisions read just before it. Settled rises on the step at which the
+    trim freezes, and the run goes on through stretch more decisions and their steps. The error is the
+    largest |duty - 50%| between steps in that stretch, and the edge movement is CLK_OUT's rising edge
+    against the clock's own period over the whole stretch, so a trim that moves after settling
+    shows in both.
     """
     names = ["v(clk_out)", "v(cmp_clk)", "v(settled)", "v(duty_hi)"]
     names += [f"v(trim{bit})" for bit in range(7)]
     t, out, compare, settled, duty_hi, *bits = load_waveform(path, names)
     level = vdd / 2
+    trace = (t, *bits)
     steps = crossings(t, compare, level, rising=False)
     decisions = crossings(t, compare, level, rising=True)
     settled_at = crossings(t, settled, level, rising=True)
     if settled_at.size == 0:
         raise DutyError(f"{path}: the trim never settled in {steps.size} steps")
 
-    # one step a falling edge: 32, 16, 8, 4 and 2 codes, then single codes, clamped at the ends
-    bounds = np.concatenate(([t[0]], steps, [t[-1]]))
-    every_code = [code_at((t, *bits), level, (bounds[k] + bounds[k + 1]) / 2) for k in range(steps.size)]
-    for k in range(1, len(every_code)):
-        expected = 32 >> (k - 1) if k <= 5 else 1
-        change = abs(every_code[k] - every_code[k - 1])
-        if change != expected and not (every_code[k] in (0, 127) and change < expected):
-            raise DutyError(f"{path}: step {k} moved the trim by {change} codes, not {expected}")
-
-    # the two intervals before the settling step and the one after it
+    # every step up to the freeze as the counter's reference gives it from the decisions the counter
+    # took (the comparator's output settles several ns after its clock edge, so each decision is read
+    # where the counter takes it, just before the step); after the freeze the figures show any step
+    said_high = [bool(np.interp(step - 0.5e-9, t, duty_hi) > level) for step in steps]
+    expected, frozen_at = trim_codes(said_high)
     first = int(np.searchsorted(steps, settled_at[0] - guard))
-    if first < 6 or first >= steps.size:
-        raise DutyError(f"{path}: settled at step {first + 1}, earlier than the search allows")
-    if first + 1 >= steps.size or t[-1] < steps[first + 1] + settle:
-        raise DutyError(f"{path}: the run ends before the trim step after settling")
-    intervals = [(steps[k] + guard, steps[k + 1]) for k in (first - 2, first - 1, first)]
-    trace = (t, *bits)
-    codes, duties, wrong = [], [], 0
+    if frozen_at is None or first != frozen_at:
+        raise DutyError(f"{path}: settled rose at step {first + 1}, the reference froze at "
+                        f"{'no step' if frozen_at is None else frozen_at + 1}")
+    if code_at(trace, level, steps[0] - settle) != 64:
+        raise DutyError(f"{path}: the trim did not start from mid-scale")
+    for k in range(first + 1):
+        code = code_at(trace, level, steps[k] + settle)
+        if code != expected[k]:
+            raise DutyError(f"{path}: step {k + 1} gave code {code}, the counter's reference {expected[k]}")
+    if first + stretch >= steps.size or t[-1] < steps[first + stretch] + settle:
+        raise DutyError(f"{path}: the run ends before {stretch} decisions after settling")
+
+    intervals = [(steps[k] + guard, steps[k + 1]) for k in range(first, first + stretch)]
+    window_codes, duties, wrong = [], [], 0
     for start, end in intervals:
-        codes.append(code_at(trace, level, (start + end) / 2))
+        window_codes.append(code_at(trace, level, (start + end) / 2))
         duties.append(duty_cycle(t, out, level, start=start, end=end))
         if not np.any((decisions > start) & (decisions < end)):
             raise DutyError(f"{path}: no decision between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
-        # The comparator's output settles several ns after its clock edge, so the decision is
-        # read where the counter takes it, just before the step that ends the interval.
-        said_high = np.interp(end - 0.5e-9, t, duty_hi) > level
-        wrong += int(said_high != (duties[-1] > 50.0))
-    following = code_at(trace, level, steps[first + 1] + settle)
-    spread = max(codes + [following]) - min(codes + [following])
-    if spread > 1:
-        raise DutyError(f"{path}: the trim left its pair after settling (codes {codes + [following]})")
+        high = np.interp(end - 0.5e-9, t, duty_hi) > level
+        wrong += int(high != (duties[-1] > 50.0))
+    rises = crossings(t, out, level, rising=True)
+    rises = rises[(rises >= steps[first] + guard) & (rises <= t[-1])]
+
+    # the other code of the pair that the trim froze beside
+    pair = (steps[first - 2] + guard, steps[first - 1]) if first >= 2 else None
+    pair_duty = duty_cycle(t, out, level, start=pair[0], end=pair[1]) if pair else duties[0]
     errors = [abs(duty - 50.0) for duty in duties]
     worst = int(np.argmax(errors))
-    figures = {
+    return {
         "error_pct": errors[worst],
         "worst_duty_pct": duties[worst],
-        "worst_code": codes[worst],
+        "worst_code": window_codes[worst],
         "settling_steps": first + 1,
-        "final_step_ps": (max(duties) - min(duties)) / 100.0 * period * 1e12,
-        "code_spread": spread,
+        "final_step_ps": abs(duties[0] - pair_duty) / 100.0 * period * 1e12,
+        "code_spread": max(window_codes) - min(window_codes),
+        "edge_movement_ps": edge_movement(rises, period) * 1e12,
         "wrong_decisions": wrong,
     }
-    return figures
 
 
 def ramp_offset(t, decision, clock, ramp, level, guard=1e-9):

@@ -1,8 +1,11 @@
+import random
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from measure.duty import trim_codes
 
 ROOT = Path(__file__).resolve().parent.parent
 COARSE_STEP = 12
@@ -156,3 +159,55 @@ def test_clamps_at_both_ends(counter):
 def test_disable_returns_to_mid_scale(counter):
     _, off = run(counter, 70)
     assert off == (64, 0)
+
+
+PATTERN_BENCH = """
+`timescale 1ns / 1ps
+module bench;
+    logic clk = 0, rst_n = 1, enable = 0, duty_hi = 0;
+    logic [6:0] trim;
+    logic settled;
+    logic [63:0] pattern;
+    integer k;
+
+    duty_trim_counter dut (.clk, .rst_n, .enable, .duty_hi, .trim, .settled);
+
+    initial begin
+        if (!$value$plusargs("pattern=%b", pattern)) $fatal(1, "no pattern");
+        #1 rst_n = 0;
+        #4 rst_n = 1;
+        #5 enable = 1;
+        for (k = 0; k < 64; k = k + 1) begin
+            duty_hi = pattern[k];
+            #20 clk = 1;
+            #20 clk = 0;
+            #1 $display("%0d %0d %0d", k + 1, trim, settled);
+        end
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_measurement_reference_follows_the_counter(tmp_path):
+    (tmp_path / "bench.sv").write_text(PATTERN_BENCH)
+    binary = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "logic/duty_trim_counter.sv"),
+                    str(tmp_path / "bench.sv")], check=True)
+    generator = random.Random(7)
+    for trial in range(40):
+        # runs of equal decisions, long enough to re-arm now and then
+        decisions = []
+        while len(decisions) < 64:
+            decisions += [generator.random() < 0.5] * generator.choice([1, 1, 2, 3, 5, 6])
+        decisions = decisions[:64]
+        pattern = "".join("1" if high else "0" for high in reversed(decisions))
+        result = subprocess.run(["vvp", "-n", str(binary), f"+pattern={pattern}"], capture_output=True, text=True,
+                                check=True)
+        rows = [line.split() for line in result.stdout.splitlines() if line[:1].isdigit()]
+        codes = [int(row[1]) for row in rows]
+        settled = [int(row[2]) for row in rows]
+        expected, frozen_at = trim_codes(decisions, rearm=REARM)
+        assert codes == expected, trial
+        first = settled.index(1) if 1 in settled else None
+        assert first == frozen_at, trial

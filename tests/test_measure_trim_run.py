@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.duty import DutyError, duty_from_edges, ramp_offset, trim_run_figures, worst_case
+from measure.duty import (DutyError, duty_from_edges, edge_movement, ramp_offset, trim_codes, trim_run_figures,
+                          worst_case)
 from measure.waveform import WaveformError
 
 VDD = 1.8
@@ -9,20 +10,36 @@ PERIOD = 1 / 600e6
 COMPARE = 80e-9
 FIRST_STEP = 80e-9
 EDGE = 20e-12
-
-# trim after each step, and the duty that the clock takes at each code
-CODES = [64, 96, 80, 88, 92, 90, 91, 90, 91, 90]
-DUTY = {64: 42.0, 96: 54.0, 80: 48.0, 88: 51.0, 92: 52.5, 90: 49.7, 91: 50.2}
-SETTLED_STEP = 7
+STRETCH = 3
 
 
-def clock_points(codes, step_times, end):
+def duty_of(code):
+    # 0.4% a fine code, 12 fine codes a coarse code, 50% between codes 89 and 90
+    return 50.0 + 0.4 * (12 * (code >> 4) + (code & 15) - 69.5)
+
+
+def search(decisions=None, length=12):
+    """Codes after each step, from the decisions that the clock's duty gives."""
+    codes, said = [64], []
+    for k in range(length):
+        high = duty_of(codes[-1]) > 50 if decisions is None else decisions[k]
+        said.append(high)
+        codes.append(trim_codes(said)[0][-1])
+    return codes, said
+
+
+CODES, SAID = search()
+SETTLED_STEP = trim_codes(SAID)[1] + 1
+
+
+def clock_points(codes, step_times, end, shift=None):
     times, levels = [0.0], [0.0]
     start = 0.5e-9
     while start + PERIOD < end:
         index = int(np.searchsorted(step_times, start, side="right"))
-        high = DUTY[codes[index]] / 100 * PERIOD
-        times += [start, start + EDGE, start + high, start + high + EDGE]
+        high = duty_of(codes[index]) / 100 * PERIOD
+        delay = shift(index) if shift else 0.0
+        times += [start + delay, start + delay + EDGE, start + high, start + high + EDGE]
         levels += [0.0, VDD, VDD, 0.0]
         start += PERIOD
     return np.array(times), np.array(levels)
@@ -40,19 +57,17 @@ def square(edges, end, starts_high=False):
     return np.array(times), np.array(levels)
 
 
-def write_run(path, codes=CODES, settled_step=SETTLED_STEP, invert_decision=False):
+def write_run(path, codes=CODES, said=SAID, settled_step=SETTLED_STEP, shift=None):
     steps = FIRST_STEP + COMPARE * np.arange(len(codes) - 1)
-    end = steps[-1] + 1e-9
+    end = steps[-1] + 2e-9
     rises = steps - 20e-9
     compare_edges = np.ravel(np.column_stack((rises, steps)))
-    traces = {"v(clk_out)": clock_points(codes, steps, end),
+    traces = {"v(clk_out)": clock_points(codes, steps, end, shift),
               "v(cmp_clk)": square(compare_edges, end)}
     traces["v(settled)"] = square([steps[settled_step - 1]] if settled_step else [], end)
-    # the comparator's answer after each decision, for the code in force then
+    # the comparator's answer after each decision
     decision_edges, high = [], False
-    for k, moment in enumerate(rises):
-        index = int(np.searchsorted(steps, moment, side="right"))
-        answer = (DUTY[codes[index]] > 50) != invert_decision
+    for moment, answer in zip(rises, said):
         if answer != high:
             decision_edges.append(moment + 0.5e-9)
             high = answer
@@ -76,50 +91,83 @@ def run_file(tmp_path_factory):
     return write_run(tmp_path_factory.mktemp("trim") / "loop.txt")
 
 
+def test_reference_search():
+    # coarse 6, 5 and 5 by successive approximation, then fine 8, 12, 10 and 9, frozen at 89
+    assert CODES[:8] == [64, 96, 80, 88, 92, 90, 89, 89]
+    assert SETTLED_STEP == 7
+    assert set(CODES[7:]) == {89}
+
+
 def test_known_answer(run_file):
-    figures = trim_run_figures(run_file, VDD, PERIOD)
-    # the intervals around the settling step hold codes 90, 91 and 90 at 49.7%, 50.2% and 49.7%
-    assert figures["error_pct"] == pytest.approx(0.3, abs=1e-6)
-    assert figures["worst_duty_pct"] == pytest.approx(49.7, abs=1e-6)
-    assert figures["worst_code"] == 90
-    assert figures["final_step_ps"] == pytest.approx(0.5 / 100 * PERIOD * 1e12, abs=1e-3)
+    figures = trim_run_figures(run_file, VDD, PERIOD, STRETCH)
+    # frozen at 89, 49.8%, beside 90 at 50.2%
+    assert figures["error_pct"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["worst_duty_pct"] == pytest.approx(49.8, abs=1e-6)
+    assert figures["worst_code"] == 89
+    assert figures["final_step_ps"] == pytest.approx(0.4 / 100 * PERIOD * 1e12, abs=1e-3)
     assert figures["settling_steps"] == SETTLED_STEP
-    assert figures["code_spread"] == 1
+    assert figures["code_spread"] == 0
+    assert figures["edge_movement_ps"] == pytest.approx(0.0, abs=1e-3)
     assert figures["wrong_decisions"] == 0
 
 
+def test_trim_that_keeps_stepping_shows(tmp_path):
+    # the freeze broken: the trim goes on between 89 and 90 after settled, and its edge with it
+    codes = CODES[:SETTLED_STEP + 1] + [90, 89, 90, 89, 90][:len(CODES) - SETTLED_STEP - 1]
+    figures = trim_run_figures(write_run(tmp_path / "loop.txt", codes=codes,
+                                         shift=lambda index: 4e-12 * (codes[index] == 90)), VDD, PERIOD, STRETCH)
+    assert figures["edge_movement_ps"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["code_spread"] == 1
+
+
 def test_flipped_decision_is_counted(tmp_path):
-    # one decision in each of the three intervals, the one after settling included
-    figures = trim_run_figures(write_run(tmp_path / "loop.txt", invert_decision=True), VDD, PERIOD)
-    assert figures["wrong_decisions"] == 3
+    said = SAID[:SETTLED_STEP] + [not answer for answer in SAID[SETTLED_STEP:]]
+    # three contrary decisions hold the frozen code, so the clock is that of the frozen search
+    figures = trim_run_figures(write_run(tmp_path / "loop.txt", said=said), VDD, PERIOD, STRETCH)
+    assert figures["wrong_decisions"] == STRETCH
 
 
 def test_never_settled_fails(tmp_path):
-    with pytest.raises(DutyError):
-        trim_run_figures(write_run(tmp_path / "loop.txt", settled_step=0), VDD, PERIOD)
+    with pytest.raises(DutyError, match="never settled"):
+        trim_run_figures(write_run(tmp_path / "loop.txt", settled_step=0), VDD, PERIOD, STRETCH)
 
 
-def test_settled_during_halving_fails(tmp_path):
-    with pytest.raises(DutyError):
-        trim_run_figures(write_run(tmp_path / "loop.txt", settled_step=4), VDD, PERIOD)
+def test_settled_early_fails(tmp_path):
+    with pytest.raises(DutyError, match="reference froze"):
+        trim_run_figures(write_run(tmp_path / "loop.txt", settled_step=4), VDD, PERIOD, STRETCH)
 
 
-def test_trim_leaving_its_pair_after_settling_fails(tmp_path):
-    # a sensor that drifts after the search sends the trim on past the pair (89 after 90, 91, 90)
-    DUTY.update({89: 49.2, 88: 48.8})
-    codes = [64, 96, 80, 88, 92, 90, 91, 90, 89, 88]
-    with pytest.raises(DutyError, match="left its pair"):
-        trim_run_figures(write_run(tmp_path / "loop.txt", codes=codes), VDD, PERIOD)
+def test_double_step_fails(tmp_path):
+    codes = list(CODES)
+    codes[5] = 89
+    with pytest.raises(DutyError, match="reference"):
+        trim_run_figures(write_run(tmp_path / "loop.txt", codes=codes), VDD, PERIOD, STRETCH)
 
 
 def test_run_that_stops_at_settled_fails(tmp_path):
+    short = write_run(tmp_path / "loop.txt", codes=CODES[:SETTLED_STEP + 2], said=SAID[:SETTLED_STEP + 1])
     with pytest.raises(DutyError, match="ends before"):
-        trim_run_figures(write_run(tmp_path / "loop.txt", codes=CODES[:SETTLED_STEP + 1]), VDD, PERIOD)
+        trim_run_figures(short, VDD, PERIOD, STRETCH)
+
+
+def test_edge_movement_known():
+    rises = 1e-9 + PERIOD * np.arange(20)
+    rises[12:] += 3e-12
+    rises[5] -= 1e-12
+    assert edge_movement(rises, PERIOD) == pytest.approx(4e-12, abs=1e-18)
+
+
+def test_edge_movement_needs_every_edge():
+    rises = 1e-9 + PERIOD * np.array([0, 1, 2, 4, 5])
+    with pytest.raises(DutyError):
+        edge_movement(rises, PERIOD)
+    with pytest.raises(DutyError):
+        edge_movement(rises[:1], PERIOD)
 
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(WaveformError):
-        trim_run_figures(tmp_path / "absent.txt", VDD, PERIOD)
+        trim_run_figures(tmp_path / "absent.txt", VDD, PERIOD, STRETCH)
 
 
 def test_garbled_file_fails(tmp_path, run_file):
@@ -128,7 +176,7 @@ def test_garbled_file_fails(tmp_path, run_file):
     garbled = tmp_path / "loop.txt"
     garbled.write_text("\n".join(lines) + "\n")
     with pytest.raises(WaveformError):
-        trim_run_figures(garbled, VDD, PERIOD)
+        trim_run_figures(garbled, VDD, PERIOD, STRETCH)
 
 
 def test_edges_known_duty():
@@ -183,15 +231,8 @@ def test_ramp_offset_needs_a_flip():
         ramp_offset(t, VDD - decision, clock, ramp, VDD / 2)
 
 
-def test_double_step_fails(tmp_path):
-    codes = [64, 96, 80, 88, 92, 90, 91, 90, 92, 91]
-    with pytest.raises(DutyError):
-        trim_run_figures(write_run(tmp_path / "loop.txt", codes=codes), VDD, PERIOD)
-
-
-def test_clamped_step_passes(tmp_path):
-    codes = [64, 96, 112, 120, 124, 126, 127, 127, 127, 127]
-    for code in codes:
-        DUTY.setdefault(code, 48.0)
-    figures = trim_run_figures(write_run(tmp_path / "loop.txt", codes=codes, settled_step=7), VDD, PERIOD)
-    assert figures["worst_code"] == 127
+def test_clamped_search_passes(tmp_path):
+    # a duty that stays low ends at code 127, clamped, and never settles
+    codes, said = search(decisions=[False] * 12)
+    assert codes[-1] == 127
+    assert trim_codes(said)[1] is None
