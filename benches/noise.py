@@ -1016,6 +1016,9 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
                         jitter_ps(spectra[MEAN_FRACTIONAL][name]))
                  for name in spectra[MEAN_FRACTIONAL]}
     total = {mean: sum(spectra[mean].values()) for mean in spectra}
+    jitter_int, corrector = noise.with_corrector(jitter_ps(total[N_INTEGER]))
+    jitter_frac, _ = noise.with_corrector(jitter_ps(total[MEAN_FRACTIONAL]))
+    by_source["duty corrector, trim frozen"] = (corrector, corrector)
     python_end = resource.getrusage(resource.RUSAGE_SELF)
     kit.charge("modulator and edge model (Python)", python_end.ru_utime - python_start.ru_utime
                + python_end.ru_stime - python_start.ru_stime)
@@ -1026,8 +1029,8 @@ def noise_budget(blocks, workdir, loop=None, band=None, vctrl=None, code=None,
                 "estimates from simulated "
                 "sensitivities and device noise, not from a noisy transient"),
         "resistors": resistors,
-        "jitter_int_ps": jitter_ps(total[N_INTEGER]),
-        "jitter_frac_ps": jitter_ps(total[MEAN_FRACTIONAL]),
+        "jitter_int_ps": jitter_int,
+        "jitter_frac_ps": jitter_frac,
         "frac_spur_dbc": spur,
         "frac_spur_hz": spur_f,
         "frac_spur_excess_db": spur_excess,

@@ -75,6 +75,21 @@ Trim three times too strong
 Comparator hysteresis
    A NAND hold latch loaded the StrongARM's nodes by state and gave 3.3 mV of hysteresis. Isolating inverters and a NOR latch brought the offset to -0.09 mV.
 
+Fine stage the kit cannot draw
+   The fine stage's base resistors ``XRUA_trim`` and ``XRDA_trim`` were res_high_po of 0.35 x 0.05 um, a tenth of the kit's least length, and their 1.0 kohm was nearly all contact heads. At 0.69 x 1.0 um they give the same 1.0 kohm. The kit-size test now reads every device in ``circuits/`` against the kit's own generator limits.
+
+Fine range short of the coarse step
+   With the drawable base resistors and the 6 um fine MIM, the fine range (fine code 0 to 15, open loop at 600 MHz) was 66 to 75 ps at tt against coarse segments of 79 to 94 ps, and 45 to 54 ps at fast against 57 to 67 ps, so some duties lay in a gap between two coarse codes. At slow the fine range already passed the coarse step (105 to 126 ps against 95 to 127 ps). A 7.8 um MIM gives 95 to 108 ps at tt and 63 to 72 ps at fast, so every coarse boundary overlaps, by 3 ps at the smallest (fast, codes 15 and 16).
+
+Fine code wrapping in a gap
+   In the counter's test, a duty threshold exactly at a coarse boundary with no overlap sent the fine code up into the next coarse code and back down for ever. The search relies on the fine range overlapping every coarse step, which the MIM above gives at every corner.
+
+Trim that never stopped
+   The counter's ``settled`` output was left unconnected and the trim kept stepping one code either way on every comparator clock, so CLK_OUT's rising edge moved by a trim step every few decisions (26 ps peak to peak at slow). The trim now freezes once settled and re-arms only after four contrary decisions in a row.
+
+Wildcard port list of the reset test
+   The new ``duty_settled`` output of ``synth_control`` broke the reset test's ``.*`` connection in Icarus. The test declares it and checks it for unknowns like every other output.
+
 Modulator
 ---------
 

@@ -404,6 +404,24 @@ def largest_line(samples, rate, f_low, f_high, weight=None, neighbours=256):
     return float(f[best]), float(20 * np.log10(spectrum[best] / 2)), float(excess)
 
 
+# The duty corrector's trim, frozen after settling, moves CLK_OUT's rising edge by at most this much
+# peak to peak (duty bench, worst of its corners and mismatch samples)
+CORRECTOR_MOVEMENT_PS = 0.5
+
+
+def with_corrector(jitter_ps, movement_ps=CORRECTOR_MOVEMENT_PS):
+    """Jitter with the corrector's periodic edge movement added in quadrature, and that term alone.
+
+    The corrector sits after the loop, so its movement reaches CLK_OUT unfiltered. A periodic error
+    of a given peak to peak has at most half of it as rms about its mean (a square wave), which is
+    the term taken.
+    """
+    if movement_ps < 0:
+        raise NoiseError(f"edge movement of {movement_ps} ps peak to peak")
+    term = movement_ps / 2
+    return float(np.hypot(jitter_ps, term)), term
+
+
 def noise_figures(blocks, workdir=None):
     """The noise budget at this corner from its measured blocks (benches/noise.py runs the simulations)."""
     from benches.noise import noise_budget
