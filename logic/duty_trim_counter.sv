@@ -1,13 +1,15 @@
 `timescale 1ns / 1ps
 
-// Trim search for the duty corrector. The coarse code (trim[6:4]) is found first by successive
-// approximation with the fine code at 0, then the fine code (trim[3:0]) moves against the comparator
-// by 4 and 2 codes and by single codes after that; a fine code that saturates steps the coarse code
-// and starts again from the fine code's middle. Once a single step is undone the trim freezes, and it
-// is re-armed only when REARM_DECISIONS decisions in a row contradict the one seen at the frozen code.
-// The comparator decides on the rising edge of clk, so the trim steps on the falling edge and the
-// sensor has the rest of the period to follow it.
+// Trim search for the duty corrector. The coarse code (trim[6:4]) is found by successive approximation
+// with the fine code at 0, and the fine code (trim[3:0]) then moves against the comparator by 4, 2 and
+// single codes, stepping the coarse code from the fine middle only when it runs off either end. A decision
+// that turns after a single step freezes the trim, which re-arms only after REARM_DECISIONS contrary
+// decisions in a row. The comparator decides on the rising edge of clk, so the trim steps on the falling
+// edge and the sensor has the rest of the period to follow it.
 module duty_trim_counter #(
+    // Four decisions span 320 ns, over ten of the sensor's time constants, so a disturbance that the
+    // sensor forgets within three decisions never moves a frozen trim. Near 50% the comparator's
+    // kickback makes single contrary decisions normal at a frozen code.
     parameter int REARM_DECISIONS = 4
 ) (
     input  logic       clk,

@@ -115,16 +115,30 @@ def trim_codes(decisions, rearm=4):
     return codes, settled
 
 
-def edge_movement(rises, period):
-    """Peak-to-peak movement of rising edges against a grid of the clock's own period."""
+def edge_residuals(rises, period):
+    """Rising-edge times less a grid of the clock's own period from the first of them."""
     rises = np.asarray(rises, dtype=float)
     if rises.size < 2:
         raise DutyError("edge_movement: fewer than two rising edges")
     cycles = np.round((rises - rises[0]) / period)
     if np.any(np.diff(cycles) != 1):
         raise DutyError("edge_movement: a rising edge is missing or doubled")
-    residual = rises - rises[0] - cycles * period
-    return float(residual.max() - residual.min())
+    return rises - rises[0] - cycles * period
+
+
+def edge_movement(rises, period, steps):
+    """Peak-to-peak movement of the mean rising-edge position from one trim step to the next.
+
+    Each interval between steps holds one code, so a trim that moves shifts every edge of its
+    interval. The mean over an interval leaves out the single-edge deviations of a few ps that the
+    simulator's time grid gives after each comparator decision, which the ideal input clock shows too.
+    """
+    residual = edge_residuals(rises, period)
+    group = np.searchsorted(np.asarray(steps, dtype=float), np.asarray(rises, dtype=float))
+    means = [residual[group == index].mean() for index in np.unique(group)]
+    if len(means) < 2:
+        raise DutyError("edge_movement: fewer than two intervals between trim steps")
+    return float(max(means) - min(means))
 
 
 def trim_run_figures(path, vdd, period, stretch, guard=5e-9, settle=1.5e-9):
@@ -133,13 +147,14 @@ def trim_run_figures(path, vdd, period, stretch, guard=5e-9, settle=1.5e-9):
     The trim steps on CMP_CLK's falling edges, and every step must give the code that the counter's
     reference gives for the decisions read just before it. Settled rises on the step at which the
     trim freezes, and the run goes on through stretch more decisions and their steps. The error is the
-    largest |duty - 50%| between steps in that stretch, and the edge movement is CLK_OUT's rising edge
-    against the clock's own period over the whole stretch, so a trim that moves after settling
-    shows in both.
+    largest |duty - 50%| between steps in that stretch, and the edge movement is CLK_OUT's mean
+    rising-edge position between steps against the clock's own period, so a trim that moves after
+    settling shows in both. The spread of single edges is given for CLK_OUT and for CKB, whose
+    source is ideal, so the simulator's own timing floor can be read beside it.
     """
-    names = ["v(clk_out)", "v(cmp_clk)", "v(settled)", "v(duty_hi)"]
+    names = ["v(clk_out)", "v(cmp_clk)", "v(settled)", "v(duty_hi)", "v(ckb)"]
     names += [f"v(trim{bit})" for bit in range(7)]
-    t, out, compare, settled, duty_hi, *bits = load_waveform(path, names)
+    t, out, compare, settled, duty_hi, ckb, *bits = load_waveform(path, names)
     level = vdd / 2
     trace = (t, *bits)
     steps = crossings(t, compare, level, rising=False)
@@ -175,8 +190,12 @@ def trim_run_figures(path, vdd, period, stretch, guard=5e-9, settle=1.5e-9):
             raise DutyError(f"{path}: no decision between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
         high = np.interp(end - 0.5e-9, t, duty_hi) > level
         wrong += int(high != (duties[-1] > 50.0))
-    rises = crossings(t, out, level, rising=True)
-    rises = rises[(rises >= steps[first] + guard) & (rises <= t[-1])]
+    def window(times):
+        return times[(times >= steps[first] + guard) & (times <= steps[first + stretch])]
+
+    rises = window(crossings(t, out, level, rising=True))
+    input_rises = window(crossings(t, ckb, level, rising=True))
+    boundaries = steps[first + 1:first + stretch]
 
     # the other code of the pair that the trim froze beside
     pair = (steps[first - 2] + guard, steps[first - 1]) if first >= 2 else None
@@ -190,7 +209,9 @@ def trim_run_figures(path, vdd, period, stretch, guard=5e-9, settle=1.5e-9):
         "settling_steps": first + 1,
         "final_step_ps": abs(duties[0] - pair_duty) / 100.0 * period * 1e12,
         "code_spread": max(window_codes) - min(window_codes),
-        "edge_movement_ps": edge_movement(rises, period) * 1e12,
+        "edge_movement_ps": edge_movement(rises, period, boundaries) * 1e12,
+        "edge_spread_ps": float(np.ptp(edge_residuals(rises, period))) * 1e12,
+        "input_edge_spread_ps": float(np.ptp(edge_residuals(input_rises, period))) * 1e12,
         "wrong_decisions": wrong,
     }
 

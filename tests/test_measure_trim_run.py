@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.duty import (DutyError, duty_from_edges, edge_movement, ramp_offset, trim_codes, trim_run_figures,
-                          worst_case)
+from measure.duty import (DutyError, duty_from_edges, edge_movement, edge_residuals, ramp_offset, trim_codes,
+                          trim_run_figures, worst_case)
 from measure.waveform import WaveformError
 
 VDD = 1.8
@@ -63,7 +63,8 @@ def write_run(path, codes=CODES, said=SAID, settled_step=SETTLED_STEP, shift=Non
     rises = steps - 20e-9
     compare_edges = np.ravel(np.column_stack((rises, steps)))
     traces = {"v(clk_out)": clock_points(codes, steps, end, shift),
-              "v(cmp_clk)": square(compare_edges, end)}
+              "v(cmp_clk)": square(compare_edges, end),
+              "v(ckb)": clock_points([64] * len(codes), steps, end)}
     traces["v(settled)"] = square([steps[settled_step - 1]] if settled_step else [], end)
     # the comparator's answer after each decision
     decision_edges, high = [], False
@@ -108,6 +109,8 @@ def test_known_answer(run_file):
     assert figures["settling_steps"] == SETTLED_STEP
     assert figures["code_spread"] == 0
     assert figures["edge_movement_ps"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["edge_spread_ps"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["input_edge_spread_ps"] == pytest.approx(0.0, abs=1e-3)
     assert figures["wrong_decisions"] == 0
 
 
@@ -151,18 +154,27 @@ def test_run_that_stops_at_settled_fails(tmp_path):
 
 
 def test_edge_movement_known():
-    rises = 1e-9 + PERIOD * np.arange(20)
-    rises[12:] += 3e-12
-    rises[5] -= 1e-12
-    assert edge_movement(rises, PERIOD) == pytest.approx(4e-12, abs=1e-18)
+    rises = 1e-9 + PERIOD * np.arange(30)
+    steps = [rises[10] + 0.1e-9, rises[20] + 0.1e-9]
+    # a trim step of 3 ps after the first boundary, back by 1 ps after the second
+    rises[11:21] += 3e-12
+    rises[21:] += 2e-12
+    assert edge_movement(rises, PERIOD, steps) == pytest.approx(3e-12, abs=1e-18)
+    # one edge out by 2 ps moves the mean of its interval's eleven edges by 2/11 ps
+    rises[5] += 2e-12
+    assert edge_movement(rises, PERIOD, steps) == pytest.approx(3e-12 - 2e-12 / 11, abs=1e-18)
+    assert np.ptp(edge_residuals(rises, PERIOD)) == pytest.approx(3e-12, abs=1e-18)
 
 
-def test_edge_movement_needs_every_edge():
+def test_edge_movement_needs_every_edge_and_two_intervals():
     rises = 1e-9 + PERIOD * np.array([0, 1, 2, 4, 5])
     with pytest.raises(DutyError):
-        edge_movement(rises, PERIOD)
+        edge_movement(rises, PERIOD, [rises[2] + 0.1e-9])
     with pytest.raises(DutyError):
-        edge_movement(rises[:1], PERIOD)
+        edge_movement(rises[:1], PERIOD, [])
+    rises = 1e-9 + PERIOD * np.arange(10)
+    with pytest.raises(DutyError):
+        edge_movement(rises, PERIOD, [rises[-1] + 1e-9])
 
 
 def test_missing_file_fails(tmp_path):
