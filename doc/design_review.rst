@@ -241,3 +241,28 @@ The modulator's swing was worked on three times. A nearest-integer split with a 
      - costs margin on the lock detector and the UP-only rule
      - Offset of (8 + S)/32 Icp, with S = 1 (0.281 Icp) for N of 17 or less.
      - ``pump_dc`` ``offset_scale1_error_pct``; ``model`` row ``up_only_width``; the ``logic`` bench prints at least 3.35 ns between DIV and the edge where the lock count is read.
+
+Review of the drawn loop
+------------------------
+
+The loop with its drawn ring and band bank was read again as a designer would at a design review, with a clean-clone CI run and short ngspice runs at ss, 1.71 V and -40 C. The rows below are the duty corrector's. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The fine trim stage's base resistors ``XRUA_trim`` and ``XRDA_trim`` were res_high_po of 0.35 x 0.05 um, a tenth of the kit's least length. With drawable resistors of the same 1.0 kohm the fine range fell short of the coarse step at tt and fast (66 to 75 against 79 to 94 ps at tt, 45 to 54 against 57 to 67 ps at fast), and the old search, which stepped across coarse boundaries, dithered there.
+     - the fine stage cannot be drawn, and duty_mismatch misses
+     - Base resistors of 0.69 x 1.0 um (the same 1.0 kohm) and a 7.8 um fine MIM, so the fine range passes every coarse step at every corner. The counter finds the coarse code first by successive approximation and then tracks on the fine code inside it, stepping the coarse code only when the fine code runs off its range.
+     - ``tests/test_kit_sizes.py`` reads every kit device in ``circuits/`` against the limits of the kit's Magic device generators, and fails on the old resistor. ``tests/test_duty_trim_counter.py``; rows ``duty``, ``duty_tight`` and ``duty_mismatch``.
+   * - V4
+     - ``duty_trim_counter.settled`` was unconnected and the trim kept stepping one code either way on every comparator clock. At slow, 600 MHz from 58%, CLK_OUT's rising edge moved 26 ps peak to peak.
+     - a periodic error on the converter's sampling clock that the jitter rows did not describe
+     - The trim freezes once settled and re-arms only after four contrary decisions in a row. ``settled`` leaves ``synth_control`` as ``duty_settled``. The corrector's frozen edge movement is a term of the jitter sum.
+     - Rows ``duty_edge_movement`` and ``duty_edge_movement_mismatch`` (at most 2 ps peak to peak over three decisions after settled); freeze and re-arm cases in ``tests/test_duty_trim_counter.py``; ``tests/test_noise_corrector.py``.
