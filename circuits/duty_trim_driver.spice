@@ -34,8 +34,8 @@ Xinv_therm6 therm6 VSS VSS VDD VDD therm6n sky130_fd_sc_hd__inv_1
 Xinv_therm7 therm7 VSS VSS VDD VDD therm7n sky130_fd_sc_hd__inv_1
 
 * trim path, fine stage
-XMPA_trim trim_pa CKB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ well below the leg resistance
-XMNA_trim trim_na CKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same, for n mobility
+XMPA_trim trim_pa CKB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ well below the base, so the fine node still swings at slow from a 42% input
+XMNA_trim trim_na CKB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same, for n mobility
 XRUA_trim trim_pa trim_a VSS sky130_fd_pr__res_high_po w=0.69 l=1.0  $ base pull-up, 1.0 kohm as the short stub gave, at a length the kit draws
 XRDA_trim trim_na trim_a VSS sky130_fd_pr__res_high_po w=0.69 l=1.0  $ base pull-down, same as the pull-up
 XMPA0_trim trim_pu0 fine0 trim_pa VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ scales with its leg
@@ -54,7 +54,7 @@ XMPA3_trim trim_pu3 fine3 trim_pa VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1
 XRUA3_trim trim_pu3 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=1.4  $ weight 8, 29% stronger to stay binary
 XMNA3_trim trim_pd3 fine3 trim_na VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ scales with its leg
 XRDA3_trim trim_pd3 trim_a VSS sky130_fd_pr__res_high_po w=0.35 l=1.4  $ same as the pull-up leg
-XCA_trim trim_a VSS sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8  $ fine range 1.06 to 1.4 coarse segments at tt and fast, so the fine code reaches past each coarse step
+XCA_trim trim_a VSS sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8  $ fine range past every coarse step at every corner (12 ps of overlap at the least, tt codes 15 and 16)
 
 * trim path, coarse stage
 XMPB_trim trim_pb trim_a VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ well below the segment resistance
@@ -115,8 +115,8 @@ XMN_OUT OUT true2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=2
 XMP_OUT OUT true2 VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ the sensor averages the edge shapes too, so the rise is matched to the fall (at 2 to 1 the average sat 0.8% of duty low)
 
 * CKBN sees the same input load as CKB
-XMPA_dummy dummy_a CKBN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ copy of the CKB input
-XMNA_dummy dummy_a CKBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the CKB input
+XMPA_dummy dummy_a CKBN VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ copy of the CKB input
+XMNA_dummy dummy_a CKBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of the CKB input
 XCA_dummy dummy_a VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ stands in for the stage load
 
 * replica of the converter clock input
