@@ -79,7 +79,10 @@ Fine stage the kit cannot draw
    The fine stage's base resistors ``XRUA_trim`` and ``XRDA_trim`` were res_high_po of 0.35 x 0.05 um, a tenth of the kit's least length, and their 1.0 kohm was nearly all contact heads. At 0.69 x 1.0 um they give the same 1.0 kohm. The kit-size test now reads every device in ``circuits/`` against the kit's own generator limits.
 
 Fine range short of the coarse step
-   With the drawable base resistors and the 6 um fine MIM, the fine range (fine code 0 to 15, open loop at 600 MHz) was 66 to 75 ps at tt against coarse segments of 79 to 94 ps, and 45 to 54 ps at fast against 57 to 67 ps, so some duties lay in a gap between two coarse codes. At slow the fine range already passed the coarse step (105 to 126 ps against 95 to 127 ps). A 7.8 um MIM gives 95 to 108 ps at tt and 63 to 72 ps at fast, so every coarse boundary overlaps, by 3 ps at the smallest (fast, codes 15 and 16).
+   With the drawable base resistors and the 6 um fine MIM, the fine range (fine code 0 to 15, open loop at 600 MHz) was 66 to 75 ps at tt against coarse segments of 79 to 94 ps, and 45 to 54 ps at fast against 57 to 67 ps, so some duties lay in a gap between two coarse codes. At slow the fine range already passed the coarse step (105 to 126 ps against 95 to 127 ps). A 7.8 um MIM closed every gap, by 3 ps at the least (fast, codes 15 and 16).
+
+Pulse lost in the fine stage at slow
+   With the 7.8 um MIM, the slow corner's fine node could no longer follow a 42% input at 600 MHz: CLK_OUT stayed low at codes 64, 80 and 96, so the search had nothing to start from. The fine stage's input pair (and its dummy on CKBN) is now twice as wide and the MIM 6.8 um. The change in series resistance does not alter the fine range, since both the strongest and the weakest fine code see it, but it shortens the node's edges: CLK_OUT is 34.9% at code 64 at slow from 42%, and the boundaries overlap by 12.6 ps at tt (codes 15 and 16), 16 ps at fast (codes 15 and 16) and 87 ps at slow (codes 111 and 112). The fine step at slow is 12 ps (0.73% at 600 MHz), which duty_tight cannot hold there.
 
 Fine code wrapping in a gap
    In the counter's test, a duty threshold exactly at a coarse boundary with no overlap sent the fine code up into the next coarse code and back down for ever. The search relies on the fine range overlapping every coarse step, which the MIM above gives at every corner.
