@@ -404,9 +404,9 @@ def largest_line(samples, rate, f_low, f_high, weight=None, neighbours=256):
     return float(f[best]), float(20 * np.log10(spectrum[best] / 2)), float(excess)
 
 
-# The duty corrector's trim, frozen after settling, moves CLK_OUT's rising edge by at most this much
-# peak to peak (duty bench, worst of its corners and mismatch samples)
-CORRECTOR_MOVEMENT_PS = 0.5
+# The duty corrector's trim, frozen after settling, moves CLK_OUT's mean rising edge by at most this
+# much peak to peak (duty bench, worst of its corners and mismatch samples, slow 600 MHz from 42%)
+CORRECTOR_MOVEMENT_PS = 0.04
 
 
 def with_corrector(jitter_ps, movement_ps=CORRECTOR_MOVEMENT_PS):
