@@ -90,6 +90,9 @@ Fine code wrapping in a gap
 Trim that never stopped
    The counter's ``settled`` output was left unconnected and the trim kept stepping one code either way on every comparator clock, so CLK_OUT's rising edge moved by a trim step every few decisions (26 ps peak to peak at slow). The trim now freezes once settled and re-arms only after four contrary decisions in a row.
 
+Edge movement read from single edges
+   With the trim frozen on one code, the first edge-movement figure read 3.1 ps at tt, 400 MHz from 58%. The deviation sat on the one edge after each comparator decision, and CKB, whose source is ideal, moved 1.6 ps on the same edges, so it came from the simulator's time grid around the decision and not from the corrector. The figure is now the mean edge position between trim steps, which a trim step moves by its whole size, and the single-edge spreads of CLK_OUT and CKB are printed beside it.
+
 Wildcard port list of the reset test
    The new ``duty_settled`` output of ``synth_control`` broke the reset test's ``.*`` connection in Icarus. The test declares it and checks it for unknowns like every other output.
 
