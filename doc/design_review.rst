@@ -260,7 +260,7 @@ The loop with its drawn ring and band bank was read again as a designer would at
      - The fine trim stage's base resistors ``XRUA_trim`` and ``XRDA_trim`` were res_high_po of 0.35 x 0.05 um, a tenth of the kit's least length. With drawable resistors of the same 1.0 kohm the fine range fell short of the coarse step at tt and fast (66 to 75 against 79 to 94 ps at tt, 45 to 54 against 57 to 67 ps at fast), and the old search, which stepped across coarse boundaries, dithered there.
      - the fine stage cannot be drawn, and duty_mismatch misses
      - Base resistors of 0.69 x 1.0 um (the same 1.0 kohm), a fine input pair twice as wide and a 6.8 um fine MIM, so the fine range passes every coarse step at every corner and the fine node still swings at slow. The counter finds the coarse code first by successive approximation and then tracks on the fine code inside it, stepping the coarse code only when the fine code runs off its range.
-     - ``tests/test_kit_sizes.py`` reads every kit device in ``circuits/`` against the limits of the kit's Magic device generators, and fails on the old resistor. ``tests/test_duty_trim_counter.py``; rows ``duty``, ``duty_tight`` and ``duty_mismatch``: the ``duty`` bench on the corrector schematic gives 0.39% at tt, 0.53% at slow and 0.20% at fast, so ``duty_tight`` misses only at slow, where the fine step is 11 ps. The first seven mismatch samples give 0.04 to 0.51% (samples 2 and 4, which missed before, 0.09 and 0.21%); samples 8 to 10 were still running when these figures were written.
+     - ``tests/test_kit_sizes.py`` reads every kit device in ``circuits/`` against the limits of the kit's Magic device generators, and fails on the old resistor. ``tests/test_duty_trim_counter.py``; rows ``duty``, ``duty_tight`` and ``duty_mismatch``: the ``duty`` bench on the corrector schematic gives 0.39% at tt, 0.53% at slow and 0.20% at fast, so ``duty_tight`` misses only at slow, where the fine step is 11 ps. The first eight mismatch samples give 0.04 to 0.51% (samples 2 and 4, which missed before, 0.09 and 0.21%); samples 9 and 10 were still running when these figures were written.
    * - V4
      - ``duty_trim_counter.settled`` was unconnected and the trim kept stepping one code either way on every comparator clock. At slow, 600 MHz from 58%, CLK_OUT's rising edge moved 26 ps peak to peak.
      - a periodic error on the converter's sampling clock that the jitter rows did not describe
