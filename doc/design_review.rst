@@ -271,3 +271,8 @@ The loop with its drawn ring and band bank was read again as a whole, as at a de
      - breaks loop_bw_min under a band override
      - The override skips the binary search only. ``band_search`` counts the forced band at the middle tap and at the window end towards the target, and places the gain count's tap pair from those counts as the search does, or at taps 3 and 5 where the band does not reach the target between them. The gain count and the code trim then run as after a search. The band table now only biases the pump's legs before the gain count.
      - The ``model`` bench's ``loop_bw_min``, ``loop_bw_max`` and ``phase_margin`` take the override's lock points too, each band forced at N = 16, 20 and 24 and at its window ends with the tap pair from its own counts: 0.717 to 1.248 MHz and 50.6 deg at slow, 0.684 to 1.078 MHz and 55.6 deg at tt, 0.468 to 2.674 MHz and 35.1 deg at fast (the last within the search's own open figures there). The ``logic`` case ``forced_band_gain_count`` forces band 0 at 20 on the typical corner's blocks and checks that the gain count ran in band 0 at the taps its counts give (2 and 4) and that the loop locked with code 23, which those counts allow, where the table gave 16. The wrong-band override case checks its gain count at taps 3 and 5.
+   * - V9
+     - The clean-clone CI of the drawn loop took 50.0 minutes and 299.3 CPU-minutes on 8 cores, and pinned to two cores it took 167.8 minutes, past CI's limit of 120, while the README recorded 139 to 145 CPU-minutes for the same work. The same benches take 1.7 to 3 times their CPU from one day to the next.
+     - on a 2-core machine no submission lands
+     - Cheaper runs with every row judged as before: ``bank_step`` simulates the extracted cells with their parallel fingers merged (a quarter of the CPU, figures unchanged), a divider run stops at its first counted period of the wrong length, the noise budget's transients draw the pedestal current from an ideal sink set from the bias generator's operating point, the model bench's mmd delay run steps at 20 ps, the loop's model comparison characterises only the pump codes it uses, and each logic case's model counts time from its own start. The duty bench's closed runs, the loop's settling and transistor runs and the flow remain too costly, so the budget is still missed.
+     - ``.ci/run`` prints its wall and CPU time. The clean-clone check of 2026-12-21 printed 44.0 minutes of wall time and 290.0 CPU-minutes, and ``ci_time`` stays in ``signoff/pending``.

@@ -475,3 +475,6 @@ Timing repair after global routing made the slack worse
 
 Flow too costly for CI
    One whole run takes 54 CPU-minutes, 38 of them in detailed routing, against a CI budget of 120 for everything. The flow is run by ``make flow`` and its rows stay open until a run fits.
+
+CI past its time-outs
+   A clean-clone CI run made while other simulations loaded the machine took 131.5 minutes and 295.5 CPU-minutes, and the duty, loop, model, pump and logic benches passed their wall-time limits, so their rows had no figures. A corner's duty trim runs and loop runs follow one another and took over 30 minutes on this machine even when it was quiet, so the duty and loop benches now have 90 minutes. CI's CPU budget is still missed (``ci_time``).

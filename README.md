@@ -18,7 +18,7 @@ fraction-tick is a fractional-N clock synthesiser IP on SKY130 that clocks a low
 
 ## Results
 
-Every figure below comes from the clean-clone CI check described under "CI time" (`signoff run` on both configurations at commit 52c5acb), unless its row names another run. "Extracted" means that `ring_core` and `band_bank` were simulated from Magic's capacitance-only extraction of the drawn cells, with every other block as its schematic (junction areas and estimated wire loads). The `*_extracted` rows show that each of those benches was handed the extracted cells. signoff's own table calls every row of the models configuration "met on the schematic", because the other blocks are schematics. "Model" means the edge-by-edge model of `model/`, fed in the same run by that corner's own block measurements on the extracted cells. The limits are the specification's, and `signoff/pending` gives the reason and the best figure for every row that is not met.
+Every figure below comes from the clean-clone CI check described under "CI time" (`signoff run` on both configurations at commit 7ef23d4), unless its row names another run. Its figures match the check before it at 52c5acb wherever the circuit and bench are unchanged. "Extracted" means that `ring_core` and `band_bank` were simulated from Magic's capacitance-only extraction of the drawn cells, with every other block as its schematic (junction areas and estimated wire loads). The `*_extracted` rows show that each of those benches was handed the extracted cells. signoff's own table calls every row of the models configuration "met on the schematic", because the other blocks are schematics. "Model" means the edge-by-edge model of `model/`, fed in the same run by that corner's own block measurements on the extracted cells. The limits are the specification's, and `signoff/pending` gives the reason and the best figure for every row that is not met.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
@@ -39,22 +39,23 @@ Every figure below comes from the clean-clone CI check described under "CI time"
 | up_only_width (project row) | at least 1 ns | 2.29 | 2.30 | 2.29 | `model` bench, model over mean N 16 to 24 | met |
 | jitter_integer, jitter_fractional | 15 and 70 ps rms | 11.4, 38.8 | | | `model` bench noise budget, an estimate from simulated sensitivities and device noise | met |
 | frac_spur (stretch) | at most -40 dBc | -48.4 | | | `model` bench, largest bin through the linear loop, an upper bound | met |
-| duty | at most 1.0% | 0.42 | 0.71 | 0.60 | `duty` bench, corrector schematic closed through the trim counter | met |
-| duty_mismatch | at most 1.0% in each of 10 samples | 0.17 to 1.08, sample 4 leaves its pair | | | `duty` bench, 10 fixed seeds at 600 MHz from 58% | pending (samples 2 and 4) |
-| duty_tight (stretch) | at most 0.5% | 0.42 | 0.71 | 0.60 | `duty` bench | missed at slow and fast |
+| duty | at most 1.0% | 0.39 | 0.53 | 0.20 | `duty` bench, corrector schematic closed through the trim counter | met |
+| duty_mismatch | at most 1.0% in each of 10 samples | 0.04 to 0.51 | | | `duty` bench, 10 fixed seeds at 600 MHz from 58% | met |
+| duty_tight (stretch) | at most 0.5% | 0.39 | 0.53 | 0.20 | `duty` bench | missed at slow |
+| duty_edge_movement, duty_edge_movement_mismatch (project rows) | at most 2 ps peak to peak | 0.032, samples 0.032 to 0.045 | 0.038 | 0.029 | `duty` bench, mean CLK_OUT rising edge between trim steps over three decisions after settled | met |
 | lock_transistor_tt, lock_transistor | 1 | 1 | 1 | 1 | `loop` bench, two-run form (below), extracted | met |
-| power (fractional mode) | at most 12 mW | 2.96 | | | `loop` bench, whole-transistor lagging run at 20.05, extracted | met |
+| power (fractional mode) | at most 12 mW | 3.04 | | | `loop` bench, whole-transistor lagging run at 20.05, extracted | met |
 | model_peak_error | at most 20% | 0.21 | 0.53 | 0.20 | `loop` bench, model against the settling run's 5 ns REF step, both judged against the lag held before the step | met |
 | model_settling | at most 20% | 5.6 | 75.5 | 23.6 | the same | pending at slow and fast |
 | modulator_exact, _low, _high | 0, 18, 22 | 0, 18, 22 | | | `modulator` bench, RTL against the Python reference over 2.8 million edges | met |
 | modulator_swing | at most 4 | 5 | | | `modulator` bench, 65536 edges a mean | pending |
 | modulator_range_cases, modulator_clear (project rows) | 0, 0 | 0, 0 | | | `modulator` bench | met |
 | logic_bench, logic_out_of_band, logic_reset | 0, 1, 0 | 0, 1, 0 | | | `logic` bench, cocotb around the model at the typical corner's block figures (extracted), and the Icarus reset test | met |
-| logic_setup_slack, logic_hold_slack, logic_route | | | | | OpenROAD flow | not built |
+| logic_setup_slack, logic_hold_slack, logic_route | at least 0 ns, at least 0 ns, 0 | -0.88 (slow Liberty), +0.12, 0 | | | `make flow` run of 2026-12-21, not in CI | pending (setup missed, flow not in CI) |
 
 The oscillator's follower carries the whole ring current, so the control window is the follower's live region at each corner (1.13 to 1.55 V at tt, 1.07 to 1.46 V at slow, 1.14 to 1.64 V at fast, extracted). A cascode with a filtered gate and a 1.6 mA PMOS limit sit above the follower. They bound band 0 with VCTRL at VDD to 1.70 GHz at slow and 2.23 GHz at fast, where the mmd still divides, and keep supply tones off the follower's gate. The limit is a mirror of IPED and nearly the same current at every corner, and at fast the ring reaches it from about 1.55 V, so the model's static tuning curves flatten in the top 0.1 V of the window there and the loop rows at fast are pending. The ring's weak case is ss at 1.71 V and -40 C, where band 0 reaches only 0.835 GHz at the window's top. The design review (W1, W2) explains why, and the oscillator rows that miss are pending.
 
-A settling run of the whole loop on transistors would take 200 to 330 CPU-minutes a corner (the bench projects it from its first transistor run and prints it), so the `loop` bench uses the specification's two-run form at every corner and names each run in its output:
+A settling run of the whole loop on transistors would take 130 to 175 CPU-minutes a corner (the bench projects it from its first transistor run and prints it), so the `loop` bench uses the specification's two-run form at every corner and names each run in its output:
 
 - The characterisation runs `pll_core` with VCTRL held at five points around the lock voltage in turn, in one deck, with the ring cut at VRING so that its own current is measured, and times the mmd's CKV-to-DIV delay.
 - The settling run keeps everything but the ring and the dividers on transistors, including the follower, its drain limit and the decap. The ring is a fitted current drawn from VRING and a fitted frequency, and the divider turns the phase of f/N by the mmd's delay. With the pump code and offset set from time zero it settles at N = 20 from preset voltages, takes a quarter-cycle REF step (5 ns later) and settles again, then switches to 20.05. Lock is judged over its last microsecond on the residual lag, which is the lag less the displacement that the commanded N sequence predicts. The residual must stay within 1 ns of its mean and drift less than 10 ps a period, REF and DIV counts must agree and VCTRL must drift under 2 mV.
@@ -62,11 +63,17 @@ A settling run of the whole loop on transistors would take 200 to 330 CPU-minute
 
 `loop.locked` is 1 only when all of these hold. It holds at tt, slow and fast (see the table).
 
-The model's loop figures come from the `model` bench. It measures every block at its corner (tuning curves of every band, pump current against VCTRL at the codes in use, filter values with the follower's gate in C4, detector reset width, CKV-to-DIV delay, VCAL taps and their resistance), then computes the loop gain at every band and N = 16, 20 and 24 with the code that the gain count would set. The lock time comes from the `synth_control` RTL in Icarus under cocotb, driving the edge-by-edge model from power-up. The jitter figures are estimates from simulated sensitivities and device noise (the ring's impulse sensitivity from 36 small charge kicks in one transient, `.noise` at 16 points of the cycle, and the 4kTR of kit resistors that `.noise` leaves silent added by hand). They are never taken from a noiseless transient.
+The model's loop figures come from the `model` bench. It measures every block at its corner (tuning curves of every band, pump current against VCTRL at the codes in use, filter values with the follower's gate in C4, detector reset width, CKV-to-DIV delay, VCAL taps and their resistance), then computes the loop gain at every band and N = 16, 20 and 24 with the code that the gain count would set. The lock time comes from the `synth_control` RTL in Icarus under cocotb, driving the edge-by-edge model from power-up. The jitter figures are estimates from simulated sensitivities and device noise (the ring's impulse sensitivity from 36 small charge kicks in one transient, with IPED drawn by an ideal sink that carries the bias generator's own operating-point current, `.noise` at 16 points of the cycle, and the 4kTR of kit resistors that `.noise` leaves silent added by hand). They are never taken from a noiseless transient.
 
 The loop bench compares the model's answer to the quarter-cycle REF step with the settling run's. Both sides are judged against the lag that each held before the step and counted from the moved REF edge over the same 130 cycles. A type-2 loop returns to that lag, but slowly, because R1 C1 (0.9 us) is its slowest mode. 100 cycles after the step the slow corner's error was still 0.25 to 0.33 ns from it, outside the 0.25 ns band, so the settling run records 130 cycles after the step before it switches to 20.05. A final value taken from the record's tail would shorten the transistor side's settling time by up to 0.45 us.
 
 The logic bench's case outside every band needs a request that no band can reach. At the typical corner the bands run from 0.22 to 1.9 GHz, which covers every ratio from 8 to 31, so the case slows the model's ring until a request of N = 24 (1.2 GHz) lies 10% above the fastest band (to 0.57 of the schematic's curves, inside the 0.45 to 0.8 that an extracted ring runs at against its schematic). The sequencer must then end in `cal_fail` within 40 us and never declare lock.
+
+Under a band override the sequencer skips the binary search only. `band_search` counts the forced band at the middle tap and at the window end towards the target and places the gain count's tap pair from those counts as the search does (taps 3 and 5 when the band cannot say), and the gain count then sets the pump code as in a normal start. A code taken from a table by band and N had left the slow corner at 0.40 MHz. The model bench's bandwidth and margin rows cover the override's lock points too, and the logic bench's case `forced_band_gain_count` forces band 0 at N = 20 and checks that the count ran in that band and that the loop locked with a code its counts allow.
+
+The duty corrector's trim counter finds the coarse code first, by successive approximation with the fine code at zero, and then moves the fine code by 4, 2 and 1 inside it. The coarse code steps only when a single fine step would run off either end, so the trim never dithers across a coarse boundary. When a decision turns after a single step the trim freezes, and it re-arms only after four contrary decisions in a row (320 ns, about twelve of the sensor's time constants), so the sampling edge holds still once the duty is trimmed. `synth_control` brings the flag out as `duty_settled`. The duty bench runs three decisions past settled and prints how far the mean CLK_OUT rising edge moves between trim steps there (rows `duty_edge_movement` and `duty_edge_movement_mismatch`, at most 2 ps), and the noise budget adds that movement to the jitter sum. The fine stage's base resistors are 0.69 x 1.0 um, and `tests/test_kit_sizes.py` holds every kit device in `circuits/` to the least sizes of the kit's own Magic device generators.
+
+`make flow` takes `synth_control`, with the modulator and the N retiming, through the stock OpenROAD flow on sky130hd (`flow/config.mk`, `flow/constraint.sdc`) into `build/flow`, with the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty in one session and a 5% derate late and early. REF is a 50 MHz clock and DIV a 150 MHz one (1.2 GHz over N = 8 in the gain count) with a 3.27 ns high time, the least that the divider bench measures at 1.2 GHz, because N is launched on DIV's rise and must reach the mmd before DIV falls. The REF-to-DIV crossings are bounded by one DIV period. `benches/flow.py` reads the slacks, route violations, cell count and area from the flow's own reports. One run on 2026-12-21 routed with 0 violations, 9,834 cells and 66,379 um2 of cells in 179,003 um2 of core, a hold slack of +0.12 ns and a setup slack of -0.88 ns at slow. That run cost 54 CPU-minutes, 38 of them in detailed routing, so the flow is not yet part of the sign-off configuration and its rows stay open.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -133,26 +140,26 @@ Two commands do all set-up and work on a fresh machine of this kind (Debian with
 | `make loop` | installs the Python requirements, netlists `pll_core` from its xschem schematic, runs the loop bench at the typical corner with its progress (run, elapsed and projected time), prints every figure with its run and writes `doc/plots/lock_transient_tt.png`, whether or not a row is met |
 | `make test` | installs the Python requirements, builds netlists and logic, runs pytest, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
-`.ci/run` installs the Debian and Python packages that the project uses, calls `make test` and prints its own wall and CPU time. Single benches run at one corner while designing, for example `make osc CORNER=slow`, `make divider CORNER=fast`, `make duty CORNER=slow` or `make modulator`. `make blocks` runs the model bench at the typical corner and rewrites `tests/cases/blocks_tt.json`, the block figures that the logic bench closes its loops around, so it must be run again whenever a circuit of the loop changes. `make phase-noise` redraws `doc/plots/phase_noise_tt.png` from the model bench's noise budget. `make layout` draws both cells, `make layout-plots` redraws their PNGs, and `make osc-views` runs the osc bench on the extracted and the schematic view at tt, slow and fast, prints the table of their frequency ratios and redraws `doc/plots/tuning_tt.png`.
+`.ci/run` installs the Debian and Python packages that the project uses, calls `make test` and prints its own wall and CPU time. Single benches run at one corner while designing, for example `make osc CORNER=slow`, `make divider CORNER=fast`, `make duty CORNER=slow` or `make modulator`. `make blocks` runs the model bench at the typical corner and rewrites `tests/cases/blocks_tt.json`, the block figures that the logic bench closes its loops around, so it must be run again whenever a circuit of the loop changes. `make phase-noise` redraws `doc/plots/phase_noise_tt.png` from the model bench's noise budget. `make flow` takes the logic through the stock OpenROAD flow. `make layout` draws both cells, `make layout-plots` redraws their PNGs, and `make osc-views` runs the osc bench on the extracted and the schematic view at tt, slow and fast, prints the table of their frequency ratios and redraws `doc/plots/tuning_tt.png`.
 
 The project needs the `signoff` command, which judges every bench against the locked limits in `signoff/fraction_tick.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## CI time
 
-Two clean-clone CI checks were run on 2026-12-21 with the drawn cells (`.ci/run` on a fresh clone of main with an empty HOME, on this 8-core machine, with no other simulation running). The first, at 2072256, took 26.1 minutes of wall time and 163.9 CPU-minutes and failed: the models configuration ended SIGNOFF OPEN, but the layout configuration's `bank_step` bench stopped at fast (its runs ended on a crossing count that start-up crossings had run ahead of), and its fault could then catch nothing. The runs now go on eight edges past the counted ones. The second, at 52c5acb, passed: SIGNOFF OPEN for `signoff/fraction_tick.toml` (every failing row on the pending list, 4 of 4 planted faults caught), SIGNOFF PASS for `signoff/fraction_tick_layout.toml` (DRC, LVS, extraction, `bank_step_share` and the layout fault), and 479 pytest cases, in 23.7 minutes of wall time and 145.2 CPU-minutes (user plus sys, printed by `.ci/run`). That is inside the project's budget of 45 minutes on 8 cores and 170 CPU-minutes, but the three checks of the last round showed the same runs taking up to 1.8 times more CPU on a slower day, so `ci_time` stays in `signoff/pending`. On a 2-core machine the second check's work would take about 73 minutes of wall time if both cores were kept busy, inside the 120-minute limit. A third check, at 569d3bc (after README text, the pending list's `ci_time` item, the plots and the tuning plot script's figure parser, now taken from `scripts/osc_views.py`), passed the same way in 23.0 minutes and 139.0 CPU-minutes. Between the second and the third only README text, the pending list's `ci_time` item, the plots and that script changed: the lock transient and the phase noise were redrawn from its runs, and the tuning plot's schematic panel from one osc run at tt that carries the bench's present run line.
+CI's budget is at most 120 CPU-minutes (user plus sys, as `.ci/run` prints them) and 30 to 45 minutes of wall time on 8 cores, so that a 2-core machine on a slow day still finishes within CI's limit of 120 minutes. It is not met. The clean-clone check of 2026-12-21 at 7ef23d4 (`.ci/run` on a fresh clone of main beside the shared lock, with an empty HOME, on this 8-core machine with nothing else running) exited 0 with SIGNOFF OPEN for `signoff/fraction_tick.toml` (every failing row on the pending list, 4 of 4 planted faults caught), SIGNOFF PASS for `signoff/fraction_tick_layout.toml` (DRC, LVS, extraction, `bank_step_share` and the layout fault) and 558 pytest cases, in 44.0 minutes of wall time and 290.0 CPU-minutes. On two cores the same work would take at least 145 minutes, past the limit. This machine ran slowly that day: the same duty trim case took 5 to 8 CPU-minutes against about 2 in the last recorded check, whose whole run took 139 to 145 CPU-minutes.
 
-The table gives the second check's CPU time by bench, from each bench's own print.
+The table gives that check's CPU time by bench, from each bench's own print. The runs made cheaper since the last check are `bank_step` (parallel fingers of the extraction merged, as in the osc bench, with every figure unchanged), the divider runs (a run stops at its first counted period of the wrong length, which cuts the `mmd_retime_rising` fault's reruns to about a third), the model bench's noise transients (the pedestal current from an ideal sink set from the bias generator's operating point, with every budget figure unchanged) and mmd delay run (20 ps steps, 4 ps on the delay), the loop's model comparison (only the pump codes it uses) and the logic bench (each case's model counts time from its own start). The duty bench's closed trim runs, the loop's settling and transistor runs and the flow still cost too much, and `ci_time` stays in `signoff/pending`. The flow (`make flow`, 54 CPU-minutes for one run) is not part of CI yet.
 
 | bench | CPU-minutes (tt, slow, fast) | total |
 |---|---|---|
-| `loop` | 14.0, 12.1, 14.3 | 40.4 |
-| `duty`, four cases a corner | 7.6, 7.3, 9.0 | 23.8 |
-| `duty`, 10 mismatch samples at tt | 1.8 to 2.6 each | about 21 |
-| `osc`, with its two crossings | 2.5, 2.3, 2.7, 0.4, 0.5 | 8.4 |
-| `bank_step` (layout configuration) | 1.6, 2.1, 1.9 | 5.6 |
-| `divider`, `divider_rail` | slow 1.7 and 1.2, fast 2.5 and 1.5 | 6.9 |
-| `pump` | slow 3.5 | 3.5 |
-| `model`, `pump_dc`, `pump_offset`, `logic`, `modulator`, the five faults' reruns, DRC, LVS, extraction, pytest and the builds | | about 36 |
+| `duty`, four cases a corner | 22.2, 18.9, 22.4 | 63.6 |
+| `duty`, 10 mismatch samples at tt | 5.0 to 7.9 each | 59.3 |
+| `loop` | 24.9, 22.4, 24.7 | 72.0 |
+| `model` | 8.6, 5.3, 5.4 | 19.3 |
+| `osc`, with its two crossings | 4.9, 4.6, 5.5, 0.6, 0.7 | 16.4 |
+| `divider`, `divider_rail` | slow 3.1 and 2.4, fast 4.7 and 2.5 | 12.6 |
+| `pump` | slow 9.7 | 9.7 |
+| `pump_dc`, `pump_offset`, `logic`, `modulator`, `bank_step`, the five faults' reruns, DRC, LVS, extraction, pytest and the builds | | about 37 |
 
 ## Layout
 
