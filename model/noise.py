@@ -404,9 +404,10 @@ def largest_line(samples, rate, f_low, f_high, weight=None, neighbours=256):
     return float(f[best]), float(20 * np.log10(spectrum[best] / 2)), float(excess)
 
 
-# The duty corrector's trim, frozen after settling, moves CLK_OUT's mean rising edge by at most this
-# much peak to peak (duty bench, worst of its corners and mismatch samples, slow 600 MHz from 42%)
-CORRECTOR_MOVEMENT_PS = 0.04
+# The duty corrector's trim, frozen after settling, moved CLK_OUT's mean rising edge by up to 0.045 ps
+# peak to peak in the duty bench (mismatch sample 9 at tt, clean-clone check at 7ef23d4; 0.038 ps at
+# slow), so the budget takes 0.05
+CORRECTOR_MOVEMENT_PS = 0.05
 
 
 def with_corrector(jitter_ps, movement_ps=CORRECTOR_MOVEMENT_PS):
