@@ -155,8 +155,10 @@ set half = "$&half"
 * We read the third REF period only, because from there on every period repeats it
 * (the second still draws 0.03% less at slow). The run stops 3 ns after it, clear of
 * the 60 ns edges, because a run that ends on a clock edge can stop with a time step
-* too small.
-tran 10p 63n
+* too small. The steps follow the truncation error at trtol 1 up to 50 ps, a quarter of
+* the time points of a fixed 10 ps step, and the pulse stays within 1.1 ps of a 5 ps run.
+option trtol=1
+tran 10p 63n 0 50p
 meas tran over trig v(dnx) val=$half rise=3 targ v(dnx) val=$half fall=3 > /dev/null
 meas tran iddb avg i(vddb) from=40n to=60n > /dev/null
 let overps = 1e12*over
