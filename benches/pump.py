@@ -4,6 +4,7 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -36,6 +37,9 @@ LAG_CYCLES = 7
 # at 100 ps the lag moved by about 35 ps.
 LAG_STEP_PS = 40
 SETTLE_CYCLES = 3
+# DUMP at the top code repeats from the first reference cycle to within 5 uV, so its own run
+# reads one cycle after the lag run's settling time.
+DUMP_CYCLES = SETTLE_CYCLES + 1
 SPUR_NS = 400
 SPUR_FROM_NS = 200
 DRIFT_LIMIT_MV_PER_US = 2.0
@@ -102,7 +106,7 @@ VC1TOP{k} c1top{k} 0 {vout}
 """
 
 LAG_DECK = """\
-* pump bench, detector and pump at fixed lags
+* pump bench, detector and pump {title}
 {common}
 VREFS refs 0 PULSE({vdd} 0 2n 50p 50p 10n 20n)
 {copies}
@@ -113,7 +117,7 @@ save {saves}
 tran 20p {stop_ns}n 0 {lag_step_ps}p
 set wr_singlescale
 set wr_vecnames
-wrdata lags.dat {saves}
+wrdata {name}.dat {saves}
 .endc
 .end
 """
@@ -243,17 +247,23 @@ def div_steps(vdd, lags_ns, cycles):
 
 
 def lag_runs(runner, code, vlock, vtop):
-    """Mean pump current at each lag in turn, and DUMP at the top code."""
+    """Mean pump current at each lag in turn, and DUMP at the top code, in two runs at once."""
     sweep = LAG_COPY.format(k="a", code=code, lag_ns=" then ".join(f"{lag}" for lag in LAGS_NS), vout=f"{vlock:.4f}",
                             div_source=div_steps(runner.vdd, LAGS_NS, LAG_CYCLES), code_pins=code_pins(code))
     top = LAG_COPY.format(k="c", code=TOP_CODE, lag_ns=5.0, vout=f"{vtop:.4f}",
-                          div_source=div_steps(runner.vdd, [5.0], len(LAGS_NS) * LAG_CYCLES),
-                          code_pins=code_pins(TOP_CODE))
-    saves = "i(vouta) v(outc) v(xpumpc.dump)"
-    stop = len(LAGS_NS) * LAG_CYCLES * 20 + 2
-    deck = LAG_DECK.format(common=runner.common, copies=sweep + "\n" + top, saves=saves, stop_ns=stop,
-                           vdd=runner.vdd, lag_step_ps=LAG_STEP_PS)
-    t, current, out_c, dump_c = load_waveform(runner.run("lags", deck), saves.split())
+                          div_source=div_steps(runner.vdd, [5.0], DUMP_CYCLES), code_pins=code_pins(TOP_CODE))
+    lag_saves, dump_saves = "i(vouta)", "v(outc) v(xpumpc.dump)"
+    decks = {
+        "lags": LAG_DECK.format(title="at fixed lags", name="lags", common=runner.common, copies=sweep,
+                                saves=lag_saves, stop_ns=len(LAGS_NS) * LAG_CYCLES * 20 + 2, vdd=runner.vdd,
+                                lag_step_ps=LAG_STEP_PS),
+        "dump": LAG_DECK.format(title="at the top code", name="dump", common=runner.common, copies=top,
+                                saves=dump_saves, stop_ns=DUMP_CYCLES * 20 + 2, vdd=runner.vdd,
+                                lag_step_ps=LAG_STEP_PS),
+    }
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        paths = dict(zip(decks, pool.map(runner.run, decks, decks.values())))
+    t, current = load_waveform(paths["lags"], lag_saves.split())
 
     # mean current over whole reference cycles once each lag has settled
     means = []
@@ -261,6 +271,8 @@ def lag_runs(runner, code, vlock, vtop):
         start = (block * LAG_CYCLES + SETTLE_CYCLES) * PERIOD + 1e-9
         end = (block + 1) * LAG_CYCLES * PERIOD + 1e-9
         means.append(window_mean(t, current, start, end))
+
+    t, out_c, dump_c = load_waveform(paths["dump"], dump_saves.split())
     settled = t >= SETTLE_CYCLES * PERIOD
     dump_error = float(np.max(np.abs(dump_c[settled] - out_c[settled])))
     return means, dump_error
@@ -329,6 +341,8 @@ def main():
     for value, current in zip(LAGS_NS, means):
         print(f"lag {value:.1f} ns: mean pump current {current * 1e6:.4f} uA")
     print(f"lag_zero_drift_ns = {lag * 1e9:.4f}")
+    print(f"run: detector and pump at code {TOP_CODE}, DIV 5 ns behind REF, OUT held at {top:.2f} V, "
+          f"read over its last cycle of {DUMP_CYCLES}, {view}, {corner}")
     print(f"dump_error_top_code_mv = {dump_error * 1e3:.2f}")
     print(f"run: spur run, detector, pump, filter and vco on transistors, {SPUR_NS} ns, "
           f"judged over the last {SPUR_NS - SPUR_FROM_NS} ns, {view}, {corner}")
