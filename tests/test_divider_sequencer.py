@@ -102,3 +102,55 @@ def test_a_counted_period_of_the_wrong_length_ends_the_run(tmp_path):
 def test_warm_up_periods_are_not_counted(tmp_path):
     ratios = [16, 16, 15, 22, 14]
     assert run_counting(tmp_path, ratios, [5, 9, 3, 15, 22, 14, 14]) == [0, 0, 0, 0, 0, 1, 1]
+
+
+TIMED_TESTBENCH = """\
+`timescale 1ns/1ps
+module timed_tb;
+    logic div = 0, ckv = 0;
+    logic n4, n3, n2, n1, n0, done;
+    int counts [{rises}] = '{{{counts}}};
+    real offsets [{rises}] = '{{{offsets}}};
+    realtime next;
+    divider_sequencer #(.DELAY_NS(1.5), .CHECK_FROM(3), .CKV_PERIOD_NS({period})) dut (
+        .div(div), .ckv(ckv), .n4(n4), .n3(n3), .n2(n2), .n1(n1), .n0(n0), .done(done));
+    initial begin
+        next = 0;
+        for (int k = 0; k < {rises}; k++) begin
+            next = next + counts[k] * {period};
+            #(next + offsets[k] - $realtime) div = 1;
+            #2 $display("rise %0d ratio %0d done %0d", k + 1, {{n4, n3, n2, n1, n0}}, done);
+            #0.2 div = 0;
+        end
+        $finish;
+    end
+endmodule
+"""
+
+
+def run_timed(folder, ratios, counts, offsets, period):
+    (folder / "divider_sequence.hex").write_text("".join(f"{r:02x}\n" for r in ratios))
+    (folder / "tb.sv").write_text(TIMED_TESTBENCH.format(rises=len(counts), counts=", ".join(map(str, counts)),
+                                                         offsets=", ".join(map(str, offsets)), period=period))
+    subprocess.run(["iverilog", "-g2012", "-o", "tb", str(SEQUENCER), "tb.sv"], cwd=folder, check=True)
+    output = subprocess.run(["vvp", "-n", "tb"], cwd=folder, check=True, capture_output=True, text=True).stdout
+    return [int(line.split()[5]) for line in output.splitlines() if line.startswith("rise")]
+
+
+# DIV's delay after CKV moves by tens of picoseconds from period to period
+JITTER = [0.0, 0.03, -0.02, 0.04, 0.0, -0.03, 0.02]
+
+
+def test_timed_periods_of_the_commanded_length_run_to_the_end(tmp_path):
+    ratios = [16, 16, 15, 22, 14]
+    assert run_timed(tmp_path, ratios, [5, 16, 16, 15, 22, 14, 14], JITTER, 0.8333) == [0, 0, 0, 0, 0, 1, 1]
+
+
+def test_a_timed_period_of_the_wrong_length_ends_the_run(tmp_path):
+    ratios = [16, 16, 15, 22, 14]
+    assert run_timed(tmp_path, ratios, [5, 16, 16, 16, 22, 14, 14], JITTER, 1.25) == [0, 0, 0, 1, 1, 1, 1]
+
+
+def test_timed_warm_up_periods_are_not_counted(tmp_path):
+    ratios = [16, 16, 15, 22, 14]
+    assert run_timed(tmp_path, ratios, [5, 9, 3, 15, 22, 14, 14], JITTER, 1.25) == [0, 0, 0, 0, 0, 1, 1]
