@@ -73,7 +73,7 @@ set xtrtol=7
 * The sequencer marks the DIV rise that ends the last period, or a checked period of the wrong
 * length, and the run stops there.
 stop when v(done) > {half_vdd}
-tran {step_ps}p {stop_ns}n 0 {step_ps}p{start}
+tran {step_ps}p {stop_ns}n 0 {step_ps}p
 set wr_singlescale
 set wr_vecnames
 wrdata divider.dat v(ckv) v(div) v(n4) v(n3) v(n2) v(n1) v(n0)
@@ -152,18 +152,12 @@ def write_run(folder, ghz, vdd, ring=False):
     if ring:
         clock = RING_CLOCK.format(root=ROOT, vdd=vdd)
         title = f"ring at its rail, {ghz:.3f} GHz"
-        start = ""
     else:
         clock = SINE_CLOCK.format(half_vdd=vdd / 2, swing=0.7 * vdd, ghz=ghz)
         title = f"{ghz} GHz"
-        # The operating point of the mmd and the sequencer takes gmin stepping and as much CPU
-        # as 40 ns of the run, so the sine runs power up from zero instead. The warm-up periods
-        # take up whatever count the mmd starts from. The rail run keeps its operating point,
-        # because the ring must be at its rail before the first checked period.
-        start = " uic"
     deck = DECK.format(
         title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-        vdd=vdd, half_vdd=vdd / 2, clock=clock, start=start, counted_clock="ckv" if ring else "0",
+        vdd=vdd, half_vdd=vdd / 2, clock=clock, counted_clock="ckv" if ring else "0",
         step_ps=f"{1000 * period_ns / STEPS_PER_CYCLE:.2f}", stop_ns=f"{cycles * period_ns:.2f}")
     write_cells(folder, deck)
     return deck
