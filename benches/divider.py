@@ -53,7 +53,7 @@ Xdiv_load1 div 0 0 vdd vdd div_load1 sky130_fd_sc_hd__inv_2
 Xdiv_load2 div 0 0 vdd vdd div_load2 sky130_fd_sc_hd__inv_2
 
 * sequencer in Icarus, N through kit buffers
-Adiv_bridge [div {counted_clock}] [div_digital ckv_digital] div_adc
+Adiv_bridge [div ckv] [div_digital ckv_digital] div_adc
 .model div_adc adc_bridge in_low={half_vdd} in_high={half_vdd} rise_delay=1p fall_delay=1p
 Asequencer [div_digital ckv_digital] [n4_digital n3_digital n2_digital n1_digital n0_digital done_digital] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["divider_sequencer"] delay=1p
@@ -73,7 +73,7 @@ set xtrtol=7
 * The sequencer marks the DIV rise that ends the last period, or a checked period of the wrong
 * length, and the run stops there.
 stop when v(done) > {half_vdd}
-tran {step_ps}p {stop_ns}n 0 {step_ps}p
+tran {step_ps}p {stop_ns}n 0 {step_ps}p{start}
 set wr_singlescale
 set wr_vecnames
 wrdata divider.dat v(ckv) v(div) v(n4) v(n3) v(n2) v(n1) v(n0)
@@ -138,26 +138,29 @@ def write_run(folder, ghz, vdd, ring=False):
     ratios = WARMUP + SEQUENCE
     (folder / "divider_sequence.hex").write_text("".join(f"{r:02x}\n" for r in ratios))
     delay = RAIL_SEQUENCER_DELAY_NS if ring else SEQUENCER_DELAY_NS
-    period_ns = 1.0 / ghz
-    # The sine's CKV is exact, so the sequencer counts a period's cycles from its length and CKV
-    # stays out of the co-simulation, which takes a third off the run. The ring's frequency is
-    # only known to about a percent, so the rail run passes CKV's edges.
-    counting = [] if ring else [f"-Pdivider_sequencer.CKV_PERIOD_NS={period_ns!r}"]
     subprocess.run(
         ["iverilog", "-g2012", f"-Pdivider_sequencer.DELAY_NS={delay}",
-         f"-Pdivider_sequencer.CHECK_FROM={len(WARMUP) + 1}", *counting,
+         f"-Pdivider_sequencer.CHECK_FROM={len(WARMUP) + 1}",
          "-o", str(folder / "divider_sequencer"), str(ROOT / "benches" / "divider_sequencer.sv")],
         check=True)
+    period_ns = 1.0 / ghz
     cycles = sum(ratios) + TAIL_CYCLES
     if ring:
         clock = RING_CLOCK.format(root=ROOT, vdd=vdd)
         title = f"ring at its rail, {ghz:.3f} GHz"
+        start = ""
     else:
         clock = SINE_CLOCK.format(half_vdd=vdd / 2, swing=0.7 * vdd, ghz=ghz)
         title = f"{ghz} GHz"
+        # At fast the operating point of the mmd and the sequencer fails dynamic gmin stepping
+        # and takes about 11,000 Newton iterations, so the sine runs power up from zero, which
+        # takes a third off the run there. The warm-up periods take up whatever count the mmd
+        # starts from. The rail run keeps its operating point, because the ring must be at its
+        # rail before the first checked period.
+        start = " uic"
     deck = DECK.format(
         title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-        vdd=vdd, half_vdd=vdd / 2, clock=clock, counted_clock="ckv" if ring else "0",
+        vdd=vdd, half_vdd=vdd / 2, clock=clock, start=start,
         step_ps=f"{1000 * period_ns / STEPS_PER_CYCLE:.2f}", stop_ns=f"{cycles * period_ns:.2f}")
     write_cells(folder, deck)
     return deck

@@ -5,10 +5,7 @@ module divider_sequencer #(
     parameter real DELAY_NS = 1.5,
     parameter int LENGTH = 256,
     // first rise whose period is counted in CKV rises against the ratio on the pins, 0 for none
-    parameter int CHECK_FROM = 0,
-    // When CKV is a clean clock of this period, a period's CKV rises come from its length, and
-    // the bench leaves ckv still, because every CKV edge passed to the simulator costs time.
-    parameter real CKV_PERIOD_NS = 0.0
+    parameter int CHECK_FROM = 0
 ) (
     input  logic div,
     input  logic ckv,
@@ -27,7 +24,6 @@ module divider_sequencer #(
     int entries;
     int rises;
     int cycles;
-    realtime last_rise;
 
     // The list ends at the first zero entry, after which the last ratio is held.
     initial begin
@@ -39,7 +35,6 @@ module divider_sequencer #(
         index = 0;
         rises = 0;
         cycles = 0;
-        last_rise = 0;
         ratio = ratios[0];
         {n4, n3, n2, n1, n0} = ratio;
         done = 1'b0;
@@ -50,8 +45,6 @@ module divider_sequencer #(
     // The rise after the last entry ends that entry's period, and the run can stop there. A
     // counted period of the wrong length ends it at once, because the row fails whatever follows.
     always @(posedge div) begin
-        if (CKV_PERIOD_NS > 0) cycles = $rtoi(($realtime - last_rise) / CKV_PERIOD_NS + 0.5);
-        last_rise = $realtime;
         if (CHECK_FROM > 0 && rises >= CHECK_FROM && cycles != applied) done = 1'b1;
         applied = {n4, n3, n2, n1, n0};
         cycles = 0;
