@@ -26,13 +26,9 @@ BANDS = 16
 WORKERS = 2
 RAMP_START_V = 0.8
 # Each ramp holds about as many cycles: band 0 runs near twice band 15's frequency, so its ramp
-# is shorter. The times are from RAMP_START_V to the ramp's top.
+# is shorter.
 RAMP_NS_BAND0 = 100
 RAMP_NS_BAND15 = 240
-# At the CI corners the window starts at 1.07 V or above, so there the ramps start at 1.0 V at
-# the same slope, which saves a quarter of their time. The crossings keep the whole sweep,
-# because the hot one's window starts at 0.87 V.
-CORNER_RAMP_START_V = 1.0
 RAMP_OVERSHOOT_V = 0.05
 # At a crossing of the supply and temperature ranges only the crossing rows are judged, and
 # they read band 0 and band 1 at the window's top and the lowest band at its bottom.
@@ -273,18 +269,9 @@ def ramp_ns(band):
     return RAMP_NS_BAND0 + (RAMP_NS_BAND15 - RAMP_NS_BAND0) * band / (BANDS - 1)
 
 
-def ramp_top(vdd):
-    return vdd - TOP_MARGIN_V + RAMP_OVERSHOOT_V
-
-
-def ramp_time_ns(vdd, band, start):
-    """Time of a band's ramp from start to its top, at the slope of the ramp from RAMP_START_V."""
-    return ramp_ns(band) * (ramp_top(vdd) - start) / (ramp_top(vdd) - RAMP_START_V)
-
-
-def ramp(vdd, band, start):
-    end = HOLD_NS + ramp_time_ns(vdd, band, start)
-    return f"pwl(0 {start} {HOLD_NS}n {start} {end:.1f}n {ramp_top(vdd):.4f})"
+def ramp(vdd, band):
+    top = vdd - TOP_MARGIN_V + RAMP_OVERSHOOT_V
+    return f"pwl(0 {RAMP_START_V} {HOLD_NS}n {RAMP_START_V} {HOLD_NS + ramp_ns(band):.1f}n {top:.4f})"
 
 
 def ramp_step_ps(band):
@@ -318,13 +305,12 @@ def lock_point(curves, low, high):
     return best[0], best[1]
 
 
-def coverage(runner, vdd, bands, start):
+def coverage(runner, vdd, bands):
     """The bands' ramps, the window, its ends, gain ratios, the rail case and the follower's gate."""
     settle_ns = 25
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {band: pool.submit(runner.transient, f"ramp_b{band:02d}", band, ramp(vdd, band, start),
-                                  HOLD_NS + ramp_time_ns(vdd, band, start), step_ps=ramp_step_ps(band))
-                for band in bands}
+        jobs = {band: pool.submit(runner.transient, f"ramp_b{band:02d}", band, ramp(vdd, band),
+                                  HOLD_NS + ramp_ns(band), step_ps=ramp_step_ps(band)) for band in bands}
         rail_job = pool.submit(runner.transient, "rail_b00", 0, f"{vdd}", settle_ns + 10)
         curves = {band: job.result() for band, job in jobs.items()}
         # No row reads the rail case here (divider_rail judges it with the whole mmd), so a CKV
@@ -466,12 +452,10 @@ def main():
           flush=True)
     runner = Runner(base, vdd)
     if crossing:
-        print(f"crossing run: bands {', '.join(str(b) for b in CROSSING_BANDS)} only, no lock-point figures, "
-              f"ramps from {RAMP_START_V} V")
-        coverage(runner, vdd, CROSSING_BANDS, RAMP_START_V)
+        print(f"crossing run: bands {', '.join(str(b) for b in CROSSING_BANDS)} only, no lock-point figures")
+        coverage(runner, vdd, CROSSING_BANDS)
     else:
-        print(f"ramps from {CORNER_RAMP_START_V} V")
-        curves, low, high = coverage(runner, vdd, range(BANDS), CORNER_RAMP_START_V)
+        curves, low, high = coverage(runner, vdd, range(BANDS))
         try:
             lock_figures(runner, vdd, curves, low, high)
         except NoLockPoint as error:

@@ -360,10 +360,19 @@ KLU in the divider deck
    The operating point of the fast 0.8 GHz divider deck failed with KLU, so the divider keeps the default solver.
 
 Ramps started near the window
-   Starting each band 0.1 V below the window read its bottom 0.4 to 0.9% high, because the ramp's lag had not built up, and moved the worst Kvco ratio at tt from 1.524 to 1.545. The ramps keep their full span and take a longer step instead, held at 30 ps because 48 ps moved the ratio at fast by 1.5%.
+   Starting each band 0.1 V below the window read its bottom 0.4 to 0.9% high, because the ramp's lag had not built up, and moved the worst Kvco ratio at tt from 1.524 to 1.545. The ramps keep their full span and take a longer step instead, held at 30 ps because 48 ps moved the ratio at fast by 1.5%. Starting every ramp at 1.0 V at the old slope saved a fifth of the ramps' CPU at tt but again moved the band ratios by up to 1.3% (band 0 from 1.282 to 1.298) and the worst one from 1.619 to 1.623, so the ramps still start at 0.8 V.
 
 Pump lag run at 100 ps
    A 100 ps step moved the pump bench's lag of zero drift by 34 ps, so the lag run takes 40 ps, which moved it by 2.7 ps and left ref_spur at -49.79 dBc.
+
+Detector run on a longer step
+   The pump_dc deck's detector run at a 50 ps or 100 ps longest step and ngspice's default trtol of 7 read the reset pulse at 484 and 461 ps against 452 ps at 10 ps (452.8 ps with a 5 ps step). At trtol 1 the 50 ps step reads 452.8 ps, 1.1 ps from the 5 ps run, with a quarter of the time points, and the run now steps that way.
+
+Lag run on the truncation error
+   A lag run stepped at trtol 1 up to 200 ps took half the CPU of the 40 ps run but moved the lag of zero drift by 6 ps, twice the 20 to 40 ps difference, so the lag run keeps its 40 ps step.
+
+Divider periods counted by time
+   Counting a sine run's CKV cycles in the sequencer from each DIV period's length, with CKV left out of the co-simulation, saved 2% and moved the least DIV high time by 7 ps, so CKV's edges still go to the sequencer.
 
 Offset fault reran the whole pump_dc deck
    The planted offset fault reran pump_dc at three corners although only its offset staircases give the row. They now form the ``pump_offset`` bench, and pump_dc reads its detector over the third REF period, where the supply current moves by less than 25 ppm a period (the second period moved power by 305 ppm at slow).
