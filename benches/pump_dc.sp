@@ -156,7 +156,8 @@ set half = "$&half"
 * (the second still draws 0.03% less at slow). The run stops 3 ns after it, clear of
 * the 60 ns edges, because a run that ends on a clock edge can stop with a time step
 * too small. The steps follow the truncation error at trtol 1 up to 50 ps, a quarter of
-* the time points of a fixed 10 ps step, and the pulse stays within 1.1 ps of a 5 ps run.
+* the time points of a fixed 10 ps step. The pulse then reads up to 5 ps (0.8%) longer than
+* in a 5 ps run, against 1 ps at 10 ps, and the power 0.05% higher; no row reads either.
 option trtol=1
 tran 10p 63n 0 50p
 meas tran over trig v(dnx) val=$half rise=3 targ v(dnx) val=$half fall=3 > /dev/null

@@ -366,7 +366,7 @@ Pump lag run at 100 ps
    A 100 ps step moved the pump bench's lag of zero drift by 34 ps, so the lag run takes 40 ps, which moved it by 2.7 ps and left ref_spur at -49.79 dBc.
 
 Detector run on a longer step
-   The pump_dc deck's detector run at a 50 ps or 100 ps longest step and ngspice's default trtol of 7 read the reset pulse at 484 and 461 ps against 452.3 ps at 10 ps and 451.8 ps at 5 ps. At trtol 1 the 50 ps step reads 452.8 ps, 1.1 ps from the 5 ps run, with a quarter of the time points, and the run now steps that way.
+   The pump_dc deck's detector run at a 50 ps or 100 ps longest step and ngspice's default trtol of 7 read the reset pulse at 484 and 461 ps against 452.3 ps at 10 ps and 451.8 ps at 5 ps. At trtol 1 the 50 ps step reads 452.8 ps with a quarter of the time points, and the run now steps that way. It reads the pulse up to 5 ps (0.8%) longer than the 5 ps run at every corner (643.5 against 638.5 ps at slow, 344.5 against 341.2 ps at fast), where the fixed 10 ps step was within 1 ps, and no row reads the pulse.
 
 Lag run on the truncation error
    A lag run stepped at trtol 1 up to 200 ps took half the CPU of the 40 ps run but moved the lag of zero drift by 6 ps, twice the 20 to 40 ps difference, so the lag run keeps its 40 ps step.
