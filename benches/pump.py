@@ -42,6 +42,9 @@ SETTLE_CYCLES = 3
 DUMP_CYCLES = SETTLE_CYCLES + 1
 SPUR_NS = 400
 SPUR_FROM_NS = 200
+# Against 20 ps, a 30 ps longest step moved the spur run's ripple by 0.08%, the spur by less
+# than 0.01 dB and the ring by 0.05%, with 30% fewer time points.
+SPUR_STEP_PS = 30
 DRIFT_LIMIT_MV_PER_US = 2.0
 
 COMMON = """\
@@ -144,7 +147,7 @@ Xvco vctrl band3 band2 band1 band0 iped ckv vdd 0 vco
 .control
 set num_threads=1
 save v(vctrl) v(c1top) v(ckv)
-tran 20p {stop_ns}n 0 20p
+tran 20p {stop_ns}n 0 {spur_step_ps}p
 set wr_singlescale
 set wr_vecnames
 wrdata spur.dat v(vctrl) v(c1top) v(ckv)
@@ -281,7 +284,7 @@ def lag_runs(runner, code, vlock, vtop):
 def spur_run(runner, band, code, vlock, lag, kvco):
     deck = SPUR_DECK.format(common=runner.common, loads=runner.loads, bands=static_bands(band, runner.vdd),
                             code_pins=code_pins(code), vlock=f"{vlock:.4f}", div_ns=f"{2 + lag * 1e9:.4f}",
-                            vdd=runner.vdd, stop_ns=SPUR_NS)
+                            vdd=runner.vdd, stop_ns=SPUR_NS, spur_step_ps=SPUR_STEP_PS)
     t, vctrl, c1top, ckv = load_waveform(runner.run("spur", deck), ["v(vctrl)", "v(c1top)", "v(ckv)"])
     start = SPUR_FROM_NS * 1e-9
     spur = fm_spur_dbc(t, vctrl, FREF, kvco, start=start)
