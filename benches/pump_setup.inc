@@ -57,7 +57,7 @@ XPUMPA up upb dn dnb c6 c5 c4 c3 c2 c1 c0 ofs sc1p sc0p pre1 pre0 vcal outa c1to
 * gate line (about 18 pF on a 5 uA diode) settles with about 0.4 us, hence the 3 us.
 * Each step is a 100 ns ramp. Steps of 1 ns left the readings 3 us later up to 1.3% off the
 * operating point at the same OUT (the offset sink at code 12, the source at code 26 by 0.8%),
-* and the ramps read within 0.1% of it with two thirds of the time points.
+* and the ramps read within 0.1% of it with 70% of the time points.
 VOUTA outa stair 0
 VSTAIR stair 0 PWL(0 1.05 3u {1.05+0*(vdd-1.30)/8} 3.1u {1.05+1*(vdd-1.30)/8} 9u {1.05+1*(vdd-1.30)/8} 9.1u {1.05+2*(vdd-1.30)/8} 15u {1.05+2*(vdd-1.30)/8} 15.1u {1.05+3*(vdd-1.30)/8} 21u {1.05+3*(vdd-1.30)/8} 21.1u {1.05+4*(vdd-1.30)/8} 27u {1.05+4*(vdd-1.30)/8} 27.1u {1.05+5*(vdd-1.30)/8} 33u {1.05+5*(vdd-1.30)/8} 33.1u {1.05+6*(vdd-1.30)/8} 39u {1.05+6*(vdd-1.30)/8} 39.1u {1.05+7*(vdd-1.30)/8} 45u {1.05+7*(vdd-1.30)/8} 45.1u {1.05+8*(vdd-1.30)/8})
 VC1TOPA c1topa 0 1.3

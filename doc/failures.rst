@@ -372,7 +372,7 @@ Lag run on the truncation error
    A lag run stepped at trtol 1 up to 200 ps took half the CPU of the 40 ps run but moved the lag of zero drift by 6 ps, twice the 20 to 40 ps difference, so the lag run keeps its 40 ps step.
 
 Staircase read off its operating points
-   The pump_dc and pump_offset staircases stepped OUT in 1 ns and read each point 3 us later, and the readings at the top of the window sat up to 1.3% from the operating point at the same OUT (the offset sink at code 12 and scale 0 read 1.514 uA against 1.495 uA, the source at code 26 read 12.444 uA against 12.541 uA at tt). Each step is now a 100 ns ramp, which reads within 0.1% of the operating points with two thirds of the time points. The rows' figures moved with it: pump_source_error 3.22, 3.07, 2.80% to 2.56, 2.40, 2.76% (tt, slow, fast), pump_sink_error 1.13, 1.52, 1.05% to 0.77, 1.16, 0.71%, and pump_offset_error 3.02, 2.63, 4.12% to 3.08, 2.66, 3.17%.
+   The pump_dc and pump_offset staircases stepped OUT in 1 ns and read each point 3 us later, and the readings at the top of the window sat up to 1.3% from the operating point at the same OUT (the offset sink at code 12 and scale 0 read 1.514 uA against 1.495 uA, the source at code 26 read 12.444 uA against 12.541 uA at tt). Each step is now a 100 ns ramp, which reads within 0.1% of the operating points with 70% of the time points. The rows' figures moved with it: pump_source_error 3.22, 3.07, 2.80% to 2.56, 2.40, 2.76% (tt, slow, fast), pump_sink_error 1.13, 1.52, 1.05% to 0.77, 1.16, 0.71%, and pump_offset_error 3.02, 2.63, 4.12% to 3.08, 2.66, 3.17%.
 
 Divider runs at 20 steps a cycle
    A 62.5 ps step in the 0.8 GHz run at fast took 12% more CPU than 41.7 ps, because each step needed more Newton iterations, and moved the CKV-to-DIV delay by 10 ps, so the runs keep 30 steps a cycle.
