@@ -32,10 +32,12 @@ PUMP_SWEEP_STEP = 0.05
 PUMP_RAMP_TIME = 10e-6
 FILTER_FREQUENCIES = "dec 4 1e6 5e7"
 PROBE_STEP = 0.01
-# From its operating point the mmd can miss DIV edges for up to 50 ns (seen at fast), so
-# only the edges of the run's second half count.
+# From its operating point the mmd missed DIV edges for up to 50 ns (seen at fast). With
+# its ratio flip-flops preset to the word it divides from the first edge, and the edges
+# after the first count.
 DIVIDER_PERIOD = 1.6e-9
-DIVIDER_STOP = 85e-9
+DIVIDER_STOP = 45e-9
+DIVIDER_SETTLE = 12e-9
 # 80 steps a clock period. Against 10 ps the delay moved by 3.7 ps at tt (0.862 to 0.866 ns)
 # and the run took 0.6 of the CPU.
 DIVIDER_STEP = 20e-12
@@ -494,11 +496,18 @@ def mmd_deck(decks, name, period=DIVIDER_PERIOD, ratio=8):
              instance("mmd", "mmd", decks.ports["mmd"],
                       {"CKV": "ckv", **{f"N{k}": f"n{k}" for k in range(5)}, "DIV": "div",
                        "VDD": "vdd", "VSS": "0"}),
-             "Xload_div2 ckv 0 0 vdd vdd load_div2 sky130_fd_sc_hd__inv_2", "Cwire ckv 0 10f"]
+             "Xload_div2 ckv 0 0 vdd vdd load_div2 sky130_fd_sc_hd__inv_2", "Cwire ckv 0 10f",
+             ".ic " + " ".join(f"v({node})={level * vdd}" for node, level in ratio_presets(decks, "xmmd", ratio))]
     body = ["set wr_singlescale", "set wr_vecnames", f"tran {DIVIDER_STEP:.3e} {DIVIDER_STOP:.3e} 0 {DIVIDER_STEP:.3e}",
             "linearize v(ckv) v(div)",
             f"wrdata {decks.workdir}/{name}.txt v(ckv) v(div)"]
     return decks.write(name, lines + control(body), levels=("mmd",))
+
+
+def ratio_presets(decks, instance, ratio):
+    """Storage nodes of the mmd's ratio flip-flops in instance, each at 0 or 1, for ratio."""
+    from benches.loop import ratio_flop_states, read_subckts
+    return ratio_flop_states(read_subckts(decks.levels["mmd"].read_text()), instance, ratio)
 
 
 def div_delay(decks, name, period=DIVIDER_PERIOD, ratio=8):
@@ -509,7 +518,7 @@ def div_delay(decks, name, period=DIVIDER_PERIOD, ratio=8):
     t, ckv, div = data[:, 0], data[:, 1], data[:, 2]
     ckv_edges = crossings(t, ckv, decks.vdd / 2, rising=True)
     div_edges = crossings(t, div, decks.vdd / 2, rising=True)
-    div_edges = div_edges[div_edges > DIVIDER_STOP / 2]
+    div_edges = div_edges[div_edges > DIVIDER_SETTLE]
     if div_edges.size < 2:
         raise CharacterisationError(f"{name}: DIV gave {div_edges.size} edges")
     spacing = np.diff(div_edges)

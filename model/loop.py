@@ -74,6 +74,7 @@ class FilterPropagator:
         self.b = b
         self._rates = self.eigenvalues[:, None]
         self._zero = self.eigenvalues == 0
+        self._floating = bool(self._zero.any())
         self._divisors = np.where(self._zero, 1.0, self.eigenvalues)[:, None]
 
     def _modal(self, times):
@@ -81,7 +82,7 @@ class FilterPropagator:
         product = self._rates * t
         decay = np.exp(product)
         forced = np.expm1(product) / self._divisors
-        if self._zero.any():
+        if self._floating:
             forced[self._zero] = t
         return decay, forced
 
@@ -480,8 +481,10 @@ class LoopModel:
         times[-1] = span
         vctrl, x_end = propagator.node_and_end(state.x, u, times, VCTRL)
         f = self.oscillator.frequency(controls.band, vctrl)
-        phase = np.concatenate(([0.0], np.cumsum((f[1:] + f[:-1]) / 2 * np.diff(times))))
-        if until_phase is not None and state.ring_phase + phase[-1] >= until_phase:
+        # np.diff and the leading zero of the running sum, without their call overhead
+        running = np.cumsum((f[1:] + f[:-1]) / 2 * (times[1:] - times[:-1]))
+        if until_phase is not None and state.ring_phase + running[-1] >= until_phase:
+            phase = np.concatenate(([0.0], running))
             need = until_phase - state.ring_phase
             k = int(np.searchsorted(phase, need))
             k = min(max(k, 1), steps)
@@ -493,7 +496,7 @@ class LoopModel:
             state.ring_phase = until_phase
             return True
         state.x = x_end
-        state.ring_phase += phase[-1]
+        state.ring_phase += running[-1]
         state.time = end
         return False
 

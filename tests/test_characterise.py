@@ -1,5 +1,7 @@
 """Known answers of the block characterisation's measurements."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -204,6 +206,16 @@ def test_divider_delay_from_the_edges(tmp_path):
     np.savetxt(tmp_path / "divider.txt", np.column_stack([t, ckv, div]), header="time v(ckv) v(div)",
                comments="")
     assert ch.div_delay(decks, "divider", period, ratio) == pytest.approx(delay, abs=10e-12)
+
+
+def test_divider_presets_its_ratio_flops_for_the_ratio(tmp_path):
+    decks = FakeDecks(tmp_path)
+    decks.levels = {"mmd": Path(ch.ROOT) / "circuits/mmd.spice"}
+    states = dict(ch.ratio_presets(decks, "xmmd", 8))
+    # N3 alone is set, so the bit-3 flip-flop's master follows Q high and the others low
+    assert states["xmmd.xretime3.a_891_413#"] == 1 and states["xmmd.xretime3.a_1059_315#"] == 0
+    assert all(states[f"xmmd.xretime{k}.a_891_413#"] == 0 for k in (0, 1, 2, 4))
+    assert states["xmmd.xp3_reg.a_891_413#"] == 1 and states["xmmd.xhold_reg.a_891_413#"] == 0
 
 
 def test_divider_with_the_wrong_ratio_fails(tmp_path):
