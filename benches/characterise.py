@@ -149,19 +149,6 @@ class Decks:
         nets.update(band_nets)
         return instance("vco", "vco", self.ports["vco"], nets)
 
-    def loads(self, ratio=20):
-        """The mmd at a fixed ratio, div2 and the clock buffer on CKV, as in pll_core."""
-        lines = [f"Vn{k} n{k} 0 {bit * self.vdd}" for k, bit in enumerate(bits(ratio, 5))]
-        lines.append(instance("mmd", "mmd", self.ports["mmd"],
-                              {"CKV": "ckv", **{f"N{k}": f"n{k}" for k in range(5)}, "DIV": "div",
-                               "VDD": "vdd", "VSS": "0"}))
-        lines.append(instance("div2", "div2", self.ports["div2"],
-                              {"CKV": "ckv", "CK2": "ck2", "VDD": "vdd", "VSS": "0"}))
-        lines.append(instance("buffer", "clock_buffer", self.ports["clock_buffer"],
-                              {"CK2": "ck2", "CKB": "ckb", "CKBN": "ckbn", "VDD": "vdd", "VSS": "0"}))
-        lines.append("Cwire ckv 0 20f")
-        return lines
-
 
 # Runs
 
@@ -374,7 +361,10 @@ def filter_deck(decks, name, bias_points, with_vco):
         lines += [f"Vb{k} b{k} 0 0" for k in range(4)]
         lines += decks.support()
         lines.append(decks.vco({f"BAND{k}": f"b{k}" for k in range(4)}))
-        lines += decks.loads()
+        # Nothing on CKV reaches VCTRL's admittance at the operating point, so the mmd, div2
+        # and buffer stay out. With them each operating point took six times the CPU, and
+        # the follower's gate came out the same to six digits (tt).
+        lines.append("Cwire ckv 0 20f")
         lines.append("Vout out 0 1.0")
         if decks.iped:
             lines.append("Viped_load iped_load 0 1.0")
@@ -385,7 +375,7 @@ def filter_deck(decks, name, bias_points, with_vco):
                  f"wrdata {decks.workdir}/{name}_{k}.txt real(v(in)) imag(v(in)) real(v(c1top)) "
                  "imag(v(c1top)) real(v(xfilter.mid)) imag(v(xfilter.mid)) real(v(vctrl)) imag(v(vctrl))",
                  "destroy all"]
-    return decks.write(name, lines + control(body), levels=("vco", "mmd") if with_vco else ())
+    return decks.write(name, lines + control(body), levels=("vco",) if with_vco else ())
 
 
 def read_ac(path):
