@@ -23,8 +23,10 @@ WINDOWS = {"tt": (1.2, 1.55), "slow": (1.1, 1.46), "fast": (1.3, 1.64)}
 TUNING_POINTS = 6
 TUNING_STEP = 20e-12
 TUNING_STOP = 38e-9
-TUNING_MARGIN = 1.3
-TUNING_SLACK = 1e-9
+# Above the follower's live window a point ran up to 0.4% slower than the one below it
+# (tt), which the margin covers with room.
+TUNING_MARGIN = 1.05
+TUNING_SLACK = 0.5e-9
 TUNING_FIRST = 2
 TUNING_PERIODS = 5
 PUMP_CODES = (8, 16, 26, 40, 64, 127)
