@@ -59,7 +59,7 @@ SETTLE_BAND = 0.25e-9
 # Short runs on transistors, REF slaved to DIV until the loop closes. With the ratio
 # inputs at the integer word in the operating point, the mmd's first whole period is N.
 FIRST_SLAVED = 1
-SLAVED_EDGES = 3
+SLAVED_EDGES = 2
 OPERATING_RATIO = N_INTEGER
 # ten reference cycles on transistors after the loop closes
 SHORT_CYCLES = 10
@@ -83,7 +83,8 @@ RING_WINDOW = 12e-9
 VCTRL_STEP_TIME = 100e-12
 FOLLOWER_DROP = 0.45
 DIVIDER_PERIODS = (1.0e-9, 0.9e-9)
-DIVIDER_RUN = 50e-9
+# Both runs give their second DIV edge by 40 ns (fast).
+DIVIDER_RUN = 42e-9
 # CPU per simulated ns of a transistor run against the characterisation's ring deck, as
 # measured at tt (ring deck 1.66 s/ns, leading run 1.47, lagging run with the corrector
 # 1.93); only the progress line uses them.
@@ -450,12 +451,12 @@ def inner_nets(subckts, vdd):
     return names
 
 
-def ratio_flop_states(subckts, prefix):
+def ratio_flop_states(subckts, prefix, ratio=N_INTEGER):
     """Storage node levels (0 or 1) of the mmd's flip-flops that hold the ratio, as they
-    stand after the integer word has been retimed: those fed from an N port, and those
+    stand after the word ratio has been retimed: those fed from an N port, and those
     fed from one of them."""
     mmd = subckts["mmd"]
-    value = {port(mmd, f"N{k}"): (N_INTEGER >> k) & 1 for k in range(5)}
+    value = {port(mmd, f"N{k}"): (ratio >> k) & 1 for k in range(5)}
     flops = [line for line in mmd.lines if (element(line)[1] or "").lower() in RATIO_FLOPS]
     states = {}
     changed = True
