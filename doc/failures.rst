@@ -329,6 +329,18 @@ Filter started at its period mean
 Settling run slipped at trtol 7
    With ngspice's default trtol of 7 and the settling run's 200 ps step, the kit inverters after the behavioural divider rang at each DIV edge, the detector took a second edge and held DN for a whole period, and the loop slipped twice. At a 100 ps step the run is clean and cheaper than at trtol 1.
 
+Bias generator as sources in the settling run
+   The bias generator holds about a third of the settling run's transistors and gives only DC currents, so IREF and IPED were tried as ideal sinks and VCAL as a source, at the values that the ring sweep metered (19.78 uA, 4.935 uA and 1.540 V at tt). The run took 28% less CPU, but at tt the step's settling time moved from 1.448 to 1.244 us, the lag before the step by 7 ps and the residual slope at 20.05 from -3.61 to -3.19 ps a period. The generator stays on transistors.
+
+Device bypass in the transistor runs
+   ngspice's device bypass cut the transient CPU of the leading run by 27%, but within 40 ns its second DIV edge moved by 4 ns, four ring cycles. The runs keep bypass off.
+
+Longer steps in the transistor runs
+   Every time point of a transistor run sits at the 20 ps limit, with 4.2 Newton iterations each, and matrix load takes three quarters of the CPU. At 25 ps the iterations fell by 12%, but CKV drifted 14 ps from the 20 ps run within 40 cycles, 0.035% of its period against the 0.2% start rule. A reltol of 2e-3 or an abstol of 1e-10 left the iterations unchanged. The step stays at 20 ps.
+
+Longer steps in the settling run
+   Three quarters of the settling run's time points sit at its 100 ps limit, which keeps the divider's quadrature oscillator within 0.009% of its frequency. Run alone at 50 MHz, it read 0.041% slow at 200 ps with the trap rule and 0.14% with gear, which would damp the inverters' ringing. The run keeps 100 ps.
+
 Model comparison
 ----------------
 
