@@ -59,7 +59,7 @@ SETTLE_BAND = 0.25e-9
 # Short runs on transistors, REF slaved to DIV until the loop closes. With the ratio
 # inputs at the integer word in the operating point, the mmd's first whole period is N.
 FIRST_SLAVED = 1
-SLAVED_EDGES = 2
+SLAVED_EDGES = 3
 OPERATING_RATIO = N_INTEGER
 # ten reference cycles on transistors after the loop closes
 SHORT_CYCLES = 10
