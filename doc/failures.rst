@@ -332,6 +332,9 @@ Settling run slipped at trtol 7
 Bias generator as sources in the settling run
    The bias generator holds about a third of the settling run's transistors and gives only DC currents, so IREF and IPED were tried as ideal sinks and VCAL as a source, at the values that the ring sweep metered (19.78 uA, 4.935 uA and 1.540 V at tt). The run took 28% less CPU, but at tt the step's settling time moved from 1.448 to 1.244 us, the lag before the step by 7 ps and the residual slope at 20.05 from -3.61 to -3.19 ps a period. The generator stays on transistors.
 
+Loop closed at the second slaved edge
+   Closing the transistor runs' loop one DIV edge sooner saves 20 ns of each run. At tt the start rule's two periods then took in the catch-up REF edge after the detector's idle start, and the start deviation rose from 0.009 and 0.022% to 0.139 and 0.157%. At slow the mmd gave no DIV fall before its first rise, so the first period had no ratio and the run failed. The loop closes at the third slaved edge again.
+
 Device bypass in the transistor runs
    ngspice's device bypass cut the transient CPU of the leading run by 27%, but within 40 ns its second DIV edge moved by 4 ns, four ring cycles. The runs keep bypass off.
 
