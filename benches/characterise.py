@@ -23,8 +23,10 @@ WINDOWS = {"tt": (1.2, 1.55), "slow": (1.1, 1.46), "fast": (1.3, 1.64)}
 TUNING_POINTS = 6
 TUNING_STEP = 20e-12
 TUNING_STOP = 38e-9
-TUNING_MARGIN = 1.3
-TUNING_SLACK = 1e-9
+# Above the follower's live window a point ran up to 0.4% slower than the one below it
+# (tt), which the margin covers with room.
+TUNING_MARGIN = 1.05
+TUNING_SLACK = 0.5e-9
 TUNING_FIRST = 2
 TUNING_PERIODS = 5
 PUMP_CODES = (8, 16, 26, 40, 64, 127)
@@ -32,10 +34,12 @@ PUMP_SWEEP_STEP = 0.05
 PUMP_RAMP_TIME = 10e-6
 FILTER_FREQUENCIES = "dec 4 1e6 5e7"
 PROBE_STEP = 0.01
-# From its operating point the mmd can miss DIV edges for up to 50 ns (seen at fast), so
-# only the edges of the run's second half count.
+# From its operating point the mmd missed DIV edges for up to 50 ns (seen at fast). With
+# its ratio flip-flops preset to the word it divides from the first edge, and the edges
+# after the first count.
 DIVIDER_PERIOD = 1.6e-9
-DIVIDER_STOP = 85e-9
+DIVIDER_STOP = 45e-9
+DIVIDER_SETTLE = 12e-9
 # 80 steps a clock period. Against 10 ps the delay moved by 3.7 ps at tt (0.862 to 0.866 ns)
 # and the run took 0.6 of the CPU.
 DIVIDER_STEP = 20e-12
@@ -146,19 +150,6 @@ class Decks:
         nets = {"VCTRL": vctrl, "CKV": "ckv", "VDD": "vdd", "VSS": "0", "IPED": "iped"}
         nets.update(band_nets)
         return instance("vco", "vco", self.ports["vco"], nets)
-
-    def loads(self, ratio=20):
-        """The mmd at a fixed ratio, div2 and the clock buffer on CKV, as in pll_core."""
-        lines = [f"Vn{k} n{k} 0 {bit * self.vdd}" for k, bit in enumerate(bits(ratio, 5))]
-        lines.append(instance("mmd", "mmd", self.ports["mmd"],
-                              {"CKV": "ckv", **{f"N{k}": f"n{k}" for k in range(5)}, "DIV": "div",
-                               "VDD": "vdd", "VSS": "0"}))
-        lines.append(instance("div2", "div2", self.ports["div2"],
-                              {"CKV": "ckv", "CK2": "ck2", "VDD": "vdd", "VSS": "0"}))
-        lines.append(instance("buffer", "clock_buffer", self.ports["clock_buffer"],
-                              {"CK2": "ck2", "CKB": "ckb", "CKBN": "ckbn", "VDD": "vdd", "VSS": "0"}))
-        lines.append("Cwire ckv 0 20f")
-        return lines
 
 
 # Runs
@@ -372,7 +363,10 @@ def filter_deck(decks, name, bias_points, with_vco):
         lines += [f"Vb{k} b{k} 0 0" for k in range(4)]
         lines += decks.support()
         lines.append(decks.vco({f"BAND{k}": f"b{k}" for k in range(4)}))
-        lines += decks.loads()
+        # Nothing on CKV reaches VCTRL's admittance at the operating point, so the mmd, div2
+        # and buffer stay out. With them each operating point took six times the CPU, and
+        # the follower's gate came out the same to six digits (tt).
+        lines.append("Cwire ckv 0 20f")
         lines.append("Vout out 0 1.0")
         if decks.iped:
             lines.append("Viped_load iped_load 0 1.0")
@@ -383,7 +377,7 @@ def filter_deck(decks, name, bias_points, with_vco):
                  f"wrdata {decks.workdir}/{name}_{k}.txt real(v(in)) imag(v(in)) real(v(c1top)) "
                  "imag(v(c1top)) real(v(xfilter.mid)) imag(v(xfilter.mid)) real(v(vctrl)) imag(v(vctrl))",
                  "destroy all"]
-    return decks.write(name, lines + control(body), levels=("vco", "mmd") if with_vco else ())
+    return decks.write(name, lines + control(body), levels=("vco",) if with_vco else ())
 
 
 def read_ac(path):
@@ -494,11 +488,18 @@ def mmd_deck(decks, name, period=DIVIDER_PERIOD, ratio=8):
              instance("mmd", "mmd", decks.ports["mmd"],
                       {"CKV": "ckv", **{f"N{k}": f"n{k}" for k in range(5)}, "DIV": "div",
                        "VDD": "vdd", "VSS": "0"}),
-             "Xload_div2 ckv 0 0 vdd vdd load_div2 sky130_fd_sc_hd__inv_2", "Cwire ckv 0 10f"]
+             "Xload_div2 ckv 0 0 vdd vdd load_div2 sky130_fd_sc_hd__inv_2", "Cwire ckv 0 10f",
+             ".ic " + " ".join(f"v({node})={level * vdd}" for node, level in ratio_presets(decks, "xmmd", ratio))]
     body = ["set wr_singlescale", "set wr_vecnames", f"tran {DIVIDER_STEP:.3e} {DIVIDER_STOP:.3e} 0 {DIVIDER_STEP:.3e}",
             "linearize v(ckv) v(div)",
             f"wrdata {decks.workdir}/{name}.txt v(ckv) v(div)"]
     return decks.write(name, lines + control(body), levels=("mmd",))
+
+
+def ratio_presets(decks, instance, ratio):
+    """Storage nodes of the mmd's ratio flip-flops in instance, each at 0 or 1, for ratio."""
+    from benches.loop import ratio_flop_states, read_subckts
+    return ratio_flop_states(read_subckts(decks.levels["mmd"].read_text()), instance, ratio)
 
 
 def div_delay(decks, name, period=DIVIDER_PERIOD, ratio=8):
@@ -509,7 +510,7 @@ def div_delay(decks, name, period=DIVIDER_PERIOD, ratio=8):
     t, ckv, div = data[:, 0], data[:, 1], data[:, 2]
     ckv_edges = crossings(t, ckv, decks.vdd / 2, rising=True)
     div_edges = crossings(t, div, decks.vdd / 2, rising=True)
-    div_edges = div_edges[div_edges > DIVIDER_STOP / 2]
+    div_edges = div_edges[div_edges > DIVIDER_SETTLE]
     if div_edges.size < 2:
         raise CharacterisationError(f"{name}: DIV gave {div_edges.size} edges")
     spacing = np.diff(div_edges)
