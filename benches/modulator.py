@@ -13,7 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.modulator_reference import CLEAR, HELD, WORD_BITS, constant, simulate, word_for_mean  # noqa: E402
+from model.modulator_reference import (CLEAR, HELD, WORD_BITS, Modulator, constant, simulate,  # noqa: E402
+                                       word_for_mean)
 
 SOURCES = [ROOT / "benches" / "modulator_tb.sv", ROOT / "logic" / "modulator.sv"]
 SEED = 7
@@ -160,20 +161,20 @@ def collect_rtl(simulation, results, cases):
 
 def mean_kept(sequence, fraction, integer):
     """The offset's running sum stays within a few counts of the requested fraction."""
-    offsets = [n - integer for n in sequence[2:]]
+    offsets = [n - integer for n in sequence[Modulator.FILL_EDGES:]]
     error = sum(offsets) - Fraction(fraction, FULL_SCALE) * len(offsets)
     return abs(error) <= MEAN_SLACK
 
 
 def held_errors(sequence, records):
-    """Edges with the clear held, and the two after its release, where N is not the integer word."""
+    """Edges with the clear held, and the fill after its release, where N is not the integer word."""
     errors = 0
     since_held = None
     for n, record in zip(sequence, [r for r in records if r != CLEAR]):
         if record[0] == HELD:
             since_held = 0
             errors += n != record[1]
-        elif since_held is not None and since_held < 2:
+        elif since_held is not None and since_held < Modulator.FILL_EDGES:
             since_held += 1
             errors += n != record[1]
     return errors

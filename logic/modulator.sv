@@ -8,8 +8,7 @@
 // the noise transfer D^4/V and the signal transfer a pure delay. From a clear until the
 // pipeline has filled, N is the integer word, so the mmd never sees a ratio outside 8 to 31.
 // Each register's next value is one sum of registers, so no adder waits for another's carry
-// within a DIV period, and N is picked by the offset from registers that hold the integer
-// word's eight neighbours.
+// within a DIV period, and N adds the registered offset to the integer word on the edge after.
 module modulator (
     input  logic        clk,
     input  logic        clear_n,
@@ -25,7 +24,7 @@ module modulator (
     typedef logic signed [WIDTH-1:0] sample_t;
 
     logic [19:0]       word, word_1, word_2;
-    logic [4:0]        integer_word, integer_delayed;
+    logic [4:0]        integer_word, integer_delayed, integer_aligned;
     sample_t           scaled_high, scaled_low, scaled;
     sample_t           compensated;
     sample_t           stage_1, stage_2, stage_3, stage_4;
@@ -37,8 +36,6 @@ module modulator (
     sample_t feedback, feedback_k1, feedback_k1_k2, feedback_unit;
     sample_t stage_1_next, stage_2_next, stage_3_next, stage_4_sum, stage_4_next;
     logic signed [2:0] offset_next;
-    logic [4:0]        neighbours [8];
-    logic [4:0]        by_sum [8];
 
     // Carry-save sums: three or four terms fold into two, and one adder propagates the carry.
     // A subtracted term comes in inverted, and its +1 rides in a carry vector's empty LSB.
@@ -79,12 +76,6 @@ module modulator (
     assign stage_4_next = {stage_4_sum[WIDTH-1:FRACTION_BITS+1] - 3'(offset), stage_4_sum[FRACTION_BITS:0]};
     assign offset_next  = stage_4_next[FRACTION_BITS+2:FRACTION_BITS];
 
-    // N for each value of the sum's three offset bits, picked from the neighbours by this
-    // edge's offset while the sum still settles
-    for (genvar x = 0; x < 8; x++) begin : by_sum_entry
-        assign by_sum[x] = neighbours[{2'(x >> 1) - offset[1:0], 1'(x)} ^ 3'b100];
-    end
-
     // Core registers
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) begin
@@ -105,7 +96,7 @@ module modulator (
             word        <= frac;
             scaled_high <= (sample_t'(frac) <<< 4) + (sample_t'(frac) <<< 3);
             scaled_low  <= (sample_t'(frac) <<< 1) + sample_t'(frac);
-            if (fill != 2'd2)
+            if (fill != 2'd3)
                 fill <= fill + 2'd1;
 
             // A zero fraction restarts the core, so integer mode carries no idle tone.
@@ -135,18 +126,17 @@ module modulator (
 
     // Integer pipeline and N
     // These registers have no clear because they load on every edge and are not used until
-    // the pipeline has filled; a cleared N of 0 would be outside the mmd's range.
+    // the pipeline has filled; a cleared N of 0 would be outside the mmd's range. N takes the
+    // offset one edge after its register, so the last integrator's sum only has to reach the
+    // offset within a DIV period.
     always_ff @(posedge clk) begin
         integer_word    <= integer_part;
         integer_delayed <= integer_word;
-        for (int k = 0; k < 8; k++)
-            neighbours[k] <= integer_word + 5'(k) - 5'd4;
-        if (fill != 2'd2)
+        integer_aligned <= integer_delayed;
+        if (fill != 2'd3)
             n_register <= integer_part;
-        else if (frac == '0)
-            n_register <= integer_delayed;
         else
-            n_register <= by_sum[stage_4_sum[FRACTION_BITS+2:FRACTION_BITS]];
+            n_register <= integer_aligned + 5'(offset);
     end
 
     assign n_out = (fill == 2'd0) ? integer_part : n_register;

@@ -5,9 +5,11 @@
 // the sequencer asks for later is taken on a DIV edge and released eight DIV edges after
 // the request drops, so N only ever changes just after DIV rises.
 //
-// Timing: N is captured by the mmd on DIV's falling edge, so every path from the DIV-rise
-// registers here to n must settle within DIV's least high time, less the capture setup.
-module ratio_control (
+// Timing: N is captured by the mmd on DIV's falling edge, so n comes straight from a register
+// on DIV's rising edge and has only DIV's least high time, less the capture setup, to settle.
+module ratio_control #(
+    parameter logic [4:0] RESET_RATIO = 5'd20
+) (
     input  logic        div_clk,
     input  logic        rst_n,
     input  logic        clear_request,
@@ -21,7 +23,7 @@ module ratio_control (
 
     logic [1:0] clear_sync, hold_sync;
     logic [7:0] release_chain;
-    logic [4:0] modulator_n;
+    logic [4:0] modulator_n, n_next, n_offset;
 
     // Request synchronisers
     always_ff @(posedge div_clk or negedge rst_n) begin
@@ -52,6 +54,18 @@ module ratio_control (
         .n_out(modulator_n)
     );
 
-    assign n = hold_sync[1] ? GAIN_COUNT_RATIO : modulator_n;
+    assign n_next = hold_sync[1] ? GAIN_COUNT_RATIO : modulator_n;
+
+    // N register, reset to the reset word's ratio that the modulator passes while cleared.
+    // It holds N's difference from that ratio, so every bit is a flip-flop that resets to
+    // zero: the kit's set flip-flop is about 0.4 ns slower from clock to Q at the slow corner.
+    always_ff @(posedge div_clk or negedge rst_n) begin
+        if (!rst_n)
+            n_offset <= '0;
+        else
+            n_offset <= n_next ^ RESET_RATIO;
+    end
+
+    assign n = n_offset ^ RESET_RATIO;
 
 endmodule

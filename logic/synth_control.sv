@@ -182,7 +182,7 @@ module synth_control (
         .cal_fail(cal_fail)
     );
 
-    ratio_control ratio (
+    ratio_control #(.RESET_RATIO(RESET_WORD[24:20])) ratio (
         .div_clk(div_clk),
         .rst_n(div_rst_n),
         .clear_request(clear_request),

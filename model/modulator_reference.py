@@ -156,13 +156,13 @@ class Modulator:
     """The RTL's registers around the core, for a sample-by-sample comparison.
 
     The word and integer part are registered on every edge and the core works on the
-    registered word, so a fraction reaches N two edges after it is applied. The
-    integer part is delayed to match. A zero fraction clears the core on the edge
-    that loads it. After a clear, N is the integer word at the input until the
-    integer pipeline has filled (two edges).
+    registered word. Its offset is registered and added to N on the next edge, so a
+    fraction reaches N three edges after it is applied. The integer part is delayed to
+    match. A zero fraction clears the core on the edge that loads it. After a clear, N is
+    the integer word at the input until the integer pipeline has filled (three edges).
     """
 
-    FILL_EDGES = 2
+    FILL_EDGES = 3
 
     def __init__(self, k1=K1, k2=K2):
         self.core = ModulatorCore(k1, k2)
@@ -173,6 +173,8 @@ class Modulator:
         self.word = 0
         self.integer_word = 0
         self.integer_delayed = 0
+        self.integer_aligned = 0
+        self.offset = 0
         self.filled = 0
         self.n_out = 0
 
@@ -183,17 +185,18 @@ class Modulator:
         return integer
 
     def step(self, fraction, integer):
-        if fraction == 0:
-            self.core.clear()
-            offset = 0
-        else:
-            offset = self.core.step(self.word)
-
         if self.filled < self.FILL_EDGES:
             self.n_out = integer
             self.filled += 1
         else:
-            self.n_out = self.integer_delayed + offset
+            self.n_out = self.integer_aligned + self.offset
+
+        if fraction == 0:
+            self.core.clear()
+            self.offset = 0
+        else:
+            self.offset = self.core.step(self.word)
+        self.integer_aligned = self.integer_delayed
         self.integer_delayed = self.integer_word
         self.integer_word = integer
         self.word = fraction
