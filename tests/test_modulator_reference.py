@@ -106,10 +106,12 @@ def test_swing_reaches_five_steps_in_a_long_run_at_20_55():
     assert (min(sequence), max(sequence)) == (-2, 3)
 
 
-def test_zero_fraction_clears_at_once():
+def test_zero_fraction_clears_on_the_next_edge():
+    # The edge that loads the zero clears the core, and N still adds the offset registered
+    # on the edge before.
     sequence = simulate(constant(Fraction(41, 2), 500) + constant(20, 100))
     assert len(set(sequence[400:500])) > 1
-    assert sequence[500:] == [20] * 100
+    assert sequence[501:] == [20] * 99
 
 
 def test_clear_restarts_the_sequence():
