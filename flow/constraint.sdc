@@ -5,8 +5,9 @@ current_design synth_control
 set ref_period 20.0
 set div_period 6.667
 # DIV's least high time, from the divider bench at 1.2 GHz (3.276 ns at fast, 3.280 at slow):
-# N is launched on DIV's rising edge and taken by the mmd's retiming flip-flops on its falling
-# edge. The rail case's shorter high time lies outside the range where N must be exact.
+# the N register takes the modulator's N on DIV's falling edge, and the mmd's retiming
+# flip-flops take n on the next one. The rail case's shorter high time lies outside the range
+# where N must be exact.
 set div_high 3.27
 # Setup of the mmd's kit retiming flip-flop at the slow Liberty corner, with its wire
 set mmd_setup 0.5

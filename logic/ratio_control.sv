@@ -3,10 +3,11 @@
 // DIV-domain side of the ratio: the modulator, its clear and the N = 8 hold of the gain
 // count. The power-on reset clears the modulator at once, with DIV stopped. A clear that
 // the sequencer asks for later is taken on a DIV edge and released eight DIV edges after
-// the request drops, so N only ever changes just after DIV rises.
+// the request drops. The N register takes the result on DIV's falling edge, so n only ever
+// changes just after DIV falls, and the mmd retimes it on the next falling edge.
 //
-// Timing: N is captured by the mmd on DIV's falling edge, so n comes straight from a register
-// on DIV's rising edge and has only DIV's least high time, less the capture setup, to settle.
+// Timing: the path from the DIV-rise registers to the N register has DIV's least high time,
+// and n has a whole DIV period to reach the mmd, whatever DIV's tree in this block takes.
 module ratio_control #(
     parameter logic [4:0] RESET_RATIO = 5'd20
 ) (
@@ -23,7 +24,7 @@ module ratio_control #(
 
     logic [1:0] clear_sync, hold_sync;
     logic [7:0] release_chain;
-    logic [4:0] modulator_n, n_next, n_offset;
+    logic [4:0] modulator_n, n_next;
 
     // Request synchronisers
     always_ff @(posedge div_clk or negedge rst_n) begin
@@ -56,16 +57,12 @@ module ratio_control #(
 
     assign n_next = hold_sync[1] ? GAIN_COUNT_RATIO : modulator_n;
 
-    // N register, reset to the reset word's ratio that the modulator passes while cleared.
-    // It holds N's difference from that ratio, so every bit is a flip-flop that resets to
-    // zero: the kit's set flip-flop is about 0.4 ns slower from clock to Q at the slow corner.
-    always_ff @(posedge div_clk or negedge rst_n) begin
+    // N register, reset to the reset word's ratio that the modulator passes while cleared
+    always_ff @(negedge div_clk or negedge rst_n) begin
         if (!rst_n)
-            n_offset <= '0;
+            n <= RESET_RATIO;
         else
-            n_offset <= n_next ^ RESET_RATIO;
+            n <= n_next;
     end
-
-    assign n = n_offset ^ RESET_RATIO;
 
 endmodule
