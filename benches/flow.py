@@ -11,11 +11,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.flow import FlowReportError, metric, route_violations, slacks  # noqa: E402
+from measure.flow import (FlowReportError, antenna_nets, metric, route_violations, slacks,  # noqa: E402
+                          step_cpu_seconds)
 
 CONFIG = ROOT / "flow" / "config.mk"
 PLATFORM, DESIGN, VARIANT = "sky130hd", "synth_control", "base"
 THREADS = 2
+# The router's pin access spends about a third of its time in glibc's malloc and free.
+ALLOCATOR = Path("/usr/lib/x86_64-linux-gnu/libjemalloc.so.2")
+STAGES = {"1": "synthesis", "2": "floorplan", "3": "placement", "4": "clock tree", "5_1": "global route",
+          "5_2": "detailed route", "5_3": "finish", "6": "finish"}
 
 
 def cpu_minutes():
@@ -31,7 +36,9 @@ def run_flow(work):
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    environment = dict(os.environ, TMPDIR="/tmp")
+    if not ALLOCATOR.is_file():
+        raise FlowReportError(f"missing {ALLOCATOR} (Debian package libjemalloc2)")
+    environment = dict(os.environ, TMPDIR="/tmp", LD_PRELOAD=str(ALLOCATOR))
     command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", f"NUM_CORES={THREADS}"]
     with open(work / "flow.log", "w") as log:
@@ -47,6 +54,22 @@ def read(path):
     return path.read_text(errors="replace")
 
 
+def stage_cpu(logs):
+    """CPU-minutes of each stage, summed over its step logs."""
+    minutes = {}
+    for log in sorted(logs.glob("[0-9]_*.log")):
+        if log.name.endswith(".tmp.log"):
+            continue
+        stage = next((name for prefix, name in STAGES.items() if log.name.startswith(prefix + "_")), None)
+        if stage is None:
+            raise FlowReportError(f"step log {log.name} belongs to no stage")
+        minutes[stage] = minutes.get(stage, 0.0) + step_cpu_seconds(read(log)) / 60
+    missing = set(STAGES.values()) - set(minutes)
+    if missing:
+        raise FlowReportError(f"no step log for {', '.join(sorted(missing))}")
+    return minutes
+
+
 def main():
     scratch = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow")
     work = scratch / "orfs"
@@ -55,7 +78,9 @@ def main():
     reports = work / "reports" / PLATFORM / DESIGN / VARIANT
     logs = work / "logs" / PLATFORM / DESIGN / VARIANT
     setup, hold = slacks(read(reports / "6_finish.rpt"))
-    violations = route_violations(read(logs / "5_2_route.log"))
+    route_log = read(logs / "5_2_route.log")
+    violations = route_violations(route_log)
+    antennas = antenna_nets(route_log)
     route_metrics = read(logs / "5_2_route.json")
     if metric(route_metrics, "detailedroute__route__drc_errors") != violations:
         raise FlowReportError("the route log and its metrics disagree on the violation count")
@@ -63,9 +88,10 @@ def main():
     cells = metric(finish, "finish__design__instance__count__stdcell")
     area = metric(finish, "finish__design__instance__area__stdcell")
     core = metric(finish, "finish__design__core__area")
+    by_stage = stage_cpu(logs)
 
     print(f"run: stock OpenROAD flow on synth_control (sky130hd), slow ss_100C_1v60 and fast ff_n40C_1v95 "
-          f"Liberty in one session with a 5% derate late and early, {THREADS} threads, "
+          f"Liberty in one session with a 5% derate late and early, {THREADS} threads with jemalloc, "
           f"{cpu_minutes():.2f} CPU-minutes; routed layout in {work}")
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
@@ -73,6 +99,8 @@ def main():
     print(f"cells = {cells}")
     print(f"placed_area_um2 = {area:.1f}")
     print(f"core_area_um2 = {core:.1f}")
+    print(f"antenna_nets = {antennas}")
+    print("CPU-minutes by stage: " + ", ".join(f"{stage} {minutes:.2f}" for stage, minutes in by_stage.items()))
 
 
 if __name__ == "__main__":

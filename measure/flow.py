@@ -7,6 +7,8 @@ import re
 SECTION_RULE = "=" * 74
 SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((?:MET|VIOLATED)\)\s*$", re.MULTILINE)
 VIOLATIONS = re.compile(r"Number of violations = (\d+)")
+ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations")
+STEP_CPU = re.compile(r"^Elapsed time: \S+ CPU time: user (\d+(?:\.\d+)?) sys (\d+(?:\.\d+)?) ", re.MULTILINE)
 
 
 class FlowReportError(ValueError):
@@ -67,6 +69,23 @@ def route_violations(log_text):
     if "Complete detail routing" not in log_text:
         raise FlowReportError("the detailed-route log does not reach its end")
     return int(counts[-1])
+
+
+def antenna_nets(log_text):
+    """Nets that break the antenna rule in the routed layout, from the last check_antennas."""
+    counts = ANTENNA_NETS.findall(log_text)
+    if not counts:
+        raise FlowReportError("the detailed-route log gives no antenna check")
+    return int(counts[-1])
+
+
+def step_cpu_seconds(log_text):
+    """User and system CPU of one step of the flow, every thread, from the time line of its log."""
+    times = STEP_CPU.findall(log_text)
+    if len(times) != 1:
+        raise FlowReportError(f"{len(times)} CPU time lines in a step log, not one")
+    user, system = times[0]
+    return float(user) + float(system)
 
 
 def metric(text, name):

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from measure.flow import FlowReportError, metric, route_violations, sections, slacks
+from measure.flow import (FlowReportError, antenna_nets, metric, route_violations, sections, slacks,
+                          step_cpu_seconds)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -66,6 +67,27 @@ def test_route_log_without_its_end_fails():
 def test_route_log_without_a_count_fails():
     with pytest.raises(FlowReportError):
         route_violations("[INFO DRT-0198] Complete detail routing.\n")
+
+
+def test_antenna_nets_are_the_last_check():
+    assert antenna_nets((CASES / "flow_route.log").read_text()) == 0
+
+
+def test_route_log_without_an_antenna_check_fails():
+    with pytest.raises(FlowReportError):
+        antenna_nets("[INFO DRT-0198] Complete detail routing.\n")
+
+
+def test_step_cpu_is_user_and_system():
+    assert step_cpu_seconds((CASES / "flow_route.log").read_text()) == pytest.approx(345.05)
+
+
+def test_step_log_without_its_time_line_fails():
+    text = (CASES / "flow_route.log").read_text()
+    with pytest.raises(FlowReportError):
+        step_cpu_seconds(text.replace("CPU time:", "CPU:"))
+    with pytest.raises(FlowReportError):
+        step_cpu_seconds(text + text)
 
 
 def test_metrics():
