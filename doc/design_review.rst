@@ -102,8 +102,8 @@ The last column names the test or run that covers each case. Where that test bel
    * - S6
      - DIV's high time is only a few oscillator cycles, so N changed by the modulator after DIV rises can reach the mmd while it is captured on DIV's falling edge.
      - wrong ratio at some corners
-     - DIV's least high time is specified, and the modulator-to-mmd N path is constrained against that falling edge.
-     - ``divider`` bench prints ``div_high_min_ns`` (3.276 ns at 1.2 GHz at fast, 3.280 at slow). Every N source in ``synth_control`` is a flop on DIV's rising edge. ``flow/constraint.sdc`` gives DIV a high time of 3.27 ns and holds ``n`` to its falling edge less 0.5 ns for the mmd's retiming flip-flop, so the ``flow`` bench's ``logic_setup_slack`` covers the path. On the globally routed layout the N outputs miss by 0.97 ns at the slow Liberty corner, where DIV's clock tree alone takes 1.40 ns, and keep 1.41 ns at fast (pending with ``logic_setup_slack``). The rail case's shorter high time (``divider_rail``: 2.166 ns at slow, 1.514 ns at fast) lies outside the range where N must be exact.
+     - DIV's least high time is specified. N reaches the mmd from a register on DIV's falling edge, which the mmd retimes on the next falling edge, and the path from the modulator into that register is constrained to the high time.
+     - ``divider`` bench prints ``div_high_min_ns`` (3.276 ns at 1.2 GHz at fast, 3.280 at slow). ``ratio_control``'s N register takes N on DIV's falling edge from the modulator's registers on the rising edge. ``flow/constraint.sdc`` gives DIV a high time of 3.27 ns, which times the path into that register, and holds ``n`` to DIV's falling edge less 0.5 ns for the mmd's retiming flip-flop, so the ``flow`` bench's ``logic_setup_slack`` covers both. In the routed layout of 2026-12-21 the path into the N register keeps 0.42 ns at the slow Liberty corner, and ``n`` keeps 3.39 ns for setup at slow and 0.76 ns for hold at fast. The rail case's shorter high time (``divider_rail``: 2.166 ns at slow, 1.514 ns at fast) lies outside the range where N must be exact.
 
 Review of the first transistor loop
 -----------------------------------

@@ -468,13 +468,16 @@ Logic through the stock flow
 ----------------------------
 
 Modulator too slow for DIV at 150 MHz
-   With the flow's own adders the modulator's chained integrators missed DIV's 6.667 ns by 9.4 ns at the slow Liberty corner, and by 6.7 ns with adders left to abc. Each register's next value is now one carry-save sum of registers, with Kogge-Stone adders kept as modules of their own and N picked from registered neighbours of the integer word, which leaves -0.88 ns on the routed layout. The setup rows stay open.
+   With the flow's own adders the modulator's chained integrators missed DIV's 6.667 ns by 9.4 ns at the slow Liberty corner, and by 6.7 ns with adders left to abc. Each register's next value became one carry-save sum of registers, with Kogge-Stone adders kept as modules of their own, which left -0.88 ns on the routed layout, in the pick of N from the last integrator's sum. N now adds the registered offset to the integer word one DIV edge later, so the sum only has to reach the offset register, and the feedback still closes within one edge. The integrators' own loops and the input filter's sum are left within about 0.1 ns of DIV's period at slow. Without the last gasp of the repair after the clock tree one of them missed by 0.09 ns on the routed layout, and with it the worst keeps 0.12 ns.
+
+N outputs behind DIV's clock tree
+   n came from registers on DIV's rising edge and had DIV's least high time, less the mmd's capture setup, to reach the mmd. DIV's tree in synth_control took 1.40 ns at slow, and the outputs missed by 0.97 ns after global routing. A register of its own on the rising edge still missed by 0.06 ns after the clock tree, since the kit's flip-flops take 0.8 to 1.1 ns from clock to Q at slow. The N register now takes N on DIV's falling edge, so n has a whole DIV period to the mmd's next falling edge, and the path into it has the high time with the tree on both ends.
 
 Timing repair after global routing made the slack worse
-   Repair after global routing took the slow corner from -0.95 ns after the clock tree to -1.35 ns and cost 13 CPU-minutes. The flow now skips it, and the routed layout reads -0.88 ns.
+   Repair after global routing took the slow corner from -0.95 ns after the clock tree to -1.35 ns and cost 13 CPU-minutes. The flow skips it.
 
 Flow too costly for CI
-   One whole run takes 54 CPU-minutes, 38 of them in detailed routing, against a CI budget of 120 for everything. The flow is run by ``make flow`` and its rows stay open until a run fits.
+   One whole run took 54 CPU-minutes. Pin access ran three times, in global routing, in detailed routing and again after the antenna repair, for 7 to 8.5 CPU-minutes each, about half of it in glibc's malloc and free, and detailed routing's own passes took another 15. Pin access now runs once, in global routing, with vias allowed in li1 and met1 pins and the jemalloc allocator (4.2 CPU-minutes), and detailed routing takes the access points from the database. Antenna repair is skipped, since a diode inserted after pin access would have no access points. met1 and met2 are derated to 0.7 and 0.35 in global routing, which cut the first pass's violations from 2693 to 1796 on the same placement. Two whole runs took 33 and 47 CPU-minutes, 23 and 36 of them in detailed routing, whose first three passes take 4 to 5.5 CPU-minutes each, and whose last one to four violations held it for several passes on stubborn tiles of 2 to 10 CPU-minutes each. Routing with met2 as the lowest layer was slower still. The flow is over its 10 CPU-minutes in CI.
 
 CI past its time-outs
    A clean-clone CI run made while other simulations loaded the machine took 131.5 minutes and 295.5 CPU-minutes, and the duty, loop, model, pump and logic benches passed their wall-time limits, so their rows had no figures. A corner's duty trim runs and loop runs follow one another and took over 30 minutes on this machine even when it was quiet, so the duty and loop benches now have 90 minutes. CI's CPU budget is still missed (``ci_time``).

@@ -41,7 +41,7 @@ export FASTROUTE_TCL = $(PROJECT)/flow/fastroute.tcl
 
 # Pin access runs once, in global routing, and detailed routing takes its access points from
 # the database. Antenna repair is skipped in both steps, because a diode it inserts would have
-# no access points and a repair after detailed routing reruns pin access and routing; no row
+# no access points, and a repair after detailed routing reruns pin access and routing. No row
 # reads antennas, and the bench prints what check_antennas finds.
 export VIA_IN_PIN_MIN_LAYER = li1
 export VIA_IN_PIN_MAX_LAYER = met1
@@ -50,6 +50,6 @@ export DETAILED_ROUTE_ARGS = -no_pin_access -via_in_pin_bottom_layer li1 -via_in
 export SKIP_ANTENNA_REPAIR = 1
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 
-# The finish step's IR-drop analysis is left out: no row reads it.
+# The finish step's IR-drop analysis is left out, since no row reads it.
 export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =

@@ -1,4 +1,5 @@
 # Global routing layers for synth_control
+
 # met1 and met2 are derated further than the kit's 0.2, because met1 also carries the rails
 # and the pin access, and the first detailed-route pass met most of its shorts there. Routes
 # move up to met3 and met4, which were nearly empty.
