@@ -3,11 +3,14 @@
 // DIV-domain side of the ratio: the modulator, its clear and the N = 8 hold of the gain
 // count. The power-on reset clears the modulator at once, with DIV stopped. A clear that
 // the sequencer asks for later is taken on a DIV edge and released eight DIV edges after
-// the request drops, so N only ever changes just after DIV rises.
+// the request drops. The N register takes the result on DIV's falling edge, so n only ever
+// changes just after DIV falls, and the mmd retimes it on the next falling edge.
 //
-// Timing: N is captured by the mmd on DIV's falling edge, so every path from the DIV-rise
-// registers here to n must settle within DIV's least high time, less the capture setup.
-module ratio_control (
+// Timing: the path from the DIV-rise registers to the N register has DIV's least high time,
+// and n has a whole DIV period to reach the mmd, whatever DIV's tree in this block takes.
+module ratio_control #(
+    parameter logic [4:0] RESET_RATIO = 5'd20
+) (
     input  logic        div_clk,
     input  logic        rst_n,
     input  logic        clear_request,
@@ -21,7 +24,7 @@ module ratio_control (
 
     logic [1:0] clear_sync, hold_sync;
     logic [7:0] release_chain;
-    logic [4:0] modulator_n;
+    logic [4:0] modulator_n, n_next;
 
     // Request synchronisers
     always_ff @(posedge div_clk or negedge rst_n) begin
@@ -52,6 +55,14 @@ module ratio_control (
         .n_out(modulator_n)
     );
 
-    assign n = hold_sync[1] ? GAIN_COUNT_RATIO : modulator_n;
+    assign n_next = hold_sync[1] ? GAIN_COUNT_RATIO : modulator_n;
+
+    // N register, reset to the reset word's ratio that the modulator passes while cleared
+    always_ff @(negedge div_clk or negedge rst_n) begin
+        if (!rst_n)
+            n <= RESET_RATIO;
+        else
+            n <= n_next;
+    end
 
 endmodule
