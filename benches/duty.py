@@ -37,11 +37,13 @@ FIRST_DECISION = 20.3e-9
 MOST_STEPS = 20
 CALIBRATION_CYCLES = 6
 BRIDGE_DELAY = "10p"
-# The run goes on through three decisions after settled, so a trim that keeps stepping moves CLK_OUT's
-# edge inside the run, and ends 2 ns after the last of them steps, when the trim buffers hold its code.
-# The chain samples settled on the decisions' rising edges, because on the falling edge it would race
-# the counter's own step.
-STRETCH = 3
+# The run goes on after settled through two re-arm spans of the counter and one decision more, so a trim
+# that re-arms and steps moves CLK_OUT's edge inside the run, and ends 2 ns after the last of them steps,
+# when the trim bits hold its code. The chain samples settled on the decisions' rising edges, because on
+# the falling edge it would race the counter's own step.
+REARM_DECISIONS = int(re.search(r"parameter int REARM_DECISIONS = (\d+)",
+                                (ROOT / "logic/duty_trim_counter.sv").read_text()).group(1))
+STRETCH = 2 * REARM_DECISIONS + 1
 LATE_DELAY = f"{(COMPARE_HIGH + 2e-9) * 1e9:.1f}n"
 OFFSET_SPAN = 0.012
 OFFSET_STOP = 3e-6
@@ -84,7 +86,8 @@ def deck_head(title, cells):
             standard_cells([cells], netlist + corrector),
             # One mismatch sample stopped on "timestep too small" at a comparator decision with the default ten
             # Newton iterations a time point; a hundred let it through.
-            ".options method=trap itl4=100", ""]
+            # Device bypass skips the trim decode's cells, which stand still between code changes.
+            ".options method=trap itl4=100 bypass=1", ""]
 
 
 def clock_source(period, duty):
@@ -119,8 +122,7 @@ def loop_deck(period, duty, case_average):
     stop = FIRST_DECISION + (MOST_STEPS + STRETCH) * COMPARE_PERIOD
     low_time = COMPARE_PERIOD - COMPARE_HIGH
     sensor = "xcorrector.xsensor"
-    lines = deck_head("duty bench closed-loop run",
-                      "sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__conb_1")
+    lines = deck_head("duty bench closed-loop run", "sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1")
     lines += clock_source(period, duty)
     lines += [
         "* comparator clock, high for one reference period in four",
@@ -135,7 +137,7 @@ def loop_deck(period, duty, case_average):
         "Acounter [clk_d reset_d enable_d duty_hi_d] "
         "[trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d settled_d] counter_model",
         "Adac [trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d settled_d] "
-        "[trim6_a trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a settled] to_analog",
+        "[trim6 trim5 trim4 trim3 trim2 trim1 trim0 settled] to_analog",
         f"* settled held back through {STRETCH} decisions and the step after the last",
         *[f"Alate{k} {'settled_d' if k == 0 else f'late{k - 1}_d'} clk_d null null late{k}_d late{k}_nd "
           f"{'late_model' if k == STRETCH - 1 else 'hold_model'}" for k in range(STRETCH)],
@@ -143,7 +145,6 @@ def loop_deck(period, duty, case_average):
         ".model hold_model d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)",
         f".model late_model d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay={LATE_DELAY} "
         "fall_delay=10p)",
-        *[f"Xtrim{bit} trim{bit}_a 0 0 vdd vdd trim{bit} sky130_fd_sc_hd__buf_2" for bit in range(7)],
         f".model to_digital adc_bridge(in_low={VDD / 2} in_high={VDD / 2} rise_delay={BRIDGE_DELAY} "
         f"fall_delay={BRIDGE_DELAY})",
         f".model to_analog dac_bridge(out_low=0 out_high={VDD} out_undef={VDD / 2} t_rise=50p t_fall=50p)",
@@ -162,6 +163,7 @@ def loop_deck(period, duty, case_average):
         # The bridges and the counter would drop trtol to 1 for the whole circuit. At 200 steps a cycle the
         # default of 7 gives the same settled duty within 0.002%, and at 100 steps it saves a fifth of the CPU.
         "set xtrtol=7",
+        "save " + " ".join(TRACES + ["v(late)"]),
         f"stop when v(late) > {VDD / 2}",
         f"tran {period / STEPS_PER_CYCLE:.4e} {stop:.6e}",
         "wrdata loop.txt " + " ".join(TRACES),

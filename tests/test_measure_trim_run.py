@@ -10,7 +10,9 @@ PERIOD = 1 / 600e6
 COMPARE = 80e-9
 FIRST_STEP = 80e-9
 EDGE = 20e-12
-STRETCH = 3
+# two re-arm spans of four contrary decisions and one more, as in the duty bench
+REARM = 4
+STRETCH = 2 * REARM + 1
 
 
 def duty_of(code):
@@ -18,7 +20,7 @@ def duty_of(code):
     return 50.0 + 0.4 * (12 * (code >> 4) + (code & 15) - 69.5)
 
 
-def search(decisions=None, length=12):
+def search(decisions=None, length=18):
     """Codes after each step, from the decisions that the clock's duty gives."""
     codes, said = [64], []
     for k in range(length):
@@ -116,7 +118,7 @@ def test_known_answer(run_file):
 
 def test_trim_that_keeps_stepping_shows(tmp_path):
     # the freeze broken: the trim goes on between 89 and 90 after settled, and its edge with it
-    codes = CODES[:SETTLED_STEP + 1] + [90, 89, 90, 89, 90][:len(CODES) - SETTLED_STEP - 1]
+    codes = CODES[:SETTLED_STEP + 1] + [90 - k % 2 for k in range(len(CODES) - SETTLED_STEP - 1)]
     figures = trim_run_figures(write_run(tmp_path / "loop.txt", codes=codes,
                                          shift=lambda index: 4e-12 * (codes[index] == 90)), VDD, PERIOD, STRETCH)
     assert figures["edge_movement_ps"] == pytest.approx(4.0, abs=1e-3)
@@ -124,10 +126,31 @@ def test_trim_that_keeps_stepping_shows(tmp_path):
 
 
 def test_flipped_decision_is_counted(tmp_path):
-    said = SAID[:SETTLED_STEP] + [not answer for answer in SAID[SETTLED_STEP:]]
-    # three contrary decisions hold the frozen code, so the clock is that of the frozen search
+    flipped = SAID[SETTLED_STEP:SETTLED_STEP + REARM - 1]
+    said = SAID[:SETTLED_STEP] + [not answer for answer in flipped] + SAID[SETTLED_STEP + REARM - 1:]
+    # fewer contrary decisions than re-arm the trim hold the frozen code, so the clock is that of the
+    # frozen search
     figures = trim_run_figures(write_run(tmp_path / "loop.txt", said=said), VDD, PERIOD, STRETCH)
-    assert figures["wrong_decisions"] == STRETCH
+    assert figures["wrong_decisions"] == REARM - 1
+    assert figures["code_spread"] == 0
+
+
+def test_rearmed_trim_shows_in_window(tmp_path):
+    # a lasting error after settled: REARM contrary decisions re-arm the trim, which steps off 89 on the
+    # last of them and then tracks, and its edge moves 4 ps with the code
+    frozen = SAID[SETTLED_STEP - 1]
+    said = SAID[:SETTLED_STEP] + [not frozen] * REARM + [frozen, not frozen] * REARM
+    codes = [64] + trim_codes(said)[0]
+    assert codes[SETTLED_STEP + REARM - 1] == 89 and codes[SETTLED_STEP + REARM] != 89
+    run = write_run(tmp_path / "loop.txt", codes=codes, said=said,
+                    shift=lambda index: 4e-12 * (codes[index] != 89))
+    figures = trim_run_figures(run, VDD, PERIOD, STRETCH)
+    assert figures["edge_movement_ps"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["code_spread"] >= 1
+    # a window of three decisions ends before the re-armed step and misses it
+    short = trim_run_figures(run, VDD, PERIOD, 3)
+    assert short["edge_movement_ps"] == pytest.approx(0.0, abs=1e-3)
+    assert short["code_spread"] == 0
 
 
 def test_never_settled_fails(tmp_path):
@@ -245,6 +268,6 @@ def test_ramp_offset_needs_a_flip():
 
 def test_clamped_search_passes(tmp_path):
     # a duty that stays low ends at code 127, clamped, and never settles
-    codes, said = search(decisions=[False] * 12)
+    codes, said = search(decisions=[False] * 12, length=12)
     assert codes[-1] == 127
     assert trim_codes(said)[1] is None
