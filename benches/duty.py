@@ -93,8 +93,10 @@ def deck_head(title, cells):
 def clock_source(period, duty):
     # The kit inverter before CK2 inverts, so the pulse is the low time.
     low = (1 - duty / 100) * period
+    # The period goes in at full precision, because 600 MHz rounded to seven digits drifts 0.14 ps over
+    # nine decisions, which the edge movement would read as the trim's.
     return [
-        f"Vsource source 0 PULSE(0 {VDD} 0 {EDGE} {EDGE} {low - EDGE:.6e} {period:.6e})",
+        f"Vsource source 0 PULSE(0 {VDD} 0 {EDGE} {EDGE} {low - EDGE:.12e} {period:.12e})",
         "Xsource source 0 0 vdd vdd ck2 sky130_fd_sc_hd__inv_2",
         "Cwire_ck2 ck2 0 2f",
         "Xbuffer ck2 ckb ckbn vdd 0 clock_buffer",
