@@ -124,7 +124,8 @@ def loop_deck(period, duty, case_average):
     stop = FIRST_DECISION + (MOST_STEPS + STRETCH) * COMPARE_PERIOD
     low_time = COMPARE_PERIOD - COMPARE_HIGH
     sensor = "xcorrector.xsensor"
-    lines = deck_head("duty bench closed-loop run", "sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1")
+    lines = deck_head("duty bench closed-loop run",
+                      "sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__conb_1")
     lines += clock_source(period, duty)
     lines += [
         "* comparator clock, high for one reference period in four",
@@ -139,11 +140,12 @@ def loop_deck(period, duty, case_average):
         "Acounter [clk_d reset_d enable_d duty_hi_d] "
         "[trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d settled_d] counter_model",
         "Adac [trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d settled_d] "
-        "[trim6 trim5 trim4 trim3 trim2 trim1 trim0 settled] to_analog",
+        "[trim6_a trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a settled] to_analog",
         f"* settled held back through {STRETCH} decisions and the step after the last",
         *[f"Alate{k} {'settled_d' if k == 0 else f'late{k - 1}_d'} clk_d null null late{k}_d late{k}_nd "
           f"{'late_model' if k == STRETCH - 1 else 'hold_model'}" for k in range(STRETCH)],
         f"Alate_a [late{STRETCH - 1}_d] [late] to_analog",
+        *[f"Xtrim{bit} trim{bit}_a 0 0 vdd vdd trim{bit} sky130_fd_sc_hd__buf_2" for bit in range(7)],
         ".model hold_model d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)",
         f".model late_model d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay={LATE_DELAY} "
         "fall_delay=10p)",
