@@ -129,6 +129,9 @@ Nearest-edge pairing near half a period
 Slow waveform reading
    Reading a million-row wrdata file line by line took 3.1 s. ``numpy.loadtxt`` reads it in 1.4 s, and the line pass runs only to name a bad row.
 
+Clock period rounded in the duty deck
+   The duty bench wrote its source's period with seven digits, 0.33 fs a cycle longer than 600 MHz's. Over three decisions that drift gave the 0.03 ps that the edge-movement rows read at 600 MHz in every corner and sample, and over nine it gave 0.13 ps, with the ideal input clock moving as much. The period is now written in full.
+
 Assembly schematic
 ------------------
 
@@ -349,6 +352,12 @@ Decision clock on the clock edges
 
 Mismatch draws follow the deck
    The same seed gives another mismatch draw when the deck's instances change, so a dev deck without the decision clock's inverter showed another boundary step than the bench at the same seed. Only the bench's own deck gives sample figures.
+
+Decisions at REF/2 leave half a step on the sensor
+   A comparator clock of REF/2 would halve every closed trim run, so it was tried in a short run of the sensor and comparator at tt with a 5% duty step on CLK_OUT. With the comparator's gate on AVG the sensor's slowest pole is about 22 ns, not the 6 ns of R1C1 alone. A step made on CMP_CLK's fall left 52% of itself at the next decision 20 ns later, against 5.9% after the 60 ns that REF/4 gives. That is about 2.6% of duty after a coarse step and half a fine step after a single one. The comparator's kickback also left 2.7 to 5.5 mV between AVG and AVGN at the next decision with no step at all, against under 0.9 mV at REF/4 and an offset allowance of 2.5 mV. The trim driver itself settles within one clock cycle. The decision clock stays at REF/4.
+
+Trim buffers taken out of the bench
+   Dropping the seven trim-bit buffers from the closed-loop deck saved a few percent, but a deck with fewer instances draws another mismatch for the same seed, so the samples would have been other circuits. The buffers stay.
 
 Divider, oscillator and pump benches
 ------------------------------------
