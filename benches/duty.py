@@ -86,8 +86,7 @@ def deck_head(title, cells):
             standard_cells([cells], netlist + corrector),
             # One mismatch sample stopped on "timestep too small" at a comparator decision with the default ten
             # Newton iterations a time point; a hundred let it through.
-            # Device bypass skips the trim decode's cells, which stand still between code changes.
-            ".options method=trap itl4=100 bypass=1", ""]
+            ".options method=trap itl4=100", ""]
 
 
 def clock_source(period, duty):
