@@ -357,7 +357,10 @@ Decisions at REF/2 leave half a step on the sensor
    A comparator clock of REF/2 would halve every closed trim run, so it was tried in a short run of the sensor and comparator at tt with a 5% duty step on CLK_OUT. With the comparator's gate on AVG the sensor's slowest pole is about 22 ns, not the 6 ns of R1C1 alone. A step made on CMP_CLK's fall left 52% of itself at the next decision 20 ns later, against 5.9% after the 60 ns that REF/4 gives. That is about 2.6% of duty after a coarse step and half a fine step after a single one. The comparator's kickback also left 2.7 to 5.5 mV between AVG and AVGN at the next decision with no step at all, against under 0.9 mV at REF/4 and an offset allowance of 2.5 mV. The trim driver itself settles within one clock cycle. The decision clock stays at REF/4.
 
 Trim buffers taken out of the bench
-   Dropping the seven trim-bit buffers from the closed-loop deck saved a few percent, but a deck with fewer instances draws another mismatch for the same seed, so the samples would have been other circuits. The buffers stay.
+   The seven trim-bit buffers were dropped from the closed-loop deck to save device evaluations, but a deck with fewer instances draws another mismatch for the same seed, so the samples would have been other circuits. The buffers stay.
+
+Device bypass in the closed trim runs
+   ngspice's device bypass cut a closed run's CPU by 13 to 31%, but in a 300 ns comparison at tt it moved the sensor's difference at a decision by about 1.2 mV against the same run without bypass, while 100 and 200 steps a cycle differ by under 1.1 mV. At tt, 400 MHz from 42%, one decision turned and the search froze at code 105 (0.43%) where it had frozen at 104 (0.17%). AVG and AVGN move by microvolts a step, inside the bypass tolerance, which is the likely cause. The bench runs without bypass.
 
 Divider, oscillator and pump benches
 ------------------------------------
