@@ -265,7 +265,7 @@ The loop with its drawn ring and band bank was read again as a whole, as at a de
      - ``duty_trim_counter.settled`` was unconnected and the trim kept stepping one code either way on every comparator clock. At slow, 600 MHz from 58%, CLK_OUT's rising edge moved 26 ps peak to peak.
      - a periodic error on the converter's sampling clock that the jitter rows did not describe
      - The trim freezes once settled and re-arms only after four contrary decisions in a row. ``settled`` leaves ``synth_control`` as ``duty_settled``. The corrector's frozen edge movement is a term of the jitter sum.
-     - Rows ``duty_edge_movement`` and ``duty_edge_movement_mismatch`` (at most 2 ps peak to peak over three decisions after settled): 0.04 ps at the most at every corner. Freeze and re-arm cases in ``tests/test_duty_trim_counter.py``; ``tests/test_noise_corrector.py``.
+     - Rows ``duty_edge_movement`` and ``duty_edge_movement_mismatch`` (at most 2 ps peak to peak), over nine decisions after settled, two re-arm spans and a step, so that a trim that re-arms inside the window moves the edge there: 0.011 ps at tt, 0.019 ps at slow and 0.027 ps at fast at the most, and 0.0006 to 0.014 ps in the ten mismatch samples, with no code change inside any window. The 0.03 ps that the rows read at 600 MHz over three decisions came from the bench's rounded source period, now written in full. Freeze and re-arm cases in ``tests/test_duty_trim_counter.py``; ``test_rearmed_trim_shows_in_window`` in ``tests/test_measure_trim_run.py``, which a three-decision window misses; ``tests/test_noise_corrector.py``.
    * - V5
      - Under a band override the sequencer went from the code load straight to closing the loop, so the pump code came from a band table scaled by N. At slow that code is about half the gain count's (band 1 at N = 20: 17 against 35), and the bandwidth fell to 0.404 MHz at 9 of 16 lock points (0.566 MHz at one point at tt).
      - breaks loop_bw_min under a band override
@@ -274,5 +274,5 @@ The loop with its drawn ring and band bank was read again as a whole, as at a de
    * - V9
      - The clean-clone CI of the drawn loop took 50.0 minutes and 299.3 CPU-minutes on 8 cores, and pinned to two cores it took 167.8 minutes, past CI's limit of 120, while the README recorded 139 to 145 CPU-minutes for the same work. The same benches take 1.7 to 3 times their CPU from one day to the next.
      - on a 2-core machine no submission lands
-     - Cheaper runs with every row judged as before: ``bank_step`` simulates the extracted cells with their parallel fingers merged (a quarter of the CPU, figures unchanged), a divider run stops at its first counted period of the wrong length, the noise budget's transients draw the pedestal current from an ideal sink set from the bias generator's operating point, the model bench's mmd delay run steps at 20 ps, the loop's model comparison characterises only the pump codes it uses, and each logic case's model counts time from its own start. The duty bench's closed runs, the loop's settling and transistor runs and the flow remain too costly, so the budget is still missed.
+     - Cheaper runs with every row judged as before: ``bank_step`` simulates the extracted cells with their parallel fingers merged (a quarter of the CPU, figures unchanged), a divider run stops at its first counted period of the wrong length, the noise budget's transients draw the pedestal current from an ideal sink set from the bias generator's operating point, the model bench's mmd delay run steps at 20 ps, the loop's model comparison characterises only the pump codes it uses, and each logic case's model counts time from its own start. The duty bench's closed runs, the loop's settling and transistor runs and the flow remain too costly, so the budget is still missed. The duty bench's window of nine decisions (V4) makes each closed run 16 to 21 decisions long where it was 10 to 14. Decisions at REF/2, which would halve every run, leave half a trim step and up to 5.5 mV of kickback on the sensor at the next decision, and device bypass moved the sensor's reading by about a millivolt and the end code of one case, so neither was kept, and the duty bench now costs about one and a half times its CPU with three decisions, in proportion to its simulated time.
      - ``.ci/run`` prints its wall and CPU time. The clean-clone check of 2026-12-21 printed 44.0 minutes of wall time and 290.0 CPU-minutes, and ``ci_time`` stays in ``signoff/pending``.

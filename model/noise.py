@@ -404,10 +404,10 @@ def largest_line(samples, rate, f_low, f_high, weight=None, neighbours=256):
     return float(f[best]), float(20 * np.log10(spectrum[best] / 2)), float(excess)
 
 
-# The duty corrector's trim, frozen after settling, moved CLK_OUT's mean rising edge by up to 0.045 ps
-# peak to peak in the duty bench (mismatch sample 9 at tt, clean-clone check at 7ef23d4; 0.038 ps at
-# slow), so the budget takes 0.05
-CORRECTOR_MOVEMENT_PS = 0.05
+# The duty corrector's trim, frozen after settling, moved CLK_OUT's mean rising edge by up to 0.027 ps
+# peak to peak over nine decisions in the duty bench (fast, 600 MHz from 42%; 0.014 ps in mismatch
+# sample 9 at tt), so the budget takes 0.03
+CORRECTOR_MOVEMENT_PS = 0.03
 
 
 def with_corrector(jitter_ps, movement_ps=CORRECTOR_MOVEMENT_PS):
