@@ -22,8 +22,10 @@ CORNER = os.environ.get("SIGNOFF_CORNER", "?")
 
 CASES = [(600e6, 42.0), (600e6, 58.0), (400e6, 42.0), (400e6, 58.0)]
 # Mismatch moves the comparator's and the divider's offsets, which are the same share of duty at either
-# frequency, so a sample runs one case only: 600 MHz from 58%, where the trim ends on one of its largest
-# steps in duty (0.31% at tt, beside 0.32% at 400 MHz from 42%).
+# frequency, so a sample runs one case only: 600 MHz from 58%. 400 MHz from 42% takes two thirds of the
+# time points a ns and ends on the larger step at tt (0.55% of duty or 13.8 ps, against 0.41% or 6.9 ps),
+# but in samples 1 and 2 it ended on 0.28 and 0.24% (6.9 and 6.0 ps) where this case ended on 0.50 and
+# 0.88% (8.3 and 14.6 ps), so it would judge the edge movement on smaller steps.
 SAMPLE_CASE = (600e6, 58.0)
 EDGE = 40e-12
 # At 50 steps a cycle a fixed-code duty came out up to 0.5% off the value at 200 steps, at 100 steps 0.15%.
@@ -50,6 +52,10 @@ OFFSET_STOP = 3e-6
 TRACES = ["v(ckb)", "v(clk_out)", "v(cmp_clk)", "v(settled)", "v(duty_hi)",
           "v(xcorrector.average)", "v(xcorrector.average_n)"] + \
     [f"v(trim{bit})" for bit in range(7)]
+# The counter's outputs in port order: the code, of which trim3..trim0 are also the fine legs, the
+# complements of the coarse thermometer lines, and settled
+COUNTER_OUTPUTS = [f"trim{bit}" for bit in range(6, -1, -1)] + [f"therm{k}n" for k in range(7, 0, -1)] + ["settled"]
+LEGS = [f"therm{k}n" for k in range(7, 0, -1)] + [f"trim{bit}" for bit in range(3, -1, -1)]
 
 
 REVERSAL = re.compile(r"(?m)^Error: time reversal \(\S+->\S+\) in Icarus Shim VPI!\n?")
@@ -108,10 +114,11 @@ def calibration_deck(period, duty):
     stop = CALIBRATION_CYCLES * period
     lines = deck_head("duty bench input calibration", "sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1")
     lines += clock_source(period, duty)
+    # legs at code 64: coarse lines 1 to 4 on (low), 5 to 7 off, fine code 0
+    legs = ["tie_high"] * 3 + ["tie_low"] * 8
     lines += [
         "Xhigh 0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1",
-        "Xcorrector ckb ckbn tie_high tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_high "
-        "clk_out duty_hi vdd 0 duty_corrector",
+        f"Xcorrector ckb ckbn {' '.join(legs)} tie_low clk_out duty_hi vdd 0 duty_corrector",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         f"tran {period / STEPS_PER_CYCLE:.4e} {stop:.6e}",
         "wrdata calibration.txt v(ckb) v(clk_out)",
@@ -123,8 +130,7 @@ def loop_deck(period, duty, case_average):
     stop = FIRST_DECISION + (MOST_STEPS + STRETCH) * COMPARE_PERIOD
     low_time = COMPARE_PERIOD - COMPARE_HIGH
     sensor = "xcorrector.xsensor"
-    lines = deck_head("duty bench closed-loop run",
-                      "sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__conb_1")
+    lines = deck_head("duty bench closed-loop run", "sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1")
     lines += clock_source(period, duty)
     lines += [
         "* comparator clock, high for one reference period in four",
@@ -136,26 +142,26 @@ def loop_deck(period, duty, case_average):
         f"Vreset reset_n 0 PWL(0 {VDD} 1n {VDD} 1.1n 0 3n 0 3.1n {VDD})",
         "Xhigh 0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1",
         "Aadc [cmp_clk reset_n tie_high duty_hi] [clk_d reset_d enable_d duty_hi_d] to_digital",
-        "Acounter [clk_d reset_d enable_d duty_hi_d] "
-        "[trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d settled_d] counter_model",
-        "Adac [trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d settled_d] "
-        "[trim6_a trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a settled] to_analog",
+        f"Acounter [clk_d reset_d enable_d duty_hi_d] [{' '.join(f'{name}_d' for name in COUNTER_OUTPUTS)}] "
+        "counter_model",
+        f"Adac [{' '.join(f'{name}_d' for name in COUNTER_OUTPUTS)}] [{' '.join(COUNTER_OUTPUTS)}] to_analog",
         f"* settled held back through {STRETCH} decisions and the step after the last",
         *[f"Alate{k} {'settled_d' if k == 0 else f'late{k - 1}_d'} clk_d null null late{k}_d late{k}_nd "
           f"{'late_model' if k == STRETCH - 1 else 'hold_model'}" for k in range(STRETCH)],
         f"Alate_a [late{STRETCH - 1}_d] [late] to_analog",
-        *[f"Xtrim{bit} trim{bit}_a 0 0 vdd vdd trim{bit} sky130_fd_sc_hd__buf_2" for bit in range(7)],
         ".model hold_model d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)",
         f".model late_model d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay={LATE_DELAY} "
         "fall_delay=10p)",
         f".model to_digital adc_bridge(in_low={VDD / 2} in_high={VDD / 2} rise_delay={BRIDGE_DELAY} "
         f"fall_delay={BRIDGE_DELAY})",
-        f".model to_analog dac_bridge(out_low=0 out_high={VDD} out_undef={VDD / 2} t_rise=50p t_fall=50p)",
+        # The legs are static between steps, so bridges stand in for the logic's output buffers. Their 40 ps
+        # ramps have the 32 ps from 10 to 90% that a kit buf_2 gives into the legs at tt, as a mean over
+        # the eleven lines and both edges (22 to 68 ps).
+        f".model to_analog dac_bridge(out_low=0 out_high={VDD} out_undef={VDD / 2} t_rise=40p t_fall=40p)",
         # ngspice lower-cases the model line, so the compiled counter is named relative to the run folder
         '.model counter_model d_cosim(simulation="ivlng" sim_args=["../../duty_trim_counter.vvp"] delay=10p)',
         "",
-        "Xcorrector ckb ckbn trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp_clk tie_high clk_out duty_hi vdd 0 "
-        "duty_corrector",
+        f"Xcorrector ckb ckbn {' '.join(LEGS)} cmp_clk clk_out duty_hi vdd 0 duty_corrector",
         "",
         "* the clock ran long before the corrector was enabled, so the sensor starts at its averages",
         f".ic v({sensor}.clock_1)={case_average:.4f} v({sensor}.clock_2)={case_average:.4f} "

@@ -16,7 +16,7 @@ RUN_DIR = os.environ["SIGNOFF_DIR"]
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 VDD = float(os.environ["SIGNOFF_VDD"])
-WORKERS = max(1, min(8, os.cpu_count() or 1))
+WORKERS = int(os.environ.get("DUTY_SWEEP_WORKERS", max(1, min(8, os.cpu_count() or 1))))
 
 FREQUENCIES = {"600mhz": 600e6, "400mhz": 400e6}
 INPUT_DUTIES = (42.0, 58.0)
@@ -70,15 +70,20 @@ def clock_source(period, duty):
     ])
 
 
-def trim_inputs(code, enable=1):
-    lines = []
-    for bit in range(7):
-        level = 0 if (code >> bit) & 1 else VDD
-        lines.append(f"Vtrim{bit} trim{bit}_n 0 {level}")
-        lines.append(f"Xtrim{bit} trim{bit}_n 0 0 vdd_source vdd_source trim{bit} sky130_fd_sc_hd__inv_1")
-    lines.append(f"Venable enable_n 0 {0 if enable else VDD}")
-    lines.append("Xenable enable_n 0 0 vdd_source vdd_source enable sky130_fd_sc_hd__inv_1")
-    return "\n".join(lines)
+def leg_levels(code):
+    """Leg lines of a trim code as synth_control drives them: coarse lines 7 to 1 (each low from its
+    coarse code up), then the fine bits 3 to 0."""
+    coarse = [0 if code >> 4 >= k else 1 for k in range(7, 0, -1)]
+    fine = [(code >> bit) & 1 for bit in range(3, -1, -1)]
+    return coarse + fine
+
+
+LEGS = [f"therm{k}n" for k in range(7, 0, -1)] + [f"fine{bit}" for bit in range(3, -1, -1)]
+
+
+def trim_inputs(code):
+    # the legs are static lines, so they come straight from sources
+    return "\n".join(f"V{leg} {leg} 0 {VDD if level else 0}" for leg, level in zip(LEGS, leg_levels(code)))
 
 
 def comparator_clock(period):
@@ -92,7 +97,7 @@ def corrector(code):
     return "\n".join([
         trim_inputs(code),
         comparator_clock(20e-9),
-        "Xcorrector ckb ckbn trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp_clk enable clk_out duty_hi vdd_corrector 0 duty_corrector",
+        f"Xcorrector ckb ckbn {' '.join(LEGS)} cmp_clk clk_out duty_hi vdd_corrector 0 duty_corrector",
         f"Vdd_corrector vdd_corrector 0 {VDD}",
         "Cconverter clk_out 0 200f",
     ])

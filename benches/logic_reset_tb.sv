@@ -14,7 +14,8 @@ module logic_reset_tb;
     logic        duty_hi = 1'b0;
 
     logic [4:0] n;
-    logic [6:0] code, trim;
+    logic [6:0] code;
+    logic [10:0] trim;
     logic       offset_en, bias_en, cal_en, cmp_clk, dc_en, duty_settled, locked, cal_fail;
     logic [1:0] offset_scale, precharge;
     logic [2:0] cal_sel;

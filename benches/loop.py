@@ -101,7 +101,7 @@ PRESETS = {
 CODE_AT_REFERENCE = 26
 KVCO_REFERENCE = 2.5e9
 LEGACY_CODE = 20
-STATIC_INPUTS = {"OFFSET_EN": 1, "BIAS_EN": 1, "EN": 1, "CAL_EN": 0, "CMP_CLK": 0, "DC_EN": 0}
+STATIC_INPUTS = {"OFFSET_EN": 1, "BIAS_EN": 1, "EN": 1, "CAL_EN": 0, "CMP_CLK": 0}
 TRIM_MID = 64
 
 DRIVER = "sky130_fd_sc_hd__buf_2"
@@ -387,6 +387,7 @@ def control_nets(ports, preset, vdd):
     for name in ports:
         upper = name.upper()
         indexed = re.fullmatch(r"([A-Z_]+?)(\d+)", upper)
+        thermometer = re.fullmatch(r"THERM(\d)N", upper)
         if upper in signals:
             nets[name] = signals[upper]
         elif indexed and indexed.group(1) == "N":
@@ -395,8 +396,11 @@ def control_nets(ports, preset, vdd):
             nets[name] = "vdda" if (code >> int(indexed.group(2))) & 1 else "0"
         elif indexed and indexed.group(1) == "BAND":
             nets[name] = "vdda" if (preset["band"] >> int(indexed.group(2))) & 1 else "0"
-        elif indexed and indexed.group(1) == "TRIM":
+        elif indexed and indexed.group(1) == "FINE":
             nets[name] = "vdda" if (TRIM_MID >> int(indexed.group(2))) & 1 else "0"
+        elif thermometer:
+            # the trim's coarse line k is low from coarse code k up
+            nets[name] = "0" if TRIM_MID >> 4 >= int(thermometer.group(1)) else "vdda"
         elif indexed and indexed.group(1) == "OFFSET_SCALE":
             nets[name] = "vdda" if (preset.get("offset_scale", 0) >> int(indexed.group(2))) & 1 else "0"
         elif indexed and indexed.group(1) in ("PRECHARGE", "CAL_SEL"):

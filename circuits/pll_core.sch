@@ -68,19 +68,22 @@ C {lab_pin.sym} 2060 400 0 1 {name=l30 lab=CKB}
 C {lab_pin.sym} 2060 420 0 1 {name=l31 lab=CKBN}
 C {lab_pin.sym} 2020 340 1 0 {name=l32 lab=VDD}
 C {lab_pin.sym} 2020 480 3 0 {name=l33 lab=VSS}
-C {ipin.sym} 2280 440 0 0 {name=p25 lab=TRIM6}
-C {ipin.sym} 2280 460 0 0 {name=p26 lab=TRIM5}
-C {ipin.sym} 2280 480 0 0 {name=p27 lab=TRIM4}
-C {ipin.sym} 2280 500 0 0 {name=p28 lab=TRIM3}
-C {ipin.sym} 2280 520 0 0 {name=p29 lab=TRIM2}
-C {ipin.sym} 2280 540 0 0 {name=p30 lab=TRIM1}
-C {ipin.sym} 2280 560 0 0 {name=p31 lab=TRIM0}
-C {ipin.sym} 2280 580 0 0 {name=p32 lab=CMP_CLK}
-C {ipin.sym} 2280 600 0 0 {name=p33 lab=DC_EN}
+C {ipin.sym} 2280 440 0 0 {name=p130 lab=THERM7N}
+C {ipin.sym} 2280 460 0 0 {name=p131 lab=THERM6N}
+C {ipin.sym} 2280 480 0 0 {name=p132 lab=THERM5N}
+C {ipin.sym} 2280 500 0 0 {name=p133 lab=THERM4N}
+C {ipin.sym} 2280 520 0 0 {name=p134 lab=THERM3N}
+C {ipin.sym} 2280 540 0 0 {name=p135 lab=THERM2N}
+C {ipin.sym} 2280 560 0 0 {name=p136 lab=THERM1N}
+C {ipin.sym} 2280 580 0 0 {name=p137 lab=FINE3}
+C {ipin.sym} 2280 600 0 0 {name=p138 lab=FINE2}
+C {ipin.sym} 2280 620 0 0 {name=p139 lab=FINE1}
+C {ipin.sym} 2280 640 0 0 {name=p140 lab=FINE0}
+C {ipin.sym} 2280 660 0 0 {name=p32 lab=CMP_CLK}
 C {opin.sym} 2480 400 0 0 {name=p34 lab=CLK_OUT}
 C {opin.sym} 2480 420 0 0 {name=p35 lab=DUTY_HI}
 C {lab_pin.sym} 2440 340 1 0 {name=l34 lab=VDD}
-C {lab_pin.sym} 2440 660 3 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 2440 720 3 0 {name=l35 lab=VSS}
 C {opin.sym} 1060 -60 0 0 {name=p36 lab=VCTRL}
 C {opin.sym} 1500 -60 0 0 {name=p37 lab=CKV}
 C {iopin.sym} -260 600 0 0 {name=p38 lab=VDD}

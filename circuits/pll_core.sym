@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -90 -40 90 -40 {}
-L 4 90 -40 90 720 {}
-L 4 -90 720 90 720 {}
-L 4 -90 -40 -90 720 {}
+L 4 90 -40 90 800 {}
+L 4 -90 800 90 800 {}
+L 4 -90 -40 -90 800 {}
 L 4 -110 0 -90 0 {}
 L 4 -110 20 -90 20 {}
 L 4 -110 40 -90 40 {}
@@ -47,13 +47,16 @@ L 4 -110 640 -90 640 {}
 L 4 -110 660 -90 660 {}
 L 4 -110 680 -90 680 {}
 L 4 -110 700 -90 700 {}
+L 4 -110 720 -90 720 {}
+L 4 -110 740 -90 740 {}
+L 4 -110 760 -90 760 {}
 L 4 90 0 110 0 {}
 L 4 90 20 110 20 {}
 L 4 90 40 110 40 {}
 L 4 90 60 110 60 {}
 L 4 90 80 110 80 {}
 L 4 70 -60 70 -40 {}
-L 4 70 720 70 740 {}
+L 4 70 800 70 820 {}
 B 5 -112.5 -2.5 -107.5 2.5 {name=REF dir=in}
 B 5 -112.5 17.5 -107.5 22.5 {name=N4 dir=in}
 B 5 -112.5 37.5 -107.5 42.5 {name=N3 dir=in}
@@ -81,22 +84,25 @@ B 5 -112.5 457.5 -107.5 462.5 {name=BAND3 dir=in}
 B 5 -112.5 477.5 -107.5 482.5 {name=BAND2 dir=in}
 B 5 -112.5 497.5 -107.5 502.5 {name=BAND1 dir=in}
 B 5 -112.5 517.5 -107.5 522.5 {name=BAND0 dir=in}
-B 5 -112.5 537.5 -107.5 542.5 {name=TRIM6 dir=in}
-B 5 -112.5 557.5 -107.5 562.5 {name=TRIM5 dir=in}
-B 5 -112.5 577.5 -107.5 582.5 {name=TRIM4 dir=in}
-B 5 -112.5 597.5 -107.5 602.5 {name=TRIM3 dir=in}
-B 5 -112.5 617.5 -107.5 622.5 {name=TRIM2 dir=in}
-B 5 -112.5 637.5 -107.5 642.5 {name=TRIM1 dir=in}
-B 5 -112.5 657.5 -107.5 662.5 {name=TRIM0 dir=in}
-B 5 -112.5 677.5 -107.5 682.5 {name=CMP_CLK dir=in}
-B 5 -112.5 697.5 -107.5 702.5 {name=DC_EN dir=in}
+B 5 -112.5 537.5 -107.5 542.5 {name=THERM7N dir=in}
+B 5 -112.5 557.5 -107.5 562.5 {name=THERM6N dir=in}
+B 5 -112.5 577.5 -107.5 582.5 {name=THERM5N dir=in}
+B 5 -112.5 597.5 -107.5 602.5 {name=THERM4N dir=in}
+B 5 -112.5 617.5 -107.5 622.5 {name=THERM3N dir=in}
+B 5 -112.5 637.5 -107.5 642.5 {name=THERM2N dir=in}
+B 5 -112.5 657.5 -107.5 662.5 {name=THERM1N dir=in}
+B 5 -112.5 677.5 -107.5 682.5 {name=FINE3 dir=in}
+B 5 -112.5 697.5 -107.5 702.5 {name=FINE2 dir=in}
+B 5 -112.5 717.5 -107.5 722.5 {name=FINE1 dir=in}
+B 5 -112.5 737.5 -107.5 742.5 {name=FINE0 dir=in}
+B 5 -112.5 757.5 -107.5 762.5 {name=CMP_CLK dir=in}
 B 5 107.5 -2.5 112.5 2.5 {name=DIV dir=out}
 B 5 107.5 17.5 112.5 22.5 {name=VCTRL dir=out}
 B 5 107.5 37.5 112.5 42.5 {name=CKV dir=out}
 B 5 107.5 57.5 112.5 62.5 {name=CLK_OUT dir=out}
 B 5 107.5 77.5 112.5 82.5 {name=DUTY_HI dir=out}
 B 5 67.5 -62.5 72.5 -57.5 {name=VDD dir=inout}
-B 5 67.5 737.5 72.5 742.5 {name=VSS dir=inout}
+B 5 67.5 817.5 72.5 822.5 {name=VSS dir=inout}
 T {REF} -85 -6 0 0 0.2 0.2 {}
 T {N4} -85 14 0 0 0.2 0.2 {}
 T {N3} -85 34 0 0 0.2 0.2 {}
@@ -124,21 +130,24 @@ T {BAND3} -85 454 0 0 0.2 0.2 {}
 T {BAND2} -85 474 0 0 0.2 0.2 {}
 T {BAND1} -85 494 0 0 0.2 0.2 {}
 T {BAND0} -85 514 0 0 0.2 0.2 {}
-T {TRIM6} -85 534 0 0 0.2 0.2 {}
-T {TRIM5} -85 554 0 0 0.2 0.2 {}
-T {TRIM4} -85 574 0 0 0.2 0.2 {}
-T {TRIM3} -85 594 0 0 0.2 0.2 {}
-T {TRIM2} -85 614 0 0 0.2 0.2 {}
-T {TRIM1} -85 634 0 0 0.2 0.2 {}
-T {TRIM0} -85 654 0 0 0.2 0.2 {}
-T {CMP_CLK} -85 674 0 0 0.2 0.2 {}
-T {DC_EN} -85 694 0 0 0.2 0.2 {}
+T {THERM7N} -85 534 0 0 0.2 0.2 {}
+T {THERM6N} -85 554 0 0 0.2 0.2 {}
+T {THERM5N} -85 574 0 0 0.2 0.2 {}
+T {THERM4N} -85 594 0 0 0.2 0.2 {}
+T {THERM3N} -85 614 0 0 0.2 0.2 {}
+T {THERM2N} -85 634 0 0 0.2 0.2 {}
+T {THERM1N} -85 654 0 0 0.2 0.2 {}
+T {FINE3} -85 674 0 0 0.2 0.2 {}
+T {FINE2} -85 694 0 0 0.2 0.2 {}
+T {FINE1} -85 714 0 0 0.2 0.2 {}
+T {FINE0} -85 734 0 0 0.2 0.2 {}
+T {CMP_CLK} -85 754 0 0 0.2 0.2 {}
 T {DIV} 85 -6 0 1 0.2 0.2 {}
 T {VCTRL} 85 14 0 1 0.2 0.2 {}
 T {CKV} 85 34 0 1 0.2 0.2 {}
 T {CLK_OUT} 85 54 0 1 0.2 0.2 {}
 T {DUTY_HI} 85 74 0 1 0.2 0.2 {}
 T {VDD} 70 -36 0 0 0.2 0.2 {hcenter=true}
-T {VSS} 70 704 0 0 0.2 0.2 {hcenter=true}
+T {VSS} 70 784 0 0 0.2 0.2 {hcenter=true}
 T {@symname} -90 -62 0 0 0.3 0.3 {}
-T {@name} -90 726 0 0 0.2 0.2 {}
+T {@name} -90 806 0 0 0.2 0.2 {}

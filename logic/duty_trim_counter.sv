@@ -5,7 +5,9 @@
 // single codes, stepping the coarse code from the fine middle only when it runs off either end. A decision
 // that turns after a single step freezes the trim, which re-arms only after REARM_DECISIONS contrary
 // decisions in a row. The comparator decides on the rising edge of clk, so the trim steps on the falling
-// edge and the sensor has the rest of the period to follow it.
+// edge and the sensor has the rest of the period to follow it. The trim driver's legs take the fine bits
+// and the complements of a thermometer code of the coarse bits straight from registers, which change on
+// that edge only. With enable low the trim returns to mid-scale (code 64) on the next falling edge.
 module duty_trim_counter #(
     // Four decisions span 320 ns, over ten of the sensor's time constants, so a disturbance that the
     // sensor forgets within three decisions never moves a frozen trim. Near 50% the comparator's
@@ -17,6 +19,7 @@ module duty_trim_counter #(
     input  logic       enable,
     input  logic       duty_hi,
     output logic [6:0] trim,
+    output logic [7:1] therm_n,
     output logic       settled
 );
 
@@ -33,6 +36,12 @@ module duty_trim_counter #(
     logic [2:0] contrary;
 
     assign trim = {coarse, fine};
+
+    // thermometer line k is high from coarse code k up
+    function automatic logic [7:1] thermometer(input logic [2:0] value);
+        for (int k = 1; k <= 7; k++)
+            thermometer[k] = value >= 3'(k);
+    endfunction
 
     // fine step of 4, 2 or 1 codes against the decision; a single step past either end of the fine
     // range moves the coarse code instead and restarts the fine code from its middle
@@ -69,21 +78,15 @@ module duty_trim_counter #(
         end
     end
 
-    always_ff @(negedge clk or negedge rst_n) begin
+    // The coarse code is worked out in coarse_new first, so that its thermometer register takes the same
+    // value on the same edge.
+    always_ff @(negedge clk or negedge rst_n) begin : step
+        logic [2:0] coarse_new;
+
         if (!rst_n) begin
             phase <= COARSE;
             coarse <= COARSE_MIDDLE;
-            coarse_bit <= COARSE_MIDDLE;
-            fine <= '0;
-            level <= 2'd2;
-            single_seen <= 1'b0;
-            last_hi <= 1'b0;
-            frozen_hi <= 1'b0;
-            contrary <= '0;
-            settled <= 1'b0;
-        end else if (!enable) begin
-            phase <= COARSE;
-            coarse <= COARSE_MIDDLE;
+            therm_n <= ~thermometer(COARSE_MIDDLE);
             coarse_bit <= COARSE_MIDDLE;
             fine <= '0;
             level <= 2'd2;
@@ -93,54 +96,70 @@ module duty_trim_counter #(
             contrary <= '0;
             settled <= 1'b0;
         end else begin
-            last_hi <= duty_hi;
-            case (phase)
-                // successive approximation: drop the trial bit if the duty is high, then try the next
-                COARSE: begin
-                    if (coarse_bit == 3'd1) begin
-                        coarse <= duty_hi ? coarse & ~coarse_bit : coarse;
-                        fine <= FINE_MIDDLE;
-                        phase <= FINE;
-                    end else begin
-                        coarse <= (duty_hi ? coarse & ~coarse_bit : coarse) | (coarse_bit >> 1);
-                        coarse_bit <= coarse_bit >> 1;
+            coarse_new = coarse;
+            if (!enable) begin
+                phase <= COARSE;
+                coarse_new = COARSE_MIDDLE;
+                coarse_bit <= COARSE_MIDDLE;
+                fine <= '0;
+                level <= 2'd2;
+                single_seen <= 1'b0;
+                last_hi <= 1'b0;
+                frozen_hi <= 1'b0;
+                contrary <= '0;
+                settled <= 1'b0;
+            end else begin
+                last_hi <= duty_hi;
+                case (phase)
+                    // successive approximation: drop the trial bit if the duty is high, then try the next
+                    COARSE: begin
+                        if (coarse_bit == 3'd1) begin
+                            coarse_new = duty_hi ? coarse & ~coarse_bit : coarse;
+                            fine <= FINE_MIDDLE;
+                            phase <= FINE;
+                        end else begin
+                            coarse_new = (duty_hi ? coarse & ~coarse_bit : coarse) | (coarse_bit >> 1);
+                            coarse_bit <= coarse_bit >> 1;
+                        end
                     end
-                end
 
-                // a decision that turns after a single step freezes the trim where it is
-                FINE: begin
-                    if (level == 2'd0 && single_seen && duty_hi != last_hi) begin
-                        phase <= FROZEN;
-                        frozen_hi <= duty_hi;
-                        contrary <= '0;
-                        settled <= 1'b1;
-                    end else begin
-                        coarse <= next_coarse;
-                        fine <= next_fine;
-                        if (level != 2'd0)
-                            level <= level - 2'd1;
-                        single_seen <= level == 2'd0 && !wrapped;
+                    // a decision that turns after a single step freezes the trim where it is
+                    FINE: begin
+                        if (level == 2'd0 && single_seen && duty_hi != last_hi) begin
+                            phase <= FROZEN;
+                            frozen_hi <= duty_hi;
+                            contrary <= '0;
+                            settled <= 1'b1;
+                        end else begin
+                            coarse_new = next_coarse;
+                            fine <= next_fine;
+                            if (level != 2'd0)
+                                level <= level - 2'd1;
+                            single_seen <= level == 2'd0 && !wrapped;
+                        end
                     end
-                end
 
-                // hold the code until REARM_DECISIONS decisions in a row say the other way, then step
-                FROZEN: begin
-                    if (duty_hi == frozen_hi) begin
-                        contrary <= '0;
-                    end else if (contrary == 3'(REARM_DECISIONS - 1)) begin
-                        phase <= FINE;
-                        coarse <= next_coarse;
-                        fine <= next_fine;
-                        single_seen <= 1'b0;
-                        settled <= 1'b0;
-                        contrary <= '0;
-                    end else begin
-                        contrary <= contrary + 3'd1;
+                    // hold the code until REARM_DECISIONS decisions in a row say the other way, then step
+                    FROZEN: begin
+                        if (duty_hi == frozen_hi) begin
+                            contrary <= '0;
+                        end else if (contrary == 3'(REARM_DECISIONS - 1)) begin
+                            phase <= FINE;
+                            coarse_new = next_coarse;
+                            fine <= next_fine;
+                            single_seen <= 1'b0;
+                            settled <= 1'b0;
+                            contrary <= '0;
+                        end else begin
+                            contrary <= contrary + 3'd1;
+                        end
                     end
-                end
 
-                default: phase <= COARSE;
-            endcase
+                    default: phase <= COARSE;
+                endcase
+            end
+            coarse <= coarse_new;
+            therm_n <= ~thermometer(coarse_new);
         end
     end
 

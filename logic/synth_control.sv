@@ -3,7 +3,9 @@
 // Control logic of the synthesiser. Everything runs on REF except the modulator, the N hold
 // and the DIV edge counter, which run on DIV; the division word crosses between them through
 // a request-acknowledge handshake. The duty-trim counter runs on CMP_CLK, which is REF
-// divided by four and high for one REF period in four.
+// divided by four and high for one REF period in four, and drives the trim driver's legs
+// directly: trim[3:0] are the fine bits and trim[10:4] the coarse thermometer lines 1 to 7,
+// each low from its coarse code up.
 module synth_control (
     input  logic        ref_clk,
     input  logic        div_clk,
@@ -21,7 +23,7 @@ module synth_control (
     output logic        cal_en,
     output logic [2:0]  cal_sel,
     output logic [3:0]  band,
-    output logic [6:0]  trim,
+    output logic [10:0] trim,
     output logic        cmp_clk,
     output logic        dc_en,
     output logic        duty_settled,
@@ -45,6 +47,8 @@ module synth_control (
     logic        pump_clear, load_table, trim_start, pump_busy;
     logic        lock_enable, lost;
     logic        clear_request, hold_eight_request;
+    logic [6:0]  trim_code;
+    logic [7:1]  trim_therm_n;
 
     // Reset release, synchronised to each clock
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -197,9 +201,11 @@ module synth_control (
         .rst_n(ref_rst_n),
         .enable(dc_en),
         .duty_hi(duty_hi),
-        .trim(trim),
+        .trim(trim_code),
+        .therm_n(trim_therm_n),
         .settled(duty_settled)
     );
+    assign trim = {trim_therm_n, trim_code[3:0]};
 
     assign offset_en = offset_enable;
 

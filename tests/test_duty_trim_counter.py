@@ -211,3 +211,162 @@ def test_measurement_reference_follows_the_counter(tmp_path):
         assert codes == expected, trial
         first = settled.index(1) if 1 in settled else None
         assert first == frozen_at, trial
+
+
+# Every code is reached by the search at some threshold or by the runs of equal decisions that follow it,
+# which a 16-bit LFSR draws so that the walk does not depend on the simulator's random numbers.
+LEG_BENCH = """
+`timescale 1ns / 1ps
+module bench;
+    logic clk = 0, rst_n = 1, enable = 0, duty_hi = 0;
+    logic [6:0] trim;
+    logic [7:1] therm_n, expected_n;
+    logic settled;
+    logic [127:0] visited = '0;
+    logic [13:0] held;
+    realtime last_fall = 0;
+    logic [15:0] lfsr = 16'hace1;
+    integer threshold, k, run, decode_errors = 0, changes_off_edge = 0, park_errors = 0, parked_from = 0;
+
+    duty_trim_counter dut (.clk, .rst_n, .enable, .duty_hi, .trim, .therm_n, .settled);
+
+    always @(negedge clk) last_fall = $realtime;
+    always @(therm_n or trim)
+        if (rst_n && $realtime != last_fall) changes_off_edge = changes_off_edge + 1;
+
+    task automatic check_legs;
+        for (int line = 1; line <= 7; line++)
+            expected_n[line] = !(trim[6:4] >= line);
+        if (therm_n !== expected_n) decode_errors = decode_errors + 1;
+        visited[trim] = 1'b1;
+    endtask
+
+    task automatic decide(input logic high);
+        duty_hi = high;
+        #20 clk = 1;
+        #20 clk = 0;
+        #1 check_legs();
+    endtask
+
+    initial begin
+        for (threshold = -1; threshold <= 101; threshold = threshold + 1) begin
+            #1 rst_n = 0;
+            #1 check_legs();
+            #3 rst_n = 1;
+            enable = 1;
+            for (k = 0; k < 20; k = k + 1)
+                decide(COARSE_STEP * trim[6:4] + trim[3:0] >= threshold);
+            for (k = 0; k < 12; k = k + 1) begin
+                lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+                for (run = 0; run <= lfsr[3:1] % 6; run = run + 1)
+                    decide(lfsr[0]);
+            end
+
+            // enable low: the legs hold until the next step, then park at 64 and stay there
+            if (trim != 7'd64) parked_from = parked_from + 1;
+            held = {therm_n, trim};
+            enable = 0;
+            #20 clk = 1;
+            #19 if ({therm_n, trim} !== held) park_errors = park_errors + 1;
+            #1 clk = 0;
+            #1 check_legs();
+            if (trim != 7'd64 || settled) park_errors = park_errors + 1;
+            for (k = 0; k < 3; k = k + 1) begin
+                decide(k[0]);
+                if (trim != 7'd64) park_errors = park_errors + 1;
+            end
+        end
+        for (k = 0; k < 128; k = k + 1)
+            if (!visited[k]) $display("missed %0d", k);
+        $display("visited %0d", $countones(visited));
+        $display("decode_errors %0d", decode_errors);
+        $display("changes_off_edge %0d", changes_off_edge);
+        $display("parked_from %0d", parked_from);
+        $display("park_errors %0d", park_errors);
+        $finish;
+    end
+endmodule
+""".replace("COARSE_STEP", str(COARSE_STEP))
+
+
+@pytest.fixture(scope="module")
+def legs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("legs")
+    (folder / "bench.sv").write_text(LEG_BENCH)
+    binary = folder / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "logic/duty_trim_counter.sv"),
+                    str(folder / "bench.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    return {key: int(value) for key, value in re.findall(r"(?m)^(\w+) (\d+)$", result.stdout)}
+
+
+def test_legs_decode_every_code(legs):
+    assert legs["visited"] == 128
+    assert legs["decode_errors"] == 0
+
+
+def test_legs_change_only_on_a_step(legs):
+    assert legs["changes_off_edge"] == 0
+
+
+def test_enable_low_parks_the_legs_at_mid_scale(legs):
+    assert legs["parked_from"] > 50
+    assert legs["park_errors"] == 0
+
+
+# synth_control's trim port against its counter's code, with the sequencer's enable forced
+TOP_BENCH = """
+`timescale 1ns / 1ps
+module bench;
+    logic ref_clk = 0, div_clk = 0, rst_n = 1, cfg_we = 0, duty_hi = 0;
+    logic [1:0] cfg_addr = '0;
+    logic [19:0] cfg_data = '0;
+    logic [4:0] n;
+    logic [6:0] code;
+    logic [10:0] trim, expected;
+    logic offset_en, bias_en, cal_en, cmp_clk, dc_en, duty_settled, locked, cal_fail;
+    logic [1:0] offset_scale, precharge;
+    logic [2:0] cal_sel;
+    logic [3:0] band;
+    integer k, checks = 0, errors = 0, parked = 0;
+
+    synth_control dut (.*);
+
+    always #10 ref_clk = !ref_clk;
+
+    task automatic check;
+        expected[3:0] = dut.duty_trim.trim[3:0];
+        for (int line = 1; line <= 7; line++)
+            expected[3 + line] = !(dut.duty_trim.trim[6:4] >= line);
+        checks = checks + 1;
+        if (trim !== expected) errors = errors + 1;
+    endtask
+
+    initial begin
+        #3 rst_n = 0;
+        #50 rst_n = 1;
+        force dut.dc_en = 1'b1;
+        for (k = 0; k < 60; k = k + 1) begin
+            @(posedge cmp_clk) duty_hi = (k * 7 + k / 5) % 3 == 0;
+            @(negedge cmp_clk) #1 check();
+        end
+        force dut.dc_en = 1'b0;
+        @(negedge cmp_clk) #1 check();
+        if (trim === 11'b11100000000) parked = 1;
+        $display("checks %0d", checks);
+        $display("errors %0d", errors);
+        $display("parked %0d", parked);
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_synth_control_drives_the_legs(tmp_path):
+    (tmp_path / "bench.sv").write_text(TOP_BENCH)
+    binary = tmp_path / "bench.vvp"
+    sources = sorted(str(path) for path in (ROOT / "logic").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *sources, str(tmp_path / "bench.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    figures = {key: int(value) for key, value in re.findall(r"(?m)^(\w+) (\d+)$", result.stdout)}
+    assert figures == {"checks": 61, "errors": 0, "parked": 1}

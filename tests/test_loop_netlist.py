@@ -96,6 +96,13 @@ def test_control_nets_by_name(subckts):
     assert nets["BAND0"] == "vdda" and nets["OFFSET_EN"] == "vdda" and nets["N3"] == "n3"
 
 
+def test_trim_legs_tied_to_mid_scale():
+    legs = [f"THERM{k}N" for k in range(7, 0, -1)] + [f"FINE{k}" for k in range(3, -1, -1)]
+    nets = control_nets(legs, {"band": 1}, 1.8)
+    # code 64: coarse code 4, fine code 0
+    assert [nets[name] for name in legs] == ["vdda"] * 3 + ["0"] * 8
+
+
 def test_unknown_port_and_oversized_code_fail(subckts):
     with pytest.raises(BenchError):
         control_nets(subckts["pll_core"].ports + ["SPARE"], {"band": 1, "code": 26}, 1.8)

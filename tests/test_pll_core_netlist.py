@@ -13,11 +13,15 @@ def bus(stem, high):
     return [f"{stem}{i}" for i in range(high, -1, -1)]
 
 
+# trim leg lines from synth_control: coarse thermometer complements, then the fine bits
+LEGS = [f"THERM{k}N" for k in range(7, 0, -1)] + bus("FINE", 3)
+
+
 PORTS = (["REF"] + bus("N", 4) + bus("CODE", 6)
          + ["OFFSET_EN", "OFFSET_SCALE1", "OFFSET_SCALE0", "PRECHARGE1", "PRECHARGE0",
             "BIAS_EN", "CAL_EN", "CAL_SEL2", "CAL_SEL1", "CAL_SEL0"]
-         + bus("BAND", 3) + bus("TRIM", 6)
-         + ["CMP_CLK", "DC_EN", "DIV", "VCTRL", "CKV", "CLK_OUT", "DUTY_HI", "VDD", "VSS"])
+         + bus("BAND", 3) + LEGS
+         + ["CMP_CLK", "DIV", "VCTRL", "CKV", "CLK_OUT", "DUTY_HI", "VDD", "VSS"])
 
 # block pin order
 BLOCKS = {
@@ -31,13 +35,13 @@ BLOCKS = {
     "mmd": ["CKV"] + bus("N", 4) + ["DIV", "VDD", "VSS"],
     "div2": ["CKV", "CK2", "VDD", "VSS"],
     "clock_buffer": ["CK2", "CKB", "CKBN", "VDD", "VSS"],
-    "duty_corrector": ["CKB", "CKBN"] + bus("TRIM", 6) + ["CMP_CLK", "EN", "CLK_OUT", "DUTY_HI", "VDD", "VSS"],
+    "duty_corrector": ["CKB", "CKBN"] + LEGS + ["CMP_CLK", "CLK_OUT", "DUTY_HI", "VDD", "VSS"],
 }
 
 LEAVES = {
     "ring_core": ["VCTRL", "P1", "P2", "P3", "CKV", "VRING", "IPED", "VDD", "VSS"],
     "band_bank": ["P1", "P2", "P3"] + bus("BAND", 3) + ["VSS"],
-    "duty_trim_driver": ["CKB", "CKBN"] + bus("TRIM", 6) + ["EN", "OUT", "VDD", "VSS"],
+    "duty_trim_driver": ["CKB", "CKBN"] + LEGS + ["OUT", "VDD", "VSS"],
     "duty_sensor": ["OUT", "AVG", "AVGN", "VDD", "VSS"],
     "duty_comparator": ["AVG", "AVGN", "CMP_CLK", "DUTY_HI", "VDD", "VSS"],
 }
@@ -49,7 +53,6 @@ RENAMED = {
     "charge_pump": {"OUT": "VCTRL_PUMP"},
     "loop_filter": {"IN": "VCTRL_PUMP", "OUT": "VCTRL"},
     "bias_gen": {"EN": "BIAS_EN"},
-    "duty_corrector": {"EN": "DC_EN"},
 }
 
 WIRE_LOAD_NETS = {"CKV", "DIV", "VCTRL", "REF", "CK2", "CKB", "CKBN"}
