@@ -52,10 +52,13 @@ OFFSET_STOP = 3e-6
 TRACES = ["v(ckb)", "v(clk_out)", "v(cmp_clk)", "v(settled)", "v(duty_hi)",
           "v(xcorrector.average)", "v(xcorrector.average_n)"] + \
     [f"v(trim{bit})" for bit in range(7)]
-# The counter's outputs in port order: the code, of which trim3..trim0 are also the fine legs, the
-# complements of the coarse thermometer lines, and settled
+# The counter's outputs in port order: the code, the complements of the coarse thermometer lines and settled.
+# The fine legs take the code's low bits.
 COUNTER_OUTPUTS = [f"trim{bit}" for bit in range(6, -1, -1)] + [f"therm{k}n" for k in range(7, 0, -1)] + ["settled"]
-LEGS = [f"therm{k}n" for k in range(7, 0, -1)] + [f"trim{bit}" for bit in range(3, -1, -1)]
+LEGS = [f"therm{k}n" for k in range(7, 0, -1)] + [f"fine{bit}" for bit in range(3, -1, -1)]
+LEG_SOURCES = [f"therm{k}n" for k in range(7, 0, -1)] + [f"trim{bit}" for bit in range(3, -1, -1)]
+# legs at code 64: coarse lines 1 to 4 on (low), 5 to 7 off, fine code 0
+MID_SCALE_LEGS = [1] * 3 + [0] * 8
 
 
 REVERSAL = re.compile(r"(?m)^Error: time reversal \(\S+->\S+\) in Icarus Shim VPI!\n?")
@@ -110,15 +113,26 @@ def clock_source(period, duty):
     ]
 
 
+def leg_drivers(inputs):
+    """A kit inverter on each leg line, fed with the line's complement from inputs.
+
+    The legs' gates sit on the swinging trim nodes, so their driver's output resistance moves the duty at a
+    code: with the lines held by ideal sources the duty read up to 0.05% of duty lower at tt and up to 0.13%
+    lower at slow than with the kit cells that drove them before. synth_control's flow gives each line a
+    kit output cell of the smallest size (clkdlybuf4s15_1), so an inv_1 stands in for it.
+    """
+    return [f"Xdrive_{leg} {source} 0 0 vdd vdd {leg} sky130_fd_sc_hd__inv_1" for leg, source in zip(LEGS, inputs)]
+
+
 def calibration_deck(period, duty):
     stop = CALIBRATION_CYCLES * period
-    lines = deck_head("duty bench input calibration", "sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1")
+    lines = deck_head("duty bench input calibration",
+                      "sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__conb_1")
     lines += clock_source(period, duty)
-    # legs at code 64: coarse lines 1 to 4 on (low), 5 to 7 off, fine code 0
-    legs = ["tie_high"] * 3 + ["tie_low"] * 8
     lines += [
         "Xhigh 0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1",
-        f"Xcorrector ckb ckbn {' '.join(legs)} tie_low clk_out duty_hi vdd 0 duty_corrector",
+        *leg_drivers(["tie_low" if level else "tie_high" for level in MID_SCALE_LEGS]),
+        f"Xcorrector ckb ckbn {' '.join(LEGS)} tie_low clk_out duty_hi vdd 0 duty_corrector",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         f"tran {period / STEPS_PER_CYCLE:.4e} {stop:.6e}",
         "wrdata calibration.txt v(ckb) v(clk_out)",
@@ -130,7 +144,8 @@ def loop_deck(period, duty, case_average):
     stop = FIRST_DECISION + (MOST_STEPS + STRETCH) * COMPARE_PERIOD
     low_time = COMPARE_PERIOD - COMPARE_HIGH
     sensor = "xcorrector.xsensor"
-    lines = deck_head("duty bench closed-loop run", "sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1")
+    lines = deck_head("duty bench closed-loop run",
+                      "sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__conb_1")
     lines += clock_source(period, duty)
     lines += [
         "* comparator clock, high for one reference period in four",
@@ -145,6 +160,9 @@ def loop_deck(period, duty, case_average):
         f"Acounter [clk_d reset_d enable_d duty_hi_d] [{' '.join(f'{name}_d' for name in COUNTER_OUTPUTS)}] "
         "counter_model",
         f"Adac [{' '.join(f'{name}_d' for name in COUNTER_OUTPUTS)}] [{' '.join(COUNTER_OUTPUTS)}] to_analog",
+        f"Aleg [{' '.join(f'{name}_d' for name in LEG_SOURCES)}] [{' '.join(f'{leg}_b' for leg in LEGS)}] "
+        "to_driver",
+        *leg_drivers([f"{leg}_b" for leg in LEGS]),
         f"* settled held back through {STRETCH} decisions and the step after the last",
         *[f"Alate{k} {'settled_d' if k == 0 else f'late{k - 1}_d'} clk_d null null late{k}_d late{k}_nd "
           f"{'late_model' if k == STRETCH - 1 else 'hold_model'}" for k in range(STRETCH)],
@@ -154,10 +172,11 @@ def loop_deck(period, duty, case_average):
         "fall_delay=10p)",
         f".model to_digital adc_bridge(in_low={VDD / 2} in_high={VDD / 2} rise_delay={BRIDGE_DELAY} "
         f"fall_delay={BRIDGE_DELAY})",
-        # The legs are static between steps, so bridges stand in for the logic's output buffers. Their 40 ps
-        # ramps have the 32 ps from 10 to 90% that a kit buf_2 gives into the legs at tt, as a mean over
-        # the eleven lines and both edges (22 to 68 ps).
         f".model to_analog dac_bridge(out_low=0 out_high={VDD} out_undef={VDD / 2} t_rise=40p t_fall=40p)",
+        # Bridges feed the leg drivers, inverted for the inverters, in place of the logic's own stages. Their
+        # 40 ps ramps give the 32 ps from 10 to 90% that a kit buf_2 gives into the legs at tt, as a mean over
+        # the eleven lines and both edges (22 to 68 ps).
+        f".model to_driver dac_bridge(out_low={VDD} out_high=0 out_undef={VDD / 2} t_rise=40p t_fall=40p)",
         # ngspice lower-cases the model line, so the compiled counter is named relative to the run folder
         '.model counter_model d_cosim(simulation="ivlng" sim_args=["../../duty_trim_counter.vvp"] delay=10p)',
         "",

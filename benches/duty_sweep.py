@@ -82,8 +82,13 @@ LEGS = [f"therm{k}n" for k in range(7, 0, -1)] + [f"fine{bit}" for bit in range(
 
 
 def trim_inputs(code):
-    # the legs are static lines, so they come straight from sources
-    return "\n".join(f"V{leg} {leg} 0 {VDD if level else 0}" for leg, level in zip(LEGS, leg_levels(code)))
+    # a kit inverter drives each leg, as the logic's output cell does, because the driver's output
+    # resistance moves the duty at a code by up to 0.13% of duty
+    lines = []
+    for leg, level in zip(LEGS, leg_levels(code)):
+        lines.append(f"V{leg} {leg}_n 0 {0 if level else VDD}")
+        lines.append(f"X{leg} {leg}_n 0 0 vdd_source vdd_source {leg} sky130_fd_sc_hd__inv_1")
+    return "\n".join(lines)
 
 
 def comparator_clock(period):
