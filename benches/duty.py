@@ -22,10 +22,10 @@ CORNER = os.environ.get("SIGNOFF_CORNER", "?")
 
 CASES = [(600e6, 42.0), (600e6, 58.0), (400e6, 42.0), (400e6, 58.0)]
 # Mismatch moves the comparator's and the divider's offsets, which are the same share of duty at either
-# frequency, so a sample runs one case only: 600 MHz from 58%. 400 MHz from 42% takes two thirds of the
-# time points a ns and ends on the larger step at tt (0.55% of duty or 13.8 ps, against 0.41% or 6.9 ps),
-# but in samples 1 and 2 it ended on 0.28 and 0.24% (6.9 and 6.0 ps) where this case ended on 0.50 and
-# 0.88% (8.3 and 14.6 ps), so it would judge the edge movement on smaller steps.
+# frequency, so a sample runs one case only: 600 MHz from 58%. 400 MHz from 42% would take two thirds of
+# the time points a ns, but its trim ended on steps of 0.27% of duty at tt and 0.31 and 0.36% in samples 1
+# and 2 (6.7, 7.9 and 9.1 ps), where this case ended on 0.42, 0.40 and 0.42% (7.1, 6.7 and 7.0 ps), so it
+# would judge duty_mismatch on smaller steps.
 SAMPLE_CASE = (600e6, 58.0)
 EDGE = 40e-12
 # At 50 steps a cycle a fixed-code duty came out up to 0.5% off the value at 200 steps, at 100 steps 0.15%.

@@ -377,6 +377,18 @@ Trim buffers taken out of the bench
 Device bypass in the closed trim runs
    ngspice's device bypass cut a closed run's CPU by 13 to 31%, but in a 300 ns comparison at tt it moved the sensor's difference at a decision by about 1.2 mV against the same run without bypass, while 100 and 200 steps a cycle differ by under 1.1 mV. At tt, 400 MHz from 42%, one decision turned and the search froze at code 105 (0.43%) where it had frozen at 104 (0.17%). AVG and AVGN move by microvolts a step, inside the bypass tolerance, which is the likely cause. The bench runs without bypass.
 
+Trim legs on ideal sources
+   With the enable gating and the coarse thermometer moved into synth_control, the closed runs first drove the eleven leg lines from ideal bridges. The duty at code 64 then read 0.05% of duty lower at tt (600 MHz from 42%) and 0.13% lower at slow (600 MHz from 58%), and at slow that case froze on its old code 51 at 0.446% where it had read 0.533%, because the legs' gates sit on the swinging trim nodes and a kit driver's output resistance lets them follow. The flow drives each of synth_control's outputs through a kit cell of the smallest size, so a kit inv_1 now drives each line in the duty and duty_sweep benches, and the duty at code 64 is again the old one in every case at every corner (for example 40.59% at tt and 55.25% at slow).
+
+Turned decisions near the threshold
+   At tt, 600 MHz from 42% and 400 MHz from 58%, one decision of the search found the sensor within 1 mV of the comparator's threshold (0.05% of duty), where the old driver's decode chain and the new inverters give slightly different step edges. The decision turned, and the trim froze at code 96 instead of 90 and at 25 instead of 27, both beside the same 50% crossing and within one trim step of it.
+
+Edge movement read from the time grid at 400 MHz
+   With the new deck the tt edge-movement figure rose from 0.011 to 0.073 ps, at 400 MHz from 58%. One input edge in each 80 ns, about 1 ns after the comparator's decision, falls between time points 25 ps apart and reads 2.6 ps early (1.1 ps in the old deck), and the window's first interval holds two edges fewer than the others. The ideal input clock's mean moves 0.076 ps between the same intervals, so the figure is the simulator's time grid and not the trim, and it stays far inside the row's 2 ps.
+
+Decode cells taken out of the trim driver
+   The driver's 25 logic cells and the bench's seven trim-bit buffers are gone, and eleven kit inverters stand in for the logic's output cells. A deck with other instances draws another mismatch for the same seed, so the ten samples are other circuits than those of earlier runs, and their figures compare only as a set.
+
 Divider, oscillator and pump benches
 ------------------------------------
 
