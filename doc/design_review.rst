@@ -274,5 +274,5 @@ The loop with its drawn ring and band bank was read again as a whole, as at a de
    * - V9
      - The clean-clone CI of the drawn loop took 50.0 minutes and 299.3 CPU-minutes on 8 cores, and pinned to two cores it took 167.8 minutes, past CI's limit of 120, while the README recorded 139 to 145 CPU-minutes for the same work. The same benches take 1.7 to 3 times their CPU from one day to the next.
      - on a 2-core machine no submission lands
-     - Cheaper runs with every row judged as before: ``bank_step`` simulates the extracted cells with their parallel fingers merged (a quarter of the CPU, figures unchanged), a divider run stops at its first counted period of the wrong length, the noise budget's transients draw the pedestal current from an ideal sink set from the bias generator's operating point, the model bench's mmd delay run steps at 20 ps, the loop's model comparison characterises only the pump codes it uses, and each logic case's model counts time from its own start. Later the pump staircases ramp each step over 100 ns, pump_dc's detector run steps on the truncation error, the pump bench reads DUMP in a run of its own, the divider's sine runs power up from zero, and the model bench's divider, follower and tuning runs are shorter. The flow's pin access runs once, so the flow bench now runs in CI at about 38 CPU-minutes. The duty bench's closed runs, the loop's settling and transistor runs and the flow remain too costly, so the budget is still missed. The duty bench's window of nine decisions (V4) makes each closed run 16 to 21 decisions long where it was 10 to 14. Decisions at REF/2, which would halve every run, leave half a trim step and up to 5.5 mV of kickback on the sensor at the next decision, and device bypass moved the sensor's reading by about a millivolt and the end code of one case, so neither was kept, and the duty bench now costs about one and a half times its CPU with three decisions, in proportion to its simulated time. The trim driver's enable gating and coarse thermometer decode then moved into ``duty_trim_counter``, whose registers drive the eleven leg lines straight through ``synth_control``'s ``trim`` port, so the driver holds no logic cells. The duty benches drive each line through one kit inverter, the size of the cell that the flow puts on the port, in place of the driver's 25 cells and seven bit buffers, and a closed trim run costs about 0.15 CPU-seconds a simulated ns where it cost 0.30.
+     - Cheaper runs with every row judged as before: ``bank_step`` simulates the extracted cells with their parallel fingers merged (a quarter of the CPU, figures unchanged), a divider run stops at its first counted period of the wrong length, the noise budget's transients draw the pedestal current from an ideal sink set from the bias generator's operating point, the model bench's mmd delay run steps at 20 ps, the loop's model comparison characterises only the pump codes it uses, and each logic case's model counts time from its own start. Later the pump staircases ramp each step over 100 ns, pump_dc's detector run steps on the truncation error, the pump bench reads DUMP in a run of its own, the divider's sine runs power up from zero, and the model bench's divider, follower and tuning runs are shorter. The flow's pin access runs once, so the flow bench now runs in CI at about 38 CPU-minutes. The duty bench's closed runs, the loop's settling and transistor runs and the flow remain too costly, so the budget is still missed. The duty bench's window of nine decisions (V4) makes each closed run 16 to 21 decisions long where it was 10 to 14. Decisions at REF/2, which would halve every run, leave half a trim step and up to 5.5 mV of kickback on the sensor at the next decision, and device bypass moved the sensor's reading by about a millivolt and the end code of one case, so neither was kept, and the duty bench now costs about one and a half times its CPU with three decisions, in proportion to its simulated time. The trim driver's enable gating and coarse thermometer decode then moved into ``duty_trim_counter``, whose registers drive the eleven leg lines straight through ``synth_control``'s ``trim`` port, so the driver holds no logic cells. The duty benches drive each line through one kit inverter, the size of the cell that the flow puts on the port, in place of the driver's 25 cells and seven bit buffers, and a closed trim run costs 0.13 CPU-seconds a simulated ns where it cost 0.26 (tt, 600 MHz from 58%, 158 against 328 CPU-seconds for the same 1,243 ns with both decks run side by side).
      - ``.ci/run`` prints its wall and CPU time. The clean-clone check of 2026-12-21 at 4466947, with the flow and the nine-decision duty window, printed 62.0 minutes of wall time and 389.6 CPU-minutes (the one before it, without either, 44.0 and 290.0), and ``ci_time`` stays in ``signoff/pending``. ``tests/test_duty_trim_counter.py`` checks the leg lines against the code at every code, that they change only on a step, the return to code 64 on the first step after the enable falls, and ``synth_control``'s ``trim`` port against its counter. Beside main's deck on the same day the duty bench at tt took 12.6 CPU-minutes against 25.3, with the duty at code 64 unchanged at every corner and every end code unchanged but two at tt, where one decision of the search found the sensor within 1 mV of the comparator's threshold.
