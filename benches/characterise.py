@@ -188,7 +188,7 @@ def tagged(log, tag, fields, name):
 
 
 def control(lines):
-    return [".control", "set num_threads=1", "option method=trap", *lines, ".endc", ".end"]
+    return [".control", "set num_threads=1", "option method=trap", *lines, "rusage all", ".endc", ".end"]
 
 
 # Oscillator

@@ -533,6 +533,7 @@ def control_block(probes, stop, workdir, name, step, stop_when=None, linear=True
         f"save {probes}",
         *([f"stop when {stop_when}"] if stop_when else []),
         f"tran {TRANSISTOR_STEP:.3e} {stop:.6e} 0 {step:.3e}",
+        "rusage all",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",

@@ -113,7 +113,7 @@ def fraction_excursion(fraction):
     # The integer part adds to every ratio and drops out of the drift, so the sweep's means
     # share one run for each fraction word.
     modulator = running_modulator(0)
-    ratios = np.array([modulator.step(fraction, 0) for _ in range(LONG_EDGES)], dtype=float)[8:]
+    ratios = np.array(modulator.run(fraction, 0, LONG_EDGES), dtype=float)[8:]
     drift = np.cumsum(ratios - ratios.mean())
     return float(np.min(drift - drift.mean()))
 

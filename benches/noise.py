@@ -278,6 +278,7 @@ def oscillator_deck(kit, path, band, vctrl, stop, extra=(), saves=("ckv",)):
         "option method=trap",
         f"save {' '.join(saves)}",
         f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
+        "rusage all",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",

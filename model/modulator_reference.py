@@ -202,6 +202,42 @@ class Modulator:
         self.word = fraction
         return self.n_out
 
+    def run(self, fraction, integer, count):
+        """N after each of count edges at one word, as count calls of step give it."""
+        sequence = []
+        core = self.core
+        while len(sequence) < count and not (
+                fraction and self.filled == self.FILL_EDGES and self.word == fraction
+                and self.integer_word == self.integer_delayed == self.integer_aligned == integer
+                and all(word == fraction for word in core.words)):
+            sequence.append(self.step(fraction, integer))
+        left = count - len(sequence)
+        if left <= 0:
+            return sequence
+        if (len(core.output_feedback), len(core.noise_feedback)) != (3, 4):
+            return sequence + [self.step(fraction, integer) for _ in range(left)]
+
+        # Steady word: the core's input sum is constant, and the loop below is step()'s
+        # arithmetic on named registers, which runs several times faster than the lists.
+        signal = sum(core.input_taps) * fraction
+        f1, f2, f3 = core.output_feedback
+        g1, g2, g3, g4 = core.noise_feedback
+        o1, o2, o3 = core.outputs
+        e1, e2, e3, e4 = core.noise
+        offset = self.offset
+        append = sequence.append
+        for _ in range(left):
+            append(integer + offset)
+            total = signal - (f1 * o1 + f2 * o2 + f3 * o3) + (g1 * e1 + g2 * e2 + g3 * e3 + g4 * e4)
+            offset = total >> LSB_BITS
+            e1, e2, e3, e4 = (offset << LSB_BITS) - total, e1, e2, e3
+            o1, o2, o3 = offset, o1, o2
+        core.outputs = [o1, o2, o3]
+        core.noise = [e1, e2, e3, e4]
+        self.offset = offset
+        self.n_out = sequence[-1]
+        return sequence
+
 
 CLEAR = "clear"
 HELD = "held"

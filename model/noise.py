@@ -322,7 +322,7 @@ def timing_to_phase(f, carrier, white, flicker):
 def modulator_sequence(mean, edges, skip=64):
     """Division ratios from the modulator reference at a constant word, start-up dropped."""
     integer, fraction = modulator_reference.word_for_mean(mean)
-    sequence = modulator_reference.simulate([(fraction, integer)] * (edges + skip + 2))
+    sequence = modulator_reference.Modulator().run(fraction, integer, edges + skip + 2)
     exact = Fraction(integer) + Fraction(fraction, 1 << modulator_reference.WORD_BITS)
     return np.asarray(sequence[skip + 2:], dtype=float), exact
 

@@ -140,3 +140,25 @@ def test_word_for_mean():
 def test_inexact_coefficients_are_refused():
     with pytest.raises(ValueError):
         integer_coefficients([Fraction(1, 3)], 4)
+
+
+# Steady-word run against step by step
+
+@pytest.mark.parametrize("fraction, integer, count", [
+    (52429, 20, 20000), (1, 16, 3000), (ONE - 1, 23, 5000), (ONE // 2, 0, 4000),
+    (0, 20, 10), (52429, 20, 2), (52429, 20, 5)])
+def test_run_matches_step_by_step(fraction, integer, count):
+    stepped, fast = Modulator(), Modulator()
+    expected = [stepped.step(fraction, integer) for _ in range(count)]
+    assert fast.run(fraction, integer, count) == expected
+    assert [fast.step(fraction, integer) for _ in range(40)] == \
+        [stepped.step(fraction, integer) for _ in range(40)]
+
+
+def test_run_after_a_word_change():
+    stepped, fast = Modulator(), Modulator()
+    for modulator in (stepped, fast):
+        for _ in range(100):
+            modulator.step(ONE // 3, 21)
+    expected = [stepped.step(52429, 20) for _ in range(3000)]
+    assert fast.run(52429, 20, 3000) == expected
