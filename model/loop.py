@@ -1,5 +1,6 @@
 """Edge-by-edge time-domain model of the fraction-tick loop."""
 
+import bisect
 import copy
 import math
 from dataclasses import dataclass, field
@@ -114,33 +115,42 @@ class Oscillator:
         # Each edge of the loop model evaluates the curve a few hundred times in small arrays,
         # where scipy's call overhead outweighs the sum, so the pieces are summed here in
         # scipy's own order and give the same values to the last bit.
-        self._pieces = {band: np.ascontiguousarray(curve.c) for band, curve in self.curves.items()}
+        # The sums run in plain floats, element by element in the same order, which gives
+        # the same values as the array form at half its cost on arrays this small.
+        self._pieces = {band: [tuple(float(c) for c in column) for column in curve.c.T]
+                        for band, curve in self.curves.items()}
+        self._grid = [float(v) for v in self.grid]
         self._last_piece = self.grid.size - 2
 
     def _curve(self, band, v):
         """The measured curve inside the grid, as PchipInterpolator evaluates it."""
-        pieces = self._pieces[band]
-        index = np.minimum(np.maximum(np.searchsorted(self.grid, v, side="right") - 1, 0), self._last_piece)
-        s = v - self.grid[index]
-        power = s
-        total = pieces[3, index] + pieces[2, index] * power
-        power = power * s
-        total = total + pieces[1, index] * power
-        power = power * s
-        return total + pieces[0, index] * power
+        pieces, grid, last = self._pieces[band], self._grid, self._last_piece
+        values = []
+        for x in np.ravel(v).tolist():
+            index = min(max(bisect.bisect_right(grid, x) - 1, 0), last)
+            c0, c1, c2, c3 = pieces[index]
+            s = x - grid[index]
+            power = s
+            total = c3 + c2 * power
+            power = power * s
+            total = total + c1 * power
+            power = power * s
+            values.append(total + c0 * power)
+        return np.array(values).reshape(np.shape(v))
 
     def frequency(self, band, vctrl):
         """Frequency in Hz; outside the measured grid the end slope continues, never below 1 MHz."""
         curve = self.curves[band]
         v = np.asarray(vctrl, dtype=float)
-        low, high = self.grid[0], self.grid[-1]
-        inside = np.minimum(np.maximum(v, low), high)
-        f = self._curve(band, inside)
-        if v.min() < low:
+        low, high = self._grid[0], self._grid[-1]
+        below, above = v.min() < low, v.max() > high
+        f = self._curve(band, np.minimum(np.maximum(v, low), high) if below or above else v)
+        if below:
             f = np.where(v < low, curve(low) + self.slopes[band](low) * (v - low), f)
-        if v.max() > high:
+        if above:
             f = np.where(v > high, curve(high) + self.slopes[band](high) * (v - high), f)
-        return np.maximum(f, 1e6) * self.scale
+        f = np.maximum(f, 1e6)
+        return f if self.scale == 1.0 else f * self.scale
 
     def gain(self, band, vctrl):
         """Kvco in Hz/V."""
@@ -172,6 +182,7 @@ class Pump:
             rows = [np.zeros(self.grid.size)] + [np.asarray(table[c], dtype=float) for c in blocks.codes]
             self.tables[name] = np.array(rows)
         self._rows = {}
+        self._grid = [float(v) for v in self.grid]
 
     def current(self, name, code, vout):
         """Current of one path at a code, linear between measured codes and voltages."""
@@ -179,9 +190,9 @@ class Pump:
         row = self._rows.get((name, code))
         if row is None:
             table = self.tables[name]
-            row = np.array([np.interp(code, self.codes, column) for column in table.T])
+            row = [float(np.interp(code, self.codes, column)) for column in table.T]
             self._rows[(name, code)] = row
-        return float(np.interp(vout, self.grid, row)) * self.compliance(name, vout)
+        return interpolate(float(vout), self._grid, row) * self.compliance(name, vout)
 
     def compliance(self, name, vout):
         """Share of the current left outside the measured span.
@@ -198,6 +209,24 @@ class Pump:
         if name != "up" and vout < low:
             return max(0.0, vout / low)
         return 1.0
+
+
+def interpolate(x, xp, fp):
+    """np.interp at one point in its own arithmetic, without the cost of an array call."""
+    if x != x or x > xp[-1]:
+        return x if x != x else fp[-1]
+    if x < xp[0]:
+        return fp[0]
+    j = bisect.bisect_right(xp, x) - 1
+    if j >= len(xp) - 1 or xp[j] == x:
+        return fp[j]
+    slope = (fp[j + 1] - fp[j]) / (xp[j + 1] - xp[j])
+    value = slope * (x - xp[j]) + fp[j]
+    if value != value:
+        value = slope * (x - xp[j + 1]) + fp[j + 1]
+        if value != value and fp[j] == fp[j + 1]:
+            value = fp[j]
+    return value
 
 
 # Loop state

@@ -14,7 +14,7 @@ from model.loop import (PUMP, VCTRL, FilterPropagator, LoopModel, ModelError, fi
                         step_response)
 from model.control import (GAIN_SCALE, OFFSET_SCALE_UP_TO, count_differences, forced_gain_tap,
                            forced_gain_taps, gain_taps, offset_scale, pump_code)
-from model.loop import Oscillator
+from model.loop import Oscillator, interpolate
 from tests.model_blocks import ICP, ideal_blocks
 
 LOGIC = Path(__file__).resolve().parents[1] / "logic"
@@ -368,6 +368,15 @@ def test_curve_sums_match_scipy_to_the_last_bit():
     for band, curve in oscillator.curves.items():
         assert np.array_equal(oscillator._curve(band, points), curve(points))
         assert oscillator._curve(band, grid[-1]) == curve(grid[-1])
+
+
+def test_pump_interpolation_matches_numpy_to_the_last_bit():
+    rng = np.random.default_rng(5)
+    grid = np.sort(rng.uniform(0.9, 1.8, 15))
+    values = rng.normal(0.0, 1e-5, 15)
+    points = np.concatenate((grid, rng.uniform(0.8, 1.9, 2000), [np.nan]))
+    got = [interpolate(float(x), list(grid), list(values)) for x in points]
+    np.testing.assert_array_equal(got, np.interp(points, grid, values))
 
 
 def test_filter_modes_with_a_floating_node_match_the_matrix_exponential():
