@@ -347,6 +347,17 @@ Longer steps in the transistor runs
 Longer steps in the settling run
    Three quarters of the settling run's time points sit at its 100 ps limit, which keeps the divider's quadrature oscillator within 0.009% of its frequency. Run alone at 50 MHz, it read 0.041% slow at 200 ps with the trap rule and 0.14% with gear, which would damp the inverters' ringing. The run keeps 100 ps.
 
+   In the whole settling run at tt a 150 ps limit cut the time points from 67,519 to 51,501 and the Newton iterations by 20%, but moved the lag before the step from 5.378 to 5.459 ns, its spread from 0.008 to 0.026 ns and the settling time from 1.448 to 1.470 us, well beyond the spread that the linear solver alone gives (below).
+
+Linear solver in the settling run
+   With KLU in place of ngspice's default solver the settling run at tt took as long (52 against 51 CPU-seconds of factoring in about 400), and the solver's rounding alone moved its figures: settling time 1.448 to 1.436 us, peak error 5.009 to 5.003 ns, residual slope -2.773 to -3.115 ps a period, least UP-only width 4.181 to 4.155 ns, VCTRL drift -0.013 to 0.024 mV. We take that spread as the run's numerical accuracy. The run keeps the default solver. KLU left the factoring time of the ring sweep and the divider run as it was too.
+
+Earlier step in the settling run
+   The step comes 1 us into the settling run. At slow the lag at N = 20 still falls by about 20 ps every 80 ns there (5.90 ns at 0.43 us, 5.69 ns at 0.99 us in the CI check's record), so an earlier step would move the lag that the step is judged against. The step stays at 1 us.
+
+Linear solver and step in the transistor runs
+   The leading run at tt with ngspice's default solver in place of KLU gave its first DIV edge 4 ns sooner, as device bypass had, so the mmd's state at the operating point turns on rounding. The start deviation moved from 0.024 to 0.030%, the first lag by 5 ps and the C1 change from -0.2228 to -0.2240 mV. A 25 ps limit with KLU cut the time points by 18% and the iterations by 11%, but moved the start deviation to 0.057% and the C1 change to -0.2070 mV, beyond that spread. The runs keep KLU and 20 ps.
+
 Model comparison
 ----------------
 
