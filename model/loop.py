@@ -113,10 +113,8 @@ class Oscillator:
         self.slopes = {band: curve.derivative() for band, curve in self.curves.items()}
         self.scale = 1.0
         # Each edge of the loop model evaluates the curve a few hundred times in small arrays,
-        # where scipy's call overhead outweighs the sum, so the pieces are summed here in
-        # scipy's own order and give the same values to the last bit.
-        # The sums run in plain floats, element by element in the same order, which gives
-        # the same values as the array form at half its cost on arrays this small.
+        # where call overhead outweighs the sum, so the pieces are summed here in plain
+        # floats in scipy's own order, which gives the same values to the last bit.
         self._pieces = {band: [tuple(float(c) for c in column) for column in curve.c.T]
                         for band, curve in self.curves.items()}
         self._grid = [float(v) for v in self.grid]
@@ -213,8 +211,10 @@ class Pump:
 
 def interpolate(x, xp, fp):
     """np.interp at one point in its own arithmetic, without the cost of an array call."""
-    if x != x or x > xp[-1]:
-        return x if x != x else fp[-1]
+    if x != x:
+        return x
+    if x > xp[-1]:
+        return fp[-1]
     if x < xp[0]:
         return fp[0]
     j = bisect.bisect_right(xp, x) - 1
