@@ -25,7 +25,7 @@ module modulator (
 
     logic [19:0]       word, word_1, word_2;
     logic [4:0]        integer_word, integer_delayed, integer_aligned;
-    sample_t           scaled_high, scaled_low, scaled;
+    sample_t           scaled;
     sample_t           compensated;
     sample_t           stage_1, stage_2, stage_3, stage_4;
     logic signed [2:0] offset;
@@ -56,7 +56,7 @@ module modulator (
     endfunction
 
     // Input FIR V(z) = 1 - 2z^-1 + 27/16 z^-2 - 1/2 z^-3. The register scaled holds 27 word_1,
-    // summed from 24 word and 3 word, which scaled_high and scaled_low took from the fraction.
+    // summed in carry-save form from four shifts of word on the edge before.
     assign compensated_next = sum4(sample_t'(frac) <<< 4, ~(sample_t'(word) <<< 5), scaled,
                                    ~(sample_t'(word_2) <<< 3), 2'b11);
 
@@ -82,8 +82,6 @@ module modulator (
             word        <= '0;
             word_1      <= '0;
             word_2      <= '0;
-            scaled_high <= '0;
-            scaled_low  <= '0;
             scaled      <= '0;
             compensated <= '0;
             stage_1     <= '0;
@@ -94,8 +92,6 @@ module modulator (
             fill        <= '0;
         end else begin
             word        <= frac;
-            scaled_high <= (sample_t'(frac) <<< 4) + (sample_t'(frac) <<< 3);
-            scaled_low  <= (sample_t'(frac) <<< 1) + sample_t'(frac);
             if (fill != 2'd3)
                 fill <= fill + 2'd1;
 
@@ -113,7 +109,8 @@ module modulator (
             end else begin
                 word_1      <= word;
                 word_2      <= word_1;
-                scaled      <= scaled_high + scaled_low;
+                scaled      <= sum4(sample_t'(word) <<< 4, sample_t'(word) <<< 3, sample_t'(word) <<< 1,
+                                    sample_t'(word), 2'b00);
                 compensated <= compensated_next;
                 stage_1     <= stage_1_next;
                 stage_2     <= stage_2_next;
