@@ -16,7 +16,9 @@ from measure.flow import (FlowReportError, antenna_nets, metric, route_violation
 
 CONFIG = ROOT / "flow" / "config.mk"
 PLATFORM, DESIGN, VARIANT = "sky130hd", "synth_control", "base"
-THREADS = 2
+# One thread, since the router's passes took about a quarter less CPU than on two. The run then
+# takes about 17 minutes.
+THREADS = 1
 # Pin access spends close to half its time in glibc's malloc and free, and runs about a third
 # faster with jemalloc.
 ALLOCATOR = Path("/usr/lib/x86_64-linux-gnu/libjemalloc.so.2")
@@ -91,8 +93,9 @@ def main():
     core = metric(finish, "finish__design__core__area")
     by_stage = stage_cpu(logs)
 
+    threads = "one thread" if THREADS == 1 else f"{THREADS} threads"
     print(f"run: stock OpenROAD flow on synth_control (sky130hd), slow ss_100C_1v60 and fast ff_n40C_1v95 "
-          f"Liberty in one session with a 5% derate late and early, {THREADS} threads with jemalloc, "
+          f"Liberty in one session with a 5% derate late and early, {threads} with jemalloc, "
           f"{cpu_minutes():.2f} CPU-minutes; routed layout in {work}")
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")

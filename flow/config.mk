@@ -27,7 +27,18 @@ export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.55
+
+# The side pins are on met3. With the default margin of 1 um the last met4 strap reached the
+# core's right edge, and its via stack came within 0.5 um of n[2] and band[2]. Two of the four
+# violations that took detailed routing into passes on stubborn tiles were spacing errors there.
+# A margin of 4 um keeps every strap clear of the pins.
+export CORE_MARGIN = 4
+
+# Cells are padded by a site on each side in both placements, so that neighbouring cells' pin
+# access does not crowd met1, where most of detailed routing's violations were.
+export PLACE_DENSITY = 0.65
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export TNS_END_PERCENT = 100
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1
