@@ -521,5 +521,14 @@ Timing repair after global routing made the slack worse
 Flow too costly for CI
    One whole run took 54 CPU-minutes. Pin access ran three times, in global routing, in detailed routing and again after the antenna repair, for 7 to 8.5 CPU-minutes each, about half of it in glibc's malloc and free, and detailed routing's own passes took another 15. Pin access now runs once, in global routing, with vias allowed in li1 and met1 pins and the jemalloc allocator (4.2 CPU-minutes), and detailed routing takes the access points from the database. Antenna repair is skipped, since a diode inserted after pin access would have no access points. met1 and met2 are derated to 0.7 and 0.35 in global routing, which cut the first pass's violations from 2693 to 1796 on the same placement. Two whole runs took 33 and 47 CPU-minutes, 23 and 36 of them in detailed routing, whose first three passes take 4 to 5.5 CPU-minutes each, and whose last one to four violations held it for several passes on stubborn tiles of 2 to 10 CPU-minutes each. Routing with met2 as the lowest layer was slower still. The flow is over its 10 CPU-minutes in CI.
 
+Detailed routing held by side pins beside a power strap
+   On the 9,080-cell layout the last met4 strap reached the core's right edge, and its via stack on met3 came within 0.5 um of the output pins n[2] and band[2]. Two of the four violations left after the router's sixth pass were spacing errors between those pins and VSS, and the passes on stubborn tiles that cleared the last ones took 15 of the run's 29 CPU-minutes of detailed routing. The core margin is now 4 um, which keeps every strap clear of the side pins whatever the core's size.
+
+Detailed routing's first passes crowded on met1
+   The router's first three passes each took 2.7 to 4.3 CPU-minutes whatever count they started from, and the first left 2051 violations, 1650 of them on met1, mostly shorts and spacing errors between neighbouring cells' pin access. Cells are now padded by one site on each side in global and detailed placement, at a placement density of 0.65. With the padding, and the modulator's two partial-sum registers gone, the first pass left 1368 violations (default margin, two threads) and 1460 (4 um margin, one thread), and routing ended after five and seven passes, in 11.4 and 11.6 CPU-minutes. Padding by two sites at a density of 0.80 stopped global routing with congestion (GRT-0116). A core utilisation of 35% at a density of 0.58 cost as much as the 40% core, 18.2 CPU-minutes in all, with 1192 violations after the first pass.
+
+Brent-Kung adders swapped by timing missed setup
+   With Brent-Kung as the wrapped adders' default and SWAP_ARITH_OPERATORS, the flow swapped six adders to Kogge-Stone after global placement, and synthesis gave 5,427 cells where Kogge-Stone everywhere gave 6,269. The routed layout missed setup by 0.89 ns, and its smaller core took 14.8 CPU-minutes of detailed routing. The adders stay Kogge-Stone.
+
 CI past its time-outs
    A clean-clone CI run made while other simulations loaded the machine took 131.5 minutes and 295.5 CPU-minutes, and the duty, loop, model, pump and logic benches passed their wall-time limits, so their rows had no figures. A corner's duty trim runs and loop runs follow one another and took over 30 minutes on this machine even when it was quiet, so the duty and loop benches now have 90 minutes. CI's CPU budget is still missed (``ci_time``).
