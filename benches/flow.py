@@ -16,8 +16,8 @@ from measure.flow import (FlowReportError, antenna_nets, metric, route_violation
 
 CONFIG = ROOT / "flow" / "config.mk"
 PLATFORM, DESIGN, VARIANT = "sky130hd", "synth_control", "base"
-# One thread, since the router's passes took about a quarter less CPU than on two. The run then
-# takes about 17 minutes.
+# One thread, which on the same layout took 1.8 CPU-minutes less than two (in placement, the
+# clock tree and pin access) and 17 minutes of wall time in place of 11.
 THREADS = 1
 # Pin access spends close to half its time in glibc's malloc and free, and runs about a third
 # faster with jemalloc.
