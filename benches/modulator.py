@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.modulator_reference import (CLEAR, HELD, WORD_BITS, Modulator, constant, simulate,  # noqa: E402
+from model.modulator_reference import (CLEAR, HELD, WORD_BITS, Modulator, constant,  # noqa: E402
                                        word_for_mean)
 
 SOURCES = [ROOT / "benches" / "modulator_tb.sv", ROOT / "logic" / "modulator.sv"]
@@ -112,29 +112,31 @@ def write_stimulus(path, cases):
 
 
 def start_rtl(folder, cases):
-    """Compile the RTL and start its testbench, which runs while the reference does."""
+    """Build the RTL in Verilator and start its testbench, which runs while the reference does."""
     stimulus = folder / "modulator_stimulus.txt"
     results = folder / "modulator_results.txt"
-    executable = folder / "modulator_tb.vvp"
+    build = folder / "modulator_obj"
+    executable = build / "modulator_tb"
     write_stimulus(stimulus, cases)
     results.unlink(missing_ok=True)
+    executable.unlink(missing_ok=True)
 
-    compile_run = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(executable)]
-                                 + [str(source) for source in SOURCES],
+    compile_run = subprocess.run(["verilator", "--binary", "--timing", "--build-jobs", "1",
+                                  "--top-module", "modulator_tb", "-Mdir", str(build),
+                                  "-o", executable.name] + [str(source) for source in SOURCES],
                                  capture_output=True, text=True)
-    if compile_run.returncode != 0:
-        raise BenchError(f"iverilog failed:\n{compile_run.stdout}{compile_run.stderr}")
+    if compile_run.returncode != 0 or not executable.exists():
+        raise BenchError(f"verilator failed:\n{compile_run.stdout}{compile_run.stderr}")
 
-    simulation = subprocess.Popen(["vvp", "-n", str(executable), f"+stimulus={stimulus}",
-                                   f"+results={results}"],
+    simulation = subprocess.Popen([str(executable), f"+stimulus={stimulus}", f"+results={results}"],
                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     return simulation, results
 
 
 def collect_rtl(simulation, results, cases):
     log, _ = simulation.communicate()
-    if simulation.returncode != 0 or "FATAL" in log:
-        raise BenchError(f"vvp failed:\n{log}")
+    if simulation.returncode != 0 or "fatal" in log.lower():
+        raise BenchError(f"the testbench failed:\n{log}")
     if not results.exists():
         raise BenchError("the testbench wrote no results")
 
@@ -157,6 +159,21 @@ def collect_rtl(simulation, results, cases):
         split[name] = values[position:position + count]
         position += count
     return split, text.count(b"!")
+
+
+def reference(records):
+    """N after every edge, as simulate gives it, with each held word run in one call."""
+    modulator = Modulator()
+    sequence = []
+    for record, run in itertools.groupby(records):
+        count = sum(1 for _ in run)
+        if record == CLEAR:
+            modulator.clear()
+        elif record[0] == HELD:
+            sequence += [modulator.held(record[1]) for _ in range(count)]
+        else:
+            sequence += modulator.run(record[0], record[1], count)
+    return sequence
 
 
 def mean_kept(sequence, fraction, integer):
@@ -196,7 +213,7 @@ def main():
 
         simulation, results = start_rtl(folder, cases)
         try:
-            reference = {name: simulate(records) for name, records in cases.items()}
+            expected = {name: reference(records) for name, records in cases.items()}
         except BaseException:
             simulation.kill()
             raise
@@ -205,7 +222,9 @@ def main():
     # Sample comparison
     mismatches = 0
     for name in cases:
-        differing = sum(1 for a, b in zip(rtl[name], reference[name]) if a != b)
+        if len(expected[name]) != len(rtl[name]):
+            raise BenchError(f"{name}: {len(expected[name])} reference samples for {len(rtl[name])} edges")
+        differing = sum(1 for a, b in zip(rtl[name], expected[name]) if a != b)
         if differing:
             print(f"{name}: {differing} samples differ from the reference", file=sys.stderr)
         mismatches += differing
@@ -230,7 +249,7 @@ def main():
     for fraction, integer in range_words():
         name = f"range_{integer}_{fraction}"
         sequence = rtl[name]
-        range_case_errors += sum(1 for a, b in zip(sequence, reference[name]) if a != b)
+        range_case_errors += sum(1 for a, b in zip(sequence, expected[name]) if a != b)
         range_case_errors += sum(1 for n in sequence[START_UP:]
                                  if not integer - 2 <= n <= integer + 3)
         if not mean_kept(sequence, fraction, integer):
@@ -245,7 +264,7 @@ def main():
                          + pulse_errors)
 
     edges = sum(len(sequence) for sequence in rtl.values())
-    print(f"run: modulator RTL in Icarus against the Python reference, {edges} edges, "
+    print(f"run: modulator RTL in Verilator against the Python reference, {edges} edges, "
           f"{LONG_EDGES} a mean for the swing")
     print(f"mismatches = {mismatches}")
     print(f"n_min = {n_min}")
