@@ -111,6 +111,9 @@ Part-selects in combinational blocks
 Slow bench
    The first modulator bench took 43 s because Icarus needs about 30 us per edge. Shorter cases, with the Python reference running alongside the simulation, bring it to 16 s.
 
+Icarus as the bulk of the bench's CPU
+   With the long swing runs the bench clocks 2.8 million edges, and Icarus took 164 of its 202 CPU-s. The testbench is now built by Verilator, which takes 16 CPU-s to build and 3 s to run and writes the same results file byte for byte. The reference runs each held word through ``Modulator.run`` in 2.8 s against 11.9 s step by step, and the bench now takes 29 CPU-s.
+
 Exact-mean test started too early
    The pytest case for an exact mean at 3/8 failed because the sequence becomes periodic only after about 70 cycles. The test now starts at cycle 2000.
 
