@@ -113,25 +113,48 @@ def clock_source(period, duty):
     ]
 
 
-def leg_drivers(inputs):
-    """A kit inverter on each leg line, fed with the line's complement from inputs.
+# Small-signal output of a kit inv_1 with its input at a rail, from an ac run at each corner's supply and
+# temperature: the on-resistance of the NMOS for a low line and of the PMOS for a high line (ohms), and the
+# output capacitance to the rails (fF).
+LEG_DRIVE = {
+    "tt": {"low": (1409, 0.865), "high": (4166, 1.249)},
+    "slow": {"low": (2264, 0.931), "high": (5156, 1.291)},
+    "fast": {"low": (945, 0.787), "high": (3649, 1.204)},
+}
+
+
+def leg_drivers(legs, sources, corner, vdd):
+    """Each leg line driven from its source's level through a kit inv_1's output resistance and capacitance.
 
     The legs' gates sit on the swinging trim nodes, so their driver's output resistance moves the duty at a
     code: with the lines held by ideal sources the duty read up to 0.05% of duty lower at tt and up to 0.13%
-    lower at slow than with the kit cells that drove them before. synth_control's flow gives each line a
-    kit output cell of the smallest size (clkdlybuf4s15_1), so an inv_1 stands in for it.
+    lower at slow. synth_control's flow gives each line a kit output cell of the smallest size
+    (clkdlybuf4s15_1), and an inv_1's static output stands in for it. The conductance and capacitance
+    follow the source's level linearly, so a held line sees exactly the on device of its level.
     """
-    return [f"Xdrive_{leg} {source} 0 0 vdd vdd {leg} sky130_fd_sc_hd__inv_1" for leg, source in zip(LEGS, inputs)]
+    if corner not in LEG_DRIVE:
+        raise ValueError(f"no leg drive values for corner {corner}")
+    (low_ohms, low_ff), (high_ohms, high_ff) = LEG_DRIVE[corner]["low"], LEG_DRIVE[corner]["high"]
+    low_siemens, high_siemens = 1 / low_ohms, 1 / high_ohms
+    lines = []
+    for leg, source in zip(legs, sources):
+        share = f"v({source}) / {vdd}"
+        lines += [
+            f"Bdrive_{leg} 0 {leg} I = (v({source}) - v({leg})) * "
+            f"({low_siemens:.6e} + {high_siemens - low_siemens:.6e} * {share})",
+            f"Cdrive_{leg} {leg} 0 {low_ff}f",
+            f"Bload_{leg} {leg} 0 I = {(high_ff - low_ff) * 1e-15:.6e} * {share} * ddt(v({leg}))",
+        ]
+    return lines
 
 
 def calibration_deck(period, duty):
     stop = CALIBRATION_CYCLES * period
-    lines = deck_head("duty bench input calibration",
-                      "sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__conb_1")
+    lines = deck_head("duty bench input calibration", "sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1")
     lines += clock_source(period, duty)
     lines += [
         "Xhigh 0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1",
-        *leg_drivers(["tie_low" if level else "tie_high" for level in MID_SCALE_LEGS]),
+        *leg_drivers(LEGS, ["vdd" if level else "0" for level in MID_SCALE_LEGS], CORNER, VDD),
         f"Xcorrector ckb ckbn {' '.join(LEGS)} tie_low clk_out duty_hi vdd 0 duty_corrector",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         f"tran {period / STEPS_PER_CYCLE:.4e} {stop:.6e}",
@@ -144,8 +167,7 @@ def loop_deck(period, duty, case_average):
     stop = FIRST_DECISION + (MOST_STEPS + STRETCH) * COMPARE_PERIOD
     low_time = COMPARE_PERIOD - COMPARE_HIGH
     sensor = "xcorrector.xsensor"
-    lines = deck_head("duty bench closed-loop run",
-                      "sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__conb_1")
+    lines = deck_head("duty bench closed-loop run", "sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1")
     lines += clock_source(period, duty)
     lines += [
         "* comparator clock, high for one reference period in four",
@@ -161,8 +183,8 @@ def loop_deck(period, duty, case_average):
         "counter_model",
         f"Adac [{' '.join(f'{name}_d' for name in COUNTER_OUTPUTS)}] [{' '.join(COUNTER_OUTPUTS)}] to_analog",
         f"Aleg [{' '.join(f'{name}_d' for name in LEG_SOURCES)}] [{' '.join(f'{leg}_b' for leg in LEGS)}] "
-        "to_driver",
-        *leg_drivers([f"{leg}_b" for leg in LEGS]),
+        "to_line",
+        *leg_drivers(LEGS, [f"{leg}_b" for leg in LEGS], CORNER, VDD),
         f"* settled held back through {STRETCH} decisions and the step after the last",
         *[f"Alate{k} {'settled_d' if k == 0 else f'late{k - 1}_d'} clk_d null null late{k}_d late{k}_nd "
           f"{'late_model' if k == STRETCH - 1 else 'hold_model'}" for k in range(STRETCH)],
@@ -173,10 +195,9 @@ def loop_deck(period, duty, case_average):
         f".model to_digital adc_bridge(in_low={VDD / 2} in_high={VDD / 2} rise_delay={BRIDGE_DELAY} "
         f"fall_delay={BRIDGE_DELAY})",
         f".model to_analog dac_bridge(out_low=0 out_high={VDD} out_undef={VDD / 2} t_rise=40p t_fall=40p)",
-        # Bridges feed the leg drivers, inverted for the inverters, in place of the logic's own stages. Their
-        # 40 ps ramps give the 32 ps from 10 to 90% that a kit buf_2 gives into the legs at tt, as a mean over
-        # the eleven lines and both edges (22 to 68 ps).
-        f".model to_driver dac_bridge(out_low={VDD} out_high=0 out_undef={VDD / 2} t_rise=40p t_fall=40p)",
+        # The leg bridges' 40 ps ramps give the 32 ps from 10 to 90% that a kit buf_2 gave into the legs at
+        # tt, as a mean over the eleven lines and both edges (22 to 68 ps).
+        f".model to_line dac_bridge(out_low=0 out_high={VDD} out_undef={VDD / 2} t_rise=40p t_fall=40p)",
         # ngspice lower-cases the model line, so the compiled counter is named relative to the run folder
         '.model counter_model d_cosim(simulation="ivlng" sim_args=["../../duty_trim_counter.vvp"] delay=10p)',
         "",
