@@ -8,6 +8,7 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
+from benches.duty import leg_drivers  # noqa: E402
 from benches.kit import run_deck as run_ngspice  # noqa: E402
 from measure.duty import duty_from_edges  # noqa: E402
 
@@ -16,6 +17,7 @@ RUN_DIR = os.environ["SIGNOFF_DIR"]
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 VDD = float(os.environ["SIGNOFF_VDD"])
+CORNER = os.environ.get("SIGNOFF_CORNER", "?")
 WORKERS = int(os.environ.get("DUTY_SWEEP_WORKERS", max(1, min(8, os.cpu_count() or 1))))
 
 FREQUENCIES = {"600mhz": 600e6, "400mhz": 400e6}
@@ -82,13 +84,10 @@ LEGS = [f"therm{k}n" for k in range(7, 0, -1)] + [f"fine{bit}" for bit in range(
 
 
 def trim_inputs(code):
-    # a kit inverter drives each leg, as the logic's output cell does, because the driver's output
-    # resistance moves the duty at a code by up to 0.13% of duty
-    lines = []
-    for leg, level in zip(LEGS, leg_levels(code)):
-        lines.append(f"V{leg} {leg}_n 0 {0 if level else VDD}")
-        lines.append(f"X{leg} {leg}_n 0 0 vdd_source vdd_source {leg} sky130_fd_sc_hd__inv_1")
-    return "\n".join(lines)
+    # each leg through the duty bench's stand-in for the logic's output cell, because the driver's output
+    # resistance moves the duty at a code by up to 0.13%
+    sources = ["vdd_source" if level else "0" for level in leg_levels(code)]
+    return "\n".join(leg_drivers(LEGS, sources, CORNER, VDD))
 
 
 def comparator_clock(period):
