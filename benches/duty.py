@@ -130,9 +130,10 @@ def leg_drivers(legs, sources, corner, vdd):
     The legs' gates sit on the swinging trim nodes, so their driver's output resistance moves the duty at a
     code: with the lines held by ideal sources the duty read up to 0.05% of duty lower at tt and up to 0.13%
     lower at slow. synth_control's flow gives each line a kit output cell of the smallest size
-    (clkdlybuf4s15_1), and an inv_1's static output stands in for it at a fifth less CPU than the cell. The
-    conductance and capacitance follow the source's level linearly, so a held line sees the on device of
-    its level. At code 64 this reads within 0.006% of duty of the inv_1 cells at every corner and case.
+    (clkdlybuf4s15_1), and an inv_1's static output stands in for it, for about a fifth less CPU than the
+    cell. The conductance and capacitance follow the source's level linearly, so a held line sees the on
+    device of its level. At code 64 and at each case's end code the duty reads within 0.007% of duty of
+    the inv_1 cells at every corner.
     """
     if corner not in LEG_DRIVE:
         raise ValueError(f"no leg drive values for corner {corner}")
