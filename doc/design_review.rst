@@ -103,7 +103,7 @@ The last column names the test or run that covers each case. Where that test bel
      - DIV's high time is only a few oscillator cycles, so N changed by the modulator after DIV rises can reach the mmd while it is captured on DIV's falling edge.
      - wrong ratio at some corners
      - DIV's least high time is specified. N reaches the mmd from a register on DIV's falling edge, which the mmd retimes on the next falling edge, and the path from the modulator into that register is constrained to the high time.
-     - ``divider`` bench prints ``div_high_min_ns`` (3.276 ns at 1.2 GHz at fast, 3.280 at slow). ``ratio_control``'s N register takes N on DIV's falling edge from the modulator's registers on the rising edge. ``flow/constraint.sdc`` gives DIV a high time of 3.27 ns, which times the path into that register, and holds ``n`` to DIV's falling edge less 0.5 ns for the mmd's retiming flip-flop, so the ``flow`` bench's ``logic_setup_slack`` covers both. In the routed layout of 2026-12-21 the path into the N register keeps 0.42 ns at the slow Liberty corner, and ``n`` keeps 3.39 ns for setup at slow and 0.76 ns for hold at fast. The rail case's shorter high time (``divider_rail``: 2.166 ns at slow, 1.514 ns at fast) lies outside the range where N must be exact.
+     - ``divider`` bench prints ``div_high_min_ns`` (3.276 ns at 1.2 GHz at fast, 3.280 at slow). ``ratio_control``'s N register takes N on DIV's falling edge from the modulator's registers on the rising edge. ``flow/constraint.sdc`` gives DIV a high time of 3.27 ns, which times the path into that register, and holds ``n`` to DIV's falling edge less 0.5 ns for the mmd's retiming flip-flop, so the ``flow`` bench's ``logic_setup_slack`` covers both. In the routed layout of the clean-clone check of 2026-12-22 the path into the N register keeps 0.23 ns at the slow Liberty corner, and ``n`` keeps 2.79 ns for setup at slow and 0.89 ns for hold at fast. The rail case's shorter high time (``divider_rail``: 2.166 ns at slow, 1.514 ns at fast) lies outside the range where N must be exact.
 
 Review of the first transistor loop
 -----------------------------------
@@ -260,12 +260,12 @@ The loop with its drawn ring and band bank was read again as a whole, as at a de
      - The fine trim stage's base resistors ``XRUA_trim`` and ``XRDA_trim`` were res_high_po of 0.35 x 0.05 um, a tenth of the kit's least length. With drawable resistors of the same 1.0 kohm the fine range fell short of the coarse step at tt and fast (66 to 75 against 79 to 94 ps at tt, 45 to 54 against 57 to 67 ps at fast), and the old search, which stepped across coarse boundaries, dithered there.
      - the fine stage cannot be drawn, and duty_mismatch misses
      - Base resistors of 0.69 x 1.0 um (the same 1.0 kohm), a fine input pair twice as wide and a 6.8 um fine MIM, so the fine range passes every coarse step at every corner and the fine node still swings at slow. The counter finds the coarse code first by successive approximation and then tracks on the fine code inside it, stepping the coarse code only when the fine code runs off its range.
-     - ``tests/test_kit_sizes.py`` reads every kit device in ``circuits/`` against the limits of the kit's Magic device generators, and fails on the old resistor. ``tests/test_duty_trim_counter.py``; rows ``duty``, ``duty_tight`` and ``duty_mismatch``: the ``duty`` bench on the corrector schematic gives 0.39% at tt, 0.53% at slow and 0.20% at fast, so ``duty_tight`` misses only at slow, where the fine step is 11 ps. The first eight mismatch samples give 0.04 to 0.51% (samples 2 and 4, which missed before, 0.09 and 0.21%); samples 9 and 10 were still running when these figures were written.
+     - ``tests/test_kit_sizes.py`` reads every kit device in ``circuits/`` against the limits of the kit's Magic device generators, and fails on the old resistor. ``tests/test_duty_trim_counter.py``; rows ``duty``, ``duty_tight`` and ``duty_mismatch``: in the clean-clone check of 2026-12-22 the ``duty`` bench on the corrector schematic gives 0.39% at tt, 0.55% at slow and 0.17% at fast, so ``duty_tight`` misses only at slow, where the fine step is 11 ps, and the ten mismatch samples give 0.03 to 0.61%.
    * - V4
      - ``duty_trim_counter.settled`` was unconnected and the trim kept stepping one code either way on every comparator clock. At slow, 600 MHz from 58%, CLK_OUT's rising edge moved 26 ps peak to peak.
      - a periodic error on the converter's sampling clock that the jitter rows did not describe
      - The trim freezes once settled and re-arms only after four contrary decisions in a row. ``settled`` leaves ``synth_control`` as ``duty_settled``. The corrector's frozen edge movement is a term of the jitter sum.
-     - Rows ``duty_edge_movement`` and ``duty_edge_movement_mismatch`` (at most 2 ps peak to peak), over nine decisions after settled, two re-arm spans and a step, so that a trim that re-arms inside the window moves the edge there: 0.011 ps at tt, 0.019 ps at slow and 0.027 ps at fast at the most, and 0.0006 to 0.014 ps in the ten mismatch samples, with no code change inside any window. The 0.03 ps that the rows read at 600 MHz over three decisions came from the bench's rounded source period, now written in full. Freeze and re-arm cases in ``tests/test_duty_trim_counter.py``; ``test_rearmed_trim_shows_in_window`` in ``tests/test_measure_trim_run.py``, which a three-decision window misses; ``tests/test_noise_corrector.py``.
+     - Rows ``duty_edge_movement`` and ``duty_edge_movement_mismatch`` (at most 2 ps peak to peak), over nine decisions after settled, two re-arm spans and a step, so that a trim that re-arms inside the window moves the edge there: 0.014 ps at tt, 0.020 ps at slow and 0.027 ps at fast at the most, and 0.0006 to 0.013 ps in the ten mismatch samples (clean-clone check of 2026-12-22), with no code change inside any window. The 0.03 ps that the rows read at 600 MHz over three decisions came from the bench's rounded source period, now written in full. Freeze and re-arm cases in ``tests/test_duty_trim_counter.py``; ``test_rearmed_trim_shows_in_window`` in ``tests/test_measure_trim_run.py``, which a three-decision window misses; ``tests/test_noise_corrector.py``.
    * - V5
      - Under a band override the sequencer went from the code load straight to closing the loop, so the pump code came from a band table scaled by N. At slow that code is about half the gain count's (band 1 at N = 20: 17 against 35), and the bandwidth fell to 0.404 MHz at 9 of 16 lock points (0.566 MHz at one point at tt).
      - breaks loop_bw_min under a band override
@@ -274,5 +274,5 @@ The loop with its drawn ring and band bank was read again as a whole, as at a de
    * - V9
      - The clean-clone CI of the drawn loop took 50.0 minutes and 299.3 CPU-minutes on 8 cores, and pinned to two cores it took 167.8 minutes, past CI's limit of 120, while the README recorded 139 to 145 CPU-minutes for the same work. The same benches take 1.7 to 3 times their CPU from one day to the next.
      - on a 2-core machine no submission lands
-     - Cheaper runs with every row judged as before: ``bank_step`` simulates the extracted cells with their parallel fingers merged (a quarter of the CPU, figures unchanged), a divider run stops at its first counted period of the wrong length, the noise budget's transients draw the pedestal current from an ideal sink set from the bias generator's operating point, the model bench's mmd delay run steps at 20 ps, the loop's model comparison characterises only the pump codes it uses, and each logic case's model counts time from its own start. Later the pump staircases ramp each step over 100 ns, pump_dc's detector run steps on the truncation error, the pump bench reads DUMP in a run of its own, the divider's sine runs power up from zero, and the model bench's divider, follower and tuning runs are shorter. The flow's pin access runs once, so the flow bench now runs in CI at about 38 CPU-minutes. The duty bench's closed runs, the loop's settling and transistor runs and the flow remain too costly, so the budget is still missed. The duty bench's window of nine decisions (V4) makes each closed run 16 to 21 decisions long where it was 10 to 14. Decisions at REF/2, which would halve every run, leave half a trim step and up to 5.5 mV of kickback on the sensor at the next decision, and device bypass moved the sensor's reading by about a millivolt and the end code of one case, so neither was kept, and the duty bench now costs about one and a half times its CPU with three decisions, in proportion to its simulated time. The trim driver's enable gating and coarse thermometer decode then moved into ``duty_trim_counter``, whose registers drive the eleven leg lines straight through ``synth_control``'s ``trim`` port, so the driver holds no logic cells. The duty benches drive each line through one kit inverter, the size of the cell that the flow puts on the port, in place of the driver's 25 cells and seven bit buffers, and a closed trim run costs 0.13 CPU-seconds a simulated ns where it cost 0.26 (tt, 600 MHz from 58%, 158 against 328 CPU-seconds for the same 1,243 ns with both decks run side by side).
-     - ``.ci/run`` prints its wall and CPU time. The clean-clone check of 2026-12-21 at 4466947, with the flow and the nine-decision duty window, printed 62.0 minutes of wall time and 389.6 CPU-minutes (the one before it, without either, 44.0 and 290.0), and ``ci_time`` stays in ``signoff/pending``. ``tests/test_duty_trim_counter.py`` checks the leg lines against the code at every code, that they change only on a step, the return to code 64 on the first step after the enable falls, and ``synth_control``'s ``trim`` port against its counter. Beside main's deck on the same day the duty bench at tt took 12.6 CPU-minutes against 25.3, with the duty at code 64 unchanged at every corner and every end code unchanged but two at tt, where one decision of the search found the sensor within 1 mV of the comparator's threshold.
+     - Cheaper runs with every row judged as before: ``bank_step`` simulates the extracted cells with their parallel fingers merged (a quarter of the CPU, figures unchanged), a divider run stops at its first counted period of the wrong length, the noise budget's transients draw the pedestal current from an ideal sink set from the bias generator's operating point, the model bench's mmd delay run steps at 20 ps, the loop's model comparison characterises only the pump codes it uses, and each logic case's model counts time from its own start. Later the pump staircases ramp each step over 100 ns, pump_dc's detector run steps on the truncation error, the pump bench reads DUMP in a run of its own, the divider's sine runs power up from zero, and the model bench's divider, follower and tuning runs are shorter. The flow's pin access runs once, so the flow bench now runs in CI at about 38 CPU-minutes. The duty bench's closed runs, the loop's settling and transistor runs and the flow remain too costly, so the budget is still missed. The duty bench's window of nine decisions (V4) makes each closed run 16 to 21 decisions long where it was 10 to 14. Decisions at REF/2, which would halve every run, leave half a trim step and up to 5.5 mV of kickback on the sensor at the next decision, and device bypass moved the sensor's reading by about a millivolt and the end code of one case, so neither was kept, and the duty bench now costs about one and a half times its CPU with three decisions, in proportion to its simulated time. The trim driver's enable gating and coarse thermometer decode then moved into ``duty_trim_counter``, whose registers drive the eleven leg lines straight through ``synth_control``'s ``trim`` port, so the driver holds no logic cells. The duty benches drive each line through a linear stand-in for a kit inv_1's output (its on-resistance and output capacitance at the corner, within 0.007% of duty of the cell at code 64 and at every end code), in place of the driver's 25 cells and seven bit buffers. The flow pads its cells by a site and keeps its power straps 4 um clear of the side pins, so detailed routing ends in a few passes, and runs on one thread. The modulator bench runs its RTL in Verilator and its reference a held word at a time, with the same results edge for edge.
+     - ``.ci/run`` prints its wall and CPU time. The clean-clone check of 2026-12-22 at 055d0c6 printed 36.9 minutes of wall time and 231.0 CPU-minutes, with the duty bench at 68.0 CPU-minutes and the flow at 17.9, where the check of 2026-12-21 at 4466947 printed 62.0 and 389.6 with the duty bench at 190.7 and the flow at 37.6. The budget of 120 CPU-minutes is still missed, and ``ci_time`` stays in ``signoff/pending``. ``tests/test_duty_trim_counter.py`` checks the leg lines against the code at every code, that they change only on a step, the return to code 64 on the first step after the enable falls, and ``synth_control``'s ``trim`` port against its counter. With kit inverters on the lines the duty bench at tt took 12.6 CPU-minutes beside 25.3 for the old deck on the same day, with the duty at code 64 unchanged at every corner and every end code unchanged but two at tt, where one decision of the search found the sensor within 1 mV of the comparator's threshold. The linear stand-in then ended every corner case on the same code as the inverters, and ``tests/test_duty_leg_drive.py`` checks its resistance and time constant at both levels and every corner.
