@@ -34,7 +34,7 @@ module synth_control (
     localparam logic [24:0] RESET_WORD = {5'd20, 20'd0};
 
     logic [1:0]  ref_reset_sync, div_reset_sync, compare_phase;
-    logic        ref_rst_n, div_rst_n;
+    logic        ref_rst_n, div_rst_n, compare_rst_n;
     logic [19:0] fraction, fraction_div;
     logic [4:0]  integer_part, integer_div;
     logic        override_enable, duty_enable, offset_enable;
@@ -66,6 +66,16 @@ module synth_control (
             div_reset_sync <= {div_reset_sync[0], 1'b1};
     end
     assign div_rst_n = div_reset_sync[1];
+
+    // The comparator clock's domain leaves reset one REF period after the REF domain, on a net of its
+    // own. CMP_CLK stays low until two REF edges after that, so the delay that hold repair adds for this
+    // net's removal checks against CMP_CLK stays off the REF domain's half-period recovery paths.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            compare_rst_n <= 1'b0;
+        else
+            compare_rst_n <= ref_rst_n;
+    end
 
     // Comparator clock
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
@@ -198,7 +208,7 @@ module synth_control (
 
     duty_trim_counter duty_trim (
         .clk(cmp_clk),
-        .rst_n(ref_rst_n),
+        .rst_n(compare_rst_n),
         .enable(dc_en),
         .duty_hi(duty_hi),
         .trim(trim_code),
