@@ -103,7 +103,7 @@ The last column names the test or run that covers each case. Where that test bel
      - DIV's high time is only a few oscillator cycles, so N changed by the modulator after DIV rises can reach the mmd while it is captured on DIV's falling edge.
      - wrong ratio at some corners
      - DIV's least high time is specified. N reaches the mmd from a register on DIV's falling edge, which the mmd retimes on the next falling edge, and the path from the modulator into that register is constrained to the high time.
-     - ``divider`` bench prints ``div_high_min_ns`` (3.276 ns at 1.2 GHz at fast, 3.280 at slow). ``ratio_control``'s N register takes N on DIV's falling edge from the modulator's registers on the rising edge. ``flow/constraint.sdc`` gives DIV a high time of 3.27 ns, which times the path into that register, and holds ``n`` to DIV's falling edge less 0.5 ns for the mmd's retiming flip-flop, so the ``flow`` bench's ``logic_setup_slack`` covers both. In the routed layout of the clean-clone check of 2026-12-22 the path into the N register keeps 0.23 ns at the slow Liberty corner, and ``n`` keeps 2.79 ns for setup at slow and 0.89 ns for hold at fast. The rail case's shorter high time (``divider_rail``: 2.166 ns at slow, 1.514 ns at fast) lies outside the range where N must be exact.
+     - ``divider`` bench prints ``div_high_min_ns`` (3.276 ns at 1.2 GHz at fast, 3.280 at slow). ``ratio_control``'s N register takes N on DIV's falling edge from the modulator's registers on the rising edge. ``flow/constraint.sdc`` gives DIV a high time of 3.27 ns, which times the path into that register, and holds ``n`` to DIV's falling edge less 0.5 ns for the mmd's retiming flip-flop, so the ``flow`` bench's ``logic_setup_slack`` covers both. In the routed layout of the clean-clone check of 2026-12-22 at 0441091 the path into the N register keeps 0.58 ns at the slow Liberty corner, and ``n`` keeps 2.91 ns for setup at slow and 0.88 ns for hold at fast. The rail case's shorter high time (``divider_rail``: 2.166 ns at slow, 1.514 ns at fast) lies outside the range where N must be exact.
 
 Review of the first transistor loop
 -----------------------------------
@@ -275,4 +275,4 @@ The loop with its drawn ring and band bank was read again as a whole, as at a de
      - The clean-clone CI of the drawn loop took 50.0 minutes and 299.3 CPU-minutes on 8 cores, and pinned to two cores it took 167.8 minutes, past CI's limit of 120, while the README recorded 139 to 145 CPU-minutes for the same work. The same benches take 1.7 to 3 times their CPU from one day to the next.
      - on a 2-core machine no submission lands
      - Cheaper runs with every row judged as before: ``bank_step`` simulates the extracted cells with their parallel fingers merged (a quarter of the CPU, figures unchanged), a divider run stops at its first counted period of the wrong length, the noise budget's transients draw the pedestal current from an ideal sink set from the bias generator's operating point, the model bench's mmd delay run steps at 20 ps, the loop's model comparison characterises only the pump codes it uses, and each logic case's model counts time from its own start. Later the pump staircases ramp each step over 100 ns, pump_dc's detector run steps on the truncation error, the pump bench reads DUMP in a run of its own, the divider's sine runs power up from zero, and the model bench's divider, follower and tuning runs are shorter. The flow's pin access runs once, so the flow bench now runs in CI at about 38 CPU-minutes. The duty bench's closed runs, the loop's settling and transistor runs and the flow remain too costly, so the budget is still missed. The duty bench's window of nine decisions (V4) makes each closed run 16 to 21 decisions long where it was 10 to 14. Decisions at REF/2, which would halve every run, leave half a trim step and up to 5.5 mV of kickback on the sensor at the next decision, and device bypass moved the sensor's reading by about a millivolt and the end code of one case, so neither was kept, and the duty bench now costs about one and a half times its CPU with three decisions, in proportion to its simulated time. The trim driver's enable gating and coarse thermometer decode then moved into ``duty_trim_counter``, whose registers drive the eleven leg lines straight through ``synth_control``'s ``trim`` port, so the driver holds no logic cells. The duty benches drive each line through a linear stand-in for a kit inv_1's output (its on-resistance and output capacitance at the corner, within 0.007% of duty of the cell at code 64 and at every end code), in place of the driver's 25 cells and seven bit buffers. The flow pads its cells by a site and keeps its power straps 4 um clear of the side pins, so detailed routing ends in a few passes, and runs on one thread. The modulator bench runs its RTL in Verilator and its reference a held word at a time, with the same results edge for edge.
-     - ``.ci/run`` prints its wall and CPU time. The clean-clone check of 2026-12-22 at 055d0c6 printed 36.9 minutes of wall time and 231.0 CPU-minutes, with the duty bench at 68.0 CPU-minutes and the flow at 17.9, where the check of 2026-12-21 at 4466947 printed 62.0 and 389.6 with the duty bench at 190.7 and the flow at 37.6. The budget of 120 CPU-minutes is still missed, and ``ci_time`` stays in ``signoff/pending``. ``tests/test_duty_trim_counter.py`` checks the leg lines against the code at every code, that they change only on a step, the return to code 64 on the first step after the enable falls, and ``synth_control``'s ``trim`` port against its counter. With kit inverters on the lines the duty bench at tt took 12.6 CPU-minutes beside 25.3 for the old deck on the same day, with the duty at code 64 unchanged at every corner and every end code unchanged but two at tt, where one decision of the search found the sensor within 1 mV of the comparator's threshold. The linear stand-in then ended every corner case on the same code as the inverters, and ``tests/test_duty_leg_drive.py`` checks its resistance and time constant at both levels and every corner.
+     - ``.ci/run`` prints its wall and CPU time. The clean-clone check of 2026-12-22 at 0441091 printed 36.5 minutes of wall time and 220.2 CPU-minutes, with the duty bench at 60.9 CPU-minutes and the flow at 18.7, where the check of 2026-12-21 at 4466947 printed 62.0 and 389.6 with the duty bench at 190.7 and the flow at 37.6. The budget of 120 CPU-minutes is still missed, and ``ci_time`` stays in ``signoff/pending``. ``tests/test_duty_trim_counter.py`` checks the leg lines against the code at every code, that they change only on a step, the return to code 64 on the first step after the enable falls, and ``synth_control``'s ``trim`` port against its counter. With kit inverters on the lines the duty bench at tt took 12.6 CPU-minutes beside 25.3 for the old deck on the same day, with the duty at code 64 unchanged at every corner and every end code unchanged but two at tt, where one decision of the search found the sensor within 1 mV of the comparator's threshold. The linear stand-in then ended every corner case on the same code as the inverters, and ``tests/test_duty_leg_drive.py`` checks its resistance and time constant at both levels and every corner.

@@ -556,5 +556,8 @@ Detailed routing's first passes crowded on met1
 Brent-Kung adders swapped by timing missed setup
    With Brent-Kung as the wrapped adders' default and SWAP_ARITH_OPERATORS, the flow swapped six adders to Kogge-Stone after global placement, and synthesis gave 5,427 cells where Kogge-Stone everywhere gave 6,269. The routed layout missed setup by 0.89 ns, and its smaller core took 14.8 CPU-minutes of detailed routing. The adders stay Kogge-Stone.
 
+Reset release slowed by the comparator domain's hold repair
+   With the trim's thermometer registers in duty_trim_counter, the flow's least setup slack fell to +0.01 ns at slow. It was the recovery check of the REF reset synchroniser's release into the DIV edge counter's register on REF's falling edge, half a REF period. The same net reset duty_trim_counter on CMP_CLK, a clock made by a flip-flop on REF, where hold repair found removal checks up to 1.46 ns short, and the delay cells it put on the net left about 6 ns of them on the path to the edge counter. The comparator domain now leaves reset one REF period later from a flip-flop of its own, while CMP_CLK stays low for two more REF edges, and the REF domain's recovery paths keep their slack. The least setup slack is then a DIV-rate path of the modulator.
+
 CI past its time-outs
    A clean-clone CI run made while other simulations loaded the machine took 131.5 minutes and 295.5 CPU-minutes, and the duty, loop, model, pump and logic benches passed their wall-time limits, so their rows had no figures. A corner's duty trim runs and loop runs follow one another and took over 30 minutes on this machine even when it was quiet, so the duty and loop benches now have 90 minutes. CI's CPU budget is still missed (``ci_time``).

@@ -18,7 +18,7 @@ fraction-tick is a fractional-N clock synthesiser IP on SKY130 that clocks a low
 
 ## Results
 
-Every figure below comes from the clean-clone CI check described under "CI time" (`signoff run` on both configurations at commit 055d0c6), unless its row names another run. Its figures match the check before it at 4466947 wherever the circuit, logic and bench are unchanged, and only the duty rows and the flow's setup slack moved. "Extracted" means that `ring_core` and `band_bank` were simulated from Magic's capacitance-only extraction of the drawn cells, with every other block as its schematic (junction areas and estimated wire loads). The `*_extracted` rows show that each of those benches was handed the extracted cells. signoff's own table calls every row of the models configuration "met on the schematic", because the other blocks are schematics. "Model" means the edge-by-edge model of `model/`, fed in the same run by that corner's own block measurements on the extracted cells. The limits are the specification's, and `signoff/pending` gives the reason and the best figure for every row that is not met.
+Every figure below comes from the clean-clone CI check described under "CI time" (`signoff run` on both configurations at commit 0441091), unless its row names another run. Its figures match the check before it at 4466947 wherever the circuit, logic and bench are unchanged, and only the duty rows and the flow's slacks moved. "Extracted" means that `ring_core` and `band_bank` were simulated from Magic's capacitance-only extraction of the drawn cells, with every other block as its schematic (junction areas and estimated wire loads). The `*_extracted` rows show that each of those benches was handed the extracted cells. signoff's own table calls every row of the models configuration "met on the schematic", because the other blocks are schematics. "Model" means the edge-by-edge model of `model/`, fed in the same run by that corner's own block measurements on the extracted cells. The limits are the specification's, and `signoff/pending` gives the reason and the best figure for every row that is not met.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Every figure below comes from the clean-clone CI check described under "CI time"
 | modulator_swing | at most 4 | 5 | | | `modulator` bench, 65536 edges a mean | pending |
 | modulator_range_cases, modulator_clear (project rows) | 0, 0 | 0, 0 | | | `modulator` bench | met |
 | logic_bench, logic_out_of_band, logic_reset | 0, 1, 0 | 0, 1, 0 | | | `logic` bench, cocotb around the model at the typical corner's block figures (extracted), and the Icarus reset test | met |
-| logic_setup_slack, logic_hold_slack, logic_route | at least 0 ns, at least 0 ns, 0 | +0.01 (slow Liberty), +0.15 (fast), 0 | | | `flow` bench, routed `synth_control`, slow and fast Liberty in one session | met |
+| logic_setup_slack, logic_hold_slack, logic_route | at least 0 ns, at least 0 ns, 0 | +0.06 (slow Liberty), +0.14 (fast), 0 | | | `flow` bench, routed `synth_control`, slow and fast Liberty in one session | met |
 
 The oscillator's follower carries the whole ring current, so the control window is the follower's live region at each corner (1.13 to 1.55 V at tt, 1.07 to 1.46 V at slow, 1.14 to 1.64 V at fast, extracted). A cascode with a filtered gate and a 1.6 mA PMOS limit sit above the follower. They bound band 0 with VCTRL at VDD to 1.70 GHz at slow and 2.23 GHz at fast, where the mmd still divides, and keep supply tones off the follower's gate. The limit is a mirror of IPED and nearly the same current at every corner, and at fast the ring reaches it from about 1.55 V, so the model's static tuning curves flatten in the top 0.1 V of the window there and the loop rows at fast are pending. The ring's weak case is ss at 1.71 V and -40 C, where band 0 reaches only 0.835 GHz at the window's top. The design review (W1, W2) explains why, and the oscillator rows that miss are pending.
 
@@ -75,7 +75,7 @@ The duty corrector's trim counter finds the coarse code first, by successive app
 
 The trim driver holds no logic. `duty_trim_counter` keeps the coarse code's thermometer lines in registers beside the fine bits, and `synth_control`'s `trim` port drives the eleven legs directly (`trim[3:0]` the fine bits, `trim[10:4]` the complements of thermometer lines 1 to 7, each low from its coarse code up), so the lines change only on a trim step. With `dc_en` low the trim returns to code 64 on the next step. The flow puts a smallest kit output cell on each line. The legs' gates sit on the swinging trim nodes, so the driver's output resistance moves the duty at a code (ideal sources read it up to 0.13% of duty low at slow). The duty benches therefore drive each line through a linear stand-in for a kit inv_1's output, its NMOS or PMOS on-resistance and output capacitance at the corner (1.4 or 4.2 kohm at tt), which reads the duty at code 64 and at every end code within 0.007% of duty of the kit cell.
 
-`make flow` takes `synth_control`, with the modulator and the N retiming, through the stock OpenROAD flow on sky130hd (`flow/config.mk`, `flow/constraint.sdc`, and `flow/fastroute.tcl` for the global router's layer derating) into `build/flow`, with the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty in one session and a 5% derate late and early. The `flow` bench runs the same flow once in CI. REF is a 50 MHz clock and DIV a 150 MHz one (1.2 GHz over N = 8 in the gain count) with a 3.27 ns high time, the least that the divider bench measures at 1.2 GHz. The modulator registers its offset and adds it to the integer word one DIV edge later, a latency that leaves the noise transfer as it was, and `ratio_control` takes N into its register on DIV's falling edge. The mmd retimes `n` on the next falling edge, so `n` has a whole DIV period and the path into the register has DIV's high time. The REF-to-DIV crossings are bounded by one DIV period. `benches/flow.py` reads the slacks, route violations, antenna nets, cell count and area from the flow's own reports, and runs the flow on one thread. Cells are padded by a site on each side in placement, and a core margin of 4 um keeps the power straps' via stacks clear of the side pins, so detailed routing ends in a few passes. Pin access runs once, in global routing, met1 and met2 are derated in the global router, and antenna repair is skipped because a repair after detailed routing reruns pin access and routing, so the bench prints the nets that break the antenna rule and `signoff/pending` lists them. The modulator's input filter takes 27 times the word as a carry-save sum of four shifts of it, with the same result on the same edge. In the check the routed layout had 9,079 cells and 63,219 um2 of cells in 128,339 um2 of core, 0 route violations and 2 nets that break the antenna rule, with +0.15 ns of hold slack at fast and +0.01 ns of setup slack at slow. That least setup slack is the recovery check of the reset synchroniser's release into the DIV edge counter's register on REF's falling edge, half a REF period, through the delay cells that hold repair put on the reset net for its removal checks at fast. The data paths keep more: the path into the N register 0.23 ns at slow, and `n` 2.79 ns for setup at slow and 0.89 ns for hold at fast. The run cost 17.9 CPU-minutes, 11.7 of them in detailed routing, where the layout before the padding and the margin took 37.6 and 27.3.
+`make flow` takes `synth_control`, with the modulator and the N retiming, through the stock OpenROAD flow on sky130hd (`flow/config.mk`, `flow/constraint.sdc`, and `flow/fastroute.tcl` for the global router's layer derating) into `build/flow`, with the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty in one session and a 5% derate late and early. The `flow` bench runs the same flow once in CI. REF is a 50 MHz clock and DIV a 150 MHz one (1.2 GHz over N = 8 in the gain count) with a 3.27 ns high time, the least that the divider bench measures at 1.2 GHz. The modulator registers its offset and adds it to the integer word one DIV edge later, a latency that leaves the noise transfer as it was, and `ratio_control` takes N into its register on DIV's falling edge. The mmd retimes `n` on the next falling edge, so `n` has a whole DIV period and the path into the register has DIV's high time. The REF-to-DIV crossings are bounded by one DIV period. `benches/flow.py` reads the slacks, route violations, antenna nets, cell count and area from the flow's own reports, and runs the flow on one thread. Cells are padded by a site on each side in placement, and a core margin of 4 um keeps the power straps' via stacks clear of the side pins, so detailed routing ends in a few passes. Pin access runs once, in global routing, met1 and met2 are derated in the global router, and antenna repair is skipped because a repair after detailed routing reruns pin access and routing, so the bench prints the nets that break the antenna rule and `signoff/pending` lists them. The modulator's input filter takes 27 times the word as a carry-save sum of four shifts of it, with the same result on the same edge. The comparator clock's domain leaves reset one REF period after the REF domain, from a flip-flop of its own, so the delay cells that hold repair puts on its reset for the removal checks against CMP_CLK stay off the REF domain's half-period recovery paths. In the check the routed layout had 8,889 cells and 62,459 um2 of cells in 127,684 um2 of core, 0 route violations and 1 net that breaks the antenna rule, with +0.06 ns of setup slack at slow, on a DIV-rate path of the modulator, and +0.14 ns of hold slack at fast. The path into the N register keeps 0.58 ns at slow, and `n` keeps 2.91 ns for setup at slow and 0.88 ns for hold at fast. The run cost 18.7 CPU-minutes, 12.7 of them in detailed routing, where the layout before the padding and the margin took 37.6 and 27.3.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -148,21 +148,21 @@ The project needs the `signoff` command, which judges every bench against the lo
 
 ## CI time
 
-CI's budget is at most 120 CPU-minutes (user plus sys, as `.ci/run` prints them) and 30 to 45 minutes of wall time on 8 cores, so that a 2-core machine on a slow day still finishes within CI's limit of 120 minutes. The CPU budget is not met. The clean-clone check of 2026-12-22 at 055d0c6 (`.ci/run` on a fresh clone of main beside the shared lock, with an empty HOME, on this 8-core machine with nothing else running) exited 0 with SIGNOFF OPEN for `signoff/fraction_tick.toml` (every failing row on the pending list, 4 of 4 planted faults caught), SIGNOFF PASS for `signoff/fraction_tick_layout.toml` (DRC, LVS, extraction, `bank_step_share` and the layout fault) and 599 pytest cases, in 36.9 minutes of wall time and 231.0 CPU-minutes. The check before it, at 4466947 on 2026-12-21, took 62.0 minutes and 389.6 CPU-minutes for the same rows.
+CI's budget is at most 120 CPU-minutes (user plus sys, as `.ci/run` prints them) and 30 to 45 minutes of wall time on 8 cores, so that a 2-core machine on a slow day still finishes within CI's limit of 120 minutes. The CPU budget is not met. The clean-clone check of 2026-12-22 at 0441091 (`.ci/run` on a fresh clone of main beside the shared lock, with an empty HOME, on this 8-core machine with nothing else running) exited 0 with SIGNOFF OPEN for `signoff/fraction_tick.toml` (every failing row on the pending list, 4 of 4 planted faults caught), SIGNOFF PASS for `signoff/fraction_tick_layout.toml` (DRC, LVS, extraction, `bank_step_share` and the layout fault) and 599 pytest cases, in 36.5 minutes of wall time and 220.2 CPU-minutes. The check at 4466947 on 2026-12-21 took 62.0 minutes and 389.6 CPU-minutes for the same rows, and one at 055d0c6 earlier on 2026-12-22, before the comparator domain's reset moved, 36.9 and 231.0.
 
-The table gives the check's CPU time by bench, from each bench's own print. Since the check before it, the duty trim's decode moved into the logic and the duty benches drive its leg lines through a linear stand-in for a kit inverter, so a closed trim run no longer simulates 25 logic cells in the driver and seven kit buffers on its lines, and the duty bench costs 68.0 CPU-minutes where it cost 190.7. The flow pads its cells and keeps its straps clear of the side pins, so detailed routing ends in 5 passes where it took 10, and it runs on one thread (17.9 CPU-minutes against 37.6). The modulator bench runs its RTL in Verilator and its reference a held word at a time, with the same results edge for edge (28.8 CPU-seconds a run against 202.4 in side-by-side runs of 2026-12-22, and CI runs it twice with its planted fault). The modulator reference and the edge model's tuning and pump sums are cheaper in the model bench with every figure unchanged to the last bit. Earlier, `bank_step` moved to merged fingers, the divider runs stop at their first wrong period, the noise transients take an ideal pedestal sink, the pump staircases ramp each step over 100 ns, and several short runs were shortened, each with its figures unchanged or within its numerical accuracy. In the loop runs three quarters of the CPU is matrix load, the settling run takes about 67,500 time points at 3.8 Newton iterations each and a transistor run about 14,200 at 4.3, and every cheaper form tried there (another linear solver, longer steps, an earlier step, device bypass) moved a figure, as did decisions at REF/2 and device bypass in the duty runs (see `doc/failures.rst`). `ci_time` stays in `signoff/pending`.
+The table gives the check's CPU time by bench, from each bench's own print. Since the check before it, the duty trim's decode moved into the logic and the duty benches drive its leg lines through a linear stand-in for a kit inverter, so a closed trim run no longer simulates 25 logic cells in the driver and seven kit buffers on its lines, and the duty bench costs 60.9 CPU-minutes where it cost 190.7. The flow pads its cells and keeps its straps clear of the side pins, so detailed routing ends in 5 passes where it took 10, and it runs on one thread (18.7 CPU-minutes against 37.6). The modulator bench runs its RTL in Verilator and its reference a held word at a time, with the same results edge for edge (28.8 CPU-seconds a run against 202.4 in side-by-side runs of 2026-12-22, and CI runs it twice with its planted fault). The modulator reference and the edge model's tuning and pump sums are cheaper in the model bench with every figure unchanged to the last bit. Earlier, `bank_step` moved to merged fingers, the divider runs stop at their first wrong period, the noise transients take an ideal pedestal sink, the pump staircases ramp each step over 100 ns, and several short runs were shortened, each with its figures unchanged or within its numerical accuracy. In the loop runs three quarters of the CPU is matrix load, the settling run takes about 67,500 time points at 3.8 Newton iterations each and a transistor run about 14,200 at 4.3, and every cheaper form tried there (another linear solver, longer steps, an earlier step, device bypass) moved a figure, as did decisions at REF/2 and device bypass in the duty runs (see `doc/failures.rst`). `ci_time` stays in `signoff/pending`.
 
 | bench | CPU-minutes (tt, slow, fast) | total |
 |---|---|---|
-| `loop` | 23.8, 21.7, 25.5 | 71.0 |
-| `duty`, four cases a corner | 11.3, 10.4, 12.2 | 33.9 |
-| `duty`, 10 mismatch samples at tt | 3.2 to 3.7 each | 34.1 |
-| `flow`, one run on one thread | | 17.9 |
-| `osc`, with its two crossings | 5.2, 4.8, 6.0, 0.5, 0.6 | 17.1 |
-| `model` | 7.5, 4.4, 4.6 | 16.4 |
-| `divider`, `divider_rail` | slow 3.4 and 1.9, fast 4.8 and 2.1 | 12.3 |
-| `pump` | slow 6.2 | 6.2 |
-| `pump_dc`, `pump_offset`, `logic`, `modulator`, `bank_step`, the five faults' reruns, DRC, LVS, extraction, pytest and the builds | | about 22 |
+| `loop` | 22.6, 21.5, 24.6 | 68.7 |
+| `duty`, four cases a corner | 10.4, 9.5, 11.1 | 31.0 |
+| `duty`, 10 mismatch samples at tt | 2.7 to 3.3 each | 29.9 |
+| `flow`, one run on one thread | | 18.7 |
+| `osc`, with its two crossings | 5.3, 5.0, 6.0, 0.7, 0.7 | 17.6 |
+| `model` | 6.9, 4.0, 4.4 | 15.3 |
+| `divider`, `divider_rail` | slow 2.7 and 2.0, fast 3.9 and 2.0 | 10.6 |
+| `pump` | slow 5.7 | 5.7 |
+| `pump_dc`, `pump_offset`, `logic`, `modulator`, `bank_step`, the five faults' reruns, DRC, LVS, extraction, pytest and the builds | | about 23 |
 
 ## Layout
 
