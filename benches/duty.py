@@ -57,8 +57,14 @@ TRACES = ["v(ckb)", "v(clk_out)", "v(cmp_clk)", "v(settled)", "v(duty_hi)",
 COUNTER_OUTPUTS = [f"trim{bit}" for bit in range(6, -1, -1)] + [f"therm{k}n" for k in range(7, 0, -1)] + ["settled"]
 LEGS = [f"therm{k}n" for k in range(7, 0, -1)] + [f"fine{bit}" for bit in range(3, -1, -1)]
 LEG_SOURCES = [f"therm{k}n" for k in range(7, 0, -1)] + [f"trim{bit}" for bit in range(3, -1, -1)]
-# legs at code 64: coarse lines 1 to 4 on (low), 5 to 7 off, fine code 0
-MID_SCALE_LEGS = [1] * 3 + [0] * 8
+
+
+def leg_levels(code):
+    """Leg lines of a trim code as synth_control drives them: coarse lines 7 to 1 (each low from its
+    coarse code up), then the fine bits 3 to 0."""
+    coarse = [0 if code >> 4 >= k else 1 for k in range(7, 0, -1)]
+    fine = [(code >> bit) & 1 for bit in range(3, -1, -1)]
+    return coarse + fine
 
 
 REVERSAL = re.compile(r"(?m)^Error: time reversal \(\S+->\S+\) in Icarus Shim VPI!\n?")
@@ -157,7 +163,7 @@ def calibration_deck(period, duty):
     lines += clock_source(period, duty)
     lines += [
         "Xhigh 0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1",
-        *leg_drivers(LEGS, ["vdd" if level else "0" for level in MID_SCALE_LEGS], CORNER, VDD),
+        *leg_drivers(LEGS, ["vdd" if level else "0" for level in leg_levels(64)], CORNER, VDD),
         f"Xcorrector ckb ckbn {' '.join(LEGS)} tie_low clk_out duty_hi vdd 0 duty_corrector",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         f"tran {period / STEPS_PER_CYCLE:.4e} {stop:.6e}",

@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from benches.duty import leg_drivers  # noqa: E402
+from benches.duty import LEGS, leg_drivers, leg_levels  # noqa: E402
 from benches.kit import run_deck as run_ngspice  # noqa: E402
 from measure.duty import duty_from_edges  # noqa: E402
 
@@ -70,17 +70,6 @@ def clock_source(period, duty):
         "Vdd_buffer vdd_buffer 0 {}".format(VDD),
         "Cwire_ck2 ck2 0 2f",
     ])
-
-
-def leg_levels(code):
-    """Leg lines of a trim code as synth_control drives them: coarse lines 7 to 1 (each low from its
-    coarse code up), then the fine bits 3 to 0."""
-    coarse = [0 if code >> 4 >= k else 1 for k in range(7, 0, -1)]
-    fine = [(code >> bit) & 1 for bit in range(3, -1, -1)]
-    return coarse + fine
-
-
-LEGS = [f"therm{k}n" for k in range(7, 0, -1)] + [f"fine{bit}" for bit in range(3, -1, -1)]
 
 
 def trim_inputs(code):

@@ -53,14 +53,18 @@ endmodule
 """.replace("COARSE_STEP", str(COARSE_STEP))
 
 
-@pytest.fixture(scope="module")
-def counter(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("counter")
-    (folder / "bench.sv").write_text(BENCH)
+def build_bench(folder, text):
+    """The counter with a testbench of its own, compiled in Icarus; returns the binary."""
+    (folder / "bench.sv").write_text(text)
     binary = folder / "bench.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "logic/duty_trim_counter.sv"),
                     str(folder / "bench.sv")], check=True)
     return binary
+
+
+@pytest.fixture(scope="module")
+def counter(tmp_path_factory):
+    return build_bench(tmp_path_factory.mktemp("counter"), BENCH)
 
 
 def run(binary, threshold, **options):
@@ -190,10 +194,7 @@ endmodule
 
 
 def test_measurement_reference_follows_the_counter(tmp_path):
-    (tmp_path / "bench.sv").write_text(PATTERN_BENCH)
-    binary = tmp_path / "bench.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "logic/duty_trim_counter.sv"),
-                    str(tmp_path / "bench.sv")], check=True)
+    binary = build_bench(tmp_path, PATTERN_BENCH)
     generator = random.Random(7)
     for trial in range(40):
         # runs of equal decisions, long enough to re-arm now and then
@@ -291,11 +292,7 @@ endmodule
 
 @pytest.fixture(scope="module")
 def legs(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("legs")
-    (folder / "bench.sv").write_text(LEG_BENCH)
-    binary = folder / "bench.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "logic/duty_trim_counter.sv"),
-                    str(folder / "bench.sv")], check=True)
+    binary = build_bench(tmp_path_factory.mktemp("legs"), LEG_BENCH)
     result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
     return {key: int(value) for key, value in re.findall(r"(?m)^(\w+) (\d+)$", result.stdout)}
 
