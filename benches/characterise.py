@@ -199,15 +199,15 @@ def tuning_grid(corner, vdd):
 
 
 def iped_lines(decks):
-    """bias_gen's pedestal output as the oscillator bench models it, an NMOS mirror sinking 5 uA.
+    """bias_gen's pedestal output as the oscillator bench models it, an NMOS mirror sinking 20 uA.
 
     bias_gen itself would cost four times the CPU of each tuning run.
     """
     if not decks.iped:
         return []
-    return ["Vbench bench 0 1.8", "Ireference bench nbias 5u",
-            "Xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-            "Xsink iped nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
+    return ["Vbench bench 0 1.8", "Ireference bench nbias 20u",
+            "Xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4",
+            "Xsink iped nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4"]
 
 
 def tuning_deck(decks, name, bands, grid):

@@ -95,9 +95,9 @@ RING_CLOCK = """\
 .include {root}/circuits/vco.spice
 Vtune vctrl 0 {vdd}
 Vbench bench 0 {vdd}
-Ireference bench nbias 5u
-Xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsink iped nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Ireference bench nbias 20u
+Xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+Xsink iped nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 Xband3 vdd 0 0 vdd vdd band3 sky130_fd_sc_hd__inv_1
 Xband2 vdd 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_1
 Xband1 vdd 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1

@@ -719,7 +719,7 @@ def pump_noise(kit, workdir, code, vctrl, silent_models=()):
     for state in ("on", "off"):
         extra = []
         if "IPED" in [p.upper() for p in subckt_ports(ROOT / "circuits/bias_gen.spice", "bias_gen")]:
-            extra.append("Xpedload bias_iped bias_iped vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2")
+            extra.append("Xpedload bias_iped bias_iped vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 m=4")
         lines = [
             f"* pump noise at {kit.corner}, code {code}, UP {state}",
             f".include {kit.header}",

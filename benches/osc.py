@@ -88,11 +88,11 @@ wrdata {name}.dat v(ckv) v(xvco.p1) v(vctrl) v(xvco.vring) follower_id pedestal_
 
 # The vco as every ring bench drives it, its bench supply held at the nominal VDD
 MIRROR = """\
-* bias_gen's pedestal output: an NMOS mirror sinking 5 uA from IPED
+* bias_gen's pedestal output: an NMOS mirror sinking 20 uA from IPED
 Vbench bench 0 {vdd}
-Ireference bench nbias 5u
-Xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsink iped nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Ireference bench nbias 20u
+Xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+Xsink iped nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 """
 
 FIXTURE = """\

@@ -46,10 +46,10 @@ XROUT5 RO5 RO6 VSS sky130_fd_pr__res_high_po W=1.41 L=6.9
 XROUT6 RO6 RO7 VSS sky130_fd_pr__res_high_po W=1.41 L=6.9
 XROUT7 RO7 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=6.9
 
-* NMOS bias and the ring's pedestal reference, 5 uA each
+* NMOS bias (5 uA) and the ring's pedestal reference (20 uA)
 XPVBN VBN PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
 XNVBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20
-XNPED IPED VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20 $ 5 uA; long L for output resistance, needs 0.3 V
+XNPED IPED VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=80 $ 20 uA, so the ring's bias filter settles in 0.6 us at power-up; long L for output resistance, needs 0.3 V
 
 * start-up
 XPSTARTA START ENB PSTART VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, well under 1 uA; two of L=10 in series since the L=20 bin fails at ss

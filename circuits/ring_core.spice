@@ -3,7 +3,7 @@
 * sizes, junction areas and perimeters (per finger) as drawn in layout/ring_core.tcl
 
 * pedestal and limit bias from IPED, gate filtered against VDD
-XPREF IPED IPED VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference diode for the 5 uA drawn from IPED
+XPREF IPED IPED VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=4 ad=0.29 as=0.348 pd=2.29 ps=2.748 $ reference diode for the 20 uA drawn from IPED
 * about 1 Mohm in five 35 um segments, with XCFILT a pole near 30 kHz
 XRFILT IPED FILTER1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=35
 XRFILT2 FILTER1 FILTER2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=35
@@ -11,12 +11,21 @@ XRFILT3 FILTER2 FILTER3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=35
 XRFILT4 FILTER3 FILTER4 VSS sky130_fd_pr__res_xhigh_po_0p35 L=35
 XRFILT5 FILTER4 PBIAS VSS sky130_fd_pr__res_xhigh_po_0p35 L=35
 XCFILT PBIAS VDD sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=3 $ 5 pF to VDD, so the gates follow supply ripple
-* The bypass conducts only while VCTRL is near ground (power-up, before the precharge),
-* so the bias line settles in nanoseconds rather than in the filter's 5 us.
-XBYPASS IPED VCTRL PBIAS VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off once VCTRL passes about 0.5 V
+
+* power-up bypass
+* The supply ramp carries PBIAS up to VDD through XCFILT and leaves VCASG at ground. Until the
+* precharge lifts VCTRL, START shorts the bias filter and STARTB holds VCASG at VDD, so both
+* gates sit at their settled values before band search starts. IPED alone then discharges
+* PBIAS's 10 pF, which at 20 uA takes about 0.6 us after bias_gen starts.
+XSTARTP START VCTRL VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so START trips near 0.5 V and draws little inside the window
+XSTARTN START VCTRL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSTARTBP STARTB START VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSTARTBN STARTB START VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBYPASS IPED START PBIAS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS, which passes PBIAS's 0.4 to 0.6 V where a PMOS stalled near 1.2 V
+XCASGUP VCASG STARTB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.1 us into VCASG's 50 pF; off with VSG at zero
 
 * pedestal, 50 uA below the window
-XPED PSRC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=6 ad=0.29 as=0.348 pd=2.29 ps=2.748 $ 6 x IPED, about a tenth of the ring current at 0.8 GHz
+XPED PSRC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=6 ad=0.29 as=0.348 pd=2.29 ps=2.748 $ 1.5 x IPED, about a tenth of the ring current at 0.8 GHz
 * The cascode's gate is on VSS: it saturates below the window, where the pedestal alone
 * runs the ring, and is a plain switch once the follower takes over.
 XPCAS VRING VSS PSRC VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 m=6 ad=0.29 as=0.348 pd=2.29 ps=2.748 $ keeps VRING's swing off the pedestal
