@@ -3,7 +3,7 @@
 * sizes, junction areas and perimeters (per finger) as drawn in layout/ring_core.tcl
 
 * pedestal and limit bias from IPED, gate filtered against VDD
-XPREF IPED IPED VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=4 ad=0.29 as=0.348 pd=2.29 ps=2.748 $ reference diode for the 20 uA drawn from IPED
+XPREF IPED IPED VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=4 ad=0.29 as=0.435 pd=2.29 ps=3.435 $ reference diode for the 20 uA drawn from IPED
 * about 1 Mohm in five 35 um segments, with XCFILT a pole near 30 kHz
 XRFILT IPED FILTER1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=35
 XRFILT2 FILTER1 FILTER2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=35

@@ -43,7 +43,8 @@ proc place {device x y args} {
 set ring_n_width 1.6
 set ring_p_width 3.2
 
-# fingers of the pedestal source and its cascode (2 um each)
+# fingers of the reference diode, and of the pedestal source and its cascode (2 um each)
+set reference_fingers 4
 set pedestal_fingers 6
 
 # fingers of the follower and cascode (50 um each) and of the limit (20 um each)
@@ -73,8 +74,9 @@ foreach {net width} $trunk_order {
 set trunk_right [expr {$x - 0.8}]
 
 # The output buffer's own nodes stay on short local trunks beside it, because a long
-# line would load BIAS, which sees the ring only through an 8 fF coupling cap.
-foreach {net xc} {BIAS 5.8 MID 9.0 CKV 9.7} {
+# line would load BIAS, which sees the ring only through an 8 fF coupling cap. START and
+# STARTB serve only the bias group and take two more just left of the main trunks.
+foreach {net xc} {BIAS 5.8 MID 9.0 CKV 9.7 START 35.4 STARTB 36.2} {
     set trunk($net) [list $xc 0.4]
     set reach($net) {}
     lappend trunk_order $net 0.4
@@ -165,7 +167,10 @@ proc mos {device x y w l nf {buses wide} args} {
         }
         rect metal2 [expr {$d - 0.13}] [expr {$cy - 0.16}] [expr {$d + 0.13}] [expr {$y2 - 0.115}]
         dict set lines drain [list [expr {$d - 0.13}] [expr {$y2 - 0.415}] [expr {$y2 - 0.115}]]
-        dict set lines source [list [expr {$s - 0.18}] [expr {$cy - 0.15}] [expr {$cy + 0.15}]]
+
+        # The source line starts 0.03 um left of its via, the least enclosure, so that it
+        # still clears the drain's metal2 at 0.15 um length.
+        dict set lines source [list [expr {$s - 0.16}] [expr {$cy - 0.15}] [expr {$cy + 0.15}]]
     }
 
     # body tap on the guard ring, top side (bottom side for a narrow device)
@@ -354,9 +359,22 @@ set y [expr {[lindex $segments 4 3] + 2.0}]
 
 # Bias, bypass and pedestal
 
+# The bypass and the cascode gate's pull-up stand beside the trunks, so that the filtered
+# nodes PBIAS and VCASG reach them on short lines. The pull-up keeps the n-well that its
+# generator draws.
+set beside [expr {$trunk_left - 5.0}]
+
+# start-up inverters' NMOS and the bypass, on the substrate
+set b [mos_hooked nfet_01v8 0.5 $y 1 0.15 1 {START VCTRL VSS VSS}]
+set b [mos_hooked nfet_01v8 0.5 [lindex $b 3] 0.42 0.15 1 {STARTB START VSS VSS}]
+set b [mos_hooked nfet_01v8 $beside [lindex $b 3] 1 0.15 1 {PBIAS START IPED VSS}]
+set y [expr {[lindex $b 3] + 1.5}]
+
 set pedestal_bottom $y
-set b [mos_hooked pfet_01v8 0.5 $y 2 1 1 {IPED IPED VDD VDD}]
-set b [mos_hooked pfet_01v8 0.5 [lindex $b 3] 0.42 1 1 {IPED VCTRL PBIAS VDD}]
+set b [mos_hooked pfet_01v8 0.5 $y 2 1 $reference_fingers {IPED IPED VDD VDD}]
+set b [mos_hooked pfet_01v8 0.5 [lindex $b 3] 0.42 2 1 {START VCTRL VDD VDD}]
+set b [mos_hooked pfet_01v8 0.5 [lindex $b 3] 1 0.15 1 {STARTB START VDD VDD}]
+set b [mos_hooked pfet_01v8 $beside [lindex $b 3] 4 0.15 1 {VCASG STARTB VDD VDD}]
 set b [mos_hooked pfet_01v8 0.5 [lindex $b 3] 2 1 $pedestal_fingers {PSRC PBIAS VDD VDD}]
 set right [lindex $b 2]
 set b [mos_hooked pfet_01v8 0.5 [lindex $b 3] 2 0.5 $pedestal_fingers {VRING VSS PSRC VDD}]
