@@ -39,20 +39,26 @@ def reset_test(folder):
     return int(figures["unknown_outputs"]), int(figures["n_faults"]), figures.get("unknown_ports", "")
 
 
-def cocotb_cases(folder, blocks_path, only=None):
-    """Runs every case and returns the recorded results, one dictionary a case."""
+def cocotb_cases(folder, blocks_path, only=None, start_up=None):
+    """Runs every case and returns the recorded results, one dictionary a case.
+
+    start_up is the ring's start-up table that the supply ramp cases need, and they are
+    skipped without it.
+    """
     from cocotb_tools.runner import get_runner
 
     results = folder / "logic_results.jsonl"
     results.unlink(missing_ok=True)
+    environment = {"LOGIC_BLOCKS": str(blocks_path), "LOGIC_RESULTS": str(results), "PYTHONPATH": str(ROOT)}
+    if start_up is not None:
+        environment["LOGIC_START_UP"] = str(start_up)
     runner = get_runner("icarus")
     runner.build(sources=SOURCES, hdl_toplevel="synth_control", build_dir=folder / "sim_build",
                  build_args=["-Wall"], timescale=("1ns", "1ps"), always=True,
                  log_file=folder / "build.log")
     runner.test(test_module="benches.logic_cases", hdl_toplevel="synth_control",
                 build_dir=folder / "sim_build", test_dir=folder, testcase=only, results_xml=str(folder / "results.xml"),
-                extra_env={"LOGIC_BLOCKS": str(blocks_path), "LOGIC_RESULTS": str(results),
-                           "PYTHONPATH": str(ROOT)}, log_file=folder / "cases.log")
+                extra_env=environment, log_file=folder / "cases.log")
     if not results.exists():
         raise BenchError("the cocotb run recorded no case")
     return [json.loads(line) for line in results.read_text().splitlines() if line.strip()]

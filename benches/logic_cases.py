@@ -319,21 +319,36 @@ class Bench:
                                          for value in (report.lag_min, report.lag_mean, report.lag_max)]
 
 
-async def power_up(dut, name, mean, ref_duty=0.5, control=None):
-    """Reset with REF running, the word written at once, then lock and hold."""
+async def power_up(dut, name, mean, ref_duty=0.5, control=None, start_up=None):
+    """Reset with REF running, the word written at once, then lock and hold.
+
+    With a start-up table, reset is held through the supply ramp and released at its end,
+    the ring runs as fast as the table says, and lock counts from the ramp's start.
+    """
     blocks = load_blocks()
     bench = Bench(dut, blocks, name, ref_duty=ref_duty)
+    ramp_start = bench.now()
     try:
-        await bench.reset()
+        if start_up is None:
+            await bench.reset()
+        else:
+            follow_start_up(bench, start_up, ramp_start)
+            await bench.reset(duration=start_up["ramp_s"])
         if control is not None:
             bench.write(CONTROL_ADDRESS, control)
         bench.write_word(mean)
         lock_time = await bench.run_to_lock()
-        bench.notes["lock_time_us"] = None if lock_time is None else round(lock_time * 1e6, 3)
+        origin = "reset"
+        if start_up is not None:
+            origin = "the supply ramp's start"
+            if lock_time is not None:
+                lock_time = bench.lock_rises[-1] - ramp_start
+        note = "lock_time_us" if start_up is None else "lock_time_supply_us"
+        bench.notes[note] = None if lock_time is None else round(lock_time * 1e6, 3)
         bench.notes["calibration (band, tap)"] = [step for k, step in enumerate(bench.trace)
                                                   if k == 0 or step != bench.trace[k - 1]]
         bench.check("no cal_fail", not bench.cal_fail)
-        bench.check("lock within 25 us of reset", lock_time is not None and lock_time <= LOCK_LIMIT,
+        bench.check(f"lock within 25 us of {origin}", lock_time is not None and lock_time <= LOCK_LIMIT,
                     "none" if lock_time is None else f"{lock_time * 1e6:.2f} us")
         if lock_time is not None:
             await bench.verify_lock(mean, "after lock")
@@ -363,6 +378,39 @@ async def power_up_1p2_ghz(dut):
 @cocotb.test()
 async def power_up_fractional(dut):
     await power_up(dut, "power_up_20.05", Fraction(2005, 100))
+
+
+# Lock from a supply ramp, the ring as slow as the transistor run measured
+
+def follow_start_up(bench, table, start):
+    """Sets the model's ring speed at every REF edge from the table's ratio at that time after start.
+
+    The ratio is held at its last value beyond the table and never falls below the table's
+    floor, because the model needs a running ring.
+    """
+    times = np.asarray(table["times_s"], dtype=float)
+    ratios = np.maximum(np.asarray(table["ratios"], dtype=float), table["floor"])
+
+    def scale_to(ratio):
+        def action():
+            bench.model.oscillator.scale = ratio
+            bench.pending_div = bench.model.advance_to(bench.now())
+        return action
+
+    bench.model.oscillator.scale = float(np.interp(0.0, times, ratios))
+    k = 1
+    while bench.model.ref_time(k) - start <= times[-1]:
+        t = bench.model.ref_time(k)
+        if t > start:
+            bench.at(t, scale_to(float(np.interp(t - start, times, ratios))))
+        k += 1
+
+
+@cocotb.test(skip="LOGIC_START_UP" not in os.environ)
+async def supply_ramp(dut):
+    table = json.loads(Path(os.environ["LOGIC_START_UP"]).read_text())
+    for ratio in (16, 20, 24):
+        await power_up(dut, f"supply_ramp_{ratio}", Fraction(ratio), start_up=table)
 
 
 # Targets next to every band split
