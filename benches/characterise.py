@@ -131,16 +131,23 @@ class Decks:
             nets[f"OFFSET_SCALE{k}"] = high(bit)
         return nets
 
-    def support(self, pump_nets=None, cal_sel=None):
-        """bias_gen and charge_pump as pll_core joins them; control levels as sources to alter."""
+    def support(self, pump_nets=None, cal_sel=None, bias_nets=None):
+        """bias_gen and charge_pump as pll_core joins them; control levels as sources to alter.
+
+        bias_nets puts the caller's own nets on bias_gen's ports in place of those sources.
+        """
         lines = []
         nets = {"EN": "vdd", "CAL_EN": "cal_en", "IREF": "iref", "IPED": "iped", "VCAL": "vcal",
                 "VBN": "vbn", "VDD": "vdd", "VSS": "0"}
+        sources = {}
         for k in range(self.cal_bits):
             nets[f"CAL_SEL{k}"] = f"cal_sel{k}"
             level = 0 if cal_sel is None else bits(cal_sel, self.cal_bits)[k] * self.vdd
-            lines.append(f"Vcal_sel{k} cal_sel{k} 0 {level}")
-        lines.append(f"Vcal_en cal_en 0 {0 if cal_sel is None else self.vdd}")
+            sources[f"CAL_SEL{k}"] = f"Vcal_sel{k} cal_sel{k} 0 {level}"
+        sources["CAL_EN"] = f"Vcal_en cal_en 0 {0 if cal_sel is None else self.vdd}"
+        own = {port.upper(): net for port, net in (bias_nets or {}).items()}
+        nets.update(own)
+        lines += [line for port, line in sources.items() if port not in own]
         lines.append(instance("bias", "bias_gen", self.ports["bias_gen"], nets))
         lines.append(instance("pump", "charge_pump", self.ports["charge_pump"],
                               pump_nets or self.pump_nets()))
@@ -210,13 +217,16 @@ def iped_lines(decks):
             "Xsink iped nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
 
 
+def ckv_load():
+    """The mmd and div2 inputs with their routing, as the oscillator bench loads CKV."""
+    return ["Xload_mmd ckv 0 0 vdd vdd load_mmd sky130_fd_sc_hd__inv_2",
+            "Xload_div2 ckv 0 0 vdd vdd load_div2 sky130_fd_sc_hd__inv_2", "Cwire ckv 0 10f"]
+
+
 def tuning_deck(decks, name, bands, grid):
     band_nets = {f"BAND{k}": f"b{k}" for k in range(4)}
     lines = [f"Vdd vdd 0 {decks.vdd}", "Vctrl vctrl 0 1.2", *[f"Vb{k} b{k} 0 0" for k in range(4)],
-             *iped_lines(decks), decks.vco(band_nets),
-             # mmd and div2 inputs with their routing, as the oscillator bench loads CKV
-             "Xload_mmd ckv 0 0 vdd vdd load_mmd sky130_fd_sc_hd__inv_2",
-             "Xload_div2 ckv 0 0 vdd vdd load_div2 sky130_fd_sc_hd__inv_2", "Cwire ckv 0 10f"]
+             *iped_lines(decks), decks.vco(band_nets), *ckv_load()]
     text = (ROOT / "circuits/vco.spice").read_text()
     if re.search(r"\bP1\b", text):
         lines.append(".ic v(xvco.p1)=0")

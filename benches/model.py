@@ -2,7 +2,9 @@
 """Model bench: this corner's blocks measured, then the loop model's figures."""
 
 import functools
+import json
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -12,9 +14,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.characterise import CharacterisationError, characterise  # noqa: E402
+from benches.characterise import (FREF, CharacterisationError, Decks, bits, characterise, ckv_load,  # noqa: E402
+                                  control, run_all)
 from benches.kit import KitError, print_views, use_merged_netlist, views_label  # noqa: E402
 from benches.logic import cocotb_cases  # noqa: E402
+from measure.startup import start_up_file  # noqa: E402
+from measure.waveform import WaveformError  # noqa: E402
 from model.blocks import BlocksError  # noqa: E402
 from model.linear import forced_band_margins, margins  # noqa: E402
 from model.loop import LoopModel, ModelError  # noqa: E402
@@ -30,6 +35,23 @@ SWEEP_RECORD = 400
 LONG_EDGES = 65536
 LOCK_NAMES = ["power_up_0.8_GHz", "power_up_1.0_GHz", "power_up_1.2_GHz", "power_up_20.05"]
 LOCK_CASES = ["power_up_0p8_ghz", "power_up_1p0_ghz", "power_up_1p2_ghz", "power_up_fractional", "band_splits"]
+
+# Supply ramp run
+RAMP_TIME = 1e-6
+RAMP_BAND = 8
+RAMP_TAP = 4
+# The ring's edges set the step through trap's error control, tightened sevenfold. Against the
+# tuning runs' fixed 20 ps this read band 8 within 0.05% (tt), where a fixed 35 ps read up to 0.2%
+# slow and cost five times as much while the ring stood still.
+RAMP_TRTOL = 1
+RAMP_MAX_STEP = 200e-12
+RAMP_EDGE = 100e-12
+RAMP_AFTER_SEARCH = 0.5e-6
+RAMP_WINDOW = 100e-9
+RAMP_PRINTED = 0.5e-6
+# The model's ring needs a frequency to count, so a stopped ring runs at this share.
+RING_FLOOR = 0.01
+SUPPLY_NAMES = [f"supply_ramp_{ratio}" for ratio in RATIOS]
 
 
 class BenchError(RuntimeError):
@@ -151,13 +173,7 @@ def lock_times(workdir, blocks_path):
     """Power-up cases of the logic bench, run on this corner's blocks: (case, lock time or None, misses)."""
     folder = workdir / "lock"
     folder.mkdir(exist_ok=True)
-    cases = cocotb_cases(folder, blocks_path, LOCK_CASES)
-    rows = []
-    for case in cases:
-        misses = [f"{description} {detail}".strip() for description, passed, detail in case["checks"]
-                  if not passed]
-        value = case["notes"].get("lock_time_us")
-        rows.append((case["case"], None if value is None else value * 1e-6, misses))
+    rows = case_rows(cocotb_cases(folder, blocks_path, LOCK_CASES), "lock_time_us")
     names = {row[0] for row in rows}
     for name in LOCK_NAMES:
         if name not in names:
@@ -165,6 +181,100 @@ def lock_times(workdir, blocks_path):
     if not any(name.startswith("split_band_") for name in names):
         rows.append(("band_splits", None, ["no split target recorded"]))
     return rows
+
+
+def sequencer_start():
+    """Times from the ramp's start of the precharge and of the band search.
+
+    Reset is released at the ramp's end, and the sequencer's bias start and precharge
+    last the REF cycles that its RTL counts.
+    """
+    text = (ROOT / "logic/startup_sequencer.sv").read_text()
+    cycles = []
+    for name in ("BIAS_CYCLES", "PRECHARGE_CYCLES"):
+        match = re.search(rf"\b{name}\s*=\s*\d*'d(\d+)", text)
+        if not match:
+            raise BenchError(f"no {name} in logic/startup_sequencer.sv")
+        cycles.append(int(match.group(1)))
+    precharge = RAMP_TIME + cycles[0] / FREF
+    return precharge, precharge + cycles[1] / FREF
+
+
+def supply_ramp_deck(decks, name, precharge, stop):
+    """Supply ramped from 0 with no initial condition: bias_gen enabled, the pump idle at code 0,
+    precharge and CAL_EN high from the given time, the filter, and the vco with CKV loaded."""
+    vdd = decks.vdd
+    lines = [f"Vdd vdd 0 PWL(0 0 {RAMP_TIME:.4e} {vdd})",
+             f"Vstart start 0 PWL(0 0 {precharge:.4e} 0 {precharge + RAMP_EDGE:.4e} {vdd})"]
+    level = lambda bit: "vdd" if bit else "0"
+    bias_nets = {f"CAL_SEL{k}": level(bit) for k, bit in enumerate(bits(RAMP_TAP, decks.cal_bits))}
+    bias_nets["CAL_EN"] = "start"
+    pump_nets = decks.pump_nets()
+    pump_nets.update({"PRECHARGE1": "start", "PRECHARGE0": "start"})
+    lines += decks.support(pump_nets=pump_nets, bias_nets=bias_nets)
+    lines.append("Xfilter out c1top vctrl 0 loop_filter")
+    lines.append(decks.vco({f"BAND{k}": level(bit) for k, bit in enumerate(bits(RAMP_BAND, 4))}))
+    lines += ckv_load()
+    body = [f"option trtol={RAMP_TRTOL}", "option klu", "save v(ckv) v(vctrl) v(xvco.vring)",
+            f"tran {RAMP_EDGE:.3e} {stop:.4e} 0 {RAMP_MAX_STEP:.3e}",
+            "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {decks.workdir}/{name}.txt v(ckv) v(vctrl) v(xvco.vring)"]
+    return decks.write(name, lines + control(body), levels=("vco",))
+
+
+def supply_ramp(workdir, model, header, netlist):
+    """The ring's speed after the supply ramp, from the transistor run; its window table and CPU seconds."""
+    blocks = model.blocks
+    precharge, search = sequencer_start()
+    stop = search + RAMP_AFTER_SEARCH
+    workdir.mkdir(parents=True, exist_ok=True)
+    decks = Decks(workdir, blocks.corner, blocks.vdd, header, netlist)
+    path = supply_ramp_deck(decks, "supply_ramp", precharge, stop)
+    _, cpu = run_all([path], 1)
+    first = int(np.floor((search - RAMP_WINDOW / 2) / RAMP_WINDOW + 1e-9))
+    last = int(np.floor((stop - search - RAMP_WINDOW / 2) / RAMP_WINDOW + 1e-9))
+    times = search + RAMP_WINDOW * np.arange(-first, last + 1)
+    settled = lambda vctrl: model.oscillator.frequency(RAMP_BAND, vctrl)
+    table = start_up_file(workdir / "supply_ramp.txt", settled, times, RAMP_WINDOW, blocks.vdd / 2,
+                          blocks.vdd / 2)
+    return table, precharge, search, stop, cpu["supply_ramp"]
+
+
+def case_rows(cases, note):
+    """(case, figure of its note in seconds or None, misses) of each recorded case."""
+    rows = []
+    for case in cases:
+        misses = [f"{description} {detail}".strip() for description, passed, detail in case["checks"]
+                  if not passed]
+        value = case["notes"].get(note)
+        rows.append((case["case"], None if value is None else value * 1e-6, misses))
+    return rows
+
+
+def supply_lock_times(workdir, blocks_path, table):
+    """The supply ramp cases of the logic bench, the ring following the table: rows as case_rows gives."""
+    folder = workdir / "supply_lock"
+    folder.mkdir(exist_ok=True)
+    path = folder / "start_up.json"
+    path.write_text(json.dumps({"ramp_s": RAMP_TIME, "floor": RING_FLOOR, "times_s": list(map(float, table.times)),
+                                "ratios": list(map(float, table.ratio))}))
+    rows = case_rows(cocotb_cases(folder, blocks_path, ["supply_ramp"], start_up=path), "lock_time_supply_us")
+    names = {row[0] for row in rows}
+    rows += [(name, None, ["case did not record its checks"]) for name in SUPPLY_NAMES if name not in names]
+    return rows
+
+
+def report_locks(rows, figure, failures):
+    """Each case's lock, then the longest lock time as figure, or the count of cases without one as failures."""
+    for name, lock_time, misses in rows:
+        shown = "no lock" if lock_time is None else f"{lock_time * 1e6:.2f} us"
+        print(f"  {name}: {shown}" + "".join(f"; miss: {miss}" for miss in misses))
+    # A case whose lock did not hold (drift, period, band) counts as no lock.
+    unlocked = [name for name, lock_time, misses in rows if lock_time is None or misses]
+    if unlocked:
+        print(f"{failures} = {len(unlocked)}")
+    else:
+        print(f"{figure} = {max(lock_time for _, lock_time, _ in rows) * 1e6:.3f}")
 
 
 def cpu_seconds():
@@ -246,15 +356,47 @@ def main():
     print("run: lock from power-up, synth_control RTL in Icarus under cocotb driving the edge-by-edge model "
           f"with this corner's blocks, {len(rows)} targets (0.8, 1.0, 1.2 GHz, 20.05 and next to every band "
           f"split); model with RTL ({(cpu_seconds() - started) / 60:.2f} CPU-minutes)")
-    for name, lock_time, misses in rows:
-        shown = "no lock" if lock_time is None else f"{lock_time * 1e6:.2f} us"
-        print(f"  {name}: {shown}" + "".join(f"; miss: {miss}" for miss in misses))
-    # A case whose lock did not hold (drift, period, band) counts as no lock.
-    unlocked = [name for name, lock_time, misses in rows if lock_time is None or misses]
-    if unlocked:
-        print(f"lock_failures = {len(unlocked)}")
-    else:
-        print(f"lock_time_us = {max(lock_time for _, lock_time, _ in rows) * 1e6:.3f}")
+    report_locks(rows, "lock_time_us", "lock_failures")
+
+    # Start-up from a supply ramp
+    try:
+        table, precharge, search, stop, ramp_cpu = supply_ramp(workdir / "supply_ramp", model,
+                                                                os.environ["SIGNOFF_HEADER"],
+                                                                os.environ["SIGNOFF_NETLIST"])
+    except (CharacterisationError, KitError, WaveformError, BenchError) as error:
+        print(f"supply ramp run failed: {error}")
+        table = None
+    if table is not None:
+        frequency, vctrl, settled, ratio = table.at(search)
+        print(f"run: supply ramp run, {view}: VDD {blocks.vdd} V ramped from 0 in {RAMP_TIME * 1e6:.0f} us "
+              f"with no initial condition, bias_gen enabled, pump idle at code 0, precharge and CAL_EN high "
+              f"{(precharge - RAMP_TIME) * 1e6:.0f} us after the ramp's end with VCAL tap {RAMP_TAP}, loop "
+              f"filter, vco in band {RAMP_BAND} with CKV loaded as in the tuning runs; trap at trtol "
+              f"{RAMP_TRTOL} with steps of at most {RAMP_MAX_STEP * 1e12:.0f} ps, to {stop * 1e6:.1f} us; "
+              f"ring frequency from CKV's rising edges in {RAMP_WINDOW * 1e9:.0f} ns windows over the static "
+              f"tuning curve at the window's mean VCTRL; transistors ({ramp_cpu / 60:.2f} CPU-minutes)")
+        for time, *row in zip(*table):
+            printed = abs(time / RAMP_PRINTED - round(time / RAMP_PRINTED)) < 1e-6 or time == table.times[-1]
+            if time >= RAMP_TIME and printed:
+                print(f"  {time * 1e6:.1f} us: {row[0] / 1e9:.4f} GHz at VCTRL {row[1]:.3f} V, "
+                      f"settled {row[2] / 1e9:.4f} GHz, ratio {row[3]:.3f}")
+        print(f"band search: reset released at the ramp's end, then the sequencer's bias start and precharge, "
+              f"{(precharge - RAMP_TIME) * FREF:.0f} and {(search - precharge) * FREF:.0f} REF cycles")
+        print(f"band_search_start_us = {search * 1e6:.3f}")
+        print(f"start_frequency_ghz = {frequency / 1e9:.4f}")
+        print(f"start_settled_ghz = {settled / 1e9:.4f}")
+        print(f"start_speed_ratio = {ratio:.4f}")
+
+        started = cpu_seconds()
+        rows = supply_lock_times(workdir, workdir / "blocks.json", table)
+        print(f"run: lock from a supply ramp, synth_control RTL in Icarus under cocotb driving the edge-by-edge "
+              f"model with this corner's blocks, reset held low through the {RAMP_TIME * 1e6:.0f} us ramp and "
+              f"released at its end, targets N = {', '.join(map(str, RATIOS))}, the ring in every band slowed at "
+              f"each REF edge to the supply ramp run's ratio at that time (no more than 1, no less than "
+              f"{RING_FLOOR:.0%} as the model needs a running ring, and held at its {table.times[-1] * 1e6:.2f} us "
+              f"value after the run's end), lock counted from the ramp's start; model with RTL "
+              f"({(cpu_seconds() - started) / 60:.2f} CPU-minutes)")
+        report_locks(rows, "lock_time_supply_us", "lock_supply_failures")
 
     # Noise at the typical corner
     if corner == "tt":
