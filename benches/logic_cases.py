@@ -385,11 +385,13 @@ async def power_up_fractional(dut):
 def follow_start_up(bench, table, start):
     """Sets the model's ring speed at every REF edge from the table's ratio at that time after start.
 
-    The ratio is held at its last value beyond the table and never falls below the table's
-    floor, because the model needs a running ring.
+    The ratio is held at its last value beyond the table. It never falls below the table's floor,
+    because the model needs a running ring, and never rises above 1, because below the tuning
+    grid (before and during the precharge) the settled curve is extrapolated and a ratio there
+    can read many times over.
     """
     times = np.asarray(table["times_s"], dtype=float)
-    ratios = np.maximum(np.asarray(table["ratios"], dtype=float), table["floor"])
+    ratios = np.clip(np.asarray(table["ratios"], dtype=float), table["floor"], 1.0)
 
     def scale_to(ratio):
         def action():
