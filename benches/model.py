@@ -377,7 +377,9 @@ def main():
               f"tuning curve at the window's mean VCTRL; transistors ({ramp_cpu / 60:.2f} CPU-minutes)")
         for time, *row in zip(*table):
             printed = abs(time / RAMP_PRINTED - round(time / RAMP_PRINTED)) < 1e-6 or time == table.times[-1]
-            if time >= RAMP_TIME and printed:
+            if time >= RAMP_TIME and printed and row[1] < blocks.tuning_vctrl[0]:
+                print(f"  {time * 1e6:.1f} us: {row[0] / 1e9:.4f} GHz at VCTRL {row[1]:.3f} V, below the tuning grid")
+            elif time >= RAMP_TIME and printed:
                 print(f"  {time * 1e6:.1f} us: {row[0] / 1e9:.4f} GHz at VCTRL {row[1]:.3f} V, "
                       f"settled {row[2] / 1e9:.4f} GHz, ratio {row[3]:.3f}")
         print(f"band search: reset released at the ramp's end, then the sequencer's bias start and precharge, "
