@@ -199,7 +199,7 @@ The modulator's swing was worked on three times. A nearest-integer split with a 
    * - P2
      - A pedestal carrying most of the ring current from a plain 40 uA mirror gives 13.5 to 16.9 ps alone.
      - blocks jitter_integer
-     - The pedestal is 20 uA, about a tenth of the ring current at 0.8 GHz, with its gate filtered near 30 kHz and a bypass that conducts only while VCTRL is near ground.
+     - The pedestal is 20 uA, about a tenth of the ring current at 0.8 GHz, with its gate filtered near 30 kHz and the filter shorted at power-up until the precharge lifts VCTRL.
      - Noise budget by source in the ``model`` bench: pedestal 0.31 ps and its bias 0.01 ps at tt.
    * - P3
      - A gain count at N = 20 resolves only 6.4 counts, which costs phase margin.
@@ -276,3 +276,8 @@ The loop with its drawn ring and band bank was read again as a whole, as at a de
      - on a 2-core machine no submission lands
      - Cheaper runs with every row judged as before: ``bank_step`` simulates the extracted cells with their parallel fingers merged (a quarter of the CPU, figures unchanged), a divider run stops at its first counted period of the wrong length, the noise budget's transients draw the pedestal current from an ideal sink set from the bias generator's operating point, the model bench's mmd delay run steps at 20 ps, the loop's model comparison characterises only the pump codes it uses, and each logic case's model counts time from its own start. Later the pump staircases ramp each step over 100 ns, pump_dc's detector run steps on the truncation error, the pump bench reads DUMP in a run of its own, the divider's sine runs power up from zero, and the model bench's divider, follower and tuning runs are shorter. The flow's pin access runs once, so the flow bench now runs in CI at about 38 CPU-minutes. The duty bench's closed runs, the loop's settling and transistor runs and the flow remain too costly, so the budget is still missed. The duty bench's window of nine decisions (V4) makes each closed run 16 to 21 decisions long where it was 10 to 14. Decisions at REF/2, which would halve every run, leave half a trim step and up to 5.5 mV of kickback on the sensor at the next decision, and device bypass moved the sensor's reading by about a millivolt and the end code of one case, so neither was kept, and the duty bench now costs about one and a half times its CPU with three decisions, in proportion to its simulated time. The trim driver's enable gating and coarse thermometer decode then moved into ``duty_trim_counter``, whose registers drive the eleven leg lines straight through ``synth_control``'s ``trim`` port, so the driver holds no logic cells. The duty benches drive each line through a linear stand-in for a kit inv_1's output (its on-resistance and output capacitance at the corner, within 0.007% of duty of the cell at code 64 and at every end code), in place of the driver's 25 cells and seven bit buffers. The flow pads its cells by a site and keeps its power straps 4 um clear of the side pins, so detailed routing ends in a few passes, and runs on one thread. The modulator bench runs its RTL in Verilator and its reference a held word at a time, with the same results edge for edge.
      - ``.ci/run`` prints its wall and CPU time. The clean-clone check of 2026-12-22 at 0441091 printed 36.5 minutes of wall time and 220.2 CPU-minutes, with the duty bench at 60.9 CPU-minutes and the flow at 18.7, where the check of 2026-12-21 at 4466947 printed 62.0 and 389.6 with the duty bench at 190.7 and the flow at 37.6. The budget of 120 CPU-minutes is still missed, and ``ci_time`` stays in ``signoff/pending``. ``tests/test_duty_trim_counter.py`` checks the leg lines against the code at every code, that they change only on a step, the return to code 64 on the first step after the enable falls, and ``synth_control``'s ``trim`` port against its counter. With kit inverters on the lines the duty bench at tt took 12.6 CPU-minutes beside 25.3 for the old deck on the same day, with the duty at code 64 unchanged at every corner and every end code unchanged but two at tt, where one decision of the search found the sensor within 1 mV of the comparator's threshold. The linear stand-in then ended every corner case on the same code as the inverters, and ``tests/test_duty_leg_drive.py`` checks its resistance and time constant at both levels and every corner.
+   * - V10
+     - After a supply ramp the ring stayed stopped, PBIAS near VDD and VCASG near ground.
+     - blocks lock from power-up
+     - START shorts the bias filter and holds VCASG at VDD until precharge. IPED is 20 uA.
+     - Rows ``start_speed`` and ``lock_time_supply``.

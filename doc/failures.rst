@@ -561,3 +561,12 @@ Reset release slowed by the comparator domain's hold repair
 
 CI past its time-outs
    A clean-clone CI run made while other simulations loaded the machine took 131.5 minutes and 295.5 CPU-minutes, and the duty, loop, model, pump and logic benches passed their wall-time limits, so their rows had no figures. A corner's duty trim runs and loop runs follow one another and took over 30 minutes on this machine even when it was quiet, so the duty and loop benches now have 90 minutes. CI's CPU budget is still missed (``ci_time``).
+
+Failures met starting the loop from its supply
+----------------------------------------------
+
+Ring stopped for microseconds after the supply ramp
+   The model bench's lock cases started from the blocks' operating points, so none of them saw the ring come up from power. Its supply ramp run (1 us ramp, precharge from VCAL tap 4 at 2 us, band 8, both drawn cells extracted) then gave no CKV edge up to 3.45 us at tt and at slow, and the ramp lock cases ended in ``cal_fail`` at N = 16, 20 and 24. The ramp carried PBIAS up to VDD through XCFILT, so the drain limit and the pedestal were off, and VCASG charged through 200 kohm into 50 pF with about 13 us. The PMOS bypass of the bias filter stopped conducting once PBIAS fell to about 1.2 V, because a PMOS cannot pass PBIAS's settled 0.4 to 0.6 V, and the precharge turned it off altogether. An inverter on VCTRL now drives an NMOS bypass of the filter and, through a second inverter, a PMOS that holds VCASG at VDD until the precharge lifts VCTRL.
+
+Bias filter discharged by 5 uA
+   With the NMOS bypass and the VCASG pull-up but IPED still at 5 uA, a transient of the vco schematic with bias_gen, the pump's precharge and the filter from the same ramp at tt still had PBIAS at 0.97 V when the precharge opened the bypass, and the ring ran at 0.19 GHz 2 us later. Only IPED discharges PBIAS's 10 pF (XCFILT and the limit's gate), and bias_gen starts near the ramp's end. IPED is now 20 uA with the reference diode four fingers wide, and PBIAS settles about 0.6 us after bias_gen starts.

@@ -18,35 +18,37 @@ fraction-tick is a fractional-N clock synthesiser IP on SKY130 that clocks a low
 
 ## Results
 
-Every figure below comes from the clean-clone CI check described under "CI time" (`signoff run` on both configurations at commit 0441091), unless its row names another run. Its figures match the check before it at 4466947 wherever the circuit, logic and bench are unchanged, and only the duty rows and the flow's slacks moved. "Extracted" means that `ring_core` and `band_bank` were simulated from Magic's capacitance-only extraction of the drawn cells, with every other block as its schematic (junction areas and estimated wire loads). The `*_extracted` rows show that each of those benches was handed the extracted cells. signoff's own table calls every row of the models configuration "met on the schematic", because the other blocks are schematics. "Model" means the edge-by-edge model of `model/`, fed in the same run by that corner's own block measurements on the extracted cells. The limits are the specification's, and `signoff/pending` gives the reason and the best figure for every row that is not met.
+Every figure below comes from the clean-clone CI check described under "CI time" (`signoff run` on both configurations at commit 417782f), unless its row names another run. Against the check before it at 0441091, IPED at 20 uA and the redrawn bias group moved a few rows by small amounts (pushing at slow and fast, power, the model comparison, the jitter estimates, and the bandwidth and margin at slow), and the rows `start_speed` and `lock_time_supply` are new. "Extracted" means that `ring_core` and `band_bank` were simulated from Magic's capacitance-only extraction of the drawn cells, with every other block as its schematic (junction areas and estimated wire loads). The `*_extracted` rows show that each of those benches was handed the extracted cells. signoff's own table calls every row of the models configuration "met on the schematic", because the other blocks are schematics. "Model" means the edge-by-edge model of `model/`, fed in the same run by that corner's own block measurements on the extracted cells. The limits are the specification's, and `signoff/pending` gives the reason and the best figure for every row that is not met.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
 | osc_f_low (lowest band, bottom of window) | at most 0.80 GHz | 0.229 | 0.202 | 0.257 | `osc` bench, extracted | met |
 | osc_f_high (band 0, top of window) | at least 1.20 GHz | 1.724 | 1.265 | 2.494 | `osc` bench, extracted | met |
 | osc_overlap (adjacent bands) | at least 20% | 97.2 | 95.8 | 98.4 | `osc` bench, extracted | met |
-| osc_kvco_ratio, osc_pushing, osc_window (project rows) | at most 2.5, at most 100 MHz/V, at least 0.3 V | 1.62, 59.0, 0.42 | 1.59, 51.7, 0.39 | 1.73, 52.5, 0.50 | `osc` bench, extracted; pushing on the ring's own node | met |
+| osc_kvco_ratio, osc_pushing, osc_window (project rows) | at most 2.5, at most 100 MHz/V, at least 0.3 V | 1.62, 59.0, 0.42 | 1.59, 51.3, 0.39 | 1.73, 54.0, 0.50 | `osc` bench, extracted; pushing on the ring's own node | met |
 | osc_band1_top (project row) | at least 1.5 GHz | 1.633 | 1.194 | 2.382 | `osc` bench, extracted | pending at slow |
 | osc_top_cold, osc_bottom_hot (crossings) | at least 1.2, at most 0.8 GHz | | 0.835 (ss, 1.71 V, -40 C) | 0.273 (ff, 1.71 V, 125 C) | `osc` bench, extracted | cold pending, hot met |
-| bank_step_share (layout configuration) | at least 20% | 53.1 | 53.4 | 52.9 | `bank_step` bench, extracted, both cells, band codes at the window's middle | met |
+| bank_step_share (layout configuration) | at least 20% | 53.1 | 53.4 | 52.8 | `bank_step` bench, extracted, both cells, band codes at the window's middle | met |
 | divider_sequence, divider_rail (project rows) | 0 wrong periods | | 0, 0 | 0, 0 | `divider` bench, mmd schematic, and `divider_rail` bench with CKV from the extracted ring at band 0 and VCTRL at VDD | met |
 | ref_spur (integer mode, offset on) | at most -35 dBc | | -49.6 | | `pump` bench, schematic pump and filter, extracted ring's gain | met |
 | pump_source_error, pump_sink_error, pump_dump_hold (project rows) | 10%, 10%, 100 mV | 2.6, 0.8 | 2.4, 1.2, 58.6 mV | 2.8, 0.7 | `pump_dc` and `pump` benches, schematic | met |
 | pump_offset_error (project row) | 10% | 3.1 | 2.7 | 3.2 | `pump_offset` bench, schematic, offset at every OFFSET_SCALE against (8 + S)/32 of the code's current | met |
-| lock_time | at most 25 us | 18.7 | 18.0 | 18.0 | `model` bench: synth_control RTL under cocotb driving the model | met |
-| loop_bw_min, loop_bw_max | 0.6 to 1.8 MHz | 0.670 to 1.160 | 0.635 to 1.301 | 0.267 to 2.674 | `model` bench, model at every band and N = 16, 20, 24 and the window's ends | pending at fast |
-| phase_margin | at least 45 deg | 54.4 | 49.5 | 35.1 | `model` bench, model | pending at fast |
+| lock_time | at most 25 us | 18.7 | 18.0 | 18.0 | `model` bench: synth_control RTL under cocotb driving the model, from reset with every block at its operating point | met |
+| start_speed (project row) | at least 0.99 | 1.007 | 1.000 | 1.011 | `model` bench, supply ramp run on transistors, extracted, band 8 at VCAL tap 4 when band search starts, over the static tuning curve | met |
+| lock_time_supply (project row) | at most 25 us | 19.1 | 19.1 | 19.1 | `model` bench: synth_control RTL under cocotb driving the model with the ring's measured start-up, from the start of a 1 us supply ramp | met |
+| loop_bw_min, loop_bw_max | 0.6 to 1.8 MHz | 0.670 to 1.160 | 0.634 to 1.301 | 0.267 to 2.673 | `model` bench, model at every band and N = 16, 20, 24 and the window's ends | pending at fast |
+| phase_margin | at least 45 deg | 54.4 | 49.4 | 35.1 | `model` bench, model | pending at fast |
 | up_only_width (project row) | at least 1 ns | 2.19 | 2.20 | 2.19 | `model` bench, model over mean N 16 to 24 | met |
-| jitter_integer, jitter_fractional | 15 and 70 ps rms | 11.4, 38.8 | | | `model` bench noise budget, an estimate from simulated sensitivities and device noise | met |
+| jitter_integer, jitter_fractional | 15 and 70 ps rms | 11.4, 38.7 | | | `model` bench noise budget, an estimate from simulated sensitivities and device noise | met |
 | frac_spur (stretch) | at most -40 dBc | -48.4 | | | `model` bench, largest bin through the linear loop, an upper bound | met |
 | duty | at most 1.0% | 0.39 | 0.55 | 0.17 | `duty` bench, corrector schematic closed through the trim counter | met |
 | duty_mismatch | at most 1.0% in each of 10 samples | 0.03 to 0.61 | | | `duty` bench, 10 fixed seeds at 600 MHz from 58% | met |
 | duty_tight (stretch) | at most 0.5% | 0.39 | 0.55 | 0.17 | `duty` bench | missed at slow |
 | duty_edge_movement, duty_edge_movement_mismatch (project rows) | at most 2 ps peak to peak | 0.014, samples 0.0006 to 0.013 | 0.020 | 0.027 | `duty` bench, mean CLK_OUT rising edge between trim steps over nine decisions after settled (two re-arm spans and a step) | met |
 | lock_transistor_tt, lock_transistor | 1 | 1 | 1 | 1 | `loop` bench, two-run form (below), extracted | met |
-| power (fractional mode) | at most 12 mW | 3.04 | | | `loop` bench, whole-transistor lagging run at 20.05, extracted | met |
-| model_peak_error | at most 20% | 0.21 | 0.53 | 0.20 | `loop` bench, model against the settling run's 5 ns REF step, both judged against the lag held before the step | met |
-| model_settling | at most 20% | 5.6 | 75.5 | 23.6 | the same | pending at slow and fast |
+| power (fractional mode) | at most 12 mW | 3.07 | | | `loop` bench, whole-transistor lagging run at 20.05, extracted | met |
+| model_peak_error | at most 20% | 0.14 | 0.45 | 0.05 | `loop` bench, model against the settling run's 5 ns REF step, both judged against the lag held before the step | met |
+| model_settling | at most 20% | 5.4 | 75.5 | 21.5 | the same | pending at slow and fast |
 | modulator_exact, _low, _high | 0, 18, 22 | 0, 18, 22 | | | `modulator` bench, RTL against the Python reference over 2.8 million edges | met |
 | modulator_swing | at most 4 | 5 | | | `modulator` bench, 65536 edges a mean | pending |
 | modulator_range_cases, modulator_clear (project rows) | 0, 0 | 0, 0 | | | `modulator` bench | met |
@@ -54,6 +56,8 @@ Every figure below comes from the clean-clone CI check described under "CI time"
 | logic_setup_slack, logic_hold_slack, logic_route | at least 0 ns, at least 0 ns, 0 | +0.06 (slow Liberty), +0.14 (fast), 0 | | | `flow` bench, routed `synth_control`, slow and fast Liberty in one session | met |
 
 The oscillator's follower carries the whole ring current, so the control window is the follower's live region at each corner (1.13 to 1.55 V at tt, 1.07 to 1.46 V at slow, 1.14 to 1.64 V at fast, extracted). A cascode with a filtered gate and a 1.6 mA PMOS limit sit above the follower. They bound band 0 with VCTRL at VDD to 1.70 GHz at slow and 2.23 GHz at fast, where the mmd still divides, and keep supply tones off the follower's gate. The limit is a mirror of IPED and nearly the same current at every corner, and at fast the ring reaches it from about 1.55 V, so the model's static tuning curves flatten in the top 0.1 V of the window there and the loop rows at fast are pending. The ring's weak case is ss at 1.71 V and -40 C, where band 0 reaches only 0.835 GHz at the window's top. The design review (W1, W2) explains why, and the oscillator rows that miss are pending.
+
+The limit's gate PBIAS and the cascode's gate VCASG sit behind filters of about 5 and 13 us, and a supply ramp leaves PBIAS near VDD (its 5 pF goes to VDD) and VCASG near ground, so without help the ring would stay stopped for several microseconds after power-up. Until the precharge lifts VCTRL past about 0.5 V, an inverter on VCTRL (START) shorts the bias filter through an NMOS and, through a second inverter, holds VCASG at VDD through a PMOS. Both switches are off inside the control window, so the filters work as before once the loop runs. IPED is 20 uA, which brings PBIAS's 10 pF (XCFILT and the limit's gate) to its settled value about 0.6 us after bias_gen starts, well before the precharge. The `model` bench's supply ramp run (below) shows the ring at speed when band search starts at every corner.
 
 A settling run of the whole loop on transistors would take 130 to 175 CPU-minutes a corner (the bench projects it from its first transistor run and prints it), so the `loop` bench uses the specification's two-run form at every corner and names each run in its output:
 
@@ -63,7 +67,11 @@ A settling run of the whole loop on transistors would take 130 to 175 CPU-minute
 
 `loop.locked` is 1 only when all of these hold. It holds at tt, slow and fast (see the table).
 
-The model's loop figures come from the `model` bench. It measures every block at its corner (tuning curves of every band, pump current against VCTRL at the codes in use, filter values with the follower's gate in C4, detector reset width, CKV-to-DIV delay, VCAL taps and their resistance), then computes the loop gain at every band and N = 16, 20 and 24 with the code that the gain count would set. The lock time comes from the `synth_control` RTL in Icarus under cocotb, driving the edge-by-edge model from power-up. The jitter figures are estimates from simulated sensitivities and device noise (the ring's impulse sensitivity from 36 small charge kicks in one transient, with IPED drawn by an ideal sink that carries the bias generator's own operating-point current, `.noise` at 16 points of the cycle, and the 4kTR of kit resistors that `.noise` leaves silent added by hand). They are never taken from a noiseless transient.
+The model's loop figures come from the `model` bench. It measures every block at its corner (tuning curves of every band, pump current against VCTRL at the codes in use, filter values with the follower's gate in C4, detector reset width, CKV-to-DIV delay, VCAL taps and their resistance), then computes the loop gain at every band and N = 16, 20 and 24 with the code that the gain count would set. The lock time `lock_time` comes from the `synth_control` RTL in Icarus under cocotb, driving the edge-by-edge model from reset with every block at its operating point.
+
+The same bench also starts the oscillator from its supply. The corner's VDD ramps from 0 in 1 us with no initial condition on any node, through bias_gen, the idle pump (code 0, its precharge switches and CAL_EN high at 2 us with VCAL tap 4), the loop filter and the extracted vco in band 8, with CKV loaded as in the tuning runs. This is the sequencer's timing with reset released at the ramp's end: 50 REF cycles of bias start and 50 of precharge, so band search starts 3 us after the ramp's start. The ring's frequency is read from CKV's rising edges in 100 ns windows and divided by the static tuning curve at the same window's VCTRL, so VCTRL's own precharge does not read as a slow ring. `start_speed` holds that ratio when band search starts to at least 0.99. The same ratio against time then slows the model's ring in every band at each REF edge (no more than 1, at least 1% so that the model's ring runs, and held at its last value after the run's end at 3.5 us) while the RTL powers up at N = 16, 20 and 24 with reset held through the ramp, and `lock_time_supply` is the longest lock counted from the ramp's start. Every other bench starts the ring with PBIAS, VCASG and VRING at their operating points, so this is the one run that shows the ring's start-up. It uses trap at trtol 1 with steps of at most 200 ps, which read band 8 within 0.05% of the tuning runs' 20 ps steps in side-by-side runs at tt while the bench was built, and costs little while the ring is still stopped.
+
+The jitter figures are estimates from simulated sensitivities and device noise (the ring's impulse sensitivity from 36 small charge kicks in one transient, with IPED drawn by an ideal sink that carries the bias generator's own operating-point current, `.noise` at 16 points of the cycle, and the 4kTR of kit resistors that `.noise` leaves silent added by hand). They are never taken from a noiseless transient.
 
 The loop bench compares the model's answer to the quarter-cycle REF step with the settling run's. Both sides are judged against the lag that each held before the step and counted from the moved REF edge over the same 130 cycles. A type-2 loop returns to that lag, but slowly, because R1 C1 (0.9 us) is its slowest mode. 100 cycles after the step the slow corner's error was still 0.25 to 0.33 ns from it, outside the 0.25 ns band, so the settling run records 130 cycles after the step before it switches to 20.05. A final value taken from the record's tail would shorten the transistor side's settling time by up to 0.45 us.
 
@@ -87,7 +95,7 @@ The trim driver holds no logic. `duty_trim_counter` keeps the coarse code's ther
 
 The ring core and its band bank are the two cells drawn in Magic. Each is written by one Tcl script (`layout/ring_core.tcl`, `layout/band_bank.tcl`) that places the kit's own device generators, paints the wires, vias and labels, and flattens the result into `build/layout/CELL.mag` (`make layout`). Every port and the main inner nets are labelled on metal, and VSS is the one ground that taps the substrate. `signoff/fraction_tick_layout.toml` (kind analog) checks both cells: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match with netgen, and a capacitance-only extraction, which `signoff/fraction_tick.toml` then simulates in the `osc`, `divider_rail`, `pump`, `model` and `loop` benches. Each of those benches prints which view it ran, and the rows `osc_extracted`, `pump_extracted`, `model_extracted` and `loop_extracted` fail unless both cells were extracted.
 
-The ring is a row of three inverters with their node tracks under them, the output buffer beside it, then the bias resistors, the pedestal group, the follower and its cascode, each in its own isolated p-well, the drain limit, and three columns of MIM decoupling. The deep n-wells around the two isolated p-wells are tied to VCASG (VDD through 200 kohm and 50 pF), not to VDD. On VDD their junctions (about 0.19 pF each) carried the supply into VRING and FDRAIN, and the drawn ring's pushing read 174 MHz/V at tt against 100.
+The ring is a row of three inverters with their node tracks under them, the output buffer beside it, then the bias resistors, the pedestal group with the two start-up inverters, the follower and its cascode, each in its own isolated p-well, the drain limit, and three columns of MIM decoupling. The power-up bypass of the bias filter and VCASG's pull-up stand beside the trunks, so that PBIAS and VCASG stay short. The deep n-wells around the two isolated p-wells are tied to VCASG (VDD through 200 kohm and 50 pF), not to VDD. On VDD their junctions (about 0.19 pF each) carried the supply into VRING and FDRAIN, and the drawn ring's pushing read 174 MHz/V at tt against 100.
 
 The band bank is three identical slices, one a ring node, side by side. Each binary group is one MIM (2 x 2, 2 x 4, 4 x 4 and 4 x 8 um, top plate on the node) with its switch directly below it. In band 0 every switch is off and each group's bottom plate floats, so what loads the node then is the plate's and the switch's own capacitance in series with the MIM. One plate a group, with the generator's contact strip cut off and switches of 0.42 to 1.68 um, keeps that load small (band 0 at slow rose from 1.14 to 1.28 GHz with the ring's schematic).
 
@@ -95,7 +103,7 @@ Drawing the ring put 17 to 26 fF of wiring and the bank's floating plates on eac
 
 | cell | size | area | pins |
 |---|---|---|---|
-| `ring_core` | 248.4 x 406.9 um | 101,060 um2 (`ring_core.area_um2`) | VCTRL, P1, P2, P3, CKV, VRING, IPED, VDD, VSS |
+| `ring_core` | 248.4 x 406.9 um | 101,063 um2 (`ring_core.area_um2`) | VCTRL, P1, P2, P3, CKV, VRING, IPED, VDD, VSS |
 | `band_bank` | 73.7 x 26.9 um bounding box | 1,020.5 um2 (`band_bank.area_um2`) | P1, P2, P3, BAND3 to BAND0, VSS |
 
 | pin | cell | function |
@@ -104,7 +112,7 @@ Drawing the ring put 17 to 26 fF of wiring and the bank's floating plates on eac
 | P1, P2, P3 | both | ring nodes, joined to the bank's nodes in `vco` |
 | CKV | ring_core | buffered oscillator output to the mmd and div2 |
 | VRING | ring_core | the ring's supply, the follower's source (probe only) |
-| IPED | ring_core | 5 uA reference for the pedestal and the drain limit |
+| IPED | ring_core | 20 uA reference for the pedestal and the drain limit |
 | BAND3 to BAND0 | band_bank | band code, high switches a group onto its node |
 | VDD, VSS | both | 1.8 V supply and the one ground |
 
@@ -148,21 +156,21 @@ The project needs the `signoff` command, which judges every bench against the lo
 
 ## CI time
 
-CI's budget is at most 120 CPU-minutes (user plus sys, as `.ci/run` prints them) and 30 to 45 minutes of wall time on 8 cores, so that a 2-core machine on a slow day still finishes within CI's limit of 120 minutes. The CPU budget is not met. The clean-clone check of 2026-12-22 at 0441091 (`.ci/run` on a fresh clone of main beside the shared lock, with an empty HOME, on this 8-core machine with nothing else running) exited 0 with SIGNOFF OPEN for `signoff/fraction_tick.toml` (every failing row on the pending list, 4 of 4 planted faults caught), SIGNOFF PASS for `signoff/fraction_tick_layout.toml` (DRC, LVS, extraction, `bank_step_share` and the layout fault) and 599 pytest cases, in 36.5 minutes of wall time and 220.2 CPU-minutes. The check at 4466947 on 2026-12-21 took 62.0 minutes and 389.6 CPU-minutes for the same rows, and one at 055d0c6 earlier on 2026-12-22, before the comparator domain's reset moved, 36.9 and 231.0.
+CI's budget is at most 120 CPU-minutes (user plus sys, as `.ci/run` prints them) and 30 to 45 minutes of wall time on 8 cores, so that a 2-core machine on a slow day still finishes within CI's limit of 120 minutes. The clean-clone check of 2026-12-22 at 417782f (`.ci/run` on a fresh clone of main beside the shared lock, with an empty HOME, on this 8-core machine with nothing else running) exited 0 with SIGNOFF OPEN for `signoff/fraction_tick.toml` (43 of 50 rows met, every failing row on the pending list, 4 of 4 planted faults caught), SIGNOFF PASS for `signoff/fraction_tick_layout.toml` (DRC, LVS, extraction, `bank_step_share` and the layout fault) and 609 pytest cases, in 16.5 minutes of wall time and 98.2 CPU-minutes. That is inside the CPU budget, but the machine ran about 2.5 times as fast as for the check at 0441091 earlier the same day, which took 36.5 minutes and 220.2 CPU-minutes with the same loop, duty and flow benches (loop 68.7 CPU-minutes against 26.0 here, duty 60.9 against 25.3, flow 18.7 against 7.5). On a day like that one the work of this check would take about 245 CPU-minutes, so the budget is still not met and `ci_time` stays in `signoff/pending`. The check at 4466947 on 2026-12-21 took 62.0 minutes and 389.6 CPU-minutes.
 
-The table gives the check's CPU time by bench, from each bench's own print. Since the check before it, the duty trim's decode moved into the logic and the duty benches drive its leg lines through a linear stand-in for a kit inverter, so a closed trim run no longer simulates 25 logic cells in the driver and seven kit buffers on its lines, and the duty bench costs 60.9 CPU-minutes where it cost 190.7. The flow pads its cells and keeps its straps clear of the side pins, so detailed routing ends in 5 passes where it took 10, and it runs on one thread (18.7 CPU-minutes against 37.6). The modulator bench runs its RTL in Verilator and its reference a held word at a time, with the same results edge for edge (28.8 CPU-seconds a run against 202.4 in side-by-side runs of 2026-12-22, and CI runs it twice with its planted fault). The modulator reference and the edge model's tuning and pump sums are cheaper in the model bench with every figure unchanged to the last bit. Earlier, `bank_step` moved to merged fingers, the divider runs stop at their first wrong period, the noise transients take an ideal pedestal sink, the pump staircases ramp each step over 100 ns, and several short runs were shortened, each with its figures unchanged or within its numerical accuracy. In the loop runs three quarters of the CPU is matrix load, the settling run takes about 67,500 time points at 3.8 Newton iterations each and a transistor run about 14,200 at 4.3, and every cheaper form tried there (another linear solver, longer steps, an earlier step, device bypass) moved a figure, as did decisions at REF/2 and device bypass in the duty runs (see `doc/failures.rst`). `ci_time` stays in `signoff/pending`.
+The table gives the check's CPU time by bench, from each bench's own print. The supply ramp runs of the `model` bench are new since the check at 0441091 and took 1.9, 1.5 and 2.8 CPU-minutes at tt, slow and fast. Earlier, the duty trim's decode moved into the logic and the duty benches drive its leg lines through a linear stand-in for a kit inverter, so a closed trim run no longer simulates 25 logic cells in the driver and seven kit buffers on its lines. The flow pads its cells and keeps its straps clear of the side pins, so detailed routing ends in 5 passes where it took 10, and it runs on one thread. The modulator bench runs its RTL in Verilator and its reference a held word at a time, with the same results edge for edge (28.8 CPU-seconds a run against 202.4 in side-by-side runs of 2026-12-22, and CI runs it twice with its planted fault). The modulator reference and the edge model's tuning and pump sums are cheaper in the model bench with every figure unchanged to the last bit. Before that, `bank_step` moved to merged fingers, the divider runs stop at their first wrong period, the noise transients take an ideal pedestal sink, the pump staircases ramp each step over 100 ns, and several short runs were shortened, each with its figures unchanged or within its numerical accuracy. In the loop runs three quarters of the CPU is matrix load, the settling run takes about 67,500 time points at 3.8 Newton iterations each and a transistor run about 14,200 at 4.3, and every cheaper form tried there (another linear solver, longer steps, an earlier step, device bypass) moved a figure, as did decisions at REF/2 and device bypass in the duty runs (see `doc/failures.rst`).
 
 | bench | CPU-minutes (tt, slow, fast) | total |
 |---|---|---|
-| `loop` | 22.6, 21.5, 24.6 | 68.7 |
-| `duty`, four cases a corner | 10.4, 9.5, 11.1 | 31.0 |
-| `duty`, 10 mismatch samples at tt | 2.7 to 3.3 each | 29.9 |
-| `flow`, one run on one thread | | 18.7 |
-| `osc`, with its two crossings | 5.3, 5.0, 6.0, 0.7, 0.7 | 17.6 |
-| `model` | 6.9, 4.0, 4.4 | 15.3 |
-| `divider`, `divider_rail` | slow 2.7 and 2.0, fast 3.9 and 2.0 | 10.6 |
-| `pump` | slow 5.7 | 5.7 |
-| `pump_dc`, `pump_offset`, `logic`, `modulator`, `bank_step`, the five faults' reruns, DRC, LVS, extraction, pytest and the builds | | about 23 |
+| `loop` | 8.6, 7.8, 9.6 | 26.0 |
+| `model`, with its supply ramp runs | 5.3, 3.7, 5.0 | 14.0 |
+| `duty`, four cases a corner | 4.6, 3.9, 4.5 | 13.0 |
+| `duty`, 10 mismatch samples at tt | 1.15 to 1.33 each | 12.4 |
+| `osc`, with its two crossings | 2.8, 2.5, 3.1, 0.3, 0.4 | 9.0 |
+| `flow`, one run on one thread | | 7.5 |
+| `divider`, `divider_rail` | slow 1.0 and 0.7, fast 1.4 and 0.8 | 3.8 |
+| `pump` | slow 2.4 | 2.4 |
+| `pump_dc`, `pump_offset`, `logic`, `modulator`, `bank_step`, the five faults' reruns, DRC, LVS, extraction, pytest and the builds | | about 10 |
 
 ## Layout
 
