@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.kit import KitError, netlist_views, run_deck, standard_cells  # noqa: E402
+from benches.kit import IPED_MIRROR, KitError, netlist_views, run_deck, standard_cells  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from model.blocks import Blocks  # noqa: E402
 
@@ -212,9 +212,7 @@ def iped_lines(decks):
     """
     if not decks.iped:
         return []
-    return ["Vbench bench 0 1.8", "Ireference bench nbias 20u",
-            "Xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4",
-            "Xsink iped nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4"]
+    return IPED_MIRROR.format(vdd=1.8).splitlines()
 
 
 def ckv_load():

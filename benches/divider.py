@@ -16,7 +16,7 @@ from measure.divider import (  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.waveform import WaveformError, load_waveform  # noqa: E402
 from benches.kit import (  # noqa: E402
-    KitError, NgspiceError, print_views, run_ngspice, standard_cells, use_merged_netlist, views_label)
+    IPED_MIRROR, KitError, NgspiceError, print_views, run_ngspice, standard_cells, use_merged_netlist, views_label)
 
 WARMUP = [16, 16]
 # Each kind of step once: 15 and 16 both ways (every N bit and the mode change), a repeated
@@ -94,10 +94,7 @@ RING_CLOCK = """\
 * CKV from the ring in band 0 with VCTRL at VDD, its fastest case, loaded as in pll_core
 .include {root}/circuits/vco.spice
 Vtune vctrl 0 {vdd}
-Vbench bench 0 {vdd}
-Ireference bench nbias 20u
-Xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
-Xsink iped nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+{mirror}
 Xband3 vdd 0 0 vdd vdd band3 sky130_fd_sc_hd__inv_1
 Xband2 vdd 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_1
 Xband1 vdd 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
@@ -109,6 +106,11 @@ Cckb ckb 0 20f
 Cckbn ckbn 0 20f
 .ic v(xvco.p1)=0
 """
+
+
+def ring_clock(vdd):
+    return RING_CLOCK.format(root=ROOT, vdd=vdd, mirror=IPED_MIRROR.format(vdd=vdd))
+
 
 RING_ONLY = """\
 * ring's rail frequency
@@ -146,7 +148,7 @@ def write_run(folder, ghz, vdd, ring=False):
     period_ns = 1.0 / ghz
     cycles = sum(ratios) + TAIL_CYCLES
     if ring:
-        clock = RING_CLOCK.format(root=ROOT, vdd=vdd)
+        clock = ring_clock(vdd)
         title = f"ring at its rail, {ghz:.3f} GHz"
         start = ""
     else:
@@ -176,7 +178,7 @@ def rail_frequency(folder, vdd):
     """Free-running frequency of band 0 with VCTRL at VDD, from a short run of the ring alone."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = RING_ONLY.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                            vdd=vdd, clock=RING_CLOCK.format(root=ROOT, vdd=vdd))
+                            vdd=vdd, clock=ring_clock(vdd))
     write_cells(folder, deck)
     _, cpu = run_ngspice(folder, "ring", deck)
     t, ckv = load_waveform(folder / "ring.dat", ["v(ckv)"])

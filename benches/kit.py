@@ -74,6 +74,16 @@ def run_ngspice(folder, name, deck):
     return log, cpu
 
 
+# bias_gen's pedestal output as the ring benches stand it in, its bench supply at the given VDD
+IPED_MIRROR = """\
+* bias_gen's pedestal output: an NMOS mirror sinking 20 uA from IPED
+Vbench bench 0 {vdd}
+Ireference bench nbias 20u
+Xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+Xsink iped nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+"""
+
+
 DRAWN = ("ring_core", "band_bank")
 
 

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.kit import (  # noqa: E402
-    KitError, NgspiceError, current_vector, find_mosfets, mmd_input_stage, print_views, run_ngspice,
+    IPED_MIRROR, KitError, NgspiceError, current_vector, find_mosfets, mmd_input_stage, print_views, run_ngspice,
     standard_cells, use_merged_netlist)
 from measure.oscillator import (  # noqa: E402
     OscillatorError, band_overlaps, curve_at, cycle_frequencies, gain_ratio, live_bottom,
@@ -87,13 +87,7 @@ wrdata {name}.dat v(ckv) v(xvco.p1) v(vctrl) v(xvco.vring) follower_id pedestal_
 """
 
 # The vco as every ring bench drives it, its bench supply held at the nominal VDD
-MIRROR = """\
-* bias_gen's pedestal output: an NMOS mirror sinking 20 uA from IPED
-Vbench bench 0 {vdd}
-Ireference bench nbias 20u
-Xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
-Xsink iped nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
-"""
+MIRROR = IPED_MIRROR
 
 FIXTURE = """\
 {mirror}
