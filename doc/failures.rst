@@ -570,3 +570,12 @@ Ring stopped for microseconds after the supply ramp
 
 Bias filter discharged by 5 uA
    With the NMOS bypass and the VCASG pull-up but IPED still at 5 uA, a transient of the vco schematic with bias_gen, the pump's precharge and the filter from the same ramp at tt still had PBIAS at 0.97 V when the precharge opened the bypass, and the ring ran at 0.19 GHz 2 us later. Only IPED discharges PBIAS's 10 pF (XCFILT and the limit's gate), and bias_gen starts near the ramp's end. IPED is now 20 uA with the reference diode four fingers wide, and PBIAS settles about 0.6 us after bias_gen starts.
+
+Narrow single fingers against the drain's metal2
+   Drawing the start-up inverters, the ``mos`` helper of ``layout/ring_core.tcl`` started a single narrow finger's source line 0.18 um left of its via, which at 0.15 um length came 0.13 um from the drain's metal2, under the 0.14 um rule. Starting it at 0.13 um broke the via enclosure in both DRC decks. It now starts at 0.16 um, the least enclosure, with 0.15 um of spacing.
+
+Ramp run on a fixed step
+   A fixed 35 ps step in the supply ramp run read band 8 up to 0.2% slow against the tuning runs' 20 ps and cost about 160 CPU-seconds while the ring stood still. The run now steps on trap's error control at trtol 1 with at most 200 ps, within 0.05% of the tuning runs at tt.
+
+Start-up ratio read below the tuning grid
+   Before and during the precharge VCTRL lies below the tuning grid, where the static curve is extrapolated, and the ratio of the ring's frequency to it read 30 to 118. Fed to the model, that would have sped its ring up. The model's ring scale is held between 1% and 1, and the bench prints those windows without a ratio.

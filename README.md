@@ -18,7 +18,7 @@ fraction-tick is a fractional-N clock synthesiser IP on SKY130 that clocks a low
 
 ## Results
 
-Every figure below comes from the clean-clone CI check described under "CI time" (`signoff run` on both configurations at commit 417782f), unless its row names another run. Against the check before it at 0441091, IPED at 20 uA and the redrawn bias group moved a few rows by small amounts (pushing at slow and fast, power, the model comparison, the jitter estimates, and the bandwidth and margin at slow), and the rows `start_speed` and `lock_time_supply` are new. "Extracted" means that `ring_core` and `band_bank` were simulated from Magic's capacitance-only extraction of the drawn cells, with every other block as its schematic (junction areas and estimated wire loads). The `*_extracted` rows show that each of those benches was handed the extracted cells. signoff's own table calls every row of the models configuration "met on the schematic", because the other blocks are schematics. "Model" means the edge-by-edge model of `model/`, fed in the same run by that corner's own block measurements on the extracted cells. The limits are the specification's, and `signoff/pending` gives the reason and the best figure for every row that is not met.
+Every figure below comes from the clean-clone CI check described under "CI time" (`signoff run` on both configurations at commit e1771cc), unless its row names another run. Against the check before it at 0441091, IPED at 20 uA and the redrawn bias group moved a few rows by small amounts (pushing at slow and fast, power, the model comparison, the jitter estimates, and the bandwidth and margin at slow), and the rows `start_speed` and `lock_time_supply` are new. "Extracted" means that `ring_core` and `band_bank` were simulated from Magic's capacitance-only extraction of the drawn cells, with every other block as its schematic (junction areas and estimated wire loads). The `*_extracted` rows show that each of those benches was handed the extracted cells. signoff's own table calls every row of the models configuration "met on the schematic", because the other blocks are schematics. "Model" means the edge-by-edge model of `model/`, fed in the same run by that corner's own block measurements on the extracted cells. The limits are the specification's, and `signoff/pending` gives the reason and the best figure for every row that is not met.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
@@ -156,21 +156,21 @@ The project needs the `signoff` command, which judges every bench against the lo
 
 ## CI time
 
-CI's budget is at most 120 CPU-minutes (user plus sys, as `.ci/run` prints them) and 30 to 45 minutes of wall time on 8 cores, so that a 2-core machine on a slow day still finishes within CI's limit of 120 minutes. The clean-clone check of 2026-12-22 at 417782f (`.ci/run` on a fresh clone of main beside the shared lock, with an empty HOME, on this 8-core machine with nothing else running) exited 0 with SIGNOFF OPEN for `signoff/fraction_tick.toml` (43 of 50 rows met, every failing row on the pending list, 4 of 4 planted faults caught), SIGNOFF PASS for `signoff/fraction_tick_layout.toml` (DRC, LVS, extraction, `bank_step_share` and the layout fault) and 609 pytest cases, in 16.5 minutes of wall time and 98.2 CPU-minutes. That is inside the CPU budget, but the machine ran about 2.5 times as fast as for the check at 0441091 earlier the same day, which took 36.5 minutes and 220.2 CPU-minutes with the same loop, duty and flow benches (loop 68.7 CPU-minutes against 26.0 here, duty 60.9 against 25.3, flow 18.7 against 7.5). On a day like that one the work of this check would take about 245 CPU-minutes, so the budget is still not met and `ci_time` stays in `signoff/pending`. The check at 4466947 on 2026-12-21 took 62.0 minutes and 389.6 CPU-minutes.
+CI's budget is at most 120 CPU-minutes (user plus sys, as `.ci/run` prints them) and 30 to 45 minutes of wall time on 8 cores, so that a 2-core machine on a slow day still finishes within CI's limit of 120 minutes. The clean-clone check of 2026-12-22 at e1771cc (`.ci/run` on a fresh clone of main beside the shared lock, with an empty HOME, on this 8-core machine with nothing else running) exited 0 with SIGNOFF OPEN for `signoff/fraction_tick.toml` (43 of 50 rows met, every failing row on the pending list, 4 of 4 planted faults caught), SIGNOFF PASS for `signoff/fraction_tick_layout.toml` (DRC, LVS, extraction, `bank_step_share` and the layout fault) and 609 pytest cases, in 16.6 minutes of wall time and 100.6 CPU-minutes. That is inside the CPU budget, but the machine ran about 2.3 times as fast as for the check at 0441091 earlier the same day, which took 36.5 minutes and 220.2 CPU-minutes with the same loop, duty and flow benches (loop 68.7 CPU-minutes against 29.4 here, duty 60.9 against 27.3, flow 18.7 against 8.0). On a day like that one the work of this check would take about 230 CPU-minutes, so the budget is still not met and `ci_time` stays in `signoff/pending`. The check at 4466947 on 2026-12-21 took 62.0 minutes and 389.6 CPU-minutes.
 
-The table gives the check's CPU time by bench, from each bench's own print. The supply ramp runs of the `model` bench are new since the check at 0441091 and took 1.9, 1.5 and 2.8 CPU-minutes at tt, slow and fast. Earlier, the duty trim's decode moved into the logic and the duty benches drive its leg lines through a linear stand-in for a kit inverter, so a closed trim run no longer simulates 25 logic cells in the driver and seven kit buffers on its lines. The flow pads its cells and keeps its straps clear of the side pins, so detailed routing ends in 5 passes where it took 10, and it runs on one thread. The modulator bench runs its RTL in Verilator and its reference a held word at a time, with the same results edge for edge (28.8 CPU-seconds a run against 202.4 in side-by-side runs of 2026-12-22, and CI runs it twice with its planted fault). The modulator reference and the edge model's tuning and pump sums are cheaper in the model bench with every figure unchanged to the last bit. Before that, `bank_step` moved to merged fingers, the divider runs stop at their first wrong period, the noise transients take an ideal pedestal sink, the pump staircases ramp each step over 100 ns, and several short runs were shortened, each with its figures unchanged or within its numerical accuracy. In the loop runs three quarters of the CPU is matrix load, the settling run takes about 67,500 time points at 3.8 Newton iterations each and a transistor run about 14,200 at 4.3, and every cheaper form tried there (another linear solver, longer steps, an earlier step, device bypass) moved a figure, as did decisions at REF/2 and device bypass in the duty runs (see `doc/failures.rst`).
+The table gives the check's CPU time by bench, from each bench's own print. The supply ramp runs of the `model` bench are new since the check at 0441091 and took 1.8, 1.5 and 2.8 CPU-minutes at tt, slow and fast. Earlier, the duty trim's decode moved into the logic and the duty benches drive its leg lines through a linear stand-in for a kit inverter, so a closed trim run no longer simulates 25 logic cells in the driver and seven kit buffers on its lines. The flow pads its cells and keeps its straps clear of the side pins, so detailed routing ends in 5 passes where it took 10, and it runs on one thread. The modulator bench runs its RTL in Verilator and its reference a held word at a time, with the same results edge for edge (28.8 CPU-seconds a run against 202.4 in side-by-side runs of 2026-12-22, and CI runs it twice with its planted fault). The modulator reference and the edge model's tuning and pump sums are cheaper in the model bench with every figure unchanged to the last bit. Before that, `bank_step` moved to merged fingers, the divider runs stop at their first wrong period, the noise transients take an ideal pedestal sink, the pump staircases ramp each step over 100 ns, and several short runs were shortened, each with its figures unchanged or within its numerical accuracy. In the loop runs three quarters of the CPU is matrix load, the settling run takes about 67,500 time points at 3.8 Newton iterations each and a transistor run about 14,200 at 4.3, and every cheaper form tried there (another linear solver, longer steps, an earlier step, device bypass) moved a figure, as did decisions at REF/2 and device bypass in the duty runs (see `doc/failures.rst`).
 
 | bench | CPU-minutes (tt, slow, fast) | total |
 |---|---|---|
-| `loop` | 8.6, 7.8, 9.6 | 26.0 |
-| `model`, with its supply ramp runs | 5.3, 3.7, 5.0 | 14.0 |
-| `duty`, four cases a corner | 4.6, 3.9, 4.5 | 13.0 |
-| `duty`, 10 mismatch samples at tt | 1.15 to 1.33 each | 12.4 |
-| `osc`, with its two crossings | 2.8, 2.5, 3.1, 0.3, 0.4 | 9.0 |
-| `flow`, one run on one thread | | 7.5 |
-| `divider`, `divider_rail` | slow 1.0 and 0.7, fast 1.4 and 0.8 | 3.8 |
-| `pump` | slow 2.4 | 2.4 |
-| `pump_dc`, `pump_offset`, `logic`, `modulator`, `bank_step`, the five faults' reruns, DRC, LVS, extraction, pytest and the builds | | about 10 |
+| `loop` | 9.5, 9.1, 10.9 | 29.4 |
+| `duty`, four cases a corner | 4.6, 4.4, 4.7 | 13.7 |
+| `duty`, 10 mismatch samples at tt | 1.30 to 1.45 each | 13.6 |
+| `model`, with its supply ramp runs | 5.0, 3.4, 4.8 | 13.2 |
+| `osc`, with its two crossings | 2.4, 2.2, 2.7, 0.3, 0.4 | 8.0 |
+| `flow`, one run on one thread | | 8.0 |
+| `divider`, `divider_rail` | slow 0.9 and 0.7, fast 1.3 and 0.8 | 3.7 |
+| `pump` | slow 2.1 | 2.1 |
+| `pump_dc`, `pump_offset`, `logic`, `modulator`, `bank_step`, the five faults' reruns, DRC, LVS, extraction, pytest and the builds | | about 9 |
 
 ## Layout
 
