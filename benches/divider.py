@@ -91,7 +91,8 @@ Xclock2 clock_mid 0 0 vdd vdd ckv sky130_fd_sc_hd__inv_4
 """
 
 RING_CLOCK = """\
-* CKV from the ring in band 0 with VCTRL at VDD, its fastest case, loaded as in pll_core
+* CKV from the ring in band 0 with VCTRL at VDD, its fastest case, loaded by div2 and clock_buffer as in
+* pll_core but without pll_core's wire loads (20 fF on CKV, 10 fF on CK2)
 .include {root}/circuits/vco.spice
 Vtune vctrl 0 {vdd}
 {mirror}

@@ -31,7 +31,7 @@ XPED PSRC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=6 ad=0.29 as=0.348 pd=
 XPCAS VRING VSS PSRC VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 m=6 ad=0.29 as=0.348 pd=2.29 ps=2.748 $ keeps VRING's swing off the pedestal
 
 * follower drain supply: current limit, decoupled node, cascode
-XLIMIT VFEED PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 m=32 ad=2.9 as=3.19 pd=20.29 ps=22.319 $ 1.6 mA, the ring's current at the window's top at fast with a little to spare; bounds band 0 with VCTRL at VDD below what the mmd divides
+XLIMIT VFEED PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 m=32 ad=2.9 as=3.19 pd=20.29 ps=22.319 $ 1.6 mA: a larger limit ran band 0 with VCTRL at VDD faster than the mmd divides at slow without pll_core's load on CKV, and with that load this one does not hold it either; at fast the ring reaches it from VCTRL of about 1.55 V, below the window's top
 XCFEED VFEED VSS sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=3 $ 5 pF, the limit's node; the cascode keeps its ripple off the follower
 XRCASG VDD VCASG VSS sky130_fd_pr__res_xhigh_po_0p35 L=35 $ about 200 kohm, with 50 pF a pole near 16 kHz
 XCCASG VCASG VSS sky130_fd_pr__cap_mim_m3_1 W=28.5 L=28.5 m=15 $ with XCCASG2, 50 pF against the cascode's 1.2 pF gate-drain coupling

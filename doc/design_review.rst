@@ -83,7 +83,7 @@ The last column names the test or run that covers each case. Where that test bel
      - Above the first cell's limit the divider misses edges, DIV slows, and the detector pumps VCTRL to the rail, where it stays.
      - latches the loop at the rail
      - The output buffer and mmd must divide at the ring's highest frequency (any band, VCTRL at VDD) at the same corner.
-     - The oscillator's cascode and drain limit now bound band 0 with VCTRL at VDD to 1.95 GHz at slow and 3.64 GHz at fast (``osc`` bench, ``f_band0_rail_ghz``). The ``divider`` bench runs the mmd from the ring itself there, with N stepping, and counts every DIV period (row ``divider_rail``: 0 wrong of 20 at slow and at fast).
+     - The oscillator's cascode and drain limit now bound band 0 with VCTRL at VDD to 1.95 GHz at slow and 3.64 GHz at fast (``osc`` bench, ``f_band0_rail_ghz``). The ``divider`` bench runs the mmd from the ring itself there, with N stepping, and counts every DIV period (row ``divider_rail``: 0 wrong of 20 at slow and at fast). With the drawn ring and pll_core's load on CKV this no longer holds (V11).
    * - S3
      - The band search counts at VCAL near mid-window, but a frequency reached only near the window's end then reads as out of range, or sets the pump code from the wrong gain.
      - false calibration failure
@@ -128,7 +128,7 @@ The first closed loop was read again as a whole: its netlists, benches, waveform
      - With band 0 at VCTRL = VDD the ring reached 2.62 GHz at slow and 4.34 GHz at fast, above what the mmd divides at slow.
      - blocks lock after an overshoot
      - A cascode with a filtered gate and a 1 mA PMOS limit above the follower bound the ring's top.
-     - ``divider`` bench row ``divider_rail``: CKV from the ring at band 0 and VCTRL at VDD (1.96 GHz at slow, 3.44 GHz at fast), N stepping, 0 wrong periods of 20 at both corners.
+     - ``divider`` bench row ``divider_rail``: CKV from the ring at band 0 and VCTRL at VDD (1.96 GHz at slow, 3.44 GHz at fast), N stepping, 0 wrong periods of 20 at both corners. With the drawn ring and pll_core's load on CKV this no longer holds (V11).
    * - L3
      - The follower's gate (0.87 pF then) was larger than C4 (0.59 pF), so the ladder cost 13 to 20 deg at 1 MHz and the fast corner reached 1.9 MHz and 34.5 deg.
      - blocks loop_bw_max and phase_margin
@@ -281,3 +281,8 @@ The loop with its drawn ring and band bank was read again as a whole, as at a de
      - blocks lock from power-up
      - START shorts the bias filter and holds VCASG at VDD until precharge. IPED is 20 uA.
      - Rows ``start_speed`` and ``lock_time_supply``.
+   * - V11
+     - With pll_core's 20 fF on CKV, band 0 with VCTRL at VDD outruns div2 and the mmd.
+     - latches the loop at the rail
+     - README corrected; precharge and band search avoid the rail.
+     - None; ``divider_rail`` omits that load.

@@ -29,7 +29,7 @@ Every figure below comes from the clean-clone CI check described under "CI time"
 | osc_band1_top (project row) | at least 1.5 GHz | 1.633 | 1.194 | 2.382 | `osc` bench, extracted | pending at slow |
 | osc_top_cold, osc_bottom_hot (crossings) | at least 1.2, at most 0.8 GHz | | 0.835 (ss, 1.71 V, -40 C) | 0.273 (ff, 1.71 V, 125 C) | `osc` bench, extracted | cold pending, hot met |
 | bank_step_share (layout configuration) | at least 20% | 53.1 | 53.4 | 52.8 | `bank_step` bench, extracted, both cells, band codes at the window's middle | met |
-| divider_sequence, divider_rail (project rows) | 0 wrong periods | | 0, 0 | 0, 0 | `divider` bench, mmd schematic, and `divider_rail` bench with CKV from the extracted ring at band 0 and VCTRL at VDD | met |
+| divider_sequence, divider_rail (project rows) | 0 wrong periods | | 0, 0 | 0, 0 | `divider` bench, mmd schematic, and `divider_rail` bench with CKV from the extracted ring at band 0 and VCTRL at VDD, without pll_core's 20 fF on CKV (Cwire_ckv) | met |
 | ref_spur (integer mode, offset on) | at most -35 dBc | | -49.6 | | `pump` bench, schematic pump and filter, extracted ring's gain | met |
 | pump_source_error, pump_sink_error, pump_dump_hold (project rows) | 10%, 10%, 100 mV | 2.6, 0.8 | 2.4, 1.2, 58.6 mV | 2.8, 0.7 | `pump_dc` and `pump` benches, schematic | met |
 | pump_offset_error (project row) | 10% | 3.1 | 2.7 | 3.2 | `pump_offset` bench, schematic, offset at every OFFSET_SCALE against (8 + S)/32 of the code's current | met |
@@ -41,9 +41,9 @@ Every figure below comes from the clean-clone CI check described under "CI time"
 | up_only_width (project row) | at least 1 ns | 2.19 | 2.20 | 2.19 | `model` bench, model over mean N 16 to 24 | met |
 | jitter_integer, jitter_fractional | 15 and 70 ps rms | 11.4, 38.7 | | | `model` bench noise budget, an estimate from simulated sensitivities and device noise | met |
 | frac_spur (stretch) | at most -40 dBc | -48.4 | | | `model` bench, largest bin through the linear loop, an upper bound | met |
-| duty | at most 1.0% | 0.39 | 0.55 | 0.17 | `duty` bench, corrector schematic closed through the trim counter | met |
-| duty_mismatch | at most 1.0% in each of 10 samples | 0.03 to 0.61 | | | `duty` bench, 10 fixed seeds at 600 MHz from 58% | met |
-| duty_tight (stretch) | at most 0.5% | 0.39 | 0.55 | 0.17 | `duty` bench | missed at slow |
+| duty | at most 1.0% | 0.39 | 0.55 | 0.17 | `duty` bench, corrector schematic closed through the trim counter, from 42% and 58% at the corrector's input (CKB) at 400 and 600 MHz | met |
+| duty_mismatch | at most 1.0% in each of 10 samples | 0.03 to 0.61 | | | `duty` bench, 10 fixed seeds at 600 MHz from 58% at CKB | met |
+| duty_tight (stretch) | at most 0.5% | 0.39 | 0.55 | 0.17 | `duty` bench, the same inputs at CKB | missed at slow |
 | duty_edge_movement, duty_edge_movement_mismatch (project rows) | at most 2 ps peak to peak | 0.014, samples 0.0006 to 0.013 | 0.020 | 0.027 | `duty` bench, mean CLK_OUT rising edge between trim steps over nine decisions after settled (two re-arm spans and a step) | met |
 | lock_transistor_tt, lock_transistor | 1 | 1 | 1 | 1 | `loop` bench, two-run form (below), extracted | met |
 | power (fractional mode) | at most 12 mW | 3.07 | | | `loop` bench, whole-transistor lagging run at 20.05, extracted | met |
@@ -55,7 +55,7 @@ Every figure below comes from the clean-clone CI check described under "CI time"
 | logic_bench, logic_out_of_band, logic_reset | 0, 1, 0 | 0, 1, 0 | | | `logic` bench, cocotb around the model at the typical corner's block figures (extracted), and the Icarus reset test | met |
 | logic_setup_slack, logic_hold_slack, logic_route | at least 0 ns, at least 0 ns, 0 | +0.06 (slow Liberty), +0.14 (fast), 0 | | | `flow` bench, routed `synth_control`, slow and fast Liberty in one session | met |
 
-The oscillator's follower carries the whole ring current, so the control window is the follower's live region at each corner (1.13 to 1.55 V at tt, 1.07 to 1.46 V at slow, 1.14 to 1.64 V at fast, extracted). A cascode with a filtered gate and a 1.6 mA PMOS limit sit above the follower. They bound band 0 with VCTRL at VDD to 1.70 GHz at slow and 2.23 GHz at fast, where the mmd still divides, and keep supply tones off the follower's gate. The limit is a mirror of IPED and nearly the same current at every corner, and at fast the ring reaches it from about 1.55 V, so the model's static tuning curves flatten in the top 0.1 V of the window there and the loop rows at fast are pending. The ring's weak case is ss at 1.71 V and -40 C, where band 0 reaches only 0.835 GHz at the window's top. The design review (W1, W2) explains why, and the oscillator rows that miss are pending.
+The oscillator's follower carries the whole ring current, so the control window is the follower's live region at each corner (1.13 to 1.55 V at tt, 1.07 to 1.46 V at slow, 1.14 to 1.64 V at fast, extracted). A cascode with a filtered gate and a 1.6 mA PMOS limit sit above the follower. They keep supply tones off the follower's gate. They do not hold band 0 with VCTRL at VDD below what the dividers take: with pll_core's load on CKV, div2 and the mmd stop there at tt and slow and miss edges at fast, so the loop relies on the precharge and the band search to keep VCTRL off the rail. The limit is a mirror of IPED and nearly the same current at every corner, and at fast the ring reaches it from about 1.55 V, so the model's static tuning curves flatten in the top 0.1 V of the window there and the loop rows at fast are pending. The ring's weak case is ss at 1.71 V and -40 C, where band 0 reaches only 0.835 GHz at the window's top; most bands do not oscillate inside the window there, and the loop fails to lock at every N from 16 to 24. The design review (W1, W2) explains why, and the oscillator rows that miss are pending.
 
 The limit's gate PBIAS and the cascode's gate VCASG sit behind filters of about 5 and 13 us, and a supply ramp leaves PBIAS near VDD (its 5 pF goes to VDD) and VCASG near ground, so without help the ring would stay stopped for several microseconds after power-up. Until the precharge lifts VCTRL past about 0.5 V, an inverter on VCTRL (START) shorts the bias filter through an NMOS and, through a second inverter, holds VCASG at VDD through a PMOS. Both switches are off inside the control window, so the filters work as before once the loop runs. IPED is 20 uA, which brings PBIAS's 10 pF (XCFILT and the limit's gate) to its settled value about 0.6 us after bias_gen starts, well before the precharge. The `model` bench's supply ramp run (below) shows the ring at speed when band search starts at every corner.
 
@@ -79,7 +79,7 @@ The logic bench's case outside every band needs a request that no band can reach
 
 Under a band override the sequencer skips the binary search only. `band_search` counts the forced band at the middle tap and at the window end towards the target and places the gain count's tap pair from those counts as the search does (taps 3 and 5 when the band cannot say), and the gain count then sets the pump code as in a normal start. A code taken from a table by band and N had left the slow corner at 0.40 MHz. The model bench's bandwidth and margin rows cover the override's lock points too, and the logic bench's case `forced_band_gain_count` forces band 0 at N = 20 and checks that the count ran in that band and that the loop locked with a code its counts allow.
 
-The duty corrector's trim counter finds the coarse code first, by successive approximation with the fine code at zero, and then moves the fine code by 4, 2 and 1 inside it. The coarse code steps only when a single fine step would run off either end, so the trim never dithers across a coarse boundary. When a decision turns after a single step the trim freezes, and it re-arms only after four contrary decisions in a row (320 ns, about fourteen of the sensor's slowest time constant, 22 ns with the comparator's gate), so the sampling edge holds still once the duty is trimmed. `synth_control` brings the flag out as `duty_settled`. The duty bench runs nine decisions past settled, two re-arm spans and a step, so that a trim that re-arms inside that window moves the edge there, and prints how far the mean CLK_OUT rising edge moves between trim steps there (rows `duty_edge_movement` and `duty_edge_movement_mismatch`, at most 2 ps), and the noise budget adds that movement to the jitter sum. The fine stage's base resistors are 0.69 x 1.0 um, and `tests/test_kit_sizes.py` holds every kit device in `circuits/` to the least sizes of the kit's own Magic device generators.
+The duty corrector's trim counter finds the coarse code first, by successive approximation with the fine code at zero, and then moves the fine code by 4, 2 and 1 inside it. The coarse code steps only when a single fine step would run off either end, so the trim never dithers across a coarse boundary. When a decision turns after a single step the trim freezes, and it re-arms only after four contrary decisions in a row (320 ns, about fourteen of the sensor's slowest time constant, 22 ns with the comparator's gate), so the sampling edge holds still once the duty is trimmed. `synth_control` brings the flag out as `duty_settled`. The duty bench sets the uncorrected 42% and 58%, at 400 and 600 MHz, at CKB, the corrector's own input after `clock_buffer`, and the duty rows are met for that input. The buffer lengthens the high time, so a clock of the same duty at CK2, the buffer's input, leaves the corrector more to take out, and no bench runs the range at CK2. The duty bench runs nine decisions past settled, two re-arm spans and a step, so that a trim that re-arms inside that window moves the edge there, and prints how far the mean CLK_OUT rising edge moves between trim steps there (rows `duty_edge_movement` and `duty_edge_movement_mismatch`, at most 2 ps), and the noise budget adds that movement to the jitter sum. The fine stage's base resistors are 0.69 x 1.0 um, and `tests/test_kit_sizes.py` holds every kit device in `circuits/` to the least sizes of the kit's own Magic device generators.
 
 The trim driver holds no logic. `duty_trim_counter` keeps the coarse code's thermometer lines in registers beside the fine bits, and `synth_control`'s `trim` port drives the eleven legs directly (`trim[3:0]` the fine bits, `trim[10:4]` the complements of thermometer lines 1 to 7, each low from its coarse code up), so the lines change only on a trim step. With `dc_en` low the trim returns to code 64 on the next step. The flow puts a smallest kit output cell on each line. The legs' gates sit on the swinging trim nodes, so the driver's output resistance moves the duty at a code (ideal sources read it up to 0.13% of duty low at slow). The duty benches therefore drive each line through a linear stand-in for a kit inv_1's output, its NMOS or PMOS on-resistance and output capacitance at the corner (1.4 or 4.2 kohm at tt), which reads the duty at code 64 and at every end code within 0.007% of duty of the kit cell.
 
@@ -99,7 +99,7 @@ The ring is a row of three inverters with their node tracks under them, the outp
 
 The band bank is three identical slices, one a ring node, side by side. Each binary group is one MIM (2 x 2, 2 x 4, 4 x 4 and 4 x 8 um, top plate on the node) with its switch directly below it. In band 0 every switch is off and each group's bottom plate floats, so what loads the node then is the plate's and the switch's own capacitance in series with the MIM. One plate a group, with the generator's contact strip cut off and switches of 0.42 to 1.68 um, keeps that load small (band 0 at slow rose from 1.14 to 1.28 GHz with the ring's schematic).
 
-Drawing the ring put 17 to 26 fF of wiring and the bank's floating plates on each ring node, against 3.5 to 5 fF estimated before. The ring's inverters, the follower, its cascode, the drain limit and the pedestal were therefore made 1.6 times larger, so that band 0 clears 1.2 GHz at slow, and R4 was cut to a third for the larger follower's gate. The limit stays at 1.6 mA, because a larger one lets band 0 run faster than the mmd divides at slow with VCTRL at VDD. At fast it then holds the ring's current from about 1.55 V, below the window's top, which is why the loop rows at fast are pending.
+Drawing the ring put 17 to 26 fF of wiring and the bank's floating plates on each ring node, against 3.5 to 5 fF estimated before. The ring's inverters, the follower, its cascode, the drain limit and the pedestal were therefore made 1.6 times larger, so that band 0 clears 1.2 GHz at slow, and R4 was cut to a third for the larger follower's gate. The limit stays at 1.6 mA: a larger one ran band 0 with VCTRL at VDD faster than the mmd divides at slow in the `divider_rail` bench, which leaves out pll_core's load on CKV. With that load 1.6 mA does not hold band 0 there either, and at fast it flattens the window's top (both above).
 
 | cell | size | area | pins |
 |---|---|---|---|
