@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.kit import (  # noqa: E402
-    NgspiceError, mmd_input_stage, print_views, run_ngspice, standard_cells, use_merged_netlist)
-from benches.osc import INPUT_LOADS, MIRROR, RAMP_DRIVE, band_lines, vco_fixture  # noqa: E402
+    IPED_MIRROR, NgspiceError, mmd_input_stage, print_views, run_ngspice, standard_cells, use_merged_netlist)
+from benches.osc import INPUT_LOADS, RAMP_DRIVE, band_lines, vco_fixture  # noqa: E402
 from measure.band_steps import BandStepError, frequency_over_cycles, least_step, step_shares  # noqa: E402
 from measure.waveform import WaveformError, load_waveform  # noqa: E402
 
@@ -99,7 +99,7 @@ def main():
     print(f"run: bank_step bench, corner {corner}, {vdd} V, {temp:g} C, VCTRL {vctrl} V", flush=True)
     print_views(os.environ["SIGNOFF_NETLIST"])
     netlist = str(use_merged_netlist(base))
-    texts = [DECK, INPUT_LOADS, MIRROR, band_lines(0, vdd)]
+    texts = [DECK, INPUT_LOADS, IPED_MIRROR, band_lines(0, vdd)]
     texts += [(ROOT / "circuits" / name).read_text()
               for name in ("vco.spice", "mmd.spice", "div2.spice", "clock_buffer.spice")]
     (base / "kit_cells.spice").write_text(standard_cells(texts, Path(netlist).read_text()))

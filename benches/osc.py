@@ -86,9 +86,7 @@ wrdata {name}.dat v(ckv) v(xvco.p1) v(vctrl) v(xvco.vring) follower_id pedestal_
 .end
 """
 
-# The vco as every ring bench drives it, its bench supply held at the nominal VDD
-MIRROR = IPED_MIRROR
-
+# The vco as every ring bench drives it, the mirror's bench supply held at the nominal VDD
 FIXTURE = """\
 {mirror}
 * band code through kit inverters
@@ -176,7 +174,7 @@ class NoLockPoint(BenchError):
 
 def vco_fixture(band, vdd, loads):
     """Pedestal mirror, band drive, vco and CKV loads, with the ring kicked off its symmetric point."""
-    return FIXTURE.format(mirror=MIRROR.format(vdd=vdd), bands=band_lines(band, vdd), loads=loads)
+    return FIXTURE.format(mirror=IPED_MIRROR.format(vdd=vdd), bands=band_lines(band, vdd), loads=loads)
 
 
 def band_lines(band, vdd):
@@ -196,7 +194,7 @@ class Runner:
         self.cpu = {}
         base.mkdir(parents=True, exist_ok=True)
         self.netlist = str(use_merged_netlist(base))
-        texts = [DECK, FULL_LOADS, GATE_DECK, MIRROR, band_lines(0, vdd)]
+        texts = [DECK, FULL_LOADS, GATE_DECK, IPED_MIRROR, band_lines(0, vdd)]
         texts += [(ROOT / "circuits" / name).read_text() for name in ("vco.spice", "mmd.spice")]
         netlist_text = Path(self.netlist).read_text()
         (base / "kit_cells.spice").write_text(standard_cells(texts, netlist_text))
@@ -243,7 +241,7 @@ class Runner:
 
     def gate_capacitance(self, name, band, tune):
         deck = GATE_DECK.format(name=name, header=self.header, netlist=self.netlist, root=ROOT,
-                                vdd=self.vdd, tune=tune, mirror=MIRROR.format(vdd=self.vdd),
+                                vdd=self.vdd, tune=tune, mirror=IPED_MIRROR.format(vdd=self.vdd),
                                 bands=band_lines(band, self.vdd))
         log = self._run(name, deck)
         for line in log.splitlines():

@@ -24,7 +24,7 @@ XSTARTBN STARTB START VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as
 XBYPASS IPED START PBIAS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS, which passes PBIAS's 0.4 to 0.6 V where a PMOS stalled near 1.2 V
 XCASGUP VCASG STARTB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.1 us into VCASG's 50 pF; off with VSG at zero
 
-* pedestal, 50 uA below the window
+* pedestal, about 30 uA below the window
 XPED PSRC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=6 ad=0.29 as=0.348 pd=2.29 ps=2.748 $ 1.5 x IPED, about a tenth of the ring current at 0.8 GHz
 * The cascode's gate is on VSS: it saturates below the window, where the pedestal alone
 * runs the ring, and is a plain switch once the follower takes over.

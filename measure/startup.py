@@ -4,7 +4,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from measure.edges import crossings
+from measure.edges import crossings, frequency
 from measure.power import window_mean
 from measure.waveform import WaveformError, check_trace, load_waveform
 
@@ -30,7 +30,7 @@ def window_frequency(rises, start, end):
     inside = rises[(rises >= start) & (rises < end)]
     if inside.size < 2:
         return 0.0
-    return float((inside.size - 1) / (inside[-1] - inside[0]))
+    return float(frequency(inside))
 
 
 def start_up_speed(t, ckv, vctrl, settled, times, width, level, hysteresis):
