@@ -156,7 +156,7 @@ The project needs the `signoff` command, which judges every bench against the lo
 
 ## CI time
 
-CI's budget is at most 120 CPU-minutes (user plus sys, as `.ci/run` prints them) and 30 to 45 minutes of wall time on 8 cores, so that a 2-core machine on a slow day still finishes within CI's limit of 120 minutes. The clean-clone check of 2026-12-22 at e1771cc (`.ci/run` on a fresh clone of main beside the shared lock, with an empty HOME, on this 8-core machine with nothing else running) exited 0 with SIGNOFF OPEN for `signoff/fraction_tick.toml` (43 of 50 rows met, every failing row on the pending list, 4 of 4 planted faults caught), SIGNOFF PASS for `signoff/fraction_tick_layout.toml` (DRC, LVS, extraction, `bank_step_share` and the layout fault) and 609 pytest cases, in 16.6 minutes of wall time and 100.6 CPU-minutes. A second check of the same kind at 29909bf, later that day and after a change to documents and comments only, exited 0 with the same verdicts and counts and every figure of the results table unchanged, in 17.3 minutes and 104.2 CPU-minutes. That is inside the CPU budget, but the machine ran about 2.3 times as fast as for the check at 0441091 earlier the same day, which took 36.5 minutes and 220.2 CPU-minutes with the same loop, duty and flow benches (loop 68.7 CPU-minutes against 29.4 here, duty 60.9 against 27.3, flow 18.7 against 8.0). On a day like that one the work of this check would take about 230 CPU-minutes, so the budget is still not met and `ci_time` stays in `signoff/pending`. The check at 4466947 on 2026-12-21 took 62.0 minutes and 389.6 CPU-minutes.
+CI's budget is at most 120 CPU-minutes (user plus sys, as `.ci/run` prints them) and 30 to 45 minutes of wall time on 8 cores, so that a 2-core machine on a slow day still finishes within CI's limit of 120 minutes. The clean-clone check of 2026-12-22 at e1771cc (`.ci/run` on a fresh clone of main beside the shared lock, with an empty HOME, on this 8-core machine with nothing else running) exited 0 with SIGNOFF OPEN for `signoff/fraction_tick.toml` (43 of 50 rows met, every failing row on the pending list, 4 of 4 planted faults caught), SIGNOFF PASS for `signoff/fraction_tick_layout.toml` (DRC, LVS, extraction, `bank_step_share` and the layout fault) and 609 pytest cases, in 16.6 minutes of wall time and 100.6 CPU-minutes. A second check of the same kind at 29909bf, later that day and after a change to documents and comments only, exited 0 with the same verdicts and counts and every figure of the results table unchanged, in 17.3 minutes and 104.2 CPU-minutes, and a third at dbe7df6, after the osc and bank_step benches took the pedestal mirror by its own name with the same deck text, did the same in 16.9 minutes and 101.2 CPU-minutes. That is inside the CPU budget, but the machine ran about 2.3 times as fast as for the check at 0441091 earlier the same day, which took 36.5 minutes and 220.2 CPU-minutes with the same loop, duty and flow benches (loop 68.7 CPU-minutes against 29.4 here, duty 60.9 against 27.3, flow 18.7 against 8.0). On a day like that one the work of this check would take about 230 CPU-minutes, so the budget is still not met and `ci_time` stays in `signoff/pending`. The check at 4466947 on 2026-12-21 took 62.0 minutes and 389.6 CPU-minutes.
 
 The table gives the check's CPU time by bench, from each bench's own print. The supply ramp runs of the `model` bench are new since the check at 0441091 and took 1.8, 1.5 and 2.8 CPU-minutes at tt, slow and fast. Earlier, the duty trim's decode moved into the logic and the duty benches drive its leg lines through a linear stand-in for a kit inverter, so a closed trim run no longer simulates 25 logic cells in the driver and seven kit buffers on its lines. The flow pads its cells and keeps its straps clear of the side pins, so detailed routing ends in 5 passes where it took 10, and it runs on one thread. The modulator bench runs its RTL in Verilator and its reference a held word at a time, with the same results edge for edge (28.8 CPU-seconds a run against 202.4 in side-by-side runs of 2026-12-22, and CI runs it twice with its planted fault). The modulator reference and the edge model's tuning and pump sums are cheaper in the model bench with every figure unchanged to the last bit. Before that, `bank_step` moved to merged fingers, the divider runs stop at their first wrong period, the noise transients take an ideal pedestal sink, the pump staircases ramp each step over 100 ns, and several short runs were shortened, each with its figures unchanged or within its numerical accuracy. In the loop runs three quarters of the CPU is matrix load, the settling run takes about 67,500 time points at 3.8 Newton iterations each and a transistor run about 14,200 at 4.3, and every cheaper form tried there (another linear solver, longer steps, an earlier step, device bypass) moved a figure, as did decisions at REF/2 and device bypass in the duty runs (see `doc/failures.rst`).
 
